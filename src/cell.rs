@@ -1,0 +1,214 @@
+// Discovered cell description
+//
+// Written by `uxar discover` to build/cells/CELL.json and read by every later stage.
+// Net names are those of the kit netlist (with their '#'); the extracted netlist
+// drops the '#', so harness code maps them with `extracted_net`.
+
+use serde::{Deserialize, Serialize};
+use std::collections::BTreeMap;
+
+#[derive(Serialize, Deserialize, Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord, Hash)]
+#[serde(rename_all = "lowercase")]
+pub enum Edge {
+    Rise,
+    Fall,
+}
+
+impl Edge {
+    pub fn start_level(self) -> u8 {
+        match self {
+            Edge::Rise => 0,
+            Edge::Fall => 1,
+        }
+    }
+
+    pub fn end_level(self) -> u8 {
+        1 - self.start_level()
+    }
+
+    pub fn opposite(self) -> Edge {
+        match self {
+            Edge::Rise => Edge::Fall,
+            Edge::Fall => Edge::Rise,
+        }
+    }
+
+    pub fn name(self) -> &'static str {
+        match self {
+            Edge::Rise => "rise",
+            Edge::Fall => "fall",
+        }
+    }
+}
+
+#[derive(Serialize, Deserialize, Clone, Copy, Debug, PartialEq, Eq)]
+#[serde(rename_all = "lowercase")]
+pub enum Direction {
+    Input,
+    Output,
+}
+
+#[derive(Serialize, Deserialize, Clone, Copy, Debug, PartialEq, Eq)]
+#[serde(rename_all = "snake_case")]
+pub enum Role {
+    Clock,
+    Clear,
+    Preset,
+    Data,
+    ScanEnable,
+    ScanData,
+    DataEnable,
+    ClockGateEnable,
+    ClockGateTest,
+    Output,
+    Unused,
+}
+
+#[derive(Serialize, Deserialize, Clone, Debug, PartialEq, Eq)]
+pub struct Rails {
+    pub power: String,
+    pub ground: String,
+    pub nwell: Option<String>,
+    pub pwell: Option<String>,
+}
+
+#[derive(Serialize, Deserialize, Clone, Debug)]
+pub struct Pin {
+    pub name: String,
+    pub direction: Direction,
+    pub role: Role,
+    /// Set for a pin that Liberty marks `clock : true`.
+    pub clock: bool,
+    /// Output function over pin names and the state variables, e.g. "IQ".
+    #[serde(default)]
+    pub function: Option<String>,
+}
+
+/// One channel-connected component after transmission gates and pass devices are cut.
+#[derive(Serialize, Deserialize, Clone, Debug)]
+pub struct Stage {
+    pub output: String,
+    pub inputs: Vec<String>,
+    pub devices: Vec<String>,
+    /// "inverter", "gate", "clocked_inverter", "transmission_gate", "pass"
+    pub kind: String,
+}
+
+#[derive(Serialize, Deserialize, Clone, Debug)]
+pub struct LoopNet {
+    pub net: String,
+    /// true when the net carries the state bit itself, false when it carries its complement
+    pub polarity: bool,
+}
+
+/// A storage loop that closes while `clock` is at `holds_at`.
+#[derive(Serialize, Deserialize, Clone, Debug)]
+pub struct StorageLoop {
+    pub clock: String,
+    pub holds_at: u8,
+    pub nets: Vec<LoopNet>,
+}
+
+/// The Liberty ff, latch or clock_gating_integrated_cell description.
+#[derive(Serialize, Deserialize, Clone, Debug, Default)]
+pub struct Group {
+    /// "ff", "latch" or "clock_gating_integrated_cell"
+    pub kind: String,
+    pub state: String,
+    pub state_n: String,
+    #[serde(default)]
+    pub clocked_on: Option<String>,
+    #[serde(default)]
+    pub next_state: Option<String>,
+    #[serde(default)]
+    pub enable: Option<String>,
+    #[serde(default)]
+    pub data_in: Option<String>,
+    #[serde(default)]
+    pub clear: Option<String>,
+    #[serde(default)]
+    pub preset: Option<String>,
+    /// clock gating kind, e.g. "latch_posedge"
+    #[serde(default)]
+    pub clock_gating: Option<String>,
+}
+
+/// One side state of an arc: input levels before the related edge and the
+/// state of every net that the switch-level evaluation sets.
+#[derive(Serialize, Deserialize, Clone, Debug)]
+pub struct Case {
+    pub related_edge: Edge,
+    pub output_edge: Edge,
+    /// level of every input pin before the related edge (the related pin at its start level)
+    pub inputs: BTreeMap<String, u8>,
+    /// level of each storage loop net before the edge, kit names
+    pub loop_nets: BTreeMap<String, u8>,
+}
+
+#[derive(Serialize, Deserialize, Clone, Debug)]
+pub struct Arc {
+    pub related_pin: String,
+    pub pin: String,
+    /// Liberty timing_type: "rising_edge", "falling_edge", "clear", "preset", "combinational", ...
+    pub timing_type: String,
+    pub timing_sense: String,
+    #[serde(default)]
+    pub when: Option<String>,
+    pub cases: Vec<Case>,
+    /// set by confirmation: None before it ran, Some(true) when every output edge confirmed
+    #[serde(default)]
+    pub confirmed: Option<bool>,
+    #[serde(default)]
+    pub confirm_note: Option<String>,
+}
+
+#[derive(Serialize, Deserialize, Clone, Debug)]
+pub struct Finding {
+    /// "group", "function", "pin", "arc", "timing_type", "timing_sense", "when", "tie", ...
+    pub topic: String,
+    pub item: String,
+    pub ours: String,
+    pub shipped: String,
+    pub agrees: bool,
+}
+
+#[derive(Serialize, Deserialize, Clone, Debug)]
+pub struct Cell {
+    pub name: String,
+    pub kit: String,
+    /// subcircuit port order of the kit netlist
+    pub ports: Vec<String>,
+    pub rails: Rails,
+    pub pins: Vec<Pin>,
+    pub stages: Vec<Stage>,
+    pub loops: Vec<StorageLoop>,
+    pub group: Group,
+    pub arcs: Vec<Arc>,
+    #[serde(default)]
+    pub findings: Vec<Finding>,
+}
+
+impl Cell {
+    pub fn pin(&self, name: &str) -> Option<&Pin> {
+        self.pins.iter().find(|pin| pin.name == name)
+    }
+
+    pub fn inputs(&self) -> impl Iterator<Item = &Pin> {
+        self.pins.iter().filter(|pin| pin.direction == Direction::Input)
+    }
+
+    pub fn outputs(&self) -> impl Iterator<Item = &Pin> {
+        self.pins.iter().filter(|pin| pin.direction == Direction::Output)
+    }
+
+    pub fn load(path: &std::path::Path) -> Result<Cell, String> {
+        let text = std::fs::read_to_string(path)
+            .map_err(|error| format!("cannot read {}: {}", path.display(), error))?;
+        serde_json::from_str(&text).map_err(|error| format!("{}: {}", path.display(), error))
+    }
+}
+
+/// Net name in the Magic extraction, which drops the kit's '#'.
+pub fn extracted_net(kit_net: &str) -> String {
+    kit_net.replace('#', "")
+}

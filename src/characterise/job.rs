@@ -1,0 +1,58 @@
+// Worker job protocol
+//
+// The parent writes one Job as a JSON line on a worker's standard input and
+// reads one JobResult line back. A job names its harness deck; a worker keeps
+// the deck loaded until a job names another one.
+
+use crate::measure::{Measure, Thresholds};
+use serde::{Deserialize, Serialize};
+use std::path::PathBuf;
+
+#[derive(Serialize, Deserialize, Clone, Debug)]
+pub struct Job {
+    pub id: u64,
+    /// harness deck for one cell and corner; the session key
+    pub deck: PathBuf,
+    /// interactive commands sent before the run, e.g. "alter vclk pwl = [ ... ]"
+    pub commands: Vec<String>,
+    /// transient step and stop time, seconds
+    pub step: f64,
+    pub stop: f64,
+    /// accepted time points before the run is halted and failed
+    pub max_points: usize,
+    pub thresholds: Thresholds,
+    pub measures: Vec<Measure>,
+}
+
+#[derive(Serialize, Deserialize, Clone, Debug, PartialEq, Eq)]
+#[serde(rename_all = "snake_case")]
+pub enum Failure {
+    /// a waveform did not reach a crossing before the stop time; the parent may rerun longer
+    Missed,
+    /// an ngspice error line, a halted run or any other fault
+    Error,
+}
+
+#[derive(Serialize, Deserialize, Clone, Debug, Default)]
+pub struct JobResult {
+    pub id: u64,
+    /// one value per measure, in order; empty when the job failed
+    pub values: Vec<f64>,
+    pub failure: Option<Failure>,
+    pub message: Option<String>,
+    /// accepted time points of the transient
+    pub points: usize,
+    /// seconds spent in the analysis, as timed in the worker
+    pub analysis_seconds: f64,
+    /// true when this job loaded its deck (models and circuit)
+    pub loaded: bool,
+    /// number of plots that ngspice holds after the job's clean-up
+    pub plots_after: usize,
+    pub worker: usize,
+}
+
+impl JobResult {
+    pub fn ok(&self) -> bool {
+        self.failure.is_none() && !self.values.is_empty()
+    }
+}

@@ -1,0 +1,75 @@
+// uxar command line
+
+use clap::{Parser, Subcommand};
+use std::path::PathBuf;
+use std::process::ExitCode;
+
+#[derive(Parser)]
+#[command(name = "uxar", about = "Characterise sequential standard cells from their transistor netlists")]
+struct Cli {
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Find a cell's rails, stages, loops, function and arcs from its kit netlist
+    Discover {
+        cell: String,
+        /// netlist to read instead of the kit's
+        #[arg(long)]
+        netlist: Option<PathBuf>,
+        /// folder for CELL.json
+        #[arg(long, default_value = "build/cells")]
+        out: PathBuf,
+        /// confirm each arc with one transient on the extracted netlist
+        #[arg(long)]
+        confirm: bool,
+    },
+    /// Simulate every confirmed arc and pin of the cells at one corner
+    Characterise {
+        #[arg(long, default_value = "tt")]
+        corner: String,
+        #[arg(required = true)]
+        cells: Vec<String>,
+    },
+    /// Write the Liberty library of the characterised cells
+    Liberty {
+        #[arg(long, default_value = "tt")]
+        corner: String,
+    },
+    /// Run one of the project's own checks
+    Check {
+        name: String,
+        #[arg(long, default_value = "tt")]
+        corner: String,
+    },
+    /// Serve simulation jobs on standard input (started by the pool)
+    #[command(hide = true)]
+    Worker {
+        #[arg(long)]
+        index: usize,
+        #[arg(long)]
+        dir: PathBuf,
+    },
+}
+
+fn main() -> ExitCode {
+    let cli = Cli::parse();
+    let outcome = match cli.command {
+        Command::Discover { cell, netlist, out, confirm } => {
+            uxar::discover::command(&cell, netlist.as_deref(), &out, confirm)
+        }
+        Command::Characterise { corner, cells } => uxar::characterise::command(&corner, &cells),
+        Command::Liberty { corner } => uxar::liberty::command(&corner),
+        Command::Check { name, corner } => uxar::checks::command(&name, &corner),
+        Command::Worker { index, dir } => uxar::characterise::worker::main(index, &dir),
+    };
+    match outcome {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(failure) => {
+            eprintln!("uxar: {}", failure.message);
+            ExitCode::from(failure.status)
+        }
+    }
+}

@@ -1,0 +1,403 @@
+// Waveform measurements
+
+use crate::cell::Edge;
+use serde::{Deserialize, Serialize};
+use std::collections::HashMap;
+
+/// Thresholds as fractions of the supply, read from the library header.
+#[derive(Serialize, Deserialize, Clone, Copy, Debug, PartialEq)]
+pub struct Thresholds {
+    pub vdd: f64,
+    pub input_rise: f64,
+    pub input_fall: f64,
+    pub output_rise: f64,
+    pub output_fall: f64,
+    pub slew_lower_rise: f64,
+    pub slew_upper_rise: f64,
+    pub slew_lower_fall: f64,
+    pub slew_upper_fall: f64,
+    pub slew_derate: f64,
+}
+
+impl Thresholds {
+    pub fn input(&self, edge: Edge) -> f64 {
+        match edge {
+            Edge::Rise => self.input_rise,
+            Edge::Fall => self.input_fall,
+        }
+    }
+
+    pub fn output(&self, edge: Edge) -> f64 {
+        match edge {
+            Edge::Rise => self.output_rise,
+            Edge::Fall => self.output_fall,
+        }
+    }
+
+    /// Lower and upper slew thresholds of an edge, as fractions of the supply.
+    pub fn slew(&self, edge: Edge) -> (f64, f64) {
+        match edge {
+            Edge::Rise => (self.slew_lower_rise, self.slew_upper_rise),
+            Edge::Fall => (self.slew_lower_fall, self.slew_upper_fall),
+        }
+    }
+
+    /// Length of a full-swing linear ramp whose threshold-to-threshold time is the table slew.
+    pub fn ramp_length(&self, slew: f64, edge: Edge) -> f64 {
+        let (lower, upper) = self.slew(edge);
+        slew * self.slew_derate / (upper - lower)
+    }
+}
+
+#[derive(Serialize, Deserialize, Clone, Debug, PartialEq)]
+#[serde(rename_all = "snake_case")]
+pub enum Measure {
+    /// `from` crossing its input threshold to `to` crossing its output threshold, seconds
+    Delay {
+        from: String,
+        from_edge: Edge,
+        to: String,
+        to_edge: Edge,
+        after: f64,
+    },
+    /// threshold-to-threshold time of `vector` around its first output crossing after `after`
+    Slew {
+        vector: String,
+        edge: Edge,
+        after: f64,
+    },
+    /// integral of a current vector over [start, end], coulombs
+    Charge {
+        vector: String,
+        start: f64,
+        end: f64,
+    },
+    /// value at the last time point; fails unless within 10% of the supply of `level`
+    Settles { vector: String, level: u8 },
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub enum MeasureError {
+    /// the waveform did not cross before the stop time
+    Missed(String),
+    /// a vector is missing, empty or malformed
+    Invalid(String),
+}
+
+impl std::fmt::Display for MeasureError {
+    fn fmt(&self, formatter: &mut std::fmt::Formatter) -> std::fmt::Result {
+        match self {
+            MeasureError::Missed(text) => write!(formatter, "missed crossing: {}", text),
+            MeasureError::Invalid(text) => write!(formatter, "invalid waveform: {}", text),
+        }
+    }
+}
+
+/// Vectors of one transient, keyed by lower-case ngspice name, with the time axis.
+#[derive(Debug, Clone, Default)]
+pub struct Waveforms {
+    pub time: Vec<f64>,
+    pub vectors: HashMap<String, Vec<f64>>,
+}
+
+impl Waveforms {
+    pub fn get(&self, name: &str) -> Result<&[f64], MeasureError> {
+        let values = self
+            .vectors
+            .get(&name.to_lowercase())
+            .ok_or_else(|| MeasureError::Invalid(format!("no vector {}", name)))?;
+        if values.len() != self.time.len() || values.is_empty() {
+            return Err(MeasureError::Invalid(format!(
+                "vector {} has {} points against {} times",
+                name,
+                values.len(),
+                self.time.len()
+            )));
+        }
+        if values.iter().any(|value| !value.is_finite()) {
+            return Err(MeasureError::Invalid(format!("vector {} is not finite", name)));
+        }
+        Ok(values)
+    }
+}
+
+/// First time after `after` at which `values` crosses `level` in the direction of `edge`.
+pub fn crossing(time: &[f64], values: &[f64], level: f64, edge: Edge, after: f64) -> Option<f64> {
+    (1..time.len()).find_map(|index| {
+        if time[index] < after {
+            return None;
+        }
+        let (before, now) = (values[index - 1], values[index]);
+        let crossed = match edge {
+            Edge::Rise => before < level && now >= level,
+            Edge::Fall => before > level && now <= level,
+        };
+        crossed.then(|| interpolate_time(time, values, index, level))
+    })
+}
+
+/// Last time at or before `until` at which `values` crosses `level` in the direction of `edge`.
+pub fn last_crossing(time: &[f64], values: &[f64], level: f64, edge: Edge, until: f64) -> Option<f64> {
+    (1..time.len()).rev().find_map(|index| {
+        if time[index - 1] > until {
+            return None;
+        }
+        let (before, now) = (values[index - 1], values[index]);
+        let crossed = match edge {
+            Edge::Rise => before < level && now >= level,
+            Edge::Fall => before > level && now <= level,
+        };
+        crossed
+            .then(|| interpolate_time(time, values, index, level))
+            .filter(|&at| at <= until)
+    })
+}
+
+fn interpolate_time(time: &[f64], values: &[f64], index: usize, level: f64) -> f64 {
+    let (t0, t1) = (time[index - 1], time[index]);
+    let (v0, v1) = (values[index - 1], values[index]);
+    if v1 == v0 {
+        return t1;
+    }
+    t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+}
+
+pub fn delay(
+    waves: &Waveforms,
+    thresholds: &Thresholds,
+    from: &str,
+    from_edge: Edge,
+    to: &str,
+    to_edge: Edge,
+    after: f64,
+) -> Result<f64, MeasureError> {
+    let input = waves.get(from)?;
+    let output = waves.get(to)?;
+    let input_level = thresholds.input(from_edge) * thresholds.vdd;
+    let output_level = thresholds.output(to_edge) * thresholds.vdd;
+    let start = crossing(&waves.time, input, input_level, from_edge, after)
+        .ok_or_else(|| MeasureError::Missed(format!("{} {} at {:.3} V", from, from_edge.name(), input_level)))?;
+    let end = crossing(&waves.time, output, output_level, to_edge, after)
+        .ok_or_else(|| MeasureError::Missed(format!("{} {} at {:.3} V", to, to_edge.name(), output_level)))?;
+    Ok(end - start)
+}
+
+pub fn slew(waves: &Waveforms, thresholds: &Thresholds, vector: &str, edge: Edge, after: f64) -> Result<f64, MeasureError> {
+    let values = waves.get(vector)?;
+    let (lower, upper) = thresholds.slew(edge);
+    let (first, second) = match edge {
+        Edge::Rise => (lower, upper),
+        Edge::Fall => (upper, lower),
+    };
+    let middle_level = thresholds.output(edge) * thresholds.vdd;
+    let middle = crossing(&waves.time, values, middle_level, edge, after)
+        .ok_or_else(|| MeasureError::Missed(format!("{} {} at {:.3} V", vector, edge.name(), middle_level)))?;
+    let start = last_crossing(&waves.time, values, first * thresholds.vdd, edge, middle)
+        .ok_or_else(|| MeasureError::Invalid(format!("{} has no {:.0}% crossing before its middle", vector, first * 100.0)))?;
+    let end = crossing(&waves.time, values, second * thresholds.vdd, edge, middle)
+        .ok_or_else(|| MeasureError::Missed(format!("{} {} at {:.0}%", vector, edge.name(), second * 100.0)))?;
+    Ok((end - start) / thresholds.slew_derate)
+}
+
+/// Trapezoidal integral of `values` over [start, end], with the end points interpolated.
+pub fn integral(time: &[f64], values: &[f64], start: f64, end: f64) -> Result<f64, MeasureError> {
+    if time.len() < 2 || end <= start {
+        return Err(MeasureError::Invalid(format!("cannot integrate over [{:e}, {:e}]", start, end)));
+    }
+    if start < time[0] || end > time[time.len() - 1] {
+        return Err(MeasureError::Missed(format!(
+            "window [{:e}, {:e}] runs past the transient [{:e}, {:e}]",
+            start,
+            end,
+            time[0],
+            time[time.len() - 1]
+        )));
+    }
+    let value_at = |at: f64| -> f64 {
+        let index = time.partition_point(|&t| t < at).clamp(1, time.len() - 1);
+        let (t0, t1) = (time[index - 1], time[index]);
+        if t1 == t0 {
+            return values[index];
+        }
+        values[index - 1] + (values[index] - values[index - 1]) * (at - t0) / (t1 - t0)
+    };
+    let mut total = 0.0;
+    let mut previous_time = start;
+    let mut previous_value = value_at(start);
+    for (index, &at) in time.iter().enumerate() {
+        if at <= start || at >= end {
+            continue;
+        }
+        total += 0.5 * (values[index] + previous_value) * (at - previous_time);
+        previous_time = at;
+        previous_value = values[index];
+    }
+    total += 0.5 * (value_at(end) + previous_value) * (end - previous_time);
+    Ok(total)
+}
+
+/// Evaluate every measure of a job on its waveforms.
+pub fn evaluate(measures: &[Measure], waves: &Waveforms, thresholds: &Thresholds) -> Result<Vec<f64>, MeasureError> {
+    if waves.time.len() < 2 {
+        return Err(MeasureError::Invalid("the transient has fewer than two points".into()));
+    }
+    measures
+        .iter()
+        .map(|measure| match measure {
+            Measure::Delay { from, from_edge, to, to_edge, after } => {
+                delay(waves, thresholds, from, *from_edge, to, *to_edge, *after)
+            }
+            Measure::Slew { vector, edge, after } => slew(waves, thresholds, vector, *edge, *after),
+            Measure::Charge { vector, start, end } => integral(&waves.time, waves.get(vector)?, *start, *end),
+            Measure::Settles { vector, level } => {
+                let values = waves.get(vector)?;
+                let last = values[values.len() - 1];
+                let target = *level as f64 * thresholds.vdd;
+                if (last - target).abs() <= 0.1 * thresholds.vdd {
+                    Ok(last)
+                } else {
+                    Err(MeasureError::Missed(format!(
+                        "{} ends at {:.3} V, not within 10% of {:.3} V",
+                        vector, last, target
+                    )))
+                }
+            }
+        })
+        .collect()
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn sky130_thresholds() -> Thresholds {
+        Thresholds {
+            vdd: 1.8,
+            input_rise: 0.5,
+            input_fall: 0.5,
+            output_rise: 0.5,
+            output_fall: 0.5,
+            slew_lower_rise: 0.2,
+            slew_upper_rise: 0.8,
+            slew_lower_fall: 0.2,
+            slew_upper_fall: 0.8,
+            slew_derate: 1.0,
+        }
+    }
+
+    /// A ramp from `from` to `to` volts between `start` and `start + length`, sampled every ps.
+    fn ramp(start: f64, length: f64, from: f64, to: f64, stop: f64) -> (Vec<f64>, Vec<f64>) {
+        let count = (stop / 1e-12).round() as usize + 1;
+        let time: Vec<f64> = (0..count).map(|index| index as f64 * 1e-12).collect();
+        let values = time
+            .iter()
+            .map(|&at| {
+                let share = ((at - start) / length).clamp(0.0, 1.0);
+                from + (to - from) * share
+            })
+            .collect();
+        (time, values)
+    }
+
+    fn waves(pairs: &[(&str, Vec<f64>)], time: Vec<f64>) -> Waveforms {
+        Waveforms {
+            time,
+            vectors: pairs.iter().map(|(name, values)| (name.to_string(), values.clone())).collect(),
+        }
+    }
+
+    #[test]
+    fn delay_of_two_ramps_is_their_midpoint_distance() {
+        println!("delay: input ramp 100 ps at 0, output fall 200 ps at 150 ps");
+        let (time, input) = ramp(0.0, 100e-12, 0.0, 1.8, 1e-9);
+        let (_, output) = ramp(150e-12, 200e-12, 1.8, 0.0, 1e-9);
+        let waves = waves(&[("v(clk)", input), ("v(q)", output)], time);
+        let found = delay(&waves, &sky130_thresholds(), "v(clk)", Edge::Rise, "v(q)", Edge::Fall, 0.0).unwrap();
+        assert!((found - 200e-12).abs() < 1e-15, "{}", found);
+    }
+
+    #[test]
+    fn delay_fails_on_the_wrong_edge() {
+        println!("delay: a falling output searched as a rise is missed");
+        let (time, input) = ramp(0.0, 100e-12, 0.0, 1.8, 1e-9);
+        let (_, output) = ramp(150e-12, 200e-12, 1.8, 0.0, 1e-9);
+        let waves = waves(&[("v(clk)", input), ("v(q)", output)], time);
+        let result = delay(&waves, &sky130_thresholds(), "v(clk)", Edge::Rise, "v(q)", Edge::Rise, 0.0);
+        assert!(matches!(result, Err(MeasureError::Missed(_))));
+    }
+
+    #[test]
+    fn slew_of_a_ramp_is_sixty_percent_of_its_length() {
+        println!("slew: 20-80% of a 500 ps ramp, both edges");
+        for (from, to, edge) in [(0.0, 1.8, Edge::Rise), (1.8, 0.0, Edge::Fall)] {
+            let (time, values) = ramp(100e-12, 500e-12, from, to, 1e-9);
+            let waves = waves(&[("v(q)", values)], time);
+            let found = slew(&waves, &sky130_thresholds(), "v(q)", edge, 0.0).unwrap();
+            assert!((found - 300e-12).abs() < 1e-15, "{:?} {}", edge, found);
+        }
+    }
+
+    #[test]
+    fn slew_missed_when_the_transient_stops_early() {
+        println!("slew: a ramp cut at 70% misses its upper threshold");
+        let (time, values) = ramp(100e-12, 500e-12, 0.0, 1.8, 450e-12);
+        let waves = waves(&[("v(q)", values)], time);
+        assert!(matches!(
+            slew(&waves, &sky130_thresholds(), "v(q)", Edge::Rise, 0.0),
+            Err(MeasureError::Missed(_))
+        ));
+    }
+
+    #[test]
+    fn ramp_length_of_the_table_slew() {
+        println!("ramp: 20-80% slew of 1.5 ns is a 2.5 ns full swing");
+        let length = sky130_thresholds().ramp_length(1.5e-9, Edge::Rise);
+        assert!((length - 2.5e-9).abs() < 1e-18);
+    }
+
+    #[test]
+    fn integral_of_a_constant_with_cut_ends() {
+        println!("integral: 1 mA over 0.25..0.75 ns is 0.5 pC");
+        let time: Vec<f64> = (0..=10).map(|index| index as f64 * 0.1e-9).collect();
+        let values = vec![1e-3; time.len()];
+        let found = integral(&time, &values, 0.25e-9, 0.75e-9).unwrap();
+        assert!((found - 0.5e-12).abs() < 1e-20, "{}", found);
+    }
+
+    #[test]
+    fn integral_past_the_end_fails() {
+        println!("integral: a window past the transient fails");
+        let time = vec![0.0, 1e-9];
+        let values = vec![1.0, 1.0];
+        assert!(integral(&time, &values, 0.0, 2e-9).is_err());
+        assert!(integral(&time, &values, 1e-9, 0.5e-9).is_err());
+    }
+
+    #[test]
+    fn missing_or_garbled_vectors_fail() {
+        println!("evaluate: a missing vector, a short vector and a NaN all fail");
+        let (time, values) = ramp(0.0, 100e-12, 0.0, 1.8, 1e-9);
+        let measure = vec![Measure::Settles { vector: "v(q)".into(), level: 1 }];
+        let absent = waves(&[("v(d)", values.clone())], time.clone());
+        assert!(matches!(evaluate(&measure, &absent, &sky130_thresholds()), Err(MeasureError::Invalid(_))));
+        let short = waves(&[("v(q)", values[..10].to_vec())], time.clone());
+        assert!(matches!(evaluate(&measure, &short, &sky130_thresholds()), Err(MeasureError::Invalid(_))));
+        let mut garbled = values.clone();
+        garbled[5] = f64::NAN;
+        let nan = waves(&[("v(q)", garbled)], time.clone());
+        assert!(matches!(evaluate(&measure, &nan, &sky130_thresholds()), Err(MeasureError::Invalid(_))));
+        let good = waves(&[("v(q)", values)], time);
+        assert!(evaluate(&measure, &good, &sky130_thresholds()).is_ok());
+    }
+
+    #[test]
+    fn settles_just_inside_and_just_past_ten_percent() {
+        println!("settles: 1.63 V passes for 1, 1.61 V fails");
+        let time = vec![0.0, 1e-9];
+        let measure = vec![Measure::Settles { vector: "v(q)".into(), level: 1 }];
+        let inside = waves(&[("v(q)", vec![0.0, 1.63])], time.clone());
+        assert!(evaluate(&measure, &inside, &sky130_thresholds()).is_ok());
+        let outside = waves(&[("v(q)", vec![0.0, 1.61])], time);
+        assert!(evaluate(&measure, &outside, &sky130_thresholds()).is_err());
+    }
+}
