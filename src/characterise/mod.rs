@@ -1,13 +1,542 @@
 // Characterisation: grids, jobs, worker pool and tables
 
+pub mod grid;
 pub mod job;
+pub mod plan;
 pub mod pool;
 pub mod results;
 pub mod worker;
 
-use crate::Outcome;
+use crate::cell::{Cell, Edge};
+use crate::characterise::job::{Failure as JobFailure, Job, JobResult};
+use crate::characterise::plan::{is_delay_arc, stop_time, Bench, Point, RERUNS};
+use crate::characterise::results::{ArcTables, CellResults, LeftOut, PinCapacitance, Table};
+use crate::harness::Harness;
+use crate::kit::Corner;
+use crate::{Failure, Outcome};
+use std::path::PathBuf;
+use std::time::Instant;
 
-pub fn command(corner: &str, cells: &[String]) -> Outcome {
-    let _ = (corner, cells);
-    Err(crate::Failure::new("characterisation is not built"))
+pub fn cell_path(cell: &str) -> PathBuf {
+    PathBuf::from("build/cells").join(format!("{}.json", cell))
+}
+
+pub fn netlist_path(cell: &str) -> PathBuf {
+    PathBuf::from("build/netlists").join(format!("{}.spice", cell))
+}
+
+pub fn deck_path(corner: &str, cell: &str) -> PathBuf {
+    PathBuf::from("build/decks").join(corner).join(format!("{}.sp", cell))
+}
+
+pub fn results_path(corner: &str, cell: &str) -> PathBuf {
+    PathBuf::from("build/results").join(corner).join(format!("{}.json", cell))
+}
+
+/// Totals over every pool run of a stage, for its summary line.
+#[derive(Default, Debug, Clone)]
+pub struct Totals {
+    pub loads: usize,
+    pub transients: usize,
+    pub failed: usize,
+    pub analysis_seconds: f64,
+    pub workers: usize,
+    /// transients this stage may run, from its plan; zero before it is planned
+    pub limit: usize,
+}
+
+/// Core-seconds planned for one transient of a cell.
+pub const SECONDS_PER_TRANSIENT: f64 = 0.3;
+
+impl Totals {
+    pub fn add(&mut self, results: &[JobResult]) {
+        self.loads += results.iter().filter(|result| result.loaded).count();
+        self.transients += results.len();
+        self.failed += results.iter().filter(|result| !result.ok()).count();
+        self.analysis_seconds += results.iter().map(|result| result.analysis_seconds).sum::<f64>();
+        let workers = results.iter().map(|result| result.worker + 1).max().unwrap_or(0);
+        self.workers = self.workers.max(workers);
+    }
+}
+
+/// Run jobs on the pool and add them to the totals.
+pub fn simulate(jobs: Vec<Job>, label: &str, totals: &mut Totals) -> Result<Vec<JobResult>, String> {
+    if jobs.is_empty() {
+        return Ok(Vec::new());
+    }
+    if totals.limit > 0 && totals.transients + jobs.len() > totals.limit {
+        return Err(format!(
+            "{}: {} more transients would pass the planned limit of {} ({} run)",
+            label,
+            jobs.len(),
+            totals.limit,
+            totals.transients
+        ));
+    }
+    let (results, _) = pool::run(jobs, label)?;
+    totals.add(&results);
+    Ok(results)
+}
+
+/// Load discovered cells and write their harness decks.
+pub fn benches<'a>(cells: &'a [Cell], corner: &Corner) -> Result<Vec<Bench<'a>>, String> {
+    let thresholds = grid::thresholds(corner)?;
+    cells
+        .iter()
+        .map(|cell| {
+            let netlist = netlist_path(&cell.name);
+            if !netlist.exists() {
+                return Err(format!("{} is missing: run make netlists", netlist.display()));
+            }
+            let harness = Harness::new(cell, corner, &netlist)?;
+            let deck = deck_path(corner.name, &cell.name);
+            harness.write(corner, &netlist, &deck)?;
+            Ok(Bench { cell, harness, deck, thresholds })
+        })
+        .collect()
+}
+
+pub fn command(corner_name: &str, names: &[String]) -> Outcome {
+    let started = Instant::now();
+    let corner = crate::kit::corner(corner_name)?;
+    let mut cells = Vec::new();
+    for name in names {
+        cells.push(Cell::load(&cell_path(&crate::kit::full_name(name)))?);
+    }
+    let mut totals = Totals::default();
+
+    // Confirm every delay arc
+    let confirmations: usize = cells
+        .iter()
+        .flat_map(|cell| cell.arcs.iter().filter(|arc| is_delay_arc(arc)))
+        .map(|arc| arc.cases.len())
+        .sum();
+    totals.limit = confirmations;
+    let verdicts = confirm(&mut cells, corner, &mut totals)?;
+    for cell in &cells {
+        let text = serde_json::to_string_pretty(cell).map_err(|error| error.to_string())?;
+        std::fs::write(cell_path(&cell.name), text).map_err(|error| error.to_string())?;
+    }
+
+    // Plan the tables
+    let benches = benches(&cells, corner)?;
+    let grids = grid::Grids::load(corner)?;
+    let mut plans = Vec::new();
+    for bench in &benches {
+        plans.push(grid::plan_cell(bench.cell, corner, &grids)?);
+    }
+    let mut planned_total = 0;
+    for (bench, plan) in benches.iter().zip(&plans) {
+        let delay = plan.transients();
+        let capacitance = capacitance_candidates(bench);
+        println!(
+            "characterise: {} plans {} delay and {} capacitance transients ({:.0} core-seconds)",
+            bench.cell.name,
+            delay,
+            capacitance,
+            (delay + capacitance) as f64 * SECONDS_PER_TRANSIENT
+        );
+        planned_total += delay + capacitance;
+    }
+    let reruns = plans.iter().map(|plan| plan.transients()).sum::<usize>() * RERUNS;
+    totals.limit = totals.transients + planned_total + reruns;
+    println!(
+        "characterise: planned {} transients ({:.0} core-seconds), limit {} with {} reruns allowed",
+        planned_total,
+        planned_total as f64 * SECONDS_PER_TRANSIENT,
+        totals.limit,
+        reruns
+    );
+
+    // Pin capacitance
+    let capacitances = capacitance(&benches, &mut totals)?;
+
+    // Delay and transition tables
+    let mut failures = Vec::new();
+    let mut all_results = Vec::new();
+    for ((bench, plan), (pins, confirm_left_out)) in benches.iter().zip(&plans).zip(capacitances.into_iter().zip(verdicts)) {
+        let (arcs, mut left_out) = tables(bench, plan, &mut totals, &mut failures)?;
+        left_out.extend(confirm_left_out);
+        all_results.push(CellResults {
+            cell: bench.cell.name.clone(),
+            corner: corner.name.to_string(),
+            capacitances: pins,
+            arcs,
+            left_out,
+        });
+    }
+
+    // Write raw figures
+    for results in &all_results {
+        let path = results_path(corner.name, &results.cell);
+        std::fs::create_dir_all(path.parent().unwrap()).map_err(|error| error.to_string())?;
+        let text = serde_json::to_string_pretty(results).map_err(|error| error.to_string())?;
+        std::fs::write(&path, text).map_err(|error| error.to_string())?;
+        println!("characterise: wrote {}", path.display());
+    }
+
+    println!(
+        "characterise summary: {} model loads, {} transients, {:.1} s of ngspice analysis, {:.1} s wall, {} workers",
+        totals.loads,
+        totals.transients,
+        totals.analysis_seconds,
+        started.elapsed().as_secs_f64(),
+        totals.workers
+    );
+    if !failures.is_empty() {
+        for failure in &failures {
+            eprintln!("characterise: {}", failure);
+        }
+        return Err(Failure::new(format!("{} points failed; their arcs were not written", failures.len())));
+    }
+    Ok(())
+}
+
+/// Confirm each delay arc with one transient per case at the middle of its grid.
+/// Returns, for each cell, the arcs that did not confirm.
+pub fn confirm(cells: &mut [Cell], corner: &Corner, totals: &mut Totals) -> Result<Vec<Vec<LeftOut>>, String> {
+    let grids = grid::Grids::load(corner)?;
+    let mut jobs = Vec::new();
+    let mut keys = Vec::new();
+    {
+        let benches = benches(cells, corner)?;
+        for (cell_index, bench) in benches.iter().enumerate() {
+            for (arc_index, arc) in bench.cell.arcs.iter().enumerate() {
+                if !is_delay_arc(arc) {
+                    continue;
+                }
+                let axes = grids.axes(bench.cell, arc, corner)?;
+                let slew = axes.0[axes.0.len() / 2];
+                let load = axes.1[axes.1.len() / 2];
+                for (case_index, case) in arc.cases.iter().enumerate() {
+                    let length = bench.thresholds.ramp_length(slew, case.related_edge);
+                    let stop = stop_time(length, None, load) + 4e-9;
+                    jobs.push(bench.delay_job(jobs.len() as u64, arc, case, &arc.pin, slew, load, stop)?);
+                    keys.push((cell_index, arc_index, case_index));
+                }
+            }
+        }
+    }
+    let results = simulate(jobs, "confirm", totals)?;
+    let mut left_out = vec![Vec::new(); cells.len()];
+    for cell in cells.iter_mut() {
+        for arc in cell.arcs.iter_mut().filter(|arc| is_delay_arc(arc)) {
+            arc.confirmed = Some(true);
+            arc.confirm_note = None;
+        }
+    }
+    for ((cell_index, arc_index, case_index), result) in keys.into_iter().zip(results) {
+        let cell = &mut cells[cell_index];
+        let arc = &mut cell.arcs[arc_index];
+        if !result.ok() {
+            let case = &arc.cases[case_index];
+            let note = format!(
+                "{} {} did not move {} {}: {}",
+                arc.related_pin,
+                case.related_edge.name(),
+                arc.pin,
+                case.output_edge.name(),
+                result.message.clone().unwrap_or_default()
+            );
+            println!("confirm: {} {}", cell.name, note);
+            arc.confirmed = Some(false);
+            arc.confirm_note = Some(note.clone());
+            left_out[cell_index].push(LeftOut { item: arc_item(&arc.related_pin, &arc.pin, &arc.timing_type), reason: note });
+        }
+    }
+    for cell in cells.iter() {
+        for arc in cell.arcs.iter().filter(|arc| is_delay_arc(arc)) {
+            println!(
+                "confirm: {} {} -> {} {}: {}",
+                cell.name,
+                arc.related_pin,
+                arc.pin,
+                arc.timing_type,
+                if arc.confirmed == Some(true) { "confirmed" } else { "not confirmed, not written" }
+            );
+        }
+    }
+    Ok(left_out)
+}
+
+pub fn arc_item(related_pin: &str, pin: &str, timing_type: &str) -> String {
+    format!("arc {}->{} {}", related_pin, pin, timing_type)
+}
+
+/// Capacitance jobs of a cell: every input from the state of every delay case.
+fn capacitance_candidates(bench: &Bench) -> usize {
+    let cases: usize = bench.cell.arcs.iter().filter(|arc| is_delay_arc(arc)).map(|arc| arc.cases.len()).sum();
+    bench.harness.inputs.len() * cases
+}
+
+/// Rise and fall capacitance of every input, from a state in which the output stays still.
+fn capacitance(benches: &[Bench], totals: &mut Totals) -> Result<Vec<Vec<PinCapacitance>>, String> {
+    // Try every case of the cell as a starting state, both start levels of the pin
+    let mut jobs = Vec::new();
+    let mut keys = Vec::new();
+    for (bench_index, bench) in benches.iter().enumerate() {
+        let output = bench.harness.outputs.first().ok_or_else(|| format!("{} has no output", bench.cell.name))?;
+        for pin in &bench.harness.inputs {
+            for arc in bench.cell.arcs.iter().filter(|arc| is_delay_arc(arc)) {
+                for case in &arc.cases {
+                    let level = case.inputs.get(pin).copied().ok_or_else(|| format!("{}: a case lacks input {}", bench.cell.name, pin))?;
+                    let output_level = case.output_edge.start_level();
+                    jobs.push(bench.capacitance_job(jobs.len() as u64, pin, case, level, output, output_level)?);
+                    keys.push((bench_index, pin.clone()));
+                }
+            }
+        }
+    }
+    let results = simulate(jobs, "capacitance", totals)?;
+    let mut all = Vec::new();
+    for (bench_index, bench) in benches.iter().enumerate() {
+        let mut pins = Vec::new();
+        for pin in &bench.harness.inputs {
+            let quiet = keys
+                .iter()
+                .zip(&results)
+                .find(|((index, name), result)| *index == bench_index && name == pin && result.ok());
+            let Some((_, result)) = quiet else {
+                return Err(format!("{}: no state leaves the output still while {} moves", bench.cell.name, pin));
+            };
+            pins.push(charge_to_capacitance(pin, result, bench.thresholds.vdd)?);
+        }
+        all.push(pins);
+    }
+    Ok(all)
+}
+
+/// Capacitance from the source charge of a rising and a falling edge. ngspice
+/// gives a source's current flowing into its positive node from the circuit, so
+/// charging the pin reads negative on the rise.
+pub fn charge_to_capacitance(pin: &str, result: &JobResult, vdd: f64) -> Result<PinCapacitance, String> {
+    if !result.ok() || result.values.len() < 2 {
+        return Err(format!("{}: capacitance job failed", pin));
+    }
+    let (first, second) = (result.values[0], result.values[1]);
+    // The job ramps away from the start level first; a positive first charge means the pin fell first
+    let (rise, fall) = if first <= 0.0 { (-first, second) } else { (-second, first) };
+    if rise <= 0.0 || fall <= 0.0 {
+        return Err(format!("{}: charges {:e} and {:e} C do not fit one rising and one falling edge", pin, first, second));
+    }
+    Ok(PinCapacitance { pin: pin.to_string(), rise: rise / vdd, fall: fall / vdd })
+}
+
+/// Simulate every delay point of one cell, column by column along the load axis,
+/// so that each point's stop time comes from its neighbour at the next smaller load.
+fn tables(bench: &Bench, plan: &grid::CellPlan, totals: &mut Totals, failures: &mut Vec<String>) -> Result<(Vec<ArcTables>, Vec<LeftOut>), String> {
+    let cell = bench.cell;
+    let mut measured: Vec<Vec<Vec<Vec<Option<(f64, f64)>>>>> = plan
+        .arcs
+        .iter()
+        .map(|arc_plan| {
+            cell.arcs[arc_plan.arc]
+                .cases
+                .iter()
+                .map(|_| vec![vec![None; arc_plan.loads.len()]; arc_plan.slews.len()])
+                .collect()
+        })
+        .collect();
+    let mut stops: Vec<Vec<Vec<Vec<(f64, usize)>>>> = measured
+        .iter()
+        .map(|cases| cases.iter().map(|rows| rows.iter().map(|row| vec![(0.0, 0); row.len()]).collect()).collect())
+        .collect();
+    let columns = plan.arcs.iter().map(|arc_plan| arc_plan.loads.len()).max().unwrap_or(0);
+    let mut failed_arcs: Vec<usize> = Vec::new();
+
+    for column in 0..columns {
+        let mut pending: Vec<Point> = Vec::new();
+        for (plan_index, arc_plan) in plan.arcs.iter().enumerate() {
+            if column >= arc_plan.loads.len() {
+                continue;
+            }
+            let arc = &cell.arcs[arc_plan.arc];
+            for (case_index, case) in arc.cases.iter().enumerate() {
+                for (slew_index, &slew) in arc_plan.slews.iter().enumerate() {
+                    let load = arc_plan.loads[column];
+                    let neighbour = (column > 0)
+                        .then(|| measured[plan_index][case_index][slew_index][column - 1])
+                        .flatten()
+                        .map(|(delay, transition)| (delay, transition, arc_plan.loads[column - 1]));
+                    let length = bench.thresholds.ramp_length(slew, case.related_edge);
+                    pending.push(Point { arc: arc_plan.arc, case: case_index, slew, load, stop: stop_time(length, neighbour, load), tries: 0 });
+                }
+            }
+        }
+        let label = format!("{} load {} of {}", cell.name, column + 1, columns);
+        let outcomes = run_points(bench, pending.clone(), &label, totals)?;
+        for (point, outcome) in pending.iter().zip(outcomes) {
+            let plan_index = plan.arcs.iter().position(|arc_plan| arc_plan.arc == point.arc).unwrap();
+            let slew_index = plan.arcs[plan_index].slews.iter().position(|&slew| slew == point.slew).unwrap();
+            match outcome {
+                Ok((delay, transition, stop, tries)) => {
+                    measured[plan_index][point.case][slew_index][column] = Some((delay, transition));
+                    stops[plan_index][point.case][slew_index][column] = (stop, tries);
+                }
+                Err(message) => {
+                    failures.push(message);
+                    if !failed_arcs.contains(&plan_index) {
+                        failed_arcs.push(plan_index);
+                    }
+                }
+            }
+        }
+    }
+
+    // Assemble the slowest case of each output edge
+    let mut arcs = Vec::new();
+    let mut left_out = Vec::new();
+    for (plan_index, arc_plan) in plan.arcs.iter().enumerate() {
+        let arc = &cell.arcs[arc_plan.arc];
+        if failed_arcs.contains(&plan_index) {
+            left_out.push(LeftOut {
+                item: arc_item(&arc.related_pin, &arc.pin, &arc.timing_type),
+                reason: "a point failed to simulate".into(),
+            });
+            continue;
+        }
+        let mut tables = ArcTables {
+            related_pin: arc.related_pin.clone(),
+            pin: arc.pin.clone(),
+            timing_type: arc.timing_type.clone(),
+            timing_sense: arc.timing_sense.clone(),
+            when: arc.when.clone(),
+            ..Default::default()
+        };
+        for edge in [Edge::Rise, Edge::Fall] {
+            let cases: Vec<usize> = (0..arc.cases.len()).filter(|&index| arc.cases[index].output_edge == edge).collect();
+            if cases.is_empty() {
+                continue;
+            }
+            let pick = |which: usize| -> Table {
+                let values = (0..arc_plan.slews.len())
+                    .map(|slew_index| {
+                        (0..arc_plan.loads.len())
+                            .map(|load_index| {
+                                slowest(cases.iter().map(|&case| {
+                                    let pair = measured[plan_index][case][slew_index][load_index].unwrap();
+                                    if which == 0 { pair.0 } else { pair.1 }
+                                }))
+                            })
+                            .collect()
+                    })
+                    .collect();
+                Table { index_1: arc_plan.slews.clone(), index_2: arc_plan.loads.clone(), values }
+            };
+            match edge {
+                Edge::Rise => {
+                    tables.cell_rise = Some(pick(0));
+                    tables.rise_transition = Some(pick(1));
+                }
+                Edge::Fall => {
+                    tables.cell_fall = Some(pick(0));
+                    tables.fall_transition = Some(pick(1));
+                }
+            }
+            // Report the slowest corner's stop time and reruns
+            let (last_slew, last_load) = (arc_plan.slews.len() - 1, arc_plan.loads.len() - 1);
+            for &case in &cases {
+                let (stop, tries) = stops[plan_index][case][last_slew][last_load];
+                let (delay, transition) = measured[plan_index][case][last_slew][last_load].unwrap();
+                println!(
+                    "characterise: {} {}->{} {} case {} at ({:.3} ns, {:.4} pF): delay {:.1} ps, transition {:.1} ps, stop {:.2} ns, {} reruns",
+                    cell.name,
+                    arc.related_pin,
+                    arc.pin,
+                    edge.name(),
+                    case,
+                    arc_plan.slews[last_slew] * 1e9,
+                    arc_plan.loads[last_load] * 1e12,
+                    delay * 1e12,
+                    transition * 1e12,
+                    stop * 1e9,
+                    tries
+                );
+            }
+        }
+        arcs.push(tables);
+    }
+    Ok((arcs, left_out))
+}
+
+/// Simulate delay points, rerunning a missed crossing with its stop time doubled,
+/// at most RERUNS times. Each point gives its delay, transition, last stop time
+/// and reruns, or a message that names it.
+pub fn run_points(bench: &Bench, points: Vec<Point>, label: &str, totals: &mut Totals) -> Result<Vec<Result<(f64, f64, f64, usize), String>>, String> {
+    let cell = bench.cell;
+    let mut outcomes: Vec<Option<Result<(f64, f64, f64, usize), String>>> = vec![None; points.len()];
+    let mut pending: Vec<(usize, Point)> = points.into_iter().enumerate().collect();
+    while !pending.is_empty() {
+        let mut jobs = Vec::new();
+        for (index, (_, point)) in pending.iter().enumerate() {
+            let arc = &cell.arcs[point.arc];
+            jobs.push(bench.delay_job(index as u64, arc, &arc.cases[point.case], &arc.pin, point.slew, point.load, point.stop)?);
+        }
+        let results = simulate(jobs, label, totals)?;
+        let mut again = Vec::new();
+        for ((slot, point), result) in pending.into_iter().zip(results) {
+            if result.ok() {
+                outcomes[slot] = Some(Ok((result.values[0], result.values[1], point.stop, point.tries)));
+            } else if result.failure == Some(JobFailure::Missed) && point.tries < RERUNS {
+                again.push((slot, Point { stop: point.stop * 2.0, tries: point.tries + 1, ..point }));
+            } else {
+                let arc = &cell.arcs[point.arc];
+                outcomes[slot] = Some(Err(format!(
+                    "{} {}->{} {} case {} at slew {:.4} ns, load {:.5} pF, stop {:.2} ns after {} reruns: {}",
+                    cell.name,
+                    arc.related_pin,
+                    arc.pin,
+                    arc.timing_type,
+                    point.case,
+                    point.slew * 1e9,
+                    point.load * 1e12,
+                    point.stop * 1e9,
+                    point.tries,
+                    result.message.unwrap_or_default()
+                )));
+            }
+        }
+        pending = again;
+    }
+    Ok(outcomes.into_iter().map(|outcome| outcome.unwrap()).collect())
+}
+
+/// The largest of the values: a table holds the slowest case that its `when` allows.
+pub fn slowest(values: impl Iterator<Item = f64>) -> f64 {
+    values.fold(f64::NEG_INFINITY, f64::max)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn slowest_picks_the_largest_in_either_order() {
+        println!("tables: slowest of two unequal delays, both orders");
+        assert_eq!(slowest([210e-12, 230e-12].into_iter()), 230e-12);
+        assert_eq!(slowest([230e-12, 210e-12].into_iter()), 230e-12);
+    }
+
+    fn result(values: Vec<f64>) -> JobResult {
+        JobResult { values, ..Default::default() }
+    }
+
+    #[test]
+    fn capacitance_from_charges_of_either_first_edge() {
+        println!("capacitance: 3.6 fC and 3.24 fC over 1.8 V, rise first and fall first");
+        let rise_first = charge_to_capacitance("CLK", &result(vec![-3.6e-15, 3.24e-15]), 1.8).unwrap();
+        assert!((rise_first.rise - 2.0e-15).abs() < 1e-21 && (rise_first.fall - 1.8e-15).abs() < 1e-21);
+        let fall_first = charge_to_capacitance("CLK", &result(vec![3.24e-15, -3.6e-15]), 1.8).unwrap();
+        assert_eq!(rise_first, fall_first);
+    }
+
+    #[test]
+    fn capacitance_fails_on_charges_of_one_sign_or_a_failed_job() {
+        println!("capacitance: two charges of one sign, and a failed job, fail");
+        assert!(charge_to_capacitance("D", &result(vec![-3.6e-15, -3.2e-15]), 1.8).is_err());
+        assert!(charge_to_capacitance("D", &result(vec![]), 1.8).is_err());
+        let mut failed = result(vec![-3.6e-15, 3.2e-15]);
+        failed.failure = Some(JobFailure::Error);
+        assert!(charge_to_capacitance("D", &failed, 1.8).is_err());
+    }
 }

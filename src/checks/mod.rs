@@ -1,8 +1,15 @@
 // The project's own checks
 
-use crate::Outcome;
+pub mod interpolate;
+pub mod pending;
+pub mod unseen;
+
+use crate::{Failure, Outcome};
 
 pub fn command(name: &str, corner: &str) -> Outcome {
-    let _ = corner;
-    Err(crate::Failure::new(format!("unknown check {}", name)))
+    match name {
+        "unseen" => unseen::command(crate::kit::corner(corner)?),
+        "pending" => pending::command(),
+        _ => Err(Failure::new(format!("unknown check {} (known: unseen, pending)", name))),
+    }
 }

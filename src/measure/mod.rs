@@ -74,6 +74,8 @@ pub enum Measure {
     },
     /// value at the last time point; fails unless within 10% of the supply of `level`
     Settles { vector: String, level: u8 },
+    /// largest distance from `level` over the whole transient; fails past 10% of the supply
+    Quiet { vector: String, level: u8 },
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -262,6 +264,19 @@ pub fn evaluate(measures: &[Measure], waves: &Waveforms, thresholds: &Thresholds
                     )))
                 }
             }
+            Measure::Quiet { vector, level } => {
+                let values = waves.get(vector)?;
+                let target = *level as f64 * thresholds.vdd;
+                let worst = values.iter().map(|value| (value - target).abs()).fold(0.0, f64::max);
+                if worst <= 0.1 * thresholds.vdd {
+                    Ok(worst)
+                } else {
+                    Err(MeasureError::Invalid(format!(
+                        "{} moves {:.3} V away from {:.3} V",
+                        vector, worst, target
+                    )))
+                }
+            }
         })
         .collect()
 }
@@ -388,6 +403,17 @@ mod tests {
         assert!(matches!(evaluate(&measure, &nan, &sky130_thresholds()), Err(MeasureError::Invalid(_))));
         let good = waves(&[("v(q)", values)], time);
         assert!(evaluate(&measure, &good, &sky130_thresholds()).is_ok());
+    }
+
+    #[test]
+    fn quiet_just_inside_and_just_past_ten_percent() {
+        println!("quiet: a 0.17 V blip on a low output passes, 0.19 V fails");
+        let time = vec![0.0, 1e-9, 2e-9];
+        let measure = vec![Measure::Quiet { vector: "v(q)".into(), level: 0 }];
+        let inside = waves(&[("v(q)", vec![0.0, 0.17, 0.0])], time.clone());
+        assert!(evaluate(&measure, &inside, &sky130_thresholds()).is_ok());
+        let outside = waves(&[("v(q)", vec![0.0, 0.19, 0.0])], time);
+        assert!(evaluate(&measure, &outside, &sky130_thresholds()).is_err());
     }
 
     #[test]

@@ -1,0 +1,24 @@
+* uxar harness: {cell} at {corner}
+.lib "{models}" {section}
+.include "{netlist}"
+.option scale=1e-6 gmin=1e-15
+.temp {temp}
+
+* rails
+{rails}
+
+* inputs, each a PWL that the jobs alter
+{inputs}
+
+* cell under test
+Xdut {ports} {cell}
+
+* output loads, each with its own zero-volt source
+{loads}
+
+* storage nets, forced to their job's level until 20 ps
+{init}
+Vuxar_release uxar_release 0 PWL(0 1 10p 1 20p 0)
+.model uxar_init sw vt=0.5 vh=0.1 ron=10 roff=1e12
+
+.end

@@ -1,0 +1,122 @@
+// Table grids
+
+use crate::cell::{Arc, Cell, Edge};
+use crate::characterise::plan::is_delay_arc;
+use crate::kit::Corner;
+use crate::measure::Thresholds;
+use serde::Deserialize;
+use std::path::PathBuf;
+
+/// Breakpoints added to one arc's shipped grid, in library units (ns, pF).
+#[derive(Deserialize, Clone, Debug)]
+pub struct Extra {
+    pub cell: String,
+    pub related_pin: String,
+    pub pin: String,
+    pub timing_type: String,
+    #[serde(default)]
+    pub slews_ns: Vec<f64>,
+    #[serde(default)]
+    pub loads_pf: Vec<f64>,
+}
+
+#[derive(Deserialize, Clone, Debug, Default)]
+pub struct Grids {
+    pub extra: Vec<Extra>,
+    #[serde(skip)]
+    shipped: Option<PathBuf>,
+}
+
+pub fn grids_path(corner: &Corner) -> PathBuf {
+    PathBuf::from("grids").join(format!("{}.json", corner.name))
+}
+
+pub fn thresholds(corner: &Corner) -> Result<Thresholds, String> {
+    let header = crate::liberty::header::Header::read(&crate::kit::shipped_liberty(corner)?)?;
+    Ok(header.thresholds())
+}
+
+impl Grids {
+    pub fn load(corner: &Corner) -> Result<Grids, String> {
+        let path = grids_path(corner);
+        let text = std::fs::read_to_string(&path).map_err(|error| format!("cannot read {}: {}", path.display(), error))?;
+        let mut grids: Grids = serde_json::from_str(&text).map_err(|error| format!("{}: {}", path.display(), error))?;
+        for extra in &grids.extra {
+            if extra.slews_ns.iter().chain(&extra.loads_pf).any(|value| !value.is_finite() || *value <= 0.0) {
+                return Err(format!("{}: {} {}->{} has a breakpoint that is not a positive number", path.display(), extra.cell, extra.related_pin, extra.pin));
+            }
+        }
+        grids.shipped = Some(crate::kit::shipped_liberty(corner)?);
+        Ok(grids)
+    }
+
+    /// Slew and load axes of an arc, in seconds and farads: the shipped
+    /// breakpoints of its table with any added points merged in.
+    pub fn axes(&self, cell: &Cell, arc: &Arc, _corner: &Corner) -> Result<(Vec<f64>, Vec<f64>), String> {
+        let shipped = self.shipped.as_ref().ok_or("grids were not loaded")?;
+        let table = if arc.cases.iter().any(|case| case.output_edge == Edge::Rise) { "cell_rise" } else { "cell_fall" };
+        let (mut slews, mut loads) =
+            crate::liberty::header::shipped_breakpoints(shipped, &cell.name, &arc.pin, &arc.related_pin, &arc.timing_type, table)?;
+        for extra in &self.extra {
+            if extra.cell == cell.name && extra.related_pin == arc.related_pin && extra.pin == arc.pin && extra.timing_type == arc.timing_type {
+                slews.extend(extra.slews_ns.iter().map(|value| value * 1e-9));
+                loads.extend(extra.loads_pf.iter().map(|value| value * 1e-12));
+            }
+        }
+        Ok((merge(slews), merge(loads)))
+    }
+}
+
+/// Sorted breakpoints with near-duplicates (within 0.1%) dropped.
+pub fn merge(mut values: Vec<f64>) -> Vec<f64> {
+    values.sort_by(|a, b| a.partial_cmp(b).unwrap());
+    let mut merged: Vec<f64> = Vec::new();
+    for value in values {
+        if merged.last().is_none_or(|last| (value - last).abs() > 1e-3 * value.abs()) {
+            merged.push(value);
+        }
+    }
+    merged
+}
+
+pub struct ArcPlan {
+    pub arc: usize,
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+    pub cases: usize,
+}
+
+pub struct CellPlan {
+    pub arcs: Vec<ArcPlan>,
+}
+
+impl CellPlan {
+    pub fn transients(&self) -> usize {
+        self.arcs.iter().map(|arc| arc.cases * arc.slews.len() * arc.loads.len()).sum()
+    }
+}
+
+/// Every confirmed delay arc of a cell with its grid.
+pub fn plan_cell(cell: &Cell, corner: &Corner, grids: &Grids) -> Result<CellPlan, String> {
+    let mut arcs = Vec::new();
+    for (index, arc) in cell.arcs.iter().enumerate() {
+        if !is_delay_arc(arc) || arc.confirmed != Some(true) {
+            continue;
+        }
+        let (slews, loads) = grids.axes(cell, arc, corner)?;
+        arcs.push(ArcPlan { arc: index, slews, loads, cases: arc.cases.len() });
+    }
+    Ok(CellPlan { arcs })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn merge_sorts_and_drops_near_duplicates() {
+        println!("grid: merged breakpoints");
+        let merged = merge(vec![1.5e-9, 0.01e-9, 1.0e-9, 1.5e-9 * (1.0 + 1e-5), 0.65e-9]);
+        assert_eq!(merged, vec![0.01e-9, 0.65e-9, 1.0e-9, 1.5e-9]);
+    }
+}

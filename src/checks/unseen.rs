@@ -1,0 +1,353 @@
+// Unseen-point check
+
+use crate::cell::{Cell, Edge};
+use crate::characterise::plan::{stop_time, Point};
+use crate::characterise::results::Table;
+use crate::characterise::{benches, cell_path, run_points, Totals};
+use crate::checks::interpolate::bilinear;
+use crate::kit::Corner;
+use serde::{Deserialize, Serialize};
+use std::path::{Path, PathBuf};
+
+/// The specification's bound between grid points: 5% or 2 ps, whichever is larger.
+pub const BOUND_PCT: f64 = 5.0;
+pub const BOUND_PS: f64 = 2.0;
+
+#[derive(Serialize, Deserialize, Clone, Debug, PartialEq)]
+pub struct TableVerdict {
+    pub cell: String,
+    pub related_pin: String,
+    pub pin: String,
+    pub timing_type: String,
+    pub table: String,
+    pub points: usize,
+    pub worst_pct: f64,
+    pub worst_ps: f64,
+    pub passes: bool,
+}
+
+#[derive(Serialize, Deserialize, Clone, Debug)]
+pub struct Verdict {
+    pub corner: String,
+    pub complete: bool,
+    pub tables: Vec<TableVerdict>,
+}
+
+/// Error of one interpolated value against its direct run, in ps and in percent.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct PointError {
+    pub ps: f64,
+    pub pct: f64,
+}
+
+impl PointError {
+    pub fn new(interpolated: f64, direct: f64) -> PointError {
+        let ps = (interpolated - direct).abs() * 1e12;
+        let pct = if direct != 0.0 { 100.0 * (interpolated - direct).abs() / direct.abs() } else { f64::INFINITY };
+        PointError { ps, pct }
+    }
+
+    pub fn passes(&self) -> bool {
+        self.pct <= BOUND_PCT || self.ps <= BOUND_PS
+    }
+}
+
+/// The worst point of a table: a failing point before a passing one, then the
+/// larger error in percent. Empty input is an error, never a pass.
+pub fn worst(errors: &[PointError]) -> Result<PointError, String> {
+    let mut iter = errors.iter().copied();
+    let first = iter.next().ok_or("a table has no unseen point")?;
+    Ok(iter.fold(first, |worst, error| {
+        let rank = |item: &PointError| (!item.passes(), item.pct);
+        if rank(&error) > rank(&worst) { error } else { worst }
+    }))
+}
+
+/// Off-grid points of a table: the middle of the first, a central and the last
+/// interval, both axes off the grid at each.
+pub fn unseen_points(index_1: &[f64], index_2: &[f64]) -> Vec<(f64, f64)> {
+    let middle = |index: &[f64], interval: usize| 0.5 * (index[interval] + index[interval + 1]);
+    let intervals = |index: &[f64]| {
+        let last = index.len() - 2;
+        let mut picks = vec![0, last / 2, last];
+        picks.dedup();
+        picks
+    };
+    let (first_axis, second_axis) = (intervals(index_1), intervals(index_2));
+    first_axis
+        .iter()
+        .zip(&second_axis)
+        .map(|(&i, &j)| (middle(index_1, i), middle(index_2, j)))
+        .collect()
+}
+
+/// A written timing group with its tables in seconds and farads.
+#[derive(Clone, Debug)]
+pub struct WrittenArc {
+    pub cell: String,
+    pub related_pin: String,
+    pub pin: String,
+    pub timing_type: String,
+    pub tables: Vec<(String, Table)>,
+}
+
+pub fn verdict_path(corner: &str) -> PathBuf {
+    PathBuf::from("build/checks/unseen").join(format!("{}.json", corner))
+}
+
+pub fn library_path(corner: &str) -> PathBuf {
+    PathBuf::from("build/lib").join(corner).join(format!("uxar_{}.lib", corner))
+}
+
+/// Pending key of an arc that is left out of the library.
+pub fn arc_key(cell: &str, corner: &str, related_pin: &str, pin: &str, timing_type: &str) -> String {
+    format!("arc:{}/{}/{}/{}/{}", cell, corner, related_pin, pin, timing_type)
+}
+
+pub fn run(corner: &Corner) -> Result<Verdict, String> {
+    let library = library_path(corner.name);
+    let written = crate::checks::written_tables(&library)?;
+    if written.is_empty() {
+        return Err(format!("{} holds no timing table", library.display()));
+    }
+    let mut names: Vec<String> = written.iter().map(|arc| arc.cell.clone()).collect();
+    names.dedup();
+    let mut cells = Vec::new();
+    for name in &names {
+        cells.push(Cell::load(&cell_path(name))?);
+    }
+    let benches = benches(&cells, corner)?;
+    let mut totals = Totals::default();
+    let mut verdicts = Vec::new();
+
+    for bench in &benches {
+        let cell = bench.cell;
+        let mut points = Vec::new();
+        let mut keys = Vec::new();
+
+        // Plan every case at every unseen point of each delay table
+        for (written_index, arc_tables) in written.iter().enumerate().filter(|(_, arc)| arc.cell == cell.name) {
+            let arc_index = cell
+                .arcs
+                .iter()
+                .position(|arc| arc.related_pin == arc_tables.related_pin && arc.pin == arc_tables.pin && arc.timing_type == arc_tables.timing_type)
+                .ok_or_else(|| format!("{}: written arc {}->{} {} is not in the discovered cell", cell.name, arc_tables.related_pin, arc_tables.pin, arc_tables.timing_type))?;
+            let arc = &cell.arcs[arc_index];
+            for edge in [Edge::Rise, Edge::Fall] {
+                let (delay_name, transition_name) = match edge {
+                    Edge::Rise => ("cell_rise", "rise_transition"),
+                    Edge::Fall => ("cell_fall", "fall_transition"),
+                };
+                let Some(delay) = table(arc_tables, delay_name) else { continue };
+                let transition = table(arc_tables, transition_name)
+                    .ok_or_else(|| format!("{}: {} has no {}", cell.name, delay_name, transition_name))?;
+                for (point_index, (slew, load)) in unseen_points(&delay.index_1, &delay.index_2).into_iter().enumerate() {
+                    let expected_delay = bilinear(&delay.index_1, &delay.index_2, &delay.values, slew, load)?;
+                    let expected_transition = bilinear(&transition.index_1, &transition.index_2, &transition.values, slew, load)?;
+                    for (case_index, case) in arc.cases.iter().enumerate().filter(|(_, case)| case.output_edge == edge) {
+                        let length = bench.thresholds.ramp_length(slew, case.related_edge);
+                        let stop = stop_time(length, Some((expected_delay, expected_transition, load)), load);
+                        points.push(Point { arc: arc_index, case: case_index, slew, load, stop, tries: 0 });
+                        keys.push((written_index, edge, point_index, expected_delay, expected_transition));
+                    }
+                }
+            }
+        }
+        let outcomes = run_points(bench, points, &format!("unseen {}", cell.name), &mut totals)?;
+
+        // Take the slowest case at each point and compare
+        let mut failures = Vec::new();
+        let mut direct: std::collections::BTreeMap<(usize, Edge, usize), (f64, f64, f64, f64)> = Default::default();
+        for ((written_index, edge, point_index, expected_delay, expected_transition), outcome) in keys.into_iter().zip(outcomes) {
+            match outcome {
+                Ok((delay, transition, _, _)) => {
+                    let entry = direct
+                        .entry((written_index, edge, point_index))
+                        .or_insert((f64::NEG_INFINITY, f64::NEG_INFINITY, expected_delay, expected_transition));
+                    entry.0 = entry.0.max(delay);
+                    entry.1 = entry.1.max(transition);
+                }
+                Err(message) => failures.push(message),
+            }
+        }
+        if !failures.is_empty() {
+            return Err(format!("the unseen check could not run: {}", failures.join("; ")));
+        }
+        for (written_index, arc_tables) in written.iter().enumerate().filter(|(_, arc)| arc.cell == cell.name) {
+            for edge in [Edge::Rise, Edge::Fall] {
+                let (delay_name, transition_name) = match edge {
+                    Edge::Rise => ("cell_rise", "rise_transition"),
+                    Edge::Fall => ("cell_fall", "fall_transition"),
+                };
+                let found: Vec<&(f64, f64, f64, f64)> = direct
+                    .iter()
+                    .filter(|((index, point_edge, _), _)| *index == written_index && *point_edge == edge)
+                    .map(|(_, value)| value)
+                    .collect();
+                if found.is_empty() {
+                    continue;
+                }
+                for (name, pick) in [(delay_name, 0usize), (transition_name, 1usize)] {
+                    let errors: Vec<PointError> = found
+                        .iter()
+                        .map(|&&(delay, transition, expected_delay, expected_transition)| {
+                            if pick == 0 { PointError::new(expected_delay, delay) } else { PointError::new(expected_transition, transition) }
+                        })
+                        .collect();
+                    let worst_error = worst(&errors)?;
+                    verdicts.push(TableVerdict {
+                        cell: cell.name.clone(),
+                        related_pin: arc_tables.related_pin.clone(),
+                        pin: arc_tables.pin.clone(),
+                        timing_type: arc_tables.timing_type.clone(),
+                        table: name.to_string(),
+                        points: errors.len(),
+                        worst_pct: worst_error.pct,
+                        worst_ps: worst_error.ps,
+                        passes: errors.iter().all(PointError::passes),
+                    });
+                }
+            }
+        }
+    }
+    println!(
+        "unseen: {} transients, {} model loads, {:.1} s of ngspice analysis",
+        totals.transients, totals.loads, totals.analysis_seconds
+    );
+    Ok(Verdict { corner: corner.name.to_string(), complete: true, tables: verdicts })
+}
+
+fn table<'a>(arc: &'a WrittenArc, name: &str) -> Option<&'a Table> {
+    arc.tables.iter().find(|(table_name, _)| table_name == name).map(|(_, table)| table)
+}
+
+/// Print the verdict, write it, and fail unless every missed arc is listed as pending.
+pub fn command(corner: &Corner) -> crate::Outcome {
+    let verdict = run(corner)?;
+    println!("{:<28} {:<22} {:<16} {:>6} {:>9} {:>9}  verdict", "cell", "arc", "table", "points", "worst %", "worst ps");
+    for table in &verdict.tables {
+        println!(
+            "{:<28} {:<22} {:<16} {:>6} {:>9.2} {:>9.2}  {}",
+            table.cell,
+            format!("{}->{} {}", table.related_pin, table.pin, table.timing_type),
+            table.table,
+            table.points,
+            table.worst_pct,
+            table.worst_ps,
+            if table.passes { "pass" } else { "MISS" }
+        );
+    }
+    let worst_pct = verdict.tables.iter().map(|table| table.worst_pct).fold(0.0, f64::max);
+    let worst_ps = verdict.tables.iter().map(|table| table.worst_ps).fold(0.0, f64::max);
+    println!("unseen: worst error {:.2}% and {:.2} ps over {} tables (bound {}% or {} ps)", worst_pct, worst_ps, verdict.tables.len(), BOUND_PCT, BOUND_PS);
+
+    let path = verdict_path(corner.name);
+    std::fs::create_dir_all(path.parent().unwrap()).map_err(|error| error.to_string())?;
+    std::fs::write(&path, serde_json::to_string_pretty(&verdict).map_err(|error| error.to_string())?)
+        .map_err(|error| format!("cannot write {}: {}", path.display(), error))?;
+
+    let pending = crate::checks::pending::Pending::load(Path::new(crate::checks::pending::PENDING))?;
+    let unlisted = unlisted_misses(&verdict, &pending);
+    for key in &unlisted {
+        eprintln!("unseen: {} missed its bound and is not listed in signoff/pending", key);
+    }
+    if unlisted.is_empty() {
+        Ok(())
+    } else {
+        Err(crate::Failure::new(format!("{} arcs missed the unseen-point bound without a pending row", unlisted.len())))
+    }
+}
+
+/// Keys of missed arcs that the pending list does not name.
+pub fn unlisted_misses(verdict: &Verdict, pending: &crate::checks::pending::Pending) -> Vec<String> {
+    let mut keys: Vec<String> = verdict
+        .tables
+        .iter()
+        .filter(|table| !table.passes)
+        .map(|table| arc_key(&table.cell, &verdict.corner, &table.related_pin, &table.pin, &table.timing_type))
+        .filter(|key| !pending.lists(key))
+        .collect();
+    keys.dedup();
+    keys
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn bound_just_inside_and_just_past_in_percent() {
+        println!("unseen: 4.99% and 5.01% of 200 ps");
+        assert!(PointError::new(209.98e-12, 200e-12).passes());
+        assert!(!PointError::new(210.02e-12, 200e-12).passes());
+    }
+
+    #[test]
+    fn bound_just_inside_and_just_past_in_picoseconds() {
+        println!("unseen: 1.99 ps and 2.01 ps on 20 ps (about 10%)");
+        assert!(PointError::new(21.99e-12, 20e-12).passes());
+        assert!(!PointError::new(22.01e-12, 20e-12).passes());
+        assert!(!PointError::new(17.99e-12, 20e-12).passes());
+    }
+
+    #[test]
+    fn worst_picks_the_same_point_in_either_order() {
+        println!("unseen: worst of two unequal errors, both orders");
+        let small = PointError::new(101e-12, 100e-12);
+        let large = PointError::new(103e-12, 100e-12);
+        assert_eq!(worst(&[small, large]).unwrap(), large);
+        assert_eq!(worst(&[large, small]).unwrap(), large);
+    }
+
+    #[test]
+    fn worst_prefers_a_failing_point_to_a_larger_percentage() {
+        println!("unseen: a 5.5 ps miss at 5.5% outranks an 8% pass of 1.6 ps");
+        let passing = PointError::new(21.6e-12, 20e-12);
+        let failing = PointError::new(105.5e-12, 100e-12);
+        assert!(passing.passes() && !failing.passes() && passing.pct > failing.pct);
+        assert_eq!(worst(&[passing, failing]).unwrap(), failing);
+        assert_eq!(worst(&[failing, passing]).unwrap(), failing);
+    }
+
+    #[test]
+    fn no_points_is_an_error() {
+        println!("unseen: a table with no point fails");
+        assert!(worst(&[]).is_err());
+    }
+
+    #[test]
+    fn points_cover_first_middle_and_last_intervals() {
+        println!("unseen: points off the grid in both axes, last interval included");
+        let slews = [0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5];
+        let loads = [0.0005, 0.0013, 0.0035, 0.0094, 0.0248, 0.0659, 0.1749];
+        let points = unseen_points(&slews, &loads);
+        assert_eq!(points.len(), 3);
+        for (slew, load) in &points {
+            assert!(!slews.contains(slew) && !loads.contains(load));
+        }
+        assert_eq!(points[2], (0.5 * (0.651 + 1.5), 0.5 * (0.0659 + 0.1749)));
+    }
+
+    #[test]
+    fn a_miss_must_be_listed() {
+        println!("unseen: a missed arc without a pending row is reported");
+        let table = |passes| TableVerdict {
+            cell: "sky130_fd_sc_hd__dlxtp_1".into(),
+            related_pin: "D".into(),
+            pin: "Q".into(),
+            timing_type: "combinational".into(),
+            table: "cell_rise".into(),
+            points: 3,
+            worst_pct: 6.0,
+            worst_ps: 9.0,
+            passes,
+        };
+        let verdict = Verdict { corner: "tt".into(), complete: true, tables: vec![table(false)] };
+        let empty = crate::checks::pending::Pending::parse("").unwrap();
+        assert_eq!(unlisted_misses(&verdict, &empty), ["arc:sky130_fd_sc_hd__dlxtp_1/tt/D/Q/combinational"]);
+        let listed = crate::checks::pending::Pending::parse("arc:sky130_fd_sc_hd__dlxtp_1/tt/D/Q/combinational   unseen 6.0% (9.0 ps)\n").unwrap();
+        assert!(unlisted_misses(&verdict, &listed).is_empty());
+        let passing = Verdict { corner: "tt".into(), complete: true, tables: vec![table(true)] };
+        assert!(unlisted_misses(&passing, &empty).is_empty());
+    }
+}
