@@ -1,5 +1,7 @@
 // Cell discovery
 
+pub mod findings;
+
 use crate::Outcome;
 use std::path::Path;
 

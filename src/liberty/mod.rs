@@ -1,8 +1,135 @@
 // Liberty parser, header reader and writer
 
+pub mod function;
+pub mod header;
+pub mod parser;
+pub mod writer;
+
+use crate::cell::Cell;
+use crate::characterise::results::{CellResults, LeftOut};
+use crate::kit;
 use crate::Outcome;
+use serde::Deserialize;
+use std::path::{Path, PathBuf};
+
+/// Verdict of the unseen-point check on one table.
+#[derive(Deserialize, Clone, Debug)]
+pub struct VerdictTable {
+    pub cell: String,
+    pub related_pin: String,
+    pub pin: String,
+    pub timing_type: String,
+    pub table: String,
+    pub points: usize,
+    pub worst_pct: f64,
+    pub worst_ps: f64,
+    pub passes: bool,
+}
+
+#[derive(Deserialize, Clone, Debug)]
+pub struct Verdict {
+    pub corner: String,
+    pub complete: bool,
+    pub tables: Vec<VerdictTable>,
+}
+
+pub fn read_verdict(path: &Path, corner: &str) -> Result<Verdict, String> {
+    let text = std::fs::read_to_string(path).map_err(|error| format!("cannot read {}: {}", path.display(), error))?;
+    let verdict: Verdict = serde_json::from_str(&text).map_err(|error| format!("{}: {}", path.display(), error))?;
+    if verdict.corner != corner {
+        return Err(format!("{} is the verdict of corner {}, not {}", path.display(), verdict.corner, corner));
+    }
+    for table in &verdict.tables {
+        if !table.worst_pct.is_finite() || !table.worst_ps.is_finite() {
+            return Err(format!("{}: {} {} has a non-finite error", path.display(), table.cell, table.table));
+        }
+    }
+    Ok(verdict)
+}
+
+/// Turn every failed table of a verdict into a left-out arc of its cell.
+pub fn apply_verdict(verdict: &Verdict, cells: &mut [(Cell, CellResults)]) -> Vec<String> {
+    let mut notes = Vec::new();
+    if !verdict.complete {
+        notes.push(format!("the unseen check of {} did not cover every table", verdict.corner));
+    }
+    for table in verdict.tables.iter().filter(|table| !table.passes) {
+        let Some((_, results)) = cells.iter_mut().find(|(cell, _)| cell.name == table.cell) else {
+            notes.push(format!("the unseen verdict names {}, which has no results here", table.cell));
+            continue;
+        };
+        results.left_out.push(LeftOut {
+            item: writer::arc_item(&table.related_pin, &table.pin, &table.timing_type),
+            reason: format!(
+                "unseen check: {} off by {:.2}% ({:.2} ps) at worst over {} points",
+                table.table, table.worst_pct, table.worst_ps, table.points
+            ),
+        });
+    }
+    notes
+}
 
 pub fn command(corner: &str) -> Outcome {
-    let _ = corner;
-    Err(crate::Failure::new("the Liberty writer is not built"))
+    run(Path::new(""), corner)?;
+    Ok(())
+}
+
+/// Write build/lib/CORNER/uxar_CORNER.lib under `root` and return its path.
+pub fn run(root: &Path, corner_name: &str) -> Result<PathBuf, String> {
+    let corner = kit::corner(corner_name)?;
+    let build = root.join("build");
+
+    // read the cells and their results
+    let cells_folder = build.join("cells");
+    let mut cell_files: Vec<PathBuf> = std::fs::read_dir(&cells_folder)
+        .map_err(|error| format!("cannot read {}: {}", cells_folder.display(), error))?
+        .filter_map(|entry| entry.ok().map(|entry| entry.path()))
+        .filter(|path| path.extension().is_some_and(|extension| extension == "json"))
+        .collect();
+    cell_files.sort();
+    let mut cells = Vec::new();
+    for path in &cell_files {
+        let cell = Cell::load(path)?;
+        let results_path = build.join("results").join(corner.name).join(format!("{}.json", cell.name));
+        if !results_path.exists() {
+            println!("skipped {}: no results at {}", cell.name, results_path.display());
+            continue;
+        }
+        let results = CellResults::load(&results_path)?;
+        cells.push((cell, results));
+    }
+    if cells.is_empty() {
+        return Err(format!("no cell in {} has results for corner {}", cells_folder.display(), corner.name));
+    }
+
+    // leave out the arcs that failed the unseen check
+    let verdict_path = build.join("checks/unseen").join(format!("{}.json", corner.name));
+    if verdict_path.exists() {
+        let verdict = read_verdict(&verdict_path, corner.name)?;
+        for note in apply_verdict(&verdict, &mut cells) {
+            println!("{}", note);
+        }
+    } else {
+        println!("no unseen check verdict at {}", verdict_path.display());
+    }
+
+    let shipped = kit::shipped_liberty(corner)?;
+    let header = header::Header::read(&shipped)?;
+    let written = writer::write(&header, corner.name, &cells, &kit::lef()?)?;
+    for note in &written.notes {
+        println!("{}", note);
+    }
+
+    let folder = build.join("lib").join(corner.name);
+    std::fs::create_dir_all(&folder).map_err(|error| format!("cannot create {}: {}", folder.display(), error))?;
+    let path = folder.join(format!("{}.lib", writer::library_name(corner.name)));
+    std::fs::write(&path, &written.text).map_err(|error| format!("cannot write {}: {}", path.display(), error))?;
+    for cell in &written.cells {
+        println!("wrote cell {}", cell);
+    }
+    for arc in &written.arcs {
+        println!("wrote arc {}", arc);
+    }
+    println!("wrote {} ({} cells, {} arcs)", path.display(), written.cells.len(), written.arcs.len());
+    Ok(path)
 }

@@ -1,0 +1,505 @@
+// Liberty writer
+
+use super::header::Header;
+use crate::cell::{Cell, Direction};
+use crate::characterise::results::{ArcTables, CellResults, Table};
+use std::collections::{BTreeSet, HashMap};
+use std::fmt::Write as _;
+use std::path::Path;
+
+/// A written library with what went into it and what was left out.
+#[derive(Clone, Debug, Default)]
+pub struct Written {
+    pub text: String,
+    pub cells: Vec<String>,
+    /// "CELL R->P TYPE", one for each timing group written
+    pub arcs: Vec<String>,
+    /// one line for each cell or arc left out, with its reason
+    pub notes: Vec<String>,
+}
+
+pub fn library_name(corner: &str) -> String {
+    format!("uxar_{}", corner)
+}
+
+/// Item name under which an arc is left out.
+pub fn arc_item(related_pin: &str, pin: &str, timing_type: &str) -> String {
+    format!("arc {}->{} {}", related_pin, pin, timing_type)
+}
+
+/// A number with at least eight significant digits, in plain notation where that is short.
+pub fn number(value: f64) -> String {
+    if value == 0.0 {
+        return "0".into();
+    }
+    let magnitude = value.abs().log10().floor() as i32;
+    if !(-4..=6).contains(&magnitude) {
+        return format!("{:.7e}", value);
+    }
+    let decimals = (7 - magnitude).max(0) as usize;
+    let text = format!("{:.*}", decimals, value);
+    if text.contains('.') {
+        text.trim_end_matches('0').trim_end_matches('.').to_string()
+    } else {
+        text
+    }
+}
+
+/// Width times height of every MACRO of a LEF file, in square microns.
+pub fn macro_areas(lef: &Path) -> Result<HashMap<String, f64>, String> {
+    let text = std::fs::read_to_string(lef).map_err(|error| format!("cannot read {}: {}", lef.display(), error))?;
+    let mut areas = HashMap::new();
+    let mut current: Option<String> = None;
+    for (index, line) in text.lines().enumerate() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match words.as_slice() {
+            ["MACRO", name, ..] => current = Some(name.to_string()),
+            ["END", name, ..] if current.as_deref() == Some(*name) => current = None,
+            ["SIZE", width, "BY", height, ..] => {
+                let Some(name) = &current else { continue };
+                let parse = |text: &str| -> Result<f64, String> {
+                    text.trim_end_matches(';')
+                        .parse::<f64>()
+                        .map_err(|_| format!("{} line {}: SIZE '{}' is not a number", lef.display(), index + 1, text))
+                };
+                areas.insert(name.clone(), parse(width)? * parse(height)?);
+            }
+            _ => {}
+        }
+    }
+    Ok(areas)
+}
+
+struct Scale {
+    seconds: f64,
+    farads: f64,
+}
+
+/// Which arcs of a cell are written, read from its left-out entries.
+enum Plan {
+    Cell(String),
+    Arcs(Vec<(String, Option<String>, String)>),
+}
+
+fn plan(results: &CellResults) -> Result<Plan, String> {
+    let mut arcs = Vec::new();
+    for entry in &results.left_out {
+        if entry.item == "cell" {
+            return Ok(Plan::Cell(entry.reason.clone()));
+        }
+        let Some(rest) = entry.item.strip_prefix("arc ") else {
+            return Err(format!("{}: cannot leave out '{}': only a cell or an arc can be", results.cell, entry.item));
+        };
+        let (key, when) = match rest.split_once(" when ") {
+            Some((key, when)) => (key.to_string(), Some(when.to_string())),
+            None => (rest.to_string(), None),
+        };
+        arcs.push((key, when, entry.reason.clone()));
+    }
+    Ok(Plan::Arcs(arcs))
+}
+
+fn table_names(arc: &ArcTables) -> Vec<(&'static str, &Table)> {
+    [
+        ("cell_rise", &arc.cell_rise),
+        ("cell_fall", &arc.cell_fall),
+        ("rise_transition", &arc.rise_transition),
+        ("fall_transition", &arc.fall_transition),
+    ]
+    .into_iter()
+    .filter_map(|(name, table)| table.as_ref().map(|table| (name, table)))
+    .collect()
+}
+
+fn check_table(table: &Table, what: &str) -> Result<(), String> {
+    if table.index_1.is_empty() || table.index_2.is_empty() {
+        return Err(format!("{} has no breakpoints", what));
+    }
+    if table.values.len() != table.index_1.len() || table.values.iter().any(|row| row.len() != table.index_2.len()) {
+        return Err(format!(
+            "{} holds {} rows against {} by {} breakpoints",
+            what,
+            table.values.len(),
+            table.index_1.len(),
+            table.index_2.len()
+        ));
+    }
+    for (name, index) in [("index_1", &table.index_1), ("index_2", &table.index_2)] {
+        if index.iter().any(|value| !value.is_finite() || *value < 0.0) {
+            return Err(format!("{} {} has a negative or non-finite breakpoint", what, name));
+        }
+        if index.windows(2).any(|pair| pair[1] <= pair[0]) {
+            return Err(format!("{} {} does not rise strictly", what, name));
+        }
+    }
+    if table.values.iter().flatten().any(|value| !value.is_finite()) {
+        return Err(format!("{} has a non-finite value", what));
+    }
+    Ok(())
+}
+
+fn template_name(table: &Table) -> String {
+    format!("uxar_delay_{}x{}", table.index_1.len(), table.index_2.len())
+}
+
+fn list(values: impl Iterator<Item = f64>) -> String {
+    values.map(number).collect::<Vec<_>>().join(", ")
+}
+
+struct Text {
+    text: String,
+}
+
+impl Text {
+    fn line(&mut self, depth: usize, content: &str) {
+        let _ = writeln!(self.text, "{}{}", "  ".repeat(depth), content);
+    }
+
+    fn simple(&mut self, depth: usize, name: &str, value: &str) {
+        self.line(depth, &format!("{} : {};", name, value));
+    }
+
+    fn quoted(&mut self, depth: usize, name: &str, value: &str) {
+        self.line(depth, &format!("{} : \"{}\";", name, value));
+    }
+
+    fn rows(&mut self, depth: usize, rows: &[String]) {
+        let quoted: Vec<String> = rows.iter().map(|row| format!("\"{}\"", row)).collect();
+        let joiner = format!(", \\\n{}", "  ".repeat(depth + 4));
+        self.line(depth, &format!("values ({});", quoted.join(&joiner)));
+    }
+}
+
+/// Write the library of a corner from the header and the measured cells.
+pub fn write(header: &Header, corner: &str, cells: &[(Cell, CellResults)], lef: &Path) -> Result<Written, String> {
+    let scale = Scale { seconds: header.seconds_per_time_unit()?, farads: header.farads_per_capacitance_unit()? };
+    let mut written = Written::default();
+
+    // choose the cells and arcs to write
+    let mut chosen: Vec<(&Cell, &CellResults, Vec<&ArcTables>)> = Vec::new();
+    for (cell, results) in cells {
+        if results.cell != cell.name {
+            return Err(format!("results of {} were given for cell {}", results.cell, cell.name));
+        }
+        if results.corner != corner {
+            return Err(format!("results of {} are for corner {}, not {}", cell.name, results.corner, corner));
+        }
+        let left_out = match plan(results)? {
+            Plan::Cell(reason) => {
+                written.notes.push(format!("left out cell {}: {}", cell.name, reason));
+                continue;
+            }
+            Plan::Arcs(arcs) => arcs,
+        };
+        let mut arcs = Vec::new();
+        for arc in &results.arcs {
+            let key = format!("{}->{} {}", arc.related_pin, arc.pin, arc.timing_type);
+            let reasons: Vec<&str> = left_out
+                .iter()
+                .filter(|(left_key, when, _)| *left_key == key && (when.is_none() || *when == arc.when))
+                .map(|(_, _, reason)| reason.as_str())
+                .collect();
+            if reasons.is_empty() {
+                arcs.push(arc);
+            } else {
+                for reason in reasons {
+                    written.notes.push(format!("left out {} arc {}: {}", cell.name, key, reason));
+                }
+            }
+        }
+        chosen.push((cell, results, arcs));
+    }
+    if chosen.is_empty() {
+        return Err("no cell is left to write".into());
+    }
+
+    // gather the table shapes and the areas
+    let mut shapes = BTreeSet::new();
+    for (cell, _, arcs) in &chosen {
+        for arc in arcs {
+            let tables = table_names(arc);
+            if tables.is_empty() {
+                return Err(format!("{} arc {}->{} {} has no table", cell.name, arc.related_pin, arc.pin, arc.timing_type));
+            }
+            for (name, table) in tables {
+                let what = format!("{} arc {}->{} {} {}", cell.name, arc.related_pin, arc.pin, arc.timing_type, name);
+                check_table(table, &what)?;
+                shapes.insert((table.index_1.len(), table.index_2.len()));
+            }
+        }
+    }
+    let areas = macro_areas(lef)?;
+
+    let mut out = Text { text: String::new() };
+    write_header(&mut out, header, corner, &shapes);
+    for (cell, results, arcs) in &chosen {
+        let area = *areas
+            .get(&cell.name)
+            .ok_or_else(|| format!("{} has no MACRO {}", lef.display(), cell.name))?;
+        write_cell(&mut out, header, &scale, cell, results, arcs, area)?;
+        written.cells.push(cell.name.clone());
+        for arc in arcs {
+            written
+                .arcs
+                .push(format!("{} {}->{} {}", cell.name, arc.related_pin, arc.pin, arc.timing_type));
+        }
+    }
+    out.line(0, "}");
+    written.text = out.text;
+    Ok(written)
+}
+
+fn write_header(out: &mut Text, header: &Header, corner: &str, shapes: &BTreeSet<(usize, usize)>) {
+    out.line(0, &format!("library (\"{}\") {{", library_name(corner)));
+    out.line(1, &format!("technology (\"{}\");", header.technology));
+    out.quoted(1, "delay_model", "table_lookup");
+
+    // write the units
+    out.quoted(1, "time_unit", &header.time_unit);
+    out.quoted(1, "voltage_unit", &header.voltage_unit);
+    out.quoted(1, "current_unit", &header.current_unit);
+    out.quoted(1, "leakage_power_unit", &header.leakage_power_unit);
+    out.quoted(1, "pulling_resistance_unit", &header.pulling_resistance_unit);
+    let (capacitance_scale, capacitance_unit) = &header.capacitive_load_unit;
+    out.line(1, &format!("capacitive_load_unit ({}, \"{}\");", number(*capacitance_scale), capacitance_unit));
+
+    // write the operating point
+    out.simple(1, "nom_process", &number(header.nom_process));
+    out.simple(1, "nom_temperature", &number(header.nom_temperature));
+    out.simple(1, "nom_voltage", &number(header.nom_voltage));
+    let conditions = &header.operating_conditions;
+    out.line(1, &format!("operating_conditions (\"{}\") {{", conditions.name));
+    out.simple(2, "process", &number(conditions.process));
+    out.simple(2, "temperature", &number(conditions.temperature));
+    out.simple(2, "voltage", &number(conditions.voltage));
+    if let Some(tree_type) = &conditions.tree_type {
+        out.quoted(2, "tree_type", tree_type);
+    }
+    out.line(1, "}");
+    out.quoted(1, "default_operating_conditions", &header.default_operating_conditions);
+
+    // write the thresholds and supplies
+    let shares = &header.percentages;
+    for (name, value) in [
+        ("input_threshold_pct_rise", shares.input_rise),
+        ("input_threshold_pct_fall", shares.input_fall),
+        ("output_threshold_pct_rise", shares.output_rise),
+        ("output_threshold_pct_fall", shares.output_fall),
+        ("slew_lower_threshold_pct_rise", shares.slew_lower_rise),
+        ("slew_upper_threshold_pct_rise", shares.slew_upper_rise),
+        ("slew_lower_threshold_pct_fall", shares.slew_lower_fall),
+        ("slew_upper_threshold_pct_fall", shares.slew_upper_fall),
+        ("slew_derate_from_library", header.slew_derate),
+    ] {
+        out.simple(1, name, &number(value));
+    }
+    for (name, volts) in &header.voltage_map {
+        out.line(1, &format!("voltage_map (\"{}\", {});", name, number(*volts)));
+    }
+
+    // copy the driver waveform
+    let waveform = &header.driver_waveform;
+    let template = &waveform.template;
+    out.line(1, &format!("lu_table_template (\"{}\") {{", template.name));
+    out.quoted(2, "variable_1", &template.variable_1);
+    if let Some(variable_2) = &template.variable_2 {
+        out.quoted(2, "variable_2", variable_2);
+    }
+    if !template.index_1.is_empty() {
+        out.line(2, &format!("index_1 (\"{}\");", list(template.index_1.iter().copied())));
+    }
+    if !template.index_2.is_empty() {
+        out.line(2, &format!("index_2 (\"{}\");", list(template.index_2.iter().copied())));
+    }
+    out.line(1, "}");
+    out.line(1, &format!("normalized_driver_waveform (\"{}\") {{", template.name));
+    if let Some(name) = &waveform.name {
+        out.quoted(2, "driver_waveform_name", name);
+    }
+    out.line(2, &format!("index_1 (\"{}\");", list(waveform.index_1.iter().copied())));
+    out.line(2, &format!("index_2 (\"{}\");", list(waveform.index_2.iter().copied())));
+    let rows: Vec<String> = waveform.values.iter().map(|row| list(row.iter().copied())).collect();
+    out.rows(2, &rows);
+    out.line(1, "}");
+
+    // add one template for each table shape
+    for (rows, columns) in shapes {
+        out.line(1, &format!("lu_table_template (\"uxar_delay_{}x{}\") {{", rows, columns));
+        out.quoted(2, "variable_1", "input_net_transition");
+        out.quoted(2, "variable_2", "total_output_net_capacitance");
+        out.line(2, &format!("index_1 (\"{}\");", list((1..=*rows).map(|place| place as f64))));
+        out.line(2, &format!("index_2 (\"{}\");", list((1..=*columns).map(|place| place as f64))));
+        out.line(1, "}");
+    }
+}
+
+fn write_cell(
+    out: &mut Text,
+    header: &Header,
+    scale: &Scale,
+    cell: &Cell,
+    results: &CellResults,
+    arcs: &[&ArcTables],
+    area: f64,
+) -> Result<(), String> {
+    out.line(1, &format!("cell (\"{}\") {{", cell.name));
+    out.simple(2, "area", &number(area));
+    out.quoted(2, "driver_waveform_rise", &header.driver_waveform.cell_rise);
+    out.quoted(2, "driver_waveform_fall", &header.driver_waveform.cell_fall);
+
+    // write the storage group
+    let group = &cell.group;
+    match group.kind.as_str() {
+        "ff" | "latch" => {
+            let state = if group.state.is_empty() { "IQ" } else { group.state.as_str() };
+            let state_n = if group.state_n.is_empty() { "IQ_N" } else { group.state_n.as_str() };
+            out.line(2, &format!("{} (\"{}\", \"{}\") {{", group.kind, state, state_n));
+            for (name, value) in [
+                ("clocked_on", &group.clocked_on),
+                ("next_state", &group.next_state),
+                ("enable", &group.enable),
+                ("data_in", &group.data_in),
+                ("clear", &group.clear),
+                ("preset", &group.preset),
+            ] {
+                if let Some(value) = value {
+                    out.quoted(3, name, value);
+                }
+            }
+            out.line(2, "}");
+        }
+        "" => {}
+        "clock_gating_integrated_cell" => {
+            return Err(format!("{}: clock gating cells cannot be written yet", cell.name));
+        }
+        other => return Err(format!("{}: unknown storage group '{}'", cell.name, other)),
+    }
+
+    // write the supply pins
+    let rails = &cell.rails;
+    let supplies = [
+        (Some(&rails.power), "primary_power"),
+        (Some(&rails.ground), "primary_ground"),
+        (rails.nwell.as_ref(), "nwell"),
+        (rails.pwell.as_ref(), "pwell"),
+    ];
+    for (name, pg_type) in supplies {
+        let Some(name) = name else { continue };
+        if !header.voltage_map.iter().any(|(voltage, _)| voltage == name) {
+            return Err(format!("{}: rail {} has no voltage_map entry in the header", cell.name, name));
+        }
+        out.line(2, &format!("pg_pin (\"{}\") {{", name));
+        out.quoted(3, "pg_type", pg_type);
+        out.quoted(3, "voltage_name", name);
+        out.line(2, "}");
+    }
+
+    // check that every arc and capacitance names a pin of the cell
+    for arc in arcs {
+        let related = cell.pin(&arc.related_pin).map(|pin| pin.direction);
+        let output = cell.pin(&arc.pin).map(|pin| pin.direction);
+        if related != Some(Direction::Input) || output != Some(Direction::Output) {
+            return Err(format!(
+                "{}: arc {}->{} does not run from an input to an output of the cell",
+                cell.name, arc.related_pin, arc.pin
+            ));
+        }
+    }
+    for capacitance in &results.capacitances {
+        if cell.pin(&capacitance.pin).map(|pin| pin.direction) != Some(Direction::Input) {
+            return Err(format!("{}: capacitance of {}, which is not an input", cell.name, capacitance.pin));
+        }
+    }
+
+    for pin in &cell.pins {
+        out.line(2, &format!("pin (\"{}\") {{", pin.name));
+        match pin.direction {
+            Direction::Input => {
+                out.quoted(3, "direction", "input");
+                if pin.clock {
+                    out.simple(3, "clock", "true");
+                }
+                let capacitance = results
+                    .capacitances
+                    .iter()
+                    .find(|capacitance| capacitance.pin == pin.name)
+                    .ok_or_else(|| format!("{}: no capacitance was measured for input {}", cell.name, pin.name))?;
+                if !capacitance.rise.is_finite() || !capacitance.fall.is_finite() {
+                    return Err(format!("{}: capacitance of {} is not finite", cell.name, pin.name));
+                }
+                let mean = 0.5 * (capacitance.rise + capacitance.fall);
+                out.simple(3, "capacitance", &number(mean / scale.farads));
+                out.simple(3, "rise_capacitance", &number(capacitance.rise / scale.farads));
+                out.simple(3, "fall_capacitance", &number(capacitance.fall / scale.farads));
+                out.quoted(3, "related_power_pin", &rails.power);
+                out.quoted(3, "related_ground_pin", &rails.ground);
+            }
+            Direction::Output => {
+                out.quoted(3, "direction", "output");
+                if let Some(function) = &pin.function {
+                    out.quoted(3, "function", function);
+                }
+                let pin_arcs: Vec<&&ArcTables> = arcs.iter().filter(|arc| arc.pin == pin.name).collect();
+                let largest_load = pin_arcs
+                    .iter()
+                    .flat_map(|arc| table_names(arc))
+                    .flat_map(|(_, table)| table.index_2.iter().copied())
+                    .fold(None, |largest: Option<f64>, load| Some(largest.map_or(load, |known| known.max(load))));
+                if let Some(load) = largest_load {
+                    out.simple(3, "max_capacitance", &number(load / scale.farads));
+                }
+                out.quoted(3, "related_power_pin", &rails.power);
+                out.quoted(3, "related_ground_pin", &rails.ground);
+                for arc in pin_arcs {
+                    write_timing(out, scale, arc);
+                }
+            }
+        }
+        out.line(2, "}");
+    }
+    out.line(1, "}");
+    Ok(())
+}
+
+fn write_timing(out: &mut Text, scale: &Scale, arc: &ArcTables) {
+    out.line(3, "timing () {");
+    out.quoted(4, "related_pin", &arc.related_pin);
+    out.quoted(4, "timing_type", &arc.timing_type);
+    out.quoted(4, "timing_sense", &arc.timing_sense);
+    if let Some(when) = &arc.when {
+        out.quoted(4, "when", when);
+    }
+    for (name, table) in table_names(arc) {
+        out.line(4, &format!("{} (\"{}\") {{", name, template_name(table)));
+        out.line(5, &format!("index_1 (\"{}\");", list(table.index_1.iter().map(|slew| slew / scale.seconds))));
+        out.line(5, &format!("index_2 (\"{}\");", list(table.index_2.iter().map(|load| load / scale.farads))));
+        let rows: Vec<String> = table
+            .values
+            .iter()
+            .map(|row| list(row.iter().map(|value| value / scale.seconds)))
+            .collect();
+        out.rows(5, &rows);
+        out.line(4, "}");
+    }
+    out.line(3, "}");
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn numbers_keep_eight_digits() {
+        println!("writer: numbers in plain and exponent notation");
+        assert_eq!(number(0.0), "0");
+        assert_eq!(number(1.8), "1.8");
+        assert_eq!(number(25.0), "25");
+        assert_eq!(number(0.123456789), "0.12345679");
+        assert_eq!(number(-0.0012345678), "-0.0012345678");
+        assert_eq!(number(1.5e-12), "1.5000000e-12");
+        for value in [3.14159265e-5, 0.9999999999, 123456.789, 2.5e-15, 7.0e9] {
+            let back: f64 = number(value).parse().unwrap();
+            assert!(((back - value) / value).abs() < 1e-7, "{} -> {}", value, number(value));
+        }
+    }
+}

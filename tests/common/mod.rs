@@ -1,0 +1,141 @@
+// Shared test pieces
+#![allow(dead_code)]
+
+use std::path::PathBuf;
+use std::sync::OnceLock;
+use uxar::cell::{Arc, Cell, Direction, Group, Pin, Rails, Role};
+use uxar::characterise::results::{ArcTables, CellResults, PinCapacitance, Table};
+use uxar::liberty::parser;
+
+pub fn case(name: &str) -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(name)
+}
+
+pub fn scratch(name: &str) -> PathBuf {
+    let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(name);
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+pub fn shipped_path() -> PathBuf {
+    let corner = uxar::kit::corner("tt").unwrap();
+    uxar::kit::shipped_liberty(corner).expect("PDK_ROOT must point at the kit")
+}
+
+/// The shipped tt library, parsed once for each test binary.
+pub fn shipped() -> &'static parser::Group {
+    static LIBRARY: OnceLock<parser::Group> = OnceLock::new();
+    LIBRARY.get_or_init(|| {
+        let start = std::time::Instant::now();
+        let library = parser::read(&shipped_path()).unwrap();
+        println!("parsed the shipped library in {:.2} s", start.elapsed().as_secs_f64());
+        library
+    })
+}
+
+fn pin(name: &str, direction: Direction, role: Role, clock: bool, function: Option<&str>) -> Pin {
+    Pin { name: name.into(), direction, role, clock, function: function.map(str::to_string) }
+}
+
+fn arc(related_pin: &str, timing_type: &str, timing_sense: &str) -> Arc {
+    Arc {
+        related_pin: related_pin.into(),
+        pin: "Q".into(),
+        timing_type: timing_type.into(),
+        timing_sense: timing_sense.into(),
+        when: None,
+        cases: Vec::new(),
+        confirmed: Some(true),
+        confirm_note: None,
+    }
+}
+
+/// A cell built by hand to match the kit's function of dfrtp_1.
+pub fn dfrtp_cell() -> Cell {
+    Cell {
+        name: "sky130_fd_sc_hd__dfrtp_1".into(),
+        kit: "sky130_fd_sc_hd".into(),
+        ports: ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"].map(String::from).to_vec(),
+        rails: Rails {
+            power: "VPWR".into(),
+            ground: "VGND".into(),
+            nwell: Some("VPB".into()),
+            pwell: Some("VNB".into()),
+        },
+        pins: vec![
+            pin("CLK", Direction::Input, Role::Clock, true, None),
+            pin("D", Direction::Input, Role::Data, false, None),
+            pin("RESET_B", Direction::Input, Role::Clear, false, None),
+            pin("Q", Direction::Output, Role::Output, false, Some("IQ")),
+        ],
+        stages: Vec::new(),
+        loops: Vec::new(),
+        group: Group {
+            kind: "ff".into(),
+            state: "IQ".into(),
+            state_n: "IQ_N".into(),
+            clocked_on: Some("CLK".into()),
+            next_state: Some("D".into()),
+            clear: Some("(!RESET_B)".into()),
+            ..Group::default()
+        },
+        arcs: vec![arc("CLK", "rising_edge", "non_unate"), arc("RESET_B", "clear", "positive_unate")],
+        findings: Vec::new(),
+    }
+}
+
+/// A made-up table: delay grows by half the slew and 4 kohm times the load over a 0.3 ns base.
+/// None of it is measured and none of it is taken from a shipped library.
+pub fn made_up_table(slews: &[f64], loads: &[f64], base: f64) -> Table {
+    Table {
+        index_1: slews.to_vec(),
+        index_2: loads.to_vec(),
+        values: slews
+            .iter()
+            .map(|slew| loads.iter().map(|load| base + 0.5 * slew + 4e3 * load).collect())
+            .collect(),
+    }
+}
+
+/// Made-up results for `dfrtp_cell`, round numbers that no simulation gave.
+pub fn dfrtp_results() -> CellResults {
+    let slews = [10e-12, 100e-12, 1e-9];
+    let loads = [1e-15, 10e-15, 100e-15];
+    let clear_slews = [50e-12, 500e-12];
+    let clear_loads = [2e-15, 20e-15, 80e-15, 200e-15];
+    CellResults {
+        cell: "sky130_fd_sc_hd__dfrtp_1".into(),
+        corner: "tt".into(),
+        capacitances: vec![
+            PinCapacitance { pin: "CLK".into(), rise: 1.0e-15, fall: 1.5e-15 },
+            PinCapacitance { pin: "D".into(), rise: 2.0e-15, fall: 2.5e-15 },
+            PinCapacitance { pin: "RESET_B".into(), rise: 3.0e-15, fall: 3.5e-15 },
+        ],
+        arcs: vec![
+            ArcTables {
+                related_pin: "CLK".into(),
+                pin: "Q".into(),
+                timing_type: "rising_edge".into(),
+                timing_sense: "non_unate".into(),
+                when: None,
+                cell_rise: Some(made_up_table(&slews, &loads, 300e-12)),
+                cell_fall: Some(made_up_table(&slews, &loads, 400e-12)),
+                rise_transition: Some(made_up_table(&slews, &loads, 20e-12)),
+                fall_transition: Some(made_up_table(&slews, &loads, 30e-12)),
+            },
+            ArcTables {
+                related_pin: "RESET_B".into(),
+                pin: "Q".into(),
+                timing_type: "clear".into(),
+                timing_sense: "positive_unate".into(),
+                when: None,
+                cell_rise: None,
+                cell_fall: Some(made_up_table(&clear_slews, &clear_loads, 200e-12)),
+                rise_transition: None,
+                fall_transition: Some(made_up_table(&clear_slews, &clear_loads, 25e-12)),
+            },
+        ],
+        left_out: Vec::new(),
+    }
+}

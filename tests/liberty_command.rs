@@ -1,0 +1,114 @@
+// Library command tests
+
+mod common;
+
+use common::{dfrtp_cell, dfrtp_results, scratch};
+use std::path::Path;
+use std::process::Command;
+use uxar::liberty::{self, parser};
+
+/// Lay out build/ with the sample dfrtp_1 and its results, and a dlxtp_1 that has none.
+fn lay_out(root: &Path) {
+    let cells = root.join("build/cells");
+    let results = root.join("build/results/tt");
+    std::fs::create_dir_all(&cells).unwrap();
+    std::fs::create_dir_all(&results).unwrap();
+    let cell = dfrtp_cell();
+    std::fs::write(cells.join(format!("{}.json", cell.name)), serde_json::to_string_pretty(&cell).unwrap()).unwrap();
+    let mut latch = dfrtp_cell();
+    latch.name = "sky130_fd_sc_hd__dlxtp_1".into();
+    std::fs::write(cells.join(format!("{}.json", latch.name)), serde_json::to_string_pretty(&latch).unwrap()).unwrap();
+    std::fs::write(
+        results.join(format!("{}.json", cell.name)),
+        serde_json::to_string_pretty(&dfrtp_results()).unwrap(),
+    )
+    .unwrap();
+}
+
+fn write_verdict(root: &Path, text: &str) {
+    let folder = root.join("build/checks/unseen");
+    std::fs::create_dir_all(&folder).unwrap();
+    std::fs::write(folder.join("tt.json"), text).unwrap();
+}
+
+fn verdict(clear_passes: bool) -> String {
+    format!(
+        r#"{{"corner":"tt","complete":true,"tables":[
+        {{"cell":"sky130_fd_sc_hd__dfrtp_1","related_pin":"CLK","pin":"Q","timing_type":"rising_edge","table":"cell_rise","points":3,"worst_pct":1.2,"worst_ps":0.8,"passes":true}},
+        {{"cell":"sky130_fd_sc_hd__dfrtp_1","related_pin":"RESET_B","pin":"Q","timing_type":"clear","table":"cell_fall","points":3,"worst_pct":7.5,"worst_ps":4.25,"passes":{}}}]}}"#,
+        clear_passes
+    )
+}
+
+fn related_pins(path: &Path) -> Vec<String> {
+    let library = parser::read(path).unwrap();
+    let cell = library.cell("sky130_fd_sc_hd__dfrtp_1").unwrap();
+    cell.pin("Q").unwrap().timings().iter().map(|timing| timing.related_pin.clone()).collect()
+}
+
+#[test]
+fn failed_unseen_table_leaves_its_arc_out() {
+    println!("command: the clear arc failed the unseen check and is not written");
+    let root = scratch("command_failed_table");
+    lay_out(&root);
+    write_verdict(&root, &verdict(false));
+    let path = liberty::run(&root, "tt").unwrap();
+    assert_eq!(path, root.join("build/lib/tt/uxar_tt.lib"));
+    assert_eq!(related_pins(&path), vec!["CLK"]);
+    let text = std::fs::read_to_string(&path).unwrap();
+    assert!(!text.contains("sky130_fd_sc_hd__dlxtp_1"));
+
+    println!("command: with every table passing, both arcs are written");
+    write_verdict(&root, &verdict(true));
+    let path = liberty::run(&root, "tt").unwrap();
+    assert_eq!(related_pins(&path), vec!["CLK", "RESET_B"]);
+}
+
+#[test]
+fn no_verdict_writes_every_arc() {
+    println!("command: without a verdict every measured arc is written");
+    let root = scratch("command_no_verdict");
+    lay_out(&root);
+    let path = liberty::run(&root, "tt").unwrap();
+    assert_eq!(related_pins(&path), vec!["CLK", "RESET_B"]);
+}
+
+#[test]
+fn garbled_or_foreign_verdict_fails() {
+    println!("command: a truncated verdict, one without passes and one of another corner fail");
+    let root = scratch("command_garbled_verdict");
+    lay_out(&root);
+    let good = verdict(true);
+    for text in [good[..good.len() / 2].to_string(), good.replace(",\"passes\":true", ""), good.replace("\"corner\":\"tt\"", "\"corner\":\"nokit\"")] {
+        write_verdict(&root, &text);
+        let error = liberty::run(&root, "tt").unwrap_err();
+        println!("  {}", error);
+    }
+}
+
+#[test]
+fn nothing_to_write_fails() {
+    println!("command: no results at all, and an unknown corner, fail");
+    let root = scratch("command_nothing");
+    lay_out(&root);
+    std::fs::remove_dir_all(root.join("build/results")).unwrap();
+    assert!(liberty::run(&root, "tt").is_err());
+    assert!(liberty::run(&root, "nokit").is_err());
+    let empty = scratch("command_empty");
+    assert!(liberty::run(&empty, "tt").is_err());
+}
+
+#[test]
+fn command_line_prints_what_it_wrote() {
+    println!("command: uxar liberty from the command line");
+    let root = scratch("command_line");
+    lay_out(&root);
+    write_verdict(&root, &verdict(false));
+    let output = Command::new(env!("CARGO_BIN_EXE_uxar")).arg("liberty").current_dir(&root).output().unwrap();
+    let printed = String::from_utf8_lossy(&output.stdout);
+    println!("{}", printed);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    assert!(printed.contains("skipped sky130_fd_sc_hd__dlxtp_1"));
+    assert!(printed.contains("left out sky130_fd_sc_hd__dfrtp_1 arc RESET_B->Q clear: unseen check: cell_fall off by 7.50% (4.25 ps)"));
+    assert!(printed.contains("wrote arc sky130_fd_sc_hd__dfrtp_1 CLK->Q rising_edge"));
+}

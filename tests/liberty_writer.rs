@@ -1,0 +1,213 @@
+// Liberty writer tests
+
+mod common;
+
+use common::{dfrtp_cell, dfrtp_results, scratch, shipped};
+use std::path::{Path, PathBuf};
+use std::process::Command;
+use uxar::characterise::results::LeftOut;
+use uxar::liberty::header::Header;
+use uxar::liberty::{parser, writer};
+
+fn header() -> Header {
+    Header::from_library(shipped()).unwrap()
+}
+
+fn lef() -> PathBuf {
+    uxar::kit::lef().unwrap()
+}
+
+/// Lines of a tool's output that report a warning or an error.
+fn complaints(output: &std::process::Output) -> Vec<String> {
+    let text = format!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+    text.lines()
+        .filter(|line| {
+            let lower = line.to_lowercase();
+            lower.contains("warning") || lower.contains("error")
+        })
+        .map(str::to_string)
+        .collect()
+}
+
+fn run(program: &str, arguments: &[&str]) -> std::process::Output {
+    let output = Command::new(program)
+        .args(arguments)
+        .output()
+        .unwrap_or_else(|error| panic!("cannot run {}: {}", program, error));
+    println!("  {} exited with {}", program, output.status);
+    output
+}
+
+fn read_in_opensta(library: &Path, folder: &Path) -> String {
+    let script = folder.join("read.tcl");
+    std::fs::write(
+        &script,
+        format!(
+            "read_liberty {}\nputs \"uxar cells: [llength [get_lib_cells uxar_tt/*]]\"\n",
+            library.display()
+        ),
+    )
+    .unwrap();
+    let output = run("sta", &["-no_init", "-exit", script.to_str().unwrap()]);
+    let complaints = complaints(&output);
+    assert!(output.status.success(), "OpenSTA failed: {:?}", output);
+    assert!(complaints.is_empty(), "OpenSTA complained: {:#?}", complaints);
+    String::from_utf8_lossy(&output.stdout).to_string()
+}
+
+fn read_in_yosys(library: &Path, blackbox: bool) -> String {
+    let mode = if blackbox { "-lib " } else { "" };
+    let command = format!("read_liberty {}{}; select -list =*", mode, library.display());
+    let output = run("yosys", &["-p", &command]);
+    let complaints = complaints(&output);
+    assert!(output.status.success(), "Yosys failed: {:?}", output);
+    assert!(complaints.is_empty(), "Yosys complained: {:#?}", complaints);
+    String::from_utf8_lossy(&output.stdout).to_string()
+}
+
+#[test]
+fn sample_reads_cleanly_in_opensta_and_yosys() {
+    println!("writer: a hand-made dfrtp_1 with made-up tables");
+    let folder = scratch("writer_sample");
+    let written = writer::write(&header(), "tt", &[(dfrtp_cell(), dfrtp_results())], &lef()).unwrap();
+    let path = folder.join("uxar_tt.lib");
+    std::fs::write(&path, &written.text).unwrap();
+    println!("  wrote {} ({} arcs)", path.display(), written.arcs.len());
+    assert_eq!(written.arcs.len(), 2);
+
+    println!("writer: reading it back with our parser");
+    let library = parser::read(&path).unwrap();
+    assert_eq!(library.args, vec!["uxar_tt"]);
+    assert!(library.attribute("define").is_none());
+    assert!(library.groups_of("wire_load").next().is_none());
+    let cell = library.cell("sky130_fd_sc_hd__dfrtp_1").unwrap();
+    let area = cell.number("area").unwrap().unwrap();
+    assert!((area - 9.2 * 2.72).abs() < 1e-6, "{}", area);
+    let clock = cell.pin("CLK").unwrap();
+    assert_eq!(clock.text("clock"), Some("true"));
+    assert!((clock.number("capacitance").unwrap().unwrap() - 0.00125).abs() < 1e-12);
+    assert!((clock.number("rise_capacitance").unwrap().unwrap() - 0.001).abs() < 1e-12);
+    assert!((clock.number("fall_capacitance").unwrap().unwrap() - 0.0015).abs() < 1e-12);
+    let q = cell.pin("Q").unwrap();
+    assert!((q.number("max_capacitance").unwrap().unwrap() - 0.2).abs() < 1e-12);
+    let timings = q.timings();
+    assert_eq!(timings.len(), 2);
+    let rise = timings[0].group.groups_of("cell_rise").next().unwrap();
+    assert_eq!(rise.args, vec!["uxar_delay_3x3"]);
+    let table = rise.table(&library).unwrap();
+    assert!((table.index_1[1] - 0.1).abs() < 1e-12);
+    assert!((table.index_2[2] - 0.1).abs() < 1e-12);
+    let expected = 0.3 + 0.5 * 1.0 + 4e3 * 100e-15 * 1e9;
+    assert!((table.values[2][2] - expected).abs() < 1e-9, "{}", table.values[2][2]);
+    assert_eq!(timings[1].group.groups_of("cell_fall").next().unwrap().args, vec!["uxar_delay_2x4"]);
+    assert!(timings[1].group.groups_of("cell_rise").next().is_none());
+
+    println!("writer: OpenSTA reads it with no warning");
+    let report = read_in_opensta(&path, &folder);
+    assert!(report.contains("uxar cells: 1"), "{}", report);
+    println!("writer: Yosys reads it with no warning, as black boxes and as cell models");
+    for blackbox in [true, false] {
+        let listing = read_in_yosys(&path, blackbox);
+        assert!(listing.contains("Imported 1 cell types"), "{}", listing);
+        assert!(listing.contains("sky130_fd_sc_hd__dfrtp_1/RESET_B"), "{}", listing);
+    }
+}
+
+#[test]
+fn complaint_filter_catches_a_warning() {
+    println!("writer: an unknown timing type draws a complaint from OpenSTA");
+    let folder = scratch("writer_complaint");
+    let written = writer::write(&header(), "tt", &[(dfrtp_cell(), dfrtp_results())], &lef()).unwrap();
+    let path = folder.join("uxar_tt.lib");
+    let broken = written.text.replacen("timing_type : \"clear\"", "timing_type : \"no_such_type\"", 1);
+    assert_ne!(broken, written.text);
+    std::fs::write(&path, broken).unwrap();
+    let script = folder.join("read.tcl");
+    std::fs::write(&script, format!("read_liberty {}\n", path.display())).unwrap();
+    let output = run("sta", &["-no_init", "-exit", script.to_str().unwrap()]);
+    let found = complaints(&output);
+    println!("  {:?}", found);
+    assert!(!found.is_empty());
+}
+
+#[test]
+fn left_out_arc_and_cell_are_not_written() {
+    println!("writer: a left-out arc is dropped and noted");
+    let mut results = dfrtp_results();
+    results.left_out.push(LeftOut { item: "arc RESET_B->Q clear".into(), reason: "made-up reason".into() });
+    let written = writer::write(&header(), "tt", &[(dfrtp_cell(), results.clone())], &lef()).unwrap();
+    println!("  {:?}", written.notes);
+    assert_eq!(written.arcs, vec!["sky130_fd_sc_hd__dfrtp_1 CLK->Q rising_edge"]);
+    assert!(!written.text.contains("\"clear\""));
+    assert!(written.notes[0].contains("made-up reason"));
+
+    println!("writer: a left-out cell leaves nothing to write, which fails");
+    results.left_out.push(LeftOut { item: "cell".into(), reason: "made-up reason".into() });
+    let error = writer::write(&header(), "tt", &[(dfrtp_cell(), results)], &lef()).unwrap_err();
+    println!("  {}", error);
+
+    println!("writer: an item that is neither a cell nor an arc fails");
+    let mut results = dfrtp_results();
+    results.left_out.push(LeftOut { item: "pin D".into(), reason: "made-up reason".into() });
+    assert!(writer::write(&header(), "tt", &[(dfrtp_cell(), results)], &lef()).is_err());
+}
+
+#[test]
+fn cell_without_macro_fails() {
+    println!("writer: a cell missing from the LEF fails");
+    let mut cell = dfrtp_cell();
+    cell.name = "sky130_fd_sc_hd__nokit_1".into();
+    let mut results = dfrtp_results();
+    results.cell = cell.name.clone();
+    let error = writer::write(&header(), "tt", &[(cell, results)], &lef()).unwrap_err();
+    println!("  {}", error);
+    assert!(error.contains("MACRO"));
+}
+
+#[test]
+fn garbled_results_fail() {
+    println!("writer: a missing capacitance, a falling, flat or negative index, a NaN, a short table and a wrong corner each fail");
+    let mut results = dfrtp_results();
+    results.capacitances.retain(|capacitance| capacitance.pin != "D");
+    assert!(writer::write(&header(), "tt", &[(dfrtp_cell(), results)], &lef()).is_err());
+
+    let mut results = dfrtp_results();
+    results.arcs[0].cell_rise.as_mut().unwrap().index_2.swap(0, 1);
+    let error = writer::write(&header(), "tt", &[(dfrtp_cell(), results)], &lef()).unwrap_err();
+    println!("  {}", error);
+
+    let mut results = dfrtp_results();
+    let loads = &mut results.arcs[0].cell_rise.as_mut().unwrap().index_2;
+    loads[1] = loads[0];
+    let error = writer::write(&header(), "tt", &[(dfrtp_cell(), results)], &lef()).unwrap_err();
+    println!("  {}", error);
+
+    let mut results = dfrtp_results();
+    results.arcs[0].rise_transition.as_mut().unwrap().index_1[0] = -1e-12;
+    assert!(writer::write(&header(), "tt", &[(dfrtp_cell(), results)], &lef()).is_err());
+
+    let mut results = dfrtp_results();
+    results.arcs[1].fall_transition.as_mut().unwrap().values[1][3] = f64::NAN;
+    assert!(writer::write(&header(), "tt", &[(dfrtp_cell(), results)], &lef()).is_err());
+
+    let mut results = dfrtp_results();
+    results.arcs[0].cell_fall.as_mut().unwrap().values.pop();
+    assert!(writer::write(&header(), "tt", &[(dfrtp_cell(), results)], &lef()).is_err());
+
+    let mut results = dfrtp_results();
+    results.corner = "nokit".into();
+    assert!(writer::write(&header(), "tt", &[(dfrtp_cell(), results)], &lef()).is_err());
+}
+
+#[test]
+fn largest_load_is_found_in_either_order() {
+    println!("writer: max_capacitance is the largest load whichever arc holds it");
+    for reversed in [false, true] {
+        let mut results = dfrtp_results();
+        if reversed {
+            results.arcs.reverse();
+        }
+        let written = writer::write(&header(), "tt", &[(dfrtp_cell(), results)], &lef()).unwrap();
+        assert!(written.text.contains("max_capacitance : 0.2;"), "reversed {}", reversed);
+    }
+}
