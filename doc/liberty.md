@@ -1,0 +1,66 @@
+# Writing the Liberty library
+
+The library of a corner is assembled from three sources. The header (units, thresholds, operating conditions, voltage map and driver waveform) is taken from the shipped Liberty of the corner, so that the written library and the kit library are read by the tools in exactly the same terms. The function of each cell comes from its discovered description, and every table value comes from the project's own simulations. No table value of the shipped library is copied. Its breakpoints are read only to lay out the characterisation grid.
+
+## Running the writer
+
+After discovery and characterisation, you run:
+
+```
+uxar liberty --corner tt
+```
+
+The command reads the files below, relative to the current folder, and writes `build/lib/tt/uxar_tt.lib`. It prints every cell and arc that it writes and every one that it leaves out, with the reason.
+
+| File | Contents | When absent |
+| --- | --- | --- |
+| `build/cells/CELL.json` | discovered cell: pins, rails, storage group, arcs | the command fails if there is none |
+| `build/results/CORNER/CELL.json` | measured tables and pin capacitances, in seconds and farads | the cell is skipped with a printed line |
+| `build/checks/unseen/CORNER.json` | verdict of the unseen-point check, one entry for each table | every measured arc is written |
+| shipped Liberty of the corner (PDK) | header | the command fails |
+| kit LEF (PDK) | `SIZE` of each `MACRO`, for the cell area | the command fails, also for a single missing macro |
+
+## What is written
+
+The library is named `uxar_CORNER`. Its header repeats the shipped units, operating conditions, nominal values, thresholds, slew derate, voltage map and normalized driver waveform. The `define` statements and wire-load models of the shipped header are not carried over.
+
+Each table shape has its own template, named for its size (`uxar_delay_7x7` has seven input transitions and seven output loads). Every table also carries its own `index_1` and `index_2`, so the template breakpoints are placeholders.
+
+Each cell contains:
+
+| Group or attribute | Source |
+| --- | --- |
+| `area` | width times height of the LEF macro, in square microns |
+| `driver_waveform_rise`, `driver_waveform_fall` | the names used by the shipped cells |
+| `ff` or `latch` | the discovered storage group, with its state names |
+| `pg_pin` | the discovered rails as primary power, primary ground, n-well and p-well |
+| input `pin` | direction, `clock : true` for clock pins, rise, fall and mean capacitance |
+| output `pin` | direction, function, `max_capacitance` (largest load of its tables) and timing groups |
+
+Times are written in the header's time unit and capacitances in its capacitance unit, with eight significant digits.
+
+## Arcs and cells that are left out
+
+An arc is left out when its results list it (for example `arc CLK->Q rising_edge`, or `arc CLK->Q rising_edge when D` for one condition only), or when any of its tables fails the unseen-point check. A cell whose results list `cell` is left out whole. Any other left-out item stops the writer, because it cannot be honoured. Clock-gating cells are not written yet, and a cell of that kind stops the writer with a message.
+
+## Checking the library
+
+The test suite writes a sample cell with made-up tables and reads it with OpenSTA (`read_liberty` in a script run by `sta -no_init -exit`) and with Yosys (`read_liberty -lib`, and again without `-lib`). Any line that reports a warning or an error fails the test. You can check a written library in the same way, with a `read.tcl` that contains `read_liberty build/lib/tt/uxar_tt.lib`:
+
+```
+sta -no_init -exit read.tcl
+yosys -p "read_liberty -lib build/lib/tt/uxar_tt.lib"
+```
+
+To time the parser on the shipped library, you run `cargo run --release --example liberty_parse_time`. A release build parses the 13 MB tt library in about 0.6 s.
+
+## Findings against the shipped cell
+
+A discovered cell is compared with the shipped cell of the same name, and one finding per item is recorded in the `findings` of the cell, each marked as agreeing or not. The following items are compared:
+
+- the storage group kind and its `clocked_on`, `next_state`, `clear`, `preset`, `enable` and `data_in` functions,
+- the function of each output pin,
+- the direction and clock flag of each pin (internal pins of the shipped cell are skipped),
+- each delay arc present on either side, keyed by related pin, pin and timing type, with its timing sense and `when` condition.
+
+Functions and conditions are compared by their truth tables, so `!RESET_B`, `(!RESET_B)` and `RESET_B'` agree. The shipped state names are mapped onto the discovered ones, and the complement state is treated as the inverse of the state. Constraint arcs (setup, hold, recovery, removal, pulse width) are not compared, because discovery does not produce them. A cell that the shipped library does not contain is an error.
