@@ -282,6 +282,16 @@ fn is_word_char(c: char) -> bool {
     !c.is_whitespace() && !matches!(c, '(' | ')' | '{' | '}' | ';' | ':' | ',' | '"' | '\\')
 }
 
+/// Bus ranges such as `din0[31:0]` put a colon inside a group argument.
+fn is_argument_char(c: char) -> bool {
+    c == ':' || is_word_char(c)
+}
+
+/// Whether the blank text skipped between `before` and `after` holds a line break.
+fn crosses_line(before: &str, after: &str) -> bool {
+    before[..before.len() - after.len()].contains('\n')
+}
+
 struct Parser<'a> {
     text: &'a str,
     newlines: Vec<usize>,
@@ -376,12 +386,12 @@ impl<'a> Parser<'a> {
         fail(input, "unclosed string".into())
     }
 
-    fn value<'b>(&self, input: &'b str) -> Parsed<'b, Value> {
+    fn value<'b>(&self, input: &'b str, argument: bool) -> Parsed<'b, Value> {
         if input.starts_with('"') {
             let (rest, text) = self.string(input)?;
             return Ok((rest, Value { text, quoted: true }));
         }
-        let (rest, word) = self.word(input)?;
+        let (rest, word) = if argument { take_while1(is_argument_char)(input)? } else { self.word(input)? };
         Ok((rest, Value { text: word.to_string(), quoted: false }))
     }
 
@@ -396,12 +406,16 @@ impl<'a> Parser<'a> {
         // finish a simple attribute
         if let Some(rest) = rest.strip_prefix(':') {
             let rest = self.blank(rest)?;
-            let (rest, value) = self.value(rest).map_err(|_| {
+            let (rest, value) = self.value(rest, false).map_err(|_| {
                 Err::Failure(Trouble { at: rest, message: format!("expected a value for {}, found {}", name, describe(rest)) })
             })?;
-            let rest = self.blank(rest)?;
-            let Some(rest) = rest.strip_prefix(';') else {
-                return fail(rest, format!("expected ';' after {}, found {}", name, describe(rest)));
+
+            // Accept a missing ';' at the end of a line, as OpenSTA does, because some kit libraries omit it.
+            let after = self.blank(rest)?;
+            let rest = match after.strip_prefix(';') {
+                Some(rest) => rest,
+                None if crosses_line(rest, after) || after.starts_with('}') => after,
+                None => return fail(after, format!("expected ';' after {}, found {}", name, describe(after))),
             };
             let attribute = Attribute { name: name.to_string(), values: vec![value], complex: false, line };
             return Ok((rest, Item::Attribute(attribute)));
@@ -423,19 +437,24 @@ impl<'a> Parser<'a> {
                 rest = after;
                 continue;
             }
-            let (after, value) = self.value(rest).map_err(|error| match error {
+            let (after, value) = self.value(rest, true).map_err(|error| match error {
                 Err::Failure(trouble) => Err::Failure(trouble),
                 _ => Err::Failure(Trouble { at: rest, message: format!("expected a value or ')' in {}, found {}", name, describe(rest)) }),
             })?;
             values.push(value);
             rest = after;
         }
+        let before = rest;
         rest = self.blank(rest)?;
 
         // finish a complex attribute
         if let Some(after) = rest.strip_prefix(';') {
             let attribute = Attribute { name: name.to_string(), values, complex: true, line };
             return Ok((after, Item::Attribute(attribute)));
+        }
+        if !rest.starts_with('{') && (crosses_line(before, rest) || rest.starts_with('}')) {
+            let attribute = Attribute { name: name.to_string(), values, complex: true, line };
+            return Ok((rest, Item::Attribute(attribute)));
         }
 
         // read the group body
@@ -495,18 +514,28 @@ mod tests {
     fn errors_name_their_line() {
         println!("parser: missing semicolon, stray token, unclosed string, unclosed comment");
         let cases = [
-            ("library (x) {\n a : 1\n b : 2;\n}", 3),
+            ("library (x) {\n a : 1 b : 2;\n}", 2),
+            ("library (x) {\n a (1) b : 2;\n}", 2),
             ("library (x) {\n a : 1;\n ; \n}", 3),
             ("library (x) {\n\n a : \"open ;\n}", 3),
             ("library (x) {\n /* open\n}", 2),
             ("library (x) {\n a : 1;\n}\n}", 4),
-            ("library (x) {\n a (1) \n}", 3),
+            ("library (x) {\n a (1) \n b (2) c;\n}", 3),
         ];
         for (text, line) in cases {
             let error = parse(text).unwrap_err();
             println!("  {}", error);
             assert_eq!(error.line, line, "{:?}", text);
         }
+    }
+
+    #[test]
+    fn semicolon_may_be_left_off_at_a_line_end() {
+        println!("parser: attributes ended by a line break or a closing brace, a bus range argument");
+        let library = parse("library (x) {\n a : 1\n b (2)\n pin (d[31:0]) { c : 3 }\n}").unwrap();
+        assert_eq!(library.text("a"), Some("1"));
+        assert_eq!(library.text("b"), Some("2"));
+        assert_eq!(library.pin("d[31:0]").unwrap().text("c"), Some("3"));
     }
 
     #[test]
