@@ -114,6 +114,48 @@ fn sample_reads_cleanly_in_opensta_and_yosys() {
 }
 
 #[test]
+fn opensta_times_a_path_through_the_sample() {
+    println!("writer: OpenSTA times CLK->Q of the sample at 0.1 ns slew and 0.01 pF load");
+    let folder = scratch("writer_timing");
+    let written = writer::write(&header(), "tt", &[(dfrtp_cell(), dfrtp_results())], &lef()).unwrap();
+    let library = folder.join("uxar_tt.lib");
+    std::fs::write(&library, &written.text).unwrap();
+    let netlist = folder.join("top.v");
+    std::fs::write(
+        &netlist,
+        "module top (clk, d, rb, q);\n  input clk, d, rb;\n  output q;\n  \
+         sky130_fd_sc_hd__dfrtp_1 flop (.CLK(clk), .D(d), .RESET_B(rb), .Q(q));\nendmodule\n",
+    )
+    .unwrap();
+    let script = folder.join("time.tcl");
+    std::fs::write(
+        &script,
+        format!(
+            "read_liberty {}\nread_verilog {}\nlink_design top\n\
+             create_clock -name clk -period 10 [get_ports clk]\nset_propagated_clock [all_clocks]\n\
+             set_input_transition 0.1 [all_inputs]\nset_load 0.01 [get_ports q]\n\
+             report_checks -unconstrained -to [get_ports q] -digits 4\n",
+            library.display(),
+            netlist.display()
+        ),
+    )
+    .unwrap();
+    let output = run("sta", &["-no_init", "-exit", script.to_str().unwrap()]);
+    let report = String::from_utf8_lossy(&output.stdout).to_string();
+    println!("{}", report);
+    assert!(complaints(&output).is_empty(), "{}", report);
+
+    // The made-up cell_fall is 0.4 ns + slew / 2 + 4 kohm * load, so the slower edge arrives at 0.49 ns.
+    let arrival = report
+        .lines()
+        .find(|line| line.contains("data arrival time"))
+        .and_then(|line| line.split_whitespace().next())
+        .and_then(|value| value.parse::<f64>().ok())
+        .expect("no arrival time in the report");
+    assert!((arrival - 0.49).abs() < 1e-4, "arrival {}", arrival);
+}
+
+#[test]
 fn complaint_filter_catches_a_warning() {
     println!("writer: an unknown timing type draws a complaint from OpenSTA");
     let folder = scratch("writer_complaint");
