@@ -242,6 +242,37 @@ fn garbled_results_fail() {
 }
 
 #[test]
+fn garbled_or_foreign_functions_fail() {
+    println!("writer: a garbled clear, an unknown name in a function or a when, and an ff without next_state fail");
+    let mut cell = dfrtp_cell();
+    cell.group.clear = Some("!RESET_B &".into());
+    let error = writer::write(&header(), "tt", &[(cell, dfrtp_results())], &lef()).unwrap_err();
+    println!("  {}", error);
+
+    let mut cell = dfrtp_cell();
+    cell.pins[3].function = Some("IQ & SE".into());
+    let error = writer::write(&header(), "tt", &[(cell, dfrtp_results())], &lef()).unwrap_err();
+    println!("  {}", error);
+    assert!(error.contains("SE"));
+
+    let mut results = dfrtp_results();
+    results.arcs[0].when = Some("RESET_B & !SET_B".into());
+    let error = writer::write(&header(), "tt", &[(dfrtp_cell(), results)], &lef()).unwrap_err();
+    println!("  {}", error);
+
+    let mut cell = dfrtp_cell();
+    cell.group.next_state = None;
+    let error = writer::write(&header(), "tt", &[(cell, dfrtp_results())], &lef()).unwrap_err();
+    println!("  {}", error);
+
+    println!("writer: a when over the cell's own pins is written");
+    let mut results = dfrtp_results();
+    results.arcs[0].when = Some("RESET_B".into());
+    let written = writer::write(&header(), "tt", &[(dfrtp_cell(), results)], &lef()).unwrap();
+    assert!(written.text.contains("when : \"RESET_B\";"));
+}
+
+#[test]
 fn largest_load_is_found_in_either_order() {
     println!("writer: max_capacitance is the largest load whichever arc holds it");
     for reversed in [false, true] {

@@ -1,5 +1,6 @@
 // Liberty writer
 
+use super::function;
 use super::header::Header;
 use crate::cell::{Cell, Direction};
 use crate::characterise::results::{ArcTables, CellResults, Table};
@@ -333,6 +334,59 @@ fn write_header(out: &mut Text, header: &Header, corner: &str, shapes: &BTreeSet
     }
 }
 
+/// Check that every function of a cell parses and names only its pins and state.
+fn check_functions(cell: &Cell, arcs: &[&ArcTables]) -> Result<(), String> {
+    let group = &cell.group;
+    let mut known: BTreeSet<String> = cell.pins.iter().map(|pin| pin.name.clone()).collect();
+    let required: &[(&str, &Option<String>)] = match group.kind.as_str() {
+        "ff" => &[("clocked_on", &group.clocked_on), ("next_state", &group.next_state)],
+        "latch" => &[("enable", &group.enable), ("data_in", &group.data_in)],
+        _ => &[],
+    };
+    for (name, value) in required {
+        if value.is_none() {
+            return Err(format!("{}: the {} group has no {}", cell.name, group.kind, name));
+        }
+    }
+    if !required.is_empty() {
+        known.insert(if group.state.is_empty() { "IQ".into() } else { group.state.clone() });
+        known.insert(if group.state_n.is_empty() { "IQ_N".into() } else { group.state_n.clone() });
+    }
+
+    let mut functions: Vec<(String, &str)> = Vec::new();
+    for (name, value) in [
+        ("clocked_on", &group.clocked_on),
+        ("next_state", &group.next_state),
+        ("enable", &group.enable),
+        ("data_in", &group.data_in),
+        ("clear", &group.clear),
+        ("preset", &group.preset),
+    ] {
+        if let Some(value) = value {
+            functions.push((name.to_string(), value));
+        }
+    }
+    for pin in &cell.pins {
+        if let Some(function) = &pin.function {
+            functions.push((format!("function of {}", pin.name), function));
+        }
+    }
+    for arc in arcs {
+        if let Some(when) = &arc.when {
+            functions.push((format!("when of {}->{} {}", arc.related_pin, arc.pin, arc.timing_type), when));
+        }
+    }
+    for (what, text) in functions {
+        let expression = function::parse(text).map_err(|error| format!("{}: {}: {}", cell.name, what, error))?;
+        let mut names = BTreeSet::new();
+        expression.names(&mut names);
+        if let Some(unknown) = names.iter().find(|name| !known.contains(*name)) {
+            return Err(format!("{}: {} \"{}\" names {}, which is neither a pin nor the state", cell.name, what, text, unknown));
+        }
+    }
+    Ok(())
+}
+
 fn write_cell(
     out: &mut Text,
     header: &Header,
@@ -342,6 +396,7 @@ fn write_cell(
     arcs: &[&ArcTables],
     area: f64,
 ) -> Result<(), String> {
+    check_functions(cell, arcs)?;
     out.line(1, &format!("cell (\"{}\") {{", cell.name));
     out.simple(2, "area", &number(area));
     out.quoted(2, "driver_waveform_rise", &header.driver_waveform.cell_rise);
