@@ -37,7 +37,7 @@ Each cell contains:
 | input `pin` | direction, `clock : true` for clock pins, rise, fall and mean capacitance |
 | output `pin` | direction, function, `max_capacitance` (largest load of its tables) and timing groups |
 
-Times are written in the header's time unit and capacitances in its capacitance unit, with eight significant digits.
+Times are written in the header's time unit and capacitances in its capacitance unit, with eight significant digits. Every function and `when` condition must parse and must name only pins of the cell and its state variables, otherwise the writer stops. It also stops on a table whose breakpoints do not rise strictly or whose values are not finite.
 
 ## Arcs and cells that are left out
 
