@@ -53,14 +53,13 @@ impl<'a> Comparison<'a> {
 
         // map the shipped state names onto ours
         let mut names = HashMap::new();
-        let mut complements = Vec::new();
         let state = if cell.group.state.is_empty() { "IQ" } else { cell.group.state.as_str() };
         let state_n = if cell.group.state_n.is_empty() { "IQ_N" } else { cell.group.state_n.as_str() };
         if let Some([shipped_state, shipped_state_n]) = shipped_group.map(|group| group.args.as_slice()) {
             names.insert(shipped_state.clone(), state.to_string());
             names.insert(shipped_state_n.clone(), state_n.to_string());
         }
-        complements.push((state_n.to_string(), state.to_string()));
+        let complements = vec![(state_n.to_string(), state.to_string())];
         Comparison { cell, shipped, shipped_group, names, complements, findings: Vec::new() }
     }
 
