@@ -24,7 +24,7 @@ pub struct Extra {
 pub struct Grids {
     pub extra: Vec<Extra>,
     #[serde(skip)]
-    shipped: Option<PathBuf>,
+    shipped: Option<crate::liberty::parser::Group>,
 }
 
 pub fn grids_path(corner: &Corner) -> PathBuf {
@@ -46,7 +46,7 @@ impl Grids {
                 return Err(format!("{}: {} {}->{} has a breakpoint that is not a positive number", path.display(), extra.cell, extra.related_pin, extra.pin));
             }
         }
-        grids.shipped = Some(crate::kit::shipped_liberty(corner)?);
+        grids.shipped = Some(crate::liberty::parser::read(&crate::kit::shipped_liberty(corner)?)?);
         Ok(grids)
     }
 
@@ -56,7 +56,7 @@ impl Grids {
         let shipped = self.shipped.as_ref().ok_or("grids were not loaded")?;
         let table = if arc.cases.iter().any(|case| case.output_edge == Edge::Rise) { "cell_rise" } else { "cell_fall" };
         let (mut slews, mut loads) =
-            crate::liberty::header::shipped_breakpoints(shipped, &cell.name, &arc.pin, &arc.related_pin, &arc.timing_type, table)?;
+            crate::liberty::header::breakpoints(shipped, &cell.name, &arc.pin, &arc.related_pin, &arc.timing_type, table)?;
         for extra in &self.extra {
             if extra.cell == cell.name && extra.related_pin == arc.related_pin && extra.pin == arc.pin && extra.timing_type == arc.timing_type {
                 slews.extend(extra.slews_ns.iter().map(|value| value * 1e-9));
