@@ -1,9 +1,193 @@
 // Cell discovery
 
-use crate::Outcome;
-use std::path::Path;
+mod arcs;
+mod evaluate;
+pub mod findings;
+mod function;
+mod logic;
+mod loops;
+mod machine;
+mod report;
+
+pub use evaluate::Evaluator;
+pub use machine::{LoopNets, Machine};
+
+use crate::cell::{Cell, Direction, LoopNet, Pin, Rails, Role, Stage, StorageLoop};
+use crate::circuit::{Circuit, Structure};
+use crate::{Failure, Outcome, kit, spice};
+use std::path::{Path, PathBuf};
+
+/// A discovered cell with what the tables print beside it.
+#[derive(Clone, Debug)]
+pub struct Discovery {
+    pub cell: Cell,
+    pub notes: Vec<String>,
+    /// sets of nets that close only through a select
+    pub select_paths: Vec<String>,
+}
 
 pub fn command(cell: &str, netlist: Option<&Path>, out: &Path, confirm: bool) -> Outcome {
-    let _ = (cell, netlist, out, confirm);
-    Err(crate::Failure::new("discovery is not built"))
+    if confirm {
+        return Err(Failure::new("confirmation is not built"));
+    }
+    let name = kit::full_name(cell);
+    let path = match netlist {
+        Some(path) => path.to_path_buf(),
+        None => kit::kit_netlist()?,
+    };
+
+    let mut discovery = discover(&name, &path)?;
+    report::print(&discovery);
+
+    // compare with the shipped library, and keep the cell when that cannot run
+    let ties = std::mem::take(&mut discovery.cell.findings);
+    let compared = kit::corner("tt")
+        .and_then(kit::shipped_liberty)
+        .and_then(|shipped| findings::compare(&discovery.cell, &shipped));
+    match compared {
+        Ok(found) => discovery.cell.findings = found,
+        Err(message) => println!("\nfindings: {}", message),
+    }
+    discovery.cell.findings.extend(ties);
+    report::print_findings(&discovery.cell.findings);
+
+    let written = write(&discovery.cell, out)?;
+    println!("\nwrote {}", written.display());
+    Ok(())
+}
+
+/// Write OUT/CELL.json through a temporary file, so that a failed write leaves an earlier file whole.
+pub fn write(cell: &Cell, out: &Path) -> Result<PathBuf, Failure> {
+    std::fs::create_dir_all(out).map_err(|error| Failure::new(format!("cannot create {}: {}", out.display(), error)))?;
+    let path = out.join(format!("{}.json", cell.name));
+    let partial = out.join(format!(".{}.json.partial", cell.name));
+    let text = serde_json::to_string_pretty(cell).map_err(|error| Failure::new(error.to_string()))?;
+    std::fs::write(&partial, text + "\n")
+        .map_err(|error| Failure::new(format!("cannot write {}: {}", partial.display(), error)))?;
+    std::fs::rename(&partial, &path)
+        .map_err(|error| Failure::new(format!("cannot write {}: {}", path.display(), error)))?;
+    Ok(path)
+}
+
+/// Kit name of a cell: `sky130` for `sky130_fd_sc_hd__dfrtp_1`.
+fn kit_name(cell: &str) -> String {
+    let library = cell.split("__").next().unwrap_or(cell);
+    library.split("_fd_").next().unwrap_or(library).to_string()
+}
+
+/// Read the netlist and find the cell's rails, stages, loops, function and arcs.
+pub fn discover(name: &str, netlist: &Path) -> Result<Discovery, Failure> {
+    let parsed = spice::read(netlist).map_err(|error| Failure::new(error.to_string()))?;
+    let flat = parsed.flatten(name).map_err(|error| Failure::new(error.to_string()))?;
+    let circuit = Circuit::build(&flat)?;
+    let structure = Structure::analyse(&circuit)?;
+
+    // find loops, then give them the polarity of the output
+    let mut machine = Machine::new(&circuit, &structure, Vec::new());
+    let search = loops::find(&circuit, &structure, &machine)?;
+    let mut found = search.loops.clone();
+    machine.loops = found.iter().map(|each| each.nets.clone()).collect();
+    let reference = structure
+        .ports
+        .outputs
+        .iter()
+        .copied()
+        .find(|&net| {
+            let upper = circuit.net_name(net).to_uppercase();
+            !upper.ends_with("_N") && !upper.ends_with("_B")
+        })
+        .unwrap_or(structure.ports.outputs[0]);
+    if !found.is_empty() {
+        loops::orient(&mut machine, &mut found, reference)?;
+    }
+
+    let behaviour = function::analyse(&machine, &found, reference)?;
+    let (arcs, arc_notes) = arcs::find(&machine, &behaviour)?;
+
+    // assemble the cell
+    let net = |index: usize| circuit.net_name(index).to_string();
+    let ports = &structure.ports;
+    let rails = Rails {
+        power: net(ports.power),
+        ground: net(ports.ground),
+        nwell: ports.nwell.map(net),
+        pwell: ports.pwell.map(net),
+    };
+    let mut pins = Vec::new();
+    for port in 0..circuit.ports.len() {
+        if let Some(input) = ports.inputs.iter().position(|&net| net == port) {
+            let role = behaviour.roles[input];
+            pins.push(Pin { name: net(port), direction: Direction::Input, role, clock: role == Role::Clock, function: None });
+        } else if let Some(output) = ports.outputs.iter().position(|&net| net == port) {
+            pins.push(Pin {
+                name: net(port),
+                direction: Direction::Output,
+                role: Role::Output,
+                clock: false,
+                function: Some(behaviour.functions[output].clone()),
+            });
+        }
+    }
+
+    let clock_net = ports.inputs[behaviour.clock];
+    let stages = structure
+        .stages
+        .iter()
+        .map(|stage| {
+            let clocked = !stage.kind.is_switch() && structure.clock_port(&circuit, stage) == Some(clock_net);
+            Stage {
+                output: net(stage.output),
+                inputs: stage.inputs.iter().map(|&input| net(input)).collect(),
+                devices: stage.devices.iter().map(|&device| circuit.transistors[device].name.clone()).collect(),
+                kind: if clocked { "clocked_inverter".into() } else { stage.kind.name().into() },
+            }
+        })
+        .collect();
+
+    // master first, then the loop that the outputs follow
+    let mut order: Vec<usize> = (0..found.len()).collect();
+    order.sort_by_key(|&index| (index == behaviour.output_loop, index));
+    let storage = order
+        .iter()
+        .map(|&index| StorageLoop {
+            clock: net(ports.inputs[found[index].clock]),
+            holds_at: found[index].holds_at,
+            nets: found[index].nets.iter().map(|&(each, polarity)| LoopNet { net: net(each), polarity }).collect(),
+        })
+        .collect();
+
+    let select_paths = search
+        .select_paths
+        .iter()
+        .map(|path| {
+            format!(
+                "{} closes at {}={} and breaks at {}={}",
+                loops::names(&circuit, &path.nets),
+                machine.input_name(path.clock),
+                path.level,
+                machine.input_name(path.broken_by.0),
+                path.broken_by.1
+            )
+        })
+        .collect();
+
+    let mut notes = behaviour.notes.clone();
+    notes.extend(arc_notes);
+    if !circuit.ignored.is_empty() {
+        notes.push(format!("left out of the graph: {}", circuit.ignored.join(" ")));
+    }
+
+    let cell = Cell {
+        name: circuit.name.clone(),
+        kit: kit_name(&circuit.name),
+        ports: circuit.ports.clone(),
+        rails,
+        pins,
+        stages,
+        loops: storage,
+        group: behaviour.group.clone(),
+        arcs,
+        findings: behaviour.ties.clone(),
+    };
+    Ok(Discovery { cell, notes, select_paths })
 }

@@ -1,0 +1,233 @@
+// Discovery of the kit's sequential cells
+
+use std::collections::BTreeMap;
+use uxar::cell::{Arc, Case, Cell, Direction, Edge, Role};
+
+fn discover(short: &str) -> Cell {
+    let netlist = uxar::kit::kit_netlist().expect("PDK_ROOT must be set");
+    let name = uxar::kit::full_name(short);
+    println!("discovering {} from {}", name, netlist.display());
+    match uxar::discover::discover(&name, &netlist) {
+        Ok(discovery) => discovery.cell,
+        Err(failure) => panic!("discovery of {} failed: {}", name, failure.message),
+    }
+}
+
+fn arc<'a>(cell: &'a Cell, related: &str, pin: &str, timing_type: &str) -> &'a Arc {
+    cell.arcs
+        .iter()
+        .find(|arc| arc.related_pin == related && arc.pin == pin && arc.timing_type == timing_type)
+        .unwrap_or_else(|| panic!("{} has no {} arc from {} to {}", cell.name, timing_type, related, pin))
+}
+
+fn role(cell: &Cell, pin: &str) -> Role {
+    cell.pin(pin).unwrap_or_else(|| panic!("{} has no pin {}", cell.name, pin)).role
+}
+
+fn levels(pairs: &[(&str, u8)]) -> BTreeMap<String, u8> {
+    pairs.iter().map(|&(name, level)| (name.to_string(), level)).collect()
+}
+
+fn loop_level(case: &Case, net: &str) -> u8 {
+    *case.loop_nets.get(net).unwrap_or_else(|| panic!("case has no level for {}", net))
+}
+
+fn timing_types(cell: &Cell) -> Vec<String> {
+    cell.arcs.iter().map(|arc| format!("{}>{} {}", arc.related_pin, arc.pin, arc.timing_type)).collect()
+}
+
+#[test]
+fn dfrtp_1() {
+    let cell = discover("dfrtp_1");
+
+    println!("rails and pins");
+    assert_eq!(cell.rails.power, "VPWR");
+    assert_eq!(cell.rails.ground, "VGND");
+    assert_eq!(cell.rails.nwell.as_deref(), Some("VPB"));
+    assert_eq!(cell.rails.pwell.as_deref(), Some("VNB"));
+    assert_eq!(cell.pin("Q").unwrap().direction, Direction::Output);
+    assert_eq!(cell.pin("Q").unwrap().function.as_deref(), Some("IQ"));
+    assert_eq!(role(&cell, "CLK"), Role::Clock);
+    assert!(cell.pin("CLK").unwrap().clock);
+    assert_eq!(role(&cell, "D"), Role::Data);
+    assert_eq!(role(&cell, "RESET_B"), Role::Clear);
+    assert!(cell.pin("VPWR").is_none(), "rails are not signal pins");
+
+    println!("stages: two transmission gates cut, two clocked inverters");
+    let kinds: Vec<&str> = cell.stages.iter().map(|stage| stage.kind.as_str()).collect();
+    assert_eq!(kinds.iter().filter(|&&kind| kind == "transmission_gate").count(), 2);
+    assert_eq!(kinds.iter().filter(|&&kind| kind == "clocked_inverter").count(), 2);
+
+    println!("two loops on opposite phases of CLK, master and slave apart");
+    assert_eq!(cell.loops.len(), 2);
+    assert!(cell.loops.iter().all(|found| found.clock == "CLK"));
+    assert_ne!(cell.loops[0].holds_at, cell.loops[1].holds_at);
+    let master: Vec<&str> = cell.loops[0].nets.iter().map(|net| net.net.as_str()).collect();
+    let slave: Vec<&str> = cell.loops[1].nets.iter().map(|net| net.net.as_str()).collect();
+    println!("  master {:?} slave {:?}", master, slave);
+    assert!(master.contains(&"a_543_47#") && !master.contains(&"a_1108_47#"));
+    assert!(slave.contains(&"a_1108_47#") && !slave.contains(&"a_543_47#"));
+    assert_eq!(cell.loops[0].holds_at, 1);
+
+    println!("ff group");
+    assert_eq!(cell.group.kind, "ff");
+    assert_eq!((cell.group.state.as_str(), cell.group.state_n.as_str()), ("IQ", "IQ_N"));
+    assert_eq!(cell.group.clocked_on.as_deref(), Some("CLK"));
+    assert_eq!(cell.group.next_state.as_deref(), Some("D"));
+    assert_eq!(cell.group.clear.as_deref(), Some("!RESET_B"));
+    assert_eq!(cell.group.preset, None);
+
+    println!("CLK to Q: one rise and one fall case");
+    let clock = arc(&cell, "CLK", "Q", "rising_edge");
+    assert_eq!(clock.timing_sense, "non_unate");
+    assert_eq!(clock.cases.len(), 2);
+    let rise = clock.cases.iter().find(|case| case.output_edge == Edge::Rise).unwrap();
+    assert_eq!(rise.related_edge, Edge::Rise);
+    assert_eq!(rise.inputs, levels(&[("CLK", 0), ("D", 1), ("RESET_B", 1)]));
+    assert_eq!(loop_level(rise, "a_1108_47#"), 0, "Q is 0 before the rise");
+    let fall = clock.cases.iter().find(|case| case.output_edge == Edge::Fall).unwrap();
+    assert_eq!(fall.inputs, levels(&[("CLK", 0), ("D", 0), ("RESET_B", 1)]));
+    assert_eq!(loop_level(fall, "a_1108_47#"), 1);
+    assert!(!cell.arcs.iter().any(|arc| arc.timing_type == "falling_edge"));
+
+    println!("RESET_B to Q: clear from Q=1 with CLK and D at either level");
+    let clear = arc(&cell, "RESET_B", "Q", "clear");
+    assert_eq!(clear.timing_sense, "positive_unate");
+    assert_eq!(clear.cases.len(), 4);
+    let mut sides: Vec<(u8, u8)> = clear.cases.iter().map(|case| (case.inputs["CLK"], case.inputs["D"])).collect();
+    sides.sort();
+    assert_eq!(sides, [(0, 0), (0, 1), (1, 0), (1, 1)]);
+    for case in &clear.cases {
+        assert_eq!((case.related_edge, case.output_edge), (Edge::Fall, Edge::Fall));
+        assert_eq!(case.inputs["RESET_B"], 1);
+        assert_eq!(loop_level(case, "a_1108_47#"), 1);
+        assert_eq!(case.loop_nets.len(), 4, "every loop net has its level");
+    }
+
+    println!("constraint arcs: {:?}", timing_types(&cell));
+    for (related, pin, timing_type) in [
+        ("CLK", "D", "setup_rising"),
+        ("CLK", "D", "hold_rising"),
+        ("CLK", "RESET_B", "recovery_rising"),
+        ("CLK", "RESET_B", "removal_rising"),
+        ("CLK", "CLK", "min_pulse_width"),
+        ("RESET_B", "RESET_B", "min_pulse_width"),
+    ] {
+        assert!(!arc(&cell, related, pin, timing_type).cases.is_empty());
+    }
+    let setup = arc(&cell, "CLK", "D", "setup_rising");
+    assert_eq!(setup.cases.len(), 2);
+    let recovery = arc(&cell, "CLK", "RESET_B", "recovery_rising");
+    assert!(recovery.cases.iter().all(|case| case.inputs["RESET_B"] == 0 && case.inputs["D"] == 1));
+    assert_eq!(cell.arcs.len(), 8);
+}
+
+#[test]
+fn dlxtp_1() {
+    let cell = discover("dlxtp_1");
+
+    println!("one loop, held while GATE is low");
+    assert_eq!(cell.rails.power, "VPWR");
+    assert_eq!(cell.rails.ground, "VGND");
+    assert_eq!(cell.loops.len(), 1);
+    assert_eq!(cell.loops[0].clock, "GATE");
+    assert_eq!(cell.loops[0].holds_at, 0);
+    assert_eq!(role(&cell, "GATE"), Role::Clock);
+    assert_eq!(role(&cell, "D"), Role::Data);
+
+    println!("latch group enabled by GATE");
+    assert_eq!(cell.group.kind, "latch");
+    assert_eq!(cell.group.enable.as_deref(), Some("GATE"));
+    assert_eq!(cell.group.data_in.as_deref(), Some("D"));
+    assert_eq!(cell.group.clocked_on, None);
+    assert_eq!(cell.pin("Q").unwrap().function.as_deref(), Some("IQ"));
+
+    println!("GATE to Q on the rising edge, rise and fall");
+    let gate = arc(&cell, "GATE", "Q", "rising_edge");
+    assert_eq!(gate.timing_sense, "non_unate");
+    let mut edges: Vec<Edge> = gate.cases.iter().map(|case| case.output_edge).collect();
+    edges.sort();
+    assert_eq!(edges, [Edge::Rise, Edge::Fall]);
+
+    println!("D to Q through the open latch");
+    let data = arc(&cell, "D", "Q", "combinational");
+    assert_eq!(data.timing_sense, "positive_unate");
+    assert_eq!(data.cases.len(), 2);
+    assert!(data.cases.iter().all(|case| case.inputs["GATE"] == 1));
+    assert!(data.cases.iter().all(|case| case.related_edge == case.output_edge));
+
+    println!("constraints against the closing edge: {:?}", timing_types(&cell));
+    arc(&cell, "GATE", "D", "setup_falling");
+    arc(&cell, "GATE", "D", "hold_falling");
+    arc(&cell, "GATE", "GATE", "min_pulse_width");
+    assert_eq!(cell.arcs.len(), 5);
+}
+
+#[test]
+fn sdfxtp_1() {
+    let cell = discover("sdfxtp_1");
+    println!("scan flip-flop: {:?}", timing_types(&cell));
+    assert_eq!(cell.loops.len(), 2);
+    assert_eq!(cell.group.kind, "ff");
+    assert_eq!(cell.group.clocked_on.as_deref(), Some("CLK"));
+    assert_eq!(cell.group.next_state.as_deref(), Some("(D&!SCE) | (SCD&SCE)"));
+    assert_eq!(role(&cell, "SCE"), Role::ScanEnable);
+    assert_eq!(role(&cell, "SCD"), Role::ScanData);
+    assert_eq!(role(&cell, "D"), Role::Data);
+
+    let clock = arc(&cell, "CLK", "Q", "rising_edge");
+    let rises = clock.cases.iter().filter(|case| case.output_edge == Edge::Rise).count();
+    println!("  CLK to Q: {} cases, {} rising", clock.cases.len(), rises);
+    assert_eq!((clock.cases.len(), rises), (8, 4));
+    for pin in ["D", "SCD", "SCE"] {
+        arc(&cell, "CLK", pin, "setup_rising");
+        arc(&cell, "CLK", pin, "hold_rising");
+    }
+}
+
+#[test]
+fn edfxtp_1() {
+    let cell = discover("edfxtp_1");
+    println!("enable flip-flop: {:?}", timing_types(&cell));
+    assert_eq!(cell.loops.len(), 2, "the hold path through the multiplexer is not a loop");
+    assert_ne!(cell.loops[0].holds_at, cell.loops[1].holds_at);
+    assert_eq!(cell.group.kind, "ff");
+    assert_eq!(cell.group.next_state.as_deref(), Some("(D&DE) | (!DE&IQ)"));
+    assert_eq!(role(&cell, "DE"), Role::DataEnable);
+    assert_eq!(role(&cell, "D"), Role::Data);
+    let clock = arc(&cell, "CLK", "Q", "rising_edge");
+    assert!(clock.cases.iter().all(|case| case.inputs["DE"] == 1));
+}
+
+#[test]
+fn dlclkp_1() {
+    let cell = discover("dlclkp_1");
+    println!("clock gate: {:?}", timing_types(&cell));
+    assert_eq!(cell.loops.len(), 1);
+    assert_eq!((cell.loops[0].clock.as_str(), cell.loops[0].holds_at), ("CLK", 1));
+    assert_eq!(cell.group.kind, "clock_gating_integrated_cell");
+    assert_eq!(cell.group.clock_gating.as_deref(), Some("latch_posedge"));
+    assert_eq!(cell.group.data_in.as_deref(), Some("GATE"));
+    assert_eq!(role(&cell, "GATE"), Role::ClockGateEnable);
+    assert_eq!(cell.pin("GCLK").unwrap().function.as_deref(), Some("CLK&IQ"));
+    let clock = arc(&cell, "CLK", "GCLK", "combinational");
+    assert_eq!(clock.timing_sense, "positive_unate");
+    arc(&cell, "CLK", "GATE", "setup_rising");
+    arc(&cell, "CLK", "GATE", "hold_rising");
+}
+
+#[test]
+fn sdlclkp_4() {
+    let cell = discover("sdlclkp_4");
+    println!("clock gate with test pin: {:?}", timing_types(&cell));
+    assert_eq!(cell.group.clock_gating.as_deref(), Some("latch_posedge_precontrol"));
+    assert_eq!(cell.group.data_in.as_deref(), Some("GATE | SCE"));
+    assert_eq!(role(&cell, "GATE"), Role::ClockGateEnable);
+    assert_eq!(role(&cell, "SCE"), Role::ClockGateTest);
+
+    println!("the symmetric pair is tied by name, and the findings say so");
+    let tie = cell.findings.iter().find(|finding| finding.topic == "tie").expect("a tie finding");
+    println!("  {} {}: {}", tie.topic, tie.item, tie.ours);
+    assert_eq!(tie.item, "GATE, SCE");
+    assert!(tie.ours.contains("SCE"));
+}
