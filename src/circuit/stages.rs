@@ -264,16 +264,18 @@ impl Structure {
             structure.stages[index].floats = floats;
         }
 
-        // a switch carries its value from the side that a stage always drives
-        let drives = |structure: &Structure, net: usize| -> bool {
-            structure.source[net] || structure.stages.iter().any(|stage| stage.output == net && !stage.floats)
-        };
-        for (kind, (a, b), devices) in switches {
-            let (from, output, drive) = match (drives(&structure, a), drives(&structure, b)) {
-                (true, false) => (a, b, Drive::Forward),
-                (false, true) => (b, a, Drive::Forward),
-                _ => (a, b, Drive::Both),
-            };
+        // a switch carries its value from the side that the other drivers hold without it
+        let mut directions = Vec::new();
+        for (index, (_, (a, b), _)) in switches.iter().enumerate() {
+            let held_a = structure.driven_without(circuit, *a, &switches, index);
+            let held_b = structure.driven_without(circuit, *b, &switches, index);
+            directions.push(match (held_a, held_b) {
+                (true, false) => (*a, *b, Drive::Forward),
+                (false, true) => (*b, *a, Drive::Forward),
+                _ => (*a, *b, Drive::Both),
+            });
+        }
+        for ((kind, (a, b), devices), (from, output, drive)) in switches.into_iter().zip(directions) {
             let mut inputs = vec![from];
             for &device in &devices {
                 let gate = transistors[device].gate;
@@ -296,49 +298,90 @@ impl Structure {
     }
 
     /// Whether some assignment of the stage's gate inputs leaves its output undriven.
-    /// Complementary nets of one port are assigned together.
     fn can_float(&self, circuit: &Circuit, stage: &StageInfo) -> bool {
+        let reached = self.always(circuit, &stage.devices, |on| {
+            let live: Vec<usize> = stage.devices.iter().copied().filter(|&device| on(device)).collect();
+            self.reaches_rail(circuit, stage.output, &live)
+        });
+        !reached.unwrap_or(true)
+    }
+
+    // A net that stages always drive, or that its stages and the other switches from always
+    // driven nets hold together for every assignment of their gates.
+    fn driven_without(
+        &self,
+        circuit: &Circuit,
+        net: usize,
+        switches: &[(StageKind, (usize, usize), Vec<usize>)],
+        excluded: usize,
+    ) -> bool {
+        let steady = |other: usize| {
+            self.source[other] || self.stages.iter().any(|stage| stage.output == other && !stage.floats)
+        };
+        if steady(net) {
+            return true;
+        }
+        let stages: Vec<&StageInfo> = self.stages.iter().filter(|stage| stage.output == net).collect();
+        let feeding: Vec<&Vec<usize>> = switches
+            .iter()
+            .enumerate()
+            .filter(|&(index, (_, (a, b), _))| {
+                index != excluded && ((*a == net && steady(*b)) || (*b == net && steady(*a)))
+            })
+            .map(|(_, (_, _, devices))| devices)
+            .collect();
+        if stages.is_empty() && feeding.is_empty() {
+            return false;
+        }
+        let mut devices: Vec<usize> = stages.iter().flat_map(|stage| stage.devices.iter().copied()).collect();
+        devices.extend(feeding.iter().flat_map(|list| list.iter().copied()));
+        self.always(circuit, &devices, |on| {
+            stages.iter().any(|stage| {
+                let live: Vec<usize> = stage.devices.iter().copied().filter(|&device| on(device)).collect();
+                self.reaches_rail(circuit, net, &live)
+            }) || feeding.iter().any(|list| list.iter().any(|&device| on(device)))
+        })
+        .unwrap_or(false)
+    }
+
+    // Whether `holds` is true for every assignment of the devices' gates, with complementary
+    // nets of one port assigned together. None when there are too many gate variables.
+    fn always(&self, circuit: &Circuit, devices: &[usize], holds: impl Fn(&dyn Fn(usize) -> bool) -> bool) -> Option<bool> {
         #[derive(PartialEq, Clone, Copy)]
         enum Variable {
             Port(usize),
             Net(usize),
         }
-        let mut variables: Vec<Variable> = Vec::new();
         let key = |net: usize| match self.literals[net] {
             Some(literal) => Variable::Port(literal.port),
             None => Variable::Net(net),
         };
-        for &input in &stage.inputs {
-            let variable = key(input);
+        let mut variables: Vec<Variable> = Vec::new();
+        for &device in devices {
+            let variable = key(circuit.transistors[device].gate);
             if !variables.contains(&variable) {
                 variables.push(variable);
             }
         }
         if variables.len() > FLOAT_VARIABLES {
-            return false;
+            return None;
         }
 
         for assignment in 0u32..(1 << variables.len()) {
-            let level = |net: usize| -> Level {
-                let position = variables.iter().position(|&variable| variable == key(net)).unwrap();
+            let on = |device: usize| -> bool {
+                let transistor = &circuit.transistors[device];
+                let gate = transistor.gate;
+                let position = variables.iter().position(|&variable| variable == key(gate)).unwrap();
                 let bit = (assignment >> position) & 1 == 1;
-                let positive = self.literals[net].map(|literal| literal.positive).unwrap_or(true);
-                if bit == positive { Level::High } else { Level::Low }
+                let positive = self.literals[gate].map(|literal| literal.positive).unwrap_or(true);
+                let level = if bit == positive { Level::High } else { Level::Low };
+                transistor.conduction(level) == Conduction::On
             };
-            let live: Vec<usize> = stage
-                .devices
-                .iter()
-                .copied()
-                .filter(|&device| {
-                    let transistor = &circuit.transistors[device];
-                    transistor.conduction(level(transistor.gate)) == Conduction::On
-                })
-                .collect();
-            if !self.reaches_rail(circuit, stage.output, &live) {
-                return true;
+            if !holds(&on) {
+                return Some(false);
             }
         }
-        false
+        Some(true)
     }
 
     fn reaches_rail(&self, circuit: &Circuit, start: usize, live: &[usize]) -> bool {

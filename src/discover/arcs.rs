@@ -109,7 +109,16 @@ pub fn find(machine: &Machine, behaviour: &Behaviour) -> Result<(Vec<Arc>, Vec<S
                         notes.push(format!("{} also moves {} when it is released", related, pin));
                     }
                     if !chosen.is_empty() {
-                        let timing_type = if behaviour.roles[input] == Role::Clear { "clear" } else { "preset" };
+                        // name the arc by what it does to this output, so Q_N of a clear pin is preset
+                        let timing_type = if chosen.iter().all(|case| case.output_edge == Edge::Fall) {
+                            "clear"
+                        } else if chosen.iter().all(|case| case.output_edge == Edge::Rise) {
+                            "preset"
+                        } else if behaviour.roles[input] == Role::Clear {
+                            "clear"
+                        } else {
+                            "preset"
+                        };
                         arcs.push(arc(related, pin, timing_type, sense(&chosen), None, chosen));
                     }
                 }

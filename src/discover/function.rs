@@ -24,8 +24,7 @@ pub struct Asynchronous {
 pub struct Behaviour {
     pub kind: Kind,
     pub clock: usize,
-    /// the loop that the outputs follow
-    pub output_loop: usize,
+    /// the loop that the outputs do not follow directly
     pub master: Option<usize>,
     /// clock level that the capturing (flip-flop) or closing (latch) edge goes to
     pub capture: u8,
@@ -38,12 +37,6 @@ pub struct Behaviour {
     pub ties: Vec<Finding>,
     pub notes: Vec<String>,
     pub stable: Vec<Config>,
-}
-
-impl Behaviour {
-    pub fn asserted(&self, vector: &[u8]) -> bool {
-        self.asynchronous.iter().any(|pin| vector[pin.input] == pin.active)
-    }
 }
 
 pub const STATE: &str = "IQ";
@@ -106,32 +99,81 @@ pub fn analyse(machine: &Machine, loops: &[FoundLoop], reference: usize) -> Resu
         ));
     }
 
-    // find inputs that force the stored bit whatever the others do
+    // tabulate the stored bit that each input vector forces from every loop state
+    let vectors = machine.vectors();
+    let mut outcomes: Vec<Option<u8>> = Vec::new();
+    for vector in &vectors {
+        let mut forced: Option<u8> = None;
+        let mut constant = true;
+        for state in machine.states() {
+            let start: Vec<Option<u8>> = state.iter().map(|&bit| Some(bit)).collect();
+            let values = machine.start(vector, &start)?;
+            match (machine.bits(&values)[output_loop], forced) {
+                (None, _) => constant = false,
+                (Some(bit), None) => forced = Some(bit),
+                (Some(bit), Some(earlier)) if bit != earlier => constant = false,
+                _ => {}
+            }
+        }
+        outcomes.push(if constant { forced } else { None });
+    }
+    let forces = |input: usize, active: u8, excused: Option<(usize, u8)>| -> Option<u8> {
+        let mut value: Option<u8> = None;
+        for (vector, outcome) in vectors.iter().zip(&outcomes) {
+            if vector[input] != active || excused.is_some_and(|(other, level)| vector[other] == level) {
+                continue;
+            }
+            match (outcome, value) {
+                (None, _) => return None,
+                (Some(bit), None) => value = Some(*bit),
+                (Some(bit), Some(earlier)) if *bit != earlier => return None,
+                _ => {}
+            }
+        }
+        value
+    };
+
+    // find inputs that force the stored bit whatever the others do. A set pin and a reset pin
+    // asserted together leave one of them the loser, so each may be excused the vectors where
+    // an opposite asynchronous pin is asserted.
     let mut asynchronous: Vec<Asynchronous> = Vec::new();
+    let mut excused: Vec<(Asynchronous, (usize, u8))> = Vec::new();
     for input in (0..count).filter(|&input| input != clock) {
         for active in 0..2u8 {
-            let mut forced: Option<u8> = None;
-            let mut always = true;
-            'vectors: for vector in machine.vectors().iter().filter(|vector| vector[input] == active) {
-                for state in machine.states() {
-                    let start: Vec<Option<u8>> = state.iter().map(|&bit| Some(bit)).collect();
-                    let values = machine.start(vector, &start)?;
-                    match (machine.bits(&values)[output_loop], forced) {
-                        (None, _) => always = false,
-                        (Some(bit), None) => forced = Some(bit),
-                        (Some(bit), Some(earlier)) if bit != earlier => always = false,
-                        _ => {}
-                    }
-                    if !always {
-                        break 'vectors;
+            if let Some(forces) = forces(input, active, None) {
+                asynchronous.push(Asynchronous { input, active, forces });
+                continue;
+            }
+            for other in (0..count).filter(|&other| other != clock && other != input) {
+                for level in 0..2u8 {
+                    if let Some(value) = forces(input, active, Some((other, level))) {
+                        excused.push((Asynchronous { input, active, forces: value }, (other, level)));
                     }
                 }
             }
-            if let (true, Some(forces)) = (always, forced) {
-                asynchronous.push(Asynchronous { input, active, forces });
-            }
         }
     }
+    let both_forced = |first: (usize, u8), second: (usize, u8)| {
+        vectors.iter().zip(&outcomes).all(|(vector, outcome)| {
+            vector[first.0] != first.1 || vector[second.0] != second.1 || outcome.is_some()
+        })
+    };
+    let mut accepted: Vec<Asynchronous> = Vec::new();
+    for (pin, (other, level)) in &excused {
+        let direct = asynchronous.iter().any(|found| found.input == *other && found.active == *level && found.forces != pin.forces);
+        let mutual = excused.iter().any(|(found, excuse)| {
+            found.input == *other
+                && found.active == *level
+                && found.forces != pin.forces
+                && *excuse == (pin.input, pin.active)
+        });
+        let opposite = (direct || mutual) && both_forced((pin.input, pin.active), (*other, *level));
+        if opposite && !accepted.iter().any(|found| found.input == pin.input) {
+            accepted.push(*pin);
+        }
+    }
+    asynchronous.extend(accepted);
+    asynchronous.sort_by_key(|pin| pin.input);
     let asserted = |vector: &[u8]| asynchronous.iter().any(|pin| vector[pin.input] == pin.active);
 
     // each loop holds in its phase whatever the data inputs do
@@ -393,7 +435,6 @@ pub fn analyse(machine: &Machine, loops: &[FoundLoop], reference: usize) -> Resu
     Ok(Behaviour {
         kind,
         clock,
-        output_loop,
         master,
         capture,
         asynchronous,

@@ -127,6 +127,38 @@ fn parities(circuit: &Circuit, set: &[usize], edges: &[GraphEdge]) -> Result<Loo
     Ok(set.iter().zip(&parity).map(|(&net, parity)| (net, !parity.unwrap_or(false))).collect())
 }
 
+/// Net of each loop nearest to the output in the stage graph, which the loop's value leaves by.
+pub fn anchors(circuit: &Circuit, structure: &Structure, found: &[FoundLoop], output: usize) -> Vec<usize> {
+    let mut values = vec![Level::Unknown; circuit.nets.len()];
+    values[structure.ports.power] = Level::High;
+    values[structure.ports.ground] = Level::Low;
+    let edges = structure.edges(circuit, &values);
+    let distance = |start: usize| -> usize {
+        let mut seen = vec![start];
+        let mut frontier = vec![start];
+        let mut steps = 0;
+        while !frontier.is_empty() {
+            if frontier.contains(&output) {
+                return steps;
+            }
+            steps += 1;
+            let mut next = Vec::new();
+            for edge in &edges {
+                if frontier.contains(&edge.from) && !seen.contains(&edge.to) {
+                    seen.push(edge.to);
+                    next.push(edge.to);
+                }
+            }
+            frontier = next;
+        }
+        usize::MAX
+    };
+    found
+        .iter()
+        .map(|each| each.nets.iter().map(|&(net, _)| net).min_by_key(|&net| (distance(net), net)).unwrap())
+        .collect()
+}
+
 /// Give each loop the polarity under which a reference output equals its state bit while the
 /// loop holds. Returns the number of input vectors that agreed for each loop.
 pub fn orient(machine: &mut Machine, found: &mut [FoundLoop], output: usize) -> Result<Vec<usize>, String> {

@@ -23,10 +23,13 @@ pub struct Machine<'a> {
     pub inputs: Vec<usize>,
     pub outputs: Vec<usize>,
     pub loops: Vec<LoopNets>,
+    /// net of each loop that its state bit is read from
+    pub anchors: Vec<usize>,
 }
 
 impl<'a> Machine<'a> {
     pub fn new(circuit: &'a Circuit, structure: &Structure, loops: Vec<LoopNets>) -> Machine<'a> {
+        let anchors = loops.iter().map(|nets| nets[0].0).collect();
         Machine {
             circuit,
             evaluator: Evaluator::new(circuit, structure),
@@ -35,6 +38,7 @@ impl<'a> Machine<'a> {
             inputs: structure.ports.inputs.clone(),
             outputs: structure.ports.outputs.clone(),
             loops,
+            anchors,
         }
     }
 
@@ -101,21 +105,16 @@ impl<'a> Machine<'a> {
         Ok(next)
     }
 
-    /// State bit of each loop, or None when its nets are X or disagree.
+    /// State bit of each loop, read from its anchor net. The other nets of a loop can disagree
+    /// with it while an asynchronous pin forces the loop from the anchor's side.
     pub fn bits(&self, values: &[Level]) -> Vec<Option<u8>> {
         self.loops
             .iter()
-            .map(|nets| {
-                let mut found: Option<u8> = None;
-                for &(net, polarity) in nets {
-                    let bit = values[net].bit()?;
-                    let bit = if polarity { bit } else { 1 - bit };
-                    if found.is_some_and(|earlier| earlier != bit) {
-                        return None;
-                    }
-                    found = Some(bit);
-                }
-                found
+            .zip(&self.anchors)
+            .map(|(nets, &anchor)| {
+                let polarity = nets.iter().find(|&&(net, _)| net == anchor).map(|&(_, polarity)| polarity)?;
+                let bit = values[anchor].bit()?;
+                Some(if polarity { bit } else { 1 - bit })
             })
             .collect()
     }

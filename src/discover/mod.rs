@@ -86,7 +86,6 @@ pub fn discover(name: &str, netlist: &Path) -> Result<Discovery, Failure> {
     let mut machine = Machine::new(&circuit, &structure, Vec::new());
     let search = loops::find(&circuit, &structure, &machine)?;
     let mut found = search.loops.clone();
-    machine.loops = found.iter().map(|each| each.nets.clone()).collect();
     let reference = structure
         .ports
         .outputs
@@ -97,6 +96,8 @@ pub fn discover(name: &str, netlist: &Path) -> Result<Discovery, Failure> {
             !upper.ends_with("_N") && !upper.ends_with("_B")
         })
         .unwrap_or(structure.ports.outputs[0]);
+    machine.loops = found.iter().map(|each| each.nets.clone()).collect();
+    machine.anchors = loops::anchors(&circuit, &structure, &found, reference);
     if !found.is_empty() {
         loops::orient(&mut machine, &mut found, reference)?;
     }
@@ -146,7 +147,7 @@ pub fn discover(name: &str, netlist: &Path) -> Result<Discovery, Failure> {
 
     // master first, then the loop that the outputs follow
     let mut order: Vec<usize> = (0..found.len()).collect();
-    order.sort_by_key(|&index| (index == behaviour.output_loop, index));
+    order.sort_by_key(|&index| (Some(index) != behaviour.master, index));
     let storage = order
         .iter()
         .map(|&index| StorageLoop {
