@@ -277,54 +277,9 @@ pub fn analyse(machine: &Machine, loops: &[FoundLoop], reference: usize) -> Resu
     }
     let by_name = |name: &str| input_names.iter().position(|input| input == name);
     let mut ties: Vec<Finding> = Vec::new();
-    let state_variable = next.variable(STATE).unwrap();
     let data_role = if kind == Kind::ClockGate { Role::ClockGateEnable } else { Role::Data };
-    for &variable in support.iter().filter(|&&variable| variable != state_variable) {
-        let input = by_name(&next.variables[variable]).unwrap();
-        if roles[input] != Role::Unused {
-            continue;
-        }
-        let low = next.cofactor(variable, false);
-        let high = next.cofactor(variable, true);
-        let holds = |table: &Table| table.variable(STATE).is_some_and(|state| table.is_literal(state, true));
-        let stored = |table: &Table| table.variable(STATE).is_some_and(|state| table.depends_on(state));
-        let inputs_of = |table: &Table| -> Vec<usize> {
-            table
-                .support()
-                .into_iter()
-                .filter(|&other| table.variables[other] != STATE)
-                .map(|other| by_name(&table.variables[other]).unwrap())
-                .collect()
-        };
-        if (holds(&low) && !stored(&high)) || (holds(&high) && !stored(&low)) {
-            roles[input] = Role::DataEnable;
-            let load = if holds(&low) { &high } else { &low };
-            for other in inputs_of(load) {
-                if roles[other] == Role::Unused {
-                    roles[other] = data_role;
-                }
-            }
-        } else if !stored(&low) && !stored(&high) {
-            let (zero, one) = (inputs_of(&low), inputs_of(&high));
-            if !zero.is_empty() && !one.is_empty() && zero.iter().all(|other| !one.contains(other)) {
-                roles[input] = Role::ScanEnable;
-                for other in one {
-                    if roles[other] == Role::Unused {
-                        roles[other] = Role::ScanData;
-                    }
-                }
-                for other in zero {
-                    if roles[other] == Role::Unused {
-                        roles[other] = data_role;
-                    }
-                }
-                notes.push(format!(
-                    "{} selects between two data inputs; the input it selects at 1 is taken as scan data",
-                    input_names[input]
-                ));
-            }
-        }
-    }
+    select_roles(&next, &input_names, &mut roles, &mut notes);
+    let state_variable = next.variable(STATE).unwrap();
     for &variable in support.iter().filter(|&&variable| variable != state_variable) {
         let input = by_name(&next.variables[variable]).unwrap();
         if roles[input] == Role::Unused {
@@ -445,4 +400,57 @@ pub fn analyse(machine: &Machine, loops: &[FoundLoop], reference: usize) -> Resu
         notes,
         stable,
     })
+}
+
+// Find the selects of a state function: a data enable picks between data and the stored bit, and
+// a scan enable between two data paths. The path that a scan enable selects at 1 is scan data,
+// and the other path is searched again for a data enable.
+fn select_roles(table: &Table, names: &[String], roles: &mut [Role], notes: &mut Vec<String>) {
+    let by_name = |name: &str| names.iter().position(|input| input == name);
+    let holds = |table: &Table| table.variable(STATE).is_some_and(|state| table.is_literal(state, true));
+    let stored = |table: &Table| table.variable(STATE).is_some_and(|state| table.depends_on(state));
+    let inputs_of = |table: &Table| -> Vec<usize> {
+        table
+            .support()
+            .into_iter()
+            .filter(|&other| table.variables[other] != STATE)
+            .map(|other| by_name(&table.variables[other]).unwrap())
+            .collect()
+    };
+
+    for variable in table.support() {
+        if table.variables[variable] == STATE {
+            continue;
+        }
+        let input = by_name(&table.variables[variable]).unwrap();
+        if roles[input] != Role::Unused {
+            continue;
+        }
+        let low = table.cofactor(variable, false);
+        let high = table.cofactor(variable, true);
+
+        if (holds(&low) && !stored(&high)) || (holds(&high) && !stored(&low)) {
+            roles[input] = Role::DataEnable;
+            return;
+        }
+
+        let (zero, one) = (inputs_of(&low), inputs_of(&high));
+        let disjoint = zero.iter().all(|other| !one.contains(other));
+        if !zero.is_empty() && !one.is_empty() && disjoint && !(stored(&low) && stored(&high)) {
+            roles[input] = Role::ScanEnable;
+            let (scan, rest) = if stored(&high) { (&low, &high) } else { (&high, &low) };
+            for other in inputs_of(scan) {
+                if roles[other] == Role::Unused {
+                    roles[other] = Role::ScanData;
+                }
+            }
+            notes.push(format!(
+                "{} selects between two data paths; the path it selects at {} is taken as scan data",
+                names[input],
+                if std::ptr::eq(scan, &high) { 1 } else { 0 }
+            ));
+            select_roles(rest, names, roles, notes);
+            return;
+        }
+    }
 }
