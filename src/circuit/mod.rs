@@ -338,7 +338,7 @@ mod tests {
     #[test]
     fn one_sided_output_is_not_a_rail() {
         println!("Q written as the source of a pull-up must still be an output");
-        // X19 of dfrtp_1 lists VPWR first and Q last; here the n device lists Q first as well
+        // write the p device as X19 of dfrtp_1 is written, with Q last
         let text = "\
 .subckt inv A VGND VPWR Y
 X0 VPWR A Y VPWR sky130_fd_pr__pfet_01v8_hvt w=1u l=0.15u

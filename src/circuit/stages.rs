@@ -90,7 +90,7 @@ impl Structure {
         }
         let rail = |net: usize| ports.is_rail(net);
 
-        // stack nodes: no gate, no port, one polarity
+        // mark stack nodes, which have no gate, no port and one polarity
         let internal: Vec<bool> = (0..count)
             .map(|net| {
                 let touch = touches[net];
@@ -246,11 +246,12 @@ impl Structure {
         loop {
             let mut changed = false;
             for stage in &stages {
-                if stage.kind == StageKind::Inverter && literals[stage.output].is_none() {
-                    if let Some(literal) = literals[stage.inputs[0]] {
-                        literals[stage.output] = Some(Literal { port: literal.port, positive: !literal.positive });
-                        changed = true;
-                    }
+                if stage.kind != StageKind::Inverter || literals[stage.output].is_some() {
+                    continue;
+                }
+                if let Some(literal) = literals[stage.inputs[0]] {
+                    literals[stage.output] = Some(Literal { port: literal.port, positive: !literal.positive });
+                    changed = true;
                 }
             }
             if !changed {
@@ -264,7 +265,7 @@ impl Structure {
             structure.stages[index].floats = floats;
         }
 
-        // a switch carries its value from the side that the other drivers hold without it
+        // orient each switch from the side that its other drivers hold without it
         let mut directions = Vec::new();
         for (index, (_, (a, b), _)) in switches.iter().enumerate() {
             let held_a = structure.driven_without(circuit, *a, &switches, index);
@@ -481,7 +482,7 @@ impl Structure {
         for &device in &stage.devices {
             let transistor = &circuit.transistors[device];
             if let Some(literal) = self.literals[transistor.gate] {
-                // on when the port is high
+                // note whether it conducts while the port is high
                 let on_high = literal.positive == (transistor.polarity == Polarity::N);
                 seen.push((literal.port, transistor.polarity, on_high));
             }

@@ -60,7 +60,7 @@ pub fn find(machine: &Machine, behaviour: &Behaviour) -> Result<(Vec<Arc>, Vec<S
     let names: Vec<String> = (0..machine.inputs.len()).map(|input| machine.input_name(input).to_string()).collect();
     let stable = &behaviour.stable;
 
-    // delay arcs: move one input from every stable state and watch the outputs
+    // move one input from every stable state and watch the outputs
     let mut unknown = 0;
     for input in 0..machine.inputs.len() {
         let mut events: Vec<Vec<Case>> = vec![Vec::new(); machine.outputs.len()];
@@ -134,7 +134,7 @@ pub fn find(machine: &Machine, behaviour: &Behaviour) -> Result<(Vec<Arc>, Vec<S
         notes.push(format!("{} input moves left an output at X", unknown));
     }
 
-    // setup and hold, recovery and removal, against the capturing or closing clock edge
+    // find setup, hold, recovery and removal against the capturing or closing clock edge
     let clock = behaviour.clock;
     let capture = behaviour.capture;
     let suffix = if capture == 1 { "rising" } else { "falling" };
@@ -159,10 +159,8 @@ pub fn find(machine: &Machine, behaviour: &Behaviour) -> Result<(Vec<Arc>, Vec<S
             if others_asserted {
                 continue;
             }
-            if let Some(pin) = asynchronous {
-                if config.vector[input] != pin.active {
-                    continue;
-                }
+            if asynchronous.is_some_and(|pin| config.vector[input] != pin.active) {
+                continue;
             }
             let moved = 1 - config.vector[input];
             let early = machine.apply(&machine.apply(&config.values, input, moved)?, clock, capture)?;
@@ -201,7 +199,7 @@ pub fn find(machine: &Machine, behaviour: &Behaviour) -> Result<(Vec<Arc>, Vec<S
         }
     }
 
-    // pulse widths of the clock and of asserted asynchronous pins
+    // find pulse widths of the clock and of asserted asynchronous pins
     for input in 0..machine.inputs.len() {
         let asynchronous = behaviour.asynchronous.iter().find(|pin| pin.input == input);
         if behaviour.roles[input] != Role::Clock && asynchronous.is_none() {
@@ -216,10 +214,8 @@ pub fn find(machine: &Machine, behaviour: &Behaviour) -> Result<(Vec<Arc>, Vec<S
             if others_asserted {
                 continue;
             }
-            if let Some(pin) = asynchronous {
-                if config.vector[input] == pin.active {
-                    continue;
-                }
+            if asynchronous.is_some_and(|pin| config.vector[input] == pin.active) {
+                continue;
             }
             let start = config.vector[input];
             let first = machine.apply(&config.values, input, 1 - start)?;

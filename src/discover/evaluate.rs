@@ -40,7 +40,7 @@ impl<'a> Evaluator<'a> {
             channels[transistor.source].push((index, transistor.drain));
         }
 
-        // evaluate nets in order of their depth from the inputs, so that one round follows a wave
+        // measure each net's depth from the inputs
         let mut depth: Vec<usize> = vec![usize::MAX; count];
         let mut frontier: Vec<usize> = structure.ports.inputs.clone();
         for &input in &frontier {
@@ -113,7 +113,7 @@ impl<'a> Evaluator<'a> {
         }
     }
 
-    // Held nets that conducting devices reach from `start`; with `maybe` set, devices whose gate
+    // Held nets that conducting devices reach from `start`. With `maybe` set, devices whose gate
     // is X conduct as well.
     fn reach(&self, start: usize, values: &[Level], maybe: bool) -> Reach {
         let mut reach = Reach::default();

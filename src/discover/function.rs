@@ -90,7 +90,7 @@ pub fn analyse(machine: &Machine, loops: &[FoundLoop], reference: usize) -> Resu
         }
     };
 
-    // every clock of the loops must be one pin
+    // require one clock for every loop
     let clock = loops[0].clock;
     if let Some(other) = loops.iter().find(|found| found.clock != clock) {
         return Err(format!(
@@ -269,7 +269,7 @@ pub fn analyse(machine: &Machine, loops: &[FoundLoop], reference: usize) -> Resu
         &support.iter().map(|&variable| next.variables[variable].clone()).collect::<Vec<_>>(),
     );
 
-    // roles from the shape of the state function
+    // take roles from the selects of the state function
     let mut roles = vec![Role::Unused; count];
     roles[clock] = Role::Clock;
     for pin in &asynchronous {
@@ -327,7 +327,7 @@ pub fn analyse(machine: &Machine, loops: &[FoundLoop], reference: usize) -> Resu
         }
     }
 
-    // output functions over the stable states
+    // find output functions over the stable states
     let mut output_variables: Vec<String> = input_names.clone();
     output_variables.push(STATE.to_string());
     let state_position = output_variables.len() - 1;
@@ -348,7 +348,7 @@ pub fn analyse(machine: &Machine, loops: &[FoundLoop], reference: usize) -> Resu
         functions.push(if text == "!IQ" { "IQ_N".to_string() } else { text });
     }
 
-    // group
+    // write the group
     let join = |forces: u8| -> Option<String> {
         let terms: Vec<String> = asynchronous
             .iter()
@@ -436,7 +436,8 @@ fn select_roles(table: &Table, names: &[String], roles: &mut [Role], notes: &mut
 
         let (zero, one) = (inputs_of(&low), inputs_of(&high));
         let disjoint = zero.iter().all(|other| !one.contains(other));
-        if !zero.is_empty() && !one.is_empty() && disjoint && !(stored(&low) && stored(&high)) {
+        let one_path_stores = !(stored(&low) && stored(&high));
+        if !zero.is_empty() && !one.is_empty() && disjoint && one_path_stores {
             roles[input] = Role::ScanEnable;
             let (scan, rest) = if stored(&high) { (&low, &high) } else { (&high, &low) };
             for other in inputs_of(scan) {

@@ -140,7 +140,7 @@ impl Table {
     /// Minimal sum of products (Quine-McCluskey, exact cover for small tables).
     pub fn minimise(&self) -> Sop {
         let on: Vec<u32> = self.rows.iter().enumerate().filter(|(_, value)| **value == Some(true)).map(|(row, _)| row as u32).collect();
-        let off = self.rows.iter().any(|value| *value == Some(false));
+        let off = self.rows.contains(&Some(false));
         if on.is_empty() {
             return Sop::Constant(false);
         }
@@ -148,7 +148,7 @@ impl Table {
             return Sop::Constant(true);
         }
 
-        // prime implicants as (value, dashes)
+        // find prime implicants as (value, dashes)
         let mut current: BTreeSet<(u32, u32)> = self
             .rows
             .iter()

@@ -145,7 +145,7 @@ pub fn discover(name: &str, netlist: &Path) -> Result<Discovery, Failure> {
         })
         .collect();
 
-    // master first, then the loop that the outputs follow
+    // list the master first, then the loop that the outputs follow
     let mut order: Vec<usize> = (0..found.len()).collect();
     order.sort_by_key(|&index| (Some(index) != behaviour.master, index));
     let storage = order

@@ -1,0 +1,84 @@
+# Cell discovery
+
+Discovery reads the transistor netlist of a sequential cell and finds its rails, stages, storage loops, function and timing arcs without being told any of them. Nothing is taken from pin names except where two inputs play exactly the same part in the function. The result is written as `CELL.json`, which every later stage reads.
+
+## Running it
+
+```
+uxar discover dfrtp_1
+uxar discover sky130_fd_sc_hd__dlxtp_1 --netlist my.spice --out build/cells
+```
+
+A short name is completed with the library prefix. The kit netlist under `$PDK_ROOT` is read unless you give `--netlist`. The command prints its tables (pins, stages, loops, function, arcs and their cases, findings) and writes `OUT/NAME.json` with the full cell name, by default under `build/cells`. The file is written through a temporary file, so a failed run leaves an earlier file as it was.
+
+| Exit status | Meaning |
+|---|---|
+| 0 | the cell was discovered and written |
+| 1 | the netlist cannot be read or parsed, or the cell cannot be discovered |
+| 2 | a device model is not in the kit device table (the message names the model and its kit) |
+
+Parse errors name the file and line. `--confirm` is not built yet and is refused.
+
+## Netlists
+
+The parser reads `.subckt` and `.ends`, `X`, `M`, `C` and `R` elements, `+` continuation lines, `*` comment lines and inline `$` and `;` comments, and `.include` relative to the including file. Keywords are not case-sensitive. Numbers take the SPICE scale suffixes (f p n u m k meg g t, and mil), so the kit's `w=420000u` reads as 0.42. Calls to other subcircuits of the netlist are flattened, and their inner nets are named `INSTANCE/NET`.
+
+Device models are looked up in the kit device table. Models of `sky130_fd_pr__nfet_*` and `sky130_fd_pr__special_nfet_*` are n-channel, and models of `sky130_fd_pr__pfet_*` and `sky130_fd_pr__special_pfet_*` are p-channel. Diodes and capacitors are left out of the graph. A resistor stops discovery, because the switch-level model has no place for it.
+
+## Transistor graph
+
+Ports are classified from what they touch, never from their names.
+
+| Port | Rule |
+|---|---|
+| power rail | touches channel terminals of p-channel devices only, and no gate |
+| ground rail | touches channel terminals of n-channel devices only, and no gate |
+| nwell, pwell | reaches only bulk terminals of p-channel or n-channel devices |
+| input | reaches only gates |
+| output | touches channel terminals of both polarities |
+
+The kit writes drain and source in either order, so an output such as Q can be the source of a pull-up. It also touches an n-channel device, so it is never taken for a rail.
+
+Transmission gates (an n and a p device in parallel between two non-rail nets) and lone pass devices (a device between two non-rail nets that reaches no rail through stack nodes) are cut first. The remaining devices are joined by a union-find over their drain and source nets, with the rails and input ports left out, so each component is one stage. A stage's inputs are the nets on its gates, and its output is the net where its pull-up and pull-down stacks meet. A stage is marked `clocked_inverter` when an n and a p device of it are gated by complementary copies of the clock and conduct together.
+
+A switch carries its value away from the side that its other drivers hold on their own. When that does not decide (both sides held, or neither), the switch is taken to drive both ways.
+
+## Storage loops
+
+Each input is held at 0 and then at 1 with the other inputs at X. The nets that follow from it are evaluated, the devices that are then off are dropped, and the strongly connected sets of the stage graph are taken. A set that closes in one phase only is a loop, provided it stays closed when any one other input is held at either level. A set that another input breaks is a path through a select, not storage (edfxtp_1's hold path from Q back into its multiplexer closes only when DE is low and CLK is unknown). These paths are printed after the loop table.
+
+Each loop stores one bit. The bit is mapped onto every net of the loop with its polarity, and it is read from the loop's anchor, which is the loop net nearest the outputs. A flip-flop is two loops that close on opposite phases of one clock. The master is listed first.
+
+## Switch-level evaluation
+
+Every net gets 0, 1 or X. A net is 1 when its conducting devices reach the power rail only, 0 when they reach ground only, X when they reach both, and it keeps its old value when they reach neither. A device whose gate is X may conduct. Evaluation starts from a consistent loop state and repeats until no net changes. Inverted copies of the inputs are settled first, so that both clock phases are never open at once. If the nets have not settled after four times the net count of rounds, discovery stops with a message that names the cell and the input vector.
+
+Roles, the function and the arcs come from this evaluation over every input vector and every loop state.
+
+| Role | Rule |
+|---|---|
+| clock | the loops close on one phase of it and hold whatever the data inputs do |
+| clear, preset | forces the stored bit to 0 or 1 whatever the other inputs do |
+| data | its value reaches the stored bit at the clock event |
+| scan_enable, scan_data | a select between two data paths; the path selected at 1 is scan data |
+| data_enable | a select between a data input and the stored bit |
+| clock_gate_enable | an input of a latch whose stored bit gates the clock to the output |
+| clock_gate_test | as clock_gate_enable, when the function cannot tell the pins apart and the name marks a test pin |
+
+A set pin and a reset pin asserted together leave one of them the loser, so each is excused the vectors where the other is asserted. Where two inputs are symmetric in the function (sdlclkp_4's GATE and SCE meet in one NOR), the test pin is chosen by its name and a `tie` finding says so.
+
+## Function
+
+The group is an `ff`, a `latch` or a `clock_gating_integrated_cell` with state `IQ` and `IQ_N`. `next_state` (flip-flop) or `data_in` (latch) is the stored bit after the clock event, minimised to a sum of products in Liberty syntax over pin names and `IQ`. Asynchronous pins give `clear` and `preset`. Each output's `function` is the smallest expression that matches it in every stable state, so Q of a flip-flop is `IQ` and GCLK of a clock gate is `CLK&IQ`.
+
+## Arcs and cases
+
+Every arc lists its cases. A case holds the level of every input pin and of every loop net (kit names, with `#`) before the related edge. `related_edge` and `output_edge` mean different things for delay arcs and constraint arcs.
+
+| Arc | timing_type | related_edge | output_edge | Inputs before |
+|---|---|---|---|---|
+| delay | rising_edge, falling_edge, combinational, clear, preset | edge of the related pin | edge of the output | related pin at its start level |
+| constraint | setup_*, hold_*, recovery_*, removal_* | capturing or closing edge of the clock | output edge when the constraint is met | constrained pin at its start level, clock before its edge |
+| pulse | min_pulse_width | first edge of the pulse | output edge caused by the pulse | pin before the pulse |
+
+A delay arc has one case for each stable state in which the related edge moves the output. A clear or preset arc takes its name from what it does to that output, so Q_N of a clear pin gets a `preset` arc, as in the kit. A constraint case is a stable state in which moving the constrained pin just before and just after the clock edge gives different outputs. When the met order leaves the output still for every state of one constrained edge (dlclkp_1's GATE falling), the case holds the output edge that a violation causes instead. Constraint arcs carry no timing_sense.
