@@ -73,7 +73,8 @@ pub struct Structure {
     pub source: Vec<bool>,
 }
 
-const FLOAT_VARIABLES: usize = 12;
+/// Gate variables that a stage or a switched net may have before its drive cannot be judged.
+pub const GATE_VARIABLES: usize = 12;
 
 impl Structure {
     pub fn analyse(circuit: &Circuit) -> Result<Structure, String> {
@@ -261,15 +262,15 @@ impl Structure {
 
         let mut structure = Structure { ports, stages, literals, source };
         for index in 0..structure.stages.len() {
-            let floats = structure.can_float(circuit, &structure.stages[index]);
+            let floats = structure.can_float(circuit, &structure.stages[index])?;
             structure.stages[index].floats = floats;
         }
 
         // orient each switch from the side that its other drivers hold without it
         let mut directions = Vec::new();
         for (index, (_, (a, b), _)) in switches.iter().enumerate() {
-            let held_a = structure.driven_without(circuit, *a, &switches, index);
-            let held_b = structure.driven_without(circuit, *b, &switches, index);
+            let held_a = structure.driven_without(circuit, *a, &switches, index)?;
+            let held_b = structure.driven_without(circuit, *b, &switches, index)?;
             directions.push(match (held_a, held_b) {
                 (true, false) => (*a, *b, Drive::Forward),
                 (false, true) => (*b, *a, Drive::Forward),
@@ -299,12 +300,12 @@ impl Structure {
     }
 
     /// Whether some assignment of the stage's gate inputs leaves its output undriven.
-    fn can_float(&self, circuit: &Circuit, stage: &StageInfo) -> bool {
-        let reached = self.always(circuit, &stage.devices, |on| {
+    fn can_float(&self, circuit: &Circuit, stage: &StageInfo) -> Result<bool, String> {
+        let reached = self.always(circuit, stage.output, &stage.devices, |on| {
             let live: Vec<usize> = stage.devices.iter().copied().filter(|&device| on(device)).collect();
             self.reaches_rail(circuit, stage.output, &live)
-        });
-        !reached.unwrap_or(true)
+        })?;
+        Ok(!reached)
     }
 
     // A net that stages always drive, or that its stages and the other switches from always
@@ -315,12 +316,12 @@ impl Structure {
         net: usize,
         switches: &[(StageKind, (usize, usize), Vec<usize>)],
         excluded: usize,
-    ) -> bool {
+    ) -> Result<bool, String> {
         let steady = |other: usize| {
             self.source[other] || self.stages.iter().any(|stage| stage.output == other && !stage.floats)
         };
         if steady(net) {
-            return true;
+            return Ok(true);
         }
         let stages: Vec<&StageInfo> = self.stages.iter().filter(|stage| stage.output == net).collect();
         let feeding: Vec<&Vec<usize>> = switches
@@ -332,22 +333,27 @@ impl Structure {
             .map(|(_, (_, _, devices))| devices)
             .collect();
         if stages.is_empty() && feeding.is_empty() {
-            return false;
+            return Ok(false);
         }
         let mut devices: Vec<usize> = stages.iter().flat_map(|stage| stage.devices.iter().copied()).collect();
         devices.extend(feeding.iter().flat_map(|list| list.iter().copied()));
-        self.always(circuit, &devices, |on| {
+        self.always(circuit, net, &devices, |on| {
             stages.iter().any(|stage| {
                 let live: Vec<usize> = stage.devices.iter().copied().filter(|&device| on(device)).collect();
                 self.reaches_rail(circuit, net, &live)
             }) || feeding.iter().any(|list| list.iter().any(|&device| on(device)))
         })
-        .unwrap_or(false)
     }
 
     // Whether `holds` is true for every assignment of the devices' gates, with complementary
-    // nets of one port assigned together. None when there are too many gate variables.
-    fn always(&self, circuit: &Circuit, devices: &[usize], holds: impl Fn(&dyn Fn(usize) -> bool) -> bool) -> Option<bool> {
+    // nets of one port assigned together. More gate variables than GATE_VARIABLES is an error.
+    fn always(
+        &self,
+        circuit: &Circuit,
+        net: usize,
+        devices: &[usize],
+        holds: impl Fn(&dyn Fn(usize) -> bool) -> bool,
+    ) -> Result<bool, String> {
         #[derive(PartialEq, Clone, Copy)]
         enum Variable {
             Port(usize),
@@ -364,8 +370,14 @@ impl Structure {
                 variables.push(variable);
             }
         }
-        if variables.len() > FLOAT_VARIABLES {
-            return None;
+        if variables.len() > GATE_VARIABLES {
+            return Err(format!(
+                "{}: the drivers of {} have {} gate variables, more than the {} that are judged",
+                circuit.name,
+                circuit.net_name(net),
+                variables.len(),
+                GATE_VARIABLES
+            ));
         }
 
         for assignment in 0u32..(1 << variables.len()) {
@@ -379,10 +391,10 @@ impl Structure {
                 transistor.conduction(level) == Conduction::On
             };
             if !holds(&on) {
-                return Some(false);
+                return Ok(false);
             }
         }
-        Some(true)
+        Ok(true)
     }
 
     fn reaches_rail(&self, circuit: &Circuit, start: usize, live: &[usize]) -> bool {
@@ -657,6 +669,34 @@ mod tests {
             println!("  {:?}", set.iter().map(|&net| circuit.net_name(net)).collect::<Vec<_>>());
         }
         assert_eq!(sets.len(), 2);
+    }
+
+    fn nand(inputs: usize) -> Circuit {
+        let names: Vec<String> = (0..inputs).map(|index| format!("A{}", index)).collect();
+        let mut text = format!(".subckt nand{} {} VGND VPWR Y\n", inputs, names.join(" "));
+        for (index, name) in names.iter().enumerate() {
+            text += &format!("XP{} Y {} VPWR VPWR sky130_fd_pr__pfet_01v8_hvt w=1u l=0.15u\n", index, name);
+            let below = if index + 1 == inputs { "VGND".to_string() } else { format!("n{}", index) };
+            let above = if index == 0 { "Y".to_string() } else { format!("n{}", index - 1) };
+            text += &format!("XN{} {} {} {} VGND sky130_fd_pr__nfet_01v8 w=1u l=0.15u\n", index, above, name, below);
+        }
+        text += ".ends\n";
+        let netlist = crate::spice::read_text(&text, std::path::Path::new("nand.spice")).unwrap();
+        Circuit::build(&netlist.flatten(&format!("nand{}", inputs)).unwrap()).map_err(|failure| failure.message).unwrap()
+    }
+
+    #[test]
+    fn gate_variables_at_and_past_the_limit() {
+        println!("a NAND of {} inputs is judged", GATE_VARIABLES);
+        let circuit = nand(GATE_VARIABLES);
+        let structure = Structure::analyse(&circuit).unwrap();
+        assert_eq!(structure.stages.len(), 1);
+        assert!(!structure.stages[0].floats);
+
+        println!("a NAND of {} inputs stops with a message", GATE_VARIABLES + 1);
+        let error = Structure::analyse(&nand(GATE_VARIABLES + 1)).unwrap_err();
+        println!("  {}", error);
+        assert!(error.contains("the drivers of Y have 13 gate variables"));
     }
 
     #[test]

@@ -178,14 +178,22 @@ impl Table {
         primes.retain(|&prime| on.iter().any(|&row| covers(prime, row)));
         let literals = |(_, dashes): (u32, u32)| self.variables.len() as u32 - dashes.count_ones();
 
-        // cover the on-set with as few terms and literals as possible
+        // take the essential primes, then cover the rest with as few terms and literals as possible
         let mut chosen: Vec<(u32, u32)> = Vec::new();
-        if primes.len() <= EXACT_PRIMES {
-            'sizes: for size in 1..=primes.len() {
+        for &row in &on {
+            let covering: Vec<(u32, u32)> = primes.iter().copied().filter(|&prime| covers(prime, row)).collect();
+            if covering.len() == 1 && !chosen.contains(&covering[0]) {
+                chosen.push(covering[0]);
+            }
+        }
+        let left: Vec<u32> = on.iter().copied().filter(|&row| !chosen.iter().any(|&prime| covers(prime, row))).collect();
+        let spare: Vec<(u32, u32)> = primes.iter().copied().filter(|prime| !chosen.contains(prime)).collect();
+        if !left.is_empty() && spare.len() <= EXACT_PRIMES {
+            'sizes: for size in 1..=spare.len() {
                 let mut best: Option<(u32, Vec<(u32, u32)>)> = None;
-                for combination in combinations(primes.len(), size) {
-                    let picked: Vec<(u32, u32)> = combination.iter().map(|&index| primes[index]).collect();
-                    if on.iter().all(|&row| picked.iter().any(|&prime| covers(prime, row))) {
+                for combination in combinations(spare.len(), size) {
+                    let picked: Vec<(u32, u32)> = combination.iter().map(|&index| spare[index]).collect();
+                    if left.iter().all(|&row| picked.iter().any(|&prime| covers(prime, row))) {
                         let cost: u32 = picked.iter().map(|&prime| literals(prime)).sum();
                         if best.as_ref().is_none_or(|(lowest, _)| cost < *lowest) {
                             best = Some((cost, picked));
@@ -193,14 +201,14 @@ impl Table {
                     }
                 }
                 if let Some((_, picked)) = best {
-                    chosen = picked;
+                    chosen.extend(picked);
                     break 'sizes;
                 }
             }
-        } else {
-            let mut left: Vec<u32> = on.clone();
+        } else if !left.is_empty() {
+            let mut left = left;
             while !left.is_empty() {
-                let &prime = primes
+                let &prime = spare
                     .iter()
                     .max_by_key(|&&prime| left.iter().filter(|&&row| covers(prime, row)).count())
                     .unwrap();
@@ -315,6 +323,62 @@ mod tests {
         assert_eq!(support, vec![2]);
         let narrowed = partial.project(&support).unwrap();
         assert_eq!(narrowed.minimise().format(&narrowed.variables), "IQ");
+    }
+
+    fn satisfied(sop: &Sop, row: usize) -> bool {
+        match sop {
+            Sop::Constant(value) => *value,
+            Sop::Terms(terms) => terms
+                .iter()
+                .any(|term| term.iter().all(|&(variable, positive)| ((row >> variable) & 1 == 1) == positive)),
+        }
+    }
+
+    #[test]
+    fn parity_primes_are_all_essential() {
+        for count in [5, 6] {
+            let names: Vec<String> = (0..count).map(|index| format!("A{}", index)).collect();
+            let refs: Vec<&str> = names.iter().map(|name| name.as_str()).collect();
+            let parity = table(&refs, |bit| Some(bit.iter().filter(|&&value| value).count() % 2 == 1));
+            let sop = parity.minimise();
+            let Sop::Terms(terms) = &sop else { panic!("parity is not constant") };
+            println!("parity of {} inputs: {} terms", count, terms.len());
+            assert_eq!(terms.len(), 1 << (count - 1));
+            for row in 0..parity.rows.len() {
+                assert_eq!(satisfied(&sop, row), parity.rows[row].unwrap(), "row {}", row);
+            }
+        }
+    }
+
+    #[test]
+    fn seeded_functions_are_covered_correctly() {
+        let mut seed: u64 = 0x2545_f491_4f6c_dd1d;
+        let mut next = move || {
+            seed ^= seed << 13;
+            seed ^= seed >> 7;
+            seed ^= seed << 17;
+            seed
+        };
+        let start = std::time::Instant::now();
+        for trial in 0..40 {
+            let count = 6 + trial % 2;
+            let names: Vec<String> = (0..count).map(|index| format!("A{}", index)).collect();
+            let mut function = Table::new(names);
+            for row in 0..function.rows.len() {
+                function.rows[row] = match next() % 5 {
+                    0 => None,
+                    1 | 2 => Some(true),
+                    _ => Some(false),
+                };
+            }
+            let sop = function.minimise();
+            for row in 0..function.rows.len() {
+                if let Some(value) = function.rows[row] {
+                    assert_eq!(satisfied(&sop, row), value, "trial {} row {}", trial, row);
+                }
+            }
+        }
+        println!("40 seeded functions of 6 and 7 inputs covered in {:.2} s", start.elapsed().as_secs_f64());
     }
 
     #[test]

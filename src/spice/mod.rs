@@ -425,6 +425,31 @@ C1 mid VSS 1f
     }
 
     #[test]
+    fn include_depth_at_and_past_the_limit() {
+        let folder = scratch("depth");
+        let chain = |levels: usize| -> PathBuf {
+            for level in 0..levels {
+                let next = if level + 1 == levels {
+                    ".subckt leaf A\n.ends\n".to_string()
+                } else {
+                    format!(".include level{}.spice\n", level + 1)
+                };
+                std::fs::write(folder.join(format!("level{}.spice", level)), next).unwrap();
+            }
+            folder.join("level0.spice")
+        };
+
+        println!("{} files deep reads", INCLUDE_DEPTH);
+        assert!(read(&chain(INCLUDE_DEPTH)).unwrap().subcircuit("leaf").is_some());
+
+        println!("{} files deep fails", INCLUDE_DEPTH + 1);
+        let error = read(&chain(INCLUDE_DEPTH + 1)).unwrap_err().to_string();
+        println!("  {}", error);
+        assert!(error.contains("includes nest deeper than 16"));
+        std::fs::remove_dir_all(&folder).ok();
+    }
+
+    #[test]
     fn kit_netlist_reads_quickly() {
         let path = crate::kit::kit_netlist().expect("PDK_ROOT must be set");
         println!("reading {}", path.display());
