@@ -1,0 +1,3 @@
+#!/bin/sh
+# Stands in for a worker that takes jobs and never answers.
+exec sleep 60

@@ -1,0 +1,101 @@
+// Shared test helpers
+
+#![allow(dead_code)]
+
+use std::fs;
+use std::path::{Path, PathBuf};
+use uxar::cell::Edge;
+use uxar::characterise::job::Job;
+use uxar::measure::{Measure, Thresholds};
+
+pub const INVERTER: &str = "sky130_fd_sc_hd__inv_1";
+
+pub fn case(name: &str) -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases").join(name)
+}
+
+/// A scratch folder of its own for each test, emptied first.
+pub fn scratch(name: &str) -> PathBuf {
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join(name);
+    let _ = fs::remove_dir_all(&folder);
+    fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+/// The `.subckt` block of one cell, copied from the kit netlist.
+pub fn kit_subcircuit(cell: &str) -> String {
+    let netlist = uxar::kit::kit_netlist().expect("kit netlist path");
+    let text = fs::read_to_string(&netlist).unwrap_or_else(|error| panic!("{}: {}", netlist.display(), error));
+    let header = format!(".subckt {} ", cell);
+    let start = text.find(&header).unwrap_or_else(|| panic!("no {} in {}", cell, netlist.display()));
+    let length = text[start..].find("\n.ends").expect("an .ends after the subcircuit");
+    format!("{}\n.ends", &text[start..start + length])
+}
+
+/// Write a testbench from a template in tests/cases with the kit models and the inverter filled in.
+pub fn kit_deck(template: &str, folder: &Path) -> PathBuf {
+    let models = uxar::kit::models().expect("model library path");
+    assert!(models.is_file(), "no model library at {}", models.display());
+    let text = fs::read_to_string(case(template)).unwrap();
+    let deck = text
+        .replace("{models}", models.to_str().unwrap())
+        .replace("{subcircuits}", &kit_subcircuit(INVERTER));
+    let path = folder.join(template);
+    fs::write(&path, deck).unwrap();
+    path
+}
+
+pub fn thresholds(vdd: f64) -> Thresholds {
+    Thresholds {
+        vdd,
+        input_rise: 0.5,
+        input_fall: 0.5,
+        output_rise: 0.5,
+        output_fall: 0.5,
+        slew_lower_rise: 0.2,
+        slew_upper_rise: 0.8,
+        slew_lower_fall: 0.2,
+        slew_upper_fall: 0.8,
+        slew_derate: 1.0,
+    }
+}
+
+pub fn delay(from: &str, from_edge: Edge, to: &str, to_edge: Edge, after: f64) -> Measure {
+    Measure::Delay { from: from.into(), from_edge, to: to.into(), to_edge, after }
+}
+
+pub fn slew(vector: &str, edge: Edge, after: f64) -> Measure {
+    Measure::Slew { vector: vector.into(), edge, after }
+}
+
+/// A 1 ns transient at 1 ps steps with room for 5000 points.
+pub fn job(id: u64, deck: &Path, commands: &[String], vdd: f64, measures: Vec<Measure>) -> Job {
+    Job {
+        id,
+        deck: deck.to_path_buf(),
+        commands: commands.to_vec(),
+        step: 1e-12,
+        stop: 1e-9,
+        max_points: 5000,
+        thresholds: thresholds(vdd),
+        measures,
+    }
+}
+
+/// A job on the RC testbench: input rise to output rise.
+pub fn rc_job(id: u64, deck: &Path) -> Job {
+    job(id, deck, &[], 1.0, vec![delay("v(in)", Edge::Rise, "v(out)", Edge::Rise, 0.0)])
+}
+
+/// PWL points of a full-swing input: a rise starting at `start` lasting `ramp`,
+/// and a fall after `width` when given.
+pub fn pwl(start: f64, ramp: f64, width: Option<f64>, vdd: f64) -> String {
+    let mut points = vec![(0.0, 0.0), (start, 0.0), (start + ramp, vdd)];
+    if let Some(width) = width {
+        let fall = start + ramp + width;
+        points.push((fall, vdd));
+        points.push((fall + ramp, 0.0));
+    }
+    let text: Vec<String> = points.iter().map(|(time, value)| format!("{:e} {}", time, value)).collect();
+    format!("alter @vin[pwl] = [ {} ]", text.join(" "))
+}
