@@ -1,6 +1,4 @@
 // ngspice session tests
-//
-// Every test here takes the process's one ngspice session in turn.
 
 mod common;
 
@@ -70,7 +68,7 @@ fn alter_pwl_and_hierarchical_node() {
     let deck = kit_deck("pair.spice", &folder);
     let mut session = Session::start().unwrap();
     let vdd = 1.8;
-    let names = ["v(a)".to_string(), "v(y)".to_string()];
+    let names = ["v(a)".to_string(), "v(y)".to_string(), "v(xdut.mid)".to_string()];
 
     println!("session: loading two inverters with a switch on xdut.mid");
     session.load(&deck).unwrap();
@@ -86,38 +84,45 @@ fn alter_pwl_and_hierarchical_node() {
         let rise = crossing(&waves.time, output, vdd / 2.0, Edge::Rise, 0.0);
         let fall = crossing(&waves.time, output, vdd / 2.0, Edge::Fall, 0.0);
         let last = output[output.len() - 1];
+        let middle = waves.get("v(xdut.mid)").unwrap();
+        let inner = middle[middle.len() - 1];
         assert_eq!(session.clear(), Ok(1));
-        (rise, fall, last)
+        (rise, fall, last, inner)
     };
 
     println!("session: three PWL points give one output rise");
-    let (rise, fall, last) = run(&[pwl(200e-12, 50e-12, None, vdd)]);
+    let (rise, fall, last, _) = run(&[pwl(200e-12, 50e-12, None, vdd)]);
     println!("  rise {:?} fall {:?} end {:.3} V", rise, fall, last);
     assert!(rise.unwrap() > 225e-12 && fall.is_none() && last > 0.9 * vdd);
 
     println!("session: five PWL points give a rise and a fall");
-    let (rise, fall, last) = run(&[pwl(200e-12, 50e-12, Some(300e-12), vdd)]);
+    let (rise, fall, last, _) = run(&[pwl(200e-12, 50e-12, Some(300e-12), vdd)]);
     println!("  rise {:?} fall {:?} end {:.3} V", rise, fall, last);
     assert!(rise.unwrap() > 225e-12 && fall.unwrap() > 550e-12 && last < 0.1 * vdd);
 
     println!("session: back to three points, starting later");
-    let (rise, fall, _) = run(&[pwl(400e-12, 50e-12, None, vdd)]);
+    let (rise, fall, _, _) = run(&[pwl(400e-12, 50e-12, None, vdd)]);
     println!("  rise {:?} fall {:?}", rise, fall);
     assert!(rise.unwrap() > 425e-12 && fall.is_none());
 
     println!("session: holding xdut.mid low keeps the output high with the input low");
     let low_input = "alter @vin[pwl] = [ 0 0 1e-9 0 ]".to_string();
-    let (_, _, free) = run(&[low_input.clone(), "alter @vhold[dc] = 0".into()]);
-    let (_, _, held) = run(&[low_input.clone(), "alter @vhold[dc] = 1.8".into()]);
-    let (_, _, released) = run(&[low_input, "alter @vhold[dc] = 0".into()]);
-    println!("  free {:.3} V, held {:.3} V, released {:.3} V", free, held, released);
+    let (_, _, free, free_inner) = run(&[low_input.clone(), "alter @vhold[dc] = 0".into()]);
+    let (_, _, held, held_inner) = run(&[low_input.clone(), "alter @vhold[dc] = 1.8".into()]);
+    let (_, _, released, _) = run(&[low_input, "alter @vhold[dc] = 0".into()]);
+    println!("  v(y) free {:.3} V, held {:.3} V, released {:.3} V", free, held, released);
+    println!("  v(xdut.mid) free {:.3} V, held {:.3} V", free_inner, held_inner);
     assert!(free < 0.1 * vdd && held > 0.9 * vdd && released < 0.1 * vdd);
+    assert!(free_inner > 0.9 * vdd && held_inner < 0.1 * vdd);
 
     println!("session: a command on a device that does not exist fails");
     let error = session.command("alter @vnone[dc] = 1").unwrap_err();
     println!("  {}", error);
     assert!(error.contains("vnone"));
     assert!(session.command("nosuchcommand").is_err());
+
+    println!("session: a PWL alter with an odd count of values fails");
+    assert!(session.command("alter @vin[pwl] = [ 0 0 1e-9 ]").is_err());
     session.command("alter @vhold[dc] = 0").unwrap();
     assert_eq!(session.loads(), 1);
 }
@@ -168,5 +173,10 @@ fn decks_that_fail_to_load() {
     println!("session: a vector that the transient lacks fails");
     assert!(session.waveforms(&["v(nokit)".to_string()]).is_err());
     assert_eq!(session.clear(), Ok(1));
+
+    println!("session: no vectors are read once the plots are destroyed");
+    let error = session.waveforms(&["v(out)".to_string()]).unwrap_err();
+    println!("  {}", error);
+    assert!(error.contains("not a transient"));
     assert_eq!(session.loads(), 4);
 }

@@ -29,10 +29,19 @@ impl fmt::Display for Summary {
     fn fmt(&self, formatter: &mut fmt::Formatter) -> fmt::Result {
         write!(
             formatter,
-            "{} transients ({} failed) on {} workers, {} model loads, {:.1} s of analysis in {:.1} s",
-            self.transients, self.failed, self.workers, self.loads, self.analysis_seconds, self.wall_seconds
+            "{}, {} failed, {}, {:.1} s of analysis in {:.1} s on {}",
+            count(self.transients, "transient"),
+            self.failed,
+            count(self.loads, "model load"),
+            self.analysis_seconds,
+            self.wall_seconds,
+            count(self.workers, "worker")
         )
     }
+}
+
+fn count(number: usize, noun: &str) -> String {
+    if number == 1 { format!("1 {}", noun) } else { format!("{} {}s", number, noun) }
 }
 
 /// Where workers come from and how many run at once.
@@ -85,7 +94,7 @@ pub fn run_with(pool: &Pool, jobs: Vec<Job>, label: &str) -> Result<(Vec<JobResu
 
     let results: Mutex<Vec<Option<JobResult>>> = Mutex::new(vec![None; jobs.len()]);
     let progress = Mutex::new(Progress::new(label, jobs.len()));
-    let slots = pool.workers.min(jobs.len()).max(1);
+    let slots = pool.workers.min(jobs.len());
 
     // Serve the queue with one thread per worker process
     thread::scope(|scope| {
@@ -171,7 +180,7 @@ impl Slot<'_> {
                 JobResult {
                     id: job.id,
                     failure: Some(Failure::Error),
-                    message: Some(format!("worker {} {}: {}", self.index, message, status)),
+                    message: Some(format!("worker {} {} {}", self.index, message, status)),
                     worker: self.index,
                     ..JobResult::default()
                 }
@@ -191,14 +200,15 @@ impl Slot<'_> {
             .input
             .write_all(line.as_bytes())
             .and_then(|_| worker.input.flush())
-            .map_err(|error| format!("did not take job {} ({})", job.id, error))?;
+            .map_err(|error| format!("died before taking job {} ({})", job.id, error))?;
 
         let reply = match worker.lines.recv_timeout(self.pool.job_timeout) {
             Ok(Ok(reply)) => reply,
             Ok(Err(error)) => return Err(format!("broke its output during job {} ({})", job.id, error)),
             Err(RecvTimeoutError::Disconnected) => return Err(format!("died during job {}", job.id)),
             Err(RecvTimeoutError::Timeout) => {
-                return Err(format!("gave no result for job {} within {} s", job.id, self.pool.job_timeout.as_secs()));
+                let limit = self.pool.job_timeout.as_secs_f64();
+                return Err(format!("gave no result for job {} within {:.1} s", job.id, limit));
             }
         };
         let result: JobResult =
@@ -310,6 +320,8 @@ mod tests {
         let summary = Summary { loads: 2, transients: 50, failed: 1, analysis_seconds: 12.34, wall_seconds: 7.0, workers: 4 };
         let text = summary.to_string();
         assert!(!text.contains('\n'));
-        assert_eq!(text, "50 transients (1 failed) on 4 workers, 2 model loads, 12.3 s of analysis in 7.0 s");
+        assert_eq!(text, "50 transients, 1 failed, 2 model loads, 12.3 s of analysis in 7.0 s on 4 workers");
+        let single = Summary { loads: 1, transients: 1, failed: 0, analysis_seconds: 0.2, wall_seconds: 5.0, workers: 1 };
+        assert_eq!(single.to_string(), "1 transient, 0 failed, 1 model load, 0.2 s of analysis in 5.0 s on 1 worker");
     }
 }

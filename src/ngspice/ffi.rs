@@ -1,7 +1,4 @@
 // libngspice shared API
-//
-// Declarations follow sharedspice.h of ngspice 45. Booleans are C `bool`,
-// which has the layout of Rust `bool`.
 
 #![allow(non_snake_case)]
 
@@ -26,7 +23,8 @@ pub struct VectorInfo {
     pub v_length: c_int,
 }
 
-/// `vecvalues`: one vector's value at the current time point.
+/// `vecvalues`: one vector's value at the current time point. The header's
+/// `NG_BOOL` is C `bool`, which has the layout of Rust `bool`.
 #[repr(C)]
 #[derive(Debug)]
 pub struct VecValues {

@@ -173,13 +173,13 @@ impl Session {
     pub fn start() -> Result<Session, String> {
         let owner = OWNER.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
         initialise()?;
-        let mut session = Session { _owner: owner, deck: None, circuit: false, loads: 0, broken: None };
 
         // Refuse an ngspice that has given up, since only a new process recovers it
         if let Some(status) = state().exit {
             return Err(format!("ngspice asked to exit with status {} earlier in this process", status));
         }
         take_errors();
+        let mut session = Session { _owner: owner, deck: None, circuit: false, loads: 0, broken: None };
         for setting in SETTINGS {
             session.command(setting)?;
         }
@@ -206,6 +206,7 @@ impl Session {
         if text.contains('\n') || text.contains('\0') {
             return Err(format!("command {:?} spans more than one line", text));
         }
+        check_pwl(text)?;
         if unsafe { ffi::ngSpice_running() } {
             return Err(format!("cannot send {:?}: a run is still going", text));
         }
@@ -289,13 +290,13 @@ impl Session {
         unsafe { ffi::ngSpice_Command(command.as_ptr() as *mut c_char) };
 
         // Wait for the end, the point limit or the time-out
-        let mut halted: Option<String> = None;
+        let mut halted: Option<(String, Instant)> = None;
         let mut state = state();
         loop {
             if !state.running || state.exit.is_some() {
                 break;
             }
-            if halted.is_none() {
+            let Some((reason, halted_at)) = &halted else {
                 let elapsed = started.elapsed();
                 let reason = if state.points > state.limit {
                     Some(format!("halted past the limit of {} accepted points", state.limit))
@@ -307,24 +308,26 @@ impl Session {
                 if let Some(reason) = reason {
                     drop(state);
                     halt();
-                    halted = Some(reason);
+                    halted = Some((reason, Instant::now()));
                     state = self::state();
                     continue;
                 }
                 let wait = timeout - elapsed;
                 state = SHARED.changed.wait_timeout(state, wait).unwrap_or_else(|poisoned| poisoned.into_inner()).0;
-            } else {
-                let elapsed = started.elapsed();
-                if elapsed >= timeout + HALT_GRACE {
-                    let points = state.points;
-                    drop(state);
-                    let message = format!("{}, and the background thread did not stop", halted.unwrap());
-                    self.broken = Some(message.clone());
-                    return Err(RunError { message, points, seconds: elapsed.as_secs_f64() });
-                }
-                let wait = (timeout + HALT_GRACE).saturating_sub(elapsed).min(Duration::from_millis(100));
-                state = SHARED.changed.wait_timeout(state, wait).unwrap_or_else(|poisoned| poisoned.into_inner()).0;
+                continue;
+            };
+
+            // Give up on a background thread that ignores the halt
+            let waited = halted_at.elapsed();
+            if waited >= HALT_GRACE {
+                let points = state.points;
+                drop(state);
+                let message = format!("{}, and the background thread did not stop", reason);
+                self.broken = Some(message.clone());
+                return Err(RunError { message, points, seconds: started.elapsed().as_secs_f64() });
             }
+            let wait = HALT_GRACE - waited;
+            state = SHARED.changed.wait_timeout(state, wait).unwrap_or_else(|poisoned| poisoned.into_inner()).0;
         }
         let points = state.points;
         let exit = state.exit;
@@ -337,7 +340,7 @@ impl Session {
             let message = format!("ngspice asked to exit with status {}", status);
             self.broken = Some(message.clone());
             Some(message)
-        } else if let Some(reason) = halted {
+        } else if let Some((reason, _)) = halted {
             Some(format!("{} ({} points)", reason, points))
         } else if points > max_points {
             // The run ended before the main thread could halt it
@@ -357,12 +360,18 @@ impl Session {
     pub fn waveforms(&mut self, names: &[String]) -> Result<Waveforms, String> {
         self.usable()?;
         take_errors();
+
+        // Read only from the plot of a transient
+        let plot = current_plot();
+        if !plot.starts_with("tran") {
+            return Err(format!("the current plot is {:?}, not a transient", plot));
+        }
+
         let mut waves = Waveforms { time: vector("time")?, ..Waveforms::default() };
         for name in names {
-            let key = name.to_lowercase();
-            if !waves.vectors.contains_key(&key) {
-                let values = vector(&key)?;
-                waves.vectors.insert(key, values);
+            if let std::collections::hash_map::Entry::Vacant(entry) = waves.vectors.entry(name.to_lowercase()) {
+                let values = vector(entry.key())?;
+                entry.insert(values);
             }
         }
         take_errors();
@@ -437,6 +446,36 @@ pub fn plots() -> Vec<String> {
     names
 }
 
+/// Refuse an `alter` of PWL points unless it gives whole time and value pairs.
+/// ngspice 45 takes an odd count without a word and reads the last time as a level.
+pub fn check_pwl(command: &str) -> Result<(), String> {
+    let text = command.trim().to_lowercase();
+    let Some((target, value)) = text.split_once('=') else {
+        return Ok(());
+    };
+    let target = target.trim();
+    let names_pwl = target.ends_with("[pwl]") || target.split_whitespace().last() == Some("pwl");
+    if !target.starts_with("alter") || !names_pwl {
+        return Ok(());
+    }
+    let Some(list) = value.trim().strip_prefix('[').and_then(|rest| rest.strip_suffix(']')) else {
+        return Err(format!("{}: the PWL points are not a bracketed list", command));
+    };
+    let values = list.split_whitespace().count();
+    if values == 0 || values % 2 == 1 {
+        return Err(format!("{}: {} PWL values do not make time and value pairs", command, values));
+    }
+    Ok(())
+}
+
+fn current_plot() -> String {
+    let name = unsafe { ffi::ngSpice_CurPlot() };
+    if name.is_null() {
+        return String::new();
+    }
+    unsafe { CStr::from_ptr(name) }.to_string_lossy().into_owned()
+}
+
 fn take_errors() -> Vec<String> {
     std::mem::take(&mut state().errors)
 }
@@ -458,5 +497,33 @@ fn vector(name: &str) -> Result<Vec<f64>, String> {
             return Err(format!("vector {} holds no real data", name));
         }
         Ok(std::slice::from_raw_parts(info.v_realdata, info.v_length as usize).to_vec())
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn pwl_alters_need_whole_pairs() {
+        println!("session: PWL alters with pairs pass, odd counts and bare values fail");
+        for good in [
+            "alter @vin[pwl] = [ 0 0 1n 0 1.1n 1.8 ]",
+            "alter vin pwl = [ 0 1.8 1n 1.8 ]",
+            "ALTER @VCLK[PWL] = [0 0 1e-9 1.8]",
+            "alter @vpwl_source[dc] = 1",
+            "alter @m1[w] = 1u",
+            "set num_threads=1",
+        ] {
+            assert!(check_pwl(good).is_ok(), "{}", good);
+        }
+        for bad in [
+            "alter @vin[pwl] = [ 0 0 1n ]",
+            "alter vin pwl = [ ]",
+            "alter @vin[pwl] = 3",
+            "alter @vin[pwl] = [ 0 0 1n 1.8",
+        ] {
+            assert!(check_pwl(bad).is_err(), "{}", bad);
+        }
     }
 }
