@@ -223,3 +223,27 @@ fn no_jobs_and_no_workers() {
     println!("pool: zero workers are refused");
     assert!(pool::run_with(&pool(&uxar(), 0, &folder), vec![rc_job(1, &case("rc.spice"))], "none").is_err());
 }
+
+#[test]
+fn two_workers_share_one_queue() {
+    let folder = scratch("pool_two");
+    let (fast, slow) = (case("rc.spice"), case("rc_slow.spice"));
+    let jobs: Vec<Job> = (0..20).map(|id| rc_job(id, if id % 3 == 0 { &slow } else { &fast })).collect();
+
+    println!("pool: 20 RC jobs on two workers");
+    let (results, summary) = pool::run_with(&pool(&uxar(), 2, &folder), jobs, "two").unwrap();
+    println!("pool: {}", summary);
+    assert_eq!(summary.workers, 2);
+    assert_eq!(summary.failed, 0);
+    assert!(summary.loads >= 2 && summary.loads <= 4, "{} loads", summary.loads);
+    assert_eq!(results.iter().map(|result| result.id).collect::<Vec<_>>(), (0..20).collect::<Vec<_>>());
+    assert!(results.iter().all(|result| result.worker < 2));
+
+    println!("pool: each deck gives one value whichever worker ran it");
+    let slow_value = results[0].values[0];
+    let fast_value = results[1].values[0];
+    for result in &results {
+        let expected = if result.id % 3 == 0 { slow_value } else { fast_value };
+        assert_eq!(result.values[0], expected, "job {} on worker {}", result.id, result.worker);
+    }
+}

@@ -1,7 +1,5 @@
 // libngspice shared API
 
-#![allow(non_snake_case)]
-
 use std::os::raw::{c_char, c_int, c_short, c_void};
 
 #[repr(C)]
