@@ -33,9 +33,10 @@ pub fn results_path(corner: &str, cell: &str) -> PathBuf {
     PathBuf::from("build/results").join(corner).join(format!("{}.json", cell))
 }
 
-/// Totals over every pool run of a stage, for its summary line.
-#[derive(Default, Debug, Clone)]
-pub struct Totals {
+/// The worker pool of one stage and the totals of every batch it ran.
+#[derive(Default)]
+pub struct Stage {
+    pub pool: Option<pool::Workers>,
     pub loads: usize,
     pub transients: usize,
     pub failed: usize,
@@ -48,7 +49,15 @@ pub struct Totals {
 /// Core-seconds planned for one transient of a cell.
 pub const SECONDS_PER_TRANSIENT: f64 = 0.3;
 
-impl Totals {
+impl Stage {
+    /// The stage's workers, started with the first batch.
+    pub fn workers(&mut self) -> Result<&pool::Workers, String> {
+        if self.pool.is_none() {
+            self.pool = Some(pool::Workers::from_env()?);
+        }
+        Ok(self.pool.as_ref().unwrap())
+    }
+
     pub fn add(&mut self, results: &[JobResult]) {
         self.loads += results.iter().filter(|result| result.loaded).count();
         self.transients += results.len();
@@ -59,22 +68,22 @@ impl Totals {
     }
 }
 
-/// Run jobs on the pool and add them to the totals.
-pub fn simulate(jobs: Vec<Job>, label: &str, totals: &mut Totals) -> Result<Vec<JobResult>, String> {
+/// Run jobs on the stage's pool, within its limit, and add them to its totals.
+pub fn simulate(jobs: Vec<Job>, label: &str, stage: &mut Stage) -> Result<Vec<JobResult>, String> {
     if jobs.is_empty() {
         return Ok(Vec::new());
     }
-    if totals.limit > 0 && totals.transients + jobs.len() > totals.limit {
+    if stage.limit > 0 && stage.transients + jobs.len() > stage.limit {
         return Err(format!(
             "{}: {} more transients would pass the planned limit of {} ({} run)",
             label,
             jobs.len(),
-            totals.limit,
-            totals.transients
+            stage.limit,
+            stage.transients
         ));
     }
-    let (results, _) = pool::run(jobs, label)?;
-    totals.add(&results);
+    let (results, _) = stage.workers()?.run(jobs, label)?;
+    stage.add(&results);
     Ok(results)
 }
 
@@ -103,7 +112,7 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
     for name in names {
         cells.push(Cell::load(&cell_path(&crate::kit::full_name(name)))?);
     }
-    let mut totals = Totals::default();
+    let mut stage = Stage::default();
 
     // Confirm every delay arc
     let confirmations: usize = cells
@@ -111,8 +120,18 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
         .flat_map(|cell| cell.arcs.iter().filter(|arc| is_delay_arc(arc)))
         .map(|arc| arc.cases.len())
         .sum();
-    totals.limit = confirmations;
-    let verdicts = confirm(&mut cells, corner, &mut totals)?;
+    stage.limit = confirmations;
+
+    // Share the workers among the cells by their delay cases
+    let shares: Vec<(PathBuf, usize)> = cells
+        .iter()
+        .map(|cell| {
+            let cases = cell.arcs.iter().filter(|arc| is_delay_arc(arc)).map(|arc| arc.cases.len()).sum();
+            (deck_path(corner.name, &cell.name), cases)
+        })
+        .collect();
+    stage.workers()?.assign(&shares);
+    let verdicts = confirm(&mut cells, corner, &mut stage)?;
     for cell in &cells {
         let text = serde_json::to_string_pretty(cell).map_err(|error| error.to_string())?;
         std::fs::write(cell_path(&cell.name), text).map_err(|error| error.to_string())?;
@@ -139,23 +158,23 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
         planned_total += delay + capacitance;
     }
     let reruns = plans.iter().map(|plan| plan.transients()).sum::<usize>() * RERUNS;
-    totals.limit = totals.transients + planned_total + reruns;
+    stage.limit = stage.transients + planned_total + reruns;
     println!(
         "characterise: planned {} transients ({:.0} core-seconds), limit {} with {} reruns allowed",
         planned_total,
         planned_total as f64 * SECONDS_PER_TRANSIENT,
-        totals.limit,
+        stage.limit,
         reruns
     );
 
     // Pin capacitance
-    let capacitances = capacitance(&benches, &mut totals)?;
+    let capacitances = capacitance(&benches, &mut stage)?;
 
     // Delay and transition tables
     let mut failures = Vec::new();
+    let measured = tables(&benches, &plans, &mut stage, &mut failures)?;
     let mut all_results = Vec::new();
-    for ((bench, plan), (pins, confirm_left_out)) in benches.iter().zip(&plans).zip(capacitances.into_iter().zip(verdicts)) {
-        let (arcs, mut left_out) = tables(bench, plan, &mut totals, &mut failures)?;
+    for ((bench, (arcs, mut left_out)), (pins, confirm_left_out)) in benches.iter().zip(measured).zip(capacitances.into_iter().zip(verdicts)) {
         left_out.extend(confirm_left_out);
         all_results.push(CellResults {
             cell: bench.cell.name.clone(),
@@ -177,11 +196,11 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
 
     println!(
         "characterise summary: {} model loads, {} transients, {:.1} s of ngspice analysis, {:.1} s wall, {} workers",
-        totals.loads,
-        totals.transients,
-        totals.analysis_seconds,
+        stage.loads,
+        stage.transients,
+        stage.analysis_seconds,
         started.elapsed().as_secs_f64(),
-        totals.workers
+        stage.workers
     );
     if !failures.is_empty() {
         for failure in &failures {
@@ -194,7 +213,7 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
 
 /// Confirm each delay arc with one transient per case at the middle of its grid.
 /// Returns, for each cell, the arcs that did not confirm.
-pub fn confirm(cells: &mut [Cell], corner: &Corner, totals: &mut Totals) -> Result<Vec<Vec<LeftOut>>, String> {
+pub fn confirm(cells: &mut [Cell], corner: &Corner, stage: &mut Stage) -> Result<Vec<Vec<LeftOut>>, String> {
     let grids = grid::Grids::load(corner)?;
     let mut jobs = Vec::new();
     let mut keys = Vec::new();
@@ -217,7 +236,7 @@ pub fn confirm(cells: &mut [Cell], corner: &Corner, totals: &mut Totals) -> Resu
             }
         }
     }
-    let results = simulate(jobs, "confirm", totals)?;
+    let results = simulate(jobs, "confirm", stage)?;
     let mut left_out = vec![Vec::new(); cells.len()];
     for cell in cells.iter_mut() {
         for arc in cell.arcs.iter_mut().filter(|arc| is_delay_arc(arc)) {
@@ -270,7 +289,7 @@ fn capacitance_candidates(bench: &Bench) -> usize {
 }
 
 /// Rise and fall capacitance of every input, from a state in which the output stays still.
-fn capacitance(benches: &[Bench], totals: &mut Totals) -> Result<Vec<Vec<PinCapacitance>>, String> {
+fn capacitance(benches: &[Bench], stage: &mut Stage) -> Result<Vec<Vec<PinCapacitance>>, String> {
     // Try every case of the cell as a starting state, both start levels of the pin
     let mut jobs = Vec::new();
     let mut keys = Vec::new();
@@ -287,7 +306,7 @@ fn capacitance(benches: &[Bench], totals: &mut Totals) -> Result<Vec<Vec<PinCapa
             }
         }
     }
-    let results = simulate(jobs, "capacitance", totals)?;
+    let results = simulate(jobs, "capacitance", stage)?;
     let mut all = Vec::new();
     for (bench_index, bench) in benches.iter().enumerate() {
         let mut pins = Vec::new();
@@ -322,61 +341,63 @@ pub fn charge_to_capacitance(pin: &str, result: &JobResult, vdd: f64) -> Result<
     Ok(PinCapacitance { pin: pin.to_string(), rise: rise / vdd, fall: fall / vdd })
 }
 
-/// Simulate every delay point of one cell, column by column along the load axis,
-/// so that each point's stop time comes from its neighbour at the next smaller load.
-fn tables(bench: &Bench, plan: &grid::CellPlan, totals: &mut Totals, failures: &mut Vec<String>) -> Result<(Vec<ArcTables>, Vec<LeftOut>), String> {
-    let cell = bench.cell;
-    let mut measured: Vec<Vec<Vec<Vec<Option<(f64, f64)>>>>> = plan
-        .arcs
+/// Simulate every delay point, column by column along the load axis, so that
+/// each point's stop time comes from its neighbour at the next smaller load.
+/// Every cell's column goes to the pool in one batch.
+fn tables(benches: &[Bench], plans: &[grid::CellPlan], stage: &mut Stage, failures: &mut Vec<String>) -> Result<Vec<(Vec<ArcTables>, Vec<LeftOut>)>, String> {
+    type Grid = Vec<Vec<Option<(f64, f64, f64, usize)>>>;
+    let mut measured: Vec<Vec<Vec<Grid>>> = benches
         .iter()
-        .map(|arc_plan| {
-            cell.arcs[arc_plan.arc]
-                .cases
+        .zip(plans)
+        .map(|(bench, plan)| {
+            plan.arcs
                 .iter()
-                .map(|_| vec![vec![None; arc_plan.loads.len()]; arc_plan.slews.len()])
+                .map(|arc_plan| {
+                    bench.cell.arcs[arc_plan.arc]
+                        .cases
+                        .iter()
+                        .map(|_| vec![vec![None; arc_plan.loads.len()]; arc_plan.slews.len()])
+                        .collect()
+                })
                 .collect()
         })
         .collect();
-    let mut stops: Vec<Vec<Vec<Vec<(f64, usize)>>>> = measured
-        .iter()
-        .map(|cases| cases.iter().map(|rows| rows.iter().map(|row| vec![(0.0, 0); row.len()]).collect()).collect())
-        .collect();
-    let columns = plan.arcs.iter().map(|arc_plan| arc_plan.loads.len()).max().unwrap_or(0);
-    let mut failed_arcs: Vec<usize> = Vec::new();
+    let columns = plans.iter().flat_map(|plan| plan.arcs.iter().map(|arc_plan| arc_plan.loads.len())).max().unwrap_or(0);
+    let mut failed: Vec<(usize, usize)> = Vec::new();
 
     for column in 0..columns {
-        let mut pending: Vec<Point> = Vec::new();
-        for (plan_index, arc_plan) in plan.arcs.iter().enumerate() {
-            if column >= arc_plan.loads.len() {
-                continue;
-            }
-            let arc = &cell.arcs[arc_plan.arc];
-            for (case_index, case) in arc.cases.iter().enumerate() {
-                for (slew_index, &slew) in arc_plan.slews.iter().enumerate() {
-                    let load = arc_plan.loads[column];
-                    let neighbour = (column > 0)
-                        .then(|| measured[plan_index][case_index][slew_index][column - 1])
-                        .flatten()
-                        .map(|(delay, transition)| (delay, transition, arc_plan.loads[column - 1]));
-                    let length = bench.thresholds.ramp_length(slew, case.related_edge);
-                    pending.push(Point { arc: arc_plan.arc, case: case_index, slew, load, stop: stop_time(length, neighbour, load), tries: 0 });
+        let mut points: Vec<(usize, Point)> = Vec::new();
+        let mut places = Vec::new();
+        for (bench_index, (bench, plan)) in benches.iter().zip(plans).enumerate() {
+            for (plan_index, arc_plan) in plan.arcs.iter().enumerate() {
+                if column >= arc_plan.loads.len() {
+                    continue;
+                }
+                let arc = &bench.cell.arcs[arc_plan.arc];
+                for (case_index, case) in arc.cases.iter().enumerate() {
+                    for (slew_index, &slew) in arc_plan.slews.iter().enumerate() {
+                        let load = arc_plan.loads[column];
+                        let neighbour = (column > 0)
+                            .then(|| measured[bench_index][plan_index][case_index][slew_index][column - 1])
+                            .flatten()
+                            .map(|(delay, transition, _, _)| (delay, transition, arc_plan.loads[column - 1]));
+                        let length = bench.thresholds.ramp_length(slew, case.related_edge);
+                        let stop = stop_time(length, neighbour, load);
+                        points.push((bench_index, Point { arc: arc_plan.arc, case: case_index, slew, load, stop, tries: 0 }));
+                        places.push((bench_index, plan_index, case_index, slew_index));
+                    }
                 }
             }
         }
-        let label = format!("{} load {} of {}", cell.name, column + 1, columns);
-        let outcomes = run_points(bench, pending.clone(), &label, totals)?;
-        for (point, outcome) in pending.iter().zip(outcomes) {
-            let plan_index = plan.arcs.iter().position(|arc_plan| arc_plan.arc == point.arc).unwrap();
-            let slew_index = plan.arcs[plan_index].slews.iter().position(|&slew| slew == point.slew).unwrap();
+        let label = format!("characterise load {} of {}", column + 1, columns);
+        let outcomes = run_points(benches, points, &label, stage)?;
+        for ((bench_index, plan_index, case_index, slew_index), outcome) in places.into_iter().zip(outcomes) {
             match outcome {
-                Ok((delay, transition, stop, tries)) => {
-                    measured[plan_index][point.case][slew_index][column] = Some((delay, transition));
-                    stops[plan_index][point.case][slew_index][column] = (stop, tries);
-                }
+                Ok(figures) => measured[bench_index][plan_index][case_index][slew_index][column] = Some(figures),
                 Err(message) => {
                     failures.push(message);
-                    if !failed_arcs.contains(&plan_index) {
-                        failed_arcs.push(plan_index);
+                    if !failed.contains(&(bench_index, plan_index)) {
+                        failed.push((bench_index, plan_index));
                     }
                 }
             }
@@ -384,102 +405,109 @@ fn tables(bench: &Bench, plan: &grid::CellPlan, totals: &mut Totals, failures: &
     }
 
     // Assemble the slowest case of each output edge
-    let mut arcs = Vec::new();
-    let mut left_out = Vec::new();
-    for (plan_index, arc_plan) in plan.arcs.iter().enumerate() {
-        let arc = &cell.arcs[arc_plan.arc];
-        if failed_arcs.contains(&plan_index) {
-            left_out.push(LeftOut {
-                item: arc_item(&arc.related_pin, &arc.pin, &arc.timing_type),
-                reason: "a point failed to simulate".into(),
-            });
-            continue;
-        }
-        let mut tables = ArcTables {
-            related_pin: arc.related_pin.clone(),
-            pin: arc.pin.clone(),
-            timing_type: arc.timing_type.clone(),
-            timing_sense: arc.timing_sense.clone(),
-            when: arc.when.clone(),
-            ..Default::default()
-        };
-        for edge in [Edge::Rise, Edge::Fall] {
-            let cases: Vec<usize> = (0..arc.cases.len()).filter(|&index| arc.cases[index].output_edge == edge).collect();
-            if cases.is_empty() {
+    let mut all = Vec::new();
+    for (bench_index, (bench, plan)) in benches.iter().zip(plans).enumerate() {
+        let cell = bench.cell;
+        let mut arcs = Vec::new();
+        let mut left_out = Vec::new();
+        for (plan_index, arc_plan) in plan.arcs.iter().enumerate() {
+            let arc = &cell.arcs[arc_plan.arc];
+            if failed.contains(&(bench_index, plan_index)) {
+                left_out.push(LeftOut {
+                    item: arc_item(&arc.related_pin, &arc.pin, &arc.timing_type),
+                    reason: "a point failed to simulate".into(),
+                });
                 continue;
             }
-            let pick = |which: usize| -> Table {
-                let values = (0..arc_plan.slews.len())
-                    .map(|slew_index| {
-                        (0..arc_plan.loads.len())
-                            .map(|load_index| {
-                                slowest(cases.iter().map(|&case| {
-                                    let pair = measured[plan_index][case][slew_index][load_index].unwrap();
-                                    if which == 0 { pair.0 } else { pair.1 }
-                                }))
-                            })
-                            .collect()
-                    })
-                    .collect();
-                Table { index_1: arc_plan.slews.clone(), index_2: arc_plan.loads.clone(), values }
+            let figures = &measured[bench_index][plan_index];
+            let mut tables = ArcTables {
+                related_pin: arc.related_pin.clone(),
+                pin: arc.pin.clone(),
+                timing_type: arc.timing_type.clone(),
+                timing_sense: arc.timing_sense.clone(),
+                when: arc.when.clone(),
+                ..Default::default()
             };
-            match edge {
-                Edge::Rise => {
-                    tables.cell_rise = Some(pick(0));
-                    tables.rise_transition = Some(pick(1));
+            for edge in [Edge::Rise, Edge::Fall] {
+                let cases: Vec<usize> = (0..arc.cases.len()).filter(|&index| arc.cases[index].output_edge == edge).collect();
+                if cases.is_empty() {
+                    continue;
                 }
-                Edge::Fall => {
-                    tables.cell_fall = Some(pick(0));
-                    tables.fall_transition = Some(pick(1));
+                let pick = |delay: bool| -> Table {
+                    let values = (0..arc_plan.slews.len())
+                        .map(|slew_index| {
+                            (0..arc_plan.loads.len())
+                                .map(|load_index| {
+                                    slowest(cases.iter().map(|&case| {
+                                        let (value, transition, _, _) = figures[case][slew_index][load_index].unwrap();
+                                        if delay { value } else { transition }
+                                    }))
+                                })
+                                .collect()
+                        })
+                        .collect();
+                    Table { index_1: arc_plan.slews.clone(), index_2: arc_plan.loads.clone(), values }
+                };
+                match edge {
+                    Edge::Rise => {
+                        tables.cell_rise = Some(pick(true));
+                        tables.rise_transition = Some(pick(false));
+                    }
+                    Edge::Fall => {
+                        tables.cell_fall = Some(pick(true));
+                        tables.fall_transition = Some(pick(false));
+                    }
+                }
+
+                // Report the slowest corner's stop time and reruns
+                let (last_slew, last_load) = (arc_plan.slews.len() - 1, arc_plan.loads.len() - 1);
+                for &case in &cases {
+                    let (delay, transition, stop, tries) = figures[case][last_slew][last_load].unwrap();
+                    println!(
+                        "characterise: {} {}->{} {} case {} at ({:.3} ns, {:.4} pF): delay {:.1} ps, transition {:.1} ps, stop {:.2} ns, {} reruns",
+                        cell.name,
+                        arc.related_pin,
+                        arc.pin,
+                        edge.name(),
+                        case,
+                        arc_plan.slews[last_slew] * 1e9,
+                        arc_plan.loads[last_load] * 1e12,
+                        delay * 1e12,
+                        transition * 1e12,
+                        stop * 1e9,
+                        tries
+                    );
                 }
             }
-            // Report the slowest corner's stop time and reruns
-            let (last_slew, last_load) = (arc_plan.slews.len() - 1, arc_plan.loads.len() - 1);
-            for &case in &cases {
-                let (stop, tries) = stops[plan_index][case][last_slew][last_load];
-                let (delay, transition) = measured[plan_index][case][last_slew][last_load].unwrap();
-                println!(
-                    "characterise: {} {}->{} {} case {} at ({:.3} ns, {:.4} pF): delay {:.1} ps, transition {:.1} ps, stop {:.2} ns, {} reruns",
-                    cell.name,
-                    arc.related_pin,
-                    arc.pin,
-                    edge.name(),
-                    case,
-                    arc_plan.slews[last_slew] * 1e9,
-                    arc_plan.loads[last_load] * 1e12,
-                    delay * 1e12,
-                    transition * 1e12,
-                    stop * 1e9,
-                    tries
-                );
-            }
+            arcs.push(tables);
         }
-        arcs.push(tables);
+        all.push((arcs, left_out));
     }
-    Ok((arcs, left_out))
+    Ok(all)
 }
 
-/// Simulate delay points, rerunning a missed crossing with its stop time doubled,
-/// at most RERUNS times. Each point gives its delay, transition, last stop time
-/// and reruns, or a message that names it.
-pub fn run_points(bench: &Bench, points: Vec<Point>, label: &str, totals: &mut Totals) -> Result<Vec<Result<(f64, f64, f64, usize), String>>, String> {
-    let cell = bench.cell;
+/// Simulate delay points of several cells, rerunning a missed crossing with its
+/// stop time doubled, at most RERUNS times. Each point gives its delay,
+/// transition, last stop time and reruns, or a message that names it.
+pub fn run_points(benches: &[Bench], points: Vec<(usize, Point)>, label: &str, stage: &mut Stage) -> Result<Vec<Result<(f64, f64, f64, usize), String>>, String> {
     let mut outcomes: Vec<Option<Result<(f64, f64, f64, usize), String>>> = vec![None; points.len()];
-    let mut pending: Vec<(usize, Point)> = points.into_iter().enumerate().collect();
+    let mut pending: Vec<(usize, usize, Point)> = points.into_iter().enumerate().map(|(slot, (bench, point))| (slot, bench, point)).collect();
     while !pending.is_empty() {
         let mut jobs = Vec::new();
-        for (index, (_, point)) in pending.iter().enumerate() {
-            let arc = &cell.arcs[point.arc];
+        for (index, (_, bench_index, point)) in pending.iter().enumerate() {
+            let bench = &benches[*bench_index];
+            let arc = &bench.cell.arcs[point.arc];
             jobs.push(bench.delay_job(index as u64, arc, &arc.cases[point.case], &arc.pin, point.slew, point.load, point.stop)?);
         }
-        let results = simulate(jobs, label, totals)?;
+        let results = simulate(jobs, label, stage)?;
         let mut again = Vec::new();
-        for ((slot, point), result) in pending.into_iter().zip(results) {
+        for ((slot, bench_index, point), result) in pending.into_iter().zip(results) {
             if result.ok() {
                 outcomes[slot] = Some(Ok((result.values[0], result.values[1], point.stop, point.tries)));
             } else if result.failure == Some(JobFailure::Missed) && point.tries < RERUNS {
-                again.push((slot, Point { stop: point.stop * 2.0, tries: point.tries + 1, ..point }));
+                again.push((slot, bench_index, Point { stop: point.stop * 2.0, tries: point.tries + 1, ..point }));
             } else {
+                let cell = benches[bench_index].cell;
                 let arc = &cell.arcs[point.arc];
                 outcomes[slot] = Some(Err(format!(
                     "{} {}->{} {} case {} at slew {:.4} ns, load {:.5} pF, stop {:.2} ns after {} reruns: {}",

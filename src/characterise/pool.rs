@@ -1,7 +1,7 @@
 // Worker pool
 
 use crate::characterise::job::{Failure, Job, JobResult};
-use std::collections::VecDeque;
+use std::collections::{HashMap, VecDeque};
 use std::fmt;
 use std::io::{BufRead, BufReader, Write};
 use std::path::PathBuf;
@@ -82,54 +82,197 @@ pub fn run(jobs: Vec<Job>, label: &str) -> Result<(Vec<JobResult>, Summary), Str
 }
 
 pub fn run_with(pool: &Pool, jobs: Vec<Job>, label: &str) -> Result<(Vec<JobResult>, Summary), String> {
-    let started = Instant::now();
-    if pool.workers == 0 {
-        return Err("the pool has no workers".into());
-    }
+    Workers::start(pool.clone())?.run(jobs, label)
+}
 
-    // Queue the jobs grouped by deck, keeping their order within a deck
-    let mut order: Vec<usize> = (0..jobs.len()).collect();
-    order.sort_by(|&first, &second| jobs[first].deck.cmp(&jobs[second].deck));
-    let queue = Mutex::new(order.into_iter().collect::<VecDeque<usize>>());
+/// Worker processes kept for a whole stage, so that each loads a cell's models
+/// once however many batches the stage sends.
+pub struct Workers {
+    pool: Pool,
+    slots: Vec<Mutex<Slot>>,
+}
 
-    let results: Mutex<Vec<Option<JobResult>>> = Mutex::new(vec![None; jobs.len()]);
-    let progress = Mutex::new(Progress::new(label, jobs.len()));
-    let slots = pool.workers.min(jobs.len());
-
-    // Serve the queue with one thread per worker process
-    thread::scope(|scope| {
-        for index in 0..slots {
-            let (jobs, queue, results, progress) = (&jobs, &queue, &results, &progress);
-            scope.spawn(move || {
-                let mut slot = Slot { pool, index, worker: None };
-                loop {
-                    let next = queue.lock().unwrap_or_else(|poisoned| poisoned.into_inner()).pop_front();
-                    let Some(position) = next else { break };
-                    let result = slot.serve(&jobs[position]);
-                    results.lock().unwrap_or_else(|poisoned| poisoned.into_inner())[position] = Some(result);
-                    progress.lock().unwrap_or_else(|poisoned| poisoned.into_inner()).advance();
-                }
-                slot.finish();
-            });
+impl Workers {
+    pub fn start(pool: Pool) -> Result<Workers, String> {
+        if pool.workers == 0 {
+            return Err("the pool has no workers".into());
         }
-    });
-    progress.into_inner().unwrap_or_else(|poisoned| poisoned.into_inner()).finish();
-
-    // Gather the results in job order
-    let mut gathered = Vec::with_capacity(jobs.len());
-    for (position, result) in results.into_inner().unwrap_or_else(|poisoned| poisoned.into_inner()).into_iter().enumerate() {
-        gathered.push(result.ok_or_else(|| format!("job {} was never served", jobs[position].id))?);
+        let slots = (0..pool.workers).map(|index| Mutex::new(Slot { pool: pool.clone(), index, worker: None, deck: None })).collect();
+        Ok(Workers { pool, slots })
     }
 
-    let summary = Summary {
-        loads: gathered.iter().filter(|result| result.loaded).count(),
-        transients: gathered.iter().filter(|result| result.analysis_seconds > 0.0).count(),
-        failed: gathered.iter().filter(|result| !result.ok()).count(),
-        analysis_seconds: gathered.iter().map(|result| result.analysis_seconds).sum(),
-        wall_seconds: started.elapsed().as_secs_f64(),
-        workers: slots,
-    };
-    Ok((gathered, summary))
+    pub fn from_env() -> Result<Workers, String> {
+        Workers::start(Pool::from_env()?)
+    }
+
+    pub fn count(&self) -> usize {
+        self.pool.workers
+    }
+
+    /// Give each deck a share of the workers in proportion to its planned jobs,
+    /// at least one each while workers last. A worker loads its deck with its first job.
+    pub fn assign(&self, planned: &[(PathBuf, usize)]) {
+        let total: usize = planned.iter().map(|(_, jobs)| jobs).sum();
+        if total == 0 {
+            return;
+        }
+        let slots = self.slots.len();
+        let mut shares: Vec<usize> = planned.iter().map(|(_, jobs)| (jobs * slots / total).max(1)).collect();
+        while shares.iter().sum::<usize>() > slots {
+            let largest = (0..shares.len()).max_by_key(|&index| shares[index]).unwrap();
+            shares[largest] -= 1;
+        }
+        while shares.iter().sum::<usize>() < slots {
+            let neediest = (0..shares.len())
+                .max_by(|&first, &second| {
+                    let need = |index: usize| planned[index].1 as f64 / (shares[index] + 1) as f64;
+                    need(first).total_cmp(&need(second)).then(second.cmp(&first))
+                })
+                .unwrap();
+            shares[neediest] += 1;
+        }
+        let mut slot = 0;
+        for ((deck, _), share) in planned.iter().zip(shares) {
+            for _ in 0..share {
+                if slot < slots {
+                    let mut held = self.slots[slot].lock().unwrap_or_else(|poisoned| poisoned.into_inner());
+                    if held.deck.as_ref() != Some(deck) {
+                        held.deck = Some(deck.clone());
+                    }
+                    slot += 1;
+                }
+            }
+        }
+    }
+
+    /// Run the jobs and give their results in the order of the jobs.
+    pub fn run(&self, jobs: Vec<Job>, label: &str) -> Result<(Vec<JobResult>, Summary), String> {
+        let started = Instant::now();
+
+        // Queue the jobs grouped by deck, keeping their order within a deck
+        let mut order: Vec<usize> = (0..jobs.len()).collect();
+        order.sort_by(|&first, &second| jobs[first].deck.cmp(&jobs[second].deck));
+        let mut attached: HashMap<PathBuf, usize> = HashMap::new();
+        let busy = self.slots.len().min(jobs.len());
+        for slot in &self.slots[..busy] {
+            if let Some(deck) = &slot.lock().unwrap_or_else(|poisoned| poisoned.into_inner()).deck {
+                *attached.entry(deck.clone()).or_default() += 1;
+            }
+        }
+        let queue = Mutex::new(Queue { waiting: order.into_iter().collect(), attached });
+
+        let results: Mutex<Vec<Option<JobResult>>> = Mutex::new(vec![None; jobs.len()]);
+        let progress = Mutex::new(Progress::new(label, jobs.len()));
+
+        // Serve the queue with one thread per worker process
+        thread::scope(|scope| {
+            for slot in &self.slots[..busy] {
+                let (jobs, queue, results, progress) = (&jobs, &queue, &results, &progress);
+                scope.spawn(move || {
+                    let mut slot = slot.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
+                    loop {
+                        let next = queue.lock().unwrap_or_else(|poisoned| poisoned.into_inner()).take(jobs, slot.deck.as_ref());
+                        let position = match next {
+                            Take::Job(position) => position,
+                            Take::Wait => {
+                                thread::sleep(Duration::from_millis(50));
+                                continue;
+                            }
+                            Take::Done => break,
+                        };
+                        let result = slot.serve(&jobs[position]);
+                        results.lock().unwrap_or_else(|poisoned| poisoned.into_inner())[position] = Some(result);
+                        progress.lock().unwrap_or_else(|poisoned| poisoned.into_inner()).advance();
+                    }
+                });
+            }
+        });
+        progress.into_inner().unwrap_or_else(|poisoned| poisoned.into_inner()).finish();
+
+        // Gather the results in job order
+        let mut gathered = Vec::with_capacity(jobs.len());
+        for (position, result) in results.into_inner().unwrap_or_else(|poisoned| poisoned.into_inner()).into_iter().enumerate() {
+            gathered.push(result.ok_or_else(|| format!("job {} was never served", jobs[position].id))?);
+        }
+
+        let summary = Summary {
+            loads: gathered.iter().filter(|result| result.loaded).count(),
+            transients: gathered.iter().filter(|result| result.analysis_seconds > 0.0).count(),
+            failed: gathered.iter().filter(|result| !result.ok()).count(),
+            analysis_seconds: gathered.iter().map(|result| result.analysis_seconds).sum(),
+            wall_seconds: started.elapsed().as_secs_f64(),
+            workers: busy,
+        };
+        Ok((gathered, summary))
+    }
+}
+
+impl Drop for Workers {
+    fn drop(&mut self) {
+        for slot in &self.slots {
+            slot.lock().unwrap_or_else(|poisoned| poisoned.into_inner()).finish();
+        }
+    }
+}
+
+/// Short transients that cost as much as one deck load (models and circuit).
+pub const LOAD_JOBS: usize = 20;
+
+enum Take {
+    Job(usize),
+    /// jobs wait, but only on decks that other workers hold and will finish
+    Wait,
+    Done,
+}
+
+/// Waiting jobs and the number of workers that hold each deck loaded.
+struct Queue {
+    waiting: VecDeque<usize>,
+    attached: HashMap<PathBuf, usize>,
+}
+
+impl Queue {
+    /// Next job for a worker that holds `deck`: one of its own deck, else one of
+    /// the deck with the most waiting jobs for each worker on it, if that deck
+    /// has no worker or enough jobs to pay for a load.
+    fn take(&mut self, jobs: &[Job], deck: Option<&PathBuf>) -> Take {
+        if self.waiting.is_empty() {
+            return Take::Done;
+        }
+        if let Some(at) = self.waiting.iter().position(|&position| Some(&jobs[position].deck) == deck) {
+            return self.waiting.remove(at).map_or(Take::Done, Take::Job);
+        }
+        let mut waiting: HashMap<&PathBuf, usize> = HashMap::new();
+        for &position in &self.waiting {
+            *waiting.entry(&jobs[position].deck).or_default() += 1;
+        }
+        // A new worker on a deck held by k others saves count/k - count/(k+1) jobs of time
+        let share = |(other, count): (&&PathBuf, &usize)| {
+            let workers = self.attached.get(*other).copied().unwrap_or(0);
+            (workers, *count / (workers * (workers + 1)).max(1))
+        };
+        let Some((other, (workers, per_worker))) = waiting
+            .iter()
+            .map(|entry| (*entry.0, share(entry)))
+            .max_by(|first, second| (first.1.0 == 0, first.1.1, second.0).cmp(&(second.1.0 == 0, second.1.1, first.0)))
+        else {
+            return Take::Done;
+        };
+        if workers > 0 && per_worker < LOAD_JOBS {
+            return Take::Wait;
+        }
+        let other = other.clone();
+        if let Some(deck) = deck {
+            if let Some(count) = self.attached.get_mut(deck) {
+                *count = count.saturating_sub(1);
+            }
+        }
+        *self.attached.entry(other.clone()).or_default() += 1;
+        match self.waiting.iter().position(|&position| jobs[position].deck == other) {
+            Some(at) => self.waiting.remove(at).map_or(Take::Done, Take::Job),
+            None => Take::Done,
+        }
+    }
 }
 
 struct Progress {
@@ -164,17 +307,23 @@ struct Worker {
     lines: Receiver<std::io::Result<String>>,
 }
 
-struct Slot<'a> {
-    pool: &'a Pool,
+struct Slot {
+    pool: Pool,
     index: usize,
     worker: Option<Worker>,
+    /// deck of the last job served, which the worker keeps loaded
+    deck: Option<PathBuf>,
 }
 
-impl Slot<'_> {
+impl Slot {
     fn serve(&mut self, job: &Job) -> JobResult {
         match self.exchange(job) {
-            Ok(result) => result,
+            Ok(result) => {
+                self.deck = Some(job.deck.clone());
+                result
+            }
             Err(message) => {
+                self.deck = None;
                 // Stop the worker, so that the next job starts a fresh one
                 let status = self.stop();
                 JobResult {
@@ -288,6 +437,7 @@ impl Slot<'_> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use std::path::Path;
 
     #[test]
     fn worker_count_from_the_environment_text() {
@@ -297,6 +447,102 @@ mod tests {
         for text in ["0", "-1", "", "four", "2.5"] {
             assert!(parse_workers(text).is_err(), "{:?}", text);
         }
+    }
+
+    fn job(deck: &str) -> Job {
+        Job {
+            id: 0,
+            deck: PathBuf::from(deck),
+            commands: Vec::new(),
+            step: 1e-12,
+            stop: 1e-9,
+            max_points: 10,
+            thresholds: crate::measure::Thresholds {
+                vdd: 1.8,
+                input_rise: 0.5,
+                input_fall: 0.5,
+                output_rise: 0.5,
+                output_fall: 0.5,
+                slew_lower_rise: 0.2,
+                slew_upper_rise: 0.8,
+                slew_lower_fall: 0.2,
+                slew_upper_fall: 0.8,
+                slew_derate: 1.0,
+            },
+            measures: Vec::new(),
+        }
+    }
+
+    fn queue(jobs: &[Job], attached: &[(&str, usize)]) -> Queue {
+        Queue {
+            waiting: (0..jobs.len()).collect(),
+            attached: attached.iter().map(|(deck, count)| (PathBuf::from(deck), *count)).collect(),
+        }
+    }
+
+    #[test]
+    fn a_worker_keeps_to_its_deck() {
+        println!("pool: a worker holding b.sp takes the b.sp job behind an a.sp job");
+        let jobs = vec![job("a.sp"), job("b.sp")];
+        let mut waiting = queue(&jobs, &[("a.sp", 1), ("b.sp", 1)]);
+        assert!(matches!(waiting.take(&jobs, Some(&PathBuf::from("b.sp"))), Take::Job(1)));
+    }
+
+    #[test]
+    fn a_worker_waits_rather_than_load_for_few_jobs() {
+        println!("pool: 39 jobs on a deck held by one worker wait, 40 are taken, a deck nobody holds is taken at once");
+        let few: Vec<Job> = (0..2 * LOAD_JOBS - 1).map(|_| job("a.sp")).collect();
+        let mut waiting = queue(&few, &[("a.sp", 1)]);
+        assert!(matches!(waiting.take(&few, Some(&PathBuf::from("b.sp"))), Take::Wait));
+        let many: Vec<Job> = (0..2 * LOAD_JOBS).map(|_| job("a.sp")).collect();
+        let mut waiting = queue(&many, &[("a.sp", 1)]);
+        assert!(matches!(waiting.take(&many, Some(&PathBuf::from("b.sp"))), Take::Job(0)));
+        assert_eq!(waiting.attached[&PathBuf::from("a.sp")], 2);
+        let mut unheld = queue(&few, &[]);
+        assert!(matches!(unheld.take(&few, None), Take::Job(0)));
+    }
+
+    #[test]
+    fn the_deck_with_most_jobs_per_worker_is_taken_in_either_order() {
+        println!("pool: of two unheld decks, the larger is loaded, whichever comes first");
+        let mut jobs: Vec<Job> = (0..3).map(|_| job("a.sp")).collect();
+        jobs.extend((0..5).map(|_| job("b.sp")));
+        let mut waiting = queue(&jobs, &[]);
+        assert!(matches!(waiting.take(&jobs, None), Take::Job(3)));
+        let mut jobs: Vec<Job> = (0..5).map(|_| job("a.sp")).collect();
+        jobs.extend((0..3).map(|_| job("b.sp")));
+        let mut waiting = queue(&jobs, &[]);
+        assert!(matches!(waiting.take(&jobs, None), Take::Job(0)));
+        let mut empty = queue(&[], &[]);
+        assert!(matches!(empty.take(&[], None), Take::Done));
+    }
+
+    fn held(workers: &Workers) -> Vec<Option<PathBuf>> {
+        workers.slots.iter().map(|slot| slot.lock().unwrap().deck.clone()).collect()
+    }
+
+    #[test]
+    fn workers_are_shared_by_planned_jobs_in_either_order() {
+        println!("pool: 312 and 204 planned jobs take 5 and 3 of 8 workers, in either order");
+        let pool = Pool { program: PathBuf::from("uxar"), workers: 8, folder: PathBuf::from("runs"), job_timeout: JOB_TIMEOUT };
+        let workers = Workers::start(pool.clone()).unwrap();
+        workers.assign(&[(PathBuf::from("a.sp"), 312), (PathBuf::from("b.sp"), 204)]);
+        let decks = held(&workers);
+        assert_eq!(decks.iter().filter(|deck| deck.as_deref() == Some(Path::new("a.sp"))).count(), 5);
+        assert_eq!(decks.iter().filter(|deck| deck.as_deref() == Some(Path::new("b.sp"))).count(), 3);
+        let workers = Workers::start(pool).unwrap();
+        workers.assign(&[(PathBuf::from("b.sp"), 204), (PathBuf::from("a.sp"), 312)]);
+        let decks = held(&workers);
+        assert_eq!(decks.iter().filter(|deck| deck.as_deref() == Some(Path::new("a.sp"))).count(), 5);
+    }
+
+    #[test]
+    fn every_deck_gets_a_worker_while_workers_last() {
+        println!("pool: three decks on two workers leave one deck to whoever is free");
+        let pool = Pool { program: PathBuf::from("uxar"), workers: 2, folder: PathBuf::from("runs"), job_timeout: JOB_TIMEOUT };
+        let workers = Workers::start(pool).unwrap();
+        workers.assign(&[(PathBuf::from("a.sp"), 10), (PathBuf::from("b.sp"), 10), (PathBuf::from("c.sp"), 10)]);
+        assert!(held(&workers).iter().all(Option::is_some));
     }
 
     #[test]

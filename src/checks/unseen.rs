@@ -3,7 +3,7 @@
 use crate::cell::{Cell, Edge};
 use crate::characterise::plan::{stop_time, Point};
 use crate::characterise::results::Table;
-use crate::characterise::{benches, cell_path, run_points, Totals};
+use crate::characterise::{benches, cell_path, run_points, Stage};
 use crate::checks::interpolate::bilinear;
 use crate::kit::Corner;
 use serde::{Deserialize, Serialize};
@@ -117,7 +117,7 @@ pub fn run(corner: &Corner) -> Result<Verdict, String> {
         cells.push(Cell::load(&cell_path(name))?);
     }
     let benches = benches(&cells, corner)?;
-    let mut totals = Totals::default();
+    let mut stage = Stage::default();
     let mut verdicts = Vec::new();
 
     for bench in &benches {
@@ -153,7 +153,8 @@ pub fn run(corner: &Corner) -> Result<Verdict, String> {
                 }
             }
         }
-        let outcomes = run_points(bench, points, &format!("unseen {}", cell.name), &mut totals)?;
+        let tagged = points.into_iter().map(|point| (0, point)).collect();
+        let outcomes = run_points(std::slice::from_ref(bench), tagged, &format!("unseen {}", cell.name), &mut stage)?;
 
         // Take the slowest case at each point and compare
         let mut failures = Vec::new();
@@ -212,7 +213,7 @@ pub fn run(corner: &Corner) -> Result<Verdict, String> {
     }
     println!(
         "unseen: {} transients, {} model loads, {:.1} s of ngspice analysis",
-        totals.transients, totals.loads, totals.analysis_seconds
+        stage.transients, stage.loads, stage.analysis_seconds
     );
     Ok(Verdict { corner: corner.name.to_string(), complete: true, tables: verdicts })
 }
