@@ -33,7 +33,7 @@ library: characterise
 
 mapping:
 	yosys -q -s synth/map.ys -l build/mapping.log
-	grep -A12 "Number of cells" build/mapping.log | head -14
+	sed -n "/Printing statistics/,/^Warnings/p" build/mapping.log
 
 pending: uxar
 	$(UXAR) check pending
