@@ -5,7 +5,7 @@ CELLS ?= sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dlxtp_1
 UXAR := target/release/uxar
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all uxar netlists discover characterise library mapping pending signoff test
+.PHONY: all uxar netlists discover characterise library checks mapping pending signoff test
 
 all: library
 
@@ -31,6 +31,9 @@ library: characterise
 	$(UXAR) check unseen --corner $(CORNER)
 	$(UXAR) liberty --corner $(CORNER)
 
+checks: uxar
+	$(UXAR) check capacitance --corner $(CORNER)
+
 mapping:
 	yosys -q -s synth/map.ys -l build/mapping.log
 	sed -n "/Printing statistics/,/^Warnings/p" build/mapping.log
@@ -42,8 +45,9 @@ signoff:
 	signoff run signoff/uxar.toml
 
 test: uxar
-	cargo test --release
+	cargo test --release --all-targets
 	$(MAKE) library
+	$(MAKE) checks
 	$(MAKE) mapping
 	$(MAKE) pending
 	$(MAKE) signoff

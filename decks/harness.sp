@@ -7,7 +7,7 @@
 * rails
 {rails}
 
-* inputs, each a PWL that the jobs alter
+* inputs, each a PWL source behind a series resistor, both set by every job
 {inputs}
 
 * cell under test

@@ -116,11 +116,12 @@ fn cell_without_storage_fails() {
 }
 
 #[test]
-fn confirmation_is_refused() {
+fn confirmation_without_an_extracted_netlist_fails() {
     let out = scratch("confirm");
-    let failure = uxar::discover::command("dfrtp_1", None, &out, true).unwrap_err();
+    println!("confirming a written latch that has no extracted netlist");
+    let failure = uxar::discover::command("test__pass_latch", Some(&case("pass_latch.spice")), &out, true).unwrap_err();
     println!("  {}", failure.message);
-    assert_eq!(failure.message, "confirmation is not built");
+    assert!(failure.message.contains("build/netlists/test__pass_latch.spice is missing"), "{}", failure.message);
     assert!(files(&out).is_empty());
 }
 

@@ -77,12 +77,13 @@ impl Bench<'_> {
     }
 
     /// A pin capacitance job: the pin ramps away and back from the state of `case`,
-    /// and the output must stay where it started.
+    /// and the output must stay where it started. Charge is taken over each ramp
+    /// only, as a driver sees it; what internal nodes pull through the gate after
+    /// the ramp has ended comes too late to slow the driver.
     pub fn capacitance_job(&self, id: u64, pin: &str, case: &Case, start_level: u8, output: &str, output_level: u8) -> Result<Job, String> {
         let mut stimulus = self.base_stimulus(case);
         let length = self.thresholds.ramp_length(CAPACITANCE_SLEW, Edge::Rise);
         let back = EDGE_START + length + 2e-9;
-        let settle = length + 1e-9;
         stimulus.round_trip(pin, start_level, EDGE_START, back, length, self.thresholds.vdd);
         let current = format!("i(v{})", pin.to_lowercase());
         let watched = format!("v({})", output.to_lowercase());
@@ -91,12 +92,12 @@ impl Bench<'_> {
             deck: self.deck.clone(),
             commands: self.harness.commands(&stimulus)?,
             step: step_for(length),
-            stop: back + settle + 0.1e-9,
+            stop: back + length + 1e-9,
             max_points: MAX_POINTS,
             thresholds: self.thresholds,
             measures: vec![
-                Measure::Charge { vector: current.clone(), start: EDGE_START, end: EDGE_START + settle },
-                Measure::Charge { vector: current, start: back, end: back + settle },
+                Measure::Charge { vector: current.clone(), start: EDGE_START, end: EDGE_START + length },
+                Measure::Charge { vector: current, start: back, end: back + length },
                 Measure::Quiet { vector: watched, level: output_level },
             ],
         })

@@ -170,8 +170,9 @@ impl Workers {
                 let (jobs, queue, results, progress) = (&jobs, &queue, &results, &progress);
                 scope.spawn(move || {
                     let mut slot = slot.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
+                    let mut counted = slot.deck.clone();
                     loop {
-                        let next = queue.lock().unwrap_or_else(|poisoned| poisoned.into_inner()).take(jobs, slot.deck.as_ref());
+                        let next = queue.lock().unwrap_or_else(|poisoned| poisoned.into_inner()).take(jobs, slot.deck.as_ref(), &mut counted);
                         let position = match next {
                             Take::Job(position) => position,
                             Take::Wait => {
@@ -218,6 +219,14 @@ impl Drop for Workers {
 /// Short transients that cost as much as one deck load (models and circuit).
 pub const LOAD_JOBS: usize = 20;
 
+impl Queue {
+    fn detach(&mut self, deck: Option<PathBuf>) {
+        if let Some(count) = deck.and_then(|deck| self.attached.get_mut(&deck)) {
+            *count = count.saturating_sub(1);
+        }
+    }
+}
+
 enum Take {
     Job(usize),
     /// jobs wait, but only on decks that other workers hold and will finish
@@ -235,7 +244,16 @@ impl Queue {
     /// Next job for a worker that holds `deck`: one of its own deck, else one of
     /// the deck with the most waiting jobs for each worker on it, if that deck
     /// has no worker or enough jobs to pay for a load.
-    fn take(&mut self, jobs: &[Job], deck: Option<&PathBuf>) -> Take {
+    /// `counted` is the deck this worker is counted on, brought up to date with
+    /// `deck` first, because a worker that failed a load holds nothing.
+    fn take(&mut self, jobs: &[Job], deck: Option<&PathBuf>, counted: &mut Option<PathBuf>) -> Take {
+        if counted.as_ref() != deck {
+            self.detach(counted.take());
+            if let Some(deck) = deck {
+                *self.attached.entry(deck.clone()).or_default() += 1;
+                *counted = Some(deck.clone());
+            }
+        }
         if self.waiting.is_empty() {
             return Take::Done;
         }
@@ -262,12 +280,9 @@ impl Queue {
             return Take::Wait;
         }
         let other = other.clone();
-        if let Some(deck) = deck {
-            if let Some(count) = self.attached.get_mut(deck) {
-                *count = count.saturating_sub(1);
-            }
-        }
+        self.detach(counted.take());
         *self.attached.entry(other.clone()).or_default() += 1;
+        *counted = Some(other.clone());
         match self.waiting.iter().position(|&position| jobs[position].deck == other) {
             Some(at) => self.waiting.remove(at).map_or(Take::Done, Take::Job),
             None => Take::Done,
@@ -485,7 +500,7 @@ mod tests {
         println!("pool: a worker holding b.sp takes the b.sp job behind an a.sp job");
         let jobs = vec![job("a.sp"), job("b.sp")];
         let mut waiting = queue(&jobs, &[("a.sp", 1), ("b.sp", 1)]);
-        assert!(matches!(waiting.take(&jobs, Some(&PathBuf::from("b.sp"))), Take::Job(1)));
+        assert!(matches!(waiting.take(&jobs, Some(&PathBuf::from("b.sp")), &mut Some(PathBuf::from("b.sp"))), Take::Job(1)));
     }
 
     #[test]
@@ -493,13 +508,23 @@ mod tests {
         println!("pool: 39 jobs on a deck held by one worker wait, 40 are taken, a deck nobody holds is taken at once");
         let few: Vec<Job> = (0..2 * LOAD_JOBS - 1).map(|_| job("a.sp")).collect();
         let mut waiting = queue(&few, &[("a.sp", 1)]);
-        assert!(matches!(waiting.take(&few, Some(&PathBuf::from("b.sp"))), Take::Wait));
+        assert!(matches!(waiting.take(&few, Some(&PathBuf::from("b.sp")), &mut Some(PathBuf::from("b.sp"))), Take::Wait));
         let many: Vec<Job> = (0..2 * LOAD_JOBS).map(|_| job("a.sp")).collect();
         let mut waiting = queue(&many, &[("a.sp", 1)]);
-        assert!(matches!(waiting.take(&many, Some(&PathBuf::from("b.sp"))), Take::Job(0)));
+        assert!(matches!(waiting.take(&many, Some(&PathBuf::from("b.sp")), &mut Some(PathBuf::from("b.sp"))), Take::Job(0)));
         assert_eq!(waiting.attached[&PathBuf::from("a.sp")], 2);
         let mut unheld = queue(&few, &[]);
-        assert!(matches!(unheld.take(&few, None), Take::Job(0)));
+        assert!(matches!(unheld.take(&few, None, &mut None), Take::Job(0)));
+    }
+
+    #[test]
+    fn a_worker_that_dropped_its_deck_is_not_counted_on_it() {
+        println!("pool: after a failed load the worker is no longer counted on its deck, so it takes the job");
+        let jobs = vec![job("a.sp"), job("a.sp")];
+        let mut waiting = queue(&jobs, &[("a.sp", 1)]);
+        let mut counted = Some(PathBuf::from("a.sp"));
+        assert!(matches!(waiting.take(&jobs, None, &mut counted), Take::Job(0)));
+        assert_eq!(waiting.attached[&PathBuf::from("a.sp")], 1);
     }
 
     #[test]
@@ -508,13 +533,13 @@ mod tests {
         let mut jobs: Vec<Job> = (0..3).map(|_| job("a.sp")).collect();
         jobs.extend((0..5).map(|_| job("b.sp")));
         let mut waiting = queue(&jobs, &[]);
-        assert!(matches!(waiting.take(&jobs, None), Take::Job(3)));
+        assert!(matches!(waiting.take(&jobs, None, &mut None), Take::Job(3)));
         let mut jobs: Vec<Job> = (0..5).map(|_| job("a.sp")).collect();
         jobs.extend((0..3).map(|_| job("b.sp")));
         let mut waiting = queue(&jobs, &[]);
-        assert!(matches!(waiting.take(&jobs, None), Take::Job(0)));
+        assert!(matches!(waiting.take(&jobs, None, &mut None), Take::Job(0)));
         let mut empty = queue(&[], &[]);
-        assert!(matches!(empty.take(&[], None), Take::Done));
+        assert!(matches!(empty.take(&[], None, &mut None), Take::Done));
     }
 
     fn held(workers: &Workers) -> Vec<Option<PathBuf>> {

@@ -1,5 +1,6 @@
 // The project's own checks
 
+pub mod capacitance;
 pub mod interpolate;
 pub mod pending;
 pub mod unseen;
@@ -11,8 +12,9 @@ use std::path::Path;
 pub fn command(name: &str, corner: &str) -> Outcome {
     match name {
         "unseen" => unseen::command(crate::kit::corner(corner)?),
+        "capacitance" => capacitance::command(crate::kit::corner(corner)?),
         "pending" => pending::command(),
-        _ => Err(Failure::new(format!("unknown check {} (known: unseen, pending)", name))),
+        _ => Err(Failure::new(format!("unknown check {} (known: unseen, capacitance, pending)", name))),
     }
 }
 

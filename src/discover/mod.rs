@@ -27,9 +27,6 @@ pub struct Discovery {
 }
 
 pub fn command(cell: &str, netlist: Option<&Path>, out: &Path, confirm: bool) -> Outcome {
-    if confirm {
-        return Err(Failure::new("confirmation is not built"));
-    }
     let name = kit::full_name(cell);
     let path = match netlist {
         Some(path) => path.to_path_buf(),
@@ -50,6 +47,15 @@ pub fn command(cell: &str, netlist: Option<&Path>, out: &Path, confirm: bool) ->
     }
     discovery.cell.findings.extend(ties);
     report::print_findings(&discovery.cell.findings);
+
+    // confirm each delay arc on the extracted netlist
+    if confirm {
+        let corner = kit::corner("tt")?;
+        let mut cells = vec![discovery.cell.clone()];
+        let mut stage = crate::characterise::Stage::default();
+        crate::characterise::confirm(&mut cells, corner, &mut stage)?;
+        discovery.cell = cells.remove(0);
+    }
 
     let written = write(&discovery.cell, out)?;
     println!("\nwrote {}", written.display());

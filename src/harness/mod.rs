@@ -11,6 +11,10 @@ const TEMPLATE: &str = include_str!("../../decks/harness.sp");
 /// and settle before it.
 pub const EDGE_START: f64 = 0.3e-9;
 
+/// Series resistance of an input's source, small enough to leave the pin at the
+/// source's voltage. The capacitance check raises it to see the pin's RC delay.
+pub const DRIVE_OHMS: f64 = 1e-3;
+
 /// One harness deck: a cell instance with a PWL source on every input, a
 /// switched load on every output and a forcing switch on every storage net.
 #[derive(Clone, Debug)]
@@ -70,7 +74,11 @@ impl Harness {
             .iter()
             .map(|(name, level)| format!("Vrail_{} {} 0 {}", name, name, level))
             .collect();
-        let inputs: Vec<String> = self.inputs.iter().map(|pin| format!("V{} {} 0 PWL(0 0 1 0)", pin, pin)).collect();
+        let inputs: Vec<String> = self
+            .inputs
+            .iter()
+            .map(|pin| format!("V{pin} drive_{pin} 0 PWL(0 0 1 0)\nRdrive_{pin} drive_{pin} {pin} {DRIVE_OHMS:e}"))
+            .collect();
         let loads: Vec<String> = self
             .outputs
             .iter()
@@ -123,6 +131,8 @@ impl Harness {
             }
             let values: Vec<String> = points.iter().map(|(time, volts)| format!("{:e} {:e}", time, volts)).collect();
             commands.push(format!("alter @v{}[pwl] = [ {} ]", pin.to_lowercase(), values.join(" ")));
+            let ohms = stimulus.drive.get(pin).copied().unwrap_or(DRIVE_OHMS);
+            commands.push(format!("alter rdrive_{} = {:e}", pin.to_lowercase(), ohms));
         }
         for pin in &self.outputs {
             let load = stimulus.loads.get(pin).copied().unwrap_or(0.0);
@@ -145,6 +155,8 @@ impl Harness {
 pub struct Stimulus {
     /// PWL points (seconds, volts) of every input
     pub waveforms: BTreeMap<String, Vec<(f64, f64)>>,
+    /// series resistance from each input's source to its pin, where it is not DRIVE_OHMS
+    pub drive: BTreeMap<String, f64>,
     /// farads on each output
     pub loads: BTreeMap<String, f64>,
     /// level of each storage net before the edge, kit names
@@ -272,9 +284,10 @@ mod tests {
         assert!(harness.commands(&stimulus).unwrap_err().contains("a_713_21#"));
         stimulus.storage.insert("a_713_21#".into(), 0);
         let commands = harness.commands(&stimulus).unwrap();
-        assert_eq!(commands.len(), 5);
+        assert_eq!(commands.len(), 7);
         assert!(commands[0].starts_with("alter @vd[pwl] = [ 0e0 0e0 3e-10 0e0 4e-10 1.8e0 ]"), "{}", commands[0]);
-        assert_eq!(commands[3], "alter vinit0 = 1.8");
+        assert_eq!(commands[1], "alter rdrive_d = 1e-3");
+        assert_eq!(commands[5], "alter vinit0 = 1.8");
         stimulus.waveforms.remove("GATE");
         assert!(harness.commands(&stimulus).unwrap_err().contains("GATE"));
     }
