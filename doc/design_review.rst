@@ -28,11 +28,14 @@ Findings of the first review
        are found for each clock phase with the off devices dropped, one state
        bit to a loop, and the switch-level evaluator works on the whole graph
        from a consistent loop state, stopping at its count limit.
-     - ``discover`` tests on dfrtp_1 (two loops on opposite CLK phases, ff
-       clocked on CLK with clear ``!RESET_B``) and dlxtp_1 (one loop, latch
-       enabled by GATE), and the inconsistent-start test on dlxtp_1. The
-       sdfxtp_1, edfxtp_1 and dlclkp_1 cases come with the scan and
-       clock-gate cells.
+     - ``tests/discover_cells.rs``: ``dfrtp_1`` (two loops on opposite CLK
+       phases, ff clocked on CLK with clear ``!RESET_B``), ``dlxtp_1`` (one
+       loop, latch enabled by GATE), and ``sdfxtp_1``, ``edfxtp_1`` and
+       ``dlclkp_1``. ``tests/evaluate.rs``:
+       ``dlxtp_from_an_inconsistent_loop_state`` and
+       ``ring_stops_past_the_round_limit``. CI discovers dfrtp_1 and dlxtp_1;
+       the other cells are discovered in CI with the scan and clock-gate
+       issue.
    * - R2
      - dfrtp_1 CLK to Q at 10 ps and 174.9 fF: load energy subtracted on the
        rise only gives internal energies up to 300% off, with the sign flipped.
@@ -62,10 +65,11 @@ Findings of the first review
        measured delay and transition, scaled by the load ratio. A missed
        crossing reruns at twice the stop time, at most three times, and the
        point then fails by name.
-     - ``plan::stop_time_grows_with_the_neighbour_and_the_load`` and the
-       ``measure`` missed-crossing tests. CI characterises the (1.5 ns,
-       largest load) corner of every dfrtp_1 and dlxtp_1 arc and prints its
-       stop time and reruns. The sdlclkp_4 corner comes with that cell.
+     - ``plan::tests::stop_time_grows_with_the_neighbour_and_the_load`` and
+       ``measure::tests::slew_missed_when_the_transient_stops_early``. CI
+       characterises the (1.5 ns, largest load) corner of every dfrtp_1 and
+       dlxtp_1 arc and prints its stop time and reruns. The sdlclkp_4 corner
+       comes with that cell.
    * - R6
      - sdfxtp_1 needs 1,800 to 2,700 transients, so a flat limit of 1,500
        leaves it out.
@@ -108,16 +112,87 @@ Findings of the first review
        devices" also matches Q (X19 is written VPWR, a_1283_21#, Q).
      - low
      - A rail touches channel terminals of one polarity only and no gate.
-     - ``discover`` test on dfrtp_1: VPWR and VGND are rails and Q is an
-       output.
+     - ``tests/discover_cells.rs``, ``dfrtp_1``: VPWR and VGND are rails and
+       Q is an output.
    * - R12
      - ngspice keeps every tran plot, so a long session grows without bound.
      - low
      - ``destroy all`` after each job's figures are read.
-     - The session test runs more than 50 jobs on one loaded deck and checks
-       one model load and a plot list that never grows.
+     - ``tests/pool.rs``, ``fifty_inverter_jobs_share_one_model_load``: 53
+       jobs in one worker session, one model load, and one plot left after
+       every job.
    * - R13
      - The kit ships no header at 125 C.
      - low
      - A corner's operating conditions come from its own definition.
      - Not built yet: the slow corners (``todo:corner:ss_125C``).
+
+Cases of the second reading
+---------------------------
+
+The second reading of the plan named five cases. Each was run as the shortest
+ngspice simulation that shows it, on the extracted netlists at tt (single
+transients, linear 0.1 ns input ramps, 5 fF loads). The runs were one-off
+decks outside the repository, and the figures below are from them. The parts
+that the cases concern (constraint searches and power tables) are not built
+yet, so their rules are written into the characterisation guide and the cases
+stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - State
+   * - S1
+     - dlclkp_1: GATE falls just before CLK rises. A setup search that fails a
+       point only on a wrong final value or a 10% push-out of the
+       clock-to-output delay accepts offsets from 142 ps to 173 ps, at which
+       GCLK pulses up to 1.80 V and ends low. GCLK first stays under 0.18 V
+       at 174 ps. dlxtp_1's closing GATE edge moves Q on no side state, so a
+       latch setup has no clock-to-output delay to push out.
+     - high
+     - A clock-gate point also fails when GCLK leaves its expected level by
+       more than 10% of VDD at any time. A latch setup is judged by the
+       push-out of the data-to-output delay.
+     - Not built yet (``miss:review:runt_gclk``).
+   * - S2
+     - The plan let a class of arcs take a wider unseen-point figure, so an
+       arc 9% off between points could be written.
+     - high
+     - The unseen check has one bound, 5% or 2 ps, and no allowance. An arc
+       that misses is left out and listed by name with its error.
+     - Fixed. ``checks::unseen::tests`` test the bound just inside and just
+       past in both units.
+   * - S3
+     - sdfxtp_1, SCE rising before CLK: the setup time is 140.1 ps when the
+       capture changes to 1 (D = 0, SCD = 1) and 273.4 ps when it changes to
+       0 (D = 1, SCD = 0), so a table from one side state is 133 ps short for
+       the other.
+     - high
+     - Each constraint point is the largest value over every side state and
+       stored value that its ``when`` allows, and the unseen check runs each
+       of them.
+     - Not built yet (``miss:review:constraint_side_states``).
+   * - S4
+     - sdfxtp_1, CLK falling with Q = 0: the supply energy over 1 ns is
+       35.9 fJ when D rose while CLK was high (the master flips) and 23.0 fJ
+       when D stayed low. One CLK-fall group holds one of them.
+     - medium
+     - Split the CLK-fall group by whether the master changes, and make the
+       reproduction check run every state that a group's ``when`` covers.
+     - Not built yet (``miss:review:clock_fall_energy``).
+   * - S5
+     - A doubled pin capacitance would reach the library unseen, and minimum
+       pulse width has no check.
+     - medium
+     - Sign-off compares pin capacitance within a factor of 1.35, which
+       catches a factor of 2. ``uxar check capacitance`` also compares every
+       written rise and fall capacitance with the RC delay of a 50 kΩ drive,
+       within a ratio of 1.3 either way. Pulse width gets a check by runs
+       just above and below it when it is characterised.
+     - Capacitance handled (``checks::capacitance::tests``; run in CI).
+       Pulse width not built yet (``miss:review:pulse_width``).

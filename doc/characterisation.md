@@ -1,0 +1,70 @@
+# Characterising cells
+
+Characterisation simulates every confirmed delay arc of the discovered cells in ngspice and writes raw figures to `build/results/CORNER/CELL.json`. It reads the cell description from discovery and the extracted netlist from `make netlists`, which is the netlist that sign-off simulates.
+
+```
+uxar characterise --corner tt sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dlxtp_1
+```
+
+## Harness
+
+Each cell gets one harness deck, `build/decks/CORNER/CELL.sp`, written from `decks/harness.sp`. It loads the combined sky130 models at the corner's section, includes the extracted netlist, and sets `scale=1e-6`, `gmin=1e-15` and the temperature. Every input is a PWL source behind a series resistor, every output has a capacitor fed through its own zero-volt source, and every storage-loop net found by discovery has a switch to a source of its own. The switches are closed at time 0 and open at 20 ps, so the DC operating point starts from the state of the job's side state.
+
+A worker loads the deck once and then runs every job of the cell on it. A job sets every source with `alter` (the PWL points, the series resistances, the load and the storage levels), because an altered value stays in force for the next job. It then runs `bg_tran` with its own step and stop time, reads the vectors, and removes the plots with `destroy all`.
+
+| Item | Value |
+|---|---|
+| measured input edge starts at | 0.3 ns |
+| input ramp | linear, full swing over slew / 0.6 (the header's 20 to 80% thresholds) |
+| delay | 50% of the related pin to 50% of the output |
+| transition | 20% to 80% of the output, around its first 50% crossing |
+| transient step | ramp / 100, between 1 ps and 5 ps |
+| points of one transient | at most 200,000 |
+| reruns of a missed crossing | 3, each at twice the stop time |
+
+## Stages
+
+The stage runs in this order, on one pool of workers that it keeps to the end:
+
+1. Confirmation: one transient for each side state of each delay arc, at the middle of the arc's grid. The output must cross and settle at the expected level. An arc that does not confirm is reported and left out.
+2. Planning: the grid of each arc and the planned transients of each cell, with their core-seconds at 0.3 s a transient. The plan, with its rerun allowance, is the stage's limit.
+3. Pin capacitance of every input.
+4. Delay and transition tables, one load column at a time over every cell, so that each point's stop time comes from its neighbour at the next smaller load.
+
+The workers are shared among the cells in proportion to their planned jobs. A worker keeps to its cell's deck, and it loads another only when the jobs waiting there would take longer than a load.
+
+## Grids and tables
+
+A table starts from the breakpoints of the shipped table of the same arc. Points where the unseen check needs them are added in `grids/CORNER.json`, in ns and pF. No points are added at present.
+
+Each table holds the slowest side state that its `when` allows: the cell_rise value at a point is the largest delay over every case with a rising output, and the same holds for each of the four tables. A point's stop time is the ramp, plus twice the neighbour's delay and transition scaled by the load ratio, plus 0.2 ns. The first column uses 1 ns after the ramp. A point that misses a crossing is rerun at twice the stop time, three times at most, and then fails by name. Its arc is not written, and the stage fails.
+
+## Pin capacitance
+
+Each input is ramped away from a side state and back, at 100 ps, with the output watched. The first side state that leaves the output within 10% of VDD is used. The capacitance of each edge is the charge from the input's source over that edge's ramp, divided by VDD. Charge that internal nodes draw through the gate after the ramp has ended comes too late to slow the driver, so it is not counted.
+
+## Checks
+
+| Check | Command | Bound |
+|---|---|---|
+| unseen points | `uxar check unseen` | 5% or 2 ps, whichever is larger |
+| pin capacitance by RC delay | `uxar check capacitance` | ratio within 1.3 either way |
+| pending list | `uxar check pending` | no row names an accuracy check |
+
+The unseen check reads every delay and transition table of the written library and runs every side state at three off-grid points: the middle of the first, a central and the last interval, in both axes at once. The direct value is the slowest side state, as in the table, and the interpolation is the bilinear one that static timing uses. A table misses when any point is past the bound. The verdict goes to `build/checks/unseen/CORNER.json`, and `uxar liberty` then leaves out every arc with a missed table. An arc that misses must stand in `signoff/pending` as `arc:CELL/CORNER/RELATED/PIN/TIMING_TYPE` with its measured error, otherwise the check fails.
+
+The capacitance check drives each input through 50 kΩ from a 1 ps step and takes the capacitance as the 50% delay over R·ln 2. It compares the rise and fall values with the written ones. The two methods weigh a voltage-dependent capacitance differently, so they agree only to about 15%, but a factor of 2 cannot pass.
+
+## Rules for the parts not built yet
+
+Constraints and power are not characterised yet. These rules come from measured cases and hold when they are built:
+
+- A constraint point is the largest value over every side state and stored value that its `when` allows, and the unseen check runs each of them.
+- A clock-gate setup or hold point fails when the gated clock leaves its expected level by more than 10% of VDD at any time, besides a wrong final value or a 10% push-out of the clock-to-output delay.
+- A latch setup is judged by the push-out of the data-to-output delay, because the closing edge moves no output.
+- The falling-clock power group of a flip-flop is split by whether the master changes, and the reproduction check runs every state that a group's `when` covers.
+- Minimum pulse width is checked by runs just above and just below the written width.
+
+## Summary line
+
+The stage ends with one line that gives the model loads, the transients, the summed ngspice analysis seconds, the wall seconds and the workers.
