@@ -9,7 +9,7 @@ pub mod worker;
 
 use crate::cell::{Cell, Edge};
 use crate::characterise::job::{Failure as JobFailure, Job, JobResult};
-use crate::characterise::plan::{is_delay_arc, stop_time, Bench, Point, RERUNS};
+use crate::characterise::plan::{is_delay_arc, stop_time, Bench, Figures, Outcome as PointOutcome, Point, RERUNS};
 use crate::characterise::results::{ArcTables, CellResults, LeftOut, PinCapacitance, Table};
 use crate::harness::Harness;
 use crate::kit::Corner;
@@ -230,7 +230,7 @@ pub fn confirm(cells: &mut [Cell], corner: &Corner, stage: &mut Stage) -> Result
                 for (case_index, case) in arc.cases.iter().enumerate() {
                     let length = bench.thresholds.ramp_length(slew, case.related_edge);
                     let stop = stop_time(length, None, load) + 4e-9;
-                    jobs.push(bench.delay_job(jobs.len() as u64, arc, case, &arc.pin, slew, load, stop)?);
+                    jobs.push(bench.delay_job(jobs.len() as u64, arc, case, slew, load, stop)?);
                     keys.push((cell_index, arc_index, case_index));
                 }
             }
@@ -344,8 +344,11 @@ pub fn charge_to_capacitance(pin: &str, result: &JobResult, vdd: f64) -> Result<
 /// Simulate every delay point, column by column along the load axis, so that
 /// each point's stop time comes from its neighbour at the next smaller load.
 /// Every cell's column goes to the pool in one batch.
-fn tables(benches: &[Bench], plans: &[grid::CellPlan], stage: &mut Stage, failures: &mut Vec<String>) -> Result<Vec<(Vec<ArcTables>, Vec<LeftOut>)>, String> {
-    type Grid = Vec<Vec<Option<(f64, f64, f64, usize)>>>;
+/// Written arcs of one cell and the parts left out.
+type CellTables = (Vec<ArcTables>, Vec<LeftOut>);
+
+fn tables(benches: &[Bench], plans: &[grid::CellPlan], stage: &mut Stage, failures: &mut Vec<String>) -> Result<Vec<CellTables>, String> {
+    type Grid = Vec<Vec<Option<Figures>>>;
     let mut measured: Vec<Vec<Vec<Grid>>> = benches
         .iter()
         .zip(plans)
@@ -380,7 +383,7 @@ fn tables(benches: &[Bench], plans: &[grid::CellPlan], stage: &mut Stage, failur
                         let neighbour = (column > 0)
                             .then(|| measured[bench_index][plan_index][case_index][slew_index][column - 1])
                             .flatten()
-                            .map(|(delay, transition, _, _)| (delay, transition, arc_plan.loads[column - 1]));
+                            .map(|figures| (figures.delay, figures.transition, arc_plan.loads[column - 1]));
                         let length = bench.thresholds.ramp_length(slew, case.related_edge);
                         let stop = stop_time(length, neighbour, load);
                         points.push((bench_index, Point { arc: arc_plan.arc, case: case_index, slew, load, stop, tries: 0 }));
@@ -439,8 +442,8 @@ fn tables(benches: &[Bench], plans: &[grid::CellPlan], stage: &mut Stage, failur
                             (0..arc_plan.loads.len())
                                 .map(|load_index| {
                                     slowest(cases.iter().map(|&case| {
-                                        let (value, transition, _, _) = figures[case][slew_index][load_index].unwrap();
-                                        if delay { value } else { transition }
+                                        let point = figures[case][slew_index][load_index].unwrap();
+                                        if delay { point.delay } else { point.transition }
                                     }))
                                 })
                                 .collect()
@@ -462,7 +465,7 @@ fn tables(benches: &[Bench], plans: &[grid::CellPlan], stage: &mut Stage, failur
                 // Report the slowest corner's stop time and reruns
                 let (last_slew, last_load) = (arc_plan.slews.len() - 1, arc_plan.loads.len() - 1);
                 for &case in &cases {
-                    let (delay, transition, stop, tries) = figures[case][last_slew][last_load].unwrap();
+                    let Figures { delay, transition, stop, reruns } = figures[case][last_slew][last_load].unwrap();
                     println!(
                         "characterise: {} {}->{} {} case {} at ({:.3} ns, {:.4} pF): delay {:.1} ps, transition {:.1} ps, stop {:.2} ns, {} reruns",
                         cell.name,
@@ -475,7 +478,7 @@ fn tables(benches: &[Bench], plans: &[grid::CellPlan], stage: &mut Stage, failur
                         delay * 1e12,
                         transition * 1e12,
                         stop * 1e9,
-                        tries
+                        reruns
                     );
                 }
             }
@@ -489,21 +492,21 @@ fn tables(benches: &[Bench], plans: &[grid::CellPlan], stage: &mut Stage, failur
 /// Simulate delay points of several cells, rerunning a missed crossing with its
 /// stop time doubled, at most RERUNS times. Each point gives its delay,
 /// transition, last stop time and reruns, or a message that names it.
-pub fn run_points(benches: &[Bench], points: Vec<(usize, Point)>, label: &str, stage: &mut Stage) -> Result<Vec<Result<(f64, f64, f64, usize), String>>, String> {
-    let mut outcomes: Vec<Option<Result<(f64, f64, f64, usize), String>>> = vec![None; points.len()];
+pub fn run_points(benches: &[Bench], points: Vec<(usize, Point)>, label: &str, stage: &mut Stage) -> Result<Vec<PointOutcome>, String> {
+    let mut outcomes: Vec<Option<PointOutcome>> = vec![None; points.len()];
     let mut pending: Vec<(usize, usize, Point)> = points.into_iter().enumerate().map(|(slot, (bench, point))| (slot, bench, point)).collect();
     while !pending.is_empty() {
         let mut jobs = Vec::new();
         for (index, (_, bench_index, point)) in pending.iter().enumerate() {
             let bench = &benches[*bench_index];
             let arc = &bench.cell.arcs[point.arc];
-            jobs.push(bench.delay_job(index as u64, arc, &arc.cases[point.case], &arc.pin, point.slew, point.load, point.stop)?);
+            jobs.push(bench.delay_job(index as u64, arc, &arc.cases[point.case], point.slew, point.load, point.stop)?);
         }
         let results = simulate(jobs, label, stage)?;
         let mut again = Vec::new();
         for ((slot, bench_index, point), result) in pending.into_iter().zip(results) {
             if result.ok() {
-                outcomes[slot] = Some(Ok((result.values[0], result.values[1], point.stop, point.tries)));
+                outcomes[slot] = Some(Ok(Figures { delay: result.values[0], transition: result.values[1], stop: point.stop, reruns: point.tries }));
             } else if result.failure == Some(JobFailure::Missed) && point.tries < RERUNS {
                 again.push((slot, bench_index, Point { stop: point.stop * 2.0, tries: point.tries + 1, ..point }));
             } else {

@@ -30,6 +30,19 @@ pub struct Bench<'a> {
     pub thresholds: Thresholds,
 }
 
+/// Figures of one delay point: delay, transition, the stop time of its last
+/// run and the reruns it took.
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub struct Figures {
+    pub delay: f64,
+    pub transition: f64,
+    pub stop: f64,
+    pub reruns: usize,
+}
+
+/// Figures of a point, or the message that names why it failed.
+pub type Outcome = Result<Figures, String>;
+
 /// Where one delay job sits in its tables.
 #[derive(Clone, Debug)]
 pub struct Point {
@@ -53,13 +66,13 @@ impl Bench<'_> {
 
     /// A delay and transition job: the related pin ramps from its start level,
     /// every other input holds, and the output is loaded.
-    pub fn delay_job(&self, id: u64, arc: &Arc, case: &Case, output: &str, slew: f64, load: f64, stop: f64) -> Result<Job, String> {
+    pub fn delay_job(&self, id: u64, arc: &Arc, case: &Case, slew: f64, load: f64, stop: f64) -> Result<Job, String> {
         let mut stimulus = self.base_stimulus(case);
         let length = self.thresholds.ramp_length(slew, case.related_edge);
         stimulus.ramp(&arc.related_pin, case.related_edge.start_level(), EDGE_START, length, self.thresholds.vdd);
-        stimulus.loads.insert(output.to_string(), load);
+        stimulus.loads.insert(arc.pin.clone(), load);
         let from = format!("v({})", arc.related_pin.to_lowercase());
-        let to = format!("v({})", output.to_lowercase());
+        let to = format!("v({})", arc.pin.to_lowercase());
         Ok(Job {
             id,
             deck: self.deck.clone(),

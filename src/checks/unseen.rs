@@ -7,6 +7,7 @@ use crate::characterise::{benches, cell_path, run_points, Stage};
 use crate::checks::interpolate::bilinear;
 use crate::kit::Corner;
 use serde::{Deserialize, Serialize};
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 /// The specification's bound between grid points: 5% or 2 ps, whichever is larger.
@@ -81,6 +82,14 @@ pub fn unseen_points(index_1: &[f64], index_2: &[f64]) -> Vec<(f64, f64)> {
         .collect()
 }
 
+/// The slowest direct run at one point against the table's interpolation.
+struct Comparison {
+    delay: f64,
+    transition: f64,
+    expected_delay: f64,
+    expected_transition: f64,
+}
+
 /// A written timing group with its tables in seconds and farads.
 #[derive(Clone, Debug)]
 pub struct WrittenArc {
@@ -119,13 +128,12 @@ pub fn run(corner: &Corner) -> Result<Verdict, String> {
     let benches = benches(&cells, corner)?;
     let mut stage = Stage::default();
     let mut verdicts = Vec::new();
+    let mut points = Vec::new();
+    let mut keys = Vec::new();
 
-    for bench in &benches {
+    // Plan every case at every unseen point of each delay table
+    for (bench_index, bench) in benches.iter().enumerate() {
         let cell = bench.cell;
-        let mut points = Vec::new();
-        let mut keys = Vec::new();
-
-        // Plan every case at every unseen point of each delay table
         for (written_index, arc_tables) in written.iter().enumerate().filter(|(_, arc)| arc.cell == cell.name) {
             let arc_index = cell
                 .arcs
@@ -147,67 +155,73 @@ pub fn run(corner: &Corner) -> Result<Verdict, String> {
                     for (case_index, case) in arc.cases.iter().enumerate().filter(|(_, case)| case.output_edge == edge) {
                         let length = bench.thresholds.ramp_length(slew, case.related_edge);
                         let stop = stop_time(length, Some((expected_delay, expected_transition, load)), load);
-                        points.push(Point { arc: arc_index, case: case_index, slew, load, stop, tries: 0 });
+                        points.push((bench_index, Point { arc: arc_index, case: case_index, slew, load, stop, tries: 0 }));
                         keys.push((written_index, edge, point_index, expected_delay, expected_transition));
                     }
                 }
             }
         }
-        let tagged = points.into_iter().map(|point| (0, point)).collect();
-        let outcomes = run_points(std::slice::from_ref(bench), tagged, &format!("unseen {}", cell.name), &mut stage)?;
+    }
+    let outcomes = run_points(&benches, points, "unseen", &mut stage)?;
 
-        // Take the slowest case at each point and compare
-        let mut failures = Vec::new();
-        let mut direct: std::collections::BTreeMap<(usize, Edge, usize), (f64, f64, f64, f64)> = Default::default();
-        for ((written_index, edge, point_index, expected_delay, expected_transition), outcome) in keys.into_iter().zip(outcomes) {
-            match outcome {
-                Ok((delay, transition, _, _)) => {
-                    let entry = direct
-                        .entry((written_index, edge, point_index))
-                        .or_insert((f64::NEG_INFINITY, f64::NEG_INFINITY, expected_delay, expected_transition));
-                    entry.0 = entry.0.max(delay);
-                    entry.1 = entry.1.max(transition);
-                }
-                Err(message) => failures.push(message),
+    // Take the slowest case at each point and compare
+    let mut failures = Vec::new();
+    let mut direct: BTreeMap<(usize, Edge, usize), Comparison> = BTreeMap::new();
+    for ((written_index, edge, point_index, expected_delay, expected_transition), outcome) in keys.into_iter().zip(outcomes) {
+        match outcome {
+            Ok(figures) => {
+                let entry = direct.entry((written_index, edge, point_index)).or_insert(Comparison {
+                    delay: f64::NEG_INFINITY,
+                    transition: f64::NEG_INFINITY,
+                    expected_delay,
+                    expected_transition,
+                });
+                entry.delay = entry.delay.max(figures.delay);
+                entry.transition = entry.transition.max(figures.transition);
             }
+            Err(message) => failures.push(message),
         }
-        if !failures.is_empty() {
-            return Err(format!("the unseen check could not run: {}", failures.join("; ")));
-        }
-        for (written_index, arc_tables) in written.iter().enumerate().filter(|(_, arc)| arc.cell == cell.name) {
-            for edge in [Edge::Rise, Edge::Fall] {
-                let (delay_name, transition_name) = match edge {
-                    Edge::Rise => ("cell_rise", "rise_transition"),
-                    Edge::Fall => ("cell_fall", "fall_transition"),
-                };
-                let found: Vec<&(f64, f64, f64, f64)> = direct
+    }
+    if !failures.is_empty() {
+        return Err(format!("the unseen check could not run: {}", failures.join("; ")));
+    }
+    for (written_index, arc_tables) in written.iter().enumerate() {
+        for edge in [Edge::Rise, Edge::Fall] {
+            let (delay_name, transition_name) = match edge {
+                Edge::Rise => ("cell_rise", "rise_transition"),
+                Edge::Fall => ("cell_fall", "fall_transition"),
+            };
+            let found: Vec<&Comparison> = direct
+                .iter()
+                .filter(|((index, point_edge, _), _)| *index == written_index && *point_edge == edge)
+                .map(|(_, value)| value)
+                .collect();
+            if found.is_empty() {
+                continue;
+            }
+            for (name, pick) in [(delay_name, 0usize), (transition_name, 1usize)] {
+                let errors: Vec<PointError> = found
                     .iter()
-                    .filter(|((index, point_edge, _), _)| *index == written_index && *point_edge == edge)
-                    .map(|(_, value)| value)
+                    .map(|point| {
+                        if pick == 0 {
+                            PointError::new(point.expected_delay, point.delay)
+                        } else {
+                            PointError::new(point.expected_transition, point.transition)
+                        }
+                    })
                     .collect();
-                if found.is_empty() {
-                    continue;
-                }
-                for (name, pick) in [(delay_name, 0usize), (transition_name, 1usize)] {
-                    let errors: Vec<PointError> = found
-                        .iter()
-                        .map(|&&(delay, transition, expected_delay, expected_transition)| {
-                            if pick == 0 { PointError::new(expected_delay, delay) } else { PointError::new(expected_transition, transition) }
-                        })
-                        .collect();
-                    let worst_error = worst(&errors)?;
-                    verdicts.push(TableVerdict {
-                        cell: cell.name.clone(),
-                        related_pin: arc_tables.related_pin.clone(),
-                        pin: arc_tables.pin.clone(),
-                        timing_type: arc_tables.timing_type.clone(),
-                        table: name.to_string(),
-                        points: errors.len(),
-                        worst_pct: worst_error.pct,
-                        worst_ps: worst_error.ps,
-                        passes: errors.iter().all(PointError::passes),
-                    });
-                }
+                let worst_error = worst(&errors)?;
+                verdicts.push(TableVerdict {
+                    cell: arc_tables.cell.clone(),
+                    related_pin: arc_tables.related_pin.clone(),
+                    pin: arc_tables.pin.clone(),
+                    timing_type: arc_tables.timing_type.clone(),
+                    table: name.to_string(),
+                    points: errors.len(),
+                    worst_pct: worst_error.pct,
+                    worst_ps: worst_error.ps,
+                    passes: errors.iter().all(PointError::passes),
+                });
             }
         }
     }
