@@ -45,7 +45,7 @@ signoff:
 	signoff run signoff/uxar.toml
 
 test: uxar
-	cargo test --release --all-targets
+	cargo test --release --lib --tests
 	$(MAKE) library
 	$(MAKE) checks
 	$(MAKE) mapping

@@ -472,18 +472,7 @@ mod tests {
             step: 1e-12,
             stop: 1e-9,
             max_points: 10,
-            thresholds: crate::measure::Thresholds {
-                vdd: 1.8,
-                input_rise: 0.5,
-                input_fall: 0.5,
-                output_rise: 0.5,
-                output_fall: 0.5,
-                slew_lower_rise: 0.2,
-                slew_upper_rise: 0.8,
-                slew_lower_fall: 0.2,
-                slew_upper_fall: 0.8,
-                slew_derate: 1.0,
-            },
+            thresholds: crate::measure::Thresholds::symmetric(1.8),
             measures: Vec::new(),
         }
     }

@@ -9,29 +9,9 @@ use crate::cell::Cell;
 use crate::characterise::results::{CellResults, LeftOut};
 use crate::kit;
 use crate::Outcome;
-use serde::Deserialize;
 use std::path::{Path, PathBuf};
 
-/// Verdict of the unseen-point check on one table.
-#[derive(Deserialize, Clone, Debug)]
-pub struct VerdictTable {
-    pub cell: String,
-    pub related_pin: String,
-    pub pin: String,
-    pub timing_type: String,
-    pub table: String,
-    pub points: usize,
-    pub worst_pct: f64,
-    pub worst_ps: f64,
-    pub passes: bool,
-}
-
-#[derive(Deserialize, Clone, Debug)]
-pub struct Verdict {
-    pub corner: String,
-    pub complete: bool,
-    pub tables: Vec<VerdictTable>,
-}
+pub use crate::checks::unseen::{TableVerdict as VerdictTable, Verdict};
 
 pub fn read_verdict(path: &Path, corner: &str) -> Result<Verdict, String> {
     let text = std::fs::read_to_string(path).map_err(|error| format!("cannot read {}: {}", path.display(), error))?;

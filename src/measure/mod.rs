@@ -20,6 +20,22 @@ pub struct Thresholds {
 }
 
 impl Thresholds {
+    /// Delays at 50% and slews from 20% to 80% of `vdd`, with no derating.
+    pub fn symmetric(vdd: f64) -> Thresholds {
+        Thresholds {
+            vdd,
+            input_rise: 0.5,
+            input_fall: 0.5,
+            output_rise: 0.5,
+            output_fall: 0.5,
+            slew_lower_rise: 0.2,
+            slew_upper_rise: 0.8,
+            slew_lower_fall: 0.2,
+            slew_upper_fall: 0.8,
+            slew_derate: 1.0,
+        }
+    }
+
     pub fn input(&self, edge: Edge) -> f64 {
         match edge {
             Edge::Rise => self.input_rise,
@@ -286,18 +302,7 @@ mod tests {
     use super::*;
 
     fn sky130_thresholds() -> Thresholds {
-        Thresholds {
-            vdd: 1.8,
-            input_rise: 0.5,
-            input_fall: 0.5,
-            output_rise: 0.5,
-            output_fall: 0.5,
-            slew_lower_rise: 0.2,
-            slew_upper_rise: 0.8,
-            slew_lower_fall: 0.2,
-            slew_upper_fall: 0.8,
-            slew_derate: 1.0,
-        }
+        Thresholds::symmetric(1.8)
     }
 
     /// A ramp from `from` to `to` volts between `start` and `start + length`, sampled every ps.

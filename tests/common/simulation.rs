@@ -46,18 +46,7 @@ pub fn kit_deck(template: &str, folder: &Path) -> PathBuf {
 }
 
 pub fn thresholds(vdd: f64) -> Thresholds {
-    Thresholds {
-        vdd,
-        input_rise: 0.5,
-        input_fall: 0.5,
-        output_rise: 0.5,
-        output_fall: 0.5,
-        slew_lower_rise: 0.2,
-        slew_upper_rise: 0.8,
-        slew_lower_fall: 0.2,
-        slew_upper_fall: 0.8,
-        slew_derate: 1.0,
-    }
+    Thresholds::symmetric(vdd)
 }
 
 pub fn delay(from: &str, from_edge: Edge, to: &str, to_edge: Edge, after: f64) -> Measure {
