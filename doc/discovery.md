@@ -17,7 +17,7 @@ A short name is completed with the library prefix. The kit netlist under `$PDK_R
 | 1 | the netlist cannot be read or parsed, or the cell cannot be discovered |
 | 2 | a device model is not in the kit device table (the message names the model and its kit) |
 
-Parse errors name the file and line. `--confirm` is not built yet and is refused.
+Parse errors name the file and line. With `--confirm`, each delay arc is also confirmed on the extracted netlist in `build/netlists/`, as `uxar characterise` does before it simulates (see the characterisation guide).
 
 ## Netlists
 
