@@ -1,8 +1,8 @@
 Design review findings
 ======================
 
-The design was reviewed before any code was written, and the findings R1 to R13
-below came out of that review. A second reading of the plan found five more
+Findings R1 to R13 come from the design review of the plan, held before any
+code was written. A second reading of the plan found five more
 cases, listed as S1 to S5. Each row gives the failing case, its severity, the
 fix or the reason for none, and the test or run that covers it. Where the fix
 belongs to a part that is not built yet, the row says so, and the part stands

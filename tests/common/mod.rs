@@ -51,7 +51,7 @@ fn arc(related_pin: &str, timing_type: &str, timing_sense: &str) -> Arc {
     }
 }
 
-/// A cell built by hand to match the kit's function of dfrtp_1.
+/// A cell written out in the test to match the kit's function of dfrtp_1.
 pub fn dfrtp_cell() -> Cell {
     Cell {
         name: "sky130_fd_sc_hd__dfrtp_1".into(),
