@@ -1,0 +1,90 @@
+// Files that one stage leaves for the next
+
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+const CELLS: [&str; 2] = ["sky130_fd_sc_hd__dfrtp_1", "sky130_fd_sc_hd__dlxtp_1"];
+
+fn here() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR"))
+}
+
+/// A build folder with the flow's cells and raw figures, and nothing else.
+fn root(name: &str) -> PathBuf {
+    let root = Path::new(env!("CARGO_TARGET_TMPDIR")).join(name);
+    let _ = fs::remove_dir_all(&root);
+    for folder in ["build/cells", "build/results/tt", "build/checks/unseen"] {
+        fs::create_dir_all(root.join(folder)).unwrap();
+    }
+    for cell in CELLS {
+        let cells = here().join("build/cells").join(format!("{}.json", cell));
+        let results = here().join("build/results/tt").join(format!("{}.json", cell));
+        assert!(results.exists(), "{} is missing: run the characterise stage first", results.display());
+        fs::copy(&cells, root.join("build/cells").join(format!("{}.json", cell))).unwrap();
+        fs::copy(&results, root.join("build/results/tt").join(format!("{}.json", cell))).unwrap();
+    }
+    root
+}
+
+fn verdict(tables: &[(&str, bool)]) -> String {
+    let rows: Vec<String> = tables
+        .iter()
+        .map(|(table, passes)| {
+            format!(
+                r#"{{"cell": "sky130_fd_sc_hd__dlxtp_1", "related_pin": "D", "pin": "Q", "timing_type": "combinational", "table": "{}", "points": 3, "worst_pct": {}, "worst_ps": {}, "passes": {}}}"#,
+                table,
+                if *passes { 0.4 } else { 12.24 },
+                if *passes { 4.9 } else { 38.78 },
+                passes
+            )
+        })
+        .collect();
+    format!(r#"{{"corner": "tt", "complete": true, "tables": [{}]}}"#, rows.join(", "))
+}
+
+fn has_d_to_q(library: &Path) -> bool {
+    fs::read_to_string(library).unwrap().contains("related_pin : \"D\"")
+}
+
+/// The check judges the library that the last verdict has already filtered, so
+/// its next verdict no longer names an arc that missed, and the next write puts
+/// the arc back.
+#[test]
+#[ignore = "fault: a verdict of the filtered library forgets the arcs that missed"]
+fn an_arc_that_missed_stays_out_after_the_next_check() {
+    let root = root("review_verdict");
+    let verdict_path = root.join("build/checks/unseen/tt.json");
+
+    println!("review: the check finds D->Q cell_rise 12.24% off");
+    fs::write(&verdict_path, verdict(&[("cell_rise", false), ("rise_transition", true)])).unwrap();
+    let library = uxar::liberty::run(&root, "tt").unwrap();
+    assert!(!has_d_to_q(&library), "the missed arc was written");
+
+    println!("review: the check runs again on that library, which holds no D->Q table to judge");
+    fs::write(&verdict_path, verdict(&[])).unwrap();
+    let library = uxar::liberty::run(&root, "tt").unwrap();
+    println!("review: D->Q written again: {}", has_d_to_q(&library));
+    assert!(!has_d_to_q(&library), "an arc that missed the unseen bound came back after a later check");
+}
+
+/// Pin capacitance and unseen checks run transients, so they print a plan and
+/// hold it as their limit before the first one, as characterise does.
+#[test]
+#[ignore = "fault: the checks plan nothing and run with no transient limit"]
+fn the_checks_print_a_plan_before_simulating() {
+    let library = here().join("build/lib/tt/uxar_tt.lib");
+    assert!(library.exists(), "{} is missing: run uxar liberty first", library.display());
+    println!("review: uxar check capacitance on two workers");
+    let output = Command::new(env!("CARGO_BIN_EXE_uxar"))
+        .args(["check", "capacitance", "--corner", "tt"])
+        .current_dir(here())
+        .env("UXAR_WORKERS", "2")
+        .output()
+        .unwrap();
+    let text = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
+    let plan = text.lines().position(|line| line.contains("planned"));
+    let first_run = text.lines().position(|line| line.contains(" of "));
+    println!("review: plan line {:?}, first progress line {:?}", plan, first_run);
+    assert!(plan.is_some() && plan < first_run, "no plan printed before the first transient:\n{}", text);
+}
