@@ -88,3 +88,20 @@ fn the_checks_print_a_plan_before_simulating() {
     println!("review: plan line {:?}, first progress line {:?}", plan, first_run);
     assert!(plan.is_some() && plan < first_run, "no plan printed before the first transient:\n{}", text);
 }
+
+/// ngspice makes a new, floating node for a hierarchical name that the cell
+/// does not hold, so a forcing switch on a renamed storage net forces nothing.
+#[test]
+#[ignore = "fault: the harness never checks that its storage nets exist in the extracted netlist"]
+fn a_storage_net_missing_from_the_netlist_is_refused() {
+    let netlist = here().join("build/netlists/sky130_fd_sc_hd__dlxtp_1.spice");
+    let cell = here().join("build/cells/sky130_fd_sc_hd__dlxtp_1.json");
+    assert!(netlist.exists() && cell.exists(), "run make netlists discover first");
+    let cell = uxar::cell::Cell::load(&cell).unwrap();
+    let renamed = Path::new(env!("CARGO_TARGET_TMPDIR")).join("review_renamed_dlxtp_1.spice");
+    fs::write(&renamed, fs::read_to_string(&netlist).unwrap().replace("a_560_47", "a_560_48")).unwrap();
+    let corner = uxar::kit::corner("tt").unwrap();
+    let harness = uxar::harness::Harness::new(&cell, corner, &renamed);
+    println!("review: harness on a netlist without a_560_47: {:?}", harness.as_ref().map(|harness| &harness.storage_nets));
+    assert!(harness.is_err(), "the deck would force a node that the cell does not have");
+}
