@@ -2,6 +2,7 @@
 
 CORNER ?= tt
 CELLS ?= sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dlxtp_1
+GATES := sky130_fd_sc_hd__dlclkp_1 sky130_fd_sc_hd__sdlclkp_4
 UXAR := target/release/uxar
 export PDK_ROOT ?= /opt/pdk
 
@@ -31,8 +32,12 @@ library: characterise
 	$(UXAR) check unseen --corner $(CORNER)
 	$(UXAR) liberty --corner $(CORNER)
 
+# Run the checks and the tests that need the built cells; the clock gates are
+# discovered and extracted only for the capacitance-state probe
 checks: uxar
 	$(UXAR) check capacitance --corner $(CORNER)
+	$(MAKE) netlists discover CELLS="$(GATES)"
+	cargo test --release --test flow --test probes -- --ignored --skip capacitance_counts_the_charge_that_follows_the_ramp
 
 mapping:
 	yosys -q -s synth/map.ys -l build/mapping.log

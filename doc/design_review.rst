@@ -196,3 +196,99 @@ stand in ``signoff/pending``.
        just above and below it when it is characterised.
      - Capacitance handled (``checks::capacitance::tests``; run in CI).
        Pulse width not built yet (``miss:review:pulse_width``).
+
+Review of the built changes
+---------------------------
+
+The first slice departs from the plan in eight places: forcing switches set
+the storage state instead of ``.nodeset``, transients run with ``bg_tran``,
+pin capacitance is the charge over the input ramp, every input has a series
+resistor, one pool serves a whole stage, the stop time comes from the
+neighbouring point, the unseen check picks its own points, and confirmation
+runs inside characterisation. A fresh reading of the plan, the issue and these
+changes hunted faults with failing cases. Each row names the case, and the
+tests now in ``tests/`` cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test
+   * - V1
+     - dlclkp_1 and sdlclkp_4: in every CLK->GCLK case CLK moves GCLK, so no
+       delay case leaves the output still for CLK's capacitance, and the
+       stage stopped for every cell of the run.
+     - high
+     - The candidate states are the cases of every arc, delay arcs first.
+     - ``probes.rs``, ``clock_gate_inputs_have_a_quiet_capacitance_state``
+       (run by ``make checks``).
+   * - V2
+     - dfrtp_1 CLK: charge over a 100 ps ramp gives 1.878 fF rising, against
+       2.071 fF over the whole swing. At a 1.5 ns ramp the two agree.
+     - medium
+     - Not changed. A driver's delay is set by the charge drawn before its
+       output crosses, and the charge that internal nodes pull after the ramp
+       arrives later. The case stands in ``signoff/pending`` as
+       ``miss:capacitance_window``.
+     - ``probes.rs``, ``capacitance_counts_the_charge_that_follows_the_ramp``
+       (ignored, listed).
+   * - V3
+     - The unseen check ran three points on the table's diagonal, so 38 of
+       49 grid values could be 30% wrong and pass. A library with three
+       dlxtp_1 values raised by 30% passed.
+     - high
+     - The check runs the middle of every interval, 36 points for a 7 by 7
+       table.
+     - ``unseen_points.rs``, both tests, and
+       ``checks::unseen::tests::points_cover_every_interval_off_the_grid``.
+   * - V4
+     - The check judged the written library, which the previous verdict had
+       already filtered, so a missed arc was not judged again and the next
+       write put it back.
+     - medium
+     - The check judges the raw figures of every characterised cell.
+     - ``flow.rs``, ``an_arc_that_missed_stays_out_after_the_next_check``.
+   * - V5
+     - A failed characterisation left the earlier figures, which the writer
+       then used.
+     - medium
+     - The stage removes the figures of its cells before it starts and writes
+       new ones through a temporary file.
+     - ``characterise_command.rs``, ``a_failed_run_leaves_no_earlier_figures``.
+   * - V6
+     - Six cells on two workers, one batch for every load column, took 30
+       deck loads where 6 are the least.
+     - medium
+     - The stage takes the cells in groups no larger than the pool and shares
+       each group's workers by planned transients.
+     - ``pool_stage.rs``, ``six_cells_on_two_workers_load_each_deck_about_once``,
+       and ``characterise::tests::groups_are_no_larger_than_the_pool``.
+   * - V7
+     - A batch smaller than the pool ran on the first workers whatever decks
+       they held, so one rerun cost two deck loads.
+     - low
+     - A small batch goes to the workers that hold its decks.
+     - ``pool_stage.rs``, ``a_single_rerun_goes_to_the_worker_that_holds_its_deck``.
+   * - V8
+     - The checks and ``discover --confirm`` ran with no plan and no
+       transient limit.
+     - low
+     - Each prints its planned transients and holds them as its limit.
+     - ``flow.rs``, ``the_checks_print_a_plan_before_simulating``.
+   * - V9
+     - A storage net missing from the extracted netlist became a floating
+       node in ngspice, so its switch forced nothing.
+     - low
+     - The harness refuses a storage net that is not a node of the netlist.
+     - ``flow.rs``, ``a_storage_net_missing_from_the_netlist_is_refused``,
+       and ``harness::tests::a_storage_net_missing_from_the_netlist_fails``.
+
+The same reading ran changes that did not fail: ``alter`` of a resistor and a
+capacitor in a running session, the storage levels of every delay case of the
+six cells at 0.3 ns, delays with the edge at 0.3 ns against 3 ns, the stop
+times over the whole flow, and every interval of the fourteen tables against
+the bound.

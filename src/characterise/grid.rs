@@ -96,11 +96,12 @@ impl CellPlan {
     }
 }
 
-/// Every confirmed delay arc of a cell with its grid.
-pub fn plan_cell(cell: &Cell, corner: &Corner, grids: &Grids) -> Result<CellPlan, String> {
+/// Every confirmed delay arc of a cell with its grid, or every delay arc
+/// when `unconfirmed` is set, for a plan made before confirmation.
+pub fn plan_cell(cell: &Cell, corner: &Corner, grids: &Grids, unconfirmed: bool) -> Result<CellPlan, String> {
     let mut arcs = Vec::new();
     for (index, arc) in cell.arcs.iter().enumerate() {
-        if !is_delay_arc(arc) || arc.confirmed != Some(true) {
+        if !is_delay_arc(arc) || !(unconfirmed || arc.confirmed == Some(true)) {
             continue;
         }
         let (slews, loads) = grids.axes(cell, arc, corner)?;

@@ -112,77 +112,80 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
     for name in names {
         cells.push(Cell::load(&cell_path(&crate::kit::full_name(name)))?);
     }
-    let mut stage = Stage::default();
 
-    // Confirm every delay arc
-    let confirmations: usize = cells
-        .iter()
-        .flat_map(|cell| cell.arcs.iter().filter(|arc| is_delay_arc(arc)))
-        .map(|arc| arc.cases.len())
-        .sum();
-    stage.limit = confirmations;
-
-    // Share the workers among the cells by their delay cases
-    let shares: Vec<(PathBuf, usize)> = cells
-        .iter()
-        .map(|cell| {
-            let cases = cell.arcs.iter().filter(|arc| is_delay_arc(arc)).map(|arc| arc.cases.len()).sum();
-            (deck_path(corner.name, &cell.name), cases)
-        })
-        .collect();
-    stage.workers()?.assign(&shares);
-    let verdicts = confirm(&mut cells, corner, &mut stage)?;
+    // Remove earlier figures, so that a failed run leaves none for the writer
     for cell in &cells {
-        let text = serde_json::to_string_pretty(cell).map_err(|error| error.to_string())?;
-        std::fs::write(cell_path(&cell.name), text).map_err(|error| error.to_string())?;
+        let path = results_path(corner.name, &cell.name);
+        if path.exists() {
+            std::fs::remove_file(&path).map_err(|error| format!("cannot remove {}: {}", path.display(), error))?;
+        }
     }
+    let mut stage = Stage::default();
+    let workers = stage.workers()?.count();
 
-    // Plan the tables
-    let benches = benches(&cells, corner)?;
+    // Plan every cell before any simulation, as if every delay arc confirms
     let grids = grid::Grids::load(corner)?;
-    let mut plans = Vec::new();
-    for bench in &benches {
-        plans.push(grid::plan_cell(bench.cell, corner, &grids)?);
-    }
     let mut planned_total = 0;
-    for (bench, plan) in benches.iter().zip(&plans) {
-        let delay = plan.transients();
-        let capacitance = capacitance_candidates(bench);
+    let mut reruns = 0;
+    let mut weights = Vec::new();
+    for cell in &cells {
+        let confirmations = confirmation_count(cell);
+        let delay = grid::plan_cell(cell, corner, &grids, true)?.transients();
+        let capacitance = cell.inputs().count() * quiet_candidates(cell).len();
         println!(
-            "characterise: {} plans {} delay and {} capacitance transients ({:.0} core-seconds)",
-            bench.cell.name,
+            "characterise: {} plans {} confirmation, {} delay and {} capacitance transients ({:.0} core-seconds)",
+            cell.name,
+            confirmations,
             delay,
             capacitance,
-            (delay + capacitance) as f64 * SECONDS_PER_TRANSIENT
+            (confirmations + delay + capacitance) as f64 * SECONDS_PER_TRANSIENT
         );
-        planned_total += delay + capacitance;
+        planned_total += confirmations + delay + capacitance;
+        reruns += delay * RERUNS;
+        weights.push(delay + capacitance);
     }
-    let reruns = plans.iter().map(|plan| plan.transients()).sum::<usize>() * RERUNS;
-    stage.limit = stage.transients + planned_total + reruns;
+    stage.limit = planned_total + reruns;
     println!(
-        "characterise: planned {} transients ({:.0} core-seconds), limit {} with {} reruns allowed",
+        "characterise: planned {} transients ({:.0} core-seconds) on {} workers, limit {} with {} reruns allowed",
         planned_total,
         planned_total as f64 * SECONDS_PER_TRANSIENT,
+        workers,
         stage.limit,
         reruns
     );
 
-    // Pin capacitance
-    let capacitances = capacitance(&benches, &mut stage)?;
-
-    // Delay and transition tables
+    // Take the cells in groups no larger than the pool, so that each worker
+    // loads one deck for a whole group rather than one for every load column
     let mut failures = Vec::new();
-    let measured = tables(&benches, &plans, &mut stage, &mut failures)?;
     let mut all_results = Vec::new();
-    for ((bench, (arcs, mut left_out)), (pins, confirm_left_out)) in benches.iter().zip(measured).zip(capacitances.into_iter().zip(verdicts)) {
-        left_out.extend(confirm_left_out);
-        all_results.push(CellResults {
-            cell: bench.cell.name.clone(),
-            corner: corner.name.to_string(),
-            capacitances: pins,
-            arcs,
-            left_out,
-        });
+    for range in groups(cells.len(), workers) {
+        let shares: Vec<(PathBuf, usize)> =
+            cells[range.clone()].iter().zip(&weights[range.clone()]).map(|(cell, weight)| (deck_path(corner.name, &cell.name), *weight)).collect();
+        let group = &mut cells[range];
+        stage.workers()?.assign(&shares);
+
+        // Confirm, then plan the confirmed arcs
+        let verdicts = confirm(group, corner, &mut stage)?;
+        for cell in group.iter() {
+            let text = serde_json::to_string_pretty(cell).map_err(|error| error.to_string())?;
+            std::fs::write(cell_path(&cell.name), text).map_err(|error| error.to_string())?;
+        }
+        let benches = benches(group, corner)?;
+        let plans = benches.iter().map(|bench| grid::plan_cell(bench.cell, corner, &grids, false)).collect::<Result<Vec<_>, _>>()?;
+
+        // Pin capacitance, then the delay and transition tables
+        let capacitances = capacitance(&benches, &mut stage)?;
+        let measured = tables(&benches, &plans, &mut stage, &mut failures)?;
+        for ((bench, (arcs, mut left_out)), (pins, confirm_left_out)) in benches.iter().zip(measured).zip(capacitances.into_iter().zip(verdicts)) {
+            left_out.extend(confirm_left_out);
+            all_results.push(CellResults {
+                cell: bench.cell.name.clone(),
+                corner: corner.name.to_string(),
+                capacitances: pins,
+                arcs,
+                left_out,
+            });
+        }
     }
 
     // Write raw figures
@@ -190,7 +193,9 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
         let path = results_path(corner.name, &results.cell);
         std::fs::create_dir_all(path.parent().unwrap()).map_err(|error| error.to_string())?;
         let text = serde_json::to_string_pretty(results).map_err(|error| error.to_string())?;
-        std::fs::write(&path, text).map_err(|error| error.to_string())?;
+        let partial = path.with_extension("json.partial");
+        std::fs::write(&partial, text).map_err(|error| format!("cannot write {}: {}", partial.display(), error))?;
+        std::fs::rename(&partial, &path).map_err(|error| format!("cannot write {}: {}", path.display(), error))?;
         println!("characterise: wrote {}", path.display());
     }
 
@@ -209,6 +214,17 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
         return Err(Failure::new(format!("{} points failed; their arcs were not written", failures.len())));
     }
     Ok(())
+}
+
+/// Consecutive groups of at most `workers` cells.
+pub fn groups(cells: usize, workers: usize) -> Vec<std::ops::Range<usize>> {
+    let size = workers.max(1);
+    (0..cells).step_by(size).map(|first| first..(first + size).min(cells)).collect()
+}
+
+/// Confirmation transients of a cell: one for each case of each delay arc.
+pub fn confirmation_count(cell: &Cell) -> usize {
+    cell.arcs.iter().filter(|arc| is_delay_arc(arc)).map(|arc| arc.cases.len()).sum()
 }
 
 /// Confirm each delay arc with one transient per case at the middle of its grid.
@@ -282,10 +298,22 @@ pub fn arc_item(related_pin: &str, pin: &str, timing_type: &str) -> String {
     format!("arc {}->{} {}", related_pin, pin, timing_type)
 }
 
-/// Capacitance jobs of a cell: every input from the state of every delay case.
-fn capacitance_candidates(bench: &Bench) -> usize {
-    let cases: usize = bench.cell.arcs.iter().filter(|arc| is_delay_arc(arc)).map(|arc| arc.cases.len()).sum();
-    bench.harness.inputs.len() * cases
+/// States from which an input may move with the output still: the state of
+/// every case of every arc, delay arcs first, each once. A clock gate's delay
+/// cases all move GCLK with CLK, so its constraint cases must be candidates too.
+pub fn quiet_candidates(cell: &Cell) -> Vec<&crate::cell::Case> {
+    let mut arcs: Vec<&crate::cell::Arc> = cell.arcs.iter().filter(|arc| is_delay_arc(arc)).collect();
+    arcs.extend(cell.arcs.iter().filter(|arc| !is_delay_arc(arc)));
+    let mut found: Vec<&crate::cell::Case> = Vec::new();
+    for case in arcs.into_iter().flat_map(|arc| &arc.cases) {
+        let seen = found.iter().any(|other| {
+            other.inputs == case.inputs && other.loop_nets == case.loop_nets && other.output_edge.start_level() == case.output_edge.start_level()
+        });
+        if !seen {
+            found.push(case);
+        }
+    }
+    found
 }
 
 /// Rise and fall capacitance of every input, from a state in which the output stays still.
@@ -296,13 +324,11 @@ fn capacitance(benches: &[Bench], stage: &mut Stage) -> Result<Vec<Vec<PinCapaci
     for (bench_index, bench) in benches.iter().enumerate() {
         let output = bench.harness.outputs.first().ok_or_else(|| format!("{} has no output", bench.cell.name))?;
         for pin in &bench.harness.inputs {
-            for arc in bench.cell.arcs.iter().filter(|arc| is_delay_arc(arc)) {
-                for case in &arc.cases {
-                    let level = case.inputs.get(pin).copied().ok_or_else(|| format!("{}: a case lacks input {}", bench.cell.name, pin))?;
-                    let output_level = case.output_edge.start_level();
-                    jobs.push(bench.capacitance_job(jobs.len() as u64, pin, case, level, output, output_level)?);
-                    keys.push((bench_index, pin.clone()));
-                }
+            for case in quiet_candidates(bench.cell) {
+                let level = case.inputs.get(pin).copied().ok_or_else(|| format!("{}: a case lacks input {}", bench.cell.name, pin))?;
+                let output_level = case.output_edge.start_level();
+                jobs.push(bench.capacitance_job(jobs.len() as u64, pin, case, level, output, output_level)?);
+                keys.push((bench_index, pin.clone()));
             }
         }
     }
@@ -540,6 +566,16 @@ pub fn slowest(values: impl Iterator<Item = f64>) -> f64 {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn groups_are_no_larger_than_the_pool() {
+        println!("characterise: six cells on two, four and eight workers");
+        assert_eq!(groups(6, 2), vec![0..2, 2..4, 4..6]);
+        assert_eq!(groups(6, 4), vec![0..4, 4..6]);
+        assert_eq!(groups(6, 8), vec![0..6]);
+        assert_eq!(groups(3, 0), vec![0..1, 1..2, 2..3]);
+        assert!(groups(0, 2).is_empty());
+    }
 
     #[test]
     fn slowest_picks_the_largest_in_either_order() {

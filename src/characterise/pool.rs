@@ -153,8 +153,13 @@ impl Workers {
         let mut order: Vec<usize> = (0..jobs.len()).collect();
         order.sort_by(|&first, &second| jobs[first].deck.cmp(&jobs[second].deck));
         let mut attached: HashMap<PathBuf, usize> = HashMap::new();
-        let busy = self.slots.len().min(jobs.len());
-        for slot in &self.slots[..busy] {
+        // Serve a batch smaller than the pool from the workers that hold its decks
+        let held = |index: usize| self.slots[index].lock().unwrap_or_else(|poisoned| poisoned.into_inner()).deck.clone();
+        let mut chosen: Vec<usize> = (0..self.slots.len()).collect();
+        chosen.sort_by_key(|&index| !held(index).is_some_and(|deck| jobs.iter().any(|job| job.deck == deck)));
+        chosen.truncate(jobs.len());
+        let busy = chosen.len();
+        for slot in chosen.iter().map(|&index| &self.slots[index]) {
             if let Some(deck) = &slot.lock().unwrap_or_else(|poisoned| poisoned.into_inner()).deck {
                 *attached.entry(deck.clone()).or_default() += 1;
             }
@@ -166,7 +171,7 @@ impl Workers {
 
         // Serve the queue with one thread per worker process
         thread::scope(|scope| {
-            for slot in &self.slots[..busy] {
+            for slot in chosen.iter().map(|&index| &self.slots[index]) {
                 let (jobs, queue, results, progress) = (&jobs, &queue, &results, &progress);
                 scope.spawn(move || {
                     let mut slot = slot.lock().unwrap_or_else(|poisoned| poisoned.into_inner());

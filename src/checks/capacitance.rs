@@ -2,8 +2,8 @@
 
 use crate::cell::{Cell, Edge};
 use crate::characterise::job::Job;
-use crate::characterise::plan::{is_delay_arc, step_for, Bench, MAX_POINTS};
-use crate::characterise::{benches, cell_path, simulate, Stage};
+use crate::characterise::plan::{step_for, Bench, MAX_POINTS};
+use crate::characterise::{benches, cell_path, quiet_candidates, simulate, Stage, SECONDS_PER_TRANSIENT};
 use crate::harness::{Stimulus, EDGE_START};
 use crate::kit::Corner;
 use crate::measure::Measure;
@@ -119,21 +119,25 @@ pub fn run(corner: &Corner) -> Result<Vec<PinVerdict>, String> {
     let cells = names.iter().map(|name| Cell::load(&cell_path(name))).collect::<Result<Vec<_>, _>>()?;
     let benches = benches(&cells, corner)?;
 
-    // Try each pin from the state of every delay case; the output must stay still
+    // Try each pin from every candidate state; the output must stay still
     let mut jobs = Vec::new();
     let mut keys = Vec::new();
     for (cell, pin, rise, fall) in &written {
         let bench = benches.iter().find(|bench| &bench.cell.name == cell).unwrap();
         let output = bench.harness.outputs.first().ok_or_else(|| format!("{} has no output", cell))?;
-        for arc in bench.cell.arcs.iter().filter(|arc| is_delay_arc(arc)) {
-            for case in &arc.cases {
-                let (job, first) = bench.rc_job(jobs.len() as u64, pin, case, output)?;
-                jobs.push(job);
-                keys.push((cell.clone(), pin.clone(), *rise, *fall, first));
-            }
+        for case in quiet_candidates(bench.cell) {
+            let (job, first) = bench.rc_job(jobs.len() as u64, pin, case, output)?;
+            jobs.push(job);
+            keys.push((cell.clone(), pin.clone(), *rise, *fall, first));
         }
     }
-    let mut stage = Stage::default();
+    let mut stage = Stage { limit: jobs.len(), ..Stage::default() };
+    println!(
+        "capacitance: planned {} transients ({:.0} core-seconds) on {} pins",
+        jobs.len(),
+        jobs.len() as f64 * SECONDS_PER_TRANSIENT,
+        written.len()
+    );
     let results = simulate(jobs, "capacitance check", &mut stage)?;
 
     let mut verdicts = Vec::new();

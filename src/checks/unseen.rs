@@ -64,22 +64,13 @@ pub fn worst(errors: &[PointError]) -> Result<PointError, String> {
     }))
 }
 
-/// Off-grid points of a table: the middle of the first, a central and the last
-/// interval, both axes off the grid at each.
+/// Off-grid points of a table: the middle of every interval, both axes off the
+/// grid at once, so that every table value is a corner of some point and the
+/// last interval of each axis is covered.
 pub fn unseen_points(index_1: &[f64], index_2: &[f64]) -> Vec<(f64, f64)> {
-    let middle = |index: &[f64], interval: usize| 0.5 * (index[interval] + index[interval + 1]);
-    let intervals = |index: &[f64]| {
-        let last = index.len() - 2;
-        let mut picks = vec![0, last / 2, last];
-        picks.dedup();
-        picks
-    };
-    let (first_axis, second_axis) = (intervals(index_1), intervals(index_2));
-    first_axis
-        .iter()
-        .zip(&second_axis)
-        .map(|(&i, &j)| (middle(index_1, i), middle(index_2, j)))
-        .collect()
+    let middles = |index: &[f64]| -> Vec<f64> { index.windows(2).map(|pair| 0.5 * (pair[0] + pair[1])).collect() };
+    let (slews, loads) = (middles(index_1), middles(index_2));
+    slews.iter().flat_map(|&slew| loads.iter().map(move |&load| (slew, load))).collect()
 }
 
 /// The slowest direct run at one point against the table's interpolation.
@@ -90,9 +81,9 @@ struct Comparison {
     expected_transition: f64,
 }
 
-/// A written timing group with its tables in seconds and farads.
+/// A timing group to judge, with its tables in seconds and farads.
 #[derive(Clone, Debug)]
-pub struct WrittenArc {
+pub struct JudgedArc {
     pub cell: String,
     pub related_pin: String,
     pub pin: String,
@@ -113,12 +104,49 @@ pub fn arc_key(cell: &str, corner: &str, related_pin: &str, pin: &str, timing_ty
     format!("arc:{}/{}/{}/{}/{}", cell, corner, related_pin, pin, timing_type)
 }
 
-pub fn run(corner: &Corner) -> Result<Verdict, String> {
-    let library = library_path(corner.name);
-    let written = crate::checks::written_tables(&library)?;
-    if written.is_empty() {
-        return Err(format!("{} holds no timing table", library.display()));
+/// Every delay and transition table that the writer takes, from the raw
+/// figures of each characterised cell. The check judges these rather than the
+/// written library, which leaves out what an earlier verdict failed.
+pub fn tables_to_judge(root: &Path, corner: &str) -> Result<Vec<JudgedArc>, String> {
+    let folder = root.join("build/results").join(corner);
+    let mut paths: Vec<PathBuf> = std::fs::read_dir(&folder)
+        .map_err(|error| format!("cannot read {}: {}", folder.display(), error))?
+        .filter_map(|entry| entry.ok().map(|entry| entry.path()))
+        .filter(|path| path.extension().is_some_and(|extension| extension == "json"))
+        .collect();
+    paths.sort();
+    let mut arcs = Vec::new();
+    for path in paths {
+        let results = crate::characterise::results::CellResults::load(&path)?;
+        for arc in &results.arcs {
+            let tables: Vec<(String, Table)> = [
+                ("cell_rise", &arc.cell_rise),
+                ("cell_fall", &arc.cell_fall),
+                ("rise_transition", &arc.rise_transition),
+                ("fall_transition", &arc.fall_transition),
+            ]
+            .into_iter()
+            .filter_map(|(name, table)| table.clone().map(|table| (name.to_string(), table)))
+            .collect();
+            if !tables.is_empty() {
+                arcs.push(JudgedArc {
+                    cell: results.cell.clone(),
+                    related_pin: arc.related_pin.clone(),
+                    pin: arc.pin.clone(),
+                    timing_type: arc.timing_type.clone(),
+                    tables,
+                });
+            }
+        }
     }
+    if arcs.is_empty() {
+        return Err(format!("{} holds no delay table", folder.display()));
+    }
+    Ok(arcs)
+}
+
+pub fn run(corner: &Corner) -> Result<Verdict, String> {
+    let written = tables_to_judge(Path::new("."), corner.name)?;
     let mut names: Vec<String> = written.iter().map(|arc| arc.cell.clone()).collect();
     names.dedup();
     let mut cells = Vec::new();
@@ -162,6 +190,13 @@ pub fn run(corner: &Corner) -> Result<Verdict, String> {
             }
         }
     }
+    stage.limit = points.len() * (1 + crate::characterise::plan::RERUNS);
+    println!(
+        "unseen: planned {} transients ({:.0} core-seconds), limit {} with reruns",
+        points.len(),
+        points.len() as f64 * crate::characterise::SECONDS_PER_TRANSIENT,
+        stage.limit
+    );
     let outcomes = run_points(&benches, points, "unseen", &mut stage)?;
 
     // Take the slowest case at each point and compare
@@ -232,7 +267,7 @@ pub fn run(corner: &Corner) -> Result<Verdict, String> {
     Ok(Verdict { corner: corner.name.to_string(), complete: true, tables: verdicts })
 }
 
-fn table<'a>(arc: &'a WrittenArc, name: &str) -> Option<&'a Table> {
+fn table<'a>(arc: &'a JudgedArc, name: &str) -> Option<&'a Table> {
     arc.tables.iter().find(|(table_name, _)| table_name == name).map(|(_, table)| table)
 }
 
@@ -331,16 +366,17 @@ mod tests {
     }
 
     #[test]
-    fn points_cover_first_middle_and_last_intervals() {
-        println!("unseen: points off the grid in both axes, last interval included");
+    fn points_cover_every_interval_off_the_grid() {
+        println!("unseen: 36 points of a 7 by 7 table, off the grid in both axes, last interval included");
         let slews = [0.01, 0.023, 0.053, 0.122, 0.282, 0.651, 1.5];
         let loads = [0.0005, 0.0013, 0.0035, 0.0094, 0.0248, 0.0659, 0.1749];
         let points = unseen_points(&slews, &loads);
-        assert_eq!(points.len(), 3);
+        assert_eq!(points.len(), 36);
         for (slew, load) in &points {
             assert!(!slews.contains(slew) && !loads.contains(load));
         }
-        assert_eq!(points[2], (0.5 * (0.651 + 1.5), 0.5 * (0.0659 + 0.1749)));
+        assert_eq!(points[35], (0.5 * (0.651 + 1.5), 0.5 * (0.0659 + 0.1749)));
+        assert_eq!(points[5], (0.5 * (0.01 + 0.023), 0.5 * (0.0659 + 0.1749)));
     }
 
     #[test]

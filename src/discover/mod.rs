@@ -52,7 +52,9 @@ pub fn command(cell: &str, netlist: Option<&Path>, out: &Path, confirm: bool) ->
     if confirm {
         let corner = kit::corner("tt")?;
         let mut cells = vec![discovery.cell.clone()];
-        let mut stage = crate::characterise::Stage::default();
+        let count = crate::characterise::confirmation_count(&discovery.cell);
+        println!("\nconfirm: planned {} transients", count);
+        let mut stage = crate::characterise::Stage { limit: count, ..Default::default() };
         crate::characterise::confirm(&mut cells, corner, &mut stage)?;
         discovery.cell = cells.remove(0);
     }

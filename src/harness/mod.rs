@@ -32,6 +32,7 @@ pub struct Harness {
 impl Harness {
     pub fn new(cell: &Cell, corner: &Corner, netlist: &Path) -> Result<Harness, String> {
         let ports = subcircuit_ports(netlist, &cell.name)?;
+        let nodes = subcircuit_nodes(netlist, &cell.name)?;
 
         // Check every port has a part
         let mut rails = vec![(cell.rails.power.clone(), corner.vdd), (cell.rails.ground.clone(), 0.0)];
@@ -48,9 +49,13 @@ impl Harness {
             }
         }
 
+        // Refuse a storage net that the netlist lacks: ngspice would make a floating node of it
         let mut storage_nets: Vec<String> = Vec::new();
         for storage in &cell.loops {
             for net in &storage.nets {
+                if !nodes.contains(&extracted_net(&net.net)) {
+                    return Err(format!("{}: storage net {} of {} is not a node of the netlist", netlist.display(), net.net, cell.name));
+                }
                 if !storage_nets.contains(&net.net) {
                     storage_nets.push(net.net.clone());
                 }
@@ -205,6 +210,34 @@ pub fn subcircuit_ports(netlist: &Path, cell: &str) -> Result<Vec<String>, Strin
     Err(format!("{} holds no subcircuit {}", netlist.display(), cell))
 }
 
+/// Nodes named in the element lines of a subcircuit, continuation lines included.
+pub fn subcircuit_nodes(netlist: &Path, cell: &str) -> Result<std::collections::HashSet<String>, String> {
+    let text = std::fs::read_to_string(netlist).map_err(|error| format!("cannot read {}: {}", netlist.display(), error))?;
+    let mut nodes = std::collections::HashSet::new();
+    let mut inside = false;
+    for line in text.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let Some(first) = words.first() else { continue };
+        if first.eq_ignore_ascii_case(".subckt") {
+            inside = words.get(1) == Some(&cell);
+            continue;
+        }
+        if first.eq_ignore_ascii_case(".ends") {
+            inside = false;
+            continue;
+        }
+        if !inside || first.starts_with('*') || first.starts_with('.') {
+            continue;
+        }
+        let skip = usize::from(!first.starts_with('+'));
+        nodes.extend(words.iter().skip(skip).map(|word| word.trim_start_matches('+')).filter(|word| !word.is_empty() && !word.contains('=')).map(str::to_string));
+    }
+    if nodes.is_empty() {
+        return Err(format!("{} holds no elements of {}", netlist.display(), cell));
+    }
+    Ok(nodes)
+}
+
 fn absolute(path: &Path) -> PathBuf {
     if path.is_absolute() {
         path.to_path_buf()
@@ -266,15 +299,25 @@ mod tests {
     #[test]
     fn a_port_that_is_neither_rail_nor_pin_fails() {
         println!("harness: an unknown port stops the deck");
-        let path = netlist(".subckt sky130_fd_sc_hd__dlxtp_1 D GATE VGND VNB VPB VPWR Q SLEEP\n.ends\n");
+        let path = netlist(".subckt sky130_fd_sc_hd__dlxtp_1 D GATE VGND VNB VPB VPWR Q SLEEP\nX1 a_560_47 a_713_21 VGND VNB nfet w=1\n.ends\n");
         let error = Harness::new(&latch(), &crate::kit::CORNERS[0], &path).unwrap_err();
         assert!(error.contains("SLEEP"), "{}", error);
     }
 
     #[test]
+    fn a_storage_net_missing_from_the_netlist_fails() {
+        println!("harness: a storage net that the netlist lacks stops the deck");
+        let path = netlist(".subckt sky130_fd_sc_hd__dlxtp_1 D GATE VGND VNB VPB VPWR Q\nX1 a_560_48 a_713_21\n+ VGND VNB nfet w=1\n.ends\n");
+        let error = Harness::new(&latch(), &crate::kit::CORNERS[0], &path).unwrap_err();
+        assert!(error.contains("a_560_47#"), "{}", error);
+        let nodes = subcircuit_nodes(&path, "sky130_fd_sc_hd__dlxtp_1").unwrap();
+        assert!(nodes.contains("VNB") && nodes.contains("a_713_21") && !nodes.contains("w=1"));
+    }
+
+    #[test]
     fn commands_set_every_source_and_fail_on_a_missing_one() {
         println!("harness: every input, load and storage net is set in each job");
-        let path = netlist(".subckt sky130_fd_sc_hd__dlxtp_1 D GATE VGND VNB VPB VPWR Q\n.ends\n");
+        let path = netlist(".subckt sky130_fd_sc_hd__dlxtp_1 D GATE VGND VNB VPB VPWR Q\nX1 a_560_47 a_713_21 VGND VNB nfet w=1\n.ends\n");
         let harness = Harness::new(&latch(), &crate::kit::CORNERS[0], &path).unwrap();
         let mut stimulus = Stimulus::default();
         stimulus.hold("GATE", 1, 1.8);

@@ -6,7 +6,7 @@ mod common;
 use std::time::Duration;
 use uxar::cell::{Case, Cell, Edge};
 use uxar::characterise::plan::{is_delay_arc, Bench, CAPACITANCE_SLEW};
-use uxar::characterise::{benches, cell_path};
+use uxar::characterise::{benches, cell_path, quiet_candidates};
 use uxar::harness::{Stimulus, EDGE_START};
 use uxar::measure::{self, integral, Measure, Waveforms};
 use uxar::ngspice::Session;
@@ -52,7 +52,7 @@ fn held(bench: &Bench, case: &Case) -> Stimulus {
     stimulus
 }
 
-/// The first delay case whose state leaves the output still while `pin` makes
+/// The first candidate state that leaves the output still while `pin` makes
 /// a 100 ps round trip, as the characterise stage picks it.
 fn quiet_case<'a>(session: &mut Session, bench: &'a Bench, pin: &str) -> &'a Case {
     find_quiet_case(session, bench, pin).unwrap_or_else(|| panic!("{}: no quiet state for {}", bench.cell.name, pin))
@@ -60,22 +60,20 @@ fn quiet_case<'a>(session: &mut Session, bench: &'a Bench, pin: &str) -> &'a Cas
 
 fn find_quiet_case<'a>(session: &mut Session, bench: &'a Bench, pin: &str) -> Option<&'a Case> {
     let output = &bench.harness.outputs[0];
-    for arc in bench.cell.arcs.iter().filter(|arc| is_delay_arc(arc)) {
-        for case in &arc.cases {
-            let job = bench.capacitance_job(0, pin, case, case.inputs[pin], output, case.output_edge.start_level()).unwrap();
-            if session.deck() != Some(bench.deck.as_path()) {
-                session.load(&bench.deck).unwrap();
-            }
-            for command in &job.commands {
-                session.command(command).unwrap();
-            }
-            session.transient(job.step, job.stop, job.max_points, TIMEOUT).unwrap();
-            let names = uxar::characterise::worker::vector_names(&job.measures);
-            let waves = session.waveforms(&names).unwrap();
-            session.clear().unwrap();
-            if measure::evaluate(&job.measures, &waves, &job.thresholds).is_ok() {
-                return Some(case);
-            }
+    for case in quiet_candidates(bench.cell) {
+        let job = bench.capacitance_job(0, pin, case, case.inputs[pin], output, case.output_edge.start_level()).unwrap();
+        if session.deck() != Some(bench.deck.as_path()) {
+            session.load(&bench.deck).unwrap();
+        }
+        for command in &job.commands {
+            session.command(command).unwrap();
+        }
+        session.transient(job.step, job.stop, job.max_points, TIMEOUT).unwrap();
+        let names = uxar::characterise::worker::vector_names(&job.measures);
+        let waves = session.waveforms(&names).unwrap();
+        session.clear().unwrap();
+        if measure::evaluate(&job.measures, &waves, &job.thresholds).is_ok() {
+            return Some(case);
         }
     }
     None
@@ -102,7 +100,7 @@ fn capacitance(session: &mut Session, bench: &Bench, pin: &str, case: &Case, sle
 /// charge through the gate-drain overlap of the stages it drives while they
 /// finish switching, and a slow driver waits for that charge too.
 #[test]
-#[ignore = "fault: pin capacitance over the ramp only leaves out the charge drawn after the ramp"]
+#[ignore = "fault listed as miss:capacitance_window: the charge after the ramp is not counted"]
 fn capacitance_counts_the_charge_that_follows_the_ramp() {
     let cells = cells();
     let corner = uxar::kit::corner("tt").unwrap();
@@ -117,7 +115,7 @@ fn capacitance_counts_the_charge_that_follows_the_ramp() {
                 for ((ramp, whole), name) in edges.iter().zip(["first", "second"]) {
                     let short = 100.0 * (whole - ramp) / whole;
                     println!(
-                        "review: {} {} slew {:.0} ps {} edge: {:.3} fF over the ramp, {:.3} fF with 3 ns after it ({:.1}% short)",
+                        "probe: {} {} slew {:.0} ps {} edge: {:.3} fF over the ramp, {:.3} fF with 3 ns after it ({:.1}% short)",
                         bench.cell.name, pin, slew * 1e12, name, ramp * 1e15, whole * 1e15, short
                     );
                     if short.abs() > worst.0 {
@@ -127,14 +125,14 @@ fn capacitance_counts_the_charge_that_follows_the_ramp() {
             }
         }
     }
-    println!("review: worst {:.1}% on {}", worst.0, worst.1);
+    println!("probe: worst {:.1}% on {}", worst.0, worst.1);
     assert!(worst.0 < 5.0, "charge over the ramp misses {:.1}% of the pin charge on {}", worst.0, worst.1);
 }
 
 /// Every storage net must hold its case level once the switches have opened,
 /// and the cell must be still by the time the measured edge starts.
 #[test]
-#[ignore = "probe that passes, about 1 min"]
+#[ignore = "needs the characterised cells; make checks runs it"]
 fn storage_levels_hold_after_the_release() {
     let cells = cells();
     let corner = uxar::kit::corner("tt").unwrap();
@@ -167,7 +165,7 @@ fn storage_levels_hold_after_the_release() {
                 }
                 let q = at(&output, EDGE_START);
                 println!(
-                    "review: {} {}->{} case {}: Q {:.3} V at {:.1} ns, storage drift after it {:.2} mV",
+                    "probe: {} {}->{} case {}: Q {:.3} V at {:.1} ns, storage drift after it {:.2} mV",
                     bench.cell.name, arc.related_pin, arc.pin, index, q, EDGE_START * 1e9, drift * 1e3
                 );
                 assert!((q - case.output_edge.start_level() as f64 * vdd).abs() < 0.05 * vdd);
@@ -178,7 +176,7 @@ fn storage_levels_hold_after_the_release() {
 
 /// The delay of a fast edge must not depend on how long after the release it starts.
 #[test]
-#[ignore = "probe that passes, about 1 min"]
+#[ignore = "needs the characterised cells; make checks runs it"]
 fn delay_does_not_depend_on_the_edge_start() {
     let cells = cells();
     let corner = uxar::kit::corner("tt").unwrap();
@@ -201,7 +199,7 @@ fn delay_does_not_depend_on_the_edge_start() {
                     delays.push(measure::evaluate(&[measured], &waves, &bench.thresholds).unwrap()[0]);
                 }
                 println!(
-                    "review: {} {}->{} case {}: {:.2} ps from {:.1} ns, {:.2} ps from 3 ns",
+                    "probe: {} {}->{} case {}: {:.2} ps from {:.1} ns, {:.2} ps from 3 ns",
                     bench.cell.name, arc.related_pin, arc.pin, index, delays[0] * 1e12, EDGE_START * 1e9, delays[1] * 1e12
                 );
                 assert!((delays[0] - delays[1]).abs() < 0.2e-12 + 0.002 * delays[1]);
@@ -210,131 +208,11 @@ fn delay_does_not_depend_on_the_edge_start() {
     }
 }
 
-/// Bilinear error at the middle of every interval of every written delay and
-/// transition table, against direct runs, beside the three points that the
-/// unseen check runs.
-#[test]
-#[ignore = "probe: runs every interval, about 75 s; passes on the current tables"]
-fn every_interval_of_the_written_tables_meets_the_unseen_bound() {
-    use uxar::characterise::plan::{stop_time, Point};
-    use uxar::characterise::pool::{Pool, Workers, JOB_TIMEOUT};
-    use uxar::characterise::{run_points, Stage};
-    use uxar::checks::interpolate::bilinear;
-    use uxar::checks::unseen::{library_path, unseen_points, PointError};
-
-    let cells = cells();
-    let corner = uxar::kit::corner("tt").unwrap();
-    let benches = benches(&cells, corner).unwrap();
-    let library = library_path(corner.name);
-    assert!(library.exists(), "{} is missing: run uxar liberty first", library.display());
-    let written = uxar::checks::written_tables(&library).unwrap();
-
-    // Run on two workers of the real binary
-    let folder = common::scratch("review_unseen_grid");
-    let mut stage = Stage::default();
-    let pool = Pool { program: env!("CARGO_BIN_EXE_uxar").into(), workers: 2, folder, job_timeout: JOB_TIMEOUT };
-    stage.pool = Some(Workers::start(pool).unwrap());
-
-    let mut misses = Vec::new();
-    let mut probed_misses = 0;
-    for (bench_index, bench) in benches.iter().enumerate() {
-        for arc_tables in written.iter().filter(|arc| arc.cell == bench.cell.name) {
-            let arc_index = bench
-                .cell
-                .arcs
-                .iter()
-                .position(|arc| arc.related_pin == arc_tables.related_pin && arc.pin == arc_tables.pin && arc.timing_type == arc_tables.timing_type)
-                .unwrap();
-            let arc = &bench.cell.arcs[arc_index];
-            for (edge, delay_name, transition_name) in [(Edge::Rise, "cell_rise", "rise_transition"), (Edge::Fall, "cell_fall", "fall_transition")] {
-                let Some((_, delay)) = arc_tables.tables.iter().find(|(name, _)| name == delay_name) else { continue };
-                let (_, transition) = arc_tables.tables.iter().find(|(name, _)| name == transition_name).unwrap();
-                let probed = unseen_points(&delay.index_1, &delay.index_2);
-
-                // Plan every case at the middle of every interval
-                let mut points = Vec::new();
-                let mut keys = Vec::new();
-                for i in 0..delay.index_1.len() - 1 {
-                    for j in 0..delay.index_2.len() - 1 {
-                        let slew = 0.5 * (delay.index_1[i] + delay.index_1[i + 1]);
-                        let load = 0.5 * (delay.index_2[j] + delay.index_2[j + 1]);
-                        let expected_delay = bilinear(&delay.index_1, &delay.index_2, &delay.values, slew, load).unwrap();
-                        let expected_transition = bilinear(&transition.index_1, &transition.index_2, &transition.values, slew, load).unwrap();
-                        for (case_index, case) in arc.cases.iter().enumerate().filter(|(_, case)| case.output_edge == edge) {
-                            let length = bench.thresholds.ramp_length(slew, case.related_edge);
-                            let stop = stop_time(length, Some((expected_delay, expected_transition, load)), load);
-                            points.push((0, Point { arc: arc_index, case: case_index, slew, load, stop, tries: 0 }));
-                            keys.push((i, j, slew, load, expected_delay, expected_transition));
-                        }
-                    }
-                }
-                let label = format!("{} {}->{} {}", bench.cell.name, arc.related_pin, arc.pin, delay_name);
-                let outcomes = run_points(std::slice::from_ref(bench), points, &label, &mut stage).unwrap();
-
-                // Slowest case at each interval, as the tables hold it
-                let mut slowest: std::collections::BTreeMap<(usize, usize), (f64, f64, f64, f64, f64, f64)> = Default::default();
-                for ((i, j, slew, load, expected_delay, expected_transition), outcome) in keys.into_iter().zip(outcomes) {
-                    let (delay, transition, _, _) = outcome.unwrap();
-                    let entry = slowest.entry((i, j)).or_insert((f64::MIN, f64::MIN, slew, load, expected_delay, expected_transition));
-                    entry.0 = entry.0.max(delay);
-                    entry.1 = entry.1.max(transition);
-                }
-                for ((i, j), (delay, transition, slew, load, expected_delay, expected_transition)) in slowest {
-                    let is_probed = probed.iter().any(|&(x, y)| x == slew && y == load);
-                    for (name, direct, expected) in [(delay_name, delay, expected_delay), (transition_name, transition, expected_transition)] {
-                        let error = PointError::new(expected, direct);
-                        if !error.passes() {
-                            let line = format!(
-                                "{} {}->{} {} interval ({}, {}) at {:.4} ns, {:.5} pF: table {:.1} ps, direct {:.1} ps, {:.2}% ({:.2} ps){}",
-                                bench.cell.name, arc.related_pin, arc.pin, name, i, j, slew * 1e9, load * 1e12,
-                                expected * 1e12, direct * 1e12, error.pct, error.ps,
-                                if is_probed { ", a point the check runs" } else { "" }
-                            );
-                            println!("review: {}", line);
-                            if is_probed {
-                                probed_misses += 1;
-                            }
-                            misses.push(line);
-                        }
-                    }
-                }
-                let _ = bench_index;
-            }
-        }
-    }
-    println!("review: {} interval misses, {} of them at points the unseen check runs", misses.len(), probed_misses);
-    assert!(misses.is_empty(), "{} intervals miss 5% or 2 ps:\n{}", misses.len(), misses.join("\n"));
-}
-
-/// Whole-swing pin charge from every delay case state, quiet or not.
-#[test]
-#[ignore = "probe: prints the pin charge of every side state"]
-fn pin_charge_in_every_side_state() {
-    let cells = cells();
-    let corner = uxar::kit::corner("tt").unwrap();
-    let benches = benches(&cells, corner).unwrap();
-    let mut session = Session::start().unwrap();
-    for bench in &benches {
-        for pin in &bench.harness.inputs {
-            for arc in bench.cell.arcs.iter().filter(|arc| is_delay_arc(arc)) {
-                for (index, case) in arc.cases.iter().enumerate() {
-                    let edges = capacitance(&mut session, bench, pin, case, CAPACITANCE_SLEW, 3e-9);
-                    println!(
-                        "review: {} {} from {}->{} case {} {:?}: ramp {:.3}/{:.3} fF, whole {:.3}/{:.3} fF",
-                        bench.cell.name, pin, arc.related_pin, arc.pin, index, case.inputs,
-                        edges[0].0 * 1e15, edges[1].0 * 1e15, edges[0].1 * 1e15, edges[1].1 * 1e15
-                    );
-                }
-            }
-        }
-    }
-}
-
 /// Every input of a clock gate must have a state that leaves GCLK still, as the
-/// capacitance stage needs one. Its candidates are only the delay cases, and
-/// in every CLK->GCLK case CLK moves GCLK by definition.
+/// capacitance stage needs one. In every CLK->GCLK case CLK moves GCLK, so the
+/// quiet state must come from another arc's cases.
 #[test]
-#[ignore = "fault: the clock gates' CLK has no quiet state among the delay cases, so characterise stops"]
+#[ignore = "needs dlclkp_1 and sdlclkp_4 discovered and extracted; make checks runs it"]
 fn clock_gate_inputs_have_a_quiet_capacitance_state() {
     let names = ["sky130_fd_sc_hd__dlclkp_1", "sky130_fd_sc_hd__sdlclkp_4"];
     let cells: Vec<Cell> = names
@@ -352,7 +230,7 @@ fn clock_gate_inputs_have_a_quiet_capacitance_state() {
     for bench in &benches {
         for pin in &bench.harness.inputs {
             let found = find_quiet_case(&mut session, bench, pin);
-            println!("review: {} {}: quiet state {:?}", bench.cell.name, pin, found.map(|case| &case.inputs));
+            println!("probe: {} {}: quiet state {:?}", bench.cell.name, pin, found.map(|case| &case.inputs));
             if found.is_none() {
                 missing.push(format!("{} {}", bench.cell.name, pin));
             }

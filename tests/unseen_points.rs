@@ -14,7 +14,6 @@ fn smooth(slew: f64, load: f64) -> f64 {
 /// One table value written 30% high must show at some point the check runs,
 /// wherever it sits in the table.
 #[test]
-#[ignore = "fault: 38 of 49 grid values are corners of no interval the unseen check runs"]
 fn a_wrong_grid_value_shows_at_some_unseen_point() {
     let points = unseen_points(&SLEWS, &LOADS);
     let mut hidden = Vec::new();
@@ -34,16 +33,15 @@ fn a_wrong_grid_value_shows_at_some_unseen_point() {
             }
         }
     }
-    println!("review: values off by 30% that no unseen point sees: {} of 49: {:?}", hidden.len(), hidden);
+    println!("unseen: values off by 30% that no unseen point sees: {} of 49: {:?}", hidden.len(), hidden);
     assert!(hidden.is_empty(), "{} of 49 grid values can be 30% wrong and pass: {:?}", hidden.len(), hidden);
 }
 
 /// The check must run a point where the slew is small and the load large, and the reverse.
 #[test]
-#[ignore = "fault: the unseen points lie on the table's diagonal only"]
 fn unseen_points_reach_the_off_diagonal_corners() {
     let points = unseen_points(&SLEWS, &LOADS);
-    println!("review: unseen points {:?}", points);
+    println!("unseen: unseen points {:?}", points);
     let fast_heavy = points.iter().any(|&(x, y)| x < SLEWS[1] && y > LOADS[5]);
     let slow_light = points.iter().any(|&(x, y)| x > SLEWS[5] && y < LOADS[1]);
     assert!(fast_heavy && slow_light, "no point at (fast, heavy) or (slow, light)");

@@ -24,14 +24,15 @@ A worker loads the deck once and then runs every job of the cell on it. A job se
 
 ## Stages
 
-The stage runs in this order, on one pool of workers that it keeps to the end:
+The stage first removes the earlier figures of its cells, so that a failed run leaves none for the writer. Before any simulation it plans every cell, as if every delay arc confirms, and prints the planned transients with their core-seconds at 0.3 s a transient. The plan, with its rerun allowance, is the stage's limit.
+
+The cells are then taken in groups no larger than the pool, and each group runs on the same workers in this order:
 
 1. Confirmation: one transient for each side state of each delay arc, at the middle of the arc's grid. The output must cross and settle at the expected level. An arc that does not confirm is reported and left out.
-2. Planning: the grid of each arc and the planned transients of each cell, with their core-seconds at 0.3 s a transient. The plan, with its rerun allowance, is the stage's limit.
-3. Pin capacitance of every input.
-4. Delay and transition tables, one load column at a time over every cell, so that each point's stop time comes from its neighbour at the next smaller load.
+2. Pin capacitance of every input.
+3. Delay and transition tables, one load column at a time over the group, so that each point's stop time comes from its neighbour at the next smaller load.
 
-The workers are shared among the cells in proportion to their planned jobs. A worker keeps to its cell's deck, and it loads another only when the jobs waiting there would take longer than a load.
+The workers of a group are shared among its cells in proportion to their planned transients. A worker keeps to its cell's deck, and it loads another only when the jobs waiting there would take longer than a load. A batch smaller than the pool goes to the workers that hold its decks.
 
 ## Grids and tables
 
@@ -41,7 +42,7 @@ Each table holds the slowest side state that its `when` allows: the cell_rise va
 
 ## Pin capacitance
 
-Each input is ramped away from a side state and back, at 100 ps, with the output watched. The first side state that leaves the output within 10% of VDD is used. The capacitance of each edge is the charge from the input's source over that edge's ramp, divided by VDD. Charge that internal nodes draw through the gate after the ramp has ended comes too late to slow the driver, so it is not counted.
+Each input is ramped away from a side state and back, at 100 ps, with the output watched. The candidate states are the cases of every arc, delay arcs first, and the first that leaves the output within 10% of VDD is used. A clock gate needs a constraint case here, because CLK moves GCLK in every delay case. The capacitance of each edge is the charge from the input's source over that edge's ramp, divided by VDD. Charge that internal nodes draw through the gate after the ramp has ended comes too late to slow the driver, so it is not counted. At slow slews this leaves out charge that the driver does see (dfrtp_1 CLK rise: 1.878 fF over a 100 ps ramp against 2.071 fF over the whole swing), which stands in `signoff/pending` as `miss:capacitance_window`.
 
 ## Checks
 
@@ -51,7 +52,9 @@ Each input is ramped away from a side state and back, at 100 ps, with the output
 | pin capacitance by RC delay | `uxar check capacitance` | ratio within 1.3 either way |
 | pending list | `uxar check pending` | no row names an accuracy check |
 
-The unseen check reads every delay and transition table of the written library and runs every side state at three off-grid points: the middle of the first, a central and the last interval, in both axes at once. The direct value is the slowest side state, as in the table, and the interpolation is the bilinear one that static timing uses. A table misses when any point is past the bound. The verdict goes to `build/checks/unseen/CORNER.json`, and `uxar liberty` then leaves out every arc with a missed table. An arc that misses must stand in `signoff/pending` as `arc:CELL/CORNER/RELATED/PIN/TIMING_TYPE` with its measured error, otherwise the check fails.
+Each check prints its planned transients before it simulates and holds them, with reruns, as its limit. The tests that need the built cells (`tests/flow.rs` and `tests/probes.rs`) are marked ignored for `cargo test` and run by `make checks`, except the one listed as `miss:capacitance_window`.
+
+The unseen check takes every delay and transition table from the raw figures of the characterised cells, which are the tables that the writer takes, and runs every side state at the middle of every interval, in both axes at once (36 points for a 7 by 7 table). It does not read the written library, which leaves out what an earlier verdict failed. The direct value is the slowest side state, as in the table, and the interpolation is the bilinear one that static timing uses. A table misses when any point is past the bound. The verdict goes to `build/checks/unseen/CORNER.json`, and `uxar liberty` then leaves out every arc with a missed table. An arc that misses must stand in `signoff/pending` as `arc:CELL/CORNER/RELATED/PIN/TIMING_TYPE` with its measured error, otherwise the check fails.
 
 The capacitance check drives each input through 50 kΩ from a 1 ps step and takes the capacitance as the 50% delay over R·ln 2. It compares the rise and fall values with the written ones. The two methods weigh a voltage-dependent capacitance differently, so they agree only to about 15%, but a factor of 2 cannot pass.
 
