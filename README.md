@@ -33,7 +33,7 @@ Discovery reads the plain kit netlist. Characterisation simulates the extracted 
 
 ## Results
 
-In the `make test` run of CI on a clean clone (8 workers), characterisation of the two cells took 526 transients, 8 model loads, 153.9 s of ngspice analysis and 29.8 s of wall time. The worst unseen-point error was 1.46% (11.74 ps on a 1 ns delay), against a bound of 5% or 2 ps. The worst ratio of RC-delay to written pin capacitance was 0.845, against a bound of 1.3 either way. Sign-off ended with `SIGNOFF OPEN`: its reference, logic, arcs and fault checks passed, and the four cells not built yet stand in the pending list.
+In the `make test` run of `.ci/run` on a clean clone (8 workers, 6 min 16 s in all), characterisation of the two cells took 532 transients, 8 model loads, 186.9 s of ngspice analysis and 36.4 s of wall time. The unseen-point check ran 360 transients at the middle of every interval of the 14 tables. Its worst error was 3.33% (2.89 ps, the fall transition of dfrtp_1 RESET_B to Q), against a bound of 5% or 2 ps. The worst ratio of RC-delay to written pin capacitance was 0.845 (dlxtp_1 D rising), against a bound of 1.3 either way. Sign-off ended with `SIGNOFF OPEN`: its reference, logic, arcs and fault checks passed, and the four cells not built yet stand in the pending list.
 
 ## Documents
 
