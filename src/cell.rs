@@ -133,6 +133,20 @@ pub struct Group {
     pub clock_gating: Option<String>,
 }
 
+impl Group {
+    /// The group's functions by their Liberty names, set or not.
+    pub fn functions(&self) -> [(&'static str, &Option<String>); 6] {
+        [
+            ("clocked_on", &self.clocked_on),
+            ("next_state", &self.next_state),
+            ("enable", &self.enable),
+            ("data_in", &self.data_in),
+            ("clear", &self.clear),
+            ("preset", &self.preset),
+        ]
+    }
+}
+
 /// One side state of an arc: input levels before the related edge and the
 /// state of every net that the switch-level evaluation sets.
 #[derive(Serialize, Deserialize, Clone, Debug)]

@@ -106,16 +106,8 @@ pub fn print(discovery: &Discovery) {
     let group = &cell.group;
     let mut function = TextTable::new(&["attribute", "value"]);
     function.row(vec!["group".into(), format!("{} (\"{}\",\"{}\")", group.kind, group.state, group.state_n)]);
-    let fields = [
-        ("clocked_on", &group.clocked_on),
-        ("next_state", &group.next_state),
-        ("enable", &group.enable),
-        ("data_in", &group.data_in),
-        ("clear", &group.clear),
-        ("preset", &group.preset),
-        ("clock_gating", &group.clock_gating),
-    ];
-    for (name, value) in fields {
+    let clock_gating = [("clock_gating", &group.clock_gating)];
+    for (name, value) in group.functions().into_iter().chain(clock_gating) {
         if let Some(value) = value {
             function.row(vec![name.to_string(), value.clone()]);
         }

@@ -354,14 +354,7 @@ fn check_functions(cell: &Cell, arcs: &[&ArcTables]) -> Result<(), String> {
     }
 
     let mut functions: Vec<(String, &str)> = Vec::new();
-    for (name, value) in [
-        ("clocked_on", &group.clocked_on),
-        ("next_state", &group.next_state),
-        ("enable", &group.enable),
-        ("data_in", &group.data_in),
-        ("clear", &group.clear),
-        ("preset", &group.preset),
-    ] {
+    for (name, value) in group.functions() {
         if let Some(value) = value {
             functions.push((name.to_string(), value));
         }
@@ -409,14 +402,7 @@ fn write_cell(
             let state = if group.state.is_empty() { "IQ" } else { group.state.as_str() };
             let state_n = if group.state_n.is_empty() { "IQ_N" } else { group.state_n.as_str() };
             out.line(2, &format!("{} (\"{}\", \"{}\") {{", group.kind, state, state_n));
-            for (name, value) in [
-                ("clocked_on", &group.clocked_on),
-                ("next_state", &group.next_state),
-                ("enable", &group.enable),
-                ("data_in", &group.data_in),
-                ("clear", &group.clear),
-                ("preset", &group.preset),
-            ] {
+            for (name, value) in group.functions() {
                 if let Some(value) = value {
                     out.quoted(3, name, value);
                 }
