@@ -3,7 +3,7 @@
 mod common;
 
 use common::{dfrtp_cell, shipped, shipped_path};
-use uxar::cell::{Direction, Finding, Group, Pin, Role};
+use uxar::cell::{Arc, Cell, Direction, Finding, Group, Pin, Role};
 use uxar::discover::findings::{compare, compare_with};
 
 fn show(findings: &[Finding]) {
@@ -23,15 +23,43 @@ fn disagreements(findings: &[Finding]) -> Vec<&Finding> {
     findings.iter().filter(|finding| !finding.agrees).collect()
 }
 
+fn constraint(related_pin: &str, pin: &str, timing_type: &str) -> Arc {
+    Arc {
+        related_pin: related_pin.into(),
+        pin: pin.into(),
+        timing_type: timing_type.into(),
+        timing_sense: String::new(),
+        when: None,
+        cases: Vec::new(),
+        confirmed: None,
+        confirm_note: None,
+    }
+}
+
+/// The kit's dfrtp_1 with its constraint arcs, as discovery lists them.
+fn dfrtp() -> Cell {
+    let mut cell = dfrtp_cell();
+    cell.arcs.extend([
+        constraint("CLK", "D", "setup_rising"),
+        constraint("CLK", "D", "hold_rising"),
+        constraint("CLK", "RESET_B", "recovery_rising"),
+        constraint("CLK", "RESET_B", "removal_rising"),
+        constraint("CLK", "CLK", "min_pulse_width"),
+        constraint("RESET_B", "RESET_B", "min_pulse_width"),
+    ]);
+    cell
+}
+
 #[test]
 fn dfrtp_matching_the_kit_agrees_throughout() {
     println!("findings: dfrtp_1 built to match the kit, clear written as (!RESET_B)");
-    let findings = compare_with(&dfrtp_cell(), shipped()).unwrap();
+    let findings = compare_with(&dfrtp(), shipped()).unwrap();
     show(&findings);
     assert!(disagreements(&findings).is_empty());
     for topic in ["group", "function", "pin", "arc", "timing_sense"] {
         assert!(findings.iter().any(|finding| finding.topic == topic), "no {} finding", topic);
     }
+    assert!(findings.iter().any(|finding| finding.item == "CLK->RESET_B recovery_rising" && finding.agrees));
     assert!(findings.iter().any(|finding| finding.item == "clear" && finding.agrees));
     assert!(findings.iter().any(|finding| finding.item == "RESET_B->Q clear" && finding.topic == "arc"));
 }
@@ -40,7 +68,7 @@ fn dfrtp_matching_the_kit_agrees_throughout() {
 fn other_spellings_of_the_clear_agree() {
     println!("findings: RESET_B' and !RESET_B agree with the kit's clear");
     for clear in ["RESET_B'", "!RESET_B", "!(RESET_B)"] {
-        let mut cell = dfrtp_cell();
+        let mut cell = dfrtp();
         cell.group.clear = Some(clear.into());
         let findings = compare_with(&cell, shipped()).unwrap();
         assert!(disagreements(&findings).is_empty(), "{}", clear);
@@ -50,7 +78,7 @@ fn other_spellings_of_the_clear_agree() {
 #[test]
 fn wrong_clear_disagrees() {
     println!("findings: dfrtp_1 with clear RESET_B, not inverted");
-    let mut cell = dfrtp_cell();
+    let mut cell = dfrtp();
     cell.group.clear = Some("RESET_B".into());
     let findings = compare_with(&cell, shipped()).unwrap();
     show(&findings);
@@ -64,7 +92,7 @@ fn wrong_clear_disagrees() {
 #[test]
 fn other_state_names_agree() {
     println!("findings: state S and S_N against the kit's IQ and IQ_N; Q as the inverse of S_N");
-    let mut cell = dfrtp_cell();
+    let mut cell = dfrtp();
     cell.group.state = "S".into();
     cell.group.state_n = "S_N".into();
     cell.pins[3].function = Some("!S_N".into());
@@ -83,7 +111,7 @@ fn other_state_names_agree() {
 #[test]
 fn pins_and_arcs_on_one_side_disagree() {
     println!("findings: a missing arc, an extra arc, a wrong sense, a lost clock flag, a latch kind");
-    let mut cell = dfrtp_cell();
+    let mut cell = dfrtp();
     cell.arcs[1].timing_sense = "negative_unate".into();
     let extra = cell.arcs[0].clone();
     cell.arcs.push(uxar::cell::Arc { related_pin: "D".into(), timing_type: "combinational".into(), ..extra });
@@ -107,9 +135,20 @@ fn pins_and_arcs_on_one_side_disagree() {
 }
 
 #[test]
+fn a_missing_constraint_arc_disagrees() {
+    println!("findings: dfrtp_1 without its hold arc");
+    let mut cell = dfrtp();
+    cell.arcs.retain(|arc| arc.timing_type != "hold_rising");
+    let findings = compare_with(&cell, shipped()).unwrap();
+    let wrong = disagreements(&findings);
+    assert_eq!(wrong.len(), 1);
+    assert_eq!((wrong[0].topic.as_str(), wrong[0].item.as_str(), wrong[0].ours.as_str()), ("arc", "CLK->D hold_rising", "absent"));
+}
+
+#[test]
 fn when_conditions_compare_logically() {
     println!("findings: a when on our side only disagrees");
-    let mut cell = dfrtp_cell();
+    let mut cell = dfrtp();
     cell.arcs[0].when = Some("RESET_B".into());
     let findings = compare_with(&cell, shipped()).unwrap();
     let wrong = disagreements(&findings);
@@ -121,7 +160,7 @@ fn when_conditions_compare_logically() {
 #[test]
 fn latch_dlxtp_agrees() {
     println!("findings: dlxtp_1 as a latch with enable GATE and data_in D");
-    let mut cell = dfrtp_cell();
+    let mut cell = dfrtp();
     cell.name = "sky130_fd_sc_hd__dlxtp_1".into();
     cell.pins = vec![
         Pin { name: "D".into(), direction: Direction::Input, role: Role::Data, clock: false, function: None },
@@ -139,6 +178,12 @@ fn latch_dlxtp_agrees() {
     cell.arcs[0].related_pin = "GATE".into();
     cell.arcs[1].related_pin = "D".into();
     cell.arcs[1].timing_type = "combinational".into();
+    cell.arcs.truncate(2);
+    cell.arcs.extend([
+        constraint("GATE", "D", "setup_falling"),
+        constraint("GATE", "D", "hold_falling"),
+        constraint("GATE", "GATE", "min_pulse_width"),
+    ]);
     let findings = compare_with(&cell, shipped()).unwrap();
     show(&findings);
     assert!(disagreements(&findings).is_empty());
@@ -147,7 +192,7 @@ fn latch_dlxtp_agrees() {
 #[test]
 fn cell_missing_from_the_shipped_library_fails() {
     println!("findings: a cell named nokit is not in the shipped library");
-    let mut cell = dfrtp_cell();
+    let mut cell = dfrtp();
     cell.name = "sky130_fd_sc_hd__nokit_1".into();
     let error = compare_with(&cell, shipped()).unwrap_err();
     println!("  {}", error);
@@ -157,7 +202,7 @@ fn cell_missing_from_the_shipped_library_fails() {
 #[test]
 fn garbled_function_fails() {
     println!("findings: a clear of \"!RESET_B &\" cannot be compared and fails");
-    let mut cell = dfrtp_cell();
+    let mut cell = dfrtp();
     cell.group.clear = Some("!RESET_B &".into());
     assert!(compare_with(&cell, shipped()).is_err());
 }
@@ -165,7 +210,7 @@ fn garbled_function_fails() {
 #[test]
 fn compare_reads_the_file_and_fails_on_a_missing_one() {
     println!("findings: compare on the shipped file path, then on a missing file");
-    let findings = compare(&dfrtp_cell(), &shipped_path()).unwrap();
+    let findings = compare(&dfrtp(), &shipped_path()).unwrap();
     assert!(disagreements(&findings).is_empty());
     assert!(compare(&dfrtp_cell(), std::path::Path::new("tests/cases/no_such.lib")).is_err());
 }

@@ -8,13 +8,6 @@ use std::path::Path;
 
 const FUNCTION_FIELDS: [&str; 6] = ["clocked_on", "next_state", "clear", "preset", "enable", "data_in"];
 
-/// Whether a timing type is a delay arc rather than a constraint.
-pub fn is_delay_arc(timing_type: &str) -> bool {
-    const CONSTRAINTS: [&str; 9] =
-        ["setup", "hold", "recovery", "removal", "min_pulse_width", "minimum_period", "skew", "non_seq", "nochange"];
-    !CONSTRAINTS.iter().any(|prefix| timing_type.starts_with(prefix))
-}
-
 pub fn compare(cell: &Cell, shipped: &Path) -> Result<Vec<Finding>, String> {
     let library = parser::read(shipped)?;
     compare_with(cell, &library).map_err(|error| format!("{}: {}", shipped.display(), error))
@@ -177,17 +170,18 @@ impl<'a> Comparison<'a> {
     }
 
     fn arcs(&mut self) -> Result<(), String> {
-        // gather the delay arcs of both sides by related pin, pin and timing type
+        // gather the delay and constraint arcs of both sides by related pin, pin and timing type
         type Key = (String, String, String);
         let mut ours: BTreeMap<Key, Vec<(String, Option<String>)>> = BTreeMap::new();
-        for arc in self.cell.arcs.iter().filter(|arc| is_delay_arc(&arc.timing_type)) {
+        for arc in &self.cell.arcs {
+            let sense = if arc.timing_sense.is_empty() { "absent".to_string() } else { arc.timing_sense.clone() };
             ours.entry((arc.related_pin.clone(), arc.pin.clone(), arc.timing_type.clone()))
                 .or_default()
-                .push((arc.timing_sense.clone(), arc.when.clone()));
+                .push((sense, arc.when.clone()));
         }
         let mut shipped: BTreeMap<Key, Vec<(String, Option<String>)>> = BTreeMap::new();
         for pin in self.shipped.groups_of("pin") {
-            for timing in pin.timings().into_iter().filter(|timing| is_delay_arc(&timing.timing_type)) {
+            for timing in pin.timings() {
                 for name in &pin.args {
                     shipped
                         .entry((timing.related_pin.clone(), name.clone(), timing.timing_type.clone()))

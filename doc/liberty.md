@@ -61,6 +61,6 @@ A discovered cell is compared with the shipped cell of the same name, and one fi
 - the storage group kind and its `clocked_on`, `next_state`, `clear`, `preset`, `enable` and `data_in` functions,
 - the function of each output pin,
 - the direction and clock flag of each pin (internal pins of the shipped cell are skipped),
-- each delay arc present on either side, keyed by related pin, pin and timing type, with its timing sense and `when` condition.
+- each delay and constraint arc present on either side, keyed by related pin, pin and timing type, with its timing sense and `when` condition.
 
-Functions and conditions are compared by their truth tables, so `!RESET_B`, `(!RESET_B)` and `RESET_B'` agree. The shipped state names are mapped onto the discovered ones, and the complement state is treated as the inverse of the state. Constraint arcs (setup, hold, recovery, removal, pulse width) are not compared, because discovery does not produce them. A cell that the shipped library does not contain is an error.
+Functions and conditions are compared by their truth tables, so `!RESET_B`, `(!RESET_B)` and `RESET_B'` agree. The shipped state names are mapped onto the discovered ones, and the complement state is treated as the inverse of the state. A cell that the shipped library does not contain is an error.
