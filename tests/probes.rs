@@ -104,7 +104,8 @@ fn capacitance(session: &mut Session, bench: &Bench, pin: &str, case: &Case, sle
 fn capacitance_counts_the_charge_that_follows_the_ramp() {
     let cells = cells();
     let corner = uxar::kit::corner("tt").unwrap();
-    let benches = benches(&cells, corner).unwrap();
+    let thresholds = uxar::characterise::grid::Grids::load(corner).unwrap().thresholds().unwrap();
+    let benches = benches(&cells, corner, thresholds).unwrap();
     let mut session = Session::start().unwrap();
     let mut worst: (f64, String) = (0.0, String::new());
     for bench in &benches {
@@ -136,7 +137,8 @@ fn capacitance_counts_the_charge_that_follows_the_ramp() {
 fn storage_levels_hold_after_the_release() {
     let cells = cells();
     let corner = uxar::kit::corner("tt").unwrap();
-    let benches = benches(&cells, corner).unwrap();
+    let thresholds = uxar::characterise::grid::Grids::load(corner).unwrap().thresholds().unwrap();
+    let benches = benches(&cells, corner, thresholds).unwrap();
     let mut session = Session::start().unwrap();
     for bench in &benches {
         let vdd = bench.thresholds.vdd;
@@ -180,7 +182,8 @@ fn storage_levels_hold_after_the_release() {
 fn delay_does_not_depend_on_the_edge_start() {
     let cells = cells();
     let corner = uxar::kit::corner("tt").unwrap();
-    let benches = benches(&cells, corner).unwrap();
+    let thresholds = uxar::characterise::grid::Grids::load(corner).unwrap().thresholds().unwrap();
+    let benches = benches(&cells, corner, thresholds).unwrap();
     let mut session = Session::start().unwrap();
     for bench in &benches {
         let vdd = bench.thresholds.vdd;
@@ -224,7 +227,8 @@ fn clock_gate_inputs_have_a_quiet_capacitance_state() {
         })
         .collect();
     let corner = uxar::kit::corner("tt").unwrap();
-    let benches = benches(&cells, corner).unwrap();
+    let thresholds = uxar::characterise::grid::Grids::load(corner).unwrap().thresholds().unwrap();
+    let benches = benches(&cells, corner, thresholds).unwrap();
     let mut session = Session::start().unwrap();
     let mut missing = Vec::new();
     for bench in &benches {

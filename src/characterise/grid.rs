@@ -25,34 +25,45 @@ pub struct Grids {
     pub extra: Vec<Extra>,
     #[serde(skip)]
     shipped: Option<crate::liberty::parser::Group>,
+    #[serde(skip)]
+    thresholds: Option<Thresholds>,
 }
 
 pub fn grids_path(corner: &Corner) -> PathBuf {
     PathBuf::from("grids").join(format!("{}.json", corner.name))
 }
 
-pub fn thresholds(corner: &Corner) -> Result<Thresholds, String> {
-    let header = crate::liberty::header::Header::read(&crate::kit::shipped_liberty(corner)?)?;
-    Ok(header.thresholds())
-}
-
 impl Grids {
     pub fn load(corner: &Corner) -> Result<Grids, String> {
         let path = grids_path(corner);
         let text = std::fs::read_to_string(&path).map_err(|error| format!("cannot read {}: {}", path.display(), error))?;
-        let mut grids: Grids = serde_json::from_str(&text).map_err(|error| format!("{}: {}", path.display(), error))?;
+        let mut grids = Grids::parse(&text).map_err(|error| format!("{}: {}", path.display(), error))?;
+        // Parse the shipped library once for its breakpoints and its thresholds
+        let shipped = crate::liberty::parser::read(&crate::kit::shipped_liberty(corner)?)?;
+        grids.thresholds = Some(crate::liberty::header::Header::from_library(&shipped)?.thresholds());
+        grids.shipped = Some(shipped);
+        Ok(grids)
+    }
+
+    /// Added breakpoints from the text of a grids file, each a positive number.
+    pub fn parse(text: &str) -> Result<Grids, String> {
+        let grids: Grids = serde_json::from_str(text).map_err(|error| error.to_string())?;
         for extra in &grids.extra {
             if extra.slews_ns.iter().chain(&extra.loads_pf).any(|value| !value.is_finite() || *value <= 0.0) {
-                return Err(format!("{}: {} {}->{} has a breakpoint that is not a positive number", path.display(), extra.cell, extra.related_pin, extra.pin));
+                return Err(format!("{} {}->{} has a breakpoint that is not a positive number", extra.cell, extra.related_pin, extra.pin));
             }
         }
-        grids.shipped = Some(crate::liberty::parser::read(&crate::kit::shipped_liberty(corner)?)?);
         Ok(grids)
+    }
+
+    /// Thresholds of the shipped header, as fractions of its nominal supply.
+    pub fn thresholds(&self) -> Result<Thresholds, String> {
+        self.thresholds.ok_or_else(|| "grids were not loaded".to_string())
     }
 
     /// Slew and load axes of an arc, in seconds and farads: the shipped
     /// breakpoints of its table with any added points merged in.
-    pub fn axes(&self, cell: &Cell, arc: &Arc, _corner: &Corner) -> Result<(Vec<f64>, Vec<f64>), String> {
+    pub fn axes(&self, cell: &Cell, arc: &Arc) -> Result<(Vec<f64>, Vec<f64>), String> {
         let shipped = self.shipped.as_ref().ok_or("grids were not loaded")?;
         let table = if arc.cases.iter().any(|case| case.output_edge == Edge::Rise) { "cell_rise" } else { "cell_fall" };
         let (mut slews, mut loads) =
@@ -98,13 +109,13 @@ impl CellPlan {
 
 /// Every confirmed delay arc of a cell with its grid, or every delay arc
 /// when `unconfirmed` is set, for a plan made before confirmation.
-pub fn plan_cell(cell: &Cell, corner: &Corner, grids: &Grids, unconfirmed: bool) -> Result<CellPlan, String> {
+pub fn plan_cell(cell: &Cell, grids: &Grids, unconfirmed: bool) -> Result<CellPlan, String> {
     let mut arcs = Vec::new();
     for (index, arc) in cell.arcs.iter().enumerate() {
         if !is_delay_arc(arc) || !(unconfirmed || arc.confirmed == Some(true)) {
             continue;
         }
-        let (slews, loads) = grids.axes(cell, arc, corner)?;
+        let (slews, loads) = grids.axes(cell, arc)?;
         arcs.push(ArcPlan { arc: index, slews, loads, cases: arc.cases.len() });
     }
     Ok(CellPlan { arcs })
@@ -113,6 +124,17 @@ pub fn plan_cell(cell: &Cell, corner: &Corner, grids: &Grids, unconfirmed: bool)
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn added_breakpoints_parse_and_bad_ones_fail() {
+        println!("grid: one added slew parses; a zero load, a missing field and garbled text fail");
+        let good = r#"{"extra": [{"cell": "c", "related_pin": "CLK", "pin": "Q", "timing_type": "rising_edge", "slews_ns": [1.0]}]}"#;
+        assert_eq!(Grids::parse(good).unwrap().extra[0].slews_ns, vec![1.0]);
+        let zero = r#"{"extra": [{"cell": "c", "related_pin": "CLK", "pin": "Q", "timing_type": "rising_edge", "loads_pf": [0.0]}]}"#;
+        assert!(Grids::parse(zero).unwrap_err().contains("not a positive number"));
+        assert!(Grids::parse(r#"{"extra": [{"cell": "c"}]}"#).is_err());
+        assert!(Grids::parse("{extra: ").is_err());
+    }
 
     #[test]
     fn merge_sorts_and_drops_near_duplicates() {

@@ -13,6 +13,7 @@ use crate::characterise::plan::{is_delay_arc, stop_time, Bench, Figures, Outcome
 use crate::characterise::results::{ArcTables, CellResults, LeftOut, PinCapacitance, Table};
 use crate::harness::Harness;
 use crate::kit::Corner;
+use crate::measure::Thresholds;
 use crate::{Failure, Outcome};
 use std::path::PathBuf;
 use std::time::Instant;
@@ -42,7 +43,7 @@ pub struct Stage {
     pub failed: usize,
     pub analysis_seconds: f64,
     pub workers: usize,
-    /// transients this stage may run, from its plan; zero before it is planned
+    /// transients this stage may run, from its plan; nothing runs before it is set
     pub limit: usize,
 }
 
@@ -73,7 +74,10 @@ pub fn simulate(jobs: Vec<Job>, label: &str, stage: &mut Stage) -> Result<Vec<Jo
     if jobs.is_empty() {
         return Ok(Vec::new());
     }
-    if stage.limit > 0 && stage.transients + jobs.len() > stage.limit {
+    if stage.limit == 0 {
+        return Err(format!("{}: the stage has no plan, so it has no transient limit", label));
+    }
+    if stage.transients + jobs.len() > stage.limit {
         return Err(format!(
             "{}: {} more transients would pass the planned limit of {} ({} run)",
             label,
@@ -88,8 +92,7 @@ pub fn simulate(jobs: Vec<Job>, label: &str, stage: &mut Stage) -> Result<Vec<Jo
 }
 
 /// Load discovered cells and write their harness decks.
-pub fn benches<'a>(cells: &'a [Cell], corner: &Corner) -> Result<Vec<Bench<'a>>, String> {
-    let thresholds = grid::thresholds(corner)?;
+pub fn benches<'a>(cells: &'a [Cell], corner: &Corner, thresholds: Thresholds) -> Result<Vec<Bench<'a>>, String> {
     cells
         .iter()
         .map(|cell| {
@@ -130,7 +133,7 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
     let mut weights = Vec::new();
     for cell in &cells {
         let confirmations = confirmation_count(cell);
-        let delay = grid::plan_cell(cell, corner, &grids, true)?.transients();
+        let delay = grid::plan_cell(cell, &grids, true)?.transients();
         let capacitance = cell.inputs().count() * quiet_candidates(cell).len();
         println!(
             "characterise: {} plans {} confirmation, {} delay and {} capacitance transients ({:.0} core-seconds)",
@@ -165,13 +168,13 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
         stage.workers()?.assign(&shares);
 
         // Confirm, then plan the confirmed arcs
-        let verdicts = confirm(group, corner, &mut stage)?;
+        let verdicts = confirm(group, corner, &grids, &mut stage)?;
         for cell in group.iter() {
             let text = serde_json::to_string_pretty(cell).map_err(|error| error.to_string())?;
             std::fs::write(cell_path(&cell.name), text).map_err(|error| error.to_string())?;
         }
-        let benches = benches(group, corner)?;
-        let plans = benches.iter().map(|bench| grid::plan_cell(bench.cell, corner, &grids, false)).collect::<Result<Vec<_>, _>>()?;
+        let benches = benches(group, corner, grids.thresholds()?)?;
+        let plans = benches.iter().map(|bench| grid::plan_cell(bench.cell, &grids, false)).collect::<Result<Vec<_>, _>>()?;
 
         // Pin capacitance, then the delay and transition tables
         let capacitances = capacitance(&benches, &mut stage)?;
@@ -200,9 +203,10 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
     }
 
     println!(
-        "characterise summary: {} model loads, {} transients, {:.1} s of ngspice analysis, {:.1} s wall, {} workers",
+        "characterise summary: {} model loads, {} transients ({} failed), {:.1} s of ngspice analysis, {:.1} s wall, {} workers",
         stage.loads,
         stage.transients,
+        stage.failed,
         stage.analysis_seconds,
         started.elapsed().as_secs_f64(),
         stage.workers
@@ -229,18 +233,17 @@ pub fn confirmation_count(cell: &Cell) -> usize {
 
 /// Confirm each delay arc with one transient per case at the middle of its grid.
 /// Returns, for each cell, the arcs that did not confirm.
-pub fn confirm(cells: &mut [Cell], corner: &Corner, stage: &mut Stage) -> Result<Vec<Vec<LeftOut>>, String> {
-    let grids = grid::Grids::load(corner)?;
+pub fn confirm(cells: &mut [Cell], corner: &Corner, grids: &grid::Grids, stage: &mut Stage) -> Result<Vec<Vec<LeftOut>>, String> {
     let mut jobs = Vec::new();
     let mut keys = Vec::new();
     {
-        let benches = benches(cells, corner)?;
+        let benches = benches(cells, corner, grids.thresholds()?)?;
         for (cell_index, bench) in benches.iter().enumerate() {
             for (arc_index, arc) in bench.cell.arcs.iter().enumerate() {
                 if !is_delay_arc(arc) {
                     continue;
                 }
-                let axes = grids.axes(bench.cell, arc, corner)?;
+                let axes = grids.axes(bench.cell, arc)?;
                 let slew = axes.0[axes.0.len() / 2];
                 let load = axes.1[axes.1.len() / 2];
                 for (case_index, case) in arc.cases.iter().enumerate() {
@@ -566,6 +569,34 @@ pub fn slowest(values: impl Iterator<Item = f64>) -> f64 {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    fn dummy_jobs(count: usize) -> Vec<Job> {
+        (0..count as u64)
+            .map(|id| Job {
+                id,
+                deck: PathBuf::from("tests/cases/rc.spice"),
+                commands: Vec::new(),
+                step: 1e-12,
+                stop: 1e-9,
+                max_points: 10,
+                thresholds: Thresholds::symmetric(1.8),
+                measures: Vec::new(),
+            })
+            .collect()
+    }
+
+    #[test]
+    fn the_limit_holds_just_at_and_fails_just_past() {
+        println!("stage: three jobs pass a limit of three and fail a limit of two; no plan fails");
+        let folder = std::env::temp_dir().join(format!("uxar-limit-{}", std::process::id()));
+        let dead = pool::Pool { program: PathBuf::from("/bin/true"), workers: 1, folder, job_timeout: pool::JOB_TIMEOUT };
+        let mut stage = Stage { limit: 3, pool: Some(pool::Workers::start(dead).unwrap()), ..Stage::default() };
+        assert_eq!(simulate(dummy_jobs(3), "at the limit", &mut stage).unwrap().len(), 3);
+        let mut stage = Stage { limit: 2, ..Stage::default() };
+        assert!(simulate(dummy_jobs(3), "past the limit", &mut stage).unwrap_err().contains("planned limit of 2"));
+        let mut stage = Stage::default();
+        assert!(simulate(dummy_jobs(1), "no plan", &mut stage).unwrap_err().contains("no plan"));
+    }
 
     #[test]
     fn groups_are_no_larger_than_the_pool() {

@@ -76,11 +76,7 @@ pub fn parse_workers(text: &str) -> Result<usize, String> {
     }
 }
 
-/// Run the jobs on one worker per core and give their results in the order of the jobs.
-pub fn run(jobs: Vec<Job>, label: &str) -> Result<(Vec<JobResult>, Summary), String> {
-    run_with(&Pool::from_env()?, jobs, label)
-}
-
+/// Run the jobs on workers started for this batch alone and give their results in the order of the jobs.
 pub fn run_with(pool: &Pool, jobs: Vec<Job>, label: &str) -> Result<(Vec<JobResult>, Summary), String> {
     Workers::start(pool.clone())?.run(jobs, label)
 }

@@ -5,6 +5,7 @@ use crate::characterise::job::Job;
 use crate::characterise::plan::{step_for, Bench, MAX_POINTS};
 use crate::characterise::{benches, cell_path, quiet_candidates, simulate, Stage, SECONDS_PER_TRANSIENT};
 use crate::harness::{Stimulus, EDGE_START};
+use crate::characterise::grid::Grids;
 use crate::kit::Corner;
 use crate::measure::Measure;
 
@@ -117,7 +118,7 @@ pub fn run(corner: &Corner) -> Result<Vec<PinVerdict>, String> {
     let mut names: Vec<String> = written.iter().map(|(cell, ..)| cell.clone()).collect();
     names.dedup();
     let cells = names.iter().map(|name| Cell::load(&cell_path(name))).collect::<Result<Vec<_>, _>>()?;
-    let benches = benches(&cells, corner)?;
+    let benches = benches(&cells, corner, Grids::load(corner)?.thresholds()?)?;
 
     // Try each pin from every candidate state; the output must stay still
     let mut jobs = Vec::new();

@@ -5,6 +5,7 @@ use crate::characterise::plan::{stop_time, Point};
 use crate::characterise::results::Table;
 use crate::characterise::{benches, cell_path, run_points, Stage};
 use crate::checks::interpolate::bilinear;
+use crate::characterise::grid::Grids;
 use crate::kit::Corner;
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
@@ -153,7 +154,7 @@ pub fn run(corner: &Corner) -> Result<Verdict, String> {
     for name in &names {
         cells.push(Cell::load(&cell_path(name))?);
     }
-    let benches = benches(&cells, corner)?;
+    let benches = benches(&cells, corner, Grids::load(corner)?.thresholds()?)?;
     let mut stage = Stage::default();
     let mut verdicts = Vec::new();
     let mut points = Vec::new();

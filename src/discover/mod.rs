@@ -55,7 +55,8 @@ pub fn command(cell: &str, netlist: Option<&Path>, out: &Path, confirm: bool) ->
         let count = crate::characterise::confirmation_count(&discovery.cell);
         println!("\nconfirm: planned {} transients", count);
         let mut stage = crate::characterise::Stage { limit: count, ..Default::default() };
-        crate::characterise::confirm(&mut cells, corner, &mut stage)?;
+        let grids = crate::characterise::grid::Grids::load(corner)?;
+        crate::characterise::confirm(&mut cells, corner, &grids, &mut stage)?;
         discovery.cell = cells.remove(0);
     }
 
