@@ -203,7 +203,7 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
     }
 
     println!(
-        "characterise summary: {} model loads, {} transients ({} failed), {:.1} s of ngspice analysis, {:.1} s wall, {} workers",
+        "characterise summary: {} model loads, {} transients ({} without a value: rejected capacitance states or missed crossings), {:.1} s of ngspice analysis, {:.1} s wall, {} workers",
         stage.loads,
         stage.transients,
         stage.failed,
