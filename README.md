@@ -33,7 +33,7 @@ Discovery reads the plain kit netlist. Characterisation simulates the extracted 
 
 ## Results
 
-In the `make test` run of `.ci/run` on a clean clone of the final tree (8 workers, 6 min 1 s in all), characterisation of the two cells took 532 transients, 8 model loads, 175.4 s of ngspice analysis and 32.6 s of wall time. Twelve of those transients gave no value: they were side states rejected for pin capacitance because the output moved. The unseen-point check ran 360 transients at the middle of every interval of the 14 tables. Its worst error was 3.33% (2.89 ps, the fall transition of dfrtp_1 RESET_B to Q), against a bound of 5% or 2 ps. The worst ratio of RC-delay to written pin capacitance was 0.845 (dlxtp_1 D rising), against a bound of 1.3 either way. Sign-off ended with `SIGNOFF OPEN`: its reference, logic, arcs and fault checks passed, and the four cells not built yet stand in the pending list.
+In the `make test` run of `.ci/run` on a clean clone of the final tree (8 workers, 6 min 17 s in all), characterisation of the two cells took 532 transients, 8 model loads, 141.8 s of ngspice analysis and 28.5 s of wall time. Twelve of those transients gave no value: they were side states rejected for pin capacitance because the output moved. The unseen-point check ran 360 transients at the middle of every interval of the 14 tables. Its worst error was 3.33% (2.89 ps, the fall transition of dfrtp_1 RESET_B to Q), against a bound of 5% or 2 ps. The worst ratio of RC-delay to written pin capacitance was 0.845 (dlxtp_1 D rising), against a bound of 1.3 either way. Sign-off ended with `SIGNOFF OPEN`: its reference, logic, arcs and fault checks passed, and the four cells not built yet stand in the pending list.
 
 ## Documents
 
