@@ -1,12 +1,12 @@
 # uxar flow
 
 CORNER ?= tt
-CELLS ?= sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dlxtp_1
-GATES := sky130_fd_sc_hd__dlclkp_1 sky130_fd_sc_hd__sdlclkp_4
+CELLS ?= sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__edfxtp_1 \
+	sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlclkp_1 sky130_fd_sc_hd__sdlclkp_4
 UXAR := target/release/uxar
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all uxar netlists discover characterise library checks mapping pending signoff test
+.PHONY: all uxar netlists discover plan characterise library checks mapping pending signoff test
 
 all: library
 
@@ -22,6 +22,10 @@ netlists:
 discover: uxar
 	for cell in $(CELLS); do $(UXAR) discover $$cell || exit 1; done
 
+# Print the CI plan in core-seconds and stop before any simulation when it is over budget
+plan: uxar netlists discover
+	$(UXAR) plan --corner $(CORNER) $(CELLS)
+
 characterise: uxar netlists discover
 	$(UXAR) characterise --corner $(CORNER) $(CELLS)
 
@@ -32,11 +36,9 @@ library: characterise
 	$(UXAR) check unseen --corner $(CORNER)
 	$(UXAR) liberty --corner $(CORNER)
 
-# Run the checks and the tests that need the built cells; the clock gates are
-# discovered and extracted only for the capacitance-state probe
+# Run the checks and the tests that need the built cells
 checks: uxar
 	$(UXAR) check capacitance --corner $(CORNER)
-	$(MAKE) netlists discover CELLS="$(GATES)"
 	cargo test --release --test flow --test probes -- --ignored --skip capacitance_counts_the_charge_that_follows_the_ramp
 
 mapping:
@@ -50,6 +52,7 @@ signoff:
 	signoff run signoff/uxar.toml
 
 test: uxar
+	$(MAKE) plan
 	cargo test --release --lib --tests
 	$(MAKE) library
 	$(MAKE) checks

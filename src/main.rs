@@ -33,6 +33,13 @@ enum Command {
         #[arg(required = true)]
         cells: Vec<String>,
     },
+    /// Print the CI plan of the cells in core-seconds and fail when it is over budget
+    Plan {
+        #[arg(long, default_value = "tt")]
+        corner: String,
+        #[arg(required = true)]
+        cells: Vec<String>,
+    },
     /// Write the Liberty library of the characterised cells
     Liberty {
         #[arg(long, default_value = "tt")]
@@ -61,6 +68,7 @@ fn main() -> ExitCode {
             uxar::discover::command(&cell, netlist.as_deref(), &out, confirm)
         }
         Command::Characterise { corner, cells } => uxar::characterise::command(&corner, &cells),
+        Command::Plan { corner, cells } => uxar::characterise::budget::command(&corner, &cells),
         Command::Liberty { corner } => uxar::liberty::command(&corner),
         Command::Check { name, corner } => uxar::checks::command(&name, &corner),
         Command::Worker { index, dir } => uxar::characterise::worker::main(index, &dir),

@@ -192,6 +192,7 @@ fn edfxtp_1() {
     assert_eq!(cell.loops.len(), 2, "the hold path through the multiplexer is not a loop");
     assert_ne!(cell.loops[0].holds_at, cell.loops[1].holds_at);
     assert_eq!(cell.group.kind, "ff");
+    assert_eq!(cell.group.clocked_on.as_deref(), Some("CLK"));
     assert_eq!(cell.group.next_state.as_deref(), Some("(D&DE) | (!DE&IQ)"));
     assert_eq!(role(&cell, "DE"), Role::DataEnable);
     assert_eq!(role(&cell, "D"), Role::Data);

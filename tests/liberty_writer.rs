@@ -2,7 +2,7 @@
 
 mod common;
 
-use common::{dfrtp_cell, dfrtp_results, scratch, shipped};
+use common::{dfrtp_cell, dfrtp_results, scratch, sdlclkp_cell, sdlclkp_results, shipped};
 use std::path::{Path, PathBuf};
 use std::process::Command;
 use uxar::characterise::results::LeftOut;
@@ -283,4 +283,72 @@ fn largest_load_is_found_in_either_order() {
         let written = writer::write(&header(), "tt", &[(dfrtp_cell(), results)], &lef()).unwrap();
         assert!(written.text.contains("max_capacitance : 0.2;"), "reversed {}", reversed);
     }
+}
+
+#[test]
+fn clock_gate_reads_and_maps() {
+    println!("writer: a hand-made sdlclkp_4 with made-up tables");
+    let folder = scratch("writer_clock_gate");
+    let written = writer::write(&header(), "tt", &[(sdlclkp_cell(), sdlclkp_results())], &lef()).unwrap();
+    let path = folder.join("uxar_tt.lib");
+    std::fs::write(&path, &written.text).unwrap();
+
+    println!("writer: the gate kind, its latch and the four pin attributes");
+    let library = parser::read(&path).unwrap();
+    let cell = library.cell("sky130_fd_sc_hd__sdlclkp_4").unwrap();
+    assert_eq!(cell.text("clock_gating_integrated_cell"), Some("latch_posedge_precontrol"));
+    let latch = cell.groups_of("latch").next().expect("a latch group");
+    assert_eq!(latch.text("enable"), Some("!CLK"));
+    assert_eq!(latch.text("data_in"), Some("GATE | SCE"));
+    for (pin, attribute) in [
+        ("CLK", "clock_gate_clock_pin"),
+        ("GATE", "clock_gate_enable_pin"),
+        ("SCE", "clock_gate_test_pin"),
+        ("GCLK", "clock_gate_out_pin"),
+    ] {
+        assert_eq!(cell.pin(pin).unwrap().text(attribute), Some("true"), "{} {}", pin, attribute);
+    }
+    assert_eq!(cell.pin("GCLK").unwrap().text("function"), Some("CLK&IQ"));
+
+    println!("writer: OpenSTA and Yosys read it with no warning");
+    let report = read_in_opensta(&path, &folder);
+    assert!(report.contains("uxar cells: 1"), "{}", report);
+    for blackbox in [true, false] {
+        let listing = read_in_yosys(&path, blackbox);
+        assert!(listing.contains("Imported 1 cell types"), "{}", listing);
+    }
+
+    println!("writer: Yosys clockgate picks the cell for a register with an enable");
+    let design = folder.join("bank.v");
+    std::fs::write(
+        &design,
+        "module bank (input clk, input load, input [3:0] d, output reg [3:0] q);\n  \
+         always @(posedge clk) if (load) q <= d;\nendmodule\n",
+    )
+    .unwrap();
+    let command = format!(
+        "read_verilog {}; proc; opt_dff; clockgate -liberty {}; select -assert-count 1 t:sky130_fd_sc_hd__sdlclkp_4; select -assert-none t:$dffe",
+        design.display(),
+        path.display()
+    );
+    let output = run("yosys", &["-p", &command]);
+    let log = String::from_utf8_lossy(&output.stdout).to_string();
+    assert!(output.status.success(), "{}", log);
+    assert!(log.contains("Selected rising edge ICG \\sky130_fd_sc_hd__sdlclkp_4"), "{}", log);
+}
+
+#[test]
+fn clock_gate_without_its_kind_or_latch_fails() {
+    println!("writer: a clock gate with no gating kind, and one with no data_in, fail");
+    let mut cell = sdlclkp_cell();
+    cell.group.clock_gating = None;
+    let error = writer::write(&header(), "tt", &[(cell, sdlclkp_results())], &lef()).unwrap_err();
+    println!("  {}", error);
+    assert!(error.contains("clock gating kind"));
+
+    let mut cell = sdlclkp_cell();
+    cell.group.data_in = None;
+    let error = writer::write(&header(), "tt", &[(cell, sdlclkp_results())], &lef()).unwrap_err();
+    println!("  {}", error);
+    assert!(error.contains("data_in"));
 }

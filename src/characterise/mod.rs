@@ -1,5 +1,6 @@
 // Characterisation: grids, jobs, worker pool and tables
 
+pub mod budget;
 pub mod grid;
 pub mod job;
 pub mod plan;
@@ -46,9 +47,6 @@ pub struct Stage {
     /// transients this stage may run, from its plan; nothing runs before it is set
     pub limit: usize,
 }
-
-/// Core-seconds planned for one transient of a cell.
-pub const SECONDS_PER_TRANSIENT: f64 = 0.3;
 
 impl Stage {
     /// The stage's workers, started with the first batch.
@@ -128,33 +126,30 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
 
     // Plan every cell before any simulation, as if every delay arc confirms
     let grids = grid::Grids::load(corner)?;
-    let mut planned_total = 0;
-    let mut reruns = 0;
-    let mut weights = Vec::new();
+    let mut counts = Vec::new();
     for cell in &cells {
-        let confirmations = confirmation_count(cell);
-        let delay = grid::plan_cell(cell, &grids, true)?.transients();
-        let capacitance = cell.inputs().count() * quiet_candidates(cell).len();
+        let cell_counts = budget::count(cell, &grids)?;
         println!(
-            "characterise: {} plans {} confirmation, {} delay and {} capacitance transients ({:.0} core-seconds)",
+            "characterise: {} plans {} confirmation, {} delay and {} capacitance transients ({:.0} core-seconds before loads)",
             cell.name,
-            confirmations,
-            delay,
-            capacitance,
-            (confirmations + delay + capacitance) as f64 * SECONDS_PER_TRANSIENT
+            cell_counts.confirmations,
+            cell_counts.delay,
+            cell_counts.capacitance,
+            budget::core_seconds(cell_counts.characterise(), 0)
         );
-        planned_total += confirmations + delay + capacitance;
-        reruns += delay * RERUNS;
-        weights.push(delay + capacitance);
+        counts.push(cell_counts);
     }
-    stage.limit = planned_total + reruns;
+    let weights: Vec<usize> = counts.iter().map(|cell_counts| cell_counts.delay + cell_counts.capacitance).collect();
+    let plan = budget::characterise_stage(&counts, workers);
+    stage.limit = plan.limit();
     println!(
-        "characterise: planned {} transients ({:.0} core-seconds) on {} workers, limit {} with {} reruns allowed",
-        planned_total,
-        planned_total as f64 * SECONDS_PER_TRANSIENT,
+        "characterise: planned {} transients and {} model loads ({:.0} core-seconds) on {} workers, limit {} with {} reruns allowed",
+        plan.transients,
+        plan.loads,
+        plan.core_seconds(),
         workers,
         stage.limit,
-        reruns
+        plan.reruns
     );
 
     // Take the cells in groups no larger than the pool, so that each worker

@@ -3,7 +3,7 @@
 use crate::cell::{Cell, Edge};
 use crate::characterise::job::Job;
 use crate::characterise::plan::{step_for, Bench, MAX_POINTS};
-use crate::characterise::{benches, cell_path, quiet_candidates, simulate, Stage, SECONDS_PER_TRANSIENT};
+use crate::characterise::{benches, budget, cell_path, quiet_candidates, simulate, Stage};
 use crate::harness::{Stimulus, EDGE_START};
 use crate::characterise::grid::Grids;
 use crate::kit::Corner;
@@ -132,14 +132,28 @@ pub fn run(corner: &Corner) -> Result<Vec<PinVerdict>, String> {
             keys.push((cell.clone(), pin.clone(), *rise, *fall, first));
         }
     }
-    let mut stage = Stage { limit: jobs.len(), ..Stage::default() };
+
+    // Hold the jobs to the CI plan's count of the written pins
+    let planned: usize = cells
+        .iter()
+        .map(|cell| budget::pin_transients(cell, written.iter().filter(|(name, ..)| name == &cell.name).count()))
+        .sum();
+    if jobs.len() != planned {
+        return Err(format!("capacitance: {} jobs against a plan of {} transients", jobs.len(), planned));
+    }
+    let mut stage = Stage { limit: planned, ..Stage::default() };
+    let workers = stage.workers()?.count();
+    let loads = budget::loads(cells.len(), workers, planned);
     println!(
-        "capacitance: planned {} transients ({:.0} core-seconds) on {} pins",
-        jobs.len(),
-        jobs.len() as f64 * SECONDS_PER_TRANSIENT,
-        written.len()
+        "capacitance: planned {} transients and {} model loads ({:.0} core-seconds) on {} pins and {} workers",
+        planned,
+        loads,
+        budget::core_seconds(planned, loads),
+        written.len(),
+        workers
     );
     let results = simulate(jobs, "capacitance check", &mut stage)?;
+    println!("capacitance: {} transients, {} model loads, {:.1} s of ngspice analysis", stage.transients, stage.loads, stage.analysis_seconds);
 
     let mut verdicts = Vec::new();
     for (cell, pin, rise, fall) in &written {

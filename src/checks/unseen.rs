@@ -3,10 +3,11 @@
 use crate::cell::{Cell, Edge};
 use crate::characterise::plan::{stop_time, Point};
 use crate::characterise::results::Table;
-use crate::characterise::{benches, cell_path, run_points, Stage};
+use crate::characterise::{benches, budget, cell_path, run_points, Stage};
 use crate::checks::interpolate::bilinear;
 use crate::characterise::grid::Grids;
 use crate::kit::Corner;
+use crate::measure::Thresholds;
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
@@ -146,23 +147,16 @@ pub fn tables_to_judge(root: &Path, corner: &str) -> Result<Vec<JudgedArc>, Stri
     Ok(arcs)
 }
 
-pub fn run(corner: &Corner) -> Result<Verdict, String> {
-    let written = tables_to_judge(Path::new("."), corner.name)?;
-    let mut names: Vec<String> = written.iter().map(|arc| arc.cell.clone()).collect();
-    names.dedup();
-    let mut cells = Vec::new();
-    for name in &names {
-        cells.push(Cell::load(&cell_path(name))?);
-    }
-    let benches = benches(&cells, corner, Grids::load(corner)?.thresholds()?)?;
-    let mut stage = Stage::default();
-    let mut verdicts = Vec::new();
+/// Where one direct run goes: the judged arc, its edge, the point, and the
+/// interpolated delay and transition there.
+pub type Key = (usize, Edge, usize, f64, f64);
+
+/// Every case at every unseen point of each judged delay table, for cells in
+/// the order given, with the key of each run.
+pub fn plan_points(cells: &[Cell], written: &[JudgedArc], thresholds: Thresholds) -> Result<(Vec<(usize, Point)>, Vec<Key>), String> {
     let mut points = Vec::new();
     let mut keys = Vec::new();
-
-    // Plan every case at every unseen point of each delay table
-    for (bench_index, bench) in benches.iter().enumerate() {
-        let cell = bench.cell;
+    for (cell_index, cell) in cells.iter().enumerate() {
         for (written_index, arc_tables) in written.iter().enumerate().filter(|(_, arc)| arc.cell == cell.name) {
             let arc_index = cell
                 .arcs
@@ -182,20 +176,42 @@ pub fn run(corner: &Corner) -> Result<Verdict, String> {
                     let expected_delay = bilinear(&delay.index_1, &delay.index_2, &delay.values, slew, load)?;
                     let expected_transition = bilinear(&transition.index_1, &transition.index_2, &transition.values, slew, load)?;
                     for (case_index, case) in arc.cases.iter().enumerate().filter(|(_, case)| case.output_edge == edge) {
-                        let length = bench.thresholds.ramp_length(slew, case.related_edge);
+                        let length = thresholds.ramp_length(slew, case.related_edge);
                         let stop = stop_time(length, Some((expected_delay, expected_transition, load)), load);
-                        points.push((bench_index, Point { arc: arc_index, case: case_index, slew, load, stop, tries: 0 }));
+                        points.push((cell_index, Point { arc: arc_index, case: case_index, slew, load, stop, tries: 0 }));
                         keys.push((written_index, edge, point_index, expected_delay, expected_transition));
                     }
                 }
             }
         }
     }
-    stage.limit = points.len() * (1 + crate::characterise::plan::RERUNS);
+    Ok((points, keys))
+}
+
+pub fn run(corner: &Corner) -> Result<Verdict, String> {
+    let written = tables_to_judge(Path::new("."), corner.name)?;
+    let mut names: Vec<String> = written.iter().map(|arc| arc.cell.clone()).collect();
+    names.dedup();
+    let mut cells = Vec::new();
+    for name in &names {
+        cells.push(Cell::load(&cell_path(name))?);
+    }
+    let thresholds = Grids::load(corner)?.thresholds()?;
+    let benches = benches(&cells, corner, thresholds)?;
+    let mut stage = Stage::default();
+    let mut verdicts = Vec::new();
+
+    // Plan every case at every unseen point of each delay table
+    let (points, keys) = plan_points(&cells, &written, thresholds)?;
+    let workers = stage.workers()?.count();
+    let loads = budget::loads(cells.len(), workers, points.len());
+    stage.limit = points.len() + budget::reruns(points.len());
     println!(
-        "unseen: planned {} transients ({:.0} core-seconds), limit {} with reruns",
+        "unseen: planned {} transients and {} model loads ({:.0} core-seconds) on {} workers, limit {} with reruns",
         points.len(),
-        points.len() as f64 * crate::characterise::SECONDS_PER_TRANSIENT,
+        loads,
+        budget::core_seconds(points.len(), loads),
+        workers,
         stage.limit
     );
     let outcomes = run_points(&benches, points, "unseen", &mut stage)?;

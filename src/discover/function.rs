@@ -302,7 +302,7 @@ pub fn analyse(machine: &Machine, loops: &[FoundLoop], reference: usize) -> Resu
                 }
                 let (a, b) = (&next.variables[first], &next.variables[second]);
                 let item = format!("{}, {}", a, b);
-                let shipped = "not compared".to_string();
+                let shipped = "compared as clock_gate_test_pin".to_string();
                 match (looks_like_test(a), looks_like_test(b)) {
                     (true, false) | (false, true) => {
                         let test = if looks_like_test(a) { a } else { b };

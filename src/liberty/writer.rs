@@ -2,7 +2,7 @@
 
 use super::function;
 use super::header::Header;
-use crate::cell::{Cell, Direction};
+use crate::cell::{Cell, Direction, Role};
 use crate::characterise::results::{ArcTables, CellResults, Table};
 use std::collections::{BTreeSet, HashMap};
 use std::fmt::Write as _;
@@ -340,7 +340,7 @@ fn check_functions(cell: &Cell, arcs: &[&ArcTables]) -> Result<(), String> {
     let mut known: BTreeSet<String> = cell.pins.iter().map(|pin| pin.name.clone()).collect();
     let required: &[(&str, &Option<String>)] = match group.kind.as_str() {
         "ff" => &[("clocked_on", &group.clocked_on), ("next_state", &group.next_state)],
-        "latch" => &[("enable", &group.enable), ("data_in", &group.data_in)],
+        "latch" | "clock_gating_integrated_cell" => &[("enable", &group.enable), ("data_in", &group.data_in)],
         _ => &[],
     };
     for (name, value) in required {
@@ -397,11 +397,21 @@ fn write_cell(
 
     // write the storage group
     let group = &cell.group;
+    let gate = group.kind == "clock_gating_integrated_cell";
+    if gate {
+        let kind = group
+            .clock_gating
+            .as_deref()
+            .ok_or_else(|| format!("{}: the clock gating cell has no clock gating kind", cell.name))?;
+        out.quoted(2, "clock_gating_integrated_cell", kind);
+    }
     match group.kind.as_str() {
-        "ff" | "latch" => {
+        "ff" | "latch" | "clock_gating_integrated_cell" => {
+            // A clock gate's storage is the latch that holds its enable
+            let kind = if gate { "latch" } else { group.kind.as_str() };
             let state = if group.state.is_empty() { "IQ" } else { group.state.as_str() };
             let state_n = if group.state_n.is_empty() { "IQ_N" } else { group.state_n.as_str() };
-            out.line(2, &format!("{} (\"{}\", \"{}\") {{", group.kind, state, state_n));
+            out.line(2, &format!("{} (\"{}\", \"{}\") {{", kind, state, state_n));
             for (name, value) in group.functions() {
                 if let Some(value) = value {
                     out.quoted(3, name, value);
@@ -410,9 +420,6 @@ fn write_cell(
             out.line(2, "}");
         }
         "" => {}
-        "clock_gating_integrated_cell" => {
-            return Err(format!("{}: clock gating cells cannot be written yet", cell.name));
-        }
         other => return Err(format!("{}: unknown storage group '{}'", cell.name, other)),
     }
 
@@ -457,6 +464,9 @@ fn write_cell(
         match pin.direction {
             Direction::Input => {
                 out.quoted(3, "direction", "input");
+                if let Some(attribute) = gate.then(|| gate_pin_attribute(pin.role)).flatten() {
+                    out.quoted(3, attribute, "true");
+                }
                 if pin.clock {
                     out.simple(3, "clock", "true");
                 }
@@ -477,6 +487,9 @@ fn write_cell(
             }
             Direction::Output => {
                 out.quoted(3, "direction", "output");
+                if gate {
+                    out.quoted(3, "clock_gate_out_pin", "true");
+                }
                 if let Some(function) = &pin.function {
                     out.quoted(3, "function", function);
                 }
@@ -500,6 +513,16 @@ fn write_cell(
     }
     out.line(1, "}");
     Ok(())
+}
+
+/// The clock gating attribute of an input pin of a clock gating cell.
+fn gate_pin_attribute(role: Role) -> Option<&'static str> {
+    match role {
+        Role::Clock => Some("clock_gate_clock_pin"),
+        Role::ClockGateEnable => Some("clock_gate_enable_pin"),
+        Role::ClockGateTest => Some("clock_gate_test_pin"),
+        _ => None,
+    }
 }
 
 fn write_timing(out: &mut Text, scale: &Scale, arc: &ArcTables) {

@@ -139,3 +139,66 @@ pub fn dfrtp_results() -> CellResults {
         left_out: Vec::new(),
     }
 }
+
+/// A cell written out in the test to match the kit's function of sdlclkp_4.
+pub fn sdlclkp_cell() -> Cell {
+    let mut clock = arc("CLK", "combinational", "positive_unate");
+    clock.pin = "GCLK".into();
+    Cell {
+        name: "sky130_fd_sc_hd__sdlclkp_4".into(),
+        kit: "sky130_fd_sc_hd".into(),
+        ports: ["CLK", "GATE", "SCE", "VGND", "VNB", "VPB", "VPWR", "GCLK"].map(String::from).to_vec(),
+        rails: Rails {
+            power: "VPWR".into(),
+            ground: "VGND".into(),
+            nwell: Some("VPB".into()),
+            pwell: Some("VNB".into()),
+        },
+        pins: vec![
+            pin("CLK", Direction::Input, Role::Clock, true, None),
+            pin("GATE", Direction::Input, Role::ClockGateEnable, false, None),
+            pin("SCE", Direction::Input, Role::ClockGateTest, false, None),
+            pin("GCLK", Direction::Output, Role::Output, false, Some("CLK&IQ")),
+        ],
+        stages: Vec::new(),
+        loops: Vec::new(),
+        group: Group {
+            kind: "clock_gating_integrated_cell".into(),
+            state: "IQ".into(),
+            state_n: "IQ_N".into(),
+            enable: Some("!CLK".into()),
+            data_in: Some("GATE | SCE".into()),
+            clock_gating: Some("latch_posedge_precontrol".into()),
+            ..Group::default()
+        },
+        arcs: vec![clock],
+        findings: Vec::new(),
+    }
+}
+
+/// Made-up results for `sdlclkp_cell`, round numbers that no simulation gave.
+pub fn sdlclkp_results() -> CellResults {
+    let slews = [10e-12, 100e-12, 1e-9];
+    let loads = [2e-15, 20e-15, 200e-15];
+    CellResults {
+        cell: "sky130_fd_sc_hd__sdlclkp_4".into(),
+        corner: "tt".into(),
+        capacitances: vec![
+            PinCapacitance { pin: "CLK".into(), rise: 4.0e-15, fall: 4.5e-15 },
+            PinCapacitance { pin: "GATE".into(), rise: 2.0e-15, fall: 1.5e-15 },
+            PinCapacitance { pin: "SCE".into(), rise: 2.0e-15, fall: 1.5e-15 },
+        ],
+        arcs: vec![ArcTables {
+            related_pin: "CLK".into(),
+            pin: "GCLK".into(),
+            timing_type: "combinational".into(),
+            timing_sense: "positive_unate".into(),
+            when: None,
+            cell_rise: Some(made_up_table(&slews, &loads, 150e-12)),
+            cell_fall: Some(made_up_table(&slews, &loads, 200e-12)),
+            rise_transition: Some(made_up_table(&slews, &loads, 20e-12)),
+            fall_transition: Some(made_up_table(&slews, &loads, 30e-12)),
+        }],
+        left_out: Vec::new(),
+    }
+}

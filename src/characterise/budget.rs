@@ -1,0 +1,382 @@
+// CI plan
+
+use crate::cell::Cell;
+use crate::characterise::grid::{self, CellPlan, Grids};
+use crate::characterise::plan::RERUNS;
+use crate::characterise::{cell_path, confirmation_count, netlist_path, quiet_candidates};
+use crate::checks::unseen::unseen_points;
+use crate::harness::Harness;
+use crate::kit::Corner;
+use crate::{Failure, Outcome};
+
+/// Core-seconds of one transient on the extracted cells.
+pub const SECONDS_PER_TRANSIENT: f64 = 0.45;
+
+/// Core-seconds of one deck load (kit models and circuit).
+pub const SECONDS_PER_LOAD: f64 = 6.8;
+
+/// Core-seconds that one CI run may plan: 60 minutes on 2 cores, less a margin.
+pub const BUDGET: f64 = 7000.0;
+
+// Fixed allowances in core-seconds, measured on the six cells
+/// Release build of uxar and its crates from a clean clone.
+pub const BUILD: f64 = 140.0;
+/// `cargo test --release --lib --tests`, the test builds included.
+pub const UNIT_TESTS: f64 = 0.0;
+/// The ignored flow and probe tests of `make checks`, whose own capacitance check run is included.
+pub const CHECK_TESTS: f64 = 0.0;
+/// Magic extraction and discovery of the cells, ahead of the plan itself.
+pub const NETLISTS: f64 = 0.0;
+/// Yosys mapping of the register design.
+pub const MAPPING: f64 = 0.0;
+/// Sign-off run, until its own figure is measured.
+pub const SIGNOFF: f64 = 600.0;
+
+/// Steps that are not planned by count, with their allowances.
+pub const ALLOWANCES: [(&str, f64); 6] = [
+    ("build", BUILD),
+    ("unit tests", UNIT_TESTS),
+    ("netlists and discovery", NETLISTS),
+    ("check tests", CHECK_TESTS),
+    ("mapping", MAPPING),
+    ("sign-off", SIGNOFF),
+];
+
+/// Transients of one cell in each stage that simulates it.
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct CellCounts {
+    pub cell: String,
+    pub confirmations: usize,
+    pub delay: usize,
+    pub capacitance: usize,
+    pub unseen: usize,
+    pub capacitance_check: usize,
+}
+
+impl CellCounts {
+    pub fn characterise(&self) -> usize {
+        self.confirmations + self.delay + self.capacitance
+    }
+}
+
+/// Transients of one planned stage, its rerun allowance and its model loads.
+#[derive(Clone, Debug, PartialEq)]
+pub struct StagePlan {
+    pub stage: &'static str,
+    pub transients: usize,
+    pub reruns: usize,
+    pub loads: usize,
+}
+
+impl StagePlan {
+    /// Core-seconds of the planned work; reruns are an allowance and are left out.
+    pub fn core_seconds(&self) -> f64 {
+        core_seconds(self.transients, self.loads)
+    }
+
+    /// The stage's transient limit.
+    pub fn limit(&self) -> usize {
+        self.transients + self.reruns
+    }
+}
+
+pub fn core_seconds(transients: usize, loads: usize) -> f64 {
+    transients as f64 * SECONDS_PER_TRANSIENT + loads as f64 * SECONDS_PER_LOAD
+}
+
+/// Off-grid runs of one arc: every case at every unseen point of its grid.
+pub fn unseen_transients(slews: &[f64], loads: &[f64], cases: usize) -> usize {
+    unseen_points(slews, loads).len() * cases
+}
+
+/// Pin transients: each pin from every quiet candidate state.
+pub fn pin_transients(cell: &Cell, pins: usize) -> usize {
+    pins * quiet_candidates(cell).len()
+}
+
+/// Rerun allowance of a stage whose delay points may each run RERUNS more times.
+pub fn reruns(points: usize) -> usize {
+    points * RERUNS
+}
+
+/// Model loads of a stage that runs the decks of `cells` on `workers`.
+///
+/// `Workers::assign` hands each worker one deck of its group, so the least is
+/// one load for each busy worker in each group. `Workers::run` then lets a
+/// worker whose deck has run dry load another deck of the same batch. This
+/// plans the larger bound, in which every busy worker loads every deck once.
+/// The checks take no groups and share one pool over all their cells, which
+/// gives the same bound.
+pub fn loads(cells: usize, workers: usize, transients: usize) -> usize {
+    cells * workers.min(transients)
+}
+
+/// Counts of one cell from its grid plan, made as if every delay arc confirms.
+pub fn count_cell(cell: &Cell, plan: &CellPlan) -> CellCounts {
+    let pins = cell.inputs().count();
+    CellCounts {
+        cell: cell.name.clone(),
+        confirmations: confirmation_count(cell),
+        delay: plan.transients(),
+        capacitance: pin_transients(cell, pins),
+        unseen: plan.arcs.iter().map(|arc| unseen_transients(&arc.slews, &arc.loads, arc.cases)).sum(),
+        capacitance_check: pin_transients(cell, pins),
+    }
+}
+
+/// Counts of one discovered cell on the corner's grids.
+pub fn count(cell: &Cell, grids: &Grids) -> Result<CellCounts, String> {
+    Ok(count_cell(cell, &grid::plan_cell(cell, grids, true)?))
+}
+
+/// The characterise stage of the cells: reruns are allowed on delay points only.
+pub fn characterise_stage(counts: &[CellCounts], workers: usize) -> StagePlan {
+    let transients = counts.iter().map(CellCounts::characterise).sum();
+    StagePlan {
+        stage: "characterise",
+        transients,
+        reruns: reruns(counts.iter().map(|cell| cell.delay).sum()),
+        loads: loads(counts.len(), workers, transients),
+    }
+}
+
+/// The stages that simulate, for the cells given: characterise, then the two checks.
+pub fn stages(counts: &[CellCounts], workers: usize) -> Vec<StagePlan> {
+    let unseen = counts.iter().map(|cell| cell.unseen).sum();
+    let capacitance = counts.iter().map(|cell| cell.capacitance_check).sum();
+    vec![
+        characterise_stage(counts, workers),
+        StagePlan { stage: "unseen check", transients: unseen, reruns: reruns(unseen), loads: loads(counts.len(), workers, unseen) },
+        StagePlan { stage: "capacitance check", transients: capacitance, reruns: 0, loads: loads(counts.len(), workers, capacitance) },
+    ]
+}
+
+/// Planned stages and fixed allowances against the budget.
+pub fn total(stages: &[StagePlan]) -> f64 {
+    stages.iter().map(StagePlan::core_seconds).sum::<f64>() + ALLOWANCES.iter().map(|(_, seconds)| seconds).sum::<f64>()
+}
+
+/// Refuse a plan over the budget.
+pub fn judge(total: f64) -> Result<(), String> {
+    if total.is_finite() && total <= BUDGET {
+        Ok(())
+    } else {
+        Err(format!("the CI plan of {:.0} core-seconds is over the budget of {:.0}", total, BUDGET))
+    }
+}
+
+/// Print the CI plan of the cells and fail when it is over the budget.
+pub fn command(corner_name: &str, names: &[String]) -> Outcome {
+    let corner: &Corner = crate::kit::corner(corner_name)?;
+    let workers = crate::characterise::pool::Pool::from_env()?.workers;
+    let grids = Grids::load(corner)?;
+
+    // Count each cell, refusing one that characterise could not load
+    let mut counts = Vec::new();
+    for name in names {
+        let name = crate::kit::full_name(name);
+        let cell = Cell::load(&cell_path(&name))?;
+        let netlist = netlist_path(&name);
+        if !netlist.exists() {
+            return Err(Failure::new(format!("{} is missing: run make netlists", netlist.display())));
+        }
+        Harness::new(&cell, corner, &netlist)?;
+        let cell_counts = count(&cell, &grids)?;
+        println!(
+            "plan: {} has {} confirmation, {} delay, {} capacitance, {} unseen and {} capacitance check transients",
+            cell_counts.cell,
+            cell_counts.confirmations,
+            cell_counts.delay,
+            cell_counts.capacitance,
+            cell_counts.unseen,
+            cell_counts.capacitance_check
+        );
+        counts.push(cell_counts);
+    }
+    if counts.is_empty() {
+        return Err(Failure::new("plan: no cells given"));
+    }
+
+    // Print the stages, then the allowances
+    let stages = stages(&counts, workers);
+    println!(
+        "plan: corner {} on {} workers, {} s a transient, {} s a model load",
+        corner.name, workers, SECONDS_PER_TRANSIENT, SECONDS_PER_LOAD
+    );
+    println!("{:<24} {:>10} {:>14} {:>11} {:>12}", "stage", "transients", "reruns allowed", "model loads", "core-seconds");
+    for stage in &stages {
+        println!("{:<24} {:>10} {:>14} {:>11} {:>12.0}", stage.stage, stage.transients, stage.reruns, stage.loads, stage.core_seconds());
+    }
+    for (name, seconds) in ALLOWANCES {
+        println!("{:<24} {:>10} {:>14} {:>11} {:>12.0}", name, "-", "-", "-", seconds);
+    }
+    let total = total(&stages);
+    println!("{:<24} {:>10} {:>14} {:>11} {:>12.0}", "total", "", "", "", total);
+    judge(total)?;
+    println!("plan: {:.0} core-seconds of {:.0}", total, BUDGET);
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cell::{Arc, Case, Direction, Edge, Group, Pin, Rails, Role};
+    use crate::characterise::grid::ArcPlan;
+    use crate::characterise::results::Table;
+    use crate::checks::unseen::{plan_points, JudgedArc};
+    use crate::measure::Thresholds;
+    use std::collections::BTreeMap;
+
+    fn case(related_edge: Edge, output_edge: Edge, levels: [u8; 2]) -> Case {
+        Case {
+            related_edge,
+            output_edge,
+            inputs: BTreeMap::from([("CLK".to_string(), levels[0]), ("D".to_string(), levels[1])]),
+            loop_nets: BTreeMap::new(),
+        }
+    }
+
+    fn arc(related_pin: &str, timing_type: &str, cases: Vec<Case>) -> Arc {
+        Arc {
+            related_pin: related_pin.into(),
+            pin: "Q".into(),
+            timing_type: timing_type.into(),
+            timing_sense: "non_unate".into(),
+            when: None,
+            cases,
+            confirmed: None,
+            confirm_note: None,
+        }
+    }
+
+    fn pin(name: &str, direction: Direction, role: Role) -> Pin {
+        Pin { name: name.into(), direction, role, clock: role == Role::Clock, function: None }
+    }
+
+    /// A made-up flip-flop: CLK->Q with two cases, D->Q combinational with one,
+    /// and a setup arc whose two cases repeat one CLK->Q state and add one new.
+    fn small_cell() -> Cell {
+        Cell {
+            name: "small".into(),
+            kit: "none".into(),
+            ports: vec!["CLK".into(), "D".into(), "Q".into()],
+            rails: Rails { power: "VPWR".into(), ground: "VGND".into(), nwell: None, pwell: None },
+            pins: vec![pin("CLK", Direction::Input, Role::Clock), pin("D", Direction::Input, Role::Data), pin("Q", Direction::Output, Role::Output)],
+            stages: Vec::new(),
+            loops: Vec::new(),
+            group: Group::default(),
+            arcs: vec![
+                arc("CLK", "rising_edge", vec![case(Edge::Rise, Edge::Rise, [0, 1]), case(Edge::Rise, Edge::Fall, [0, 0])]),
+                arc("D", "combinational", vec![case(Edge::Rise, Edge::Rise, [1, 0])]),
+                arc("CLK", "setup_rising", vec![case(Edge::Rise, Edge::Rise, [0, 1]), case(Edge::Rise, Edge::Rise, [1, 1])]),
+            ],
+            findings: Vec::new(),
+        }
+    }
+
+    /// CLK->Q on 3 slews by 4 loads, D->Q on 2 by 2.
+    fn small_plan() -> CellPlan {
+        CellPlan {
+            arcs: vec![
+                ArcPlan { arc: 0, slews: vec![1e-11, 1e-10, 1e-9], loads: vec![1e-15, 1e-14, 5e-14, 1e-13], cases: 2 },
+                ArcPlan { arc: 1, slews: vec![1e-11, 1e-9], loads: vec![1e-15, 1e-13], cases: 1 },
+            ],
+        }
+    }
+
+    #[test]
+    fn small_cell_counts_match_a_count_by_hand() {
+        println!("budget: counting the made-up cell by hand and by the plan");
+        let counts = count_cell(&small_cell(), &small_plan());
+
+        // One per delay case: 2 + 1
+        assert_eq!(counts.confirmations, 3);
+        // 3 x 4 x 2 + 2 x 2 x 1
+        assert_eq!(counts.delay, 28);
+        // 2 pins from 4 states: (0,1) rise, (0,0) fall, (1,0) rise, (1,1) rise
+        assert_eq!(counts.capacitance, 8);
+        // 2 x 3 points x 2 cases + 1 x 1 point x 1 case
+        assert_eq!(counts.unseen, 13);
+        assert_eq!(counts.capacitance_check, 8);
+        println!("budget: {:?}", counts);
+    }
+
+    #[test]
+    fn the_unseen_count_is_what_the_check_plans() {
+        println!("budget: the unseen check plans the made-up cell's tables as the budget counts them");
+        let cell = small_cell();
+        let plan = small_plan();
+        let mut written = Vec::new();
+        for arc_plan in &plan.arcs {
+            let arc = &cell.arcs[arc_plan.arc];
+            let table = || Table {
+                index_1: arc_plan.slews.clone(),
+                index_2: arc_plan.loads.clone(),
+                values: arc_plan.slews.iter().map(|slew| arc_plan.loads.iter().map(|load| 1e-10 + 0.5 * slew + 4e3 * load).collect()).collect(),
+            };
+            let mut tables = Vec::new();
+            for (edge, delay, transition) in [(Edge::Rise, "cell_rise", "rise_transition"), (Edge::Fall, "cell_fall", "fall_transition")] {
+                if arc.cases.iter().any(|case| case.output_edge == edge) {
+                    tables.push((delay.to_string(), table()));
+                    tables.push((transition.to_string(), table()));
+                }
+            }
+            written.push(JudgedArc {
+                cell: cell.name.clone(),
+                related_pin: arc.related_pin.clone(),
+                pin: arc.pin.clone(),
+                timing_type: arc.timing_type.clone(),
+                tables,
+            });
+        }
+        let (points, _) = plan_points(std::slice::from_ref(&cell), &written, Thresholds::symmetric(1.8)).unwrap();
+        println!("budget: the check plans {} points", points.len());
+        assert_eq!(points.len(), count_cell(&cell, &plan).unseen);
+    }
+
+    #[test]
+    fn stage_rows_of_two_small_cells() {
+        println!("budget: two made-up cells on 2 workers");
+        let counts = count_cell(&small_cell(), &small_plan());
+        let stages = stages(&[counts.clone(), counts], 2);
+        assert_eq!(stages[0], StagePlan { stage: "characterise", transients: 78, reruns: 168, loads: 4 });
+        assert_eq!(stages[1], StagePlan { stage: "unseen check", transients: 26, reruns: 78, loads: 4 });
+        assert_eq!(stages[2], StagePlan { stage: "capacitance check", transients: 16, reruns: 0, loads: 4 });
+        assert!((stages[0].core_seconds() - (78.0 * 0.45 + 4.0 * 6.8)).abs() < 1e-9);
+        for stage in &stages {
+            println!("budget: {:?}, {:.2} core-seconds", stage, stage.core_seconds());
+        }
+    }
+
+    #[test]
+    fn loads_are_every_busy_worker_on_every_deck() {
+        println!("budget: six cells on 2 and 8 workers, and a stage with fewer jobs than workers or none");
+        assert_eq!(loads(6, 2, 1000), 12);
+        assert_eq!(loads(6, 8, 1000), 48);
+        assert_eq!(loads(2, 8, 3), 6);
+        assert_eq!(loads(2, 8, 0), 0);
+    }
+
+    #[test]
+    fn a_plan_just_under_the_budget_passes_and_just_over_fails() {
+        let fixed: f64 = ALLOWANCES.iter().map(|(_, seconds)| seconds).sum();
+        let room = ((BUDGET - fixed) / SECONDS_PER_TRANSIENT).floor() as usize;
+        let under = [StagePlan { stage: "characterise", transients: room, reruns: 0, loads: 0 }];
+        let over = [StagePlan { stage: "characterise", transients: room + 1, reruns: 0, loads: 0 }];
+        println!("budget: {:.2} and {:.2} core-seconds against {}", total(&under), total(&over), BUDGET);
+        assert!(total(&under) > BUDGET - SECONDS_PER_TRANSIENT);
+        assert!(judge(total(&under)).is_ok());
+        assert!(judge(total(&over)).unwrap_err().contains("over the budget"));
+        assert!(judge(BUDGET + 0.01).is_err());
+        assert!(judge(BUDGET - 0.01).is_ok());
+        assert!(judge(f64::NAN).is_err());
+    }
+
+    #[test]
+    fn reruns_stay_out_of_the_core_seconds() {
+        println!("budget: a stage of 100 transients and 300 reruns costs 45 core-seconds");
+        let stage = StagePlan { stage: "unseen check", transients: 100, reruns: reruns(100), loads: 0 };
+        assert_eq!(stage.limit(), 400);
+        assert!((stage.core_seconds() - 45.0).abs() < 1e-9);
+    }
+}

@@ -1,0 +1,124 @@
+// CI plan command without simulation
+
+use std::fs;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Output};
+use uxar::characterise::budget;
+
+const CELL: &str = "sky130_fd_sc_hd__dfrtp_1";
+
+/// A scratch root with the corner's grids file and nothing else.
+fn root(name: &str) -> PathBuf {
+    let root = Path::new(env!("CARGO_TARGET_TMPDIR")).join(name);
+    let _ = fs::remove_dir_all(&root);
+    for folder in ["build/cells", "build/netlists", "grids"] {
+        fs::create_dir_all(root.join(folder)).unwrap();
+    }
+    fs::copy(Path::new(env!("CARGO_MANIFEST_DIR")).join("grids/tt.json"), root.join("grids/tt.json")).unwrap();
+    root
+}
+
+fn discover(root: &Path) {
+    println!("plan: discovering {} into {}", CELL, root.display());
+    uxar::discover::command(CELL, None, &root.join("build/cells"), false).unwrap();
+}
+
+/// A stand-in for the extracted netlist: the kit subcircuit with Magic's node
+/// names, which is all that the plan reads of it.
+fn stand_in_netlist(root: &Path) {
+    let kit = fs::read_to_string(uxar::kit::kit_netlist().unwrap()).unwrap();
+    let start = kit.find(&format!(".subckt {} ", CELL)).expect("the kit netlist holds the cell");
+    let length = kit[start..].find(".ends").unwrap() + ".ends".len();
+    let text = format!("* {} stand-in\n{}\n", CELL, kit[start..start + length].replace('#', ""));
+    fs::write(root.join("build/netlists").join(format!("{}.spice", CELL)), text).unwrap();
+}
+
+fn uxar(root: &Path, arguments: &[&str]) -> Output {
+    let output = Command::new(env!("CARGO_BIN_EXE_uxar")).args(arguments).current_dir(root).env("UXAR_WORKERS", "2").output().unwrap();
+    println!("{}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr));
+    output
+}
+
+fn stderr(output: &Output) -> String {
+    String::from_utf8_lossy(&output.stderr).to_string()
+}
+
+#[test]
+fn a_missing_cell_file_fails() {
+    let root = root("plan_no_cell");
+    println!("plan: planning {} with no cell file, which must fail", CELL);
+    let output = uxar(&root, &["plan", "--corner", "tt", CELL]);
+    assert!(!output.status.success());
+    assert!(stderr(&output).contains("cannot read build/cells/sky130_fd_sc_hd__dfrtp_1.json"), "{}", stderr(&output));
+}
+
+#[test]
+fn a_garbled_grids_file_fails() {
+    let root = root("plan_garbled_grids");
+    discover(&root);
+    stand_in_netlist(&root);
+    fs::write(root.join("grids/tt.json"), "{\"extra\": [{\"cell\": ").unwrap();
+    println!("plan: planning with a garbled grids file, which must fail");
+    let output = uxar(&root, &["plan", "--corner", "tt", CELL]);
+    assert!(!output.status.success());
+    assert!(stderr(&output).contains("grids/tt.json"), "{}", stderr(&output));
+}
+
+#[test]
+fn a_missing_netlist_fails() {
+    let root = root("plan_no_netlist");
+    discover(&root);
+    println!("plan: planning with no extracted netlist, which must fail");
+    let output = uxar(&root, &["plan", "--corner", "tt", CELL]);
+    assert!(!output.status.success());
+    assert!(stderr(&output).contains("build/netlists/sky130_fd_sc_hd__dfrtp_1.spice is missing"), "{}", stderr(&output));
+}
+
+#[test]
+fn one_cell_passes_and_thirty_copies_fail() {
+    let root = root("plan_budget");
+    discover(&root);
+    stand_in_netlist(&root);
+
+    println!("plan: one {} on two workers", CELL);
+    let output = uxar(&root, &["plan", "--corner", "tt", CELL]);
+    assert!(output.status.success(), "{}", stderr(&output));
+    let text = String::from_utf8_lossy(&output.stdout);
+    for stage in ["characterise", "unseen check", "capacitance check", "sign-off", "total"] {
+        assert!(text.lines().any(|line| line.starts_with(stage)), "no {} row:\n{}", stage, text);
+    }
+
+    println!("plan: thirty copies of {}, which must fail", CELL);
+    let mut arguments = vec!["plan", "--corner", "tt"];
+    arguments.extend([CELL; 30]);
+    let output = uxar(&root, &arguments);
+    assert_eq!(output.status.code(), Some(1));
+    assert!(stderr(&output).contains("over the budget of 7000"), "{}", stderr(&output));
+}
+
+/// The characterise stage prints its plan before it looks for the netlist, so
+/// a root without one gives the plan and stops before any simulation.
+#[test]
+fn the_plan_of_dfrtp_1_is_what_characterise_plans() {
+    let root = root("plan_characterise");
+    discover(&root);
+    println!("plan: running characterise with no netlist for its printed plan");
+    let output = uxar(&root, &["characterise", "--corner", "tt", CELL]);
+    assert!(!output.status.success());
+    let text = String::from_utf8_lossy(&output.stdout);
+    let line = text.lines().find(|line| line.starts_with("characterise: planned ")).expect("characterise printed no plan");
+    let words: Vec<&str> = line.split_whitespace().collect();
+    let (transients, loads): (usize, usize) = (words[2].parse().unwrap(), words[5].parse().unwrap());
+
+    let cell = uxar::cell::Cell::load(&root.join("build/cells").join(format!("{}.json", CELL))).unwrap();
+    let grids = uxar::characterise::grid::Grids::load(uxar::kit::corner("tt").unwrap()).unwrap();
+    let counts = budget::count(&cell, &grids).unwrap();
+    let plan = budget::characterise_stage(&[counts.clone()], 2);
+    println!("plan: characterise planned {} transients and {} loads, the plan {:?}", transients, loads, plan);
+    assert_eq!((transients, loads), (plan.transients, plan.loads));
+
+    // Count CLK->Q and RESET_B->Q on the shipped 7 by 7 grids
+    assert_eq!(counts.confirmations, 2 + 4);
+    assert_eq!(counts.delay, 49 * (2 + 4));
+    assert_eq!(counts.unseen, 36 * (2 + 4));
+}

@@ -82,3 +82,16 @@ Every arc lists its cases. A case holds the level of every input pin and of ever
 | pulse | min_pulse_width | first edge of the pulse | output edge caused by the pulse | pin before the pulse |
 
 A delay arc has one case for each stable state in which the related edge moves the output. A clear or preset arc takes its name from what it does to that output, so Q_N of a clear pin gets a `preset` arc, as in the kit. A constraint case is a stable state in which moving the constrained pin just before and just after the clock edge gives different outputs. When the met order leaves the output still for every state of one constrained edge (dlclkp_1's GATE falling), the case holds the output edge that a violation causes instead. Constraint arcs carry no timing_sense.
+
+## Findings
+
+The findings table at the end of the `uxar discover` output sets your discovered cell against the same cell in the shipped tt library (the Liberty guide lists the items compared). The shipped clock gates keep their state in a `statetable` with an internal node (M0) instead of a `latch` group, so one `function storage` row compares that table with the discovered group by truth table. Every input vector and stored value is tried, with no input moving and with each input in turn just rising or falling. The rows may use `L`, `H`, `-`, `R`, `F`, `~R` and `~F` for inputs, `L`, `H` and `-` for the stored value, and `L`, `H`, `N`, `X` and `-` for the next state. A step that no row covers counts as `X` and disagrees with the discovered group. Any other symbol, a malformed row, two rows that apply to one step with different next states, or more than one internal node stops the comparison with an error. The shipped `state_function` of GCLK is compared with the internal node standing for `IQ`.
+
+The `clock_gate_*_pin` attributes get a row wherever either side sets them. The discovered side takes them from the pin roles in `build/cells/CELL.json`:
+
+| Role in the discovered cell | Attribute |
+|---|---|
+| `clock` of a clock gate | `clock_gate_clock_pin` |
+| `clock_gate_enable` | `clock_gate_enable_pin` |
+| `clock_gate_test` | `clock_gate_test_pin` |
+| output of a clock gate | `clock_gate_out_pin` |

@@ -32,25 +32,30 @@ Each cell contains:
 | --- | --- |
 | `area` | width times height of the LEF macro, in square microns |
 | `driver_waveform_rise`, `driver_waveform_fall` | the names used by the shipped cells |
+| `clock_gating_integrated_cell` | the discovered gating kind of a clock gate (`latch_posedge`, `latch_posedge_precontrol`) |
 | `ff` or `latch` | the discovered storage group, with its state names |
 | `pg_pin` | the discovered rails as primary power, primary ground, n-well and p-well |
 | input `pin` | direction, `clock : true` for clock pins, rise, fall and mean capacitance |
 | output `pin` | direction, function, `max_capacitance` (largest load of its tables) and timing groups |
 
+A clock gate is written with a `latch` group that holds its enable (for sdlclkp_4, `enable : "!CLK"` and `data_in : "GATE | SCE"`) and an output function over the latch state (`GCLK` is `CLK&IQ`). Its pins carry `clock_gate_clock_pin`, `clock_gate_enable_pin`, `clock_gate_test_pin` and `clock_gate_out_pin` from their discovered roles. The shipped cells describe the same storage with a `statetable` and an internal pin. The latch form was chosen because OpenSTA, Yosys and sign-off's logic check all read it, and Yosys `clockgate -liberty` picks a gate by its pin attributes alone. The output function is not the latch state itself, so `dfflibmap` does not take a clock gate for a latch (its log lists dlxtp_1 as the only latch cell).
+
 Times are written in the header's time unit and capacitances in its capacitance unit, with eight significant digits. Every function and `when` condition must parse and must name only pins of the cell and its state variables, otherwise the writer stops. It also stops on a table whose breakpoints do not rise strictly or whose values are not finite.
 
 ## Arcs and cells that are left out
 
-An arc is left out when its results list it (for example `arc CLK->Q rising_edge`, or `arc CLK->Q rising_edge when D` for one condition only), or when any of its tables fails the unseen-point check. A cell whose results list `cell` is left out whole. Any other left-out item stops the writer, because it cannot be honoured. Clock-gating cells are not written yet, and a cell of that kind stops the writer with a message.
+An arc is left out when its results list it (for example `arc CLK->Q rising_edge`, or `arc CLK->Q rising_edge when D` for one condition only), or when any of its tables fails the unseen-point check. A cell whose results list `cell` is left out whole. Any other left-out item stops the writer, because it cannot be honoured.
 
 ## Checking the library
 
-The test suite writes a sample cell with made-up tables and reads it with OpenSTA (`read_liberty` in a script run by `sta -no_init -exit`) and with Yosys (`read_liberty -lib`, and again without `-lib`). Any line that reports a warning or an error fails the test. You can check a written library in the same way, with a `read.tcl` that contains `read_liberty build/lib/tt/uxar_tt.lib`:
+The test suite writes a sample flip-flop and a sample clock gate with made-up tables and reads them with OpenSTA (`read_liberty` in a script run by `sta -no_init -exit`) and with Yosys (`read_liberty -lib`, and again without `-lib`). Any line that reports a warning or an error fails the test. You can check a written library in the same way, with a `read.tcl` that contains `read_liberty build/lib/tt/uxar_tt.lib`:
 
 ```
 sta -no_init -exit read.tcl
 yosys -p "read_liberty -lib build/lib/tt/uxar_tt.lib"
 ```
+
+`make mapping` maps `synth/regs.v` onto the written library with Yosys. The design holds a flip-flop with an asynchronous clear (dfrtp_1), a latch (dlxtp_1), a register with a data enable (edfxtp_1, through `dfflibmap`) and a 4-bit bank whose enable is turned into a gated clock by `clockgate -liberty` (dlclkp_1). The script fails if any flip-flop, latch, enable multiplexer or gate is left unmapped.
 
 To time the parser on the shipped library, you run `cargo run --release --example liberty_parse_time`. A release build parses the 13 MB tt library in about 0.6 s.
 
@@ -58,9 +63,9 @@ To time the parser on the shipped library, you run `cargo run --release --exampl
 
 A discovered cell is compared with the shipped cell of the same name, and one finding per item is recorded in the `findings` of the cell, each marked as agreeing or not. The following items are compared:
 
-- the storage group kind and its `clocked_on`, `next_state`, `clear`, `preset`, `enable` and `data_in` functions,
-- the function of each output pin,
-- the direction and clock flag of each pin (internal pins of the shipped cell are skipped),
+- the storage group kind and its `clocked_on`, `next_state`, `clear`, `preset`, `enable` and `data_in` functions, or, where the shipped cell has a `statetable` (the clock gates), the whole storage behaviour by truth table against that table,
+- the function of each output pin, against the shipped `function` or `state_function`,
+- the direction and clock flag of each pin (internal pins of the shipped cell are skipped), and the `clock_gate_clock_pin`, `clock_gate_enable_pin`, `clock_gate_test_pin` and `clock_gate_out_pin` attributes,
 - each delay and constraint arc present on either side, keyed by related pin, pin and timing type, with its timing sense and `when` condition.
 
 Functions and conditions are compared by their truth tables, so `!RESET_B`, `(!RESET_B)` and `RESET_B'` agree. The shipped state names are mapped onto the discovered ones, and the complement state is treated as the inverse of the state. A cell that the shipped library does not contain is an error.
