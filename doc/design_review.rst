@@ -30,12 +30,12 @@ Findings of the first review
        from a consistent loop state, stopping at its count limit.
      - ``tests/discover_cells.rs``: ``dfrtp_1`` (two loops on opposite CLK
        phases, ff clocked on CLK with clear ``!RESET_B``), ``dlxtp_1`` (one
-       loop, latch enabled by GATE), and ``sdfxtp_1``, ``edfxtp_1`` and
-       ``dlclkp_1``. ``tests/evaluate.rs``:
+       loop, latch enabled by GATE), ``sdfxtp_1`` and ``edfxtp_1`` (two
+       loops, ff clocked on CLK, the edfxtp_1 hold path a data path), and
+       ``dlclkp_1`` (one loop). ``tests/evaluate.rs``:
        ``dlxtp_from_an_inconsistent_loop_state`` and
-       ``ring_stops_past_the_round_limit``. CI discovers dfrtp_1 and dlxtp_1;
-       the other cells are discovered in CI with the scan and clock-gate
-       issue.
+       ``ring_stops_past_the_round_limit``. CI discovers and characterises
+       all six cells.
    * - R2
      - dfrtp_1 CLK to Q at 10 ps and 174.9 fF: load energy subtracted on the
        rise only gives internal energies up to 300% off, with the sign flipped.
@@ -68,8 +68,9 @@ Findings of the first review
      - ``plan::tests::stop_time_grows_with_the_neighbour_and_the_load`` and
        ``measure::tests::slew_missed_when_the_transient_stops_early``. CI
        characterises the (1.5 ns, largest load) corner of every dfrtp_1 and
-       dlxtp_1 arc and prints its stop time and reruns. The sdlclkp_4 corner
-       comes with that cell.
+       dlxtp_1 arc, and of every arc of the other four cells (sdlclkp_4 CLK
+       to GCLK at 1.5 ns and 532.8 fF among them), and prints its stop time
+       and reruns.
    * - R6
      - sdfxtp_1 needs 1,800 to 2,700 transients, so a flat limit of 1,500
        leaves it out.
@@ -77,8 +78,12 @@ Findings of the first review
      - Each stage computes its planned transients from the discovered arcs,
        cases and grids before it simulates, prints them with their
        core-seconds, and holds them (with the rerun allowance) as its limit.
-     - CI prints each cell's planned count and the stage's limit. The
-       sdfxtp_1 count comes with that cell.
+     - CI prints each cell's planned count and the stage's limit, and after
+       the stage each cell's transients against its plan (sdfxtp_1 plans
+       496). ``characterise::budget`` tests the counts of a small made-up
+       cell against a count by hand, and ``tests/plan_command.rs`` checks
+       that ``uxar characterise`` plans what ``uxar plan`` prints for
+       dfrtp_1.
    * - R7
      - dlclkp_1 GATE setup: bilinear interpolation at 1.0 ns related slew is
        14 times the 2 ps bound, and no check looked between constraint
@@ -92,9 +97,13 @@ Findings of the first review
      - CI reached about 10,800 core-seconds, 90 minutes on 2 cores.
      - medium
      - Every stage plans its core-seconds from its counts and prints them.
-     - CI prints the planned core-seconds of characterisation. Events and
-       the bank are not built yet, so the total over all stages comes with
-       them.
+     - ``make test`` runs ``uxar plan`` first. It prints the transients,
+       model loads and core-seconds of every simulating stage and the fixed
+       allowance of every other step, and fails before any simulation when
+       the total passes 7,000 core-seconds. ``characterise::budget`` tests a
+       plan just under and just over the limit, and ``tests/plan_command.rs``
+       a missing cell, a garbled grids file and a missing netlist. Events
+       and the bank join the plan when they are built.
    * - R9
      - dlclkp_1's event count matrix has rank 3.
      - medium
@@ -106,7 +115,10 @@ Findings of the first review
        the test pin.
      - low
      - Symmetric inputs are tied by pin name and the findings say so.
-     - Comes with the clock-gate cells.
+     - ``tests/discover_cells.rs``, ``sdlclkp_4``: the ``tie`` finding names
+       GATE and SCE and takes SCE as the test pin. ``tests/findings.rs``,
+       ``clock_gates_agree_with_their_statetables``: the choice agrees with
+       the shipped ``clock_gate_test_pin``.
    * - R11
      - dfrtp_1: the rule "the port that carries the sources of pull-up
        devices" also matches Q (X19 is written VPWR, a_1283_21#, Q).

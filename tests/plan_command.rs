@@ -113,7 +113,7 @@ fn the_plan_of_dfrtp_1_is_what_characterise_plans() {
     let cell = uxar::cell::Cell::load(&root.join("build/cells").join(format!("{}.json", CELL))).unwrap();
     let grids = uxar::characterise::grid::Grids::load(uxar::kit::corner("tt").unwrap()).unwrap();
     let counts = budget::count(&cell, &grids).unwrap();
-    let plan = budget::characterise_stage(&[counts.clone()], 2);
+    let plan = budget::characterise_stage(std::slice::from_ref(&counts), 2);
     println!("plan: characterise planned {} transients and {} loads, the plan {:?}", transients, loads, plan);
     assert_eq!((transients, loads), (plan.transients, plan.loads));
 

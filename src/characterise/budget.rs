@@ -6,7 +6,6 @@ use crate::characterise::plan::RERUNS;
 use crate::characterise::{cell_path, confirmation_count, netlist_path, quiet_candidates};
 use crate::checks::unseen::unseen_points;
 use crate::harness::Harness;
-use crate::kit::Corner;
 use crate::{Failure, Outcome};
 
 /// Core-seconds of one transient on the extracted cells.
@@ -18,25 +17,28 @@ pub const SECONDS_PER_LOAD: f64 = 6.8;
 /// Core-seconds that one CI run may plan: 60 minutes on 2 cores, less a margin.
 pub const BUDGET: f64 = 7000.0;
 
-// Fixed allowances in core-seconds, measured on the six cells
-/// Release build of uxar and its crates from a clean clone.
+// Fixed allowances in core-seconds, measured with the six cells and rounded up
+/// Release build of uxar and its crates from a clean clone (134 measured).
 pub const BUILD: f64 = 140.0;
-/// `cargo test --release --lib --tests`, the test builds included.
-pub const UNIT_TESTS: f64 = 0.0;
-/// The ignored flow and probe tests of `make checks`, whose own capacitance check run is included.
-pub const CHECK_TESTS: f64 = 0.0;
-/// Magic extraction and discovery of the cells, ahead of the plan itself.
-pub const NETLISTS: f64 = 0.0;
-/// Yosys mapping of the register design.
-pub const MAPPING: f64 = 0.0;
-/// Sign-off run, until its own figure is measured.
-pub const SIGNOFF: f64 = 600.0;
+/// `cargo test --release --lib --tests`, test builds included (137 measured).
+pub const UNIT_TESTS: f64 = 150.0;
+/// Magic extraction and discovery, run once for the plan and again for the library (2 x 12.5 measured).
+pub const NETLISTS: f64 = 30.0;
+/// The ignored flow and probe tests of `make checks`, whose own capacitance check run is included (600 measured).
+pub const CHECK_TESTS: f64 = 620.0;
+/// Two library writes and the pending list (1.1 measured).
+pub const WRITES: f64 = 5.0;
+/// Yosys mapping of the register design (0.1 measured), kept as a start-up allowance.
+pub const MAPPING: f64 = 5.0;
+/// Sign-off run with its nokit fault (54 measured), kept at twice that for the faults still to come.
+pub const SIGNOFF: f64 = 110.0;
 
 /// Steps that are not planned by count, with their allowances.
-pub const ALLOWANCES: [(&str, f64); 6] = [
+pub const ALLOWANCES: [(&str, f64); 7] = [
     ("build", BUILD),
     ("unit tests", UNIT_TESTS),
     ("netlists and discovery", NETLISTS),
+    ("library writes", WRITES),
     ("check tests", CHECK_TESTS),
     ("mapping", MAPPING),
     ("sign-off", SIGNOFF),
@@ -106,7 +108,8 @@ pub fn reruns(points: usize) -> usize {
 /// worker whose deck has run dry load another deck of the same batch. This
 /// plans the larger bound, in which every busy worker loads every deck once.
 /// The checks take no groups and share one pool over all their cells, which
-/// gives the same bound.
+/// gives the same bound. A worker that comes back to a deck in a later batch
+/// loads it again, and that is not counted.
 pub fn loads(cells: usize, workers: usize, transients: usize) -> usize {
     cells * workers.min(transients)
 }
@@ -167,7 +170,7 @@ pub fn judge(total: f64) -> Result<(), String> {
 
 /// Print the CI plan of the cells and fail when it is over the budget.
 pub fn command(corner_name: &str, names: &[String]) -> Outcome {
-    let corner: &Corner = crate::kit::corner(corner_name)?;
+    let corner = crate::kit::corner(corner_name)?;
     let workers = crate::characterise::pool::Pool::from_env()?.workers;
     let grids = Grids::load(corner)?;
 

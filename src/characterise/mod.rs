@@ -46,6 +46,8 @@ pub struct Stage {
     pub workers: usize,
     /// transients this stage may run, from its plan; nothing runs before it is set
     pub limit: usize,
+    /// transients run on each deck
+    pub by_deck: std::collections::BTreeMap<PathBuf, usize>,
 }
 
 impl Stage {
@@ -83,6 +85,9 @@ pub fn simulate(jobs: Vec<Job>, label: &str, stage: &mut Stage) -> Result<Vec<Jo
             stage.limit,
             stage.transients
         ));
+    }
+    for job in &jobs {
+        *stage.by_deck.entry(job.deck.clone()).or_default() += 1;
     }
     let (results, _) = stage.workers()?.run(jobs, label)?;
     stage.add(&results);
@@ -206,6 +211,16 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
         started.elapsed().as_secs_f64(),
         stage.workers
     );
+    for (cell, cell_counts) in cells.iter().zip(&counts) {
+        let used = stage.by_deck.get(&deck_path(corner.name, &cell.name)).copied().unwrap_or(0);
+        println!(
+            "characterise: {} ran {} transients against its plan of {} ({} reruns allowed)",
+            cell.name,
+            used,
+            cell_counts.characterise(),
+            budget::reruns(cell_counts.delay)
+        );
+    }
     if !failures.is_empty() {
         for failure in &failures {
             eprintln!("characterise: {}", failure);

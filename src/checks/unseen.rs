@@ -151,9 +151,12 @@ pub fn tables_to_judge(root: &Path, corner: &str) -> Result<Vec<JudgedArc>, Stri
 /// interpolated delay and transition there.
 pub type Key = (usize, Edge, usize, f64, f64);
 
+/// Direct runs of the check, each a cell index and a point, with their keys.
+pub type PlannedPoints = (Vec<(usize, Point)>, Vec<Key>);
+
 /// Every case at every unseen point of each judged delay table, for cells in
 /// the order given, with the key of each run.
-pub fn plan_points(cells: &[Cell], written: &[JudgedArc], thresholds: Thresholds) -> Result<(Vec<(usize, Point)>, Vec<Key>), String> {
+pub fn plan_points(cells: &[Cell], written: &[JudgedArc], thresholds: Thresholds) -> Result<PlannedPoints, String> {
     let mut points = Vec::new();
     let mut keys = Vec::new();
     for (cell_index, cell) in cells.iter().enumerate() {
@@ -291,10 +294,10 @@ fn table<'a>(arc: &'a JudgedArc, name: &str) -> Option<&'a Table> {
 /// Print the verdict, write it, and fail unless every missed arc is listed as pending.
 pub fn command(corner: &Corner) -> crate::Outcome {
     let verdict = run(corner)?;
-    println!("{:<28} {:<22} {:<16} {:>6} {:>9} {:>9}  verdict", "cell", "arc", "table", "points", "worst %", "worst ps");
+    println!("{:<28} {:<24} {:<16} {:>6} {:>9} {:>9}  verdict", "cell", "arc", "table", "points", "worst %", "worst ps");
     for table in &verdict.tables {
         println!(
-            "{:<28} {:<22} {:<16} {:>6} {:>9.2} {:>9.2}  {}",
+            "{:<28} {:<24} {:<16} {:>6} {:>9.2} {:>9.2}  {}",
             table.cell,
             format!("{}->{} {}", table.related_pin, table.pin, table.timing_type),
             table.table,

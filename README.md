@@ -1,6 +1,17 @@
 # uxar
 
-uxar characterises sequential standard cells from their transistor netlists. It reads a cell's netlist, finds its rails, storage loops, clock, function and timing arcs without being told, simulates every arc in ngspice through libngspice, and writes a Liberty library that OpenSTA and Yosys read. The first library is built from sky130_fd_sc_hd cells at the tt corner (1.80 V, 25 C). It holds sky130_fd_sc_hd__dfrtp_1 (a flip-flop with an asynchronous clear) and sky130_fd_sc_hd__dlxtp_1 (a latch), with their delay and transition tables and pin capacitances. Constraints, power and the other four cells are open items in `signoff/pending`.
+uxar characterises sequential standard cells from their transistor netlists. It reads a cell's netlist, finds its rails, storage loops, clock, function and timing arcs without being told, simulates every arc in ngspice through libngspice, and writes a Liberty library that OpenSTA and Yosys read. The first library is built from sky130_fd_sc_hd cells at the tt corner (1.80 V, 25 C). It holds six cells with their delay and transition tables and pin capacitances:
+
+| Cell | Kind | Written as |
+|---|---|---|
+| sky130_fd_sc_hd__dfrtp_1 | flip-flop with an asynchronous clear | `ff`, CLK to Q and RESET_B to Q |
+| sky130_fd_sc_hd__sdfxtp_1 | scan flip-flop | `ff` with `next_state` (D&!SCE) \| (SCD&SCE), CLK to Q |
+| sky130_fd_sc_hd__edfxtp_1 | flip-flop with a data enable | `ff` with `next_state` (D&DE) \| (!DE&IQ), CLK to Q |
+| sky130_fd_sc_hd__dlxtp_1 | latch | `latch`, GATE to Q and D to Q |
+| sky130_fd_sc_hd__dlclkp_1 | clock gate | `clock_gating_integrated_cell` `latch_posedge`, CLK to GCLK |
+| sky130_fd_sc_hd__sdlclkp_4 | clock gate with a test pin | `clock_gating_integrated_cell` `latch_posedge_precontrol`, CLK to GCLK |
+
+Constraints and power are open items in `signoff/pending`.
 
 ## On a fresh machine
 
@@ -8,7 +19,7 @@ Run the main job, which writes the library of the written cells at tt to `build/
 
     make library
 
-Run the tests, which build uxar, run its unit and integration tests, make the library afresh, run the project's own checks, map a small design onto the library with Yosys, print the pending list and run sign-off:
+Run the tests, which build uxar, print the CI plan and stop if it is over budget, run the unit and integration tests, make the library afresh, run the project's own checks, map a small design onto the library with Yosys, print the pending list and run sign-off:
 
     make test
 
@@ -24,6 +35,7 @@ Each stage reads and writes files under `build/`, so you can rerun any stage alo
 |---|---|---|
 | Extract | `make netlists` | `build/netlists/CELL.spice` (Magic, C only, from `signoff extract`) |
 | Discover | `uxar discover CELL` | `build/cells/CELL.json`, tables and findings on the terminal |
+| Plan | `uxar plan --corner tt CELL...` | transients, model loads and core-seconds of every stage, on the terminal |
 | Characterise | `uxar characterise --corner tt CELL...` | arc confirmation, `build/results/tt/CELL.json` |
 | Model | `uxar liberty --corner tt` | `build/lib/tt/uxar_tt.lib` |
 | Check | `uxar check unseen`, `uxar check capacitance` | verdict tables, `build/checks/unseen/tt.json` |
@@ -33,7 +45,7 @@ Discovery reads the plain kit netlist. Characterisation simulates the extracted 
 
 ## Results
 
-In the `make test` run of `.ci/run` on a clean clone of the final tree (8 workers, 6 min 17 s in all), characterisation of the two cells took 532 transients, 8 model loads, 141.8 s of ngspice analysis and 28.5 s of wall time. Twelve of those transients gave no value: they were side states rejected for pin capacitance because the output moved. The unseen-point check ran 360 transients at the middle of every interval of the 14 tables. Its worst error was 3.33% (2.89 ps, the fall transition of dfrtp_1 RESET_B to Q), against a bound of 5% or 2 ps. The worst ratio of RC-delay to written pin capacitance was 0.845 (dlxtp_1 D rising), against a bound of 1.3 either way. Sign-off ended with `SIGNOFF OPEN`: its reference, logic, arcs and fault checks passed, and the four cells not built yet stand in the pending list.
+In a `make library` run of the six cells on 8 workers, characterisation took 1,695 transients, 8 model loads, 753.2 s of ngspice analysis and 168.3 s of wall time. The unseen-point check ran 1,080 transients over the 30 tables, and its worst errors were 3.96% (0.89 ps, the fall transition of dlclkp_1 CLK to GCLK) and 16.77 ps (2.41%, the fall delay of dfrtp_1 RESET_B to Q), against a bound of 5% or 2 ps. Sign-off on that library found a median error of 4.86% against the kit's tables over 1,470 entries (edfxtp_1 furthest, at 6.4%), and all 77 of its delay, slew and capacitance items within bounds.
 
 ## Documents
 

@@ -24,7 +24,7 @@ A worker loads the deck once and then runs every job of the cell on it. A job se
 
 ## Stages
 
-The stage first removes the earlier figures of its cells, so that a failed run leaves none for the writer. Before any simulation it plans every cell, as if every delay arc confirms, and prints the planned transients with their core-seconds at 0.3 s a transient. The plan, with its rerun allowance, is the stage's limit.
+The stage first removes the earlier figures of its cells, so that a failed run leaves none for the writer. Before any simulation it plans every cell, as if every delay arc confirms, and prints the planned transients and model loads with their core-seconds, counted as in the CI plan below. The plan, with its rerun allowance, is the stage's limit.
 
 The cells are then taken in groups no larger than the pool, and each group runs on the same workers in this order:
 
@@ -52,11 +52,41 @@ Each input is ramped away from a side state and back, at 100 ps, with the output
 | pin capacitance by RC delay | `uxar check capacitance` | ratio within 1.3 either way |
 | pending list | `uxar check pending` | no row names an accuracy check |
 
-Each check prints its planned transients before it simulates and holds them, with reruns, as its limit. The tests that need the built cells (`tests/flow.rs` and `tests/probes.rs`) are marked ignored for `cargo test` and run by `make checks`, except the one listed as `miss:capacitance_window`.
+Each check prints its planned transients and model loads before it simulates and holds the transients, with reruns, as its limit. A check whose jobs differ from the count of the CI plan stops before it simulates. The tests that need the built cells (`tests/flow.rs` and `tests/probes.rs`) are marked ignored for `cargo test` and run by `make checks`, except the one listed as `miss:capacitance_window`.
 
 The unseen check takes every delay and transition table from the raw figures of the characterised cells, which are the tables that the writer takes, and runs every side state at the middle of every interval, in both axes at once (36 points for a 7 by 7 table). It does not read the written library, which leaves out what an earlier verdict failed. The direct value is the slowest side state, as in the table, and the interpolation is the bilinear one that static timing uses. A table misses when any point is past the bound. The verdict goes to `build/checks/unseen/CORNER.json`, and `uxar liberty` then leaves out every arc with a missed table. An arc that misses must stand in `signoff/pending` as `arc:CELL/CORNER/RELATED/PIN/TIMING_TYPE` with its measured error, otherwise the check fails.
 
 The capacitance check drives each input through 50 kΩ from a 1 ps step and takes the capacitance as the 50% delay over R·ln 2. It compares the rise and fall values with the written ones. The two methods weigh a voltage-dependent capacitance differently, so they agree only to about 15%, but a factor of 2 cannot pass.
+
+## CI plan
+
+CI must end within 60 minutes on a 2-core machine, so `make test` runs `uxar plan` first and stops before any simulation when the run would not fit. You can run it yourself once the cells are extracted and discovered:
+
+```
+uxar plan --corner tt sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dlxtp_1
+```
+
+The plan counts the transients of each stage with the same functions that the stage uses for its own plan, as if every delay arc confirms and every arc is written. It reads the cell descriptions, the grids file and the worker count (`UXAR_WORKERS`, else one for each core). A missing cell file, a garbled grids file or a missing netlist makes it fail. It prints one row for each stage and for each fixed allowance, then the total, and it exits with status 1 when the total is over 7,000 core-seconds.
+
+| Stage | Planned transients | Rerun allowance |
+|---|---|---|
+| characterise | one confirmation for each case of each delay arc, cases × slews × loads for the tables, inputs × quiet candidate states for pin capacitance | 3 for each table point |
+| unseen check | cases × (slews − 1) × (loads − 1) for each delay arc | 3 for each point |
+| capacitance check | inputs × quiet candidate states | none |
+
+A transient is counted at 0.45 core-seconds and a model load at 6.8. Reruns are an allowance rather than planned work, so they are printed in a column of their own and left out of the total. Model loads are planned at the larger bound of the pool, in which every busy worker loads every deck of its group once. That gives cells × workers loads for each stage, against one load for each worker in each group at the least, so the plan grows with the worker count.
+
+The steps that uxar does not plan by count stand in the total as fixed allowances. They were measured with the six cells and rounded up.
+
+| Step | Core-seconds |
+|---|---|
+| release build from a clean clone | 140 |
+| `cargo test --release --lib --tests` | 150 |
+| extraction and discovery, once for the plan and once for the library | 30 |
+| library writes and the pending list | 5 |
+| tests of `make checks` | 620 |
+| Yosys mapping | 5 |
+| sign-off with its faults (54 measured with the nokit fault, doubled for the faults to come) | 110 |
 
 ## Rules for the parts not built yet
 
@@ -70,4 +100,4 @@ Constraints and power are not characterised yet. These rules come from measured 
 
 ## Summary line
 
-The stage ends with one line that gives the model loads, the transients, the summed ngspice analysis seconds, the wall seconds and the workers.
+The stage ends with one line for each cell that gives the transients it ran against its plan, and one line that gives the model loads, the transients, the summed ngspice analysis seconds, the wall seconds and the workers.
