@@ -72,20 +72,73 @@ fn an_arc_that_missed_stays_out_after_the_next_check() {
 #[test]
 #[ignore = "needs the written library; make checks runs it"]
 fn the_checks_print_a_plan_before_simulating() {
+    use std::io::{BufRead, BufReader};
+    use std::process::Stdio;
+
     let library = here().join("build/lib/tt/uxar_tt.lib");
     assert!(library.exists(), "{} is missing: run uxar liberty first", library.display());
-    println!("flow: uxar check capacitance on two workers");
-    let output = Command::new(env!("CARGO_BIN_EXE_uxar"))
-        .args(["check", "capacitance", "--corner", "tt"])
+    println!("flow: uxar check capacitance on two workers, stopped at its first progress line");
+
+    // Merge both streams in one pipe, so that their lines keep their order
+    let command = format!("exec {} check capacitance --corner tt 2>&1", env!("CARGO_BIN_EXE_uxar"));
+    let mut child = Command::new("sh")
+        .args(["-c", &command])
         .current_dir(here())
         .env("UXAR_WORKERS", "2")
-        .output()
+        .stdout(Stdio::piped())
+        .spawn()
         .unwrap();
-    let text = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
-    let plan = text.lines().position(|line| line.contains("planned"));
-    let first_run = text.lines().position(|line| line.contains(" of "));
+    let mut lines = Vec::new();
+    for line in BufReader::new(child.stdout.take().unwrap()).lines() {
+        let line = line.unwrap();
+        let progress = line.starts_with("capacitance check: ");
+        lines.push(line);
+        if progress {
+            break;
+        }
+    }
+    let _ = child.kill();
+    let _ = child.wait();
+
+    let plan = lines.iter().position(|line| line.contains("planned"));
+    let first_run = lines.iter().position(|line| line.starts_with("capacitance check: "));
     println!("flow: plan line {:?}, first progress line {:?}", plan, first_run);
-    assert!(plan.is_some() && plan < first_run, "no plan printed before the first transient:\n{}", text);
+    assert!(plan.is_some() && first_run.is_some() && plan < first_run, "no plan printed before the first transient:\n{}", lines.join("\n"));
+}
+
+/// A results table with more breakpoints than the grid would make the check
+/// run more points than the CI plan judged, so it must stop before simulating.
+#[test]
+#[ignore = "needs the characterised cells; make checks runs it"]
+fn an_unseen_check_past_the_plan_stops_before_simulating() {
+    let root = root("flow_unseen_plan");
+    fs::create_dir_all(root.join("grids")).unwrap();
+    fs::copy(here().join("grids/tt.json"), root.join("grids/tt.json")).unwrap();
+    fs::create_dir_all(root.join("build/netlists")).unwrap();
+    for cell in CELLS {
+        let name = format!("{}.spice", cell);
+        fs::copy(here().join("build/netlists").join(&name), root.join("build/netlists").join(&name)).unwrap();
+    }
+
+    println!("flow: dlxtp_1 D->Q cell_rise and rise_transition get one more slew row");
+    let path = root.join("build/results/tt").join(format!("{}.json", CELLS[1]));
+    let mut results: serde_json::Value = serde_json::from_str(&fs::read_to_string(&path).unwrap()).unwrap();
+    let arc = results["arcs"].as_array_mut().unwrap().iter_mut().find(|arc| arc["related_pin"] == "D").unwrap();
+    for name in ["cell_rise", "rise_transition"] {
+        let table = &mut arc[name];
+        let last = table["index_1"].as_array().unwrap().last().unwrap().as_f64().unwrap();
+        table["index_1"].as_array_mut().unwrap().push(serde_json::json!(last * 2.0));
+        let row = table["values"].as_array().unwrap().last().unwrap().clone();
+        table["values"].as_array_mut().unwrap().push(row);
+    }
+    fs::write(&path, serde_json::to_string(&results).unwrap()).unwrap();
+
+    let output = Command::new(env!("CARGO_BIN_EXE_uxar")).args(["check", "unseen", "--corner", "tt"]).current_dir(&root).output().unwrap();
+    let text = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
+    println!("{}", text.lines().last().unwrap_or(""));
+    assert!(!output.status.success());
+    assert!(text.contains("against a CI plan of"), "{}", text);
+    assert!(!text.contains("unseen: planned"), "the check went on to its own plan:\n{}", text);
 }
 
 /// ngspice makes a new, floating node for a hierarchical name that the cell

@@ -9,6 +9,7 @@ use std::path::PathBuf;
 
 /// Breakpoints added to one arc's shipped grid, in library units (ns, pF).
 #[derive(Deserialize, Clone, Debug)]
+#[serde(deny_unknown_fields)]
 pub struct Extra {
     pub cell: String,
     pub related_pin: String,
@@ -21,6 +22,7 @@ pub struct Extra {
 }
 
 #[derive(Deserialize, Clone, Debug, Default)]
+#[serde(deny_unknown_fields)]
 pub struct Grids {
     pub extra: Vec<Extra>,
     #[serde(skip)]
@@ -40,6 +42,9 @@ impl Grids {
         let mut grids = Grids::parse(&text).map_err(|error| format!("{}: {}", path.display(), error))?;
         // Parse the shipped library once for its breakpoints and its thresholds
         let shipped = crate::liberty::parser::read(&crate::kit::shipped_liberty(corner)?)?;
+        if let Some(extra) = grids.extra.iter().find(|extra| shipped.cell(&extra.cell).is_none()) {
+            return Err(format!("{}: {} is not a cell of the shipped library", path.display(), extra.cell));
+        }
         grids.thresholds = Some(crate::liberty::header::Header::from_library(&shipped)?.thresholds());
         grids.shipped = Some(shipped);
         Ok(grids)
@@ -49,6 +54,9 @@ impl Grids {
     pub fn parse(text: &str) -> Result<Grids, String> {
         let grids: Grids = serde_json::from_str(text).map_err(|error| error.to_string())?;
         for extra in &grids.extra {
+            if extra.slews_ns.is_empty() && extra.loads_pf.is_empty() {
+                return Err(format!("{} {}->{} adds no breakpoint", extra.cell, extra.related_pin, extra.pin));
+            }
             if extra.slews_ns.iter().chain(&extra.loads_pf).any(|value| !value.is_finite() || *value <= 0.0) {
                 return Err(format!("{} {}->{} has a breakpoint that is not a positive number", extra.cell, extra.related_pin, extra.pin));
             }
@@ -110,6 +118,19 @@ impl CellPlan {
 /// Every confirmed delay arc of a cell with its grid, or every delay arc
 /// when `unconfirmed` is set, for a plan made before confirmation.
 pub fn plan_cell(cell: &Cell, grids: &Grids, unconfirmed: bool) -> Result<CellPlan, String> {
+    // Refuse added points that would fall on no delay arc of the cell
+    for extra in grids.extra.iter().filter(|extra| extra.cell == cell.name) {
+        let matched = cell.arcs.iter().any(|arc| {
+            is_delay_arc(arc) && arc.related_pin == extra.related_pin && arc.pin == extra.pin && arc.timing_type == extra.timing_type
+        });
+        if !matched {
+            return Err(format!(
+                "grids: {} {}->{} {} names no delay arc of the cell",
+                cell.name, extra.related_pin, extra.pin, extra.timing_type
+            ));
+        }
+    }
+
     let mut arcs = Vec::new();
     for (index, arc) in cell.arcs.iter().enumerate() {
         if !is_delay_arc(arc) || !(unconfirmed || arc.confirmed == Some(true)) {
@@ -134,6 +155,49 @@ mod tests {
         assert!(Grids::parse(zero).unwrap_err().contains("not a positive number"));
         assert!(Grids::parse(r#"{"extra": [{"cell": "c"}]}"#).is_err());
         assert!(Grids::parse("{extra: ").is_err());
+
+        println!("grid: a misspelt key and a row with no breakpoint fail");
+        let misspelt = r#"{"extra": [{"cell": "c", "related_pin": "CLK", "pin": "Q", "timing_type": "rising_edge", "slew_ns": [1.0]}]}"#;
+        assert!(Grids::parse(misspelt).unwrap_err().contains("slew_ns"));
+        let empty = r#"{"extra": [{"cell": "c", "related_pin": "CLK", "pin": "Q", "timing_type": "rising_edge"}]}"#;
+        assert!(Grids::parse(empty).unwrap_err().contains("adds no breakpoint"));
+        assert!(Grids::parse(r#"{"extra": [], "added": 1}"#).is_err());
+    }
+
+    #[test]
+    fn added_points_on_no_delay_arc_fail() {
+        println!("grid: a row on a constraint arc, on a missing arc and on another cell");
+        let arc = |related: &str, timing_type: &str| crate::cell::Arc {
+            related_pin: related.into(),
+            pin: "Q".into(),
+            timing_type: timing_type.into(),
+            timing_sense: String::new(),
+            when: None,
+            cases: Vec::new(),
+            confirmed: Some(true),
+            confirm_note: None,
+        };
+        let cell = Cell {
+            name: "c".into(),
+            kit: "sky130_fd_sc_hd".into(),
+            ports: Vec::new(),
+            rails: crate::cell::Rails { power: "VPWR".into(), ground: "VGND".into(), nwell: None, pwell: None },
+            pins: Vec::new(),
+            stages: Vec::new(),
+            loops: Vec::new(),
+            group: crate::cell::Group::default(),
+            arcs: vec![arc("CLK", "rising_edge"), arc("CLK", "setup_rising")],
+            findings: Vec::new(),
+        };
+        let row = |cell: &str, related: &str, timing_type: &str| {
+            format!(r#"{{"extra": [{{"cell": "{}", "related_pin": "{}", "pin": "Q", "timing_type": "{}", "slews_ns": [1.0]}}]}}"#, cell, related, timing_type)
+        };
+        let constraint = Grids::parse(&row("c", "CLK", "setup_rising")).unwrap();
+        assert!(plan_cell(&cell, &constraint, true).err().unwrap().contains("names no delay arc"));
+        let missing = Grids::parse(&row("c", "D", "rising_edge")).unwrap();
+        assert!(plan_cell(&cell, &missing, true).is_err());
+        let other = Grids::parse(&row("d", "D", "rising_edge")).unwrap();
+        assert!(plan_cell(&Cell { arcs: Vec::new(), ..cell }, &other, true).unwrap().arcs.is_empty());
     }
 
     #[test]

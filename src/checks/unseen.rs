@@ -199,13 +199,23 @@ pub fn run(corner: &Corner) -> Result<Verdict, String> {
     for name in &names {
         cells.push(Cell::load(&cell_path(name))?);
     }
-    let thresholds = Grids::load(corner)?.thresholds()?;
+    let grids = Grids::load(corner)?;
+    let thresholds = grids.thresholds()?;
     let benches = benches(&cells, corner, thresholds)?;
     let mut stage = Stage::default();
     let mut verdicts = Vec::new();
 
     // Plan every case at every unseen point of each delay table
     let (points, keys) = plan_points(&cells, &written, thresholds)?;
+
+    // Hold the points to the CI plan, which counts every delay arc as written
+    let mut planned = 0;
+    for cell in &cells {
+        planned += budget::count(cell, &grids)?.unseen;
+    }
+    if points.len() > planned {
+        return Err(format!("unseen: {} points against a CI plan of {} transients", points.len(), planned));
+    }
     let workers = stage.workers()?.count();
     let loads = budget::loads(cells.len(), workers, points.len());
     stage.limit = points.len() + budget::reruns(points.len());
