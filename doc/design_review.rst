@@ -304,3 +304,100 @@ capacitor in a running session, the storage levels of every delay case of the
 six cells at 0.3 ns, delays with the edge at 0.3 ns against 3 ns, the stop
 times over the whole flow, and every interval of the fourteen tables against
 the bound.
+
+Review of the six-cell changes
+------------------------------
+
+The scan, enable and clock-gate cells brought four changes: clock gates are
+written as a ``latch`` group inside a ``clock_gating_integrated_cell`` with
+the four ``clock_gate_*_pin`` attributes, the findings read the shipped
+``statetable``, the Yosys design gained an enable register and a gated bank,
+and ``uxar plan`` prints the CI plan before any simulation. A fresh reading of
+the plan, the issue and these changes hunted faults with failing cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test
+   * - C1
+     - ``synth/map.ys`` named the unmapped cell types one by one. A register
+       with an asynchronous load (``$_ALDFF_PP_``) and a global-clock
+       register (``$_FF_``) were left in the mapped design and the script
+       passed.
+     - medium
+     - The script fails on any internal cell left after mapping.
+     - ``mapping.rs``, ``the_design_maps_and_leftovers_fail`` (run by
+       ``make checks``): an asynchronous load, a set and reset pair, a latch
+       with a reset and a plain gate each fail.
+   * - C2
+     - The plan counted cells × workers model loads, but a worker that
+       balanced onto another deck at the end of one batch left its own deck
+       unheld and reloaded it in the next. A stand-in run of the real pool in
+       the characterise batch order took 21 loads on 2 workers against 12
+       planned.
+     - low
+     - Characterise workers keep to their assigned decks, and a small batch
+       takes one holder of each of its decks first, so the stage loads once
+       for each worker in each group. The checks, which run one batch, move
+       at most once a batch onto a held deck. Each stage holds its loads as a
+       limit and fails past it.
+     - ``pool_stage.rs``, ``six_cells_on_two_workers_stay_within_the_load_bound``
+       and its 3, 4 and 8 worker runs (6, 6, 8 and 8 loads, each at its
+       bound), ``a_batch_past_the_load_limit_fails_and_one_at_it_passes``,
+       ``a_check_stays_within_its_batch_bound``, and
+       ``pool::tests::a_worker_balances_once_in_a_batch``.
+   * - C3
+     - The plan prices every transient at 0.45 s, but the CI run measured
+       1.21 s a transient in the capacitance check (235.2 s of analysis for
+       195).
+     - low
+     - Not changed. The specification fixes the rates of the plan. The run
+       that measured it used 2,638 core-seconds in all against a plan of
+       3,376, and each stage prints its measured analysis seconds.
+     - The ``.ci/run`` log, stage summaries.
+   * - C4
+     - The judged total left out the reruns, although each stage allowed
+       three for every delay point (4,410 in characterise).
+     - low
+     - A stage may rerun a tenth of its delay points, at least 3, with 3 at
+       most for one point, and the total counts them with their loads. A
+       stage past its allowance fails by count.
+     - ``pool_stage.rs``, ``reruns_past_the_allowance_fail_by_count``, and
+       ``budget::tests::reruns_are_a_tenth_of_the_points_and_at_least_three``.
+   * - C5
+     - A grids row for a misspelt cell, or with ``slew_ns`` for
+       ``slews_ns``, was read without a word and added nothing.
+     - low
+     - The grids file refuses unknown keys, rows that add no breakpoint,
+       cells that the shipped library lacks and rows on no delay arc.
+     - ``grid::tests::added_breakpoints_parse_and_bad_ones_fail`` and
+       ``grid::tests::added_points_on_no_delay_arc_fail``.
+   * - C6
+     - The unseen check never compared its points with the CI plan, so a
+       results table larger than the grid ran past the judged plan.
+     - low
+     - The check stops before simulating when it has more points than the
+       CI plan counts for its cells.
+     - ``flow.rs``, ``an_unseen_check_past_the_plan_stops_before_simulating``.
+   * - C7
+     - Found while fixing C6: the test that the checks print a plan before
+       their first transient read standard output and standard error one
+       after the other, so it could not see their order, and it ran the
+       whole capacitance check a second time.
+     - low
+     - The test reads both streams through one pipe and stops the check at
+       its first progress line.
+     - ``flow.rs``, ``the_checks_print_a_plan_before_simulating``.
+
+The same reading ran changes that did not fail: OpenSTA reads the library
+with no message and propagates the clock through dlclkp_1, Yosys
+``clockgate`` picks dlclkp_1 (and sdlclkp_4 with SCE tied low when dlclkp_1
+is removed), ``dfflibmap`` takes no clock gate for a latch, the written
+delays at the slowest corner equal the slowest side state of each arc, every
+finding of the six cells agrees, and the plan's transient counts equal what
+the CI run ran.

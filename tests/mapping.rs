@@ -47,7 +47,7 @@ fn the_design_maps_and_leftovers_fail() {
         println!("mapping: a design with an unmappable {} fails", what);
         let (passed, text) = map_with("mapping_leftover", extra);
         assert!(!passed, "{} was left unmapped and the script passed:\n{}", what, text);
-        let reason = text.lines().filter(|line| line.starts_with("ERROR")).last().unwrap_or("no ERROR line");
+        let reason = text.lines().rfind(|line| line.starts_with("ERROR")).unwrap_or("no ERROR line");
         println!("  {}", reason);
         assert!(!text.contains("syntax error"), "{}", text);
     }

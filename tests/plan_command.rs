@@ -88,6 +88,11 @@ fn one_cell_passes_and_thirty_copies_fail() {
         assert!(text.lines().any(|line| line.starts_with(stage)), "no {} row:\n{}", stage, text);
     }
 
+    // Check the reruns, model loads and rerun loads of the characterise row
+    let row: Vec<&str> = text.lines().find(|line| line.starts_with("characterise ")).unwrap().split_whitespace().collect();
+    println!("plan: characterise row {:?}", row);
+    assert_eq!(row[1..5], ["324", "30", "2", "0"]);
+
     println!("plan: thirty copies of {}, which must fail", CELL);
     let mut arguments = vec!["plan", "--corner", "tt"];
     arguments.extend([CELL; 30]);
@@ -116,6 +121,11 @@ fn the_plan_of_dfrtp_1_is_what_characterise_plans() {
     let plan = budget::characterise_stage(std::slice::from_ref(&counts), 2);
     println!("plan: characterise planned {} transients and {} loads, the plan {:?}", transients, loads, plan);
     assert_eq!((transients, loads), (plan.transients, plan.loads));
+    let limits = format!("limits {} transients with {} reruns and {} model loads", plan.limit(), plan.reruns, plan.load_limit());
+    assert!(line.contains(&limits), "{} lacks {}", line, limits);
+
+    // Two workers given the deck, and none loads again
+    assert_eq!((plan.reruns, plan.loads, plan.rerun_loads), (30, 2, 0));
 
     // Count CLK->Q and RESET_B->Q on the shipped 7 by 7 grids
     assert_eq!(counts.confirmations, 2 + 4);

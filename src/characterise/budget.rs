@@ -3,7 +3,7 @@
 use crate::cell::Cell;
 use crate::characterise::grid::{self, CellPlan, Grids};
 use crate::characterise::plan::RERUNS;
-use crate::characterise::{cell_path, confirmation_count, netlist_path, quiet_candidates};
+use crate::characterise::{cell_path, confirmation_count, groups, netlist_path, quiet_candidates};
 use crate::checks::unseen::unseen_points;
 use crate::harness::Harness;
 use crate::{Failure, Outcome};
@@ -24,8 +24,8 @@ pub const BUILD: f64 = 140.0;
 pub const UNIT_TESTS: f64 = 150.0;
 /// Magic extraction and discovery, run once for the plan and again for the library (2 x 12.5 measured).
 pub const NETLISTS: f64 = 30.0;
-/// The ignored flow and probe tests of `make checks`, whose own capacitance check run is included (600 measured).
-pub const CHECK_TESTS: f64 = 620.0;
+/// The ignored flow, probe and mapping tests of `make checks` (314 measured).
+pub const CHECK_TESTS: f64 = 350.0;
 /// Two library writes and the pending list (1.1 measured).
 pub const WRITES: f64 = 5.0;
 /// Yosys mapping of the register design (0.1 measured), kept as a start-up allowance.
@@ -67,18 +67,26 @@ pub struct StagePlan {
     pub stage: &'static str,
     pub transients: usize,
     pub reruns: usize,
+    /// bound on the loads of the stage's batches, reruns left out
     pub loads: usize,
+    /// bound on the loads of its rerun batches
+    pub rerun_loads: usize,
 }
 
 impl StagePlan {
-    /// Core-seconds of the planned work; reruns are an allowance and are left out.
+    /// Core-seconds of the stage run to its limits.
     pub fn core_seconds(&self) -> f64 {
-        core_seconds(self.transients, self.loads)
+        core_seconds(self.limit(), self.load_limit())
     }
 
-    /// The stage's transient limit.
+    /// The stage's transient limit, reruns included.
     pub fn limit(&self) -> usize {
         self.transients + self.reruns
+    }
+
+    /// The stage's load limit, rerun loads included.
+    pub fn load_limit(&self) -> usize {
+        self.loads + self.rerun_loads
     }
 }
 
@@ -96,22 +104,45 @@ pub fn pin_transients(cell: &Cell, pins: usize) -> usize {
     pins * quiet_candidates(cell).len()
 }
 
-/// Rerun allowance of a stage whose delay points may each run RERUNS more times.
+/// Rerun allowance of a stage with `points` delay points: a tenth of them,
+/// and at least RERUNS so that one point can use all of its reruns.
 pub fn reruns(points: usize) -> usize {
-    points * RERUNS
+    if points == 0 { 0 } else { points.div_ceil(10).max(RERUNS) }
 }
 
-/// Model loads of a stage that runs the decks of `cells` on `workers`.
-///
-/// `Workers::assign` hands each worker one deck of its group, so the least is
-/// one load for each busy worker in each group. `Workers::run` then lets a
-/// worker whose deck has run dry load another deck of the same batch. This
-/// plans the larger bound, in which every busy worker loads every deck once.
-/// The checks take no groups and share one pool over all their cells, which
-/// gives the same bound. A worker that comes back to a deck in a later batch
-/// loads it again, and that is not counted.
-pub fn loads(cells: usize, workers: usize, transients: usize) -> usize {
-    cells * workers.min(transients)
+// Within a batch a worker leaves a deck only when it has no waiting jobs, so a
+// deck that no worker holds is loaded once at most, and a worker moves at most
+// once onto a deck that another worker holds. A batch on a shared pool therefore
+// loads at most once for each of its decks and once for each busy worker.
+// Characterise assigns each group's decks to the workers, which then keep to
+// them, so it loads once for each worker in each group and never in a batch.
+
+/// Loads of one batch of `transients` on `decks` decks and `workers` workers
+/// that share them.
+pub fn loads(decks: usize, workers: usize, transients: usize) -> usize {
+    decks.min(transients) + workers.min(transients)
+}
+
+/// Loads of the characterise stage: one for each worker given a deck by
+/// `Workers::assign` in each group.
+pub fn characterise_loads(counts: &[CellCounts], workers: usize) -> usize {
+    groups(counts.len(), workers)
+        .into_iter()
+        .map(|range| workers.min(counts[range].iter().map(CellCounts::characterise).sum()))
+        .sum()
+}
+
+/// A check that runs one batch of `transients` over `decks` decks on a shared
+/// pool, and, with `reruns`, up to RERUNS rerun batches within its allowance.
+pub fn check_stage(stage: &'static str, transients: usize, decks: usize, workers: usize, reruns: bool) -> StagePlan {
+    let allowed = if reruns { self::reruns(transients) } else { 0 };
+    StagePlan {
+        stage,
+        transients,
+        reruns: allowed,
+        loads: loads(decks, workers, transients),
+        rerun_loads: RERUNS * loads(decks, workers, allowed),
+    }
 }
 
 /// Counts of one cell from its grid plan, made as if every delay arc confirms.
@@ -139,18 +170,20 @@ pub fn characterise_stage(counts: &[CellCounts], workers: usize) -> StagePlan {
         stage: "characterise",
         transients,
         reruns: reruns(counts.iter().map(|cell| cell.delay).sum()),
-        loads: loads(counts.len(), workers, transients),
+        loads: characterise_loads(counts, workers),
+        rerun_loads: 0,
     }
 }
 
-/// The stages that simulate, for the cells given: characterise, then the two checks.
+/// The stages that simulate, for the cells given: characterise, then the two
+/// checks, each of which runs one batch over all its cells on a fresh pool.
 pub fn stages(counts: &[CellCounts], workers: usize) -> Vec<StagePlan> {
     let unseen = counts.iter().map(|cell| cell.unseen).sum();
     let capacitance = counts.iter().map(|cell| cell.capacitance_check).sum();
     vec![
         characterise_stage(counts, workers),
-        StagePlan { stage: "unseen check", transients: unseen, reruns: reruns(unseen), loads: loads(counts.len(), workers, unseen) },
-        StagePlan { stage: "capacitance check", transients: capacitance, reruns: 0, loads: loads(counts.len(), workers, capacitance) },
+        check_stage("unseen check", unseen, counts.len(), workers, true),
+        check_stage("capacitance check", capacitance, counts.len(), workers, false),
     ]
 }
 
@@ -206,15 +239,26 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
         "plan: corner {} on {} workers, {} s a transient, {} s a model load",
         corner.name, workers, SECONDS_PER_TRANSIENT, SECONDS_PER_LOAD
     );
-    println!("{:<24} {:>10} {:>14} {:>11} {:>12}", "stage", "transients", "reruns allowed", "model loads", "core-seconds");
+    println!(
+        "{:<24} {:>10} {:>14} {:>11} {:>11} {:>12}",
+        "stage", "transients", "reruns allowed", "model loads", "rerun loads", "core-seconds"
+    );
     for stage in &stages {
-        println!("{:<24} {:>10} {:>14} {:>11} {:>12.0}", stage.stage, stage.transients, stage.reruns, stage.loads, stage.core_seconds());
+        println!(
+            "{:<24} {:>10} {:>14} {:>11} {:>11} {:>12.0}",
+            stage.stage,
+            stage.transients,
+            stage.reruns,
+            stage.loads,
+            stage.rerun_loads,
+            stage.core_seconds()
+        );
     }
     for (name, seconds) in ALLOWANCES {
-        println!("{:<24} {:>10} {:>14} {:>11} {:>12.0}", name, "-", "-", "-", seconds);
+        println!("{:<24} {:>10} {:>14} {:>11} {:>11} {:>12.0}", name, "-", "-", "-", "-", seconds);
     }
     let total = total(&stages);
-    println!("{:<24} {:>10} {:>14} {:>11} {:>12.0}", "total", "", "", "", total);
+    println!("{:<24} {:>10} {:>14} {:>11} {:>11} {:>12.0}", "total", "", "", "", "", total);
     judge(total)?;
     println!("plan: {:.0} core-seconds of {:.0}", total, BUDGET);
     Ok(())
@@ -342,30 +386,77 @@ mod tests {
         println!("budget: two made-up cells on 2 workers");
         let counts = count_cell(&small_cell(), &small_plan());
         let stages = stages(&[counts.clone(), counts], 2);
-        assert_eq!(stages[0], StagePlan { stage: "characterise", transients: 78, reruns: 168, loads: 4 });
-        assert_eq!(stages[1], StagePlan { stage: "unseen check", transients: 26, reruns: 78, loads: 4 });
-        assert_eq!(stages[2], StagePlan { stage: "capacitance check", transients: 16, reruns: 0, loads: 4 });
-        assert!((stages[0].core_seconds() - (78.0 * 0.45 + 4.0 * 6.8)).abs() < 1e-9);
+
+        // One group: a deck for each worker, and no load after that
+        assert_eq!(stages[0], StagePlan { stage: "characterise", transients: 78, reruns: 6, loads: 2, rerun_loads: 0 });
+        assert_eq!((stages[0].limit(), stages[0].load_limit()), (84, 2));
+        assert!((stages[0].core_seconds() - (84.0 * 0.45 + 2.0 * 6.8)).abs() < 1e-9);
+
+        // The checks: 2 decks and 2 workers in the batch and in each of 3 rerun batches
+        assert_eq!(stages[1], StagePlan { stage: "unseen check", transients: 26, reruns: 3, loads: 4, rerun_loads: 12 });
+        assert_eq!(stages[2], StagePlan { stage: "capacitance check", transients: 16, reruns: 0, loads: 4, rerun_loads: 0 });
+        assert_eq!(stages[2].load_limit(), 4);
         for stage in &stages {
             println!("budget: {:?}, {:.2} core-seconds", stage, stage.core_seconds());
         }
     }
 
+    fn made_up(cell: &str, confirmations: usize, cases: usize, capacitance: usize) -> CellCounts {
+        CellCounts {
+            cell: cell.into(),
+            confirmations,
+            delay: 49 * cases,
+            capacitance,
+            ..CellCounts::default()
+        }
+    }
+
     #[test]
-    fn loads_are_every_busy_worker_on_every_deck() {
-        println!("budget: six cells on 2 and 8 workers, and a stage with fewer jobs than workers or none");
-        assert_eq!(loads(6, 2, 1000), 12);
-        assert_eq!(loads(6, 8, 1000), 48);
-        assert_eq!(loads(2, 8, 3), 6);
+    fn loads_of_one_batch_are_its_decks_and_busy_workers() {
+        println!("budget: one batch over six decks on 2 and 8 workers, fewer jobs than workers, and none");
+        assert_eq!(loads(6, 2, 1000), 8);
+        assert_eq!(loads(6, 8, 1000), 14);
+        assert_eq!(loads(2, 8, 3), 5);
         assert_eq!(loads(2, 8, 0), 0);
+    }
+
+    #[test]
+    fn characterise_loads_follow_the_groups() {
+        println!("budget: two cells of 7 by 7 grids in one group and in two");
+        let cells = [made_up("first", 2, 2, 8), made_up("second", 4, 4, 0)];
+
+        // One group on 2 and on 8 workers, two groups on 1 worker
+        assert_eq!(characterise_loads(&cells, 2), 2);
+        assert_eq!(characterise_loads(&cells, 8), 8);
+        assert_eq!(characterise_loads(&cells, 1), 2);
+        assert_eq!(characterise_loads(&[], 2), 0);
+
+        println!("budget: a group with fewer jobs than workers loads only the busy ones");
+        assert_eq!(characterise_loads(&[made_up("tiny", 1, 0, 2)], 8), 3);
+    }
+
+    #[test]
+    fn reruns_are_a_tenth_of_the_points_and_at_least_three() {
+        println!("budget: rerun allowances of 0, 1, 30, 31 and 1470 points");
+        assert_eq!(reruns(0), 0);
+        assert_eq!(reruns(1), RERUNS);
+        assert_eq!(reruns(30), 3);
+        assert_eq!(reruns(31), 4);
+        assert_eq!(reruns(1470), 147);
+
+        println!("budget: a check of 1080 points on 6 decks and 2 workers may load 8 in each of 3 rerun batches");
+        let unseen = check_stage("unseen check", 1080, 6, 2, true);
+        assert_eq!((unseen.reruns, unseen.loads, unseen.rerun_loads), (108, 8, 24));
+        let capacitance = check_stage("capacitance check", 195, 6, 2, false);
+        assert_eq!((capacitance.reruns, capacitance.rerun_loads), (0, 0));
     }
 
     #[test]
     fn a_plan_just_under_the_budget_passes_and_just_over_fails() {
         let fixed: f64 = ALLOWANCES.iter().map(|(_, seconds)| seconds).sum();
         let room = ((BUDGET - fixed) / SECONDS_PER_TRANSIENT).floor() as usize;
-        let under = [StagePlan { stage: "characterise", transients: room, reruns: 0, loads: 0 }];
-        let over = [StagePlan { stage: "characterise", transients: room + 1, reruns: 0, loads: 0 }];
+        let under = [StagePlan { stage: "characterise", transients: room, reruns: 0, loads: 0, rerun_loads: 0 }];
+        let over = [StagePlan { stage: "characterise", transients: room + 1, reruns: 0, loads: 0, rerun_loads: 0 }];
         println!("budget: {:.2} and {:.2} core-seconds against {}", total(&under), total(&over), BUDGET);
         assert!(total(&under) > BUDGET - SECONDS_PER_TRANSIENT);
         assert!(judge(total(&under)).is_ok());
@@ -376,10 +467,11 @@ mod tests {
     }
 
     #[test]
-    fn reruns_stay_out_of_the_core_seconds() {
-        println!("budget: a stage of 100 transients and 300 reruns costs 45 core-seconds");
-        let stage = StagePlan { stage: "unseen check", transients: 100, reruns: reruns(100), loads: 0 };
-        assert_eq!(stage.limit(), 400);
-        assert!((stage.core_seconds() - 45.0).abs() < 1e-9);
+    fn reruns_and_their_loads_count_in_the_core_seconds() {
+        println!("budget: 100 transients with 10 reruns and 5 loads with 20 rerun loads");
+        let stage = StagePlan { stage: "unseen check", transients: 100, reruns: reruns(100), loads: 5, rerun_loads: 20 };
+        assert_eq!(stage.limit(), 110);
+        assert_eq!(stage.load_limit(), 25);
+        assert!((stage.core_seconds() - (110.0 * 0.45 + 25.0 * 6.8)).abs() < 1e-9);
     }
 }

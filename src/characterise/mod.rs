@@ -44,13 +44,43 @@ pub struct Stage {
     pub failed: usize,
     pub analysis_seconds: f64,
     pub workers: usize,
-    /// transients this stage may run, from its plan; nothing runs before it is set
+    /// transients this stage may run, reruns included, from its plan; nothing runs before it is set
     pub limit: usize,
+    /// stage named in limit messages
+    pub name: String,
+    /// reruns this stage may run within `limit`
+    pub rerun_limit: Option<usize>,
+    pub reruns: usize,
+    /// model loads this stage may take, rerun loads included
+    pub load_limit: Option<usize>,
     /// transients run on each deck
     pub by_deck: std::collections::BTreeMap<PathBuf, usize>,
 }
 
 impl Stage {
+    /// Hold the stage to the limits of its plan.
+    pub fn hold(&mut self, plan: &budget::StagePlan) {
+        self.name = plan.stage.to_string();
+        self.limit = plan.limit();
+        self.rerun_limit = Some(plan.reruns);
+        self.load_limit = Some(plan.load_limit());
+    }
+
+    /// Count reruns against the stage's allowance before they run.
+    pub fn allow_reruns(&mut self, count: usize, label: &str) -> Result<(), String> {
+        let Some(limit) = self.rerun_limit else {
+            return Err(format!("{}: the {} stage has no rerun allowance", label, self.name));
+        };
+        if self.reruns + count > limit {
+            return Err(format!(
+                "{}: {} more reruns would pass the {} stage's allowance of {} ({} run)",
+                label, count, self.name, limit, self.reruns
+            ));
+        }
+        self.reruns += count;
+        Ok(())
+    }
+
     /// The stage's workers, started with the first batch.
     pub fn workers(&mut self) -> Result<&pool::Workers, String> {
         if self.pool.is_none() {
@@ -86,11 +116,29 @@ pub fn simulate(jobs: Vec<Job>, label: &str, stage: &mut Stage) -> Result<Vec<Jo
             stage.transients
         ));
     }
+
+    let Some(load_limit) = stage.load_limit else {
+        return Err(format!("{}: the stage has no plan, so it has no load limit", label));
+    };
+
     for job in &jobs {
         *stage.by_deck.entry(job.deck.clone()).or_default() += 1;
     }
     let (results, _) = stage.workers()?.run(jobs, label)?;
+    let before = stage.loads;
     stage.add(&results);
+
+    // Check the loads once the batch has run, as a worker reports a load with its result
+    if stage.loads > load_limit {
+        return Err(format!(
+            "{}: the {} stage has taken {} model loads, past its limit of {} ({} in this batch)",
+            label,
+            stage.name,
+            stage.loads,
+            load_limit,
+            stage.loads - before
+        ));
+    }
     Ok(results)
 }
 
@@ -146,15 +194,16 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
     }
     let weights: Vec<usize> = counts.iter().map(|cell_counts| cell_counts.delay + cell_counts.capacitance).collect();
     let plan = budget::characterise_stage(&counts, workers);
-    stage.limit = plan.limit();
+    stage.hold(&plan);
     println!(
-        "characterise: planned {} transients and {} model loads ({:.0} core-seconds) on {} workers, limit {} with {} reruns allowed",
+        "characterise: planned {} transients and {} model loads ({:.0} core-seconds with reruns) on {} workers, limits {} transients with {} reruns and {} model loads",
         plan.transients,
         plan.loads,
         plan.core_seconds(),
         workers,
-        stage.limit,
-        plan.reruns
+        plan.limit(),
+        plan.reruns,
+        plan.load_limit()
     );
 
     // Take the cells in groups no larger than the pool, so that each worker
@@ -211,15 +260,16 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
         started.elapsed().as_secs_f64(),
         stage.workers
     );
+    println!(
+        "characterise: {} reruns of {} allowed, {} model loads against a limit of {}",
+        stage.reruns,
+        plan.reruns,
+        stage.loads,
+        plan.load_limit()
+    );
     for (cell, cell_counts) in cells.iter().zip(&counts) {
         let used = stage.by_deck.get(&deck_path(corner.name, &cell.name)).copied().unwrap_or(0);
-        println!(
-            "characterise: {} ran {} transients against its plan of {} ({} reruns allowed)",
-            cell.name,
-            used,
-            cell_counts.characterise(),
-            budget::reruns(cell_counts.delay)
-        );
+        println!("characterise: {} ran {} transients against its plan of {}", cell.name, used, cell_counts.characterise());
     }
     if !failures.is_empty() {
         for failure in &failures {
@@ -534,6 +584,7 @@ fn tables(benches: &[Bench], plans: &[grid::CellPlan], stage: &mut Stage, failur
 pub fn run_points(benches: &[Bench], points: Vec<(usize, Point)>, label: &str, stage: &mut Stage) -> Result<Vec<PointOutcome>, String> {
     let mut outcomes: Vec<Option<PointOutcome>> = vec![None; points.len()];
     let mut pending: Vec<(usize, usize, Point)> = points.into_iter().enumerate().map(|(slot, (bench, point))| (slot, bench, point)).collect();
+    let mut first = true;
     while !pending.is_empty() {
         let mut jobs = Vec::new();
         for (index, (_, bench_index, point)) in pending.iter().enumerate() {
@@ -541,6 +592,10 @@ pub fn run_points(benches: &[Bench], points: Vec<(usize, Point)>, label: &str, s
             let arc = &bench.cell.arcs[point.arc];
             jobs.push(bench.delay_job(index as u64, arc, &arc.cases[point.case], point.slew, point.load, point.stop)?);
         }
+        if !first {
+            stage.allow_reruns(jobs.len(), label)?;
+        }
+        first = false;
         let results = simulate(jobs, label, stage)?;
         let mut again = Vec::new();
         for ((slot, bench_index, point), result) in pending.into_iter().zip(results) {
@@ -600,12 +655,16 @@ mod tests {
         println!("stage: three jobs pass a limit of three and fail a limit of two; no plan fails");
         let folder = std::env::temp_dir().join(format!("uxar-limit-{}", std::process::id()));
         let dead = pool::Pool { program: PathBuf::from("/bin/true"), workers: 1, folder, job_timeout: pool::JOB_TIMEOUT };
-        let mut stage = Stage { limit: 3, pool: Some(pool::Workers::start(dead).unwrap()), ..Stage::default() };
+        let mut stage = Stage { limit: 3, load_limit: Some(1), pool: Some(pool::Workers::start(dead).unwrap()), ..Stage::default() };
         assert_eq!(simulate(dummy_jobs(3), "at the limit", &mut stage).unwrap().len(), 3);
-        let mut stage = Stage { limit: 2, ..Stage::default() };
+        let mut stage = Stage { limit: 2, load_limit: Some(1), ..Stage::default() };
         assert!(simulate(dummy_jobs(3), "past the limit", &mut stage).unwrap_err().contains("planned limit of 2"));
         let mut stage = Stage::default();
         assert!(simulate(dummy_jobs(1), "no plan", &mut stage).unwrap_err().contains("no plan"));
+
+        println!("stage: a transient limit with no load limit fails as well");
+        let mut stage = Stage { limit: 3, ..Stage::default() };
+        assert!(simulate(dummy_jobs(1), "no load limit", &mut stage).unwrap_err().contains("no load limit"));
     }
 
     #[test]

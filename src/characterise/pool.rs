@@ -86,6 +86,8 @@ pub fn run_with(pool: &Pool, jobs: Vec<Job>, label: &str) -> Result<(Vec<JobResu
 pub struct Workers {
     pool: Pool,
     slots: Vec<Mutex<Slot>>,
+    /// set by `assign`: workers keep to their decks and move only onto a deck that no worker holds
+    keep: std::sync::atomic::AtomicBool,
 }
 
 impl Workers {
@@ -94,7 +96,7 @@ impl Workers {
             return Err("the pool has no workers".into());
         }
         let slots = (0..pool.workers).map(|index| Mutex::new(Slot { pool: pool.clone(), index, worker: None, deck: None })).collect();
-        Ok(Workers { pool, slots })
+        Ok(Workers { pool, slots, keep: std::sync::atomic::AtomicBool::new(false) })
     }
 
     pub fn from_env() -> Result<Workers, String> {
@@ -107,11 +109,15 @@ impl Workers {
 
     /// Give each deck a share of the workers in proportion to its planned jobs,
     /// at least one each while workers last. A worker loads its deck with its first job.
+    /// From then on no worker moves onto a deck that another holds, because a
+    /// worker that balanced onto another deck at the end of one batch would
+    /// leave its own deck unheld for the next, and reload it.
     pub fn assign(&self, planned: &[(PathBuf, usize)]) {
         let total: usize = planned.iter().map(|(_, jobs)| jobs).sum();
         if total == 0 {
             return;
         }
+        self.keep.store(true, std::sync::atomic::Ordering::Relaxed);
         let slots = self.slots.len();
         let mut shares: Vec<usize> = planned.iter().map(|(_, jobs)| (jobs * slots / total).max(1)).collect();
         while shares.iter().sum::<usize>() > slots {
@@ -151,8 +157,23 @@ impl Workers {
         let mut attached: HashMap<PathBuf, usize> = HashMap::new();
         // Serve a batch smaller than the pool from the workers that hold its decks
         let held = |index: usize| self.slots[index].lock().unwrap_or_else(|poisoned| poisoned.into_inner()).deck.clone();
-        let mut chosen: Vec<usize> = (0..self.slots.len()).collect();
-        chosen.sort_by_key(|&index| !held(index).is_some_and(|deck| jobs.iter().any(|job| job.deck == deck)));
+        let holds: Vec<Option<PathBuf>> = (0..self.slots.len()).map(held).collect();
+
+        // Take one holder of each deck first, then the other holders, then the rest
+        let mut decks: Vec<&PathBuf> = jobs.iter().map(|job| &job.deck).collect();
+        decks.sort();
+        decks.dedup();
+        let mut chosen: Vec<usize> = Vec::new();
+        for deck in &decks {
+            if let Some(index) = (0..holds.len()).find(|&index| holds[index].as_ref() == Some(*deck) && !chosen.contains(&index)) {
+                chosen.push(index);
+            }
+        }
+        let holders = (0..holds.len()).filter(|index| !chosen.contains(index) && holds[*index].as_ref().is_some_and(|deck| decks.contains(&deck)));
+        let holders: Vec<usize> = holders.collect();
+        chosen.extend(holders);
+        let rest: Vec<usize> = (0..holds.len()).filter(|index| !chosen.contains(index)).collect();
+        chosen.extend(rest);
         chosen.truncate(jobs.len());
         let busy = chosen.len();
         for slot in chosen.iter().map(|&index| &self.slots[index]) {
@@ -172,8 +193,9 @@ impl Workers {
                 scope.spawn(move || {
                     let mut slot = slot.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
                     let mut counted = slot.deck.clone();
+                    let mut balanced = self.keep.load(std::sync::atomic::Ordering::Relaxed);
                     loop {
-                        let next = queue.lock().unwrap_or_else(|poisoned| poisoned.into_inner()).take(jobs, slot.deck.as_ref(), &mut counted);
+                        let next = queue.lock().unwrap_or_else(|poisoned| poisoned.into_inner()).take(jobs, slot.deck.as_ref(), &mut counted, &mut balanced);
                         let position = match next {
                             Take::Job(position) => position,
                             Take::Wait => {
@@ -247,7 +269,11 @@ impl Queue {
     /// has no worker or enough jobs to pay for a load.
     /// `counted` is the deck this worker is counted on, brought up to date with
     /// `deck` first, because a worker that failed a load holds nothing.
-    fn take(&mut self, jobs: &[Job], deck: Option<&PathBuf>, counted: &mut Option<PathBuf>) -> Take {
+    /// `balanced` is set once the worker has moved onto a deck that another
+    /// worker holds, and it makes no second such move in the batch, which keeps
+    /// the loads of a batch within the bound that the CI plan counts. It starts
+    /// set for workers that keep to assigned decks.
+    fn take(&mut self, jobs: &[Job], deck: Option<&PathBuf>, counted: &mut Option<PathBuf>, balanced: &mut bool) -> Take {
         if counted.as_ref() != deck {
             self.detach(counted.take());
             if let Some(deck) = deck {
@@ -277,8 +303,11 @@ impl Queue {
         else {
             return Take::Done;
         };
-        if workers > 0 && per_worker < LOAD_JOBS {
+        if workers > 0 && (*balanced || per_worker < LOAD_JOBS) {
             return Take::Wait;
+        }
+        if workers > 0 {
+            *balanced = true;
         }
         let other = other.clone();
         self.detach(counted.take());
@@ -490,7 +519,7 @@ mod tests {
         println!("pool: a worker holding b.sp takes the b.sp job behind an a.sp job");
         let jobs = vec![job("a.sp"), job("b.sp")];
         let mut waiting = queue(&jobs, &[("a.sp", 1), ("b.sp", 1)]);
-        assert!(matches!(waiting.take(&jobs, Some(&PathBuf::from("b.sp")), &mut Some(PathBuf::from("b.sp"))), Take::Job(1)));
+        assert!(matches!(waiting.take(&jobs, Some(&PathBuf::from("b.sp")), &mut Some(PathBuf::from("b.sp")), &mut false), Take::Job(1)));
     }
 
     #[test]
@@ -498,13 +527,40 @@ mod tests {
         println!("pool: 39 jobs on a deck held by one worker wait, 40 are taken, a deck nobody holds is taken at once");
         let few: Vec<Job> = (0..2 * LOAD_JOBS - 1).map(|_| job("a.sp")).collect();
         let mut waiting = queue(&few, &[("a.sp", 1)]);
-        assert!(matches!(waiting.take(&few, Some(&PathBuf::from("b.sp")), &mut Some(PathBuf::from("b.sp"))), Take::Wait));
+        assert!(matches!(waiting.take(&few, Some(&PathBuf::from("b.sp")), &mut Some(PathBuf::from("b.sp")), &mut false), Take::Wait));
         let many: Vec<Job> = (0..2 * LOAD_JOBS).map(|_| job("a.sp")).collect();
         let mut waiting = queue(&many, &[("a.sp", 1)]);
-        assert!(matches!(waiting.take(&many, Some(&PathBuf::from("b.sp")), &mut Some(PathBuf::from("b.sp"))), Take::Job(0)));
+        assert!(matches!(waiting.take(&many, Some(&PathBuf::from("b.sp")), &mut Some(PathBuf::from("b.sp")), &mut false), Take::Job(0)));
         assert_eq!(waiting.attached[&PathBuf::from("a.sp")], 2);
         let mut unheld = queue(&few, &[]);
-        assert!(matches!(unheld.take(&few, None, &mut None), Take::Job(0)));
+        assert!(matches!(unheld.take(&few, None, &mut None, &mut false), Take::Job(0)));
+    }
+
+    #[test]
+    fn a_worker_balances_once_in_a_batch() {
+        println!("pool: a worker takes the deck nobody holds, moves once onto a held deck, then waits rather than move again");
+        let mut jobs: Vec<Job> = (0..4 * LOAD_JOBS).map(|_| job("a.sp")).collect();
+        jobs.extend((0..4 * LOAD_JOBS).map(|_| job("b.sp")));
+        jobs.push(job("e.sp"));
+        let mut waiting = queue(&jobs, &[("a.sp", 1), ("b.sp", 1)]);
+        let mut balanced = false;
+        let mut counted = Some(PathBuf::from("c.sp"));
+        let taken = waiting.take(&jobs, Some(&PathBuf::from("c.sp")), &mut counted, &mut balanced);
+        assert!(matches!(taken, Take::Job(position) if position == 8 * LOAD_JOBS));
+        assert!(!balanced);
+
+        // Move onto a held deck, and empty it as the pool would
+        let Take::Job(position) = waiting.take(&jobs, Some(&PathBuf::from("e.sp")), &mut counted, &mut balanced) else {
+            panic!("the worker did not balance");
+        };
+        assert!(balanced);
+        let joined = jobs[position].deck.clone();
+        assert_eq!(waiting.attached[&joined], 2);
+        waiting.waiting.retain(|&other| jobs[other].deck != joined);
+
+        // The other deck still has 80 jobs for one worker, but the worker has balanced
+        assert!(matches!(waiting.take(&jobs, Some(&joined), &mut counted, &mut balanced), Take::Wait));
+        assert_eq!(waiting.waiting.len(), 4 * LOAD_JOBS);
     }
 
     #[test]
@@ -513,7 +569,7 @@ mod tests {
         let jobs = vec![job("a.sp"), job("a.sp")];
         let mut waiting = queue(&jobs, &[("a.sp", 1)]);
         let mut counted = Some(PathBuf::from("a.sp"));
-        assert!(matches!(waiting.take(&jobs, None, &mut counted), Take::Job(0)));
+        assert!(matches!(waiting.take(&jobs, None, &mut counted, &mut false), Take::Job(0)));
         assert_eq!(waiting.attached[&PathBuf::from("a.sp")], 1);
     }
 
@@ -523,13 +579,13 @@ mod tests {
         let mut jobs: Vec<Job> = (0..3).map(|_| job("a.sp")).collect();
         jobs.extend((0..5).map(|_| job("b.sp")));
         let mut waiting = queue(&jobs, &[]);
-        assert!(matches!(waiting.take(&jobs, None, &mut None), Take::Job(3)));
+        assert!(matches!(waiting.take(&jobs, None, &mut None, &mut false), Take::Job(3)));
         let mut jobs: Vec<Job> = (0..5).map(|_| job("a.sp")).collect();
         jobs.extend((0..3).map(|_| job("b.sp")));
         let mut waiting = queue(&jobs, &[]);
-        assert!(matches!(waiting.take(&jobs, None, &mut None), Take::Job(0)));
+        assert!(matches!(waiting.take(&jobs, None, &mut None, &mut false), Take::Job(0)));
         let mut empty = queue(&[], &[]);
-        assert!(matches!(empty.take(&[], None, &mut None), Take::Done));
+        assert!(matches!(empty.take(&[], None, &mut None, &mut false), Take::Done));
     }
 
     fn held(workers: &Workers) -> Vec<Option<PathBuf>> {

@@ -141,14 +141,15 @@ pub fn run(corner: &Corner) -> Result<Vec<PinVerdict>, String> {
     if jobs.len() != planned {
         return Err(format!("capacitance: {} jobs against a plan of {} transients", jobs.len(), planned));
     }
-    let mut stage = Stage { limit: planned, ..Stage::default() };
+    let mut stage = Stage::default();
     let workers = stage.workers()?.count();
-    let loads = budget::loads(cells.len(), workers, planned);
+    let plan = budget::check_stage("capacitance check", planned, cells.len(), workers, false);
+    stage.hold(&plan);
     println!(
         "capacitance: planned {} transients and {} model loads ({:.0} core-seconds) on {} pins and {} workers",
-        planned,
-        loads,
-        budget::core_seconds(planned, loads),
+        plan.transients,
+        plan.loads,
+        plan.core_seconds(),
         written.len(),
         workers
     );

@@ -217,15 +217,17 @@ pub fn run(corner: &Corner) -> Result<Verdict, String> {
         return Err(format!("unseen: {} points against a CI plan of {} transients", points.len(), planned));
     }
     let workers = stage.workers()?.count();
-    let loads = budget::loads(cells.len(), workers, points.len());
-    stage.limit = points.len() + budget::reruns(points.len());
+    let plan = budget::check_stage("unseen check", points.len(), cells.len(), workers, true);
+    stage.hold(&plan);
     println!(
-        "unseen: planned {} transients and {} model loads ({:.0} core-seconds) on {} workers, limit {} with reruns",
-        points.len(),
-        loads,
-        budget::core_seconds(points.len(), loads),
+        "unseen: planned {} transients and {} model loads ({:.0} core-seconds with reruns) on {} workers, limits {} transients with {} reruns and {} model loads",
+        plan.transients,
+        plan.loads,
+        plan.core_seconds(),
         workers,
-        stage.limit
+        plan.limit(),
+        plan.reruns,
+        plan.load_limit()
     );
     let outcomes = run_points(&benches, points, "unseen", &mut stage)?;
 

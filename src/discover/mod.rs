@@ -53,8 +53,11 @@ pub fn command(cell: &str, netlist: Option<&Path>, out: &Path, confirm: bool) ->
         let corner = kit::corner("tt")?;
         let mut cells = vec![discovery.cell.clone()];
         let count = crate::characterise::confirmation_count(&discovery.cell);
-        println!("\nconfirm: planned {} transients", count);
-        let mut stage = crate::characterise::Stage { limit: count, ..Default::default() };
+        let mut stage = crate::characterise::Stage::default();
+        let workers = stage.workers()?.count();
+        let plan = crate::characterise::budget::check_stage("confirm", count, 1, workers, false);
+        println!("\nconfirm: planned {} transients and {} model loads", plan.transients, plan.loads);
+        stage.hold(&plan);
         let grids = crate::characterise::grid::Grids::load(corner)?;
         crate::characterise::confirm(&mut cells, corner, &grids, &mut stage)?;
         discovery.cell = cells.remove(0);

@@ -32,7 +32,7 @@ The cells are then taken in groups no larger than the pool, and each group runs 
 2. Pin capacitance of every input.
 3. Delay and transition tables, one load column at a time over the group, so that each point's stop time comes from its neighbour at the next smaller load.
 
-The workers of a group are shared among its cells in proportion to their planned transients. A worker keeps to its cell's deck, and it loads another only when the jobs waiting there would take longer than a load. A batch smaller than the pool goes to the workers that hold its decks.
+The workers of a group are shared among its cells in proportion to their planned transients, and each keeps to its cell's deck for the whole group. A batch smaller than the pool goes to the workers that hold its decks, one for each deck first.
 
 ## Grids and tables
 
@@ -70,11 +70,23 @@ The plan counts the transients of each stage with the same functions that the st
 
 | Stage | Planned transients | Rerun allowance |
 |---|---|---|
-| characterise | one confirmation for each case of each delay arc, cases × slews × loads for the tables, inputs × quiet candidate states for pin capacitance | 3 for each table point |
-| unseen check | cases × (slews − 1) × (loads − 1) for each delay arc | 3 for each point |
+| characterise | one confirmation for each case of each delay arc, cases × slews × loads for the tables, inputs × quiet candidate states for pin capacitance | a tenth of the table points, at least 3 |
+| unseen check | cases × (slews − 1) × (loads − 1) for each delay arc | a tenth of the points, at least 3 |
 | capacitance check | inputs × quiet candidate states | none |
 
-A transient is counted at 0.45 core-seconds and a model load at 6.8. Reruns are an allowance rather than planned work, so they are printed in a column of their own and left out of the total. Model loads are planned at the larger bound of the pool, in which every busy worker loads every deck of its group once. That gives cells × workers loads for each stage, against one load for each worker in each group at the least, so the plan grows with the worker count.
+A point still reruns at most 3 times, and the allowance is shared by every point of the stage. The allowance is at least 3, so that a single point can use all of its reruns.
+
+Model loads are bounded by how the pool hands out decks. Characterise gives each worker one deck of its group (`Workers::assign`), and from then on a worker only serves its own deck or one that no worker holds. Every deck of a group is held, so the stage loads once for each busy worker in each group and never again, reruns included. A worker that moved to help with another deck at the end of one batch would leave its own deck unheld and reload it in the next, which is why characterise does not balance. The checks run one batch over all their cells on a fresh pool and do balance. Within a batch a worker leaves a deck only when the deck has no waiting jobs, and it moves at most once onto a deck that another worker holds, so a batch takes at most one load for each of its decks and one for each busy worker.
+
+| Stage | Model loads | Rerun loads |
+|---|---|---|
+| characterise | busy workers in each group | none |
+| unseen check | cells plus busy workers | 3 rerun batches, each bounded like the first |
+| capacitance check | cells plus busy workers | none |
+
+A transient is counted at 0.45 core-seconds and a model load at 6.8, and the total counts every stage run to its limits, reruns and rerun loads included.
+
+Each stage holds two limits by count. The transient limit is the planned transients plus the rerun allowance, and the load limit is the planned model loads plus the rerun loads. A batch that would pass the transient limit, or a rerun batch that would pass the rerun allowance, is refused before it runs. The loads are checked after each batch, because a worker reports a load with its result, and a stage past its load limit fails with its name and the counts. A stage with no plan runs nothing.
 
 The steps that uxar does not plan by count stand in the total as fixed allowances. They were measured with the six cells and rounded up.
 
@@ -84,7 +96,7 @@ The steps that uxar does not plan by count stand in the total as fixed allowance
 | `cargo test --release --lib --tests` | 150 |
 | extraction and discovery, once for the plan and once for the library | 30 |
 | library writes and the pending list | 5 |
-| tests of `make checks` | 620 |
+| tests of `make checks` | 350 |
 | Yosys mapping | 5 |
 | sign-off with its faults (54 measured with the nokit fault, doubled for the faults to come) | 110 |
 
@@ -100,4 +112,4 @@ Constraints and power are not characterised yet. These rules come from measured 
 
 ## Summary line
 
-The stage ends with one line for each cell that gives the transients it ran against its plan, and one line that gives the model loads, the transients, the summed ngspice analysis seconds, the wall seconds and the workers.
+The stage ends with a line that gives the model loads, the transients, the summed ngspice analysis seconds, the wall seconds and the workers, a line that gives the reruns and model loads against their limits, and one line for each cell that gives the transients it ran against its plan.
