@@ -40,7 +40,7 @@ Findings of the first review
      - dfrtp_1 CLK to Q at 10 ps and 174.9 fF: load energy subtracted on the
        rise only gives internal energies up to 300% off, with the sign flipped.
      - high
-     - Subtract ½·VDD·|∫i_load| on every output edge.
+     - Subtract ``½·VDD·|∫i_load|`` on every output edge.
      - Not built yet: the energy split (``todo:energy``) and the load check
        with its planted fault (``todo:fault:drop_load_energy``).
    * - R3
