@@ -88,6 +88,20 @@ impl StagePlan {
     pub fn load_limit(&self) -> usize {
         self.loads + self.rerun_loads
     }
+
+    /// The plan and its limits as a stage prints them before simulating.
+    pub fn summary(&self, workers: usize) -> String {
+        format!(
+            "planned {} transients and {} model loads ({:.0} core-seconds with reruns) on {} workers, limits {} transients with {} reruns and {} model loads",
+            self.transients,
+            self.loads,
+            self.core_seconds(),
+            workers,
+            self.limit(),
+            self.reruns,
+            self.load_limit()
+        )
+    }
 }
 
 pub fn core_seconds(transients: usize, loads: usize) -> f64 {

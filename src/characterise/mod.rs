@@ -195,16 +195,7 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
     let weights: Vec<usize> = counts.iter().map(|cell_counts| cell_counts.delay + cell_counts.capacitance).collect();
     let plan = budget::characterise_stage(&counts, workers);
     stage.hold(&plan);
-    println!(
-        "characterise: planned {} transients and {} model loads ({:.0} core-seconds with reruns) on {} workers, limits {} transients with {} reruns and {} model loads",
-        plan.transients,
-        plan.loads,
-        plan.core_seconds(),
-        workers,
-        plan.limit(),
-        plan.reruns,
-        plan.load_limit()
-    );
+    println!("characterise: {}", plan.summary(workers));
 
     // Take the cells in groups no larger than the pool, so that each worker
     // loads one deck for a whole group rather than one for every load column

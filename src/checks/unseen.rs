@@ -219,16 +219,7 @@ pub fn run(corner: &Corner) -> Result<Verdict, String> {
     let workers = stage.workers()?.count();
     let plan = budget::check_stage("unseen check", points.len(), cells.len(), workers, true);
     stage.hold(&plan);
-    println!(
-        "unseen: planned {} transients and {} model loads ({:.0} core-seconds with reruns) on {} workers, limits {} transients with {} reruns and {} model loads",
-        plan.transients,
-        plan.loads,
-        plan.core_seconds(),
-        workers,
-        plan.limit(),
-        plan.reruns,
-        plan.load_limit()
-    );
+    println!("unseen: {}", plan.summary(workers));
     let outcomes = run_points(&benches, points, "unseen", &mut stage)?;
 
     // Take the slowest case at each point and compare

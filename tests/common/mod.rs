@@ -51,18 +51,18 @@ fn arc(related_pin: &str, timing_type: &str, timing_sense: &str) -> Arc {
     }
 }
 
+/// The rails of every kit cell.
+fn kit_rails() -> Rails {
+    Rails { power: "VPWR".into(), ground: "VGND".into(), nwell: Some("VPB".into()), pwell: Some("VNB".into()) }
+}
+
 /// A cell written out in the test to match the kit's function of dfrtp_1.
 pub fn dfrtp_cell() -> Cell {
     Cell {
         name: "sky130_fd_sc_hd__dfrtp_1".into(),
         kit: "sky130_fd_sc_hd".into(),
         ports: ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"].map(String::from).to_vec(),
-        rails: Rails {
-            power: "VPWR".into(),
-            ground: "VGND".into(),
-            nwell: Some("VPB".into()),
-            pwell: Some("VNB".into()),
-        },
+        rails: kit_rails(),
         pins: vec![
             pin("CLK", Direction::Input, Role::Clock, true, None),
             pin("D", Direction::Input, Role::Data, false, None),
@@ -148,12 +148,7 @@ pub fn sdlclkp_cell() -> Cell {
         name: "sky130_fd_sc_hd__sdlclkp_4".into(),
         kit: "sky130_fd_sc_hd".into(),
         ports: ["CLK", "GATE", "SCE", "VGND", "VNB", "VPB", "VPWR", "GCLK"].map(String::from).to_vec(),
-        rails: Rails {
-            power: "VPWR".into(),
-            ground: "VGND".into(),
-            nwell: Some("VPB".into()),
-            pwell: Some("VNB".into()),
-        },
+        rails: kit_rails(),
         pins: vec![
             pin("CLK", Direction::Input, Role::Clock, true, None),
             pin("GATE", Direction::Input, Role::ClockGateEnable, false, None),
