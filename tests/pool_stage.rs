@@ -55,12 +55,13 @@ fn batch(counts: &[(PathBuf, usize)], next: &mut u64) -> Vec<Job> {
 }
 
 /// Run the six cells' counts through the characterise batch order on stand-in
-/// workers held to the plan: for each group, confirmation, capacitance, and
+/// workers held to the plan: heaviest first, and for each group confirmation, capacitance, and
 /// each load column followed by a rerun batch of one point on its first and last deck.
 fn six_cells_stay_within_the_load_bound(workers: usize) {
     let folder = scratch(&format!("pool_bound_{}", workers));
-    let counts = six_cells();
-    let plan = budget::characterise_stage(&counts, workers);
+    let cells = six_cells();
+    let plan = budget::characterise_stage(&cells, workers);
+    let counts: Vec<CellCounts> = budget::heaviest_first(&cells).into_iter().map(|index| cells[index].clone()).collect();
     println!(
         "pool: {} workers plan {} transients, {} loads for the batches and {} for {} reruns",
         workers,

@@ -138,12 +138,26 @@ pub fn loads(decks: usize, workers: usize, transients: usize) -> usize {
 }
 
 /// Loads of the characterise stage: one for each worker given a deck by
-/// `Workers::assign` in each group.
+/// `Workers::assign` in each group of the cells, heaviest first.
 pub fn characterise_loads(counts: &[CellCounts], workers: usize) -> usize {
-    groups(counts.len(), workers)
+    let ordered: Vec<&CellCounts> = heaviest_first(counts).into_iter().map(|index| &counts[index]).collect();
+    groups(ordered.len(), workers)
         .into_iter()
-        .map(|range| workers.min(counts[range].iter().map(CellCounts::characterise).sum()))
+        .map(|range| workers.min(ordered[range].iter().map(|cell| cell.characterise()).sum()))
         .sum()
+}
+
+/// Table and pin transients of a cell, by which the workers of a group are shared.
+pub fn weight(counts: &CellCounts) -> usize {
+    counts.delay + counts.capacitance
+}
+
+/// Cell indices, heaviest first. Each worker of a group keeps to one deck, so
+/// cells of like weight are grouped together to keep the workers equally busy.
+pub fn heaviest_first(counts: &[CellCounts]) -> Vec<usize> {
+    let mut order: Vec<usize> = (0..counts.len()).collect();
+    order.sort_by_key(|&index| std::cmp::Reverse(weight(&counts[index])));
+    order
 }
 
 /// A check that runs one batch of `transients` over `decks` decks on a shared
@@ -444,6 +458,12 @@ mod tests {
         assert_eq!(characterise_loads(&cells, 8), 8);
         assert_eq!(characterise_loads(&cells, 1), 2);
         assert_eq!(characterise_loads(&[], 2), 0);
+
+        println!("budget: cells of unequal weight in either order are taken heaviest first");
+        let light = made_up("light", 1, 1, 2);
+        let heavy = made_up("heavy", 1, 3, 2);
+        assert_eq!(heaviest_first(&[light.clone(), heavy.clone()]), vec![1, 0]);
+        assert_eq!(heaviest_first(&[heavy, light]), vec![0, 1]);
 
         println!("budget: a group with fewer jobs than workers loads only the busy ones");
         assert_eq!(characterise_loads(&[made_up("tiny", 1, 0, 2)], 8), 3);

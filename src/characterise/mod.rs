@@ -192,8 +192,13 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
         );
         counts.push(cell_counts);
     }
-    let weights: Vec<usize> = counts.iter().map(|cell_counts| cell_counts.delay + cell_counts.capacitance).collect();
     let plan = budget::characterise_stage(&counts, workers);
+
+    // Group cells of like weight, as the plan does
+    let order = budget::heaviest_first(&counts);
+    let mut cells: Vec<Cell> = order.iter().map(|&index| cells[index].clone()).collect();
+    let counts: Vec<budget::CellCounts> = order.iter().map(|&index| counts[index].clone()).collect();
+    let weights: Vec<usize> = counts.iter().map(budget::weight).collect();
     stage.hold(&plan);
     println!("characterise: {}", plan.summary(workers));
 

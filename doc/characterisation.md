@@ -26,7 +26,7 @@ A worker loads the deck once and then runs every job of the cell on it. A job se
 
 The stage first removes the earlier figures of its cells, so that a failed run leaves none for the writer. Before any simulation it plans every cell, as if every delay arc confirms, and prints the planned transients and model loads with their core-seconds, counted as in the CI plan below. The plan, with its rerun allowance, is the stage's limit.
 
-The cells are then taken in groups no larger than the pool, and each group runs on the same workers in this order:
+The cells are then taken in groups no larger than the pool, heaviest first by planned table and pin transients, so that the cells of a group keep their workers about equally busy. Each group runs on the same workers in this order:
 
 1. Confirmation: one transient for each side state of each delay arc, at the middle of the arc's grid. The output must cross and settle at the expected level. An arc that does not confirm is reported and left out.
 2. Pin capacitance of every input.
