@@ -81,7 +81,8 @@ Findings of the first review
      - CI prints each cell's planned count and the stage's limit, and after
        the stage each cell's transients against its plan (sdfxtp_1 plans
        496). ``characterise::budget`` tests the counts of a small made-up
-       cell against a count by hand, and ``tests/plan_command.rs`` checks
+       cell against counts written out in the test, and
+       ``tests/plan_command.rs`` checks
        that ``uxar characterise`` plans what ``uxar plan`` prints for
        dfrtp_1.
    * - R7

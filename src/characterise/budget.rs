@@ -361,7 +361,7 @@ mod tests {
 
     #[test]
     fn small_cell_counts_match_a_count_by_hand() {
-        println!("budget: counting the made-up cell by hand and by the plan");
+        println!("budget: the made-up cell counted in the test and by the plan");
         let counts = count_cell(&small_cell(), &small_plan());
 
         // One per delay case: 2 + 1
