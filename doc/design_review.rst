@@ -350,7 +350,9 @@ the plan, the issue and these changes hunted faults with failing cases.
      - ``pool_stage.rs``, ``six_cells_on_two_workers_stay_within_the_load_bound``
        and its 3, 4 and 8 worker runs (6, 6, 8 and 8 loads, each at its
        bound), ``a_batch_past_the_load_limit_fails_and_one_at_it_passes``,
-       ``a_check_stays_within_its_batch_bound``, and
+       ``a_check_stays_within_its_batch_bound``,
+       ``a_small_batch_takes_a_holder_of_each_deck`` (4 loads under the
+       earlier choice of workers), and
        ``pool::tests::a_worker_balances_once_in_a_batch``.
    * - C3
      - The plan prices every transient at 0.45 s, but the CI run measured

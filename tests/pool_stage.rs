@@ -285,3 +285,23 @@ fn a_single_rerun_goes_to_the_worker_that_holds_its_deck() {
     println!("pool: one rerun cost {} deck loads", reloads);
     assert_eq!(reloads, 0, "one rerun job cost {} deck loads (6.8 s each on the kit models)", reloads);
 }
+
+/// Two reruns on two decks, on three workers of which two hold the first deck:
+/// the batch must take the holder of the second deck, or a worker reloads.
+#[test]
+fn a_small_batch_takes_a_holder_of_each_deck() {
+    let folder = scratch("pool_small_batch");
+    let decks = [folder.join("a.sp"), folder.join("b.sp")];
+    let mut stage = stand_in_stage(3, &folder);
+    stage.hold(&budget::check_stage("small batch", 62, 2, 3, false));
+    stage.workers().unwrap().assign(&[(decks[0].clone(), 40), (decks[1].clone(), 20)]);
+
+    println!("pool: a column of 40 and 20 jobs loads each worker's deck once");
+    simulate(batch(&[(decks[0].clone(), 40), (decks[1].clone(), 20)], &mut 0), "column", &mut stage).unwrap();
+    assert_eq!(stage.loads, 3);
+
+    println!("pool: one job on each deck loads nothing");
+    simulate(batch(&[(decks[0].clone(), 1), (decks[1].clone(), 1)], &mut 100), "reruns", &mut stage).unwrap();
+    println!("pool: {} loads in all", stage.loads);
+    assert_eq!(stage.loads, 3);
+}
