@@ -403,4 +403,10 @@ with no message and propagates the clock through dlclkp_1, Yosys
 is removed), ``dfflibmap`` takes no clock gate for a latch, the written
 delays at the slowest corner equal the slowest side state of each arc, every
 finding of the six cells agrees, and the plan's transient counts equal what
-the CI run ran.
+the CI run ran. The two harness probes of ``tests/probes.rs``
+(``storage_levels_hold_after_the_release`` and
+``delay_does_not_depend_on_the_edge_start``) were run once on sdfxtp_1,
+edfxtp_1, dlclkp_1 and sdlclkp_4 through ``UXAR_REVIEW_CELLS``. Every storage
+net of the 20 delay cases held its level with no drift, and every delay from
+an edge at 0.3 ns equalled the one from 3 ns to 0.01 ps. CI runs them on
+dfrtp_1 and dlxtp_1 only, because the four cells add about 11 core-minutes.
