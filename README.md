@@ -25,7 +25,7 @@ Run the tests, which build uxar, print the CI plan and stop if it is over budget
 
 Both need the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`), Rust, libngspice in `/usr/local/lib`, Magic, Yosys, OpenSTA, and `signoff`, the sign-off tool that the project needs. `.ci/run` sets up the toolchain paths, installs the system packages and runs `make test`.
 
-Sign-off is `signoff run signoff/uxar.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints with its row count.
+Sign-off is `signoff run signoff/uxar.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints with its row count. The pending list also names the parts that are not built yet (constraint tables, power, the event model, the register bank and the slow corners), which sign-off does not judge, so no release is cut while it holds a row, whatever sign-off's last line says.
 
 ## Flow
 
@@ -45,7 +45,17 @@ Discovery reads the plain kit netlist. Characterisation simulates the extracted 
 
 ## Results
 
-In a `make library` run of the six cells on 8 workers, characterisation took 1,695 transients, 8 model loads, 753.2 s of ngspice analysis and 168.3 s of wall time. The unseen-point check ran 1,080 transients over the 30 tables, and its worst errors were 3.96% (0.89 ps, the fall transition of dlclkp_1 CLK to GCLK) and 16.77 ps (2.41%, the fall delay of dfrtp_1 RESET_B to Q), against a bound of 5% or 2 ps. Sign-off on that library found a median error of 4.86% against the kit's tables over 1,470 entries (edfxtp_1 furthest, at 6.4%), and all 77 of its delay, slew and capacitance items within bounds.
+These figures come from `.ci/run` on a clean clone of commit f708fa7 with an empty HOME, held to two cores with `taskset -c 0,1`, so that the pool ran 2 workers as on the smallest CI machine. The run took 31 min 47 s and ended with `SIGNOFF PASS`.
+
+| Stage | Figures |
+|---|---|
+| plan | 2,554 core-seconds of 7,000, printed before any simulation |
+| characterise | 1,695 transients as planned, 6 model loads, no reruns, 853.7 s of ngspice analysis in 663.6 s of wall time |
+| unseen check | 1,080 transients over the 30 tables, worst 3.96% (0.89 ps, the fall transition of dlclkp_1 CLK to GCLK) and 16.77 ps (2.41%, the fall delay of dfrtp_1 RESET_B to Q), against 5% or 2 ps |
+| capacitance check | 195 transients, worst ratio 0.845 (dlxtp_1 D rising), against 1.3 either way |
+| sign-off | median error 4.86% against the kit's tables over 1,470 entries (edfxtp_1 furthest, at 6.4%), all 77 delay, slew and capacitance items within bounds |
+
+Of the characterise transients, 46 gave no value. They were side states rejected for pin capacitance because the output moved.
 
 ## Documents
 
