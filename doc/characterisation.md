@@ -86,7 +86,7 @@ Model loads are bounded by how the pool hands out decks. Characterise gives each
 
 A transient is counted at 0.45 core-seconds and a model load at 6.8, and the total counts every stage run to its limits, reruns and rerun loads included.
 
-Each stage holds two limits by count. The transient limit is the planned transients plus the rerun allowance, and the load limit is the planned model loads plus the rerun loads. A batch that would pass the transient limit, or a rerun batch that would pass the rerun allowance, is refused before it runs. The loads are checked after each batch, because a worker reports a load with its result, and a stage past its load limit fails with its name and the counts. A stage with no plan runs nothing.
+Each stage holds two limits by count. The transient limit is the planned transients plus the rerun allowance, and the load limit is the planned model loads plus the rerun loads. A batch that would pass the transient limit, or a rerun batch that would pass the rerun allowance, is refused before it runs. The loads are checked after each batch, because a worker reports a load with its result, and a stage past its load limit fails with its name and the counts. A worker that crashes holds no deck afterwards. When it is the only worker on its deck, its restarted process loads the deck again, and in characterise, whose limit has no spare load, that fails the whole stage. A stage with no plan runs nothing.
 
 The steps that uxar does not plan by count stand in the total as fixed allowances. They were measured with the six cells and rounded up.
 
