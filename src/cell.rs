@@ -211,6 +211,20 @@ impl Cell {
         self.pins.iter().filter(|pin| pin.direction == Direction::Input)
     }
 
+    /// The clock_gate_*_pin attribute that a pin of a clock gate carries, from its role.
+    pub fn clock_gate_attribute(&self, pin: &Pin) -> Option<&'static str> {
+        if self.group.kind != "clock_gating_integrated_cell" {
+            return None;
+        }
+        match (pin.direction, pin.role) {
+            (Direction::Input, Role::Clock) => Some("clock_gate_clock_pin"),
+            (Direction::Input, Role::ClockGateEnable) => Some("clock_gate_enable_pin"),
+            (Direction::Input, Role::ClockGateTest) => Some("clock_gate_test_pin"),
+            (Direction::Output, _) => Some("clock_gate_out_pin"),
+            _ => None,
+        }
+    }
+
     pub fn outputs(&self) -> impl Iterator<Item = &Pin> {
         self.pins.iter().filter(|pin| pin.direction == Direction::Output)
     }

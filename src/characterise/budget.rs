@@ -50,9 +50,9 @@ pub struct CellCounts {
     pub cell: String,
     pub confirmations: usize,
     pub delay: usize,
+    /// pin transients, which the capacitance check runs again
     pub capacitance: usize,
     pub unseen: usize,
-    pub capacitance_check: usize,
 }
 
 impl CellCounts {
@@ -175,14 +175,12 @@ pub fn check_stage(stage: &'static str, transients: usize, decks: usize, workers
 
 /// Counts of one cell from its grid plan, made as if every delay arc confirms.
 pub fn count_cell(cell: &Cell, plan: &CellPlan) -> CellCounts {
-    let pins = cell.inputs().count();
     CellCounts {
         cell: cell.name.clone(),
         confirmations: confirmation_count(cell),
         delay: plan.transients(),
-        capacitance: pin_transients(cell, pins),
+        capacitance: pin_transients(cell, cell.inputs().count()),
         unseen: plan.arcs.iter().map(|arc| unseen_transients(&arc.slews, &arc.loads, arc.cases)).sum(),
-        capacitance_check: pin_transients(cell, pins),
     }
 }
 
@@ -207,7 +205,7 @@ pub fn characterise_stage(counts: &[CellCounts], workers: usize) -> StagePlan {
 /// checks, each of which runs one batch over all its cells on a fresh pool.
 pub fn stages(counts: &[CellCounts], workers: usize) -> Vec<StagePlan> {
     let unseen = counts.iter().map(|cell| cell.unseen).sum();
-    let capacitance = counts.iter().map(|cell| cell.capacitance_check).sum();
+    let capacitance = counts.iter().map(|cell| cell.capacitance).sum();
     vec![
         characterise_stage(counts, workers),
         check_stage("unseen check", unseen, counts.len(), workers, true),
@@ -247,13 +245,12 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
         Harness::new(&cell, corner, &netlist)?;
         let cell_counts = count(&cell, &grids)?;
         println!(
-            "plan: {} has {} confirmation, {} delay, {} capacitance, {} unseen and {} capacitance check transients",
+            "plan: {} has {} confirmation, {} delay, {} capacitance (and as many in the capacitance check) and {} unseen transients",
             cell_counts.cell,
             cell_counts.confirmations,
             cell_counts.delay,
             cell_counts.capacitance,
-            cell_counts.unseen,
-            cell_counts.capacitance_check
+            cell_counts.unseen
         );
         counts.push(cell_counts);
     }
@@ -372,7 +369,6 @@ mod tests {
         assert_eq!(counts.capacitance, 8);
         // 2 x 3 points x 2 cases + 1 x 1 point x 1 case
         assert_eq!(counts.unseen, 13);
-        assert_eq!(counts.capacitance_check, 8);
         println!("budget: {:?}", counts);
     }
 

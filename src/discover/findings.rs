@@ -1,6 +1,6 @@
 // Discovered cell against the shipped library
 
-use crate::cell::{Cell, Direction, Finding, Pin, Role};
+use crate::cell::{Cell, Direction, Finding};
 use crate::liberty::function::{self, Expression, MOST_INPUTS};
 use crate::liberty::parser::{self, Group};
 use std::collections::{BTreeMap, BTreeSet, HashMap};
@@ -222,7 +222,7 @@ impl<'a> Comparison<'a> {
 
             // compare the clock gate flags that either side sets
             for attribute in CLOCK_GATE_PINS {
-                let ours_flag = ours.map(|pin| self.clock_gate_pin(pin) == Some(attribute));
+                let ours_flag = ours.map(|pin| self.cell.clock_gate_attribute(pin) == Some(attribute));
                 let shipped_flag = match shipped.and_then(|pin| pin.attribute(attribute)) {
                     None => None,
                     Some(found) => match found.values.first().map(|value| value.text.as_str()) {
@@ -245,18 +245,6 @@ impl<'a> Comparison<'a> {
             }
         }
         Ok(())
-    }
-
-    /// The clock_gate_*_pin attribute that our role for a pin implies.
-    fn clock_gate_pin(&self, pin: &Pin) -> Option<&'static str> {
-        let gate = self.cell.group.kind == "clock_gating_integrated_cell" || self.cell.group.clock_gating.is_some();
-        match pin.role {
-            Role::Clock if gate => Some("clock_gate_clock_pin"),
-            Role::ClockGateEnable => Some("clock_gate_enable_pin"),
-            Role::ClockGateTest => Some("clock_gate_test_pin"),
-            _ if gate && pin.direction == Direction::Output => Some("clock_gate_out_pin"),
-            _ => None,
-        }
     }
 
     fn arcs(&mut self) -> Result<(), String> {

@@ -2,7 +2,7 @@
 
 use super::function;
 use super::header::Header;
-use crate::cell::{Cell, Direction, Role};
+use crate::cell::{Cell, Direction};
 use crate::characterise::results::{ArcTables, CellResults, Table};
 use std::collections::{BTreeSet, HashMap};
 use std::fmt::Write as _;
@@ -464,7 +464,7 @@ fn write_cell(
         match pin.direction {
             Direction::Input => {
                 out.quoted(3, "direction", "input");
-                if let Some(attribute) = gate.then(|| gate_pin_attribute(pin.role)).flatten() {
+                if let Some(attribute) = cell.clock_gate_attribute(pin) {
                     out.quoted(3, attribute, "true");
                 }
                 if pin.clock {
@@ -487,8 +487,8 @@ fn write_cell(
             }
             Direction::Output => {
                 out.quoted(3, "direction", "output");
-                if gate {
-                    out.quoted(3, "clock_gate_out_pin", "true");
+                if let Some(attribute) = cell.clock_gate_attribute(pin) {
+                    out.quoted(3, attribute, "true");
                 }
                 if let Some(function) = &pin.function {
                     out.quoted(3, "function", function);
@@ -513,16 +513,6 @@ fn write_cell(
     }
     out.line(1, "}");
     Ok(())
-}
-
-/// The clock gating attribute of an input pin of a clock gating cell.
-fn gate_pin_attribute(role: Role) -> Option<&'static str> {
-    match role {
-        Role::Clock => Some("clock_gate_clock_pin"),
-        Role::ClockGateEnable => Some("clock_gate_enable_pin"),
-        Role::ClockGateTest => Some("clock_gate_test_pin"),
-        _ => None,
-    }
 }
 
 fn write_timing(out: &mut Text, scale: &Scale, arc: &ArcTables) {
