@@ -385,8 +385,11 @@ the plan, the issue and these changes hunted faults with failing cases.
        results table larger than the grid ran past the judged plan.
      - low
      - The check stops before simulating when it has more points than the
-       CI plan counts for its cells.
-     - ``flow.rs``, ``an_unseen_check_past_the_plan_stops_before_simulating``.
+       CI plan counts for its cells. The capacitance check, whose guard only
+       compared its jobs with the same count worked out twice, now does the
+       same against the plan's count of every input.
+     - ``flow.rs``, ``an_unseen_check_past_the_plan_stops_before_simulating``
+       and ``a_capacitance_check_past_the_plan_stops_before_simulating``.
    * - C7
      - Found while fixing C6: the test that the checks print a plan before
        their first transient read standard output and standard error one

@@ -141,6 +141,36 @@ fn an_unseen_check_past_the_plan_stops_before_simulating() {
     assert!(!text.contains("unseen: planned"), "the check went on to its own plan:\n{}", text);
 }
 
+/// A library that lists a pin twice would make the capacitance check run more
+/// than the CI plan counts, so it must stop before simulating.
+#[test]
+#[ignore = "needs the written library; make checks runs it"]
+fn a_capacitance_check_past_the_plan_stops_before_simulating() {
+    let root = root("flow_capacitance_plan");
+    fs::create_dir_all(root.join("grids")).unwrap();
+    fs::copy(here().join("grids/tt.json"), root.join("grids/tt.json")).unwrap();
+    fs::create_dir_all(root.join("build/netlists")).unwrap();
+    for cell in CELLS {
+        let name = format!("{}.spice", cell);
+        fs::copy(here().join("build/netlists").join(&name), root.join("build/netlists").join(&name)).unwrap();
+    }
+
+    println!("flow: the written library with dfrtp_1's D pin listed twice");
+    let written = uxar::liberty::run(&root, "tt").unwrap();
+    let text = fs::read_to_string(&written).unwrap();
+    let start = text.find("pin (\"D\")").expect("a D pin");
+    let end = start + text[start..].find("\n    }\n").expect("the end of the D pin") + "\n    }\n".len();
+    let doubled = format!("{}{}{}", &text[..end], &text[start..end], &text[end..]);
+    fs::write(&written, doubled).unwrap();
+
+    let output = Command::new(env!("CARGO_BIN_EXE_uxar")).args(["check", "capacitance", "--corner", "tt"]).current_dir(&root).output().unwrap();
+    let text = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
+    println!("{}", text.lines().last().unwrap_or(""));
+    assert!(!output.status.success());
+    assert!(text.contains("against a CI plan of"), "{}", text);
+    assert!(!text.contains("capacitance: planned"), "the check went on to its own plan:\n{}", text);
+}
+
 /// ngspice makes a new, floating node for a hierarchical name that the cell
 /// does not hold, so a forcing switch on a renamed storage net forces nothing.
 #[test]

@@ -133,17 +133,14 @@ pub fn run(corner: &Corner) -> Result<Vec<PinVerdict>, String> {
         }
     }
 
-    // Hold the jobs to the CI plan's count of the written pins
-    let planned: usize = cells
-        .iter()
-        .map(|cell| budget::pin_transients(cell, written.iter().filter(|(name, ..)| name == &cell.name).count()))
-        .sum();
-    if jobs.len() != planned {
-        return Err(format!("capacitance: {} jobs against a plan of {} transients", jobs.len(), planned));
+    // Hold the jobs to the CI plan, which counts every input of each cell
+    let planned: usize = cells.iter().map(|cell| budget::pin_transients(cell, cell.inputs().count())).sum();
+    if jobs.len() > planned {
+        return Err(format!("capacitance: {} jobs against a CI plan of {} transients", jobs.len(), planned));
     }
     let mut stage = Stage::default();
     let workers = stage.workers()?.count();
-    let plan = budget::check_stage("capacitance check", planned, cells.len(), workers, false);
+    let plan = budget::check_stage("capacitance check", jobs.len(), cells.len(), workers, false);
     stage.hold(&plan);
     println!(
         "capacitance: planned {} transients and {} model loads ({:.0} core-seconds) on {} pins and {} workers",
