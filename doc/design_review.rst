@@ -355,14 +355,17 @@ the plan, the issue and these changes hunted faults with failing cases.
        earlier choice of workers), and
        ``pool::tests::a_worker_balances_once_in_a_batch``.
    * - C3
-     - The plan prices every transient at 0.45 s, but the CI run measured
-       1.21 s a transient in the capacitance check (235.2 s of analysis for
-       195).
+     - The plan prices every transient at 0.45 s, but the ``.ci/run`` of
+       commit 40df284 on 8 cores measured 1.21 s a transient in the
+       capacitance check (235.2 s of analysis for 195).
      - low
-     - Not changed. The specification fixes the rates of the plan. The run
-       that measured it used 2,638 core-seconds in all against a plan of
-       3,376, and each stage prints its measured analysis seconds.
-     - The ``.ci/run`` log, stage summaries.
+     - Not changed. The specification fixes the rates of the plan. The
+       ``.ci/run`` of commit f708fa7 held to 2 cores used about 2,858
+       core-seconds (user plus system time) against its plan of 2,554, so
+       the plan reads about 12% low, and the run took 31 min 47 s of the 60
+       allowed. Each stage prints its measured analysis seconds beside its
+       plan.
+     - The ``.ci/run`` logs, stage summaries.
    * - C4
      - The judged total left out the reruns, although each stage allowed
        three for every delay point (4,410 in characterise).
