@@ -39,7 +39,8 @@ library: characterise
 # Run the checks and the tests that need the built cells
 checks: uxar
 	$(UXAR) check capacitance --corner $(CORNER)
-	cargo test --release --test flow --test probes --test mapping -- --ignored --skip capacitance_counts_the_charge_that_follows_the_ramp
+	$(UXAR) check walk --corner $(CORNER)
+	cargo test --release --test flow --test probes --test mapping --test walk -- --ignored --skip capacitance_counts_the_charge_that_follows_the_ramp
 
 mapping:
 	yosys -q -s synth/map.ys -l build/mapping.log

@@ -1,7 +1,7 @@
 * uxar harness: {cell} at {corner}
 .lib "{models}" {section}
 .include "{netlist}"
-.option scale=1e-6 gmin=1e-15
+.option scale=1e-6 gmin=1e-15 chgtol=1e-17 trtol=0.3
 .temp {temp}
 
 * rails

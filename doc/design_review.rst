@@ -416,3 +416,116 @@ edfxtp_1, dlclkp_1 and sdlclkp_4 through ``UXAR_REVIEW_CELLS``. Every storage
 net of the 20 delay cases held its level with no drift, and every delay from
 an edge at 0.3 ns equalled the one from 3 ns to 0.01 ps. CI runs them on
 dfrtp_1 and dlxtp_1 only, because the four cells add about 11 core-minutes.
+
+Review of the walk-in changes
+-----------------------------
+
+Sign-off's arcs check and a second script found the written delays 1 to 2%
+fast. The shortest simulation traced it to a_465_47 of dlxtp_1 (see the
+harness section of ``doc/characterisation.md``), and the plan was changed so
+that every delay job walks the cell into its side state with real input
+edges, with a second simulation on a plain deck in CI. A fresh reading of
+that plan and the issue hunted faults with failing cases on single ngspice
+decks at 122.5 ps and 0.5 fF. W1 to W5 come from it, and W6 and W7 were
+found while building.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test
+   * - W1
+     - The plan's walk was the shortest one into the state, which has no
+       moves where the inputs alone set every loop: dlxtp_1 D to Q with
+       GATE=1, and the clock gates' CLK to GCLK rise with CLK=0. Those jobs
+       kept the forced start, and a_465_369 sat at 0.40 V instead of
+       0.80 V. Against a run that walked in, D to Q rise read 344.64 ps
+       against 341.82 ps (+0.83%) and dlclkp_1 CLK to GCLK rise 123.89 ps
+       against 122.81 ps (+0.88%).
+     - high
+     - Every walk passes a state where every output is the opposite of the
+       side state's, so no walk is empty and the output switches into the
+       state with a real edge.
+     - ``discover_cells.rs``,
+       ``every_delay_case_is_walked_into_through_the_opposite_output``,
+       ``walk.rs``,
+       ``the_forced_start_without_a_walk_is_fast_against_the_walked_in_run``
+       (run by ``make checks``), and ``uxar check walk`` in CI.
+   * - W2
+     - The plan forced each loop that the start vector leaves unknown to the
+       side state's own level, so the walk's clock edge wrote the level that
+       was already there and Q never moved. dfrtp_1 RESET_B to Q fall with
+       CLK=1 then read 209.09 ps against 207.56 ps (+0.74%) and a
+       transition of 31.89 ps against 30.52 ps (+4.5%), because a_1217_47
+       kept 1.15 V from the operating point where a walk that moved Q
+       leaves -0.21 V.
+     - high
+     - Such loops are forced to the opposite of the side state's level, and
+       the harness and the check run the same walk, so that the check
+       differs from the harness only in the forcing switches, the gaps and
+       the shared deck.
+     - ``discover_cells.rs``,
+       ``edfxtp_1_slave_left_unknown_is_forced_opposite_and_written_by_the_clock``,
+       and ``uxar check walk``.
+   * - W3
+     - The plan compared the slowest case of each arc only. For dfrtp_1
+       RESET_B to Q fall the slowest case differed between the two decks,
+       and the 4.5% transition difference of W2 sat in a case that the
+       comparison never looked at.
+     - medium
+     - The check compares and prints every case's delay and transition.
+     - ``walk::tests::a_case_just_past_half_a_percent_misses_in_either_direction``,
+       ``walk::tests::the_worst_case_is_found_in_either_order``.
+   * - W4
+     - The issue's dfrtp_1 RESET_B to Q figures (801.2 ps against 805.2 ps
+       and 812.5 ps) were not reproduced. At 1.5 ns and 9.35 fF the review's
+       walked-in decks gave 781.47 ps against 782.55 ps from the harness.
+     - medium
+     - No change beyond the walk. Sign-off's RESET_B to Q items of the
+       walked-in library differ from the tables by 0.61% or less (see the
+       README's Results). No run here reproduced the issue's figures, so
+       their cause is not known.
+     - Sign-off's arcs check.
+   * - W5
+     - The state check at the measured edge reads the storage nets and the
+       output only, so it passes every deck of W1 and W2. A wrong history
+       sits on nets that are not storage nets.
+     - low
+     - Not built. The nets behind an off device are not listed or printed.
+       The walk check catches a wrong history through the delay and
+       transition that it changes, case by case, which is what the tables
+       hold. The state check still stops a walk that misses its state.
+     - ``uxar check walk``, and ``walk.rs``,
+       ``a_walk_that_does_not_reach_its_state_fails_by_name``.
+   * - W6
+     - ngspice's default charge tolerance is larger than the charge of a
+       femtofarad node, so every transient ran at its largest step. A
+       650.7 ps input ran at 5 ps while Q rose in 26 ps, and dlxtp_1 GATE to
+       Q rise read a transition of 26.20 ps against 25.72 ps at 0.5 ps
+       (+1.9%). Sign-off's arcs check read the written 26.18 ps against
+       25.83 ps.
+     - medium
+     - The decks set ``chgtol=1e-17`` and ``trtol=0.3``, and a delay job's
+       largest step is 20 ps. The point reads 25.79 ps in 542 time points.
+     - Sign-off's arcs check, whose slew items re-simulate the written
+       transitions.
+   * - W7
+     - With the history fixed, sign-off's between-point items were still up
+       to 2% below ngspice, while the direct runs at the same points agreed
+       within 0.3% (sdlclkp_4 CLK to GCLK fall at 466.5 ps and 34.24 fF:
+       direct 386.14 ps, sign-off 386.1 ps, table 378.5 ps). The shipped
+       slew grid is too coarse between 282.3 ps and 1.5 ns for bilinear
+       interpolation to 1%.
+     - medium
+     - Every delay arc gets two added slews, 0.4286 ns and 0.988 ns, in
+       ``grids/tt.json``. Sign-off then moved its between points, and two of
+       them stay past 1%, each within 0.1% of the harness's direct run:
+       dlclkp_1 CLK to GCLK fall transition at 539.7 ps and 40.8 fF
+       (+1.12%) and sdlclkp_4 CLK to GCLK fall delay at 1,244 ps and
+       109.4 fF (-1.06%). They stand in ``signoff/pending`` under
+       ``miss:interpolation``.
+     - ``uxar check unseen`` and sign-off's arcs check.

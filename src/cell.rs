@@ -157,6 +157,29 @@ pub struct Case {
     pub inputs: BTreeMap<String, u8>,
     /// level of each storage loop net before the edge, kit names
     pub loop_nets: BTreeMap<String, u8>,
+    /// input moves that take the cell into this state before its measured edge
+    #[serde(default)]
+    pub walk: Option<Walk>,
+}
+
+/// Input moves from a start where the storage is unknown, through the
+/// opposite output, into a side state, found on the switch-level model.
+#[derive(Serialize, Deserialize, Clone, Debug, PartialEq)]
+pub struct Walk {
+    /// level of every input at time 0
+    pub start: BTreeMap<String, u8>,
+    /// level of each storage loop net at time 0: the model's level where the start
+    /// vector sets the loop, else the opposite of the case's level
+    pub loop_nets: BTreeMap<String, u8>,
+    pub steps: Vec<Step>,
+}
+
+#[derive(Serialize, Deserialize, Clone, Debug, PartialEq)]
+pub struct Step {
+    pub pin: String,
+    pub level: u8,
+    /// an output changes, or is unknown before or after the move
+    pub moves_output: bool,
 }
 
 #[derive(Serialize, Deserialize, Clone, Debug)]

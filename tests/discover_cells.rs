@@ -232,3 +232,61 @@ fn sdlclkp_4() {
     assert_eq!(tie.item, "GATE, SCE");
     assert!(tie.ours.contains("SCE"));
 }
+
+/// Input levels at the end of a case's walk.
+fn walked_levels(case: &Case) -> BTreeMap<String, u8> {
+    let walk = case.walk.as_ref().expect("every case has a walk");
+    let mut levels = walk.start.clone();
+    for step in &walk.steps {
+        assert_ne!(levels[&step.pin], step.level, "a walk move changes its pin");
+        levels.insert(step.pin.clone(), step.level);
+    }
+    levels
+}
+
+#[test]
+fn every_delay_case_is_walked_into_through_the_opposite_output() {
+    for short in ["dfrtp_1", "sdfxtp_1", "edfxtp_1", "dlxtp_1", "dlclkp_1", "sdlclkp_4"] {
+        let cell = discover(short);
+        for arc in cell.arcs.iter().filter(|arc| uxar::characterise::plan::is_delay_arc(arc)) {
+            for (index, case) in arc.cases.iter().enumerate() {
+                println!("{} {}->{} case {}: walk ends at the case's inputs and moves the output", cell.name, arc.related_pin, arc.pin, index);
+                assert_eq!(walked_levels(case), case.inputs);
+                let walk = case.walk.as_ref().unwrap();
+                assert!(walk.steps.iter().any(|step| step.moves_output), "the output switches into the case");
+                for net in case.loop_nets.keys() {
+                    assert!(walk.loop_nets.contains_key(net), "the harness forces {} at the start", net);
+                }
+            }
+        }
+    }
+}
+
+#[test]
+fn dlxtp_1_gate_rise_walks_in_through_a_transparent_fall() {
+    let cell = discover("dlxtp_1");
+    let gate = arc(&cell, "GATE", "Q", "rising_edge");
+    let case = gate.cases.iter().find(|case| case.output_edge == Edge::Rise).unwrap();
+    let walk = case.walk.as_ref().unwrap();
+    let moves: Vec<(String, u8, bool)> = walk.steps.iter().map(|step| (step.pin.clone(), step.level, step.moves_output)).collect();
+    println!("GATE->Q rise: start {:?}, moves {:?}", walk.start, moves);
+    assert_eq!(walk.start, levels(&[("D", 1), ("GATE", 1)]));
+    assert_eq!(moves, [("D".to_string(), 0, true), ("GATE".to_string(), 0, false), ("D".to_string(), 1, false)]);
+    assert_eq!(walk.loop_nets, levels(&[("a_560_47#", 1), ("a_713_21#", 0)]));
+}
+
+#[test]
+fn edfxtp_1_slave_left_unknown_is_forced_opposite_and_written_by_the_clock() {
+    let cell = discover("edfxtp_1");
+    let clock = arc(&cell, "CLK", "Q", "rising_edge");
+    for case in &clock.cases {
+        let walk = case.walk.as_ref().unwrap();
+        let moves: Vec<String> = walk.steps.iter().map(|step| format!("{}{}", step.pin, step.level)).collect();
+        println!("CLK->Q {}: start {:?} {:?}, moves {:?}", case.output_edge.name(), walk.start, walk.loop_nets, moves);
+        let captures = walk.steps.iter().filter(|step| step.pin == "CLK" && step.level == 1).count();
+        assert!(captures >= 1, "the clock writes the slave");
+        let moving: Vec<&uxar::cell::Step> = walk.steps.iter().filter(|step| step.moves_output).collect();
+        assert_eq!(moving.len(), 1, "Q switches once, on the capture that writes the case's level");
+        assert_eq!((moving[0].pin.as_str(), moving[0].level), ("CLK", 1));
+    }
+}

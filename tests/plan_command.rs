@@ -91,7 +91,7 @@ fn one_cell_passes_and_thirty_copies_fail() {
     // Check the reruns, model loads and rerun loads of the characterise row
     let row: Vec<&str> = text.lines().find(|line| line.starts_with("characterise ")).unwrap().split_whitespace().collect();
     println!("plan: characterise row {:?}", row);
-    assert_eq!(row[1..5], ["324", "30", "2", "0"]);
+    assert_eq!(row[1..5], ["408", "38", "2", "0"]);
 
     println!("plan: thirty copies of {}, which must fail", CELL);
     let mut arguments = vec!["plan", "--corner", "tt"];
@@ -125,10 +125,11 @@ fn the_plan_of_dfrtp_1_is_what_characterise_plans() {
     assert!(line.contains(&limits), "{} lacks {}", line, limits);
 
     // Two workers given the deck, and none loads again
-    assert_eq!((plan.reruns, plan.loads, plan.rerun_loads), (30, 2, 0));
+    assert_eq!((plan.reruns, plan.loads, plan.rerun_loads), (38, 2, 0));
 
-    // Count CLK->Q and RESET_B->Q on the shipped 7 by 7 grids
+    // Count CLK->Q and RESET_B->Q on the shipped 7 by 7 grids with two slews added
     assert_eq!(counts.confirmations, 2 + 4);
-    assert_eq!(counts.delay, 49 * (2 + 4));
-    assert_eq!(counts.unseen, 36 * (2 + 4));
+    assert_eq!(counts.delay, 63 * (2 + 4));
+    assert_eq!(counts.unseen, 48 * (2 + 4));
+    assert_eq!(counts.walk, 2 * (2 + 4));
 }

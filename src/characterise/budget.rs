@@ -53,6 +53,8 @@ pub struct CellCounts {
     /// pin transients, which the capacitance check runs again
     pub capacitance: usize,
     pub unseen: usize,
+    /// each case of each delay arc on the harness and on the plain deck
+    pub walk: usize,
 }
 
 impl CellCounts {
@@ -181,6 +183,7 @@ pub fn count_cell(cell: &Cell, plan: &CellPlan) -> CellCounts {
         delay: plan.transients(),
         capacitance: pin_transients(cell, cell.inputs().count()),
         unseen: plan.arcs.iter().map(|arc| unseen_transients(&arc.slews, &arc.loads, arc.cases)).sum(),
+        walk: 2 * confirmation_count(cell),
     }
 }
 
@@ -201,15 +204,18 @@ pub fn characterise_stage(counts: &[CellCounts], workers: usize) -> StagePlan {
     }
 }
 
-/// The stages that simulate, for the cells given: characterise, then the two
+/// The stages that simulate, for the cells given: characterise, then the
 /// checks, each of which runs one batch over all its cells on a fresh pool.
+/// The walked-in check loads two decks of each cell.
 pub fn stages(counts: &[CellCounts], workers: usize) -> Vec<StagePlan> {
     let unseen = counts.iter().map(|cell| cell.unseen).sum();
     let capacitance = counts.iter().map(|cell| cell.capacitance).sum();
+    let walk = counts.iter().map(|cell| cell.walk).sum();
     vec![
         characterise_stage(counts, workers),
         check_stage("unseen check", unseen, counts.len(), workers, true),
         check_stage("capacitance check", capacitance, counts.len(), workers, false),
+        check_stage("walk check", walk, 2 * counts.len(), workers, true),
     ]
 }
 
@@ -245,12 +251,13 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
         Harness::new(&cell, corner, &netlist)?;
         let cell_counts = count(&cell, &grids)?;
         println!(
-            "plan: {} has {} confirmation, {} delay, {} capacitance (and as many in the capacitance check) and {} unseen transients",
+            "plan: {} has {} confirmation, {} delay, {} capacitance (and as many in the capacitance check), {} unseen and {} walked-in transients",
             cell_counts.cell,
             cell_counts.confirmations,
             cell_counts.delay,
             cell_counts.capacitance,
-            cell_counts.unseen
+            cell_counts.unseen,
+            cell_counts.walk
         );
         counts.push(cell_counts);
     }
@@ -296,7 +303,6 @@ mod tests {
     use crate::characterise::grid::ArcPlan;
     use crate::characterise::results::Table;
     use crate::checks::unseen::{plan_points, JudgedArc};
-    use crate::measure::Thresholds;
     use std::collections::BTreeMap;
 
     fn case(related_edge: Edge, output_edge: Edge, levels: [u8; 2]) -> Case {
@@ -305,6 +311,7 @@ mod tests {
             output_edge,
             inputs: BTreeMap::from([("CLK".to_string(), levels[0]), ("D".to_string(), levels[1])]),
             loop_nets: BTreeMap::new(),
+            walk: None,
         }
     }
 
@@ -400,7 +407,7 @@ mod tests {
                 tables,
             });
         }
-        let (points, _) = plan_points(std::slice::from_ref(&cell), &written, Thresholds::symmetric(1.8)).unwrap();
+        let (points, _) = plan_points(std::slice::from_ref(&cell), &written).unwrap();
         println!("budget: the check plans {} points", points.len());
         assert_eq!(points.len(), count_cell(&cell, &plan).unseen);
     }

@@ -10,7 +10,7 @@ pub mod worker;
 
 use crate::cell::{Cell, Edge};
 use crate::characterise::job::{Failure as JobFailure, Job, JobResult};
-use crate::characterise::plan::{is_delay_arc, stop_time, Bench, Figures, Outcome as PointOutcome, Point, RERUNS};
+use crate::characterise::plan::{is_delay_arc, settle_time, Bench, Figures, Outcome as PointOutcome, Point, RERUNS};
 use crate::characterise::results::{ArcTables, CellResults, LeftOut, PinCapacitance, Table};
 use crate::harness::Harness;
 use crate::kit::Corner;
@@ -303,9 +303,8 @@ pub fn confirm(cells: &mut [Cell], corner: &Corner, grids: &grid::Grids, stage: 
                 let slew = axes.0[axes.0.len() / 2];
                 let load = axes.1[axes.1.len() / 2];
                 for (case_index, case) in arc.cases.iter().enumerate() {
-                    let length = bench.thresholds.ramp_length(slew, case.related_edge);
-                    let stop = stop_time(length, None, load) + 4e-9;
-                    jobs.push(bench.delay_job(jobs.len() as u64, arc, case, slew, load, stop)?);
+                    let settle = settle_time(None, load) + 4e-9;
+                    jobs.push(bench.delay_job(jobs.len() as u64, arc, case, slew, load, settle)?);
                     keys.push((cell_index, arc_index, case_index));
                 }
             }
@@ -462,16 +461,15 @@ fn tables(benches: &[Bench], plans: &[grid::CellPlan], stage: &mut Stage, failur
                     continue;
                 }
                 let arc = &bench.cell.arcs[arc_plan.arc];
-                for (case_index, case) in arc.cases.iter().enumerate() {
+                for case_index in 0..arc.cases.len() {
                     for (slew_index, &slew) in arc_plan.slews.iter().enumerate() {
                         let load = arc_plan.loads[column];
                         let neighbour = (column > 0)
                             .then(|| measured[bench_index][plan_index][case_index][slew_index][column - 1])
                             .flatten()
                             .map(|figures| (figures.delay, figures.transition, arc_plan.loads[column - 1]));
-                        let length = bench.thresholds.ramp_length(slew, case.related_edge);
-                        let stop = stop_time(length, neighbour, load);
-                        points.push((bench_index, Point { arc: arc_plan.arc, case: case_index, slew, load, stop, tries: 0 }));
+                        let settle = settle_time(neighbour, load);
+                        points.push((bench_index, Point { arc: arc_plan.arc, case: case_index, slew, load, settle, tries: 0 }));
                         places.push((bench_index, plan_index, case_index, slew_index));
                     }
                 }
@@ -547,12 +545,12 @@ fn tables(benches: &[Bench], plans: &[grid::CellPlan], stage: &mut Stage, failur
                     }
                 }
 
-                // Report the slowest corner's stop time and reruns
+                // Report the slowest corner's settle time and reruns
                 let (last_slew, last_load) = (arc_plan.slews.len() - 1, arc_plan.loads.len() - 1);
                 for &case in &cases {
-                    let Figures { delay, transition, stop, reruns } = figures[case][last_slew][last_load].unwrap();
+                    let Figures { delay, transition, settle, reruns } = figures[case][last_slew][last_load].unwrap();
                     println!(
-                        "characterise: {} {}->{} {} case {} at ({:.3} ns, {:.4} pF): delay {:.1} ps, transition {:.1} ps, stop {:.2} ns, {} reruns",
+                        "characterise: {} {}->{} {} case {} at ({:.3} ns, {:.4} pF): delay {:.1} ps, transition {:.1} ps, settle {:.2} ns, {} reruns",
                         cell.name,
                         arc.related_pin,
                         arc.pin,
@@ -562,7 +560,7 @@ fn tables(benches: &[Bench], plans: &[grid::CellPlan], stage: &mut Stage, failur
                         arc_plan.loads[last_load] * 1e12,
                         delay * 1e12,
                         transition * 1e12,
-                        stop * 1e9,
+                        settle * 1e9,
                         reruns
                     );
                 }
@@ -575,8 +573,8 @@ fn tables(benches: &[Bench], plans: &[grid::CellPlan], stage: &mut Stage, failur
 }
 
 /// Simulate delay points of several cells, rerunning a missed crossing with its
-/// stop time doubled, at most RERUNS times. Each point gives its delay,
-/// transition, last stop time and reruns, or a message that names it.
+/// settle time doubled, at most RERUNS times. Each point gives its delay,
+/// transition, last settle time and reruns, or a message that names it.
 pub fn run_points(benches: &[Bench], points: Vec<(usize, Point)>, label: &str, stage: &mut Stage) -> Result<Vec<PointOutcome>, String> {
     let mut outcomes: Vec<Option<PointOutcome>> = vec![None; points.len()];
     let mut pending: Vec<(usize, usize, Point)> = points.into_iter().enumerate().map(|(slot, (bench, point))| (slot, bench, point)).collect();
@@ -586,7 +584,7 @@ pub fn run_points(benches: &[Bench], points: Vec<(usize, Point)>, label: &str, s
         for (index, (_, bench_index, point)) in pending.iter().enumerate() {
             let bench = &benches[*bench_index];
             let arc = &bench.cell.arcs[point.arc];
-            jobs.push(bench.delay_job(index as u64, arc, &arc.cases[point.case], point.slew, point.load, point.stop)?);
+            jobs.push(bench.delay_job(index as u64, arc, &arc.cases[point.case], point.slew, point.load, point.settle)?);
         }
         if !first {
             stage.allow_reruns(jobs.len(), label)?;
@@ -596,14 +594,14 @@ pub fn run_points(benches: &[Bench], points: Vec<(usize, Point)>, label: &str, s
         let mut again = Vec::new();
         for ((slot, bench_index, point), result) in pending.into_iter().zip(results) {
             if result.ok() {
-                outcomes[slot] = Some(Ok(Figures { delay: result.values[0], transition: result.values[1], stop: point.stop, reruns: point.tries }));
+                outcomes[slot] = Some(Ok(Figures { delay: result.values[0], transition: result.values[1], settle: point.settle, reruns: point.tries }));
             } else if result.failure == Some(JobFailure::Missed) && point.tries < RERUNS {
-                again.push((slot, bench_index, Point { stop: point.stop * 2.0, tries: point.tries + 1, ..point }));
+                again.push((slot, bench_index, Point { settle: point.settle * 2.0, tries: point.tries + 1, ..point }));
             } else {
                 let cell = benches[bench_index].cell;
                 let arc = &cell.arcs[point.arc];
                 outcomes[slot] = Some(Err(format!(
-                    "{} {}->{} {} case {} at slew {:.4} ns, load {:.5} pF, stop {:.2} ns after {} reruns: {}",
+                    "{} {}->{} {} case {} at slew {:.4} ns, load {:.5} pF, settle {:.2} ns after {} reruns: {}",
                     cell.name,
                     arc.related_pin,
                     arc.pin,
@@ -611,7 +609,7 @@ pub fn run_points(benches: &[Bench], points: Vec<(usize, Point)>, label: &str, s
                     point.case,
                     point.slew * 1e9,
                     point.load * 1e12,
-                    point.stop * 1e9,
+                    point.settle * 1e9,
                     point.tries,
                     result.message.unwrap_or_default()
                 )));

@@ -1,10 +1,35 @@
 // Jobs of one characterisation
 
-use crate::cell::{Arc, Case, Cell, Edge};
+use crate::cell::{extracted_net, Arc, Case, Cell, Edge, Walk};
 use crate::characterise::job::Job;
 use crate::harness::{Harness, Stimulus, EDGE_START};
 use crate::measure::{Measure, Thresholds};
 use std::path::PathBuf;
+
+/// Largest time step of a delay job. The deck's charge and truncation
+/// tolerances shorten the step wherever a node moves fast.
+pub const DELAY_STEP: f64 = 20e-12;
+
+/// Full-swing ramp of each walk move, seconds.
+pub const WALK_RAMP: f64 = 0.1e-9;
+
+/// Time after a walk move that leaves every output still.
+pub const WALK_QUIET: f64 = 0.5e-9;
+
+/// Time after a walk move that can move an output, in settle times. The move
+/// can be the opposite output edge, which may be over twice as slow as the
+/// measured one (dlxtp_1 Q at 160 fF: 1.70 ns rising, 0.68 ns falling).
+pub const MOVING_SETTLES: f64 = 3.0;
+
+/// Least time after every move of a walk on a plain bench.
+pub const PLAIN_GAP: f64 = 2e-9;
+
+/// How far a storage net may sit from its rail when the measured edge starts,
+/// as a share of the supply: it must be on its own side of 40% and 60%.
+pub const STORAGE_WITHIN: f64 = 0.4;
+
+/// How far the output may sit from its rail when the measured edge starts.
+pub const OUTPUT_WITHIN: f64 = 0.02;
 
 /// Accepted time points of one transient before it is halted.
 pub const MAX_POINTS: usize = 200_000;
@@ -22,7 +47,8 @@ pub fn is_delay_arc(arc: &Arc) -> bool {
     )
 }
 
-/// One cell loaded for simulation.
+/// One cell loaded for simulation. A plain bench has no forcing switches and
+/// leaves at least PLAIN_GAP after every walk move.
 pub struct Bench<'a> {
     pub cell: &'a Cell,
     pub harness: Harness,
@@ -30,13 +56,13 @@ pub struct Bench<'a> {
     pub thresholds: Thresholds,
 }
 
-/// Figures of one delay point: delay, transition, the stop time of its last
+/// Figures of one delay point: delay, transition, the settle time of its last
 /// run and the reruns it took.
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Figures {
     pub delay: f64,
     pub transition: f64,
-    pub stop: f64,
+    pub settle: f64,
     pub reruns: usize,
 }
 
@@ -50,7 +76,8 @@ pub struct Point {
     pub case: usize,
     pub slew: f64,
     pub load: f64,
-    pub stop: f64,
+    /// time given after the measured ramp, and after each walk move that moves an output
+    pub settle: f64,
     pub tries: usize,
 }
 
@@ -64,28 +91,59 @@ impl Bench<'_> {
         stimulus
     }
 
-    /// A delay and transition job: the related pin ramps from its start level,
-    /// every other input holds, and the output is loaded.
-    pub fn delay_job(&self, id: u64, arc: &Arc, case: &Case, slew: f64, load: f64, stop: f64) -> Result<Job, String> {
-        let mut stimulus = self.base_stimulus(case);
+    /// A delay and transition job: the case's walk takes the cell into its
+    /// state with real edges, then the related pin ramps from its start level
+    /// and the output is loaded. A walk move that can move an output is given
+    /// MOVING_SETTLES times `settle`, and the measured ramp is given `settle`.
+    pub fn delay_job(&self, id: u64, arc: &Arc, case: &Case, slew: f64, load: f64, settle: f64) -> Result<Job, String> {
+        let vdd = self.thresholds.vdd;
+        let walk = case
+            .walk
+            .as_ref()
+            .ok_or_else(|| format!("{} {}->{}: a case has no walk; run uxar discover again", self.cell.name, arc.related_pin, arc.pin))?;
+        let moving = MOVING_SETTLES * settle;
+        let (mut stimulus, edge) = if self.harness.is_plain() {
+            walked(walk, PLAIN_GAP, moving.max(PLAIN_GAP), vdd)?
+        } else {
+            walked(walk, WALK_QUIET, moving, vdd)?
+        };
+        if !self.harness.is_plain() {
+            stimulus.storage = walk.loop_nets.clone();
+        }
+
+        // Add the measured ramp to the related pin's waveform
         let length = self.thresholds.ramp_length(slew, case.related_edge);
-        stimulus.ramp(&arc.related_pin, case.related_edge.start_level(), EDGE_START, length, self.thresholds.vdd);
+        let start_level = case.related_edge.start_level();
+        let waveform = stimulus.waveforms.get_mut(&arc.related_pin).ok_or_else(|| format!("{}: no input {}", self.cell.name, arc.related_pin))?;
+        let (_, last) = *waveform.last().unwrap();
+        if (last - start_level as f64 * vdd).abs() > 1e-9 {
+            return Err(format!("{} {}->{}: the walk leaves {} at {} V, not at its start level", self.cell.name, arc.related_pin, arc.pin, arc.related_pin, last));
+        }
+        waveform.push((edge, last));
+        waveform.push((edge + length, (1 - start_level) as f64 * vdd));
         stimulus.loads.insert(arc.pin.clone(), load);
+
+        // Check the state that the walk reached, then measure from the edge
         let from = format!("v({})", arc.related_pin.to_lowercase());
         let to = format!("v({})", arc.pin.to_lowercase());
+        let mut measures = vec![
+            Measure::Delay { from, from_edge: case.related_edge, to: to.clone(), to_edge: case.output_edge, after: edge },
+            Measure::Slew { vector: to.clone(), edge: case.output_edge, after: edge },
+            Measure::Settles { vector: to.clone(), level: case.output_edge.end_level() },
+        ];
+        for (net, level) in &case.loop_nets {
+            measures.push(Measure::Level { vector: format!("v(xdut.{})", extracted_net(net)), at: edge, level: *level, within: STORAGE_WITHIN });
+        }
+        measures.push(Measure::Level { vector: to, at: edge, level: case.output_edge.start_level(), within: OUTPUT_WITHIN });
         Ok(Job {
             id,
             deck: self.deck.clone(),
             commands: self.harness.commands(&stimulus)?,
-            step: step_for(length),
-            stop,
+            step: DELAY_STEP,
+            stop: edge + length + settle,
             max_points: MAX_POINTS,
             thresholds: self.thresholds,
-            measures: vec![
-                Measure::Delay { from, from_edge: case.related_edge, to: to.clone(), to_edge: case.output_edge, after: EDGE_START },
-                Measure::Slew { vector: to.clone(), edge: case.output_edge, after: EDGE_START },
-                Measure::Settles { vector: to, level: case.output_edge.end_level() },
-            ],
+            measures,
         })
     }
 
@@ -122,17 +180,39 @@ pub fn step_for(length: f64) -> f64 {
     (length / 100.0).clamp(1e-12, 5e-12)
 }
 
-/// First stop time of a point: the ramp, then twice the neighbour's delay and
-/// transition scaled up by the load ratio, or 1 ns where there is no neighbour.
-pub fn stop_time(length: f64, neighbour: Option<(f64, f64, f64)>, load: f64) -> f64 {
-    let after_ramp = match neighbour {
+/// Input waveforms of a walk, each move a WALK_RAMP ramp, the first at
+/// EDGE_START. A move that can move an output is followed by `moving`, any
+/// other by `quiet`. Returns the waveforms and the time the measured edge starts.
+pub fn walked(walk: &Walk, quiet: f64, moving: f64, vdd: f64) -> Result<(Stimulus, f64), String> {
+    let mut stimulus = Stimulus::default();
+    for (pin, level) in &walk.start {
+        stimulus.hold(pin, *level, vdd);
+    }
+    let mut time = EDGE_START;
+    for step in &walk.steps {
+        let waveform = stimulus.waveforms.get_mut(&step.pin).ok_or_else(|| format!("the walk moves {}, which has no start level", step.pin))?;
+        let (_, last) = *waveform.last().unwrap();
+        let target = step.level as f64 * vdd;
+        if (last - target).abs() < 1e-9 {
+            return Err(format!("the walk moves {} to {}, where it already is", step.pin, step.level));
+        }
+        waveform.push((time, last));
+        waveform.push((time + WALK_RAMP, target));
+        time += if step.moves_output { moving } else { quiet };
+    }
+    Ok((stimulus, time))
+}
+
+/// First settle time of a point: twice the neighbour's delay and transition
+/// scaled up by the load ratio, or 1 ns where there is no neighbour.
+pub fn settle_time(neighbour: Option<(f64, f64, f64)>, load: f64) -> f64 {
+    match neighbour {
         Some((delay, transition, neighbour_load)) if neighbour_load > 0.0 => {
             let scale = (load / neighbour_load).max(1.0);
             2.0 * (delay.max(0.0) + transition) * scale + 0.2e-9
         }
         _ => 1e-9,
-    };
-    EDGE_START + length + after_ramp
+    }
 }
 
 #[cfg(test)]
@@ -140,14 +220,51 @@ mod tests {
     use super::*;
 
     #[test]
-    fn stop_time_grows_with_the_neighbour_and_the_load() {
-        println!("plan: stop time from the neighbouring point");
-        let first = stop_time(2.5e-9, None, 0.5e-15);
-        assert!((first - (EDGE_START + 3.5e-9)).abs() < 1e-15);
-        let near = stop_time(2.5e-9, Some((1.0e-9, 0.5e-9, 65.9e-15)), 65.9e-15);
-        let far = stop_time(2.5e-9, Some((1.0e-9, 0.5e-9, 65.9e-15)), 174.9e-15);
+    fn settle_time_grows_with_the_neighbour_and_the_load() {
+        println!("plan: settle time from the neighbouring point");
+        let first = settle_time(None, 0.5e-15);
+        assert!((first - 1e-9).abs() < 1e-15);
+        let near = settle_time(Some((1.0e-9, 0.5e-9, 65.9e-15)), 65.9e-15);
+        let far = settle_time(Some((1.0e-9, 0.5e-9, 65.9e-15)), 174.9e-15);
         assert!(far > near, "{} {}", near, far);
-        assert!((near - (EDGE_START + 2.5e-9 + 3.2e-9)).abs() < 1e-15);
+        assert!((near - 3.2e-9).abs() < 1e-15);
+    }
+
+    fn walk(steps: &[(&str, u8, bool)]) -> Walk {
+        Walk {
+            start: [("D".to_string(), 1), ("GATE".to_string(), 1)].into(),
+            loop_nets: [("a_560_47#".to_string(), 1)].into(),
+            steps: steps.iter().map(|&(pin, level, moves_output)| crate::cell::Step { pin: pin.into(), level, moves_output }).collect(),
+        }
+    }
+
+    #[test]
+    fn a_walk_gives_quiet_and_moving_moves_their_own_gaps() {
+        println!("plan: D falls and moves Q, GATE falls, D rises, then the edge");
+        let (stimulus, edge) = walked(&walk(&[("D", 0, true), ("GATE", 0, false), ("D", 1, false)]), 0.5e-9, 3e-9, 1.8).unwrap();
+        assert!((edge - (EDGE_START + 3e-9 + 0.5e-9 + 0.5e-9)).abs() < 1e-15, "{}", edge);
+        let d = &stimulus.waveforms["D"];
+        assert_eq!(d.len(), 5);
+        assert_eq!(d[1], (EDGE_START, 1.8));
+        assert_eq!(d[2], (EDGE_START + WALK_RAMP, 0.0));
+        assert!((d[3].0 - (EDGE_START + 3.5e-9)).abs() < 1e-15 && d[4].1 == 1.8);
+        let gate = &stimulus.waveforms["GATE"];
+        assert!((gate[1].0 - (EDGE_START + 3e-9)).abs() < 1e-15 && gate[2].1 == 0.0);
+    }
+
+    #[test]
+    fn an_empty_walk_puts_the_edge_at_the_start() {
+        println!("plan: no moves, the edge starts at EDGE_START");
+        let (stimulus, edge) = walked(&walk(&[]), 0.5e-9, 3e-9, 1.8).unwrap();
+        assert_eq!(edge, EDGE_START);
+        assert_eq!(stimulus.waveforms["D"], vec![(0.0, 1.8)]);
+    }
+
+    #[test]
+    fn a_garbled_walk_fails() {
+        println!("plan: a move to the level a pin holds, and a move of an unknown pin, fail");
+        assert!(walked(&walk(&[("D", 1, false)]), 0.5e-9, 3e-9, 1.8).unwrap_err().contains("already"));
+        assert!(walked(&walk(&[("SCE", 1, false)]), 0.5e-9, 3e-9, 1.8).unwrap_err().contains("SCE"));
     }
 
     #[test]

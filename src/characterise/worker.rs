@@ -172,7 +172,8 @@ pub fn vector_names(measures: &[Measure]) -> Vec<String> {
             Measure::Slew { vector, .. }
             | Measure::Charge { vector, .. }
             | Measure::Settles { vector, .. }
-            | Measure::Quiet { vector, .. } => add(vector),
+            | Measure::Quiet { vector, .. }
+            | Measure::Level { vector, .. } => add(vector),
         }
     }
     names

@@ -4,6 +4,7 @@ pub mod capacitance;
 pub mod interpolate;
 pub mod pending;
 pub mod unseen;
+pub mod walk;
 
 use crate::{Failure, Outcome};
 
@@ -12,6 +13,7 @@ pub fn command(name: &str, corner: &str) -> Outcome {
         "unseen" => unseen::command(crate::kit::corner(corner)?),
         "capacitance" => capacitance::command(crate::kit::corner(corner)?),
         "pending" => pending::command(),
-        _ => Err(Failure::new(format!("unknown check {} (known: unseen, capacitance, pending)", name))),
+        "walk" => walk::command(crate::kit::corner(corner)?),
+        _ => Err(Failure::new(format!("unknown check {} (known: unseen, capacitance, walk, pending)", name))),
     }
 }

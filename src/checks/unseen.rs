@@ -1,13 +1,12 @@
 // Unseen-point check
 
 use crate::cell::{Cell, Edge};
-use crate::characterise::plan::{stop_time, Point};
+use crate::characterise::plan::{settle_time, Point};
 use crate::characterise::results::Table;
 use crate::characterise::{benches, budget, cell_path, run_points, Stage};
 use crate::checks::interpolate::bilinear;
 use crate::characterise::grid::Grids;
 use crate::kit::Corner;
-use crate::measure::Thresholds;
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
@@ -156,7 +155,7 @@ pub type PlannedPoints = (Vec<(usize, Point)>, Vec<Key>);
 
 /// Every case at every unseen point of each judged delay table, for cells in
 /// the order given, with the key of each run.
-pub fn plan_points(cells: &[Cell], written: &[JudgedArc], thresholds: Thresholds) -> Result<PlannedPoints, String> {
+pub fn plan_points(cells: &[Cell], written: &[JudgedArc]) -> Result<PlannedPoints, String> {
     let mut points = Vec::new();
     let mut keys = Vec::new();
     for (cell_index, cell) in cells.iter().enumerate() {
@@ -178,10 +177,9 @@ pub fn plan_points(cells: &[Cell], written: &[JudgedArc], thresholds: Thresholds
                 for (point_index, (slew, load)) in unseen_points(&delay.index_1, &delay.index_2).into_iter().enumerate() {
                     let expected_delay = bilinear(&delay.index_1, &delay.index_2, &delay.values, slew, load)?;
                     let expected_transition = bilinear(&transition.index_1, &transition.index_2, &transition.values, slew, load)?;
-                    for (case_index, case) in arc.cases.iter().enumerate().filter(|(_, case)| case.output_edge == edge) {
-                        let length = thresholds.ramp_length(slew, case.related_edge);
-                        let stop = stop_time(length, Some((expected_delay, expected_transition, load)), load);
-                        points.push((cell_index, Point { arc: arc_index, case: case_index, slew, load, stop, tries: 0 }));
+                    for (case_index, _) in arc.cases.iter().enumerate().filter(|(_, case)| case.output_edge == edge) {
+                        let settle = settle_time(Some((expected_delay, expected_transition, load)), load);
+                        points.push((cell_index, Point { arc: arc_index, case: case_index, slew, load, settle, tries: 0 }));
                         keys.push((written_index, edge, point_index, expected_delay, expected_transition));
                     }
                 }
@@ -206,7 +204,7 @@ pub fn run(corner: &Corner) -> Result<Verdict, String> {
     let mut verdicts = Vec::new();
 
     // Plan every case at every unseen point of each delay table
-    let (points, keys) = plan_points(&cells, &written, thresholds)?;
+    let (points, keys) = plan_points(&cells, &written)?;
 
     // Hold the points to the CI plan, which counts every delay arc as written
     let mut planned = 0;

@@ -8,6 +8,7 @@ mod logic;
 mod loops;
 mod machine;
 mod report;
+pub mod walk;
 
 pub use evaluate::Evaluator;
 pub use machine::{LoopNets, Machine};
@@ -115,7 +116,23 @@ pub fn discover(name: &str, netlist: &Path) -> Result<Discovery, Failure> {
     }
 
     let behaviour = function::analyse(&machine, &found, reference)?;
-    let (arcs, arc_notes) = arcs::find(&machine, &behaviour)?;
+    let (mut arcs, mut arc_notes) = arcs::find(&machine, &behaviour)?;
+
+    // find the walks into every side state
+    let clocks: Vec<bool> = behaviour.roles.iter().map(|role| *role == Role::Clock).collect();
+    let order = walk::order(&clocks);
+    for arc in arcs.iter_mut() {
+        let delay = crate::characterise::plan::is_delay_arc(arc);
+        for (index, case) in arc.cases.iter_mut().enumerate() {
+            match walk::find(&machine, case, &order) {
+                Ok(walk) => case.walk = Some(walk),
+                Err(message) if delay => {
+                    return Err(Failure::new(format!("{} {}->{} case {}: {}", circuit.name, arc.related_pin, arc.pin, index, message)));
+                }
+                Err(message) => arc_notes.push(format!("{}->{} {} case {} has no walk: {}", arc.related_pin, arc.pin, arc.timing_type, index, message)),
+            }
+        }
+    }
 
     // assemble the cell
     let net = |index: usize| circuit.net_name(index).to_string();

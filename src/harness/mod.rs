@@ -6,6 +6,7 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 const TEMPLATE: &str = include_str!("../../decks/harness.sp");
+const PLAIN: &str = include_str!("../../decks/walk.sp");
 
 /// Start of every measured input edge. The storage nets are released at 20 ps
 /// and settle before it.
@@ -27,6 +28,8 @@ pub struct Harness {
     pub storage_nets: Vec<String>,
     ports: Vec<String>,
     rails: Vec<(String, f64)>,
+    /// no forcing switches: the walk alone sets the storage
+    plain: bool,
 }
 
 impl Harness {
@@ -69,7 +72,18 @@ impl Harness {
             storage_nets,
             ports,
             rails,
+            plain: false,
         })
+    }
+
+    /// The same cell with no forcing switches, for runs that walk in from an
+    /// operating point of the cell's own choosing.
+    pub fn plain(&self) -> Harness {
+        Harness { storage_nets: Vec::new(), plain: true, ..self.clone() }
+    }
+
+    pub fn is_plain(&self) -> bool {
+        self.plain
     }
 
     pub fn deck(&self, corner: &Corner, netlist: &Path) -> Result<String, String> {
@@ -100,7 +114,8 @@ impl Harness {
                 )
             })
             .collect();
-        Ok(TEMPLATE
+        let template = if self.plain { PLAIN } else { TEMPLATE };
+        Ok(template
             .replace("{cell}", &self.cell)
             .replace("{corner}", corner.name)
             .replace("{models}", &models.display().to_string())

@@ -92,6 +92,8 @@ pub enum Measure {
     Settles { vector: String, level: u8 },
     /// largest distance from `level` over the whole transient; fails past 10% of the supply
     Quiet { vector: String, level: u8 },
+    /// value at time `at`; a miss unless within `within` of the supply of `level`
+    Level { vector: String, at: f64, level: u8, within: f64 },
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -217,6 +219,19 @@ pub fn slew(waves: &Waveforms, thresholds: &Thresholds, vector: &str, edge: Edge
     Ok((end - start) / thresholds.slew_derate)
 }
 
+/// Value of a vector at one time, between its two nearest points.
+pub fn value_at(time: &[f64], values: &[f64], at: f64) -> Result<f64, MeasureError> {
+    if time.is_empty() || at < time[0] || at > time[time.len() - 1] {
+        return Err(MeasureError::Missed(format!("{:e} s is outside the transient", at)));
+    }
+    let index = time.partition_point(|&t| t < at).clamp(1, time.len() - 1);
+    let (t0, t1) = (time[index - 1], time[index]);
+    if t1 == t0 {
+        return Ok(values[index]);
+    }
+    Ok(values[index - 1] + (values[index] - values[index - 1]) * (at - t0) / (t1 - t0))
+}
+
 /// Trapezoidal integral of `values` over [start, end], with the end points interpolated.
 pub fn integral(time: &[f64], values: &[f64], start: f64, end: f64) -> Result<f64, MeasureError> {
     if time.len() < 2 || end <= start {
@@ -254,47 +269,72 @@ pub fn integral(time: &[f64], values: &[f64], start: f64, end: f64) -> Result<f6
     Ok(total)
 }
 
-/// Evaluate every measure of a job on its waveforms.
+/// Evaluate every measure of a job on its waveforms. A level that misses is
+/// reported ahead of any other failure, because a wrong state spoils the
+/// crossings that follow it.
 pub fn evaluate(measures: &[Measure], waves: &Waveforms, thresholds: &Thresholds) -> Result<Vec<f64>, MeasureError> {
     if waves.time.len() < 2 {
         return Err(MeasureError::Invalid("the transient has fewer than two points".into()));
     }
-    measures
-        .iter()
-        .map(|measure| match measure {
-            Measure::Delay { from, from_edge, to, to_edge, after } => {
-                delay(waves, thresholds, from, *from_edge, to, *to_edge, *after)
+    let results: Vec<Result<f64, MeasureError>> = measures.iter().map(|measure| evaluate_one(measure, waves, thresholds)).collect();
+    let level_miss = measures.iter().zip(&results).find(|(measure, result)| matches!(measure, Measure::Level { .. }) && result.is_err());
+    if let Some((_, Err(error))) = level_miss {
+        return Err(error.clone());
+    }
+    results.into_iter().collect()
+}
+
+fn evaluate_one(measure: &Measure, waves: &Waveforms, thresholds: &Thresholds) -> Result<f64, MeasureError> {
+    match measure {
+        Measure::Delay { from, from_edge, to, to_edge, after } => {
+            delay(waves, thresholds, from, *from_edge, to, *to_edge, *after)
+        }
+        Measure::Slew { vector, edge, after } => slew(waves, thresholds, vector, *edge, *after),
+        Measure::Charge { vector, start, end } => integral(&waves.time, waves.get(vector)?, *start, *end),
+        Measure::Settles { vector, level } => {
+            let values = waves.get(vector)?;
+            let last = values[values.len() - 1];
+            let target = *level as f64 * thresholds.vdd;
+            if (last - target).abs() <= 0.1 * thresholds.vdd {
+                Ok(last)
+            } else {
+                Err(MeasureError::Missed(format!(
+                    "{} ends at {:.3} V, not within 10% of {:.3} V",
+                    vector, last, target
+                )))
             }
-            Measure::Slew { vector, edge, after } => slew(waves, thresholds, vector, *edge, *after),
-            Measure::Charge { vector, start, end } => integral(&waves.time, waves.get(vector)?, *start, *end),
-            Measure::Settles { vector, level } => {
-                let values = waves.get(vector)?;
-                let last = values[values.len() - 1];
-                let target = *level as f64 * thresholds.vdd;
-                if (last - target).abs() <= 0.1 * thresholds.vdd {
-                    Ok(last)
-                } else {
-                    Err(MeasureError::Missed(format!(
-                        "{} ends at {:.3} V, not within 10% of {:.3} V",
-                        vector, last, target
-                    )))
-                }
+        }
+        Measure::Level { vector, at, level, within } => {
+            let values = waves.get(vector)?;
+            let value = value_at(&waves.time, values, *at)?;
+            let target = *level as f64 * thresholds.vdd;
+            if (value - target).abs() <= within * thresholds.vdd {
+                Ok(value)
+            } else {
+                Err(MeasureError::Missed(format!(
+                    "{} is at {:.3} V at {:.3} ns, not within {:.0}% of {:.3} V",
+                    vector,
+                    value,
+                    at * 1e9,
+                    within * 100.0,
+                    target
+                )))
             }
-            Measure::Quiet { vector, level } => {
-                let values = waves.get(vector)?;
-                let target = *level as f64 * thresholds.vdd;
-                let worst = values.iter().map(|value| (value - target).abs()).fold(0.0, f64::max);
-                if worst <= 0.1 * thresholds.vdd {
-                    Ok(worst)
-                } else {
-                    Err(MeasureError::Invalid(format!(
-                        "{} moves {:.3} V away from {:.3} V",
-                        vector, worst, target
-                    )))
-                }
+        }
+        Measure::Quiet { vector, level } => {
+            let values = waves.get(vector)?;
+            let target = *level as f64 * thresholds.vdd;
+            let worst = values.iter().map(|value| (value - target).abs()).fold(0.0, f64::max);
+            if worst <= 0.1 * thresholds.vdd {
+                Ok(worst)
+            } else {
+                Err(MeasureError::Invalid(format!(
+                    "{} moves {:.3} V away from {:.3} V",
+                    vector, worst, target
+                )))
             }
-        })
-        .collect()
+        }
+    }
 }
 
 #[cfg(test)]
@@ -324,6 +364,23 @@ mod tests {
             time,
             vectors: pairs.iter().map(|(name, values)| (name.to_string(), values.clone())).collect(),
         }
+    }
+
+    #[test]
+    fn level_at_a_time_within_and_past_its_share() {
+        println!("level: 1.77 V at 0.5 ns is within 2% of 1.8 V, 1.75 V is not, and a time past the end fails");
+        let (time, values) = ramp(0.0, 1e-9, 1.8, 1.7, 2e-9);
+        let vectors = waves(&[("v(q)", values)], time);
+        let thresholds = sky130_thresholds();
+        let at = |at: f64, within: f64| {
+            evaluate(&[Measure::Level { vector: "v(q)".into(), at, level: 1, within }], &vectors, &thresholds)
+        };
+        assert!(at(0.3e-9, 0.02).is_ok());
+        assert!(matches!(at(0.5e-9, 0.02), Err(MeasureError::Missed(_))));
+        assert!(at(0.5e-9, 0.04).is_ok());
+        assert!(matches!(at(3e-9, 0.5), Err(MeasureError::Missed(_))));
+        let missing = evaluate(&[Measure::Level { vector: "v(x)".into(), at: 0.1e-9, level: 1, within: 0.5 }], &vectors, &thresholds);
+        assert!(matches!(missing, Err(MeasureError::Invalid(_))));
     }
 
     #[test]

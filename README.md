@@ -38,10 +38,10 @@ Each stage reads and writes files under `build/`, so you can rerun any stage alo
 | Plan | `uxar plan --corner tt CELL...` | transients, model loads and core-seconds of every stage, on the terminal |
 | Characterise | `uxar characterise --corner tt CELL...` | arc confirmation, `build/results/tt/CELL.json` |
 | Model | `uxar liberty --corner tt` | `build/lib/tt/uxar_tt.lib` |
-| Check | `uxar check unseen`, `uxar check capacitance` | verdict tables, `build/checks/unseen/tt.json` |
+| Check | `uxar check unseen`, `uxar check capacitance`, `uxar check walk` | verdict tables, `build/checks/unseen/tt.json` |
 | Map | `make mapping` | Yosys log in `build/mapping.log` |
 
-Discovery reads the plain kit netlist. Characterisation simulates the extracted netlist, which is the one that sign-off simulates. `make library` writes the library, runs the unseen-point check, and writes it again without any arc that missed.
+Discovery reads the plain kit netlist and finds, for every side state, the input moves that walk the cell into it. Characterisation simulates the extracted netlist, which is the one that sign-off simulates, and walks the cell into each side state with real input edges before the measured one. `make library` writes the library, runs the unseen-point check, and writes it again without any arc that missed.
 
 ## Results
 

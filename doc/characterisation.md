@@ -8,19 +8,49 @@ uxar characterise --corner tt sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dlxtp_1
 
 ## Harness
 
-Each cell gets one harness deck, `build/decks/CORNER/CELL.sp`, written from `decks/harness.sp`. It loads the combined sky130 models at the corner's section, includes the extracted netlist, and sets `scale=1e-6`, `gmin=1e-15` and the temperature. Every input is a PWL source behind a series resistor, every output has a capacitor fed through its own zero-volt source, and every storage-loop net found by discovery has a switch to a source of its own. The switches are closed at time 0 and open at 20 ps, so the DC operating point starts from the state of the job's side state.
+Each cell gets one harness deck, `build/decks/CORNER/CELL.sp`, written from `decks/harness.sp`. It loads the combined sky130 models at the corner's section, includes the extracted netlist, and sets `scale=1e-6`, `gmin=1e-15`, `chgtol=1e-17`, `trtol=0.3` and the temperature. Every input is a PWL source behind a series resistor, every output has a capacitor fed through its own zero-volt source, and every storage-loop net found by discovery has a switch to a source of its own. The switches are closed at time 0 and open at 20 ps, so that the DC operating point starts from a known state of every loop.
 
 A worker loads the deck once and then runs every job of the cell on it. A job sets every source with `alter` (the PWL points, the series resistances, the load and the storage levels), because an altered value stays in force for the next job. It then runs `bg_tran` with its own step and stop time, reads the vectors, and removes the plots with `destroy all`.
 
+### Walking into the side state
+
+A delay job does not start in its side state. Discovery gives every side state a walk: the shortest sequence of single input moves, found on the switch-level model, that takes the cell from an input vector at which every loop is unknown, through a state where every output is the opposite of the side state's, into the side state. The harness forces each loop that the start vector sets to the model's level and each loop left unknown to the opposite of its side-state level, so the walk itself must write every loop. The outputs and the loops that drive them switch into the state with real edges, and every net that is not a storage net keeps the charge that those edges leave on it.
+
+| Side state | Start | Moves before the measured edge |
+|---|---|---|
+| dlxtp_1 GATE to Q rise (D=1, GATE=0, Q=0 stored) | D=1, GATE=1 | D falls (Q falls), GATE falls, D rises |
+| dfrtp_1 CLK to Q rise (D=1, Q=0 stored) | CLK=0, D=1, RESET_B=1 | CLK rises, CLK falls, RESET_B falls (Q falls), RESET_B rises |
+| dlclkp_1 CLK to GCLK fall (GATE=1, CLK=1) | CLK=0, GATE=1 | CLK rises (GCLK rises) |
+
+Each walk move is a 0.1 ns full-swing ramp, the first starting at 0.3 ns. A move that leaves every output still is followed by 0.5 ns. A move that can move an output is followed by three settle times, because the opposite output edge can be over twice as slow as the measured one (dlxtp_1 Q at 160 fF: 1.70 ns rising, 0.68 ns falling). The settle time is what the measured edge is given after its ramp (see below). The measured edge then starts, and its delay and transition are measured from that start.
+
+Every delay job checks the state that the walk reached when the measured edge starts. Each storage net must be on its own side of 40% and 60% of VDD, and the output within 2% of VDD of its rail. A job that fails either check is a missed crossing, so it is rerun with the settle time doubled, and a point that still fails is reported by cell, arc, case and point with the net that was wrong.
+
+The walk replaced a start in which the storage nets were forced straight to the side state with every input held. That start put every other net at its DC operating point, which is not where the cell's own history leaves it. In dlxtp_1, a_465_47 sits between the two off nfets of the input clocked inverter (gate !D and gate GATE). When D rises while the latch is opaque, !D falls and couples that node to -0.27 V, and it stays there for tens of nanoseconds. The operating point puts it at 0 V. When GATE rises, the node is connected to the storage net and pulls it down, which delays Q. The measurements below were made on single decks at 650.7 ps and 0.5 fF, as sign-off's arcs check judged the point.
+
+| Deck for dlxtp_1 GATE to Q rise | Delay |
+|---|---|
+| forced start, GATE edge at 0.3 ns (the earlier harness) | 399.17 ps |
+| walked in with real edges: GATE falls at 2 ns, D rises at 4 ns, GATE rises at 6.54 ns | 404.69 ps |
+| forced start with a 1 ps step, with gear integration and sign-off's options, or with the edge at 3 ns | 399.10 to 399.17 ps |
+| forced start with a_465_47 also forced to -0.27 V | 404.88 ps |
+| walked in, 0.5 ns to 50 ns between the D rise and the GATE rise | 404.52 to 404.70 ps |
+
+The step, the simulator options and the 20 ps release changed the delay by less than 0.02%, so they were ruled out for the delay. The figures of the written library before and after are in the Results table of the README.
+
+The step was the cause of a separate error in transitions. ngspice's default charge tolerance (`chgtol=1e-14`) is larger than the charge that a femtofarad node moves, so the truncation-error control never shortened a step, and each transient ran at its largest step. The earlier rule set that step from the input ramp (ramp / 100, from 1 to 5 ps). A 650.7 ps input then ran at 5 ps while Q rose in 26 ps, and the 20 to 80% transition read 26.20 ps against 25.72 ps at 0.5 ps. With `chgtol=1e-17` and `trtol=0.3` the control shortens the step wherever a node moves fast. The largest step of a delay job is then 20 ps, and the same point reads 25.79 ps in 542 time points, where a 2 ps step needed 4,527.
+
 | Item | Value |
 |---|---|
-| measured input edge starts at | 0.3 ns |
-| input ramp | linear, full swing over slew / 0.6 (the header's 20 to 80% thresholds) |
+| first walk move starts at | 0.3 ns |
+| walk move | linear, full swing over 0.1 ns |
+| time after a walk move | 0.5 ns, or three settle times when it can move an output |
+| measured input ramp | linear, full swing over slew / 0.6 (the header's 20 to 80% thresholds) |
 | delay | 50% of the related pin to 50% of the output |
 | transition | 20% to 80% of the output, around its first 50% crossing |
-| transient step | ramp / 100, between 1 ps and 5 ps |
+| largest transient step of a delay job | 20 ps |
 | points of one transient | at most 200,000 |
-| reruns of a missed crossing | 3, each at twice the stop time |
+| reruns of a missed crossing or a missed state | 3, each with the settle time doubled |
 
 ## Stages
 
@@ -30,19 +60,19 @@ The cells are then taken in groups no larger than the pool, heaviest first by pl
 
 1. Confirmation: one transient for each side state of each delay arc, at the middle of the arc's grid. The output must cross and settle at the expected level. An arc that does not confirm is reported and left out.
 2. Pin capacitance of every input.
-3. Delay and transition tables, one load column at a time over the group, so that each point's stop time comes from its neighbour at the next smaller load.
+3. Delay and transition tables, one load column at a time over the group, so that each point's settle time comes from its neighbour at the next smaller load.
 
 The workers of a group are shared among its cells in proportion to their planned transients, and each keeps to its cell's deck for the whole group. A batch smaller than the pool goes to the workers that hold its decks, one for each deck first.
 
 ## Grids and tables
 
-A table starts from the breakpoints of the shipped table of the same arc. Points where the unseen check needs them are added in `grids/CORNER.json`, in ns and pF. No points are added at present.
+A table starts from the breakpoints of the shipped table of the same arc. Points are added in `grids/CORNER.json`, in ns and pF. Every delay arc of the six cells gets two added slews, 0.4286 ns and 0.988 ns, the geometric middles of the two slowest shipped intervals. On the shipped grid the bilinear value between 282.3 and 650.7 ps, and between 650.7 ps and 1.5 ns, was up to 2% below the direct run (sdlclkp_4 CLK to GCLK fall at 466.5 ps and 34.24 fF: 378.5 ps against 386.1 ps in sign-off's arcs check).
 
-Each table holds the slowest side state that its `when` allows: the cell_rise value at a point is the largest delay over every case with a rising output, and the same holds for each of the four tables. A point's stop time is the ramp, plus twice the neighbour's delay and transition scaled by the load ratio, plus 0.2 ns. The first column uses 1 ns after the ramp. A point that misses a crossing is rerun at twice the stop time, three times at most, and then fails by name. Its arc is not written, and the stage fails.
+Each table holds the slowest side state that its `when` allows: the cell_rise value at a point is the largest delay over every case with a rising output, and the same holds for each of the four tables. A point's settle time is twice the neighbour's delay and transition scaled by the load ratio, plus 0.2 ns, and the first column uses 1 ns. The transient stops one settle time after the measured ramp. A point that misses a crossing or its state is rerun with twice the settle time, three times at most, and then fails by name. Its arc is not written, and the stage fails.
 
 ## Pin capacitance
 
-Each input is ramped away from a side state and back, at 100 ps, with the output watched. The candidate states are the cases of every arc, delay arcs first, and the first that leaves the output within 10% of VDD is used. A clock gate needs a constraint case here, because CLK moves GCLK in every delay case. The capacitance of each edge is the charge from the input's source over that edge's ramp, divided by VDD. Charge that internal nodes draw through the gate after the ramp has ended comes too late to slow the driver, so it is not counted. At slow slews this leaves out charge that the driver does see (dfrtp_1 CLK rise: 1.878 fF over a 100 ps ramp against 2.071 fF over the whole swing), which stands in `signoff/pending` as `miss:capacitance_window`.
+Each input is ramped away from a side state and back, at 100 ps, with the output watched. These jobs start in the side state from the forcing switches, with no walk. The candidate states are the cases of every arc, delay arcs first, and the first that leaves the output within 10% of VDD is used. A clock gate needs a constraint case here, because CLK moves GCLK in every delay case. The capacitance of each edge is the charge from the input's source over that edge's ramp, divided by VDD. Charge that internal nodes draw through the gate after the ramp has ended comes too late to slow the driver, so it is not counted. At slow slews this leaves out charge that the driver does see (dfrtp_1 CLK rise: 1.878 fF over a 100 ps ramp against 2.071 fF over the whole swing), which stands in `signoff/pending` as `miss:capacitance_window`.
 
 ## Checks
 
@@ -50,11 +80,14 @@ Each input is ramped away from a side state and back, at 100 ps, with the output
 |---|---|---|
 | unseen points | `uxar check unseen` | 5% or 2 ps, whichever is larger |
 | pin capacitance by RC delay | `uxar check capacitance` | ratio within 1.3 either way |
+| walked in on a plain deck | `uxar check walk` | 0.5% in delay and in transition, case by case |
 | pending list | `uxar check pending` | no row names an accuracy check |
 
-Each check prints its planned transients and model loads before it simulates and holds them, with reruns, as its limits. A check with more jobs than the CI plan counts for its cells stops before it simulates. The tests that need the built cells (`tests/flow.rs`, `tests/probes.rs` and `tests/mapping.rs`) are marked ignored for `cargo test` and run by `make checks`, except the one listed as `miss:capacitance_window`.
+Each check prints its planned transients and model loads before it simulates and holds them, with reruns, as its limits. A check with more jobs than the CI plan counts for its cells stops before it simulates. The tests that need the built cells (`tests/flow.rs`, `tests/probes.rs`, `tests/mapping.rs` and `tests/walk.rs`) are marked ignored for `cargo test` and run by `make checks`, except the one listed as `miss:capacitance_window`.
 
 The unseen check takes every delay and transition table from the raw figures of the characterised cells, which are the tables that the writer takes, and runs every side state at the middle of every interval, in both axes at once (36 points for a 7 by 7 table). It does not read the written library, which leaves out what an earlier verdict failed. The direct value is the slowest side state, as in the table, and the interpolation is the bilinear one that static timing uses. A table misses when any point is past the bound. The verdict goes to `build/checks/unseen/CORNER.json`, and `uxar liberty` then leaves out every arc with a missed table. An arc that misses must stand in `signoff/pending` as `arc:CELL/CORNER/RELATED/PIN/TIMING_TYPE` with its measured error, otherwise the check fails.
+
+The walk check is the second simulation of every written delay arc. At the middle slew and the smallest load of the arc's grid, it runs each case twice: on the harness, and on a plain deck (`build/decks/CORNER/CELL.walk.sp`, from `decks/walk.sp`) that has no forcing switches, so that the loops start wherever the operating point puts them and only the walk's edges set them. The plain deck leaves at least 2 ns after every walk move. The check prints both delays and transitions of every case with their difference, and the worst case. A case that differs by more than 0.5% fails the check, unless it stands in `signoff/pending` as `miss:walk:CELL/CORNER/RELATED/PIN/TIMING_TYPE` with its measured difference, and a row under which no case misses fails it too.
 
 The capacitance check drives each input through 50 kΩ from a 1 ps step and takes the capacitance as the 50% delay over R·ln 2. It compares the rise and fall values with the written ones. The two methods weigh a voltage-dependent capacitance differently, so they agree only to about 15%, but a factor of 2 cannot pass.
 
@@ -73,6 +106,7 @@ The plan counts the transients of each stage with the same functions that the st
 | characterise | one confirmation for each case of each delay arc, cases × slews × loads for the tables, inputs × quiet candidate states for pin capacitance | a tenth of the table points, at least 3 |
 | unseen check | cases × (slews − 1) × (loads − 1) for each delay arc | a tenth of the points, at least 3 |
 | capacitance check | inputs × quiet candidate states | none |
+| walk check | 2 × cases of each delay arc | a tenth of the points, at least 3 |
 
 A point still reruns at most 3 times, and the allowance is shared by every point of the stage. The allowance is at least 3, so that a single point can use all of its reruns.
 
@@ -83,6 +117,7 @@ Model loads are bounded by how the pool hands out decks. Characterise gives each
 | characterise | busy workers in each group | none |
 | unseen check | cells plus busy workers | 3 rerun batches, each bounded like the first |
 | capacitance check | cells plus busy workers | none |
+| walk check | twice the cells plus busy workers | 3 rerun batches, each bounded like the first |
 
 A transient is counted at 0.45 core-seconds and a model load at 6.8, and the total counts every stage run to its limits, reruns and rerun loads included.
 
