@@ -452,9 +452,9 @@ found while building.
        state with a real edge.
      - ``discover_cells.rs``,
        ``every_delay_case_is_walked_into_through_the_opposite_output``,
-       ``walk.rs``,
-       ``the_forced_start_without_a_walk_is_fast_against_the_walked_in_run``
-       (run by ``make checks``), and ``uxar check walk`` in CI.
+       ``walk.rs``, ``walks_on_the_latch`` (run by ``make checks``: the
+       forced start without a walk reads 1.32% fast), and ``uxar check walk``
+       in CI.
    * - W2
      - The plan forced each loop that the start vector leaves unknown to the
        side state's own level, so the walk's clock edge wrote the level that
@@ -499,8 +499,9 @@ found while building.
        The walk check catches a wrong history through the delay and
        transition that it changes, case by case, which is what the tables
        hold. The state check still stops a walk that misses its state.
-     - ``uxar check walk``, and ``walk.rs``,
-       ``a_walk_that_does_not_reach_its_state_fails_by_name``.
+     - ``uxar check walk``, and ``walk.rs``, ``walks_on_the_latch``: a walk
+       that closes the latch on the wrong level fails on both decks, naming
+       ``v(xdut.a_560_47)``.
    * - W6
      - ngspice's default charge tolerance is larger than the charge of a
        femtofarad node, so every transient ran at its largest step. A
@@ -523,9 +524,9 @@ found while building.
      - medium
      - Every delay arc gets two added slews, 0.4286 ns and 0.988 ns, in
        ``grids/tt.json``. Sign-off then moved its between points, and two of
-       them stay past 1%, each within 0.1% of the harness's direct run:
-       dlclkp_1 CLK to GCLK fall transition at 539.7 ps and 40.8 fF
+       them were still past 1%, each within 0.1% of the harness's direct
+       run: dlclkp_1 CLK to GCLK fall transition at 539.7 ps and 40.8 fF
        (+1.12%) and sdlclkp_4 CLK to GCLK fall delay at 1,244 ps and
-       109.4 fF (-1.06%). They stand in ``signoff/pending`` under
-       ``miss:interpolation``.
+       109.4 fF (-1.06%). The two clock gates also get two added loads, the
+       geometric middles of their two largest load intervals.
      - ``uxar check unseen`` and sign-off's arcs check.

@@ -62,17 +62,7 @@ fn find_quiet_case<'a>(session: &mut Session, bench: &'a Bench, pin: &str) -> Op
     let output = &bench.harness.outputs[0];
     for case in quiet_candidates(bench.cell) {
         let job = bench.capacitance_job(0, pin, case, case.inputs[pin], output, case.output_edge.start_level()).unwrap();
-        if session.deck() != Some(bench.deck.as_path()) {
-            session.load(&bench.deck).unwrap();
-        }
-        for command in &job.commands {
-            session.command(command).unwrap();
-        }
-        session.transient(job.step, job.stop, job.max_points, TIMEOUT).unwrap();
-        let names = uxar::characterise::worker::vector_names(&job.measures);
-        let waves = session.waveforms(&names).unwrap();
-        session.clear().unwrap();
-        if measure::evaluate(&job.measures, &waves, &job.thresholds).is_ok() {
+        if common::run_job(session, &job).is_ok() {
             return Some(case);
         }
     }

@@ -24,8 +24,8 @@ pub const BUILD: f64 = 140.0;
 pub const UNIT_TESTS: f64 = 150.0;
 /// Magic extraction and discovery, run once for the plan and again for the library (2 x 12.5 measured).
 pub const NETLISTS: f64 = 30.0;
-/// The ignored flow, probe and mapping tests of `make checks` (314 measured).
-pub const CHECK_TESTS: f64 = 350.0;
+/// The ignored flow, probe, mapping and walk tests of `make checks` (403 measured).
+pub const CHECK_TESTS: f64 = 420.0;
 /// Two library writes and the pending list (1.1 measured).
 pub const WRITES: f64 = 5.0;
 /// Yosys mapping of the register design (0.1 measured), kept as a start-up allowance.
@@ -173,6 +173,19 @@ pub fn check_stage(stage: &'static str, transients: usize, decks: usize, workers
         loads: loads(decks, workers, transients),
         rerun_loads: RERUNS * loads(decks, workers, allowed),
     }
+}
+
+/// A fresh stage for a check, held to its plan. It fails before any simulation
+/// when the check has more jobs than the CI plan counted for its cells.
+pub fn hold_check(stage: &'static str, jobs: usize, planned: usize, decks: usize, reruns: bool) -> Result<(crate::characterise::Stage, StagePlan, usize), String> {
+    if jobs > planned {
+        return Err(format!("{}: {} jobs against a CI plan of {} transients", stage, jobs, planned));
+    }
+    let mut held = crate::characterise::Stage::default();
+    let workers = held.workers()?.count();
+    let plan = check_stage(stage, jobs, decks, workers, reruns);
+    held.hold(&plan);
+    Ok((held, plan, workers))
 }
 
 /// Counts of one cell from its grid plan, made as if every delay arc confirms.

@@ -268,6 +268,53 @@ mod tests {
     }
 
     #[test]
+    fn a_case_without_a_walk_or_with_a_wrong_one_fails() {
+        println!("plan: no walk, and a walk that leaves GATE high before its rise, both fail");
+        let mut cell = crate::harness::tests::latch();
+        let path = crate::harness::tests::netlist(".subckt sky130_fd_sc_hd__dlxtp_1 D GATE VGND VNB VPB VPWR Q\nX1 a_560_47 a_713_21 VGND VNB nfet w=1\n.ends\n");
+        let corner = &crate::kit::CORNERS[0];
+        let case = Case {
+            related_edge: Edge::Rise,
+            output_edge: Edge::Rise,
+            inputs: [("D".to_string(), 1), ("GATE".to_string(), 0)].into(),
+            loop_nets: [("a_560_47#".to_string(), 0), ("a_713_21#".to_string(), 1)].into(),
+            walk: None,
+        };
+        let arc = Arc {
+            related_pin: "GATE".into(),
+            pin: "Q".into(),
+            timing_type: "rising_edge".into(),
+            timing_sense: "positive_unate".into(),
+            when: None,
+            cases: vec![case.clone()],
+            confirmed: None,
+            confirm_note: None,
+        };
+        cell.arcs.push(arc.clone());
+        let bench = Bench {
+            cell: &cell,
+            harness: Harness::new(&cell, corner, &path).unwrap(),
+            deck: path.clone(),
+            thresholds: Thresholds::symmetric(1.8),
+        };
+        let error = bench.delay_job(0, &arc, &case, 100e-12, 1e-15, 1e-9).unwrap_err();
+        assert!(error.contains("no walk"), "{}", error);
+
+        let mut wrong = case.clone();
+        let mut walk = walk(&[("D", 0, true), ("D", 1, false)]);
+        walk.loop_nets.insert("a_713_21#".into(), 0);
+        wrong.walk = Some(walk.clone());
+        let error = bench.delay_job(0, &arc, &wrong, 100e-12, 1e-15, 1e-9).unwrap_err();
+        assert!(error.contains("not at its start level"), "{}", error);
+
+        walk.steps.push(crate::cell::Step { pin: "GATE".into(), level: 0, moves_output: false });
+        wrong.walk = Some(walk);
+        let job = bench.delay_job(0, &arc, &wrong, 100e-12, 1e-15, 1e-9).unwrap();
+        let levels = job.measures.iter().filter(|measure| matches!(measure, Measure::Level { .. })).count();
+        assert_eq!(levels, 3, "two storage nets and the output are checked at the edge");
+    }
+
+    #[test]
     fn steps_stay_between_one_and_five_picoseconds() {
         println!("plan: step clamps");
         assert_eq!(step_for(16.7e-12), 1e-12);

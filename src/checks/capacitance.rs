@@ -3,7 +3,7 @@
 use crate::cell::{Cell, Edge};
 use crate::characterise::job::Job;
 use crate::characterise::plan::{step_for, Bench, MAX_POINTS};
-use crate::characterise::{benches, budget, cell_path, quiet_candidates, simulate, Stage};
+use crate::characterise::{benches, budget, cell_path, quiet_candidates, simulate};
 use crate::harness::{Stimulus, EDGE_START};
 use crate::characterise::grid::Grids;
 use crate::kit::Corner;
@@ -135,13 +135,7 @@ pub fn run(corner: &Corner) -> Result<Vec<PinVerdict>, String> {
 
     // Hold the jobs to the CI plan, which counts every input of each cell
     let planned: usize = cells.iter().map(|cell| budget::pin_transients(cell, cell.inputs().count())).sum();
-    if jobs.len() > planned {
-        return Err(format!("capacitance: {} jobs against a CI plan of {} transients", jobs.len(), planned));
-    }
-    let mut stage = Stage::default();
-    let workers = stage.workers()?.count();
-    let plan = budget::check_stage("capacitance check", jobs.len(), cells.len(), workers, false);
-    stage.hold(&plan);
+    let (mut stage, plan, workers) = budget::hold_check("capacitance check", jobs.len(), planned, cells.len(), false)?;
     println!(
         "capacitance: planned {} transients and {} model loads ({:.0} core-seconds) on {} pins and {} workers",
         plan.transients,

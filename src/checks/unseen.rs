@@ -3,7 +3,7 @@
 use crate::cell::{Cell, Edge};
 use crate::characterise::plan::{settle_time, Point};
 use crate::characterise::results::Table;
-use crate::characterise::{benches, budget, cell_path, run_points, Stage};
+use crate::characterise::{benches, budget, cell_path, run_points};
 use crate::checks::interpolate::bilinear;
 use crate::characterise::grid::Grids;
 use crate::kit::Corner;
@@ -189,7 +189,9 @@ pub fn plan_points(cells: &[Cell], written: &[JudgedArc]) -> Result<PlannedPoint
     Ok((points, keys))
 }
 
-pub fn run(corner: &Corner) -> Result<Verdict, String> {
+/// The judged tables of the characterised cells, with the discovered cells in
+/// the order of their tables.
+pub fn written_cells(corner: &Corner) -> Result<(Vec<JudgedArc>, Vec<Cell>), String> {
     let written = tables_to_judge(Path::new("."), corner.name)?;
     let mut names: Vec<String> = written.iter().map(|arc| arc.cell.clone()).collect();
     names.dedup();
@@ -197,10 +199,14 @@ pub fn run(corner: &Corner) -> Result<Verdict, String> {
     for name in &names {
         cells.push(Cell::load(&cell_path(name))?);
     }
+    Ok((written, cells))
+}
+
+pub fn run(corner: &Corner) -> Result<Verdict, String> {
+    let (written, cells) = written_cells(corner)?;
     let grids = Grids::load(corner)?;
     let thresholds = grids.thresholds()?;
     let benches = benches(&cells, corner, thresholds)?;
-    let mut stage = Stage::default();
     let mut verdicts = Vec::new();
 
     // Plan every case at every unseen point of each delay table
@@ -211,12 +217,7 @@ pub fn run(corner: &Corner) -> Result<Verdict, String> {
     for cell in &cells {
         planned += budget::count(cell, &grids)?.unseen;
     }
-    if points.len() > planned {
-        return Err(format!("unseen: {} points against a CI plan of {} transients", points.len(), planned));
-    }
-    let workers = stage.workers()?.count();
-    let plan = budget::check_stage("unseen check", points.len(), cells.len(), workers, true);
-    stage.hold(&plan);
+    let (mut stage, plan, workers) = budget::hold_check("unseen check", points.len(), planned, cells.len(), true)?;
     println!("unseen: {}", plan.summary(workers));
     let outcomes = run_points(&benches, points, "unseen", &mut stage)?;
 

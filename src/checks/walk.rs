@@ -1,11 +1,10 @@
 // Walked-in check
 
-use crate::cell::Cell;
 use crate::characterise::grid::Grids;
 use crate::characterise::plan::{settle_time, Bench, Point};
-use crate::characterise::{benches, budget, cell_path, run_points, Stage};
+use crate::characterise::{benches, budget, run_points};
 use crate::checks::pending::Pending;
-use crate::checks::unseen::tables_to_judge;
+use crate::checks::unseen::written_cells;
 use crate::kit::Corner;
 use std::path::{Path, PathBuf};
 
@@ -76,13 +75,7 @@ pub fn point_of(index_1: &[f64], index_2: &[f64]) -> Result<(f64, f64), String> 
 /// Run every case of every written delay arc on the harness and on the plain
 /// deck, at one point of the arc's grid.
 pub fn run(corner: &Corner) -> Result<Vec<CaseVerdict>, String> {
-    let written = tables_to_judge(Path::new("."), corner.name)?;
-    let mut names: Vec<String> = written.iter().map(|arc| arc.cell.clone()).collect();
-    names.dedup();
-    let mut cells = Vec::new();
-    for name in &names {
-        cells.push(Cell::load(&cell_path(name))?);
-    }
+    let (written, cells) = written_cells(corner)?;
     let grids = Grids::load(corner)?;
     let thresholds = grids.thresholds()?;
 
@@ -122,13 +115,7 @@ pub fn run(corner: &Corner) -> Result<Vec<CaseVerdict>, String> {
     for cell in &cells {
         planned += budget::count(cell, &grids)?.walk;
     }
-    if points.len() > planned {
-        return Err(format!("walk: {} runs against a CI plan of {} transients", points.len(), planned));
-    }
-    let mut stage = Stage::default();
-    let workers = stage.workers()?.count();
-    let plan = budget::check_stage("walk check", points.len(), all.len(), workers, true);
-    stage.hold(&plan);
+    let (mut stage, plan, workers) = budget::hold_check("walk check", points.len(), planned, all.len(), true)?;
     println!("walk: {}", plan.summary(workers));
     let outcomes = run_points(&all, points, "walk", &mut stage)?;
 

@@ -262,11 +262,11 @@ fn absolute(path: &Path) -> PathBuf {
 }
 
 #[cfg(test)]
-mod tests {
+pub(crate) mod tests {
     use super::*;
     use crate::cell::{Group, LoopNet, Pin, Rails, Role, StorageLoop};
 
-    fn latch() -> Cell {
+    pub(crate) fn latch() -> Cell {
         let pin = |name: &str, direction, role| Pin { name: name.into(), direction, role, clock: false, function: None };
         Cell {
             name: "sky130_fd_sc_hd__dlxtp_1".into(),
@@ -293,7 +293,7 @@ mod tests {
         }
     }
 
-    fn netlist(text: &str) -> PathBuf {
+    pub(crate) fn netlist(text: &str) -> PathBuf {
         let dir = std::env::temp_dir().join(format!("uxar-harness-{}", std::process::id()));
         std::fs::create_dir_all(&dir).unwrap();
         let path = dir.join(format!("{}.spice", text.len()));

@@ -6,7 +6,8 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use uxar::cell::Edge;
 use uxar::characterise::job::Job;
-use uxar::measure::{Measure, Thresholds};
+use uxar::measure::{Measure, MeasureError, Thresholds};
+use uxar::ngspice::Session;
 
 pub const INVERTER: &str = "sky130_fd_sc_hd__inv_1";
 
@@ -87,4 +88,20 @@ pub fn pwl(start: f64, ramp: f64, width: Option<f64>, vdd: f64) -> String {
     }
     let text: Vec<String> = points.iter().map(|(time, value)| format!("{:e} {}", time, value)).collect();
     format!("alter @vin[pwl] = [ {} ]", text.join(" "))
+}
+
+/// Run one job in an in-process session, loading its deck unless it is
+/// loaded, and evaluate its measures.
+pub fn run_job(session: &mut Session, job: &Job) -> Result<Vec<f64>, MeasureError> {
+    if session.deck() != Some(job.deck.as_path()) {
+        session.load(&job.deck).unwrap();
+    }
+    for command in &job.commands {
+        session.command(command).unwrap();
+    }
+    session.transient(job.step, job.stop, job.max_points, std::time::Duration::from_secs(120)).unwrap();
+    let names = uxar::characterise::worker::vector_names(&job.measures);
+    let waves = session.waveforms(&names).unwrap();
+    session.clear().unwrap();
+    uxar::measure::evaluate(&job.measures, &waves, &job.thresholds)
 }

@@ -26,7 +26,7 @@ Each walk move is a 0.1 ns full-swing ramp, the first starting at 0.3 ns. A move
 
 Every delay job checks the state that the walk reached when the measured edge starts. Each storage net must be on its own side of 40% and 60% of VDD, and the output within 2% of VDD of its rail. A job that fails either check is a missed crossing, so it is rerun with the settle time doubled, and a point that still fails is reported by cell, arc, case and point with the net that was wrong.
 
-The walk replaced a start in which the storage nets were forced straight to the side state with every input held. That start put every other net at its DC operating point, which is not where the cell's own history leaves it. In dlxtp_1, a_465_47 sits between the two off nfets of the input clocked inverter (gate !D and gate GATE). When D rises while the latch is opaque, !D falls and couples that node to -0.27 V, and it stays there for tens of nanoseconds. The operating point puts it at 0 V. When GATE rises, the node is connected to the storage net and pulls it down, which delays Q. The measurements below were made on single decks at 650.7 ps and 0.5 fF, as sign-off's arcs check judged the point.
+The walk replaced a start in which the storage nets were forced straight to the side state with every input held. That start put every other net at its DC operating point, which is not where the cell's own history leaves it. In dlxtp_1, a_465_47 sits between the two off nfets of the input clocked inverter (gate !D and gate GATE). When D rises while the latch is opaque, !D falls and couples that node to -0.27 V, and it stays there for tens of nanoseconds. The operating point puts it at 0 V. When GATE rises, the node is connected to the storage net and pulls it down, which delays Q. The figures below come from single batch decks of ngspice 45 on the extracted netlist at 650.7 ps and 0.5 fF, the point of sign-off's arcs check. They were written while looking for the cause and are not kept in the project. `walks_on_the_latch` in `tests/walk.rs`, which `make checks` runs, repeats the first two rows on the harness deck (399.12 ps forced, 404.34 ps walked in).
 
 | Deck for dlxtp_1 GATE to Q rise | Delay |
 |---|---|
@@ -38,7 +38,7 @@ The walk replaced a start in which the storage nets were forced straight to the 
 
 The step, the simulator options and the 20 ps release changed the delay by less than 0.02%, so they were ruled out for the delay. The figures of the written library before and after are in the Results table of the README.
 
-The step was the cause of a separate error in transitions. ngspice's default charge tolerance (`chgtol=1e-14`) is larger than the charge that a femtofarad node moves, so the truncation-error control never shortened a step, and each transient ran at its largest step. The earlier rule set that step from the input ramp (ramp / 100, from 1 to 5 ps). A 650.7 ps input then ran at 5 ps while Q rose in 26 ps, and the 20 to 80% transition read 26.20 ps against 25.72 ps at 0.5 ps. With `chgtol=1e-17` and `trtol=0.3` the control shortens the step wherever a node moves fast. The largest step of a delay job is then 20 ps, and the same point reads 25.79 ps in 542 time points, where a 2 ps step needed 4,527.
+The step was the cause of a separate error in transitions. ngspice's default charge tolerance (`chgtol=1e-14`) is larger than the charge that a femtofarad node moves, so the truncation-error control never shortened a step, and each transient ran at its largest step. The earlier rule set that step from the input ramp (ramp / 100, from 1 to 5 ps). A 650.7 ps input then ran at 5 ps while Q rose in 26 ps, and the 20 to 80% transition read 26.20 ps against 25.72 ps at 0.5 ps. With `chgtol=1e-17` and `trtol=0.3` the control shortens the step wherever a node moves fast. These figures come from the same batch decks. The largest step of a delay job is then 20 ps, and the same point reads 25.79 ps in 542 time points, where a 2 ps step needed 4,527.
 
 | Item | Value |
 |---|---|
@@ -66,7 +66,7 @@ The workers of a group are shared among its cells in proportion to their planned
 
 ## Grids and tables
 
-A table starts from the breakpoints of the shipped table of the same arc. Points are added in `grids/CORNER.json`, in ns and pF. Every delay arc of the six cells gets two added slews, 0.4286 ns and 0.988 ns, the geometric middles of the two slowest shipped intervals. On the shipped grid the bilinear value between 282.3 and 650.7 ps, and between 650.7 ps and 1.5 ns, was up to 2% below the direct run (sdlclkp_4 CLK to GCLK fall at 466.5 ps and 34.24 fF: 378.5 ps against 386.1 ps in sign-off's arcs check).
+A table starts from the breakpoints of the shipped table of the same arc. Points are added in `grids/CORNER.json`, in ns and pF. Every delay arc of the six cells gets two added slews, 0.4286 ns and 0.988 ns, the geometric middles of the two slowest shipped intervals. The clock gates' CLK to GCLK tables also get two added loads, the geometric middles of their two largest load intervals (36.57 fF and 94.9 fF for dlclkp_1, 93.26 fF and 298.1 fF for sdlclkp_4). On the shipped grid the bilinear value between 282.3 and 650.7 ps, and between 650.7 ps and 1.5 ns, was up to 2% below the direct run (sdlclkp_4 CLK to GCLK fall at 466.5 ps and 34.24 fF: 378.5 ps against 386.1 ps in sign-off's arcs check).
 
 Each table holds the slowest side state that its `when` allows: the cell_rise value at a point is the largest delay over every case with a rising output, and the same holds for each of the four tables. A point's settle time is twice the neighbour's delay and transition scaled by the load ratio, plus 0.2 ns, and the first column uses 1 ns. The transient stops one settle time after the measured ramp. A point that misses a crossing or its state is rerun with twice the settle time, three times at most, and then fails by name. Its arc is not written, and the stage fails.
 
@@ -131,7 +131,7 @@ The steps that uxar does not plan by count stand in the total as fixed allowance
 | `cargo test --release --lib --tests` | 150 |
 | extraction and discovery, once for the plan and once for the library | 30 |
 | library writes and the pending list | 5 |
-| tests of `make checks` | 350 |
+| tests of `make checks` | 420 |
 | Yosys mapping | 5 |
 | sign-off with its faults (54 measured with the nokit fault, doubled for the faults to come) | 110 |
 
