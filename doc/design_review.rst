@@ -485,10 +485,10 @@ found while building.
        and 812.5 ps) were not reproduced. At 1.5 ns and 9.35 fF the review's
        walked-in decks gave 781.47 ps against 782.55 ps from the harness.
      - medium
-     - No change beyond the walk. Sign-off's RESET_B to Q items of the
-       walked-in library differ from the tables by 0.61% or less (see the
-       README's Results). No run here reproduced the issue's figures, so
-       their cause is not known.
+     - No change beyond the walk. In sign-off's report of the ``.ci/run``
+       of commit 122c395, the RESET_B to Q items of the walked-in library
+       differ from ngspice by 0.83% or less. No run here reproduced the
+       issue's figures, so their cause is not known.
      - Sign-off's arcs check.
    * - W5
      - The state check at the measured edge reads the storage nets and the
