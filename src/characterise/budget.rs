@@ -486,6 +486,17 @@ mod tests {
     }
 
     #[test]
+    fn a_check_one_job_past_its_plan_stops_and_one_at_it_holds() {
+        println!("plan: 61 walk jobs against 60 planned fail, 60 hold a stage limited to 60 and 6 reruns");
+        let error = hold_check("walk check", 61, 60, 12, true).err().expect("past the plan must fail");
+        assert!(error.contains("walk check: 61 jobs against a CI plan of 60"), "{}", error);
+        let (_, plan, _) = hold_check("walk check", 60, 60, 12, true).unwrap();
+        assert_eq!((plan.transients, plan.reruns), (60, 6));
+        let (_, plan, _) = hold_check("capacitance check", 10, 60, 2, false).unwrap();
+        assert_eq!(plan.reruns, 0);
+    }
+
+    #[test]
     fn reruns_are_a_tenth_of_the_points_and_at_least_three() {
         println!("budget: rerun allowances of 0, 1, 30, 31 and 1470 points");
         assert_eq!(reruns(0), 0);
