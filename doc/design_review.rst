@@ -511,7 +511,7 @@ found while building.
        25.83 ps.
      - medium
      - The decks set ``chgtol=1e-17`` and ``trtol=0.3``, and a delay job's
-       largest step is 20 ps. The point reads 25.79 ps in 542 time points.
+       largest step is 20 ps. The point reads 25.82 ps in 842 time points.
      - Sign-off's arcs check, whose slew items re-simulate the written
        transitions.
    * - W7

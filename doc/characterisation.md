@@ -38,7 +38,7 @@ The walk replaced a start in which the storage nets were forced straight to the 
 
 The step, the simulator options and the 20 ps release changed the delay by less than 0.02%, so they were ruled out for the delay. The figures of the written library before and after are in the Results table of the README.
 
-The step was the cause of a separate error in transitions. ngspice's default charge tolerance (`chgtol=1e-14`) is larger than the charge that a femtofarad node moves, so the truncation-error control never shortened a step, and each transient ran at its largest step. The earlier rule set that step from the input ramp (ramp / 100, from 1 to 5 ps). A 650.7 ps input then ran at 5 ps while Q rose in 26 ps, and the 20 to 80% transition read 26.20 ps against 25.72 ps at 0.5 ps. With `chgtol=1e-17` and `trtol=0.3` the control shortens the step wherever a node moves fast. These figures come from the same batch decks. The largest step of a delay job is then 20 ps, and the same point reads 25.79 ps in 542 time points, where a 2 ps step needed 4,527.
+The step was the cause of a separate error in transitions. ngspice's default charge tolerance (`chgtol=1e-14`) is larger than the charge that a femtofarad node moves, so the truncation-error control never shortened a step, and each transient ran at its largest step. The earlier rule set that step from the input ramp (ramp / 100, from 1 to 5 ps). A 650.7 ps input then ran at 5 ps while Q rose in 26 ps, and the 20 to 80% transition read 26.20 ps against 25.72 ps at 0.5 ps. With `chgtol=1e-17` and `trtol=0.3` the control shortens the step wherever a node moves fast. These figures come from the same batch decks. The largest step of a delay job is then 20 ps, and the same point reads 25.82 ps in 842 time points, where a 2 ps step read 25.79 ps in 4,527.
 
 | Item | Value |
 |---|---|
