@@ -106,12 +106,9 @@ fn the_checks_print_a_plan_before_simulating() {
     assert!(plan.is_some() && first_run.is_some() && plan < first_run, "no plan printed before the first transient:\n{}", lines.join("\n"));
 }
 
-/// A results table with more breakpoints than the grid would make the check
-/// run more points than the CI plan judged, so it must stop before simulating.
-#[test]
-#[ignore = "needs the characterised cells; make checks runs it"]
-fn an_unseen_check_past_the_plan_stops_before_simulating() {
-    let root = root("flow_unseen_plan");
+/// A build folder as `root` makes it, with the project's grids and the extracted netlists.
+fn root_with_grids_and_netlists(name: &str) -> PathBuf {
+    let root = root(name);
     fs::create_dir_all(root.join("grids")).unwrap();
     fs::copy(here().join("grids/tt.json"), root.join("grids/tt.json")).unwrap();
     fs::create_dir_all(root.join("build/netlists")).unwrap();
@@ -119,6 +116,15 @@ fn an_unseen_check_past_the_plan_stops_before_simulating() {
         let name = format!("{}.spice", cell);
         fs::copy(here().join("build/netlists").join(&name), root.join("build/netlists").join(&name)).unwrap();
     }
+    root
+}
+
+/// A results table with more breakpoints than the grid would make the check
+/// run more points than the CI plan judged, so it must stop before simulating.
+#[test]
+#[ignore = "needs the characterised cells; make checks runs it"]
+fn an_unseen_check_past_the_plan_stops_before_simulating() {
+    let root = root_with_grids_and_netlists("flow_unseen_plan");
 
     println!("flow: dlxtp_1 D->Q cell_rise and rise_transition get one more slew row");
     let path = root.join("build/results/tt").join(format!("{}.json", CELLS[1]));
@@ -146,14 +152,7 @@ fn an_unseen_check_past_the_plan_stops_before_simulating() {
 #[test]
 #[ignore = "needs the written library; make checks runs it"]
 fn a_capacitance_check_past_the_plan_stops_before_simulating() {
-    let root = root("flow_capacitance_plan");
-    fs::create_dir_all(root.join("grids")).unwrap();
-    fs::copy(here().join("grids/tt.json"), root.join("grids/tt.json")).unwrap();
-    fs::create_dir_all(root.join("build/netlists")).unwrap();
-    for cell in CELLS {
-        let name = format!("{}.spice", cell);
-        fs::copy(here().join("build/netlists").join(&name), root.join("build/netlists").join(&name)).unwrap();
-    }
+    let root = root_with_grids_and_netlists("flow_capacitance_plan");
 
     println!("flow: the written library with dfrtp_1's D pin listed twice");
     let written = uxar::liberty::run(&root, "tt").unwrap();

@@ -105,11 +105,10 @@ impl Bench<'_> {
         let (mut stimulus, edge) = if self.harness.is_plain() {
             walked(walk, PLAIN_GAP, moving.max(PLAIN_GAP), vdd)?
         } else {
-            walked(walk, WALK_QUIET, moving, vdd)?
-        };
-        if !self.harness.is_plain() {
+            let (mut stimulus, edge) = walked(walk, WALK_QUIET, moving, vdd)?;
             stimulus.storage = walk.loop_nets.clone();
-        }
+            (stimulus, edge)
+        };
 
         // Add the measured ramp to the related pin's waveform
         let length = self.thresholds.ramp_length(slew, case.related_edge);

@@ -246,17 +246,9 @@ pub fn integral(time: &[f64], values: &[f64], start: f64, end: f64) -> Result<f6
             time[time.len() - 1]
         )));
     }
-    let value_at = |at: f64| -> f64 {
-        let index = time.partition_point(|&t| t < at).clamp(1, time.len() - 1);
-        let (t0, t1) = (time[index - 1], time[index]);
-        if t1 == t0 {
-            return values[index];
-        }
-        values[index - 1] + (values[index] - values[index - 1]) * (at - t0) / (t1 - t0)
-    };
     let mut total = 0.0;
     let mut previous_time = start;
-    let mut previous_value = value_at(start);
+    let mut previous_value = value_at(time, values, start)?;
     for (index, &at) in time.iter().enumerate() {
         if at <= start || at >= end {
             continue;
@@ -265,7 +257,7 @@ pub fn integral(time: &[f64], values: &[f64], start: f64, end: f64) -> Result<f6
         previous_time = at;
         previous_value = values[index];
     }
-    total += 0.5 * (value_at(end) + previous_value) * (end - previous_time);
+    total += 0.5 * (value_at(time, values, end)? + previous_value) * (end - previous_time);
     Ok(total)
 }
 
