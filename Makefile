@@ -40,7 +40,9 @@ library: characterise
 checks: uxar
 	$(UXAR) check capacitance --corner $(CORNER)
 	$(UXAR) check walk --corner $(CORNER)
-	cargo test --release --test flow --test probes --test mapping --test walk -- --ignored --skip capacitance_counts_the_charge_that_follows_the_ramp
+	$(UXAR) check wiring --corner $(CORNER)
+	for cell in $(CELLS); do $(UXAR) energy --corner $(CORNER) $$cell || exit 1; done
+	cargo test --release --test flow --test probes --test mapping --test walk --test leakage --test components -- --ignored --skip capacitance_counts_the_charge_that_follows_the_ramp
 
 mapping:
 	yosys -q -s synth/map.ys -l build/mapping.log

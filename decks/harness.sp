@@ -1,17 +1,20 @@
 * uxar harness: {cell} at {corner}
 .lib "{models}" {section}
-.include "{netlist}"
-.option scale=1e-6 gmin=1e-15 chgtol=1e-17 trtol=0.3
+{netlist}
+.option scale=1e-6 gmin=1e-15 chgtol=1e-17 trtol=0.3 method=gear
 .temp {temp}
 
-* rails
+* rails and body pins, each with its own source
 {rails}
+
+* component supplies, each a zero-volt source from the power rail
+{components}
 
 * inputs, each a PWL source behind a series resistor, both set by every job
 {inputs}
 
 * cell under test
-Xdut {ports} {cell}
+{instance}
 
 * output loads, each with its own zero-volt source
 {loads}

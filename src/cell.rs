@@ -160,6 +160,26 @@ pub struct Case {
     /// input moves that take the cell into this state before its measured edge
     #[serde(default)]
     pub walk: Option<Walk>,
+    /// index in `Cell::states` of the steady state that the related edge leaves
+    #[serde(default)]
+    pub after: Option<usize>,
+}
+
+/// One steady state of the inputs and storage loops, as the switch-level model
+/// settles it. Its leakage is the operating point of this state.
+#[derive(Serialize, Deserialize, Clone, Debug, PartialEq)]
+pub struct State {
+    pub inputs: BTreeMap<String, u8>,
+    /// level of each storage loop net, kit names
+    pub loop_nets: BTreeMap<String, u8>,
+    pub outputs: BTreeMap<String, u8>,
+}
+
+impl State {
+    /// The state as pin levels, inputs then outputs, e.g. "CLK=1 D=0 Q=0".
+    pub fn describe(&self) -> String {
+        self.inputs.iter().chain(&self.outputs).map(|(pin, level)| format!("{}={}", pin, level)).collect::<Vec<_>>().join(" ")
+    }
 }
 
 /// Input moves from a start where the storage is unknown, through the
@@ -223,6 +243,9 @@ pub struct Cell {
     pub arcs: Vec<Arc>,
     #[serde(default)]
     pub findings: Vec<Finding>,
+    /// every steady state of the inputs and loops
+    #[serde(default)]
+    pub states: Vec<State>,
 }
 
 impl Cell {

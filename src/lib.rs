@@ -5,6 +5,7 @@ pub mod characterise;
 pub mod checks;
 pub mod circuit;
 pub mod discover;
+pub mod energy;
 pub mod harness;
 pub mod kit;
 pub mod liberty;

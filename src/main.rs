@@ -45,6 +45,12 @@ enum Command {
         #[arg(long, default_value = "tt")]
         corner: String,
     },
+    /// Print a cell's energy by sub-circuit at the middle of each arc's grid, and its leakage by state
+    Energy {
+        #[arg(long, default_value = "tt")]
+        corner: String,
+        cell: String,
+    },
     /// Run one of the project's own checks
     Check {
         name: String,
@@ -70,6 +76,7 @@ fn main() -> ExitCode {
         Command::Characterise { corner, cells } => uxar::characterise::command(&corner, &cells),
         Command::Plan { corner, cells } => uxar::characterise::budget::command(&corner, &cells),
         Command::Liberty { corner } => uxar::liberty::command(&corner),
+        Command::Energy { corner, cell } => uxar::energy::command(&corner, &cell),
         Command::Check { name, corner } => uxar::checks::command(&name, &corner),
         Command::Worker { index, dir } => uxar::characterise::worker::main(index, &dir),
     };

@@ -95,7 +95,7 @@ fn capacitance_counts_the_charge_that_follows_the_ramp() {
     let cells = cells();
     let corner = uxar::kit::corner("tt").unwrap();
     let thresholds = uxar::characterise::grid::Grids::load(corner).unwrap().thresholds().unwrap();
-    let benches = benches(&cells, corner, thresholds).unwrap();
+    let benches = benches(&cells, corner, thresholds, &Default::default()).unwrap();
     let mut session = Session::start().unwrap();
     let mut worst: (f64, String) = (0.0, String::new());
     for bench in &benches {
@@ -128,7 +128,7 @@ fn storage_levels_hold_after_the_release() {
     let cells = cells();
     let corner = uxar::kit::corner("tt").unwrap();
     let thresholds = uxar::characterise::grid::Grids::load(corner).unwrap().thresholds().unwrap();
-    let benches = benches(&cells, corner, thresholds).unwrap();
+    let benches = benches(&cells, corner, thresholds, &Default::default()).unwrap();
     let mut session = Session::start().unwrap();
     for bench in &benches {
         let vdd = bench.thresholds.vdd;
@@ -173,7 +173,7 @@ fn delay_does_not_depend_on_the_edge_start() {
     let cells = cells();
     let corner = uxar::kit::corner("tt").unwrap();
     let thresholds = uxar::characterise::grid::Grids::load(corner).unwrap().thresholds().unwrap();
-    let benches = benches(&cells, corner, thresholds).unwrap();
+    let benches = benches(&cells, corner, thresholds, &Default::default()).unwrap();
     let mut session = Session::start().unwrap();
     for bench in &benches {
         let vdd = bench.thresholds.vdd;
@@ -218,7 +218,7 @@ fn clock_gate_inputs_have_a_quiet_capacitance_state() {
         .collect();
     let corner = uxar::kit::corner("tt").unwrap();
     let thresholds = uxar::characterise::grid::Grids::load(corner).unwrap().thresholds().unwrap();
-    let benches = benches(&cells, corner, thresholds).unwrap();
+    let benches = benches(&cells, corner, thresholds, &Default::default()).unwrap();
     let mut session = Session::start().unwrap();
     let mut missing = Vec::new();
     for bench in &benches {

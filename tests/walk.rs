@@ -23,11 +23,12 @@ fn on_latch(test: impl FnOnce(&mut Session, &Bench, &Bench, &Arc, &Case)) {
     let cells = vec![Cell::load(&path).unwrap()];
     let corner = uxar::kit::corner("tt").unwrap();
     let thresholds = uxar::characterise::grid::Grids::load(corner).unwrap().thresholds().unwrap();
-    let harness = benches(&cells, corner, thresholds).unwrap().remove(0);
+    let leakage = uxar::characterise::stored_leakage(&cells, corner.name).unwrap();
+    let harness = benches(&cells, corner, thresholds, &leakage).unwrap().remove(0);
     let plain = harness.harness.plain();
     let deck = plain_deck_path(corner.name, &cells[0].name);
     plain.write(corner, &netlist_path(&cells[0].name), &deck).unwrap();
-    let walked = Bench { cell: &cells[0], harness: plain, deck, thresholds };
+    let walked = Bench { cell: &cells[0], harness: plain, deck, thresholds, leakage: Vec::new() };
     let arc = cells[0].arcs.iter().find(|arc| arc.related_pin == "GATE").unwrap();
     let case = arc.cases.iter().find(|case| case.output_edge == Edge::Rise).unwrap();
     let mut session = Session::start().unwrap();

@@ -55,11 +55,15 @@ pub struct CellCounts {
     pub unseen: usize,
     /// each case of each delay arc on the harness and on the plain deck
     pub walk: usize,
+    /// operating points of the steady states, all in one job on the cell's leakage deck
+    pub leakage: usize,
+    /// one point on the rewired harness and on a plain instance
+    pub wiring: usize,
 }
 
 impl CellCounts {
     pub fn characterise(&self) -> usize {
-        self.confirmations + self.delay + self.capacitance
+        self.confirmations + self.delay + self.capacitance + self.leakage
     }
 }
 
@@ -139,14 +143,17 @@ pub fn loads(decks: usize, workers: usize, transients: usize) -> usize {
     decks.min(transients) + workers.min(transients)
 }
 
-/// Loads of the characterise stage: one for each worker given a deck by
-/// `Workers::assign` in each group of the cells, heaviest first.
+/// Loads of the characterise stage: each cell's leakage deck once, then one
+/// for each worker given a deck by `Workers::assign` in each group of the
+/// cells, heaviest first.
 pub fn characterise_loads(counts: &[CellCounts], workers: usize) -> usize {
     let ordered: Vec<&CellCounts> = heaviest_first(counts).into_iter().map(|index| &counts[index]).collect();
-    groups(ordered.len(), workers)
-        .into_iter()
-        .map(|range| workers.min(ordered[range].iter().map(|cell| cell.characterise()).sum()))
-        .sum()
+    let leakage = counts.iter().filter(|cell| cell.leakage > 0).count();
+    leakage
+        + groups(ordered.len(), workers)
+            .into_iter()
+            .map(|range| workers.min(ordered[range].iter().map(|cell| cell.characterise() - cell.leakage).sum()))
+            .sum::<usize>()
 }
 
 /// Table and pin transients of a cell, by which the workers of a group are shared.
@@ -197,6 +204,8 @@ pub fn count_cell(cell: &Cell, plan: &CellPlan) -> CellCounts {
         capacitance: pin_transients(cell, cell.inputs().count()),
         unseen: plan.arcs.iter().map(|arc| unseen_transients(&arc.slews, &arc.loads, arc.cases)).sum(),
         walk: 2 * confirmation_count(cell),
+        leakage: 1,
+        wiring: 2,
     }
 }
 
@@ -224,11 +233,13 @@ pub fn stages(counts: &[CellCounts], workers: usize) -> Vec<StagePlan> {
     let unseen = counts.iter().map(|cell| cell.unseen).sum();
     let capacitance = counts.iter().map(|cell| cell.capacitance).sum();
     let walk = counts.iter().map(|cell| cell.walk).sum();
+    let wiring = counts.iter().map(|cell| cell.wiring).sum();
     vec![
         characterise_stage(counts, workers),
         check_stage("unseen check", unseen, counts.len(), workers, true),
         check_stage("capacitance check", capacitance, counts.len(), workers, false),
         check_stage("walk check", walk, 2 * counts.len(), workers, true),
+        check_stage("wiring check", wiring, 2 * counts.len(), workers, true),
     ]
 }
 
@@ -264,13 +275,16 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
         Harness::new(&cell, corner, &netlist)?;
         let cell_counts = count(&cell, &grids)?;
         println!(
-            "plan: {} has {} confirmation, {} delay, {} capacitance (and as many in the capacitance check), {} unseen and {} walked-in transients",
+            "plan: {} has {} confirmation, {} delay, {} capacitance (and as many in the capacitance check), {} unseen, {} walked-in and {} wiring transients, and {} operating point for its {} states",
             cell_counts.cell,
             cell_counts.confirmations,
             cell_counts.delay,
             cell_counts.capacitance,
             cell_counts.unseen,
-            cell_counts.walk
+            cell_counts.walk,
+            cell_counts.wiring,
+            cell_counts.leakage,
+            cell.states.len()
         );
         counts.push(cell_counts);
     }
@@ -325,6 +339,7 @@ mod tests {
             inputs: BTreeMap::from([("CLK".to_string(), levels[0]), ("D".to_string(), levels[1])]),
             loop_nets: BTreeMap::new(),
             walk: None,
+            after: None,
         }
     }
 
@@ -363,6 +378,7 @@ mod tests {
                 arc("CLK", "setup_rising", vec![case(Edge::Rise, Edge::Rise, [0, 1]), case(Edge::Rise, Edge::Rise, [1, 1])]),
             ],
             findings: Vec::new(),
+            states: Vec::new(),
         }
     }
 
@@ -431,10 +447,10 @@ mod tests {
         let counts = count_cell(&small_cell(), &small_plan());
         let stages = stages(&[counts.clone(), counts], 2);
 
-        // One group: a deck for each worker, and no load after that
-        assert_eq!(stages[0], StagePlan { stage: "characterise", transients: 78, reruns: 6, loads: 2, rerun_loads: 0 });
-        assert_eq!((stages[0].limit(), stages[0].load_limit()), (84, 2));
-        assert!((stages[0].core_seconds() - (84.0 * 0.45 + 2.0 * 6.8)).abs() < 1e-9);
+        // Each leakage deck once, then one group: a deck for each worker, and no load after that
+        assert_eq!(stages[0], StagePlan { stage: "characterise", transients: 80, reruns: 6, loads: 4, rerun_loads: 0 });
+        assert_eq!((stages[0].limit(), stages[0].load_limit()), (86, 4));
+        assert!((stages[0].core_seconds() - (86.0 * 0.45 + 4.0 * 6.8)).abs() < 1e-9);
 
         // The checks: 2 decks and 2 workers in the batch and in each of 3 rerun batches
         assert_eq!(stages[1], StagePlan { stage: "unseen check", transients: 26, reruns: 3, loads: 4, rerun_loads: 12 });

@@ -188,6 +188,7 @@ mod tests {
             group: crate::cell::Group::default(),
             arcs: vec![arc("CLK", "rising_edge"), arc("CLK", "setup_rising")],
             findings: Vec::new(),
+            states: Vec::new(),
         };
         let row = |cell: &str, related: &str, timing_type: &str| {
             format!(r#"{{"extra": [{{"cell": "{}", "related_pin": "{}", "pin": "Q", "timing_type": "{}", "slews_ns": [1.0]}}]}}"#, cell, related, timing_type)

@@ -8,9 +8,20 @@ use crate::measure::{Measure, Thresholds};
 use serde::{Deserialize, Serialize};
 use std::path::PathBuf;
 
+/// The analysis a job runs.
+#[derive(Serialize, Deserialize, Clone, Copy, Debug, Default, PartialEq, Eq)]
+#[serde(rename_all = "snake_case")]
+pub enum Analysis {
+    #[default]
+    Transient,
+    OperatingPoint,
+}
+
 #[derive(Serialize, Deserialize, Clone, Debug)]
 pub struct Job {
     pub id: u64,
+    #[serde(default)]
+    pub analysis: Analysis,
     /// harness deck for one cell and corner; the session key
     pub deck: PathBuf,
     /// interactive commands sent before the run, e.g. "alter vclk pwl = [ ... ]"

@@ -3,6 +3,7 @@
 pub mod budget;
 pub mod grid;
 pub mod job;
+pub mod leakage;
 pub mod plan;
 pub mod pool;
 pub mod results;
@@ -10,12 +11,14 @@ pub mod worker;
 
 use crate::cell::{Cell, Edge};
 use crate::characterise::job::{Failure as JobFailure, Job, JobResult};
-use crate::characterise::plan::{is_delay_arc, settle_time, Bench, Figures, Outcome as PointOutcome, Point, RERUNS};
-use crate::characterise::results::{ArcTables, CellResults, LeftOut, PinCapacitance, Table};
+use crate::characterise::plan::{is_delay_arc, settle_time, Bench, Figures, Outcome as PointOutcome, Point, RERUNS, WINDOW_TAIL, WINDOW_VALUES};
+use crate::characterise::leakage::StateLeakage;
+use crate::characterise::results::{ArcTables, CaseEnergy, CellResults, LeftOut, PinCapacitance, Table, Window};
 use crate::harness::Harness;
 use crate::kit::Corner;
 use crate::measure::Thresholds;
 use crate::{Failure, Outcome};
+use std::collections::HashMap;
 use std::path::PathBuf;
 use std::time::Instant;
 
@@ -142,8 +145,12 @@ pub fn simulate(jobs: Vec<Job>, label: &str, stage: &mut Stage) -> Result<Vec<Jo
     Ok(results)
 }
 
-/// Load discovered cells and write their harness decks.
-pub fn benches<'a>(cells: &'a [Cell], corner: &Corner, thresholds: Thresholds) -> Result<Vec<Bench<'a>>, String> {
+/// Supply current of each steady state of each cell, by cell name.
+pub type Leakages = HashMap<String, Vec<Option<f64>>>;
+
+/// Load discovered cells and write their harness decks, each component on its
+/// own supply source.
+pub fn benches<'a>(cells: &'a [Cell], corner: &Corner, thresholds: Thresholds, leakage: &Leakages) -> Result<Vec<Bench<'a>>, String> {
     cells
         .iter()
         .map(|cell| {
@@ -151,12 +158,72 @@ pub fn benches<'a>(cells: &'a [Cell], corner: &Corner, thresholds: Thresholds) -
             if !netlist.exists() {
                 return Err(format!("{} is missing: run make netlists", netlist.display()));
             }
-            let harness = Harness::new(cell, corner, &netlist)?;
+            let harness = Harness::rewired(cell, corner, &netlist)?;
             let deck = deck_path(corner.name, &cell.name);
             harness.write(corner, &netlist, &deck)?;
-            Ok(Bench { cell, harness, deck, thresholds })
+            let leakage = leakage.get(&cell.name).cloned().unwrap_or_default();
+            Ok(Bench { cell, harness, deck, thresholds, leakage })
         })
         .collect()
+}
+
+/// Supply currents of the steady states that solved, read back from written figures.
+pub fn leakage_of(results: &CellResults, cell: &Cell) -> Vec<Option<f64>> {
+    let mut currents = vec![None; cell.states.len()];
+    for state in &results.leakage {
+        if let Some(slot) = currents.get_mut(state.state) {
+            *slot = Some(state.supply_current(cell));
+        }
+    }
+    currents
+}
+
+/// Supply currents of the states of cells already characterised at a corner.
+pub fn stored_leakage(cells: &[Cell], corner: &str) -> Result<Leakages, String> {
+    let mut leakages = Leakages::new();
+    for cell in cells {
+        let results = CellResults::load(&results_path(corner, &cell.name))?;
+        leakages.insert(cell.name.clone(), leakage_of(&results, cell));
+    }
+    Ok(leakages)
+}
+
+/// Operating point of every steady state of the cells, one deck and one job
+/// for each cell. Gives each cell's leakage and the states that failed.
+pub fn leakage(cells: &[Cell], corner: &Corner, thresholds: Thresholds, stage: &mut Stage) -> Result<Vec<(Vec<StateLeakage>, Vec<LeftOut>)>, String> {
+    let mut decks = Vec::new();
+    let mut jobs = Vec::new();
+    for cell in cells {
+        let netlist = netlist_path(&cell.name);
+        let deck = leakage_deck_path(corner.name, &cell.name);
+        let built = leakage::Leakage::new(&[cell], &[netlist], corner, &deck, thresholds)?;
+        let mut job = built.job.clone();
+        job.id = jobs.len() as u64;
+        jobs.push(job);
+        decks.push(built);
+    }
+    let results = simulate(jobs, "leakage", stage)?;
+    let mut all = Vec::new();
+    for ((cell, built), result) in cells.iter().zip(&decks).zip(&results) {
+        let mut states = Vec::new();
+        let mut left_out = Vec::new();
+        for outcome in built.read(&[cell], result, corner.vdd).remove(0) {
+            match outcome {
+                Ok(state) => states.push(state),
+                Err(message) => {
+                    println!("leakage: {}", message);
+                    left_out.push(LeftOut { item: "leakage".into(), reason: message });
+                }
+            }
+        }
+        println!("leakage: {} solved {} of {} states", cell.name, states.len(), cell.states.len());
+        all.push((states, left_out));
+    }
+    Ok(all)
+}
+
+pub fn leakage_deck_path(corner: &str, cell: &str) -> PathBuf {
+    PathBuf::from("build/decks").join(corner).join(format!("{}.leakage.sp", cell))
 }
 
 pub fn command(corner_name: &str, names: &[String]) -> Outcome {
@@ -202,6 +269,19 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
     stage.hold(&plan);
     println!("characterise: {}", plan.summary(workers));
 
+    // Solve every steady state first, as each energy window settles to one
+    let thresholds = grids.thresholds()?;
+    let mut leakages = Leakages::new();
+    let mut leakage_results = HashMap::new();
+    for (cell, (states, left_out)) in cells.iter().zip(leakage(&cells, corner, thresholds, &mut stage)?) {
+        let mut currents = vec![None; cell.states.len()];
+        for state in &states {
+            currents[state.state] = Some(state.supply_current(cell));
+        }
+        leakages.insert(cell.name.clone(), currents);
+        leakage_results.insert(cell.name.clone(), (states, left_out));
+    }
+
     // Take the cells in groups no larger than the pool, so that each worker
     // loads one deck for a whole group rather than one for every load column
     let mut failures = Vec::new();
@@ -213,12 +293,12 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
         stage.workers()?.assign(&shares);
 
         // Confirm, then plan the confirmed arcs
-        let verdicts = confirm(group, corner, &grids, &mut stage)?;
+        let verdicts = confirm(group, corner, &grids, &leakages, &mut stage)?;
         for cell in group.iter() {
             let text = serde_json::to_string_pretty(cell).map_err(|error| error.to_string())?;
             std::fs::write(cell_path(&cell.name), text).map_err(|error| error.to_string())?;
         }
-        let benches = benches(group, corner, grids.thresholds()?)?;
+        let benches = benches(group, corner, thresholds, &leakages)?;
         let plans = benches.iter().map(|bench| grid::plan_cell(bench.cell, &grids, false)).collect::<Result<Vec<_>, _>>()?;
 
         // Pin capacitance, then the delay and transition tables
@@ -226,12 +306,16 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
         let measured = tables(&benches, &plans, &mut stage, &mut failures)?;
         for ((bench, (arcs, mut left_out)), (pins, confirm_left_out)) in benches.iter().zip(measured).zip(capacitances.into_iter().zip(verdicts)) {
             left_out.extend(confirm_left_out);
+            let (states, leakage_left_out) = leakage_results.remove(&bench.cell.name).unwrap_or_default();
+            left_out.extend(leakage_left_out);
             all_results.push(CellResults {
                 cell: bench.cell.name.clone(),
                 corner: corner.name.to_string(),
                 capacitances: pins,
                 arcs,
                 left_out,
+                sources: bench.harness.sources(),
+                leakage: states,
             });
         }
     }
@@ -289,11 +373,11 @@ pub fn confirmation_count(cell: &Cell) -> usize {
 
 /// Confirm each delay arc with one transient per case at the middle of its grid.
 /// Returns, for each cell, the arcs that did not confirm.
-pub fn confirm(cells: &mut [Cell], corner: &Corner, grids: &grid::Grids, stage: &mut Stage) -> Result<Vec<Vec<LeftOut>>, String> {
+pub fn confirm(cells: &mut [Cell], corner: &Corner, grids: &grid::Grids, leakage: &Leakages, stage: &mut Stage) -> Result<Vec<Vec<LeftOut>>, String> {
     let mut jobs = Vec::new();
     let mut keys = Vec::new();
     {
-        let benches = benches(cells, corner, grids.thresholds()?)?;
+        let benches = benches(cells, corner, grids.thresholds()?, leakage)?;
         for (cell_index, bench) in benches.iter().enumerate() {
             for (arc_index, arc) in bench.cell.arcs.iter().enumerate() {
                 if !is_delay_arc(arc) {
@@ -465,7 +549,7 @@ fn tables(benches: &[Bench], plans: &[grid::CellPlan], stage: &mut Stage, failur
                     for (slew_index, &slew) in arc_plan.slews.iter().enumerate() {
                         let load = arc_plan.loads[column];
                         let neighbour = (column > 0)
-                            .then(|| measured[bench_index][plan_index][case_index][slew_index][column - 1])
+                            .then(|| measured[bench_index][plan_index][case_index][slew_index][column - 1].as_ref())
                             .flatten()
                             .map(|figures| (figures.delay, figures.transition, arc_plan.loads[column - 1]));
                         let settle = settle_time(neighbour, load);
@@ -525,7 +609,7 @@ fn tables(benches: &[Bench], plans: &[grid::CellPlan], stage: &mut Stage, failur
                             (0..arc_plan.loads.len())
                                 .map(|load_index| {
                                     slowest(cases.iter().map(|&case| {
-                                        let point = figures[case][slew_index][load_index].unwrap();
+                                        let point = figures[case][slew_index][load_index].as_ref().unwrap();
                                         if delay { point.delay } else { point.transition }
                                     }))
                                 })
@@ -548,9 +632,10 @@ fn tables(benches: &[Bench], plans: &[grid::CellPlan], stage: &mut Stage, failur
                 // Report the slowest corner's settle time and reruns
                 let (last_slew, last_load) = (arc_plan.slews.len() - 1, arc_plan.loads.len() - 1);
                 for &case in &cases {
-                    let Figures { delay, transition, settle, reruns } = figures[case][last_slew][last_load].unwrap();
+                    let Figures { delay, transition, settle, reruns, window } = figures[case][last_slew][last_load].as_ref().unwrap();
+                    let window = window.as_ref().map(|window| window.end - window.start).unwrap_or(f64::NAN);
                     println!(
-                        "characterise: {} {}->{} {} case {} at ({:.3} ns, {:.4} pF): delay {:.1} ps, transition {:.1} ps, settle {:.2} ns, {} reruns",
+                        "characterise: {} {}->{} {} case {} at ({:.3} ns, {:.4} pF): delay {:.1} ps, transition {:.1} ps, settle {:.2} ns, energy window {:.2} ns, {} reruns",
                         cell.name,
                         arc.related_pin,
                         arc.pin,
@@ -561,9 +646,21 @@ fn tables(benches: &[Bench], plans: &[grid::CellPlan], stage: &mut Stage, failur
                         delay * 1e12,
                         transition * 1e12,
                         settle * 1e9,
+                        window * 1e9,
                         reruns
                     );
                 }
+            }
+
+            // Keep the energy of every side state at every point
+            for (case_index, case) in arc.cases.iter().enumerate() {
+                let windows = figures[case_index]
+                    .iter()
+                    .map(|row| row.iter().map(|point| point.as_ref().and_then(|figures| figures.window.clone())).collect::<Option<Vec<Window>>>())
+                    .collect::<Option<Vec<Vec<Window>>>>()
+                    .ok_or_else(|| format!("{} {}->{} case {}: a point has no energy window", cell.name, arc.related_pin, arc.pin, case_index))?;
+                let after = case.after.ok_or_else(|| format!("{} {}->{} case {}: no state after the edge", cell.name, arc.related_pin, arc.pin, case_index))?;
+                tables.energy.push(CaseEnergy { case: case_index, inputs: case.inputs.clone(), output_edge: case.output_edge, after, windows });
             }
             arcs.push(tables);
         }
@@ -586,27 +683,35 @@ pub fn run_points(benches: &[Bench], points: Vec<(usize, Point)>, label: &str, s
             let arc = &bench.cell.arcs[point.arc];
             jobs.push(bench.delay_job(index as u64, arc, &arc.cases[point.case], point.slew, point.load, point.settle)?);
         }
+        let starts: Vec<Option<f64>> = jobs.iter().map(window_start).collect();
         if !first {
             stage.allow_reruns(jobs.len(), label)?;
         }
         first = false;
         let results = simulate(jobs, label, stage)?;
         let mut again = Vec::new();
-        for ((slot, bench_index, point), result) in pending.into_iter().zip(results) {
+        for (((slot, bench_index, point), result), start) in pending.into_iter().zip(results).zip(starts) {
             if result.ok() {
-                outcomes[slot] = Some(Ok(Figures { delay: result.values[0], transition: result.values[1], settle: point.settle, reruns: point.tries }));
+                let bench = &benches[bench_index];
+                let window = start.map(|start| {
+                    let charges = bench.harness.sources().len();
+                    Window { start, end: result.values[WINDOW_VALUES], charges: result.values[WINDOW_VALUES + 1..WINDOW_VALUES + 1 + charges].to_vec() }
+                });
+                outcomes[slot] = Some(Ok(Figures { delay: result.values[0], transition: result.values[1], settle: point.settle, reruns: point.tries, window }));
             } else if result.failure == Some(JobFailure::Missed) && point.tries < RERUNS {
-                again.push((slot, bench_index, Point { settle: point.settle * 2.0, tries: point.tries + 1, ..point }));
+                again.push((slot, bench_index, Point { settle: point.settle.max(WINDOW_TAIL) * 2.0, tries: point.tries + 1, ..point }));
             } else {
                 let cell = benches[bench_index].cell;
                 let arc = &cell.arcs[point.arc];
+                let state: Vec<String> = arc.cases[point.case].inputs.iter().map(|(pin, level)| format!("{}={}", pin, level)).collect();
                 outcomes[slot] = Some(Err(format!(
-                    "{} {}->{} {} case {} at slew {:.4} ns, load {:.5} pF, settle {:.2} ns after {} reruns: {}",
+                    "{} {}->{} {} case {} ({}) at slew {:.4} ns, load {:.5} pF, settle {:.2} ns after {} reruns: {}",
                     cell.name,
                     arc.related_pin,
                     arc.pin,
                     arc.timing_type,
                     point.case,
+                    state.join(" "),
                     point.slew * 1e9,
                     point.load * 1e12,
                     point.settle * 1e9,
@@ -618,6 +723,14 @@ pub fn run_points(benches: &[Bench], points: Vec<(usize, Point)>, label: &str, s
         pending = again;
     }
     Ok(outcomes.into_iter().map(|outcome| outcome.unwrap()).collect())
+}
+
+/// Start of a delay job's energy window, when it measures one.
+fn window_start(job: &Job) -> Option<f64> {
+    job.measures.iter().find_map(|measure| match measure {
+        crate::measure::Measure::Window { start, .. } => Some(*start),
+        _ => None,
+    })
 }
 
 /// The largest of the values: a table holds the slowest case that its `when` allows.
@@ -633,6 +746,7 @@ mod tests {
         (0..count as u64)
             .map(|id| Job {
                 id,
+                analysis: Default::default(),
                 deck: PathBuf::from("tests/cases/rc.spice"),
                 commands: Vec::new(),
                 step: 1e-12,

@@ -2,6 +2,7 @@
 
 use crate::cell::{extracted_net, Arc, Case, Cell, Edge, Walk};
 use crate::characterise::job::Job;
+use crate::characterise::results::Window;
 use crate::harness::{Harness, Stimulus, EDGE_START};
 use crate::measure::{Measure, Thresholds};
 use std::path::PathBuf;
@@ -23,6 +24,17 @@ pub const MOVING_SETTLES: f64 = 3.0;
 
 /// Least time after every move of a walk on a plain bench.
 pub const PLAIN_GAP: f64 = 2e-9;
+
+/// Least time after a measured ramp whose energy is integrated. A node left
+/// floating by the edge can keep the supply current above 10 nA for over 2 ns
+/// (dlxtp_1 GATE to Q fall at 5 fF: 28 nA 0.7 ns after Q falls, 10.7 nA after 2 ns).
+pub const WINDOW_TAIL: f64 = 6e-9;
+
+/// Time after a measured ramp whose energy is integrated, in settle times. A
+/// rising output nears its rail slowly, and its load current falls under
+/// 10 nA later than the output settles for a delay (dfrtp_1 CLK to Q rise at
+/// 1.5 ns and 175 fF: a window of 11.6 ns from the ramp's start).
+pub const WINDOW_SETTLES: f64 = 1.5;
 
 /// How far a storage net may sit from its rail when the measured edge starts,
 /// as a share of the supply: it must be on its own side of 40% and 60%.
@@ -54,17 +66,24 @@ pub struct Bench<'a> {
     pub harness: Harness,
     pub deck: PathBuf,
     pub thresholds: Thresholds,
+    /// supply current of each steady state of the cell, where it is known
+    pub leakage: Vec<Option<f64>>,
 }
 
 /// Figures of one delay point: delay, transition, the settle time of its last
-/// run and the reruns it took.
-#[derive(Clone, Copy, Debug, PartialEq)]
+/// run, the reruns it took and its energy window.
+#[derive(Clone, Debug, PartialEq)]
 pub struct Figures {
     pub delay: f64,
     pub transition: f64,
     pub settle: f64,
     pub reruns: usize,
+    pub window: Option<Window>,
 }
+
+/// Place of the window's values in a delay job's results: delay, transition
+/// and the output's last level come first.
+pub const WINDOW_VALUES: usize = 3;
 
 /// Figures of a point, or the message that names why it failed.
 pub type Outcome = Result<Figures, String>;
@@ -130,16 +149,35 @@ impl Bench<'_> {
             Measure::Slew { vector: to.clone(), edge: case.output_edge, after: edge },
             Measure::Settles { vector: to.clone(), level: case.output_edge.end_level() },
         ];
+
+        // Integrate every source over the edge's window, except on a plain bench
+        if !self.harness.is_plain() {
+            let leakage = case
+                .after
+                .and_then(|state| self.leakage.get(state).copied().flatten())
+                .ok_or_else(|| format!("{} {}->{}: the state after the edge has no leakage to settle to", self.cell.name, arc.related_pin, arc.pin))?;
+            let sources = self.harness.sources();
+            measures.push(Measure::Window {
+                start: edge,
+                ramp_end: edge + length,
+                output: to.clone(),
+                output_edge: case.output_edge,
+                supply: sources.iter().filter(|source| source.is_supply()).map(|source| source.vector.clone()).collect(),
+                leakage,
+                sources: sources.into_iter().map(|source| source.vector).collect(),
+            });
+        }
         for (net, level) in &case.loop_nets {
             measures.push(Measure::Level { vector: format!("v(xdut.{})", extracted_net(net)), at: edge, level: *level, within: STORAGE_WITHIN });
         }
         measures.push(Measure::Level { vector: to, at: edge, level: case.output_edge.start_level(), within: OUTPUT_WITHIN });
         Ok(Job {
             id,
+            analysis: Default::default(),
             deck: self.deck.clone(),
             commands: self.harness.commands(&stimulus)?,
             step: DELAY_STEP,
-            stop: edge + length + settle,
+            stop: edge + length + if self.harness.is_plain() { settle } else { (WINDOW_SETTLES * settle).max(WINDOW_TAIL) },
             max_points: MAX_POINTS,
             thresholds: self.thresholds,
             measures,
@@ -159,6 +197,7 @@ impl Bench<'_> {
         let watched = format!("v({})", output.to_lowercase());
         Ok(Job {
             id,
+            analysis: Default::default(),
             deck: self.deck.clone(),
             commands: self.harness.commands(&stimulus)?,
             step: step_for(length),
@@ -278,6 +317,7 @@ mod tests {
             inputs: [("D".to_string(), 1), ("GATE".to_string(), 0)].into(),
             loop_nets: [("a_560_47#".to_string(), 0), ("a_713_21#".to_string(), 1)].into(),
             walk: None,
+            after: None,
         };
         let arc = Arc {
             related_pin: "GATE".into(),
@@ -295,6 +335,7 @@ mod tests {
             harness: Harness::new(&cell, corner, &path).unwrap(),
             deck: path.clone(),
             thresholds: Thresholds::symmetric(1.8),
+            leakage: Vec::new(),
         };
         let error = bench.delay_job(0, &arc, &case, 100e-12, 1e-15, 1e-9).unwrap_err();
         assert!(error.contains("no walk"), "{}", error);
@@ -308,9 +349,20 @@ mod tests {
 
         walk.steps.push(crate::cell::Step { pin: "GATE".into(), level: 0, moves_output: false });
         wrong.walk = Some(walk);
+        let error = bench.delay_job(0, &arc, &wrong, 100e-12, 1e-15, 1e-9).unwrap_err();
+        assert!(error.contains("no leakage"), "{}", error);
+
+        println!("plan: with the leakage of the state after the edge, the job integrates its window");
+        wrong.after = Some(1);
+        let bench = Bench { leakage: vec![None, Some(5e-12)], ..bench };
         let job = bench.delay_job(0, &arc, &wrong, 100e-12, 1e-15, 1e-9).unwrap();
         let levels = job.measures.iter().filter(|measure| matches!(measure, Measure::Level { .. })).count();
         assert_eq!(levels, 3, "two storage nets and the output are checked at the edge");
+        let Measure::Window { leakage, sources, supply, .. } = &job.measures[WINDOW_VALUES] else { panic!("no window after the delay measures") };
+        assert_eq!(*leakage, 5e-12);
+        assert_eq!(supply, &["i(vrail_vpwr)", "i(vrail_vpb)"]);
+        assert!(sources.contains(&"i(vload_q)".to_string()) && sources.contains(&"i(vrail_vgnd)".to_string()));
+        assert!(job.stop >= WINDOW_TAIL, "the window is given its least tail");
     }
 
     #[test]

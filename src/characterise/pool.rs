@@ -497,6 +497,7 @@ mod tests {
     fn job(deck: &str) -> Job {
         Job {
             id: 0,
+            analysis: Default::default(),
             deck: PathBuf::from(deck),
             commands: Vec::new(),
             step: 1e-12,

@@ -4,7 +4,11 @@
 // seconds and capacitances in farads; the Liberty writer scales them to the
 // header's units.
 
+use crate::cell::Edge;
+use crate::characterise::leakage::StateLeakage;
+use crate::harness::{Source, SourceKind};
 use serde::{Deserialize, Serialize};
+use std::collections::BTreeMap;
 
 #[derive(Serialize, Deserialize, Clone, Debug, PartialEq)]
 pub struct Table {
@@ -14,6 +18,58 @@ pub struct Table {
     pub index_2: Vec<f64>,
     /// values[slew][load]
     pub values: Vec<Vec<f64>>,
+}
+
+/// Energy window of one delay point and the charge through each of the
+/// cell's sources over it.
+#[derive(Serialize, Deserialize, Clone, Debug, PartialEq)]
+pub struct Window {
+    /// start of the input ramp and end of the settled window, seconds
+    pub start: f64,
+    pub end: f64,
+    /// integral of each source's current, coulombs, in the order of the
+    /// cell's sources and signed as ngspice gives a source's current
+    pub charges: Vec<f64>,
+}
+
+impl Window {
+    /// Charge that each source delivers into the cell or its load: a rail
+    /// source's current is negative while it supplies, and a load source's
+    /// current is positive while it charges the load.
+    pub fn delivered(&self, index: usize, sources: &[Source]) -> f64 {
+        match sources[index].kind {
+            SourceKind::Load => self.charges[index],
+            _ => -self.charges[index],
+        }
+    }
+
+    /// Energy drawn from the power rail and the n-well, joules.
+    pub fn supply_energy(&self, sources: &[Source], vdd: f64) -> f64 {
+        vdd * (0..sources.len()).filter(|&index| sources[index].is_supply()).map(|index| self.delivered(index, sources)).sum::<f64>()
+    }
+
+    /// The loads' share: half the supply times the charge moved through each load, whichever way.
+    pub fn load_energy(&self, sources: &[Source], vdd: f64) -> f64 {
+        0.5 * vdd * (0..sources.len()).filter(|&index| sources[index].kind == SourceKind::Load).map(|index| self.charges[index].abs()).sum::<f64>()
+    }
+
+    /// Internal energy: the supply energy less the leakage over the window
+    /// and less the loads' share.
+    pub fn internal_energy(&self, sources: &[Source], vdd: f64, leakage_power: f64) -> f64 {
+        self.supply_energy(sources, vdd) - leakage_power * (self.end - self.start) - self.load_energy(sources, vdd)
+    }
+}
+
+/// Energy of every point of one side state of an arc.
+#[derive(Serialize, Deserialize, Clone, Debug, PartialEq)]
+pub struct CaseEnergy {
+    pub case: usize,
+    /// input levels before the edge, and the steady state that the edge leaves
+    pub inputs: BTreeMap<String, u8>,
+    pub output_edge: Edge,
+    pub after: usize,
+    /// windows[slew][load] on the arc's table axes
+    pub windows: Vec<Vec<Window>>,
 }
 
 #[derive(Serialize, Deserialize, Clone, Debug, Default)]
@@ -28,6 +84,9 @@ pub struct ArcTables {
     pub cell_fall: Option<Table>,
     pub rise_transition: Option<Table>,
     pub fall_transition: Option<Table>,
+    /// energy of every side state at every point of the delay tables
+    #[serde(default)]
+    pub energy: Vec<CaseEnergy>,
 }
 
 #[derive(Serialize, Deserialize, Clone, Debug, PartialEq)]
@@ -53,6 +112,12 @@ pub struct CellResults {
     pub arcs: Vec<ArcTables>,
     #[serde(default)]
     pub left_out: Vec<LeftOut>,
+    /// sources that each energy window integrates, in the order of its charges
+    #[serde(default)]
+    pub sources: Vec<Source>,
+    /// leakage of each steady state that solved
+    #[serde(default)]
+    pub leakage: Vec<StateLeakage>,
 }
 
 impl CellResults {

@@ -1,17 +1,22 @@
 // Simulation worker process
 
-use crate::characterise::job::{Failure, Job, JobResult};
+use crate::characterise::job::{Analysis, Failure, Job, JobResult};
 use crate::measure::{self, Measure, MeasureError};
 use crate::ngspice::Session;
 use crate::Outcome;
 use std::collections::HashMap;
 use std::fs::{self, File, OpenOptions};
-use std::io::{self, BufRead, Write};
+use std::io::{self, Read, Write};
 use std::os::fd::{FromRawFd, IntoRawFd};
 use std::os::unix::process::CommandExt;
 use std::os::raw::c_int;
 use std::path::{Path, PathBuf};
 use std::time::Duration;
+
+/// File in the run folder that holds a job across a restart, and the variable
+/// that tells the new process to take it.
+const CARRIED: &str = "carried.json";
+const CARRIED_FLAG: &str = "UXAR_CARRIED_JOB";
 
 /// Wall time a single transient is given before it is halted and failed.
 pub const RUN_TIMEOUT: Duration = Duration::from_secs(120);
@@ -40,14 +45,37 @@ pub fn main(index: usize, dir: &Path) -> Outcome {
     let mut session = Session::start().map_err(|error| fail(format!("cannot start ngspice: {}", error)))?;
     write_lines(&mut log, "start", &session.take_output());
 
+    // Take first the job that the process before this one carried over
+    let carried_path = dir.join(CARRIED);
+    let carried = if std::env::var_os(CARRIED_FLAG).is_some() {
+        let text = fs::read_to_string(&carried_path).map_err(|error| fail(format!("cannot read {}: {}", carried_path.display(), error)))?;
+        Some(Ok(text))
+    } else {
+        None
+    };
+    if carried_path.exists() {
+        fs::remove_file(&carried_path).map_err(|error| fail(format!("cannot remove {}: {}", carried_path.display(), error)))?;
+    }
+
     let mut worker = Worker { index, failed_decks: HashMap::new() };
-    for (number, line) in io::stdin().lock().lines().enumerate() {
+    for (number, line) in carried.into_iter().chain(std::iter::from_fn(read_line)).enumerate() {
         let line = line.map_err(|error| fail(format!("cannot read standard input: {}", error)))?;
         if line.trim().is_empty() {
             continue;
         }
         let job: Job = serde_json::from_str(&line)
             .map_err(|error| fail(format!("input line {} is not a job: {}", number + 1, error)))?;
+
+        // Load a second deck in a fresh process. ngspice loads each further deck
+        // of a process more slowly (dfrtp_1: 11 s, 27 s, 49 s, 69 s), so the job
+        // is carried over to a new process image, which loads it at full speed.
+        if session.loads() > 0 && session.deck() != Some(job.deck.as_path()) && !worker.failed_decks.contains_key(&job.deck) {
+            fs::write(&carried_path, &line).map_err(|error| fail(format!("cannot write {}: {}", carried_path.display(), error)))?;
+            let _ = writeln!(log, "fresh process for job {} on {}", job.id, job.deck.display());
+            drop(session);
+            let error = restart(protocol, true);
+            return Err(fail(format!("cannot restart for job {}: {}", job.id, error)));
+        }
 
         let result = worker.serve(&mut session, &job);
 
@@ -67,11 +95,10 @@ pub fn main(index: usize, dir: &Path) -> Outcome {
 
         // Start afresh when ngspice cannot go on. The process image is replaced in
         // place, so the pool keeps its pipes and never sends a job to a worker that
-        // is on its way out. Input read ahead would be lost, which is safe because
-        // the pool sends a job only after the result of the one before.
+        // is on its way out.
         if let Some(reason) = session.broken() {
             let _ = writeln!(log, "restarting after job {}: {}", job.id, reason);
-            let error = restart(protocol);
+            let error = restart(protocol, false);
             return Err(fail(format!("cannot restart after job {}: {}", job.id, error)));
         }
     }
@@ -131,8 +158,11 @@ impl Worker {
             session.command(command).map_err(error)?;
         }
 
-        // Run the transient
-        let transient = session.transient(job.step, job.stop, job.max_points, RUN_TIMEOUT);
+        // Run the analysis
+        let transient = match job.analysis {
+            Analysis::Transient => session.transient(job.step, job.stop, job.max_points, RUN_TIMEOUT),
+            Analysis::OperatingPoint => session.operating_point(RUN_TIMEOUT),
+        };
         match &transient {
             Ok(run) => {
                 result.points = run.points;
@@ -146,8 +176,12 @@ impl Worker {
         transient.map_err(|failed| error(failed.message))?;
 
         // Measure
-        let waves = session.waveforms(&vector_names(&job.measures)).map_err(error)?;
-        measure::evaluate(&job.measures, &waves, &job.thresholds).map_err(|failed| match failed {
+        let names = vector_names(&job.measures);
+        let evaluated = match job.analysis {
+            Analysis::Transient => measure::evaluate(&job.measures, &session.waveforms(&names).map_err(error)?, &job.thresholds),
+            Analysis::OperatingPoint => measure::evaluate_point(&job.measures, &session.point(&names).map_err(error)?, &job.thresholds),
+        };
+        evaluated.map_err(|failed| match failed {
             MeasureError::Missed(_) => (Failure::Missed, failed.to_string()),
             MeasureError::Invalid(_) => (Failure::Error, failed.to_string()),
         })
@@ -173,10 +207,35 @@ pub fn vector_names(measures: &[Measure]) -> Vec<String> {
             | Measure::Charge { vector, .. }
             | Measure::Settles { vector, .. }
             | Measure::Quiet { vector, .. }
-            | Measure::Level { vector, .. } => add(vector),
+            | Measure::Level { vector, .. }
+            | Measure::Value { vector } => add(vector),
+            Measure::Window { output, supply, sources, .. } => {
+                add(output);
+                supply.iter().chain(sources).for_each(|name| add(name));
+            }
         }
     }
     names
+}
+
+/// One line of standard input, read a byte at a time straight from the
+/// descriptor. Nothing is read ahead, so the jobs after it stay in the pipe
+/// for a process that replaces this one.
+fn read_line() -> Option<io::Result<String>> {
+    let mut input = std::mem::ManuallyDrop::new(unsafe { File::from_raw_fd(0) });
+    let mut bytes = Vec::new();
+    let mut byte = [0u8];
+    loop {
+        match input.read(&mut byte) {
+            Ok(0) if bytes.is_empty() => return None,
+            Ok(0) => break,
+            Ok(_) if byte[0] == b'\n' => break,
+            Ok(_) => bytes.push(byte[0]),
+            Err(error) if error.kind() == io::ErrorKind::Interrupted => continue,
+            Err(error) => return Some(Err(error)),
+        }
+    }
+    Some(String::from_utf8(bytes).map_err(|error| io::Error::new(io::ErrorKind::InvalidData, error)))
 }
 
 fn describe(result: &JobResult) -> String {
@@ -205,8 +264,8 @@ fn protocol_output() -> io::Result<File> {
 }
 
 /// Put the protocol back on standard output and run this worker again with the
-/// same arguments. Returns only on failure.
-fn restart(protocol: File) -> io::Error {
+/// same arguments, telling it whether a job is carried over. Returns only on failure.
+fn restart(protocol: File, carried: bool) -> io::Error {
     let saved = protocol.into_raw_fd();
     if unsafe { dup2(saved, 1) } < 0 {
         return io::Error::last_os_error();
@@ -216,7 +275,14 @@ fn restart(protocol: File) -> io::Error {
         Ok(program) => program,
         Err(error) => return error,
     };
-    std::process::Command::new(program).args(std::env::args_os().skip(1)).exec()
+    let mut command = std::process::Command::new(program);
+    command.args(std::env::args_os().skip(1));
+    if carried {
+        command.env(CARRIED_FLAG, "1");
+    } else {
+        command.env_remove(CARRIED_FLAG);
+    }
+    command.exec()
 }
 
 #[cfg(test)]

@@ -96,6 +96,7 @@ impl Bench<'_> {
         let node = format!("v({})", pin.to_lowercase());
         let job = Job {
             id,
+            analysis: Default::default(),
             deck: self.deck.clone(),
             commands: self.harness.commands(&stimulus)?,
             step: step_for(STEP),
@@ -118,7 +119,7 @@ pub fn run(corner: &Corner) -> Result<Vec<PinVerdict>, String> {
     let mut names: Vec<String> = written.iter().map(|(cell, ..)| cell.clone()).collect();
     names.dedup();
     let cells = names.iter().map(|name| Cell::load(&cell_path(name))).collect::<Result<Vec<_>, _>>()?;
-    let benches = benches(&cells, corner, Grids::load(corner)?.thresholds()?)?;
+    let benches = benches(&cells, corner, Grids::load(corner)?.thresholds()?, &Default::default())?;
 
     // Try each pin from every candidate state; the output must stay still
     let mut jobs = Vec::new();

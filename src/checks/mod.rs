@@ -5,6 +5,7 @@ pub mod interpolate;
 pub mod pending;
 pub mod unseen;
 pub mod walk;
+pub mod wiring;
 
 use crate::{Failure, Outcome};
 
@@ -14,6 +15,7 @@ pub fn command(name: &str, corner: &str) -> Outcome {
         "capacitance" => capacitance::command(crate::kit::corner(corner)?),
         "pending" => pending::command(),
         "walk" => walk::command(crate::kit::corner(corner)?),
-        _ => Err(Failure::new(format!("unknown check {} (known: unseen, capacitance, walk, pending)", name))),
+        "wiring" => wiring::command(crate::kit::corner(corner)?),
+        _ => Err(Failure::new(format!("unknown check {} (known: unseen, capacitance, walk, wiring, pending)", name))),
     }
 }

@@ -206,7 +206,7 @@ pub fn run(corner: &Corner) -> Result<Verdict, String> {
     let (written, cells) = written_cells(corner)?;
     let grids = Grids::load(corner)?;
     let thresholds = grids.thresholds()?;
-    let benches = benches(&cells, corner, thresholds)?;
+    let benches = benches(&cells, corner, thresholds, &crate::characterise::stored_leakage(&cells, corner.name)?)?;
     let mut verdicts = Vec::new();
 
     // Plan every case at every unseen point of each delay table

@@ -80,13 +80,13 @@ pub fn run(corner: &Corner) -> Result<Vec<CaseVerdict>, String> {
     let thresholds = grids.thresholds()?;
 
     // Load each cell twice: the harness, then the plain deck
-    let mut all: Vec<Bench> = benches(&cells, corner, thresholds)?;
+    let mut all: Vec<Bench> = benches(&cells, corner, thresholds, &crate::characterise::stored_leakage(&cells, corner.name)?)?;
     let harness_count = all.len();
     for index in 0..harness_count {
         let plain = all[index].harness.plain();
         let deck = plain_deck_path(corner.name, &cells[index].name);
         plain.write(corner, &crate::characterise::netlist_path(&cells[index].name), &deck)?;
-        all.push(Bench { cell: &cells[index], harness: plain, deck, thresholds });
+        all.push(Bench { cell: &cells[index], harness: plain, deck, thresholds, leakage: Vec::new() });
     }
 
     // Plan each case of each written delay arc on both decks

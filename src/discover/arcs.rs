@@ -25,7 +25,7 @@ fn case(machine: &Machine, values: &[Level], related_edge: Edge, output_edge: Ed
             }
         }
     }
-    Case { related_edge, output_edge, inputs, loop_nets, walk: None }
+    Case { related_edge, output_edge, inputs, loop_nets, walk: None, after: None }
 }
 
 /// positive_unate when the output follows the related edge in every case, negative_unate when

@@ -8,6 +8,7 @@ mod logic;
 mod loops;
 mod machine;
 mod report;
+mod states;
 pub mod walk;
 
 pub use evaluate::Evaluator;
@@ -56,11 +57,16 @@ pub fn command(cell: &str, netlist: Option<&Path>, out: &Path, confirm: bool) ->
         let count = crate::characterise::confirmation_count(&discovery.cell);
         let mut stage = crate::characterise::Stage::default();
         let workers = stage.workers()?.count();
-        let plan = crate::characterise::budget::check_stage("confirm", count, 1, workers, false);
-        println!("\nconfirm: planned {} transients and {} model loads", plan.transients, plan.loads);
+        let plan = crate::characterise::budget::check_stage("confirm", count + 1, 2, workers, false);
+        println!("\nconfirm: planned {} transients and {} model loads, the leakage of every state included", plan.transients, plan.loads);
         stage.hold(&plan);
         let grids = crate::characterise::grid::Grids::load(corner)?;
-        crate::characterise::confirm(&mut cells, corner, &grids, &mut stage)?;
+        let thresholds = grids.thresholds()?;
+        let mut leakage = crate::characterise::Leakages::new();
+        let (states, _) = crate::characterise::leakage(&cells, corner, thresholds, &mut stage)?.remove(0);
+        let cell = &cells[0];
+        leakage.insert(cell.name.clone(), crate::characterise::leakage_of(&crate::characterise::results::CellResults { leakage: states, ..Default::default() }, cell));
+        crate::characterise::confirm(&mut cells, corner, &grids, &leakage, &mut stage)?;
         discovery.cell = cells.remove(0);
     }
 
@@ -117,6 +123,16 @@ pub fn discover(name: &str, netlist: &Path) -> Result<Discovery, Failure> {
 
     let behaviour = function::analyse(&machine, &found, reference)?;
     let (mut arcs, mut arc_notes) = arcs::find(&machine, &behaviour)?;
+
+    // list the steady states, and the one each case's edge leaves
+    let states = states::list(&machine, &behaviour.stable);
+    for arc in arcs.iter_mut() {
+        for (index, case) in arc.cases.iter_mut().enumerate() {
+            case.after = Some(states::after(&machine, &states, case, &arc.related_pin).map_err(|message| {
+                Failure::new(format!("{} {}->{} case {}: {}", circuit.name, arc.related_pin, arc.pin, index, message))
+            })?);
+        }
+    }
 
     // find the walks into every side state
     let clocks: Vec<bool> = behaviour.roles.iter().map(|role| *role == Role::Clock).collect();
@@ -218,6 +234,7 @@ pub fn discover(name: &str, netlist: &Path) -> Result<Discovery, Failure> {
         group: behaviour.group.clone(),
         arcs,
         findings: behaviour.ties.clone(),
+        states,
     };
     Ok(Discovery { cell, notes, select_paths })
 }

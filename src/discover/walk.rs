@@ -19,14 +19,14 @@ struct Node {
 
 /// Where a walk must end: the case's vector, its loop nets by index, and the
 /// outputs that the case holds before its edge.
-struct Goal {
-    vector: Vec<u8>,
+pub(super) struct Goal {
+    pub vector: Vec<u8>,
     loop_nets: Vec<(usize, u8)>,
-    bits: Vec<u8>,
+    pub bits: Vec<u8>,
     outputs: Vec<u8>,
 }
 
-fn goal(machine: &Machine, case: &Case) -> Result<Goal, String> {
+pub(super) fn goal(machine: &Machine, case: &Case) -> Result<Goal, String> {
     let mut vector = Vec::new();
     for position in 0..machine.inputs.len() {
         let name = machine.input_name(position);

@@ -1,7 +1,11 @@
 // Harness decks
 
+pub mod components;
+
 use crate::cell::{extracted_net, Cell, Direction};
 use crate::kit::Corner;
+use components::Component;
+use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
@@ -16,8 +20,41 @@ pub const EDGE_START: f64 = 0.3e-9;
 /// source's voltage. The capacitance check raises it to see the pin's RC delay.
 pub const DRIVE_OHMS: f64 = 1e-3;
 
-/// One harness deck: a cell instance with a PWL source on every input, a
-/// switched load on every output and a forcing switch on every storage net.
+/// What a source in the deck feeds.
+#[derive(Serialize, Deserialize, Clone, Copy, Debug, PartialEq, Eq)]
+#[serde(rename_all = "snake_case")]
+pub enum SourceKind {
+    /// the power rail, components included
+    Power,
+    Ground,
+    Nwell,
+    Pwell,
+    /// one component's share of the power rail
+    Component,
+    /// an output's load capacitor
+    Load,
+}
+
+/// A source whose current a delay job integrates.
+#[derive(Serialize, Deserialize, Clone, Debug, PartialEq)]
+pub struct Source {
+    /// current vector, e.g. "i(vcomp_a_27_47)"
+    pub vector: String,
+    pub kind: SourceKind,
+    /// rail, component or output it feeds
+    pub label: String,
+}
+
+impl Source {
+    /// True for the sources whose energy is the supply energy: the power rail and the n-well.
+    pub fn is_supply(&self) -> bool {
+        matches!(self.kind, SourceKind::Power | SourceKind::Nwell)
+    }
+}
+
+/// One harness deck: a cell with a PWL source on every input, a switched load
+/// on every output and a forcing switch on every storage net. Each component
+/// that draws from the power rail is fed through its own zero-volt source.
 #[derive(Clone, Debug)]
 pub struct Harness {
     pub cell: String,
@@ -26,8 +63,12 @@ pub struct Harness {
     pub outputs: Vec<String>,
     /// kit names of the storage nets, in the order of their switches
     pub storage_nets: Vec<String>,
+    /// components with their own supply; empty for a plain instance of the cell
+    pub components: Vec<Component>,
     ports: Vec<String>,
-    rails: Vec<(String, f64)>,
+    rails: Vec<(String, f64, SourceKind)>,
+    /// the cell's subcircuit with its components on their own ports
+    rewired: Option<String>,
     /// no forcing switches: the walk alone sets the storage
     plain: bool,
 }
@@ -38,15 +79,15 @@ impl Harness {
         let nodes = subcircuit_nodes(netlist, &cell.name)?;
 
         // Check every port has a part
-        let mut rails = vec![(cell.rails.power.clone(), corner.vdd), (cell.rails.ground.clone(), 0.0)];
+        let mut rails = vec![(cell.rails.power.clone(), corner.vdd, SourceKind::Power), (cell.rails.ground.clone(), 0.0, SourceKind::Ground)];
         if let Some(nwell) = &cell.rails.nwell {
-            rails.push((nwell.clone(), corner.vdd));
+            rails.push((nwell.clone(), corner.vdd, SourceKind::Nwell));
         }
         if let Some(pwell) = &cell.rails.pwell {
-            rails.push((pwell.clone(), 0.0));
+            rails.push((pwell.clone(), 0.0, SourceKind::Pwell));
         }
         for port in &ports {
-            let known = rails.iter().any(|(name, _)| name == port) || cell.pin(port).is_some();
+            let known = rails.iter().any(|(name, _, _)| name == port) || cell.pin(port).is_some();
             if !known {
                 return Err(format!("{}: port {} of {} is neither a rail nor a pin", netlist.display(), port, cell.name));
             }
@@ -70,16 +111,48 @@ impl Harness {
             inputs: cell.pins.iter().filter(|pin| pin.direction == Direction::Input).map(|pin| pin.name.clone()).collect(),
             outputs: cell.pins.iter().filter(|pin| pin.direction == Direction::Output).map(|pin| pin.name.clone()).collect(),
             storage_nets,
+            components: Vec::new(),
             ports,
             rails,
+            rewired: None,
             plain: false,
         })
     }
 
-    /// The same cell with no forcing switches, for runs that walk in from an
+    /// The harness with each supply component on its own source, found on the
+    /// netlist that the deck includes.
+    pub fn rewired(cell: &Cell, corner: &Corner, netlist: &Path) -> Result<Harness, String> {
+        let mut harness = Harness::new(cell, corner, netlist)?;
+        harness.components = components::find(cell, netlist)?;
+        harness.rewired = Some(components::rewired(netlist, cell, &harness.components)?);
+        Ok(harness)
+    }
+
+    /// The same cell as a plain instance of its subcircuit, with no component sources.
+    pub fn instance(&self) -> Harness {
+        Harness { components: Vec::new(), rewired: None, ..self.clone() }
+    }
+
+    /// A plain instance with no forcing switches, for runs that walk in from an
     /// operating point of the cell's own choosing.
     pub fn plain(&self) -> Harness {
-        Harness { storage_nets: Vec::new(), plain: true, ..self.clone() }
+        Harness { storage_nets: Vec::new(), plain: true, ..self.instance() }
+    }
+
+    /// Every source whose current a job integrates: rails and body pins, components, loads.
+    pub fn sources(&self) -> Vec<Source> {
+        let mut sources: Vec<Source> = self
+            .rails
+            .iter()
+            .map(|(name, _, kind)| Source { vector: format!("i(vrail_{})", name.to_lowercase()), kind: *kind, label: name.clone() })
+            .collect();
+        for component in &self.components {
+            sources.push(Source { vector: format!("i({})", component.source), kind: SourceKind::Component, label: component.label() });
+        }
+        for pin in &self.outputs {
+            sources.push(Source { vector: format!("i(vload_{})", pin.to_lowercase()), kind: SourceKind::Load, label: pin.clone() });
+        }
+        sources
     }
 
     pub fn is_plain(&self) -> bool {
@@ -91,8 +164,20 @@ impl Harness {
         let rails: Vec<String> = self
             .rails
             .iter()
-            .map(|(name, level)| format!("Vrail_{} {} 0 {}", name, name, level))
+            .map(|(name, level, _)| format!("Vrail_{} {} 0 {}", name, name, level))
             .collect();
+        let power = &self.rails[0].0;
+        let nodes: Vec<String> = self.components.iter().map(components::node).collect();
+        let supplies: Vec<String> = self
+            .components
+            .iter()
+            .zip(&nodes)
+            .map(|(component, node)| format!("{} {} {} 0", component.source, node, power))
+            .collect();
+        let (netlist_text, instance) = match &self.rewired {
+            Some(text) => (text.clone(), format!("Xdut {} {} {}_rewired", self.ports.join(" "), nodes.join(" "), self.cell)),
+            None => (format!(".include \"{}\"", absolute(netlist).display()), format!("Xdut {} {}", self.ports.join(" "), self.cell)),
+        };
         let inputs: Vec<String> = self
             .inputs
             .iter()
@@ -120,11 +205,12 @@ impl Harness {
             .replace("{corner}", corner.name)
             .replace("{models}", &models.display().to_string())
             .replace("{section}", corner.process)
-            .replace("{netlist}", &absolute(netlist).display().to_string())
+            .replace("{netlist}", &netlist_text)
             .replace("{temp}", &format!("{}", corner.temp))
             .replace("{rails}", &rails.join("\n"))
+            .replace("{components}", &supplies.join("\n"))
             .replace("{inputs}", &inputs.join("\n"))
-            .replace("{ports}", &self.ports.join(" "))
+            .replace("{instance}", &instance)
             .replace("{loads}", &loads.join("\n"))
             .replace("{init}", &init.join("\n")))
     }
@@ -290,6 +376,7 @@ pub(crate) mod tests {
             group: Group::default(),
             arcs: vec![],
             findings: vec![],
+            states: vec![],
         }
     }
 

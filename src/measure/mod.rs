@@ -94,6 +94,39 @@ pub enum Measure {
     Quiet { vector: String, level: u8 },
     /// value at time `at`; a miss unless within `within` of the supply of `level`
     Level { vector: String, at: f64, level: u8, within: f64 },
+    /// value at the last point, as an operating point gives it
+    Value { vector: String },
+    /// energy window of one edge: gives its end, then the integral of each of
+    /// `sources` from `start` to that end
+    Window {
+        /// start and end of the measured input ramp
+        start: f64,
+        ramp_end: f64,
+        /// settling is tested once this output has crossed its threshold
+        output: String,
+        output_edge: Edge,
+        /// sources that feed the cell from the supply; their current, negated, is the supply current
+        supply: Vec<String>,
+        /// supply current of the state that the edge leaves, amperes
+        leakage: f64,
+        sources: Vec<String>,
+    },
+}
+
+/// The window closes once the supply current has stayed within this share of
+/// the state's leakage, or within SETTLED_FLOOR of it, for SETTLED_HOLD.
+pub const SETTLED_SHARE: f64 = 0.01;
+pub const SETTLED_FLOOR: f64 = 10e-9;
+pub const SETTLED_HOLD: f64 = 200e-12;
+
+impl Measure {
+    /// Values that the measure gives.
+    pub fn width(&self) -> usize {
+        match self {
+            Measure::Window { sources, .. } => 1 + sources.len(),
+            _ => 1,
+        }
+    }
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -224,6 +257,9 @@ pub fn value_at(time: &[f64], values: &[f64], at: f64) -> Result<f64, MeasureErr
     if time.is_empty() || at < time[0] || at > time[time.len() - 1] {
         return Err(MeasureError::Missed(format!("{:e} s is outside the transient", at)));
     }
+    if time.len() == 1 {
+        return Ok(values[0]);
+    }
     let index = time.partition_point(|&t| t < at).clamp(1, time.len() - 1);
     let (t0, t1) = (time[index - 1], time[index]);
     if t1 == t0 {
@@ -268,16 +304,112 @@ pub fn evaluate(measures: &[Measure], waves: &Waveforms, thresholds: &Thresholds
     if waves.time.len() < 2 {
         return Err(MeasureError::Invalid("the transient has fewer than two points".into()));
     }
-    let results: Vec<Result<f64, MeasureError>> = measures.iter().map(|measure| evaluate_one(measure, waves, thresholds)).collect();
+    let results: Vec<Result<Vec<f64>, MeasureError>> = measures.iter().map(|measure| evaluate_one(measure, waves, thresholds)).collect();
     let level_miss = measures.iter().zip(&results).find(|(measure, result)| matches!(measure, Measure::Level { .. }) && result.is_err());
     if let Some((_, Err(error))) = level_miss {
         return Err(error.clone());
     }
-    results.into_iter().collect()
+    let mut values = Vec::new();
+    for result in results {
+        values.extend(result?);
+    }
+    Ok(values)
 }
 
-fn evaluate_one(measure: &Measure, waves: &Waveforms, thresholds: &Thresholds) -> Result<f64, MeasureError> {
+/// Evaluate the measures of an operating point, whose vectors hold one value each.
+pub fn evaluate_point(measures: &[Measure], waves: &Waveforms, thresholds: &Thresholds) -> Result<Vec<f64>, MeasureError> {
+    if waves.time.len() != 1 {
+        return Err(MeasureError::Invalid(format!("an operating point has one point, not {}", waves.time.len())));
+    }
+    let mut values = Vec::new();
+    for measure in measures {
+        match measure {
+            Measure::Value { .. } | Measure::Level { at: 0.0, .. } => values.extend(evaluate_one(measure, waves, thresholds)?),
+            other => return Err(MeasureError::Invalid(format!("{:?} cannot be read from an operating point", other))),
+        }
+    }
+    Ok(values)
+}
+
+/// End of the energy window in a supply current trace: the first time after
+/// `from` by which the current has stayed within the settled band around
+/// `leakage` for SETTLED_HOLD. None when the trace ends first.
+pub fn window_end(time: &[f64], current: &[f64], from: f64, leakage: f64) -> Option<f64> {
+    let band = (SETTLED_SHARE * leakage.abs()).max(SETTLED_FLOOR);
+    let within = |value: f64| (value - leakage).abs() <= band;
+    let mut quiet_since = value_at(time, current, from).ok().filter(|&value| within(value)).map(|_| from);
+    for (index, &at) in time.iter().enumerate() {
+        if at <= from {
+            continue;
+        }
+        if !within(current[index]) {
+            quiet_since = None;
+            continue;
+        }
+        let since = *quiet_since.get_or_insert(at);
+        if at - since >= SETTLED_HOLD {
+            return Some(since + SETTLED_HOLD);
+        }
+    }
+    None
+}
+
+fn evaluate_window(measure: &Measure, waves: &Waveforms, thresholds: &Thresholds) -> Result<Vec<f64>, MeasureError> {
+    let Measure::Window { start, ramp_end, output, output_edge, supply, leakage, sources } = measure else {
+        unreachable!("only windows come here");
+    };
+    if supply.is_empty() || sources.is_empty() || !leakage.is_finite() || ramp_end < start {
+        return Err(MeasureError::Invalid(format!("the window of {} has no supply, no sources or a garbled ramp", output)));
+    }
+
+    // Test settling once the ramp has ended and the output has crossed
+    let level = thresholds.output(*output_edge) * thresholds.vdd;
+    let crossed = crossing(&waves.time, waves.get(output)?, level, *output_edge, *start)
+        .ok_or_else(|| MeasureError::Missed(format!("{} {} at {:.3} V", output, output_edge.name(), level)))?;
+    let from = crossed.max(*ramp_end);
+
+    // Sum the supply current, drawn from the supply as positive
+    let mut current = vec![0.0; waves.time.len()];
+    for name in supply {
+        for (total, value) in current.iter_mut().zip(waves.get(name)?) {
+            *total -= value;
+        }
+    }
+    let end = window_end(&waves.time, &current, from, *leakage).ok_or_else(|| {
+        let last = current[current.len() - 1];
+        MeasureError::Missed(format!(
+            "the supply current did not stay within {:.0}% of the leakage ({:.3e} A) or {:.0} nA for {:.0} ps after {:.3} ns; it ends at {:.3e} A at {:.3} ns",
+            SETTLED_SHARE * 100.0,
+            leakage,
+            SETTLED_FLOOR * 1e9,
+            SETTLED_HOLD * 1e12,
+            from * 1e9,
+            last,
+            waves.time[waves.time.len() - 1] * 1e9
+        ))
+    })?;
+
+    let mut values = vec![end];
+    for name in sources {
+        values.push(integral(&waves.time, waves.get(name)?, *start, end)?);
+    }
+    Ok(values)
+}
+
+fn evaluate_one(measure: &Measure, waves: &Waveforms, thresholds: &Thresholds) -> Result<Vec<f64>, MeasureError> {
+    if matches!(measure, Measure::Window { .. }) {
+        return evaluate_window(measure, waves, thresholds);
+    }
+    evaluate_single(measure, waves, thresholds).map(|value| vec![value])
+}
+
+fn evaluate_single(measure: &Measure, waves: &Waveforms, thresholds: &Thresholds) -> Result<f64, MeasureError> {
     match measure {
+        Measure::Window { .. } => unreachable!("a window gives several values"),
+        Measure::Value { vector } => {
+            let values = waves.get(vector)?;
+            Ok(values[values.len() - 1])
+        }
         Measure::Delay { from, from_edge, to, to_edge, after } => {
             delay(waves, thresholds, from, *from_edge, to, *to_edge, *after)
         }
@@ -479,5 +611,121 @@ mod tests {
         assert!(evaluate(&measure, &inside, &sky130_thresholds()).is_ok());
         let outside = waves(&[("v(q)", vec![0.0, 1.61])], time);
         assert!(evaluate(&measure, &outside, &sky130_thresholds()).is_err());
+    }
+
+    /// A trace sampled every picosecond from 0 to `stop`, its value from `value`.
+    fn trace(stop: f64, value: impl Fn(f64) -> f64) -> (Vec<f64>, Vec<f64>) {
+        let count = (stop / 1e-12).round() as usize + 1;
+        let time: Vec<f64> = (0..count).map(|index| index as f64 * 1e-12).collect();
+        let values = time.iter().map(|&at| value(at)).collect();
+        (time, values)
+    }
+
+    #[test]
+    fn the_band_is_a_percent_of_the_leakage_or_ten_nanoamps() {
+        println!("window: 2 uA leakage allows 19.9 nA off and not 20.1 nA; 5 pA allows 9.9 nA and not 10.1 nA");
+        for (leakage, inside, outside) in [(2e-6, 19.9e-9, 20.1e-9), (5e-12, 9.9e-9, 10.1e-9)] {
+            let (time, current) = trace(1e-9, |_| leakage + inside);
+            assert!(window_end(&time, &current, 0.1e-9, leakage).is_some(), "{} A", leakage);
+            let (time, current) = trace(1e-9, |_| leakage - outside);
+            assert!(window_end(&time, &current, 0.1e-9, leakage).is_none(), "{} A", leakage);
+        }
+    }
+
+    #[test]
+    fn the_current_must_stay_in_the_band_for_two_hundred_picoseconds() {
+        println!("window: 199 ps of quiet before a blip does not close it, 200 ps after it does");
+        let blip = |at: f64| if (0.299e-9..0.3e-9).contains(&at) { 1e-6 } else { 0.0 };
+        let (time, current) = trace(1e-9, blip);
+        let end = window_end(&time, &current, 0.1e-9, 0.0).unwrap();
+        assert!((end - 0.5e-9).abs() < 1.5e-12, "{}", end);
+        let (time, current) = trace(0.499e-9, blip);
+        assert!(window_end(&time, &current, 0.1e-9, 0.0).is_none());
+    }
+
+    #[test]
+    fn the_window_ends_after_the_last_excursion_in_either_order() {
+        println!("window: a large then a small excursion, and a small then a large one, both end 200 ps after the second");
+        for (first, second) in [(1e-6, 20e-9), (20e-9, 1e-6)] {
+            let current = |at: f64| if (0.2e-9..0.25e-9).contains(&at) { first } else if (0.35e-9..0.4e-9).contains(&at) { second } else { 0.0 };
+            let (time, values) = trace(1e-9, current);
+            let end = window_end(&time, &values, 0.0, 0.0).unwrap();
+            assert!((end - 0.6e-9).abs() < 1.5e-12, "{} {}: {}", first, second, end);
+        }
+    }
+
+    fn window_waves(crossing: f64, stop: f64, current: impl Fn(f64) -> f64) -> Waveforms {
+        let (time, supply) = trace(stop, |at| -current(at));
+        let output = time.iter().map(|&at| if at < crossing { 0.0 } else { 1.8 }).collect();
+        let load = vec![0.0; time.len()];
+        waves(&[("i(vrail_vpwr)", supply), ("v(q)", output), ("i(vload_q)", load)], time)
+    }
+
+    fn window(start: f64, ramp_end: f64, leakage: f64) -> Measure {
+        Measure::Window {
+            start,
+            ramp_end,
+            output: "v(q)".into(),
+            output_edge: Edge::Rise,
+            supply: vec!["i(vrail_vpwr)".into()],
+            leakage,
+            sources: vec!["i(vrail_vpwr)".into(), "i(vload_q)".into()],
+        }
+    }
+
+    #[test]
+    fn settling_waits_for_the_later_of_the_ramp_end_and_the_crossing() {
+        println!("window: crossing at 0.5 ns with the ramp ending at 1 ns, and the other way round, both end at 1.2 ns");
+        for (crossing, ramp_end) in [(0.5e-9, 1.0e-9), (1.0e-9, 0.5e-9)] {
+            let waves = window_waves(crossing, 2e-9, |_| 0.0);
+            let values = evaluate(&[window(0.1e-9, ramp_end, 0.0)], &waves, &sky130_thresholds()).unwrap();
+            assert_eq!(values.len(), 3);
+            assert!((values[0] - 1.2e-9).abs() < 1.5e-12, "{:?}", values);
+        }
+    }
+
+    #[test]
+    fn a_slow_ramp_keeps_its_late_charge() {
+        println!("window: 1.5 ns slew, 400 ps quiet, then 16 fC; the window holds the whole charge less leakage within 1 fJ");
+        let leakage = 6.8e-12;
+        let pulse = |at: f64| leakage + if (0.4e-9..0.6e-9).contains(&at) { 80e-6 } else { 0.0 };
+        let waves = window_waves(2.8e-9, 8e-9, pulse);
+        let values = evaluate(&[window(0.0, 2.5e-9, leakage)], &waves, &sky130_thresholds()).unwrap();
+        let (end, charge) = (values[0], -values[1]);
+        let windowed = 1.8 * (charge - leakage * end);
+        let whole = 1.8 * (integral(&waves.time, &waves.vectors["i(vrail_vpwr)"], 0.0, 8e-9).unwrap().abs() - leakage * 8e-9);
+        println!("  window ends at {:.3} ns, {:.3} fJ against {:.3} fJ", end * 1e9, windowed * 1e15, whole * 1e15);
+        assert!((windowed - whole).abs() < 1e-15 && windowed > 28e-15);
+    }
+
+    #[test]
+    fn a_window_that_never_settles_or_lacks_a_vector_fails() {
+        println!("window: a current that never returns misses by name; a missing or garbled vector, and no supply, are invalid");
+        let waves = window_waves(0.5e-9, 2e-9, |_| 50e-9);
+        let error = evaluate(&[window(0.1e-9, 0.3e-9, 6.8e-12)], &waves, &sky130_thresholds()).unwrap_err();
+        assert!(matches!(&error, MeasureError::Missed(text) if text.contains("did not stay") && text.contains("10 nA")), "{}", error);
+        let mut missing = window_waves(0.5e-9, 2e-9, |_| 0.0);
+        missing.vectors.remove("i(vload_q)");
+        assert!(matches!(evaluate(&[window(0.1e-9, 0.3e-9, 0.0)], &missing, &sky130_thresholds()), Err(MeasureError::Invalid(_))));
+        let mut garbled = window_waves(0.5e-9, 2e-9, |_| 0.0);
+        garbled.vectors.get_mut("i(vrail_vpwr)").unwrap()[1500] = f64::NAN;
+        assert!(matches!(evaluate(&[window(0.1e-9, 0.3e-9, 0.0)], &garbled, &sky130_thresholds()), Err(MeasureError::Invalid(_))));
+        let mut bare = window(0.1e-9, 0.3e-9, 0.0);
+        if let Measure::Window { supply, .. } = &mut bare {
+            supply.clear();
+        }
+        assert!(matches!(evaluate(&[bare], &window_waves(0.5e-9, 2e-9, |_| 0.0), &sky130_thresholds()), Err(MeasureError::Invalid(_))));
+    }
+
+    #[test]
+    fn an_operating_point_reads_values_and_levels_only() {
+        println!("point: a value and a level read, a delay refused, two points refused");
+        let point = waves(&[("v(a)", vec![1.79]), ("i(vdd)", vec![-6.8e-12])], vec![0.0]);
+        let measures = [Measure::Value { vector: "i(vdd)".into() }, Measure::Level { vector: "v(a)".into(), at: 0.0, level: 1, within: 0.1 }];
+        assert_eq!(evaluate_point(&measures, &point, &sky130_thresholds()).unwrap(), vec![-6.8e-12, 1.79]);
+        let delay = [Measure::Delay { from: "v(a)".into(), from_edge: Edge::Rise, to: "v(a)".into(), to_edge: Edge::Rise, after: 0.0 }];
+        assert!(evaluate_point(&delay, &point, &sky130_thresholds()).is_err());
+        let two = waves(&[("i(vdd)", vec![0.0, 1.0])], vec![0.0, 1.0]);
+        assert!(evaluate_point(&measures[..1], &two, &sky130_thresholds()).is_err());
     }
 }

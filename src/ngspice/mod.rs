@@ -260,13 +260,23 @@ impl Session {
     /// Run a transient in the background thread. It fails on an error line, past
     /// `max_points` accepted points or after `timeout`.
     pub fn transient(&mut self, step: f64, stop: f64, max_points: usize, timeout: Duration) -> Result<Transient, RunError> {
+        if !(step.is_finite() && stop.is_finite() && step > 0.0 && stop > step) {
+            return Err(RunError { message: format!("step {:e} and stop {:e} do not make a transient", step, stop), points: 0, seconds: 0.0 });
+        }
+        self.analyse(&format!("tran {:e} {:e}", step, stop), max_points, timeout)
+    }
+
+    /// Solve the DC operating point in the background thread, with the same
+    /// failure rules as a transient.
+    pub fn operating_point(&mut self, timeout: Duration) -> Result<Transient, RunError> {
+        self.analyse("op", 1_000, timeout)
+    }
+
+    fn analyse(&mut self, analysis: &str, max_points: usize, timeout: Duration) -> Result<Transient, RunError> {
         let refuse = |message: String| RunError { message, points: 0, seconds: 0.0 };
         self.usable().map_err(refuse)?;
         if self.deck.is_none() {
             return Err(refuse("no deck is loaded".into()));
-        }
-        if !(step.is_finite() && stop.is_finite() && step > 0.0 && stop > step) {
-            return Err(refuse(format!("step {:e} and stop {:e} do not make a transient", step, stop)));
         }
         if max_points == 0 {
             return Err(refuse("the point limit is zero".into()));
@@ -286,7 +296,7 @@ impl Session {
 
         // Start the analysis in the background thread
         let started = Instant::now();
-        let command = CString::new(format!("bg_tran {:e} {:e}", step, stop)).expect("no NUL in a number");
+        let command = CString::new(format!("bg_{}", analysis)).map_err(|error| refuse(error.to_string()))?;
         unsafe { ffi::ngSpice_Command(command.as_ptr() as *mut c_char) };
 
         // Wait for the end, the point limit or the time-out
@@ -358,16 +368,26 @@ impl Session {
 
     /// Copy the time axis and the named vectors of the current plot, keyed by lower-case name.
     pub fn waveforms(&mut self, names: &[String]) -> Result<Waveforms, String> {
+        self.read_plot("tran", names)
+    }
+
+    /// The named vectors of an operating point, each one value, at time 0.
+    pub fn point(&mut self, names: &[String]) -> Result<Waveforms, String> {
+        self.read_plot("op", names)
+    }
+
+    fn read_plot(&mut self, kind: &str, names: &[String]) -> Result<Waveforms, String> {
         self.usable()?;
         take_errors();
 
-        // Read only from the plot of a transient
+        // Read only from a plot of the analysis asked for
         let plot = current_plot();
-        if !plot.starts_with("tran") {
-            return Err(format!("the current plot is {:?}, not a transient", plot));
+        if !plot.starts_with(kind) {
+            return Err(format!("the current plot is {:?}, not a {} plot", plot, kind));
         }
 
-        let mut waves = Waveforms { time: vector("time")?, ..Waveforms::default() };
+        let time = if kind == "op" { vec![0.0] } else { vector("time")? };
+        let mut waves = Waveforms { time, ..Waveforms::default() };
         for name in names {
             if let std::collections::hash_map::Entry::Vacant(entry) = waves.vectors.entry(name.to_lowercase()) {
                 let values = vector(entry.key())?;

@@ -82,6 +82,7 @@ pub fn dfrtp_cell() -> Cell {
         },
         arcs: vec![arc("CLK", "rising_edge", "non_unate"), arc("RESET_B", "clear", "positive_unate")],
         findings: Vec::new(),
+        states: Vec::new(),
     }
 }
 
@@ -123,6 +124,7 @@ pub fn dfrtp_results() -> CellResults {
                 cell_fall: Some(made_up_table(&slews, &loads, 400e-12)),
                 rise_transition: Some(made_up_table(&slews, &loads, 20e-12)),
                 fall_transition: Some(made_up_table(&slews, &loads, 30e-12)),
+                energy: Vec::new(),
             },
             ArcTables {
                 related_pin: "RESET_B".into(),
@@ -134,9 +136,12 @@ pub fn dfrtp_results() -> CellResults {
                 cell_fall: Some(made_up_table(&clear_slews, &clear_loads, 200e-12)),
                 rise_transition: None,
                 fall_transition: Some(made_up_table(&clear_slews, &clear_loads, 25e-12)),
+                energy: Vec::new(),
             },
         ],
         left_out: Vec::new(),
+        sources: Vec::new(),
+        leakage: Vec::new(),
     }
 }
 
@@ -168,6 +173,7 @@ pub fn sdlclkp_cell() -> Cell {
         },
         arcs: vec![clock],
         findings: Vec::new(),
+        states: Vec::new(),
     }
 }
 
@@ -193,7 +199,10 @@ pub fn sdlclkp_results() -> CellResults {
             cell_fall: Some(made_up_table(&slews, &loads, 200e-12)),
             rise_transition: Some(made_up_table(&slews, &loads, 20e-12)),
             fall_transition: Some(made_up_table(&slews, &loads, 30e-12)),
+            energy: Vec::new(),
         }],
         left_out: Vec::new(),
+        sources: Vec::new(),
+        leakage: Vec::new(),
     }
 }

@@ -62,6 +62,7 @@ pub fn slew(vector: &str, edge: Edge, after: f64) -> Measure {
 pub fn job(id: u64, deck: &Path, commands: &[String], vdd: f64, measures: Vec<Measure>) -> Job {
     Job {
         id,
+        analysis: Default::default(),
         deck: deck.to_path_buf(),
         commands: commands.to_vec(),
         step: 1e-12,

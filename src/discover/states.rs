@@ -1,0 +1,79 @@
+// Steady states and the state each edge leaves
+
+use super::machine::{Config, Machine};
+use super::walk::goal;
+use crate::cell::{Case, State};
+use crate::circuit::Level;
+use std::collections::BTreeMap;
+
+fn state(machine: &Machine, values: &[Level]) -> State {
+    let name = |net: usize| machine.circuit.net_name(net).to_string();
+    let inputs = machine.inputs.iter().map(|&net| (name(net), values[net].bit().unwrap_or(0))).collect();
+    let mut loop_nets = BTreeMap::new();
+    for nets in &machine.loops {
+        for &(net, _) in nets {
+            if let Some(bit) = values[net].bit() {
+                loop_nets.insert(name(net), bit);
+            }
+        }
+    }
+    let outputs = machine.outputs.iter().filter_map(|&net| values[net].bit().map(|bit| (name(net), bit))).collect();
+    State { inputs, loop_nets, outputs }
+}
+
+/// Every stable input vector and loop state, each once.
+pub fn list(machine: &Machine, stable: &[Config]) -> Vec<State> {
+    let mut states: Vec<State> = Vec::new();
+    for config in stable {
+        let found = state(machine, &config.values);
+        if !states.contains(&found) {
+            states.push(found);
+        }
+    }
+    states
+}
+
+/// Index of the state that `case` settles into once `related` has moved.
+pub fn after(machine: &Machine, states: &[State], case: &Case, related: &str) -> Result<usize, String> {
+    let goal = goal(machine, case)?;
+    let input = (0..machine.inputs.len())
+        .find(|&input| machine.input_name(input) == related)
+        .ok_or_else(|| format!("{} is not an input", related))?;
+    let bits: Vec<Option<u8>> = goal.bits.iter().map(|&bit| Some(bit)).collect();
+    let before = machine.start(&goal.vector, &bits)?;
+    let moved = machine.apply(&before, input, 1 - goal.vector[input])?;
+    let reached = state(machine, &moved);
+    states
+        .iter()
+        .position(|each| *each == reached)
+        .ok_or_else(|| format!("{} moving from {} settles in {}, which is not a steady state", related, machine.describe(&before, None), reached.describe()))
+}
+
+#[cfg(test)]
+mod tests {
+    use crate::cell::Cell;
+
+    fn dfrtp() -> Cell {
+        let netlist = crate::kit::kit_netlist().unwrap();
+        crate::discover::discover("sky130_fd_sc_hd__dfrtp_1", &netlist).map_err(|failure| failure.message).unwrap().cell
+    }
+
+    #[test]
+    fn each_edge_leaves_a_listed_state() {
+        println!("states: dfrtp_1 has one state for each vector with CLK or RESET_B deciding, two where a loop holds");
+        let cell = dfrtp();
+        for state in &cell.states {
+            println!("  {}", state.describe());
+        }
+        assert!(cell.states.len() >= 8 && cell.states.len() <= 16, "{} states", cell.states.len());
+
+        println!("states: the CLK rise with D=0 leaves Q=0 and CLK=1");
+        let arc = cell.arcs.iter().find(|arc| arc.related_pin == "CLK" && arc.timing_type == "rising_edge").unwrap();
+        for case in &arc.cases {
+            let after = &cell.states[case.after.expect("a delay case has its state after the edge")];
+            assert_eq!(after.inputs["CLK"], 1);
+            assert_eq!(after.inputs["D"], case.inputs["D"]);
+            assert_eq!(after.outputs["Q"], case.output_edge.end_level());
+        }
+    }
+}

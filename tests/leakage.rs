@@ -1,0 +1,78 @@
+// Leakage by operating point against the tail of an edge
+
+#[path = "common/simulation.rs"]
+mod common;
+
+use std::time::Duration;
+use uxar::cell::{Cell, Edge};
+use uxar::characterise::job::JobResult;
+use uxar::characterise::leakage::Leakage;
+use uxar::characterise::{benches, cell_path, netlist_path, Leakages};
+use uxar::measure::{value_at, Measure};
+use uxar::ngspice::Session;
+
+const CELL: &str = "sky130_fd_sc_hd__dfrtp_1";
+
+/// Q falls into the largest load of the kit's grid.
+const LOAD: f64 = 174.9e-15;
+
+/// The dfrtp_1 state after a CLK rise that takes Q low, by its operating
+/// point and by the tail of the run that holds the rise. One session loads
+/// both decks, because each further deck of a process loads more slowly.
+#[test]
+#[ignore = "needs the discovered and extracted cells; run by make checks"]
+fn a_clock_rise_leaves_a_tail_a_hundred_times_the_leakage() {
+    let path = cell_path(CELL);
+    assert!(path.exists(), "{} is missing: run make netlists discover first", path.display());
+    let cells = vec![Cell::load(&path).unwrap()];
+    let cell = &cells[0];
+    let corner = uxar::kit::corner("tt").unwrap();
+    let thresholds = uxar::characterise::grid::Grids::load(corner).unwrap().thresholds().unwrap();
+    let folder = common::scratch("leakage_tail");
+    let mut session = Session::start().unwrap();
+
+    println!("leakage: operating point of every dfrtp_1 state");
+    let leakage = Leakage::new(&[cell], &[netlist_path(CELL)], corner, &folder.join("leakage.sp"), thresholds).unwrap();
+    session.load(&leakage.deck).unwrap();
+    session.operating_point(Duration::from_secs(60)).unwrap();
+    let names = uxar::characterise::worker::vector_names(&leakage.job.measures);
+    let values = uxar::measure::evaluate_point(&leakage.job.measures, &session.point(&names).unwrap(), &thresholds).unwrap();
+    let states: Vec<_> = leakage.read(&[cell], &JobResult { values, ..Default::default() }, corner.vdd).remove(0).into_iter().map(Result::unwrap).collect();
+    let state = states.iter().find(|state| state.levels == "CLK=1 D=0 RESET_B=1 Q=0").expect("the state after the rise");
+    let point = state.supply_current(cell);
+    println!("  {}: {:.3} pA, {:.3} pA of it through VPB", state.levels, point * 1e12, state.currents["VPB"] * 1e12);
+    assert!((6.0e-12..7.6e-12).contains(&point), "the operating point is {} A", point);
+    assert!(state.currents["VPB"] > 0.9 * point, "the n-well carries most of the leakage");
+
+    println!("leakage: CLK rises with D=0 and Q falls into {:.1} fF; the supply current 26 ns after the ramp", LOAD * 1e15);
+    let mut currents = Leakages::new();
+    currents.insert(CELL.to_string(), states.iter().map(|state| Some(state.supply_current(cell))).collect());
+    let bench = benches(&cells, corner, thresholds, &currents).unwrap().remove(0);
+    let arc = cell.arcs.iter().find(|arc| arc.related_pin == "CLK" && arc.timing_type == "rising_edge").unwrap();
+    let case = arc.cases.iter().find(|case| case.output_edge == Edge::Fall).unwrap();
+    assert_eq!(cell.states[case.after.unwrap()].describe(), state.levels);
+    let mut job = bench.delay_job(0, arc, case, 0.1e-9, LOAD, 2e-9).unwrap();
+    let (start, ramp_end) = job
+        .measures
+        .iter()
+        .find_map(|measure| match measure {
+            Measure::Window { start, ramp_end, .. } => Some((*start, *ramp_end)),
+            _ => None,
+        })
+        .unwrap();
+    let at = ramp_end + 26e-9;
+    job.stop = at + 1e-9;
+    session.load(&job.deck).unwrap();
+    for command in &job.commands {
+        session.command(command).unwrap();
+    }
+    session.transient(job.step, job.stop, job.max_points, Duration::from_secs(120)).unwrap();
+    let waves = session.waveforms(&["i(vrail_vpwr)".to_string(), "i(vrail_vpb)".to_string()]).unwrap();
+    let supply = |time: f64| -> f64 {
+        -["i(vrail_vpwr)", "i(vrail_vpb)"].iter().map(|name| value_at(&waves.time, &waves.vectors[*name], time).unwrap()).sum::<f64>()
+    };
+    let (early, tail) = (supply(ramp_end + 6e-9), supply(at));
+    println!("  {:.3} nA 6 ns after the ramp, {:.3} nA at 26 ns, {:.0} times the operating point", early * 1e9, tail * 1e9, tail / point);
+    assert!(start < ramp_end && tail > 50.0 * point, "the tail must stand far above the leakage");
+    assert!(early > tail, "the tail still falls at 26 ns");
+}
