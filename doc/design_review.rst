@@ -41,8 +41,13 @@ Findings of the first review
        rise only gives internal energies up to 300% off, with the sign flipped.
      - high
      - Subtract ``½·VDD·|∫i_load|`` on every output edge.
-     - Not built yet: the energy split (``todo:energy``) and the load check
-       with its planted fault (``todo:fault:drop_load_energy``).
+     - ``energy::tests::internal_energy_takes_the_load_share_off_either_edge``
+       (the same share comes off a rising and a falling load charge), and
+       ``tests/energy.rs``, ``the_load_takes_half_of_c_v_squared_on_each_edge``
+       (the kit inverter's load share within 1% of ½·C·VDD² on both edges).
+       Not built yet: the load check with its planted fault
+       (``todo:fault:drop_load_energy``), which comes with the internal
+       power tables.
    * - R3
      - edfxtp_1 with DE = 1: a non-switching ``when`` on the CLK group drops
        the falling-clock energy in OpenSTA, so the bank reads 18% low.
@@ -56,7 +61,12 @@ Findings of the first review
      - high
      - Open the window at the ramp start and test settling only after the
        ramp ends and the output has crossed 50%.
-     - Not built yet: comes with the energy windows (``todo:energy``).
+     - ``measure::tests::a_slow_ramp_keeps_its_late_charge`` (a 1.5 ns
+       slew, 400 ps of quiet, then the charge: the window holds the whole
+       transient less leakage within 1 fJ) and
+       ``settling_waits_for_the_later_of_the_ramp_end_and_the_crossing``.
+       Hidden power, whose windows settle after the last switching internal
+       net, comes later (``todo:power``).
    * - R5
      - dfrtp_1 CLK to Q at 1.5 ns and 174.9 fF does not fit a fixed 3 ns
        transient.
@@ -416,6 +426,70 @@ edfxtp_1, dlclkp_1 and sdlclkp_4 through ``UXAR_REVIEW_CELLS``. Every storage
 net of the 20 delay cases held its level with no drift, and every delay from
 an edge at 0.3 ns equalled the one from 3 ns to 0.01 ps. CI runs them on
 dfrtp_1 and dlxtp_1 only, because the four cells add about 11 core-minutes.
+
+Findings of the review of the energy and power plan
+---------------------------------------------------
+
+One more reading of the plan, before the energy work was filed, ran short
+decks on the extracted dfrtp_1 and dlclkp_1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - dfrtp_1's non-switching CLK rises at 0.1225 ns draw 17.73, 16.47 and
+       17.74 fJ. All lie within 1 fJ of their mean, so one group forms on
+       the 17.73 fJ state, and the 16.47 fJ state then misses the
+       reproduction check by 7.1%.
+     - high
+     - A state joins a group only within 5% or 1 fJ of the written state,
+       at the middle and both ends of the slew axis.
+     - Not built yet: hidden power and its spread and reproduce checks
+       (``todo:power``).
+   * - P2
+     - The power checks and the model loads that the first budget left out
+       take CI to about 8,370 core-seconds, 70 minutes on 2 cores.
+     - high
+     - Every stage plans its model loads as well as its transients, and CI
+       prints the whole plan before any simulation.
+     - ``make test`` runs ``uxar plan`` first. The leakage decks (one load
+       and one operating point for each cell) are counted with
+       characterisation, and the wiring check is its own row.
+       ``characterise::budget::tests::stage_rows_of_two_small_cells`` counts
+       both. The reproduce sample comes with hidden power (``todo:power``).
+   * - P3
+     - dfrtp_1 after a CLK rise with D=0 and Q falling into 174.9 fF: the
+       slave feedback node drains into VPB, and the supply current is still
+       0.69 nA at 26 ns against 6.80 pA at the operating point.
+     - medium
+     - Leakage is the DC operating point of each state, with the loop nets
+       set by nodesets and checked after the solve, and never a run's tail.
+     - ``tests/leakage.rs``,
+       ``a_clock_rise_leaves_a_tail_a_hundred_times_the_leakage``: 6.802 pA
+       by operating point against 0.647 nA at 26 ns.
+       ``characterise::leakage::tests`` test the loop-level band just inside
+       and just past 10% of VDD and a state that solved on the wrong side.
+   * - P4
+     - A library that lost sdfxtp_1's D≠Q CLK-fall group passes both the
+       hidden and the reproduce check.
+     - medium
+     - The hidden check also proves at switch level that each pin edge's
+       non-switching states are covered once.
+     - Not built yet: the hidden check (``todo:power``,
+       ``todo:fault:drop_clock_when``).
+   * - P5
+     - dlclkp_1's CLK falls with GCLK still: a ``when`` that names GCLK is
+       weighted 0.65 by OpenSTA where the falls happen in 0.30 of cycles.
+     - medium
+     - A clock gate's ``when`` names input pins only.
+     - Not built yet: hidden power and the bank (``todo:power``,
+       ``todo:bank``).
 
 Review of the walk-in changes
 -----------------------------

@@ -84,14 +84,14 @@ fn one_cell_passes_and_thirty_copies_fail() {
     let output = uxar(&root, &["plan", "--corner", "tt", CELL]);
     assert!(output.status.success(), "{}", stderr(&output));
     let text = String::from_utf8_lossy(&output.stdout);
-    for stage in ["characterise", "unseen check", "capacitance check", "sign-off", "total"] {
+    for stage in ["characterise", "unseen check", "capacitance check", "walk check", "wiring check", "sign-off", "total"] {
         assert!(text.lines().any(|line| line.starts_with(stage)), "no {} row:\n{}", stage, text);
     }
 
     // Check the reruns, model loads and rerun loads of the characterise row
     let row: Vec<&str> = text.lines().find(|line| line.starts_with("characterise ")).unwrap().split_whitespace().collect();
     println!("plan: characterise row {:?}", row);
-    assert_eq!(row[1..5], ["408", "38", "2", "0"]);
+    assert_eq!(row[1..5], ["409", "38", "3", "0"]);
 
     println!("plan: thirty copies of {}, which must fail", CELL);
     let mut arguments = vec!["plan", "--corner", "tt"];
@@ -124,12 +124,13 @@ fn the_plan_of_dfrtp_1_is_what_characterise_plans() {
     let limits = format!("limits {} transients with {} reruns and {} model loads", plan.limit(), plan.reruns, plan.load_limit());
     assert!(line.contains(&limits), "{} lacks {}", line, limits);
 
-    // Two workers given the deck, and none loads again
-    assert_eq!((plan.reruns, plan.loads, plan.rerun_loads), (38, 2, 0));
+    // The leakage deck, two workers given the harness, and none loads again
+    assert_eq!((plan.reruns, plan.loads, plan.rerun_loads), (38, 3, 0));
 
     // Count CLK->Q and RESET_B->Q on the shipped 7 by 7 grids with two slews added
     assert_eq!(counts.confirmations, 2 + 4);
     assert_eq!(counts.delay, 63 * (2 + 4));
     assert_eq!(counts.unseen, 48 * (2 + 4));
     assert_eq!(counts.walk, 2 * (2 + 4));
+    assert_eq!((counts.leakage, counts.wiring), (1, 2));
 }

@@ -175,6 +175,15 @@ fn decks_that_fail_to_load() {
     assert!(session.waveforms(&["v(nokit)".to_string()]).is_err());
     assert_eq!(session.clear(), Ok(1));
 
+    println!("session: an operating point of the RC testbench reads one value a vector");
+    session.operating_point(TIMEOUT).unwrap();
+    let point = session.point(&["v(out)".to_string(), "i(vin)".to_string()]).unwrap();
+    assert_eq!((point.time.len(), point.vectors["v(out)"].len()), (1, 1));
+    assert_eq!(point.vectors["v(out)"][0], 0.0);
+    assert!(session.waveforms(&["v(out)".to_string()]).unwrap_err().contains("not a transient"));
+    assert!(session.point(&["v(nokit)".to_string()]).is_err());
+    assert_eq!(session.clear(), Ok(1));
+
     println!("session: no vectors are read once the plots are destroyed");
     let error = session.waveforms(&["v(out)".to_string()]).unwrap_err();
     println!("  {}", error);

@@ -254,4 +254,37 @@ mod tests {
         assert!((leakage.power - 1.8 * 6.80e-12).abs() < 1e-18, "{}", leakage.power);
         assert!(judged(1.79, f64::NAN).unwrap_err().contains("VPB"));
     }
+
+    fn inverter() -> (Cell, PathBuf) {
+        let cell: Cell = serde_json::from_str(include_str!("../../tests/cases/inverter_cell.json")).unwrap();
+        let netlist = crate::harness::tests::netlist(
+            ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y\nX0 VGND A Y VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15\nX1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15\n.ends\n",
+        );
+        (cell, netlist)
+    }
+
+    #[test]
+    fn a_failed_or_short_operating_point_fails_every_state() {
+        println!("leakage: a failed job, and a job with too few values, leave no state a value");
+        let (cell, netlist) = inverter();
+        let deck = std::env::temp_dir().join(format!("uxar-leakage-{}.sp", std::process::id()));
+        let leakage = Leakage::new(&[&cell], &[netlist], &crate::kit::CORNERS[0], &deck, Thresholds::symmetric(1.8)).unwrap();
+        let text = std::fs::read_to_string(&deck).unwrap();
+        assert!(text.contains("xs0 ") && text.contains("xs1 "), "one instance for each state");
+        assert_eq!(leakage.job.analysis, Analysis::OperatingPoint);
+
+        let failed = JobResult { failure: Some(crate::characterise::job::Failure::Error), message: Some("no convergence".into()), ..Default::default() };
+        let states = leakage.read(&[&cell], &failed, 1.8).remove(0);
+        assert_eq!(states.len(), 2);
+        assert!(states.iter().all(|state| state.as_ref().unwrap_err().contains("no convergence")));
+        let short = JobResult { values: vec![-1e-12], ..Default::default() };
+        assert!(leakage.read(&[&cell], &short, 1.8).remove(0).iter().all(|state| state.as_ref().unwrap_err().contains("1 values")));
+
+        println!("leakage: whole values give each state VDD times the current of every source at VDD");
+        let whole = JobResult { values: vec![-0.1e-12, -2e-12, -0.5e-12, -1e-12, -1.5e-12], ..Default::default() };
+        let states: Vec<StateLeakage> = leakage.read(&[&cell], &whole, 1.8).remove(0).into_iter().map(Result::unwrap).collect();
+        assert!((states[0].power - 1.8 * 2.1e-12).abs() < 1e-20, "{:?}", states[0]);
+        assert!((states[1].power - 1.8 * 3.0e-12).abs() < 1e-20, "{:?}", states[1]);
+        assert!(states[1].currents.contains_key("A"), "an input held high is counted");
+    }
 }

@@ -195,6 +195,9 @@ pub fn leakage(cells: &[Cell], corner: &Corner, thresholds: Thresholds, stage: &
     let mut jobs = Vec::new();
     for cell in cells {
         let netlist = netlist_path(&cell.name);
+        if !netlist.exists() {
+            return Err(format!("{} is missing: run make netlists", netlist.display()));
+        }
         let deck = leakage_deck_path(corner.name, &cell.name);
         let built = leakage::Leakage::new(&[cell], &[netlist], corner, &deck, thresholds)?;
         let mut job = built.job.clone();
@@ -701,28 +704,32 @@ pub fn run_points(benches: &[Bench], points: Vec<(usize, Point)>, label: &str, s
             } else if result.failure == Some(JobFailure::Missed) && point.tries < RERUNS {
                 again.push((slot, bench_index, Point { settle: point.settle.max(WINDOW_TAIL) * 2.0, tries: point.tries + 1, ..point }));
             } else {
-                let cell = benches[bench_index].cell;
-                let arc = &cell.arcs[point.arc];
-                let state: Vec<String> = arc.cases[point.case].inputs.iter().map(|(pin, level)| format!("{}={}", pin, level)).collect();
-                outcomes[slot] = Some(Err(format!(
-                    "{} {}->{} {} case {} ({}) at slew {:.4} ns, load {:.5} pF, settle {:.2} ns after {} reruns: {}",
-                    cell.name,
-                    arc.related_pin,
-                    arc.pin,
-                    arc.timing_type,
-                    point.case,
-                    state.join(" "),
-                    point.slew * 1e9,
-                    point.load * 1e12,
-                    point.settle * 1e9,
-                    point.tries,
-                    result.message.unwrap_or_default()
-                )));
+                outcomes[slot] = Some(Err(point_failure(benches[bench_index].cell, &point, &result.message.unwrap_or_default())));
             }
         }
         pending = again;
     }
     Ok(outcomes.into_iter().map(|outcome| outcome.unwrap()).collect())
+}
+
+/// A failed point by cell, arc, side state and point, with the reason.
+pub fn point_failure(cell: &Cell, point: &Point, message: &str) -> String {
+    let arc = &cell.arcs[point.arc];
+    let state: Vec<String> = arc.cases[point.case].inputs.iter().map(|(pin, level)| format!("{}={}", pin, level)).collect();
+    format!(
+        "{} {}->{} {} case {} ({}) at slew {:.4} ns, load {:.5} pF, settle {:.2} ns after {} reruns: {}",
+        cell.name,
+        arc.related_pin,
+        arc.pin,
+        arc.timing_type,
+        point.case,
+        state.join(" "),
+        point.slew * 1e9,
+        point.load * 1e12,
+        point.settle * 1e9,
+        point.tries,
+        message
+    )
 }
 
 /// Start of a delay job's energy window, when it measures one.
@@ -813,5 +820,17 @@ mod tests {
         let mut failed = result(vec![-3.6e-15, 3.2e-15]);
         failed.failure = Some(JobFailure::Error);
         assert!(charge_to_capacitance("D", &failed, 1.8).is_err());
+    }
+
+    #[test]
+    fn a_point_that_failed_is_named_by_cell_arc_side_state_and_point() {
+        println!("characterise: an unsettled window is reported with everything that finds the point again");
+        let cell: Cell = serde_json::from_str(include_str!("../../tests/cases/inverter_cell.json")).unwrap();
+        let point = Point { arc: 0, case: 1, slew: 1.5e-9, load: 174.9e-15, settle: 24e-9, tries: 3 };
+        let message = point_failure(&cell, &point, "missed crossing: the supply current did not stay within 1% of the leakage");
+        println!("  {}", message);
+        for part in ["sky130_fd_sc_hd__inv_1", "A->Y combinational", "case 1 (A=1)", "slew 1.5000 ns", "load 0.17490 pF", "3 reruns", "did not stay"] {
+            assert!(message.contains(part), "{} lacks {}", message, part);
+        }
     }
 }

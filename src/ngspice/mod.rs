@@ -383,7 +383,8 @@ impl Session {
         // Read only from a plot of the analysis asked for
         let plot = current_plot();
         if !plot.starts_with(kind) {
-            return Err(format!("the current plot is {:?}, not a {} plot", plot, kind));
+            let analysis = if kind == "op" { "an operating point" } else { "a transient" };
+            return Err(format!("the current plot is {:?}, not {}", plot, analysis));
         }
 
         let time = if kind == "op" { vec![0.0] } else { vector("time")? };

@@ -11,7 +11,7 @@ uxar characterises sequential standard cells from their transistor netlists. It 
 | sky130_fd_sc_hd__dlclkp_1 | clock gate | `clock_gating_integrated_cell` `latch_posedge`, CLK to GCLK |
 | sky130_fd_sc_hd__sdlclkp_4 | clock gate with a test pin | `clock_gating_integrated_cell` `latch_posedge_precontrol`, CLK to GCLK |
 
-Constraints and power are open items in `signoff/pending`.
+Every delay point also measures the energy of its edge, split by sub-circuit, and every steady state of each cell has its leakage from a DC operating point. They are stored with the raw figures and printed by `uxar energy`. The power groups of the library, and the constraint tables, are open items in `signoff/pending`.
 
 ## On a fresh machine
 
@@ -36,9 +36,10 @@ Each stage reads and writes files under `build/`, so you can rerun any stage alo
 | Extract | `make netlists` | `build/netlists/CELL.spice` (Magic, C only, from `signoff extract`) |
 | Discover | `uxar discover CELL` | `build/cells/CELL.json`, tables and findings on the terminal |
 | Plan | `uxar plan --corner tt CELL...` | transients, model loads and core-seconds of every stage, on the terminal |
-| Characterise | `uxar characterise --corner tt CELL...` | arc confirmation, `build/results/tt/CELL.json` |
+| Characterise | `uxar characterise --corner tt CELL...` | leakage of every state, arc confirmation, `build/results/tt/CELL.json` with the energy of every delay point |
+| Energy | `uxar energy --corner tt CELL` | energy by sub-circuit at the middle of each arc's grid and leakage by state, on the terminal |
 | Model | `uxar liberty --corner tt` | `build/lib/tt/uxar_tt.lib` |
-| Check | `uxar check unseen`, `uxar check capacitance`, `uxar check walk` | verdict tables, `build/checks/unseen/tt.json` |
+| Check | `uxar check unseen`, `uxar check capacitance`, `uxar check walk`, `uxar check wiring` | verdict tables, `build/checks/unseen/tt.json` |
 | Map | `make mapping` | Yosys log in `build/mapping.log` |
 
 Discovery reads the plain kit netlist and finds, for every side state, the input moves that walk the cell into it. Characterisation simulates the extracted netlist, which is the one that sign-off simulates, and walks the cell into each side state with real input edges before the measured one. `make library` writes the library, runs the unseen-point check, and writes it again without any arc that missed.
@@ -66,6 +67,7 @@ Of the characterise transients, 46 gave no value. They were side states rejected
 |---|---|
 | `doc/discovery.md` | how rails, stages, loops, roles, the function and the arcs are found |
 | `doc/characterisation.md` | harness, stages, grids, pin capacitance, the project's checks |
+| `doc/energy.md` | energy by sub-circuit, windows, leakage of every state, and how to read them |
 | `doc/liberty.md` | what the writer takes from where, and what it leaves out |
 | `doc/design_review.rst` | the design review findings with their fixes and tests |
 

@@ -8,9 +8,11 @@ uxar characterise --corner tt sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dlxtp_1
 
 ## Harness
 
-Each cell gets one harness deck, `build/decks/CORNER/CELL.sp`, written from `decks/harness.sp`. It loads the combined sky130 models at the corner's section, includes the extracted netlist, and sets `scale=1e-6`, `gmin=1e-15`, `chgtol=1e-17`, `trtol=0.3` and the temperature. Every input is a PWL source behind a series resistor, every output has a capacitor fed through its own zero-volt source, and every storage-loop net found by discovery has a switch to a source of its own. The switches are closed at time 0 and open at 20 ps, so that the DC operating point starts from a known state of every loop.
+Each cell gets one harness deck, `build/decks/CORNER/CELL.sp`, written from `decks/harness.sp`. It loads the combined sky130 models at the corner's section, holds a copy of the cell's extracted subcircuit with each supply component on a port of its own (see the energy guide, `doc/energy.md`), and sets `scale=1e-6`, `gmin=1e-15`, `chgtol=1e-17`, `trtol=0.3`, `method=gear` and the temperature. Every rail and body pin has its own source, and every component is fed from the power rail through a zero-volt source. Every input is a PWL source behind a series resistor, every output has a capacitor fed through its own zero-volt source, and every storage-loop net found by discovery has a switch to a source of its own. The switches are closed at time 0 and open at 20 ps, so that the DC operating point starts from a known state of every loop.
 
-A worker loads the deck once and then runs every job of the cell on it. A job sets every source with `alter` (the PWL points, the series resistances, the load and the storage levels), because an altered value stays in force for the next job. It then runs `bg_tran` with its own step and stop time, reads the vectors, and removes the plots with `destroy all`.
+A worker loads the deck once and then runs every job of the cell on it. A job sets every source with `alter` (the PWL points, the series resistances, the load and the storage levels), because an altered value stays in force for the next job. It then runs `bg_tran` with its own step and stop time, reads the vectors, and removes the plots with `destroy all`. ngspice loads each further deck of a process more slowly (dfrtp_1: 11 s, 27 s, 49 s and 69 s for four loads of one deck), so a worker that already holds a deck and is sent a job on another one replaces its process image and loads the new deck in the fresh process. The job is carried over in `carried.json` in the worker's run folder, and the worker reads its standard input a byte at a time, so that the jobs behind it stay in the pipe.
+
+Every delay job also integrates the current of every source over the edge's energy window, as the energy guide describes, and gives its measured edge at least 6 ns, or 1.5 settle times, after the ramp for the window to close.
 
 ### Walking into the side state
 
@@ -50,11 +52,14 @@ The step was the cause of a separate error in transitions. ngspice's default cha
 | transition | 20% to 80% of the output, around its first 50% crossing |
 | largest transient step of a delay job | 20 ps |
 | points of one transient | at most 200,000 |
-| reruns of a missed crossing or a missed state | 3, each with the settle time doubled |
+| time after the measured ramp | 1.5 settle times, at least 6 ns |
+| reruns of a missed crossing, state or window | 3, each with the settle time doubled |
 
 ## Stages
 
 The stage first removes the earlier figures of its cells, so that a failed run leaves none for the writer. Before any simulation it plans every cell, as if every delay arc confirms, and prints the planned transients and model loads with their core-seconds, counted as in the CI plan below. The plan, with its rerun allowance, is the stage's limit.
+
+The leakage of every steady state of every cell is solved first, one operating point on each cell's leakage deck, because each energy window settles to the leakage of the state that its edge leaves. A state whose loop nets do not hold their levels is reported by name and left out.
 
 The cells are then taken in groups no larger than the pool, heaviest first by planned table and pin transients, so that the cells of a group keep their workers about equally busy. Each group runs on the same workers in this order:
 
@@ -68,7 +73,7 @@ The workers of a group are shared among its cells in proportion to their planned
 
 A table starts from the breakpoints of the shipped table of the same arc. Points are added in `grids/CORNER.json`, in ns and pF. Every delay arc of the six cells gets two added slews, 0.4286 ns and 0.988 ns, the geometric middles of the two slowest shipped intervals. The clock gates' CLK to GCLK tables also get two added loads, the geometric middles of their two largest load intervals (36.57 fF and 94.9 fF for dlclkp_1, 93.26 fF and 298.1 fF for sdlclkp_4). On the shipped grid the bilinear value between 282.3 and 650.7 ps, and between 650.7 ps and 1.5 ns, was up to 2% below the direct run (sdlclkp_4 CLK to GCLK fall at 466.5 ps and 34.24 fF: 378.5 ps against 386.1 ps in sign-off's arcs check).
 
-Each table holds the slowest side state that its `when` allows: the cell_rise value at a point is the largest delay over every case with a rising output, and the same holds for each of the four tables. A point's settle time is twice the neighbour's delay and transition scaled by the load ratio, plus 0.2 ns, and the first column uses 1 ns. The transient stops one settle time after the measured ramp. A point that misses a crossing or its state is rerun with twice the settle time, three times at most, and then fails by name. Its arc is not written, and the stage fails.
+Each table holds the slowest side state that its `when` allows: the cell_rise value at a point is the largest delay over every case with a rising output, and the same holds for each of the four tables. A point's settle time is twice the neighbour's delay and transition scaled by the load ratio, plus 0.2 ns, and the first column uses 1 ns. The transient stops 1.5 settle times after the measured ramp, and at least 6 ns after it, so that the energy window can close. A point that misses a crossing, its state or its window is rerun with twice the settle time (at least 6 ns), three times at most, and then fails by name. Its arc is not written, and the stage fails.
 
 ## Pin capacitance
 
@@ -81,9 +86,10 @@ Each input is ramped away from a side state and back, at 100 ps, with the output
 | unseen points | `uxar check unseen` | 5% or 2 ps, whichever is larger |
 | pin capacitance by RC delay | `uxar check capacitance` | ratio within 1.3 either way |
 | walked in on a plain deck | `uxar check walk` | 0.5% in delay and in transition, case by case |
+| rewired harness against a plain instance | `uxar check wiring` | 0.1% in delay, 0.5% in power-rail energy |
 | pending list | `uxar check pending` | no row names an accuracy check |
 
-Each check prints its planned transients and model loads before it simulates and holds them, with reruns, as its limits. A check with more jobs than the CI plan counts for its cells stops before it simulates. The tests that need the built cells (`tests/flow.rs`, `tests/probes.rs`, `tests/mapping.rs` and `tests/walk.rs`) are marked ignored for `cargo test` and run by `make checks`, except the one listed as `miss:capacitance_window`.
+Each check prints its planned transients and model loads before it simulates and holds them, with reruns, as its limits. A check with more jobs than the CI plan counts for its cells stops before it simulates. The tests that need the built cells (`tests/flow.rs`, `tests/probes.rs`, `tests/mapping.rs`, `tests/walk.rs`, `tests/leakage.rs` and `tests/components.rs`) are marked ignored for `cargo test` and run by `make checks`, except the one listed as `miss:capacitance_window`.
 
 The unseen check takes every delay and transition table from the raw figures of the characterised cells, which are the tables that the writer takes, and runs every side state at the middle of every interval, in both axes at once (36 points for a 7 by 7 table). It does not read the written library, which leaves out what an earlier verdict failed. The direct value is the slowest side state, as in the table, and the interpolation is the bilinear one that static timing uses. A table misses when any point is past the bound. The verdict goes to `build/checks/unseen/CORNER.json`, and `uxar liberty` then leaves out every arc with a missed table. An arc that misses must stand in `signoff/pending` as `arc:CELL/CORNER/RELATED/PIN/TIMING_TYPE` with its measured error, otherwise the check fails.
 
@@ -103,10 +109,11 @@ The plan counts the transients of each stage with the same functions that the st
 
 | Stage | Planned transients | Rerun allowance |
 |---|---|---|
-| characterise | one confirmation for each case of each delay arc, cases × slews × loads for the tables, inputs × quiet candidate states for pin capacitance | a tenth of the table points, at least 3 |
+| characterise | one operating point for each cell, one confirmation for each case of each delay arc, cases × slews × loads for the tables, inputs × quiet candidate states for pin capacitance | a tenth of the table points, at least 3 |
 | unseen check | cases × (slews − 1) × (loads − 1) for each delay arc | a tenth of the points, at least 3 |
 | capacitance check | inputs × quiet candidate states | none |
 | walk check | 2 × cases of each delay arc | a tenth of the points, at least 3 |
+| wiring check | 2 for each cell | a tenth of the points, at least 3 |
 
 A point still reruns at most 3 times, and the allowance is shared by every point of the stage. The allowance is at least 3, so that a single point can use all of its reruns.
 
@@ -114,10 +121,11 @@ Model loads are bounded by how the pool hands out decks. Characterise gives each
 
 | Stage | Model loads | Rerun loads |
 |---|---|---|
-| characterise | busy workers in each group | none |
+| characterise | each cell's leakage deck, then busy workers in each group | none |
 | unseen check | cells plus busy workers | 3 rerun batches, each bounded like the first |
 | capacitance check | cells plus busy workers | none |
 | walk check | twice the cells plus busy workers | 3 rerun batches, each bounded like the first |
+| wiring check | twice the cells plus busy workers | 3 rerun batches, each bounded like the first |
 
 A transient is counted at 0.45 core-seconds and a model load at 6.8, and the total counts every stage run to its limits, reruns and rerun loads included.
 

@@ -1,0 +1,129 @@
+# Energy by sub-circuit
+
+Every delay point that characterisation runs also measures the energy of its edge, split by sub-circuit, and every steady state of the cell gets its leakage from a DC operating point. The method is that of "A Methodology for Accurate Modeling of Energy Dissipation in Array Structures", section 4 (Methodology): a zero-volt source at the supply of each channel-connected component, one in series with the output load, energy as VDD times the integral of each source's current over a window that grows until the current settles back to leakage, and a separate steady-state solution for the leakage. Energy is measured on the extracted netlist, as timing is, because about half of a cell's energy goes into the parasitics that only the extraction carries.
+
+The raw figures are stored in `build/results/CORNER/CELL.json`. The internal_power and leakage groups of the library are written from them by later stages.
+
+## Components and sources
+
+The harness deck copies the cell's subcircuit from the extracted netlist as `CELL_rewired`. Each channel-connected component that draws from the power rail (an inverter, a gate or a clocked inverter, after transmission gates and pass devices are cut) gets a port of its own, and every drain or source of its devices that was on the power rail is moved to that port. In the deck, each such port is fed from the power rail through a zero-volt source. The ground side of every component stays on the ground rail, and the extraction's capacitors to the rails stay on the rails.
+
+| Source | Current it carries |
+|---|---|
+| `vrail_vpwr` | everything drawn from the power rail, components and wiring together |
+| `vcomp_NET` | one component, named by the net it drives |
+| `vrail_vpb`, `vrail_vnb` | the n-well and the p-well |
+| `vrail_vgnd` | the ground rail |
+| `vload_PIN` | the output's load capacitor |
+
+The wiring share is the power rail's current less the sum of the component sources, which is the charge that flows straight from the rail into the extraction's capacitors. The extraction also puts capacitance from signal nets to the n-well, so a rising net returns charge to VPB and a falling one draws it. The supply energy of an edge is therefore VDD times the charge drawn from VPWR and VPB together.
+
+Components are found on the extracted netlist and named by the role that discovery gives their nets:
+
+| Role | Component |
+|---|---|
+| output driver | drives an output pin |
+| master, slave | drives a net of the first or second loop of a flip-flop |
+| latch, gate latch | drives a loop net of a latch or of a clock gate |
+| clock buffer | every input is the clock or another clock buffer |
+| scan select | takes a scan enable or scan data pin, or an inverted copy of one |
+| enable select | the same for a data enable, or a clock gate's enable and test pins |
+| output gate | in a clock gate, takes the latch and the clock |
+
+A component that no rule names is labelled by its net alone (dfrtp_1's D inverter is `a_448_47`).
+
+## Windows
+
+Each delay job integrates every source over its own window.
+
+| Rule | Value |
+|---|---|
+| window opens | at the start of the measured input ramp |
+| settling is tested from | the later of the ramp's end and the output's 50% crossing |
+| settled band | the supply current within 1% of the leakage current of the state that the edge leaves, or within 10 nA, whichever is wider |
+| window closes | once the current has stayed in the band for 200 ps |
+| least time after the ramp | 6 ns, or 1.5 times the point's settle time when that is longer |
+| a window that has not closed | the point is rerun with its time doubled, three times at most, and then fails by cell, arc, side state and point |
+
+The window opens at the ramp start rather than at the input's 50% crossing, so a slow ramp keeps the charge it moves in its quiet start. Settling is tested only after the output has crossed, so a lull between the input and the output does not close the window early.
+
+The tail after the ramp is long because the current settles slowly. A node left floating by the edge drains into the n-well, and a rising output nears its rail exponentially. In a trial deck of dlxtp_1 GATE to Q fall at 0.1 ns and 5 fF, run while the rule was set and not kept, the supply still drew 28 nA 0.7 ns after Q fell and 10.7 nA after 2 ns. In the CI run of commit 8f5f861, dfrtp_1 CLK to Q rise at 1.5 ns and 174.9 fF needed a window of 11.6 ns. The decks integrate with `method=gear`. With the trapezoidal rule, the same trial deck showed the rail and well currents of the settled cell ringing at several hundred nanoamperes after the edge, so no window could close.
+
+Internal energy is worked out when a model is built, from the stored integrals:
+
+```
+internal = VDD·(Q_VPWR + Q_VPB) − P_leak·(t_end − t_start) − ½·VDD·|Q_load|
+```
+
+P_leak is the leakage power of the state that the edge leaves, and Q_load the charge through the output's load source. The load's share is taken off every output edge, rising or falling, which is what the shipped header's `switching_power_split_model : "true"` means. Rise plus fall is then the supply energy less C·VDD², which OpenSTA adds back as switching power, and a fall at a large load has a negative internal energy, as it does in the kit's own tables.
+
+## Reading the breakdown
+
+```
+uxar energy --corner tt sky130_fd_sc_hd__dlxtp_1
+```
+
+prints, for every side state of every arc, the energy of each source at the middle of the arc's grid, its share of the power rail, the wiring, and the sum of components and wiring against the rail. The same table then gives the n-well, the supply, the leakage over the window, the load's share and the internal energy. The example below is dlxtp_1 D to Q rise from the CI run of commit 8f5f861.
+
+```
+energy: sky130_fd_sc_hd__dlxtp_1 D -> Q rise case 0 (D=0 GATE=1) at 0.2823 ns and 0.00895 pF, window 7.874 to 10.019 ns
+  source                                   fJ   of rail
+  a_299_47                             -1.655     -3.2%
+  latch a_560_47                       20.069     38.6%
+  output driver Q                      36.844     70.8%
+  clock buffer a_27_47                  0.000      0.0%
+  latch a_713_21                       -2.405     -4.6%
+  clock buffer a_193_47                -1.008     -1.9%
+  wiring                                0.177      0.3%
+  components and wiring                52.022    100.0%
+  power rail                           52.022    100.0%
+  n-well                               -0.274     -0.5%
+  supply (rail and n-well)             51.749
+  leakage over the window            0.000018
+  load share, half VDD times charge     14.492
+  internal energy                      37.257
+```
+
+A negative component energy is charge returned to the rail. A net that falls pulls charge back through the gate-to-drain capacitance of the pull-up it drives, and the component whose output falls sends it back to its own source. The output driver's 36.8 fJ holds the 14.5 fJ load share and the charge of the output's own parasitics.
+
+The window times are absolute, so they include the walk into the side state. The window of this point is 2.15 ns long.
+
+## Leakage of every state
+
+Discovery lists every steady state of the inputs and storage loops, from the switch-level model, and gives each side state of an arc the state that its edge leaves. Characterisation solves all the states of a cell in one DC operating point, before any transient:
+
+- Each cell gets a leakage deck, `build/decks/CORNER/CELL.leakage.sp`, from `decks/leakage.sp`, with one instance of the plain extracted cell for each state. Each instance has its own sources on every rail, body pin and input, and `.nodeset` puts each loop net on its side.
+- `gmin` is 1e-15, because the default adds several times the real leakage.
+- Each solved loop net must lie within 10% of VDD of its intended rail, or the state fails by name and has no leakage.
+- The leakage current counts every source held at VDD (the power rail, the n-well and every input held high), and the power is VDD times their sum. The n-well carries most of it.
+
+Leakage is never read from a run that holds an edge. After a CLK rise of dfrtp_1 with D=0, the slave feedback node drains into VPB for tens of nanoseconds. `a_clock_rise_leaves_a_tail_a_hundred_times_the_leakage` in `tests/leakage.rs` runs that state both ways: the operating point gives 6.802 pA (6.656 pA through VPB), and the run with the edge still draws 2.99 nA 6 ns after the ramp and 0.647 nA at 26 ns, 95 times the leakage.
+
+The states of a cell are listed at the end of `uxar energy`:
+
+```
+energy: sky130_fd_sc_hd__dlxtp_1 leakage of 6 states (6 steady states found)
+  state                                                pW    VPWR pA     VPB pA
+  D=0 GATE=0 Q=0                                    9.829      0.193      5.267
+  D=0 GATE=0 Q=1                                    5.763      0.270      2.932
+  D=1 GATE=0 Q=0                                   12.360      0.169      6.698
+  D=1 GATE=0 Q=1                                    8.222      0.205      4.362
+  D=0 GATE=1 Q=0                                    9.790      0.196      5.243
+  D=1 GATE=1 Q=1                                    8.209      0.198      4.362
+```
+
+A state that failed leaves the cell's row count short, and `uxar energy` then exits with status 1.
+
+## Checks of the energy figures
+
+| Check | What it compares | Bound |
+|---|---|---|
+| `uxar check wiring` | the first case of the first written delay arc of each cell, at the middle of its grid, on the rewired harness and on a plain instance of the cell with no component sources | 0.1% in delay, 0.5% in power-rail energy |
+| `tests/energy.rs` | the kit inverter driving 10 fF: the load's share against ½·C·VDD² on both edges, and the rising supply energy against C·VDD² | 1%, and greater |
+| `tests/leakage.rs` | the dfrtp_1 operating point against the tail of a run with a CLK rise | the tail at 26 ns is over 50 times the operating point |
+
+The wiring check prints both delays and both rail energies of each cell. A cell past either bound fails the check unless it stands in `signoff/pending` as `miss:wiring:CELL/CORNER` with its measured difference. In the CI run of commit 8f5f861 the largest differences were 0.0021% in delay and 0.0018% in energy (edfxtp_1).
+
+## CI plan
+
+The leakage deck of each cell is one model load and one job, counted with characterisation. The wiring check runs two transients for each cell on two decks, with the same rerun allowance as the other checks.
