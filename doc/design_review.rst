@@ -472,7 +472,8 @@ decks on the extracted dfrtp_1 and dlclkp_1.
        set by nodesets and checked after the solve, and never a run's tail.
      - ``tests/leakage.rs``,
        ``a_clock_rise_leaves_a_tail_a_hundred_times_the_leakage``: 6.802 pA
-       by operating point against 0.647 nA at 26 ns.
+       by operating point against 0.647 nA at 26 ns, and against 6.826 pA
+       from a batch run of ngspice on that state alone.
        ``characterise::leakage::tests`` test the loop-level band just inside
        and just past 10% of VDD and a state that solved on the wrong side.
    * - P4
@@ -604,3 +605,121 @@ found while building.
        109.4 fF (-1.06%). The two clock gates also get two added loads, the
        geometric middles of their two largest load intervals.
      - ``uxar check unseen`` and sign-off's arcs check.
+
+Review of the energy changes
+----------------------------
+
+The energy stage added component sources to the harness, energy windows to
+every delay job, a leakage deck for each cell and the wiring check. A fresh
+reading of the energy guide, the characterisation guide and the issue ran
+copies of the harness and leakage decks of dfrtp_1, dlxtp_1 and the kit
+inverter, with the window rule applied to their waveforms. E1 to E11 come
+from it. The same reading found gear against the trapezoidal rule 0.06%
+apart in energy and identical in delay, one state of the leakage deck equal
+to the same state alone within 0.0005%, and every loop net of the 84 states
+on its nodeset.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test
+   * - E1
+     - dfrtp_1's Q pull-up moved onto the clock buffer's source: delay
+       (463.194 ps), rail energy (65.679 fJ) and n-well energy unchanged, the
+       output driver at 0 fJ and the clock buffer at 36.5 fJ. The wiring
+       check passes it.
+     - medium
+     - ``uxar check wiring`` also compares, in every stored window of a
+       rising output, the output driver's charge with the load's, which it
+       must cover.
+     - ``wiring::tests::a_driver_must_deliver_at_least_its_load_charge``,
+       ``attribution_needs_a_driver_and_a_load_source``. In a trial run of
+       dfrtp_1 and dlxtp_1 the least ratio over 828 windows was 1.0147.
+   * - E2
+     - The kit inverter has no extracted capacitors, so its test passes with
+       the n-well left out or its sign flipped (37.41, 37.48 and 37.56 fJ,
+       all above C·VDD²).
+     - medium
+     - The test puts 5 fF from Y to VPB and checks that VPB takes back
+       C·VDD² on the rise and delivers it on the fall. Input sources are
+       integrated too, and every window's charges must sum to zero.
+     - ``tests/energy.rs``,
+       ``the_load_takes_half_of_c_v_squared_on_each_edge``: VPB -16.27 and
+       +16.28 fJ against 16.2 fJ, 1.9e-23 C left over.
+       ``plan::tests::charges_must_sum_to_zero_within_a_thousandth``.
+   * - E3
+     - The review read the rerun rule as leaving the first column's window
+       time at 6 ns for two reruns.
+     - medium
+     - No change in the rule. A rerun doubles the settle time from at least
+       6 ns, so the time after the ramp goes 6, 18, 36 and 72 ns. The rule
+       is now one function and the guide says so.
+     - ``plan::tests::every_rerun_at_least_doubles_the_time_after_the_ramp``.
+   * - E4
+     - A ``miss:wiring`` row lets CI pass a broken harness, and the issue
+       names no such row.
+     - medium
+     - Not changed. A failing case stays in as a listed miss by the
+       project's rule, and a listed row with no miss fails the check.
+     - ``wiring::tests::a_miss_fails_unless_listed_and_a_listed_row_must_be_needed``.
+   * - E5
+     - The plan named no tests for the band, the hold, the loop-level bound,
+       both orders of the settling end or a garbled input.
+     - medium
+     - The energy guide lists them.
+     - The table of unit tests in ``doc/energy.md``.
+   * - E6
+     - 0.5 ns after dfrtp_1's D-fall walk move the supply still drew
+       1.016 µA, and 0.169 fJ of it (0.45%) landed in the CLK to Q fall's
+       window.
+     - low
+     - The last walk move is followed by at least 8 ns, and a window whose
+       supply is outside the band when the ramp starts is a miss.
+     - ``measure::tests::a_window_that_opens_on_an_unsettled_supply_misses``.
+       With 2 ns and 4 ns, 20 of 630 dfrtp_1 and dlxtp_1 points still
+       opened at up to 17 and 12.5 nA. With 8 ns none did.
+   * - E7
+     - The 10 nA band leaves the tail outside the window, always of one
+       sign: 0.10 fJ (0.27%) on dfrtp_1 CLK to Q fall at 0.01 ns and
+       0.5 fF.
+     - low
+     - Stated in the energy guide. The band is the issue's.
+     - None.
+   * - E8
+     - The guide said the output driver's 36.8 fJ held the 14.5 fJ load
+       share. By hand it delivers C·VDD² (29.0 fJ) for the load.
+     - low
+     - The text is corrected.
+     - None.
+   * - E9
+     - The guide's "the state that the edge leaves" read as the state before
+       the edge, whose leakage (9.790 pW) is not the one used (8.209 pW).
+     - low
+     - The code uses the state after the edge, and the guide and comments
+       now say so.
+     - None.
+   * - E10
+     - sdfxtp_1's leakage deck of 32 states took 3.9 to 5.4 s to solve,
+       against 0.45 s counted for one job.
+     - low
+     - An operating point counts one transient for each state it holds.
+     - ``budget::tests::stage_rows_of_two_small_cells``,
+       ``tests/plan_command.rs``.
+   * - E11
+     - The issue's role list has no plain "latch", and a window that never
+       settles failed the whole stage, where the issue wants it named in
+       the pending list.
+     - low
+     - The latch role stays for dlxtp_1. A failed point leaves its arc out,
+       and characterisation fails only when the arc is not listed as
+       ``arc:CELL/CORNER/RELATED/PIN/TIMING_TYPE``.
+     - ``characterise::tests::failed_points_pass_only_when_their_arcs_are_listed``.
+
+The review also suspected that the fixed allowances for the test steps
+predate the new tests. They were measured again in the CI run that the
+README cites.

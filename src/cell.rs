@@ -160,7 +160,7 @@ pub struct Case {
     /// input moves that take the cell into this state before its measured edge
     #[serde(default)]
     pub walk: Option<Walk>,
-    /// index in `Cell::states` of the steady state that the related edge leaves
+    /// index in `Cell::states` of the steady state that the related edge settles into
     #[serde(default)]
     pub after: Option<usize>,
 }

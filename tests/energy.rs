@@ -10,8 +10,9 @@ use uxar::characterise::results::Window;
 use uxar::harness::Harness;
 use uxar::ngspice::Session;
 
-/// The load, farads, and its share of each edge by hand, joules.
+/// The load and a capacitor from Y to the n-well, farads, as the extraction places them.
 const LOAD: f64 = 10e-15;
+const WELL: f64 = 5e-15;
 const VDD: f64 = 1.8;
 
 #[test]
@@ -19,7 +20,8 @@ fn the_load_takes_half_of_c_v_squared_on_each_edge() {
     let cell: Cell = serde_json::from_str(&std::fs::read_to_string(case("inverter_cell.json")).unwrap()).unwrap();
     let folder = scratch("energy_inverter");
     let netlist = folder.join("inverter.spice");
-    std::fs::write(&netlist, format!("* kit inverter\n{}\n", kit_subcircuit(INVERTER))).unwrap();
+    let well = kit_subcircuit(INVERTER).replace("\n.ends", &format!("\nCwell Y VPB {:e}\n.ends", WELL));
+    std::fs::write(&netlist, format!("* kit inverter with a capacitor from Y to the n-well\n{}\n", well)).unwrap();
     let corner = uxar::kit::corner("tt").unwrap();
     let thresholds = common::thresholds(VDD);
     let mut session = Session::start().unwrap();
@@ -44,6 +46,10 @@ fn the_load_takes_half_of_c_v_squared_on_each_edge() {
         let window = Window { start: start.unwrap(), end: values[WINDOW_VALUES], charges: values[WINDOW_VALUES + 1..WINDOW_VALUES + 1 + sources.len()].to_vec() };
         let load = window.load_energy(&sources, VDD);
         let supply = window.supply_energy(&sources, VDD);
+        let well = VDD * window.delivered(sources.iter().position(|source| source.label == "VPB").unwrap(), &sources);
+        let imbalance = window.imbalance(&sources);
+        println!("  n-well {:.3} fJ, charge left over {:.3e} C", well * 1e15, imbalance);
+        assert!(imbalance.abs() < 1e-3 * load / VDD, "the sources' charges do not sum to zero");
         println!(
             "  Y {}: load share {:.3} fJ against {:.3} fJ by hand ({:+.2}%), supply {:.3} fJ, window {:.2} ns",
             case.output_edge.name(),
@@ -54,8 +60,19 @@ fn the_load_takes_half_of_c_v_squared_on_each_edge() {
             (window.end - window.start) * 1e9
         );
         assert!((load - half).abs() <= 0.01 * half, "the load share is more than 1% from half C V squared");
-        if case.output_edge == Edge::Rise {
-            assert!(supply > 2.0 * half, "a rising output draws at least C V squared from the supply");
+
+        // The well capacitor returns C V to VPB as Y rises and draws it back as Y falls
+        let cycle = WELL * VDD * VDD;
+        match case.output_edge {
+            Edge::Rise => {
+                assert!(supply > 2.0 * half, "a rising output draws at least C V squared from the supply");
+                assert!(supply < 2.0 * half + 0.5 * cycle, "the well's charge came back through VPB, not the rail");
+                assert!((well + cycle).abs() < 0.15 * cycle, "VPB takes back C V squared of the well");
+            }
+            Edge::Fall => {
+                assert!((supply - cycle).abs() < 0.15 * cycle, "a falling output draws the well's C V squared from VPB");
+                assert!((well - cycle).abs() < 0.15 * cycle, "VPB delivers C V squared to the well");
+            }
         }
     }
 }

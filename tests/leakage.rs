@@ -13,6 +13,40 @@ use uxar::ngspice::Session;
 
 const CELL: &str = "sky130_fd_sc_hd__dfrtp_1";
 
+/// Supply current of one state of the extracted cell, from a batch run of
+/// ngspice on a deck of that state alone.
+fn batch_supply_current(folder: &std::path::Path, cell: &Cell, index: &usize) -> f64 {
+    let state = &cell.states[*index];
+    let models = uxar::kit::models().unwrap();
+    let netlist = std::fs::canonicalize(netlist_path(CELL)).unwrap();
+    let mut deck = vec![
+        format!("* {} alone", state.describe()),
+        format!(".lib \"{}\" tt", models.display()),
+        format!(".include \"{}\"", netlist.display()),
+        ".option scale=1e-6 gmin=1e-15".to_string(),
+        "vpwr vpwr 0 1.8".to_string(),
+        "vpb vpb 0 1.8".to_string(),
+        "vgnd vgnd 0 0".to_string(),
+        "vnb vnb 0 0".to_string(),
+    ];
+    for (pin, level) in &state.inputs {
+        deck.push(format!("v{} {} 0 {}", pin, pin, *level as f64 * 1.8));
+    }
+    deck.push("xcell CLK D RESET_B VGND VNB VPB VPWR Q sky130_fd_sc_hd__dfrtp_1".to_string());
+    let nodesets: Vec<String> = state.loop_nets.iter().map(|(net, level)| format!("v(xcell.{})={}", net.replace('#', ""), *level as f64 * 1.8)).collect();
+    deck.push(format!(".nodeset {}", nodesets.join(" ")));
+    deck.extend([".control".to_string(), "set ngbehavior=hsa".to_string(), "op".to_string(), "print i(vpwr) i(vpb)".to_string(), ".endc".to_string(), ".end".to_string()]);
+    let path = folder.join("alone.sp");
+    std::fs::write(&path, deck.join("\n") + "\n").unwrap();
+    let output = std::process::Command::new("ngspice").arg("-b").arg(&path).output().expect("ngspice must be on the PATH");
+    let text = String::from_utf8_lossy(&output.stdout);
+    let current = |name: &str| -> f64 {
+        let line = text.lines().find(|line| line.trim_start().starts_with(&format!("{} = ", name))).unwrap_or_else(|| panic!("no {} in\n{}", name, text));
+        line.split('=').nth(1).unwrap().trim().parse::<f64>().unwrap()
+    };
+    -(current("i(vpwr)") + current("i(vpb)"))
+}
+
 /// Q falls into the largest load of the kit's grid.
 const LOAD: f64 = 174.9e-15;
 
@@ -43,6 +77,11 @@ fn a_clock_rise_leaves_a_tail_a_hundred_times_the_leakage() {
     println!("  {}: {:.3} pA, {:.3} pA of it through VPB", state.levels, point * 1e12, state.currents["VPB"] * 1e12);
     assert!((6.0e-12..7.6e-12).contains(&point), "the operating point is {} A", point);
     assert!(state.currents["VPB"] > 0.9 * point, "the n-well carries most of the leakage");
+
+    println!("leakage: the same state alone in a batch run of ngspice");
+    let alone = batch_supply_current(&folder, cell, &cell.states.iter().position(|each| each.describe() == state.levels).unwrap());
+    println!("  {:.3} pA alone against {:.3} pA among the twelve states ({:+.3}%)", alone * 1e12, point * 1e12, 100.0 * (point - alone) / alone);
+    assert!((point - alone).abs() <= 0.01 * alone, "the leakage deck and a batch run of one state disagree");
 
     println!("leakage: CLK rises with D=0 and Q falls into {:.1} fF; the supply current 26 ns after the ramp", LOAD * 1e15);
     let mut currents = Leakages::new();

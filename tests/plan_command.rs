@@ -91,7 +91,7 @@ fn one_cell_passes_and_thirty_copies_fail() {
     // Check the reruns, model loads and rerun loads of the characterise row
     let row: Vec<&str> = text.lines().find(|line| line.starts_with("characterise ")).unwrap().split_whitespace().collect();
     println!("plan: characterise row {:?}", row);
-    assert_eq!(row[1..5], ["409", "38", "3", "0"]);
+    assert_eq!(row[1..5], ["420", "38", "3", "0"]);
 
     println!("plan: thirty copies of {}, which must fail", CELL);
     let mut arguments = vec!["plan", "--corner", "tt"];
@@ -132,5 +132,5 @@ fn the_plan_of_dfrtp_1_is_what_characterise_plans() {
     assert_eq!(counts.delay, 63 * (2 + 4));
     assert_eq!(counts.unseen, 48 * (2 + 4));
     assert_eq!(counts.walk, 2 * (2 + 4));
-    assert_eq!((counts.leakage, counts.wiring), (1, 2));
+    assert_eq!((counts.leakage, counts.wiring), (12, 2));
 }

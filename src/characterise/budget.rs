@@ -55,7 +55,9 @@ pub struct CellCounts {
     pub unseen: usize,
     /// each case of each delay arc on the harness and on the plain deck
     pub walk: usize,
-    /// operating points of the steady states, all in one job on the cell's leakage deck
+    /// steady states, all solved by one operating point on the cell's leakage
+    /// deck and counted as a transient each, because the solve grows with them
+    /// (sdfxtp_1's 32 states take 3.9 to 5.4 s)
     pub leakage: usize,
     /// one point on the rewired harness and on a plain instance
     pub wiring: usize,
@@ -148,8 +150,7 @@ pub fn loads(decks: usize, workers: usize, transients: usize) -> usize {
 /// cells, heaviest first.
 pub fn characterise_loads(counts: &[CellCounts], workers: usize) -> usize {
     let ordered: Vec<&CellCounts> = heaviest_first(counts).into_iter().map(|index| &counts[index]).collect();
-    let leakage = counts.iter().filter(|cell| cell.leakage > 0).count();
-    leakage
+    counts.len()
         + groups(ordered.len(), workers)
             .into_iter()
             .map(|range| workers.min(ordered[range].iter().map(|cell| cell.characterise() - cell.leakage).sum()))
@@ -204,7 +205,7 @@ pub fn count_cell(cell: &Cell, plan: &CellPlan) -> CellCounts {
         capacitance: pin_transients(cell, cell.inputs().count()),
         unseen: plan.arcs.iter().map(|arc| unseen_transients(&arc.slews, &arc.loads, arc.cases)).sum(),
         walk: 2 * confirmation_count(cell),
-        leakage: 1,
+        leakage: cell.states.len(),
         wiring: 2,
     }
 }
@@ -275,7 +276,7 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
         Harness::new(&cell, corner, &netlist)?;
         let cell_counts = count(&cell, &grids)?;
         println!(
-            "plan: {} has {} confirmation, {} delay, {} capacitance (and as many in the capacitance check), {} unseen, {} walked-in and {} wiring transients, and {} operating point for its {} states",
+            "plan: {} has {} confirmation, {} delay, {} capacitance (and as many in the capacitance check), {} unseen, {} walked-in and {} wiring transients, and one operating point for its {} states, counted as {} transients",
             cell_counts.cell,
             cell_counts.confirmations,
             cell_counts.delay,
@@ -283,8 +284,8 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
             cell_counts.unseen,
             cell_counts.walk,
             cell_counts.wiring,
-            cell_counts.leakage,
-            cell.states.len()
+            cell.states.len(),
+            cell_counts.leakage
         );
         counts.push(cell_counts);
     }
@@ -378,7 +379,15 @@ mod tests {
                 arc("CLK", "setup_rising", vec![case(Edge::Rise, Edge::Rise, [0, 1]), case(Edge::Rise, Edge::Rise, [1, 1])]),
             ],
             findings: Vec::new(),
-            states: Vec::new(),
+            states: vec![state(0, 1, 1), state(1, 0, 0), state(1, 1, 1)],
+        }
+    }
+
+    fn state(clock: u8, data: u8, output: u8) -> crate::cell::State {
+        crate::cell::State {
+            inputs: BTreeMap::from([("CLK".to_string(), clock), ("D".to_string(), data)]),
+            loop_nets: BTreeMap::new(),
+            outputs: BTreeMap::from([("Q".to_string(), output)]),
         }
     }
 
@@ -447,10 +456,11 @@ mod tests {
         let counts = count_cell(&small_cell(), &small_plan());
         let stages = stages(&[counts.clone(), counts], 2);
 
-        // Each leakage deck once, then one group: a deck for each worker, and no load after that
-        assert_eq!(stages[0], StagePlan { stage: "characterise", transients: 80, reruns: 6, loads: 4, rerun_loads: 0 });
-        assert_eq!((stages[0].limit(), stages[0].load_limit()), (86, 4));
-        assert!((stages[0].core_seconds() - (86.0 * 0.45 + 4.0 * 6.8)).abs() < 1e-9);
+        // Each leakage deck once with a transient for each of its 3 states,
+        // then one group: a deck for each worker, and no load after that
+        assert_eq!(stages[0], StagePlan { stage: "characterise", transients: 84, reruns: 6, loads: 4, rerun_loads: 0 });
+        assert_eq!((stages[0].limit(), stages[0].load_limit()), (90, 4));
+        assert!((stages[0].core_seconds() - (90.0 * 0.45 + 4.0 * 6.8)).abs() < 1e-9);
 
         // The checks: 2 decks and 2 workers in the batch and in each of 3 rerun batches
         assert_eq!(stages[1], StagePlan { stage: "unseen check", transients: 26, reruns: 3, loads: 4, rerun_loads: 12 });
@@ -485,10 +495,10 @@ mod tests {
         println!("budget: two cells of 7 by 7 grids in one group and in two");
         let cells = [made_up("first", 2, 2, 8), made_up("second", 4, 4, 0)];
 
-        // One group on 2 and on 8 workers, two groups on 1 worker
-        assert_eq!(characterise_loads(&cells, 2), 2);
-        assert_eq!(characterise_loads(&cells, 8), 8);
-        assert_eq!(characterise_loads(&cells, 1), 2);
+        // Two leakage decks, then one group on 2 and on 8 workers, two groups on 1 worker
+        assert_eq!(characterise_loads(&cells, 2), 2 + 2);
+        assert_eq!(characterise_loads(&cells, 8), 2 + 8);
+        assert_eq!(characterise_loads(&cells, 1), 2 + 2);
         assert_eq!(characterise_loads(&[], 2), 0);
 
         println!("budget: cells of unequal weight in either order are taken heaviest first");
@@ -498,7 +508,7 @@ mod tests {
         assert_eq!(heaviest_first(&[heavy, light]), vec![0, 1]);
 
         println!("budget: a group with fewer jobs than workers loads only the busy ones");
-        assert_eq!(characterise_loads(&[made_up("tiny", 1, 0, 2)], 8), 3);
+        assert_eq!(characterise_loads(&[made_up("tiny", 1, 0, 2)], 8), 1 + 3);
     }
 
     #[test]

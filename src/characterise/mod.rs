@@ -11,7 +11,8 @@ pub mod worker;
 
 use crate::cell::{Cell, Edge};
 use crate::characterise::job::{Failure as JobFailure, Job, JobResult};
-use crate::characterise::plan::{is_delay_arc, settle_time, Bench, Figures, Outcome as PointOutcome, Point, RERUNS, WINDOW_TAIL, WINDOW_VALUES};
+use crate::characterise::plan::{is_delay_arc, settle_time, Bench, Figures, Outcome as PointOutcome, Point, RERUNS, WINDOW_VALUES};
+use crate::characterise::plan::rerun_settle;
 use crate::characterise::leakage::StateLeakage;
 use crate::characterise::results::{ArcTables, CaseEnergy, CellResults, LeftOut, PinCapacitance, Table, Window};
 use crate::harness::Harness;
@@ -306,7 +307,7 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
 
         // Pin capacitance, then the delay and transition tables
         let capacitances = capacitance(&benches, &mut stage)?;
-        let measured = tables(&benches, &plans, &mut stage, &mut failures)?;
+        let measured = tables(&benches, &plans, corner.name, &mut stage, &mut failures)?;
         for ((bench, (arcs, mut left_out)), (pins, confirm_left_out)) in benches.iter().zip(measured).zip(capacitances.into_iter().zip(verdicts)) {
             left_out.extend(confirm_left_out);
             let (states, leakage_left_out) = leakage_results.remove(&bench.cell.name).unwrap_or_default();
@@ -352,15 +353,40 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
     );
     for (cell, cell_counts) in cells.iter().zip(&counts) {
         let used = stage.by_deck.get(&deck_path(corner.name, &cell.name)).copied().unwrap_or(0);
-        println!("characterise: {} ran {} transients against its plan of {}", cell.name, used, cell_counts.characterise());
+        println!(
+            "characterise: {} ran {} transients against its plan of {}, and one operating point for its {} states",
+            cell.name,
+            used,
+            cell_counts.characterise() - cell_counts.leakage,
+            cell_counts.leakage
+        );
     }
-    if !failures.is_empty() {
-        for failure in &failures {
-            eprintln!("characterise: {}", failure);
-        }
-        return Err(Failure::new(format!("{} points failed; their arcs were not written", failures.len())));
+    // Fail on any point that failed, unless the pending list holds its arc
+    let pending = crate::checks::pending::Pending::load(std::path::Path::new(crate::checks::pending::PENDING))?;
+    let unlisted = judge_failures(&failures, &pending);
+    for (key, message) in &failures {
+        eprintln!("characterise: {} ({})", message, if pending.lists(key) { format!("listed as {}", key) } else { format!("not listed as {}", key) });
+    }
+    if !unlisted.is_empty() {
+        return Err(Failure::new(format!(
+            "{} points failed; their arcs were not written, and {} of them are not in the pending list: {}",
+            failures.len(),
+            unlisted.len(),
+            unlisted.join(", ")
+        )));
     }
     Ok(())
+}
+
+/// Arcs with a failed point that the pending list does not hold, each once.
+pub fn judge_failures(failures: &[(String, String)], pending: &crate::checks::pending::Pending) -> Vec<String> {
+    let mut unlisted: Vec<String> = Vec::new();
+    for (key, _) in failures {
+        if !pending.lists(key) && !unlisted.contains(key) {
+            unlisted.push(key.clone());
+        }
+    }
+    unlisted
 }
 
 /// Consecutive groups of at most `workers` cells.
@@ -518,7 +544,7 @@ pub fn charge_to_capacitance(pin: &str, result: &JobResult, vdd: f64) -> Result<
 /// Written arcs of one cell and the parts left out.
 type CellTables = (Vec<ArcTables>, Vec<LeftOut>);
 
-fn tables(benches: &[Bench], plans: &[grid::CellPlan], stage: &mut Stage, failures: &mut Vec<String>) -> Result<Vec<CellTables>, String> {
+fn tables(benches: &[Bench], plans: &[grid::CellPlan], corner: &str, stage: &mut Stage, failures: &mut Vec<(String, String)>) -> Result<Vec<CellTables>, String> {
     type Grid = Vec<Vec<Option<Figures>>>;
     let mut measured: Vec<Vec<Vec<Grid>>> = benches
         .iter()
@@ -568,7 +594,10 @@ fn tables(benches: &[Bench], plans: &[grid::CellPlan], stage: &mut Stage, failur
             match outcome {
                 Ok(figures) => measured[bench_index][plan_index][case_index][slew_index][column] = Some(figures),
                 Err(message) => {
-                    failures.push(message);
+                    let cell = benches[bench_index].cell;
+                    let arc = &cell.arcs[plans[bench_index].arcs[plan_index].arc];
+                    let key = crate::checks::unseen::arc_key(&cell.name, corner, &arc.related_pin, &arc.pin, &arc.timing_type);
+                    failures.push((key, message));
                     if !failed.contains(&(bench_index, plan_index)) {
                         failed.push((bench_index, plan_index));
                     }
@@ -696,13 +725,19 @@ pub fn run_points(benches: &[Bench], points: Vec<(usize, Point)>, label: &str, s
         for (((slot, bench_index, point), result), start) in pending.into_iter().zip(results).zip(starts) {
             if result.ok() {
                 let bench = &benches[bench_index];
-                let window = start.map(|start| {
-                    let charges = bench.harness.sources().len();
-                    Window { start, end: result.values[WINDOW_VALUES], charges: result.values[WINDOW_VALUES + 1..WINDOW_VALUES + 1 + charges].to_vec() }
+                let sources = bench.harness.sources();
+                let window = start.map(|start| Window {
+                    start,
+                    end: result.values[WINDOW_VALUES],
+                    charges: result.values[WINDOW_VALUES + 1..WINDOW_VALUES + 1 + sources.len()].to_vec(),
                 });
-                outcomes[slot] = Some(Ok(Figures { delay: result.values[0], transition: result.values[1], settle: point.settle, reruns: point.tries, window }));
+                let balance = window.as_ref().map(|window| plan::balanced(window, &sources)).unwrap_or(Ok(()));
+                outcomes[slot] = Some(match balance {
+                    Ok(()) => Ok(Figures { delay: result.values[0], transition: result.values[1], settle: point.settle, reruns: point.tries, window }),
+                    Err(message) => Err(point_failure(bench.cell, &point, &message)),
+                });
             } else if result.failure == Some(JobFailure::Missed) && point.tries < RERUNS {
-                again.push((slot, bench_index, Point { settle: point.settle.max(WINDOW_TAIL) * 2.0, tries: point.tries + 1, ..point }));
+                again.push((slot, bench_index, Point { settle: rerun_settle(point.settle), tries: point.tries + 1, ..point }));
             } else {
                 outcomes[slot] = Some(Err(point_failure(benches[bench_index].cell, &point, &result.message.unwrap_or_default())));
             }
@@ -832,5 +867,16 @@ mod tests {
         for part in ["sky130_fd_sc_hd__inv_1", "A->Y combinational", "case 1 (A=1)", "slew 1.5000 ns", "load 0.17490 pF", "3 reruns", "did not stay"] {
             assert!(message.contains(part), "{} lacks {}", message, part);
         }
+    }
+
+    #[test]
+    fn failed_points_pass_only_when_their_arcs_are_listed() {
+        println!("characterise: an unlisted failed arc fails the stage once, a listed one stands");
+        let key = "arc:sky130_fd_sc_hd__dfrtp_1/tt/CLK/Q/rising_edge".to_string();
+        let failures = vec![(key.clone(), "window did not settle".to_string()), (key.clone(), "window did not settle".to_string())];
+        let empty = crate::checks::pending::Pending::default();
+        assert_eq!(judge_failures(&failures, &empty), vec![key.clone()]);
+        let listed = crate::checks::pending::Pending::parse("arc:sky130_fd_sc_hd__dfrtp_1/tt/CLK/Q/rising_edge   a window did not settle\n").unwrap();
+        assert!(judge_failures(&failures, &listed).is_empty());
     }
 }

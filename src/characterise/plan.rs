@@ -25,6 +25,13 @@ pub const MOVING_SETTLES: f64 = 3.0;
 /// Least time after every move of a walk on a plain bench.
 pub const PLAIN_GAP: f64 = 2e-9;
 
+/// Least time after the last walk move, before the measured edge, so that
+/// the walk's current is under 10 nA when the edge's energy window opens. A
+/// quiet move still draws over 1 uA 0.5 ns later (dfrtp_1 D fall). Of 630
+/// dfrtp_1 and dlxtp_1 points, 20 still drew up to 17 nA 2 ns after the last
+/// move, and up to 12.5 nA 4 ns after it.
+pub const WALK_LAST: f64 = 8e-9;
+
 /// Least time after a measured ramp whose energy is integrated. A node left
 /// floating by the edge can keep the supply current above 10 nA for over 2 ns
 /// (dlxtp_1 GATE to Q fall at 5 fF: 28 nA 0.7 ns after Q falls, 10.7 nA after 2 ns).
@@ -85,6 +92,25 @@ pub struct Figures {
 /// and the output's last level come first.
 pub const WINDOW_VALUES: usize = 3;
 
+/// Charge that the sources of a window may leave over, as a share of the
+/// largest charge among them. A source missing from the sum leaves its whole charge.
+pub const BALANCE_SHARE: f64 = 1e-3;
+
+/// Refuse a window whose sources' charges do not sum to zero, which a source
+/// that is wired or integrated wrongly would leave.
+pub fn balanced(window: &Window, sources: &[crate::harness::Source]) -> Result<(), String> {
+    if window.charges.len() != sources.len() {
+        return Err(format!("the window holds {} charges for {} sources", window.charges.len(), sources.len()));
+    }
+    let largest = window.charges.iter().fold(0.0f64, |largest, charge| largest.max(charge.abs()));
+    let left = window.imbalance(sources);
+    if left.abs() <= BALANCE_SHARE * largest {
+        Ok(())
+    } else {
+        Err(format!("the sources' charges leave {:.3e} C over, more than {}% of the largest, {:.3e} C", left, BALANCE_SHARE * 100.0, largest))
+    }
+}
+
 /// Figures of a point, or the message that names why it failed.
 pub type Outcome = Result<Figures, String>;
 
@@ -122,9 +148,9 @@ impl Bench<'_> {
             .ok_or_else(|| format!("{} {}->{}: a case has no walk; run uxar discover again", self.cell.name, arc.related_pin, arc.pin))?;
         let moving = MOVING_SETTLES * settle;
         let (mut stimulus, edge) = if self.harness.is_plain() {
-            walked(walk, PLAIN_GAP, moving.max(PLAIN_GAP), vdd)?
+            walked(walk, PLAIN_GAP, moving.max(PLAIN_GAP), PLAIN_GAP, vdd)?
         } else {
-            let (mut stimulus, edge) = walked(walk, WALK_QUIET, moving, vdd)?;
+            let (mut stimulus, edge) = walked(walk, WALK_QUIET, moving, WALK_LAST.max(settle), vdd)?;
             stimulus.storage = walk.loop_nets.clone();
             (stimulus, edge)
         };
@@ -177,7 +203,7 @@ impl Bench<'_> {
             deck: self.deck.clone(),
             commands: self.harness.commands(&stimulus)?,
             step: DELAY_STEP,
-            stop: edge + length + if self.harness.is_plain() { settle } else { (WINDOW_SETTLES * settle).max(WINDOW_TAIL) },
+            stop: edge + length + tail(settle, !self.harness.is_plain()),
             max_points: MAX_POINTS,
             thresholds: self.thresholds,
             measures,
@@ -213,6 +239,19 @@ impl Bench<'_> {
     }
 }
 
+/// Time a delay job runs after its measured ramp: the settle time, or for a
+/// job that integrates energy, WINDOW_SETTLES of it and at least WINDOW_TAIL.
+pub fn tail(settle: f64, window: bool) -> f64 {
+    if window { (WINDOW_SETTLES * settle).max(WINDOW_TAIL) } else { settle }
+}
+
+/// Settle time of a point's rerun. It doubles from at least WINDOW_TAIL, so
+/// that the time after the ramp at least doubles on every rerun, the energy
+/// window's included.
+pub fn rerun_settle(settle: f64) -> f64 {
+    settle.max(WINDOW_TAIL) * 2.0
+}
+
 /// Print interval and largest step of a transient whose input ramps over `length`.
 pub fn step_for(length: f64) -> f64 {
     (length / 100.0).clamp(1e-12, 5e-12)
@@ -220,23 +259,25 @@ pub fn step_for(length: f64) -> f64 {
 
 /// Input waveforms of a walk, each move a WALK_RAMP ramp, the first at
 /// EDGE_START. A move that can move an output is followed by `moving`, any
-/// other by `quiet`. Returns the waveforms and the time the measured edge starts.
-pub fn walked(walk: &Walk, quiet: f64, moving: f64, vdd: f64) -> Result<(Stimulus, f64), String> {
+/// other by `quiet`, and the last by at least `last`. Returns the waveforms
+/// and the time the measured edge starts.
+pub fn walked(walk: &Walk, quiet: f64, moving: f64, last: f64, vdd: f64) -> Result<(Stimulus, f64), String> {
     let mut stimulus = Stimulus::default();
     for (pin, level) in &walk.start {
         stimulus.hold(pin, *level, vdd);
     }
     let mut time = EDGE_START;
-    for step in &walk.steps {
+    for (index, step) in walk.steps.iter().enumerate() {
         let waveform = stimulus.waveforms.get_mut(&step.pin).ok_or_else(|| format!("the walk moves {}, which has no start level", step.pin))?;
-        let (_, last) = *waveform.last().unwrap();
+        let (_, level) = *waveform.last().unwrap();
         let target = step.level as f64 * vdd;
-        if (last - target).abs() < 1e-9 {
+        if (level - target).abs() < 1e-9 {
             return Err(format!("the walk moves {} to {}, where it already is", step.pin, step.level));
         }
-        waveform.push((time, last));
+        waveform.push((time, level));
         waveform.push((time + WALK_RAMP, target));
-        time += if step.moves_output { moving } else { quiet };
+        let gap = if step.moves_output { moving } else { quiet };
+        time += if index + 1 == walk.steps.len() { gap.max(last) } else { gap };
     }
     Ok((stimulus, time))
 }
@@ -278,9 +319,9 @@ mod tests {
 
     #[test]
     fn a_walk_gives_quiet_and_moving_moves_their_own_gaps() {
-        println!("plan: D falls and moves Q, GATE falls, D rises, then the edge");
-        let (stimulus, edge) = walked(&walk(&[("D", 0, true), ("GATE", 0, false), ("D", 1, false)]), 0.5e-9, 3e-9, 1.8).unwrap();
-        assert!((edge - (EDGE_START + 3e-9 + 0.5e-9 + 0.5e-9)).abs() < 1e-15, "{}", edge);
+        println!("plan: D falls and moves Q, GATE falls, D rises and is given the last gap, then the edge");
+        let (stimulus, edge) = walked(&walk(&[("D", 0, true), ("GATE", 0, false), ("D", 1, false)]), 0.5e-9, 3e-9, 2e-9, 1.8).unwrap();
+        assert!((edge - (EDGE_START + 3e-9 + 0.5e-9 + 2e-9)).abs() < 1e-15, "{}", edge);
         let d = &stimulus.waveforms["D"];
         assert_eq!(d.len(), 5);
         assert_eq!(d[1], (EDGE_START, 1.8));
@@ -293,7 +334,7 @@ mod tests {
     #[test]
     fn an_empty_walk_puts_the_edge_at_the_start() {
         println!("plan: no moves, the edge starts at EDGE_START");
-        let (stimulus, edge) = walked(&walk(&[]), 0.5e-9, 3e-9, 1.8).unwrap();
+        let (stimulus, edge) = walked(&walk(&[]), 0.5e-9, 3e-9, 2e-9, 1.8).unwrap();
         assert_eq!(edge, EDGE_START);
         assert_eq!(stimulus.waveforms["D"], vec![(0.0, 1.8)]);
     }
@@ -301,8 +342,8 @@ mod tests {
     #[test]
     fn a_garbled_walk_fails() {
         println!("plan: a move to the level a pin holds, and a move of an unknown pin, fail");
-        assert!(walked(&walk(&[("D", 1, false)]), 0.5e-9, 3e-9, 1.8).unwrap_err().contains("already"));
-        assert!(walked(&walk(&[("SCE", 1, false)]), 0.5e-9, 3e-9, 1.8).unwrap_err().contains("SCE"));
+        assert!(walked(&walk(&[("D", 1, false)]), 0.5e-9, 3e-9, 2e-9, 1.8).unwrap_err().contains("already"));
+        assert!(walked(&walk(&[("SCE", 1, false)]), 0.5e-9, 3e-9, 2e-9, 1.8).unwrap_err().contains("SCE"));
     }
 
     #[test]
@@ -363,6 +404,36 @@ mod tests {
         assert_eq!(supply, &["i(vrail_vpwr)", "i(vrail_vpb)"]);
         assert!(sources.contains(&"i(vload_q)".to_string()) && sources.contains(&"i(vrail_vgnd)".to_string()));
         assert!(job.stop >= WINDOW_TAIL, "the window is given its least tail");
+    }
+
+    #[test]
+    fn every_rerun_at_least_doubles_the_time_after_the_ramp() {
+        println!("plan: from a 1 ns settle time the window tails are 6, 18, 36 and 72 ns; the delay tails 1, 12, 24 and 48 ns");
+        let mut settle = 1e-9;
+        let mut tails = vec![(tail(settle, true), tail(settle, false))];
+        for _ in 0..RERUNS {
+            settle = rerun_settle(settle);
+            tails.push((tail(settle, true), tail(settle, false)));
+        }
+        let expected = [(6e-9, 1e-9), (18e-9, 12e-9), (36e-9, 24e-9), (72e-9, 48e-9)];
+        for ((window, delay), (want_window, want_delay)) in tails.iter().zip(expected) {
+            assert!((window - want_window).abs() < 1e-15 && (delay - want_delay).abs() < 1e-15, "{:?}", tails);
+        }
+        assert!(tails.windows(2).all(|pair| pair[1].0 >= 2.0 * pair[0].0 && pair[1].1 >= 2.0 * pair[0].1));
+    }
+
+    #[test]
+    fn charges_must_sum_to_zero_within_a_thousandth() {
+        println!("plan: 0.099 fC left over of 100 fC passes, 0.101 fC fails, in either sign; a short window fails");
+        let source = |kind| crate::harness::Source { vector: String::new(), kind, label: String::new() };
+        use crate::harness::SourceKind::{Component, Ground, Load, Power};
+        let sources = [source(Power), source(Component), source(Ground), source(Load)];
+        let window = |left: f64| Window { start: 0.0, end: 1e-9, charges: vec![-100e-15, -60e-15, 90e-15, 10e-15 + left] };
+        assert!(balanced(&window(0.099e-15), &sources).is_ok());
+        assert!(balanced(&window(-0.099e-15), &sources).is_ok());
+        assert!(balanced(&window(0.101e-15), &sources).is_err());
+        assert!(balanced(&window(-0.101e-15), &sources).is_err());
+        assert!(balanced(&window(0.0), &sources[..3]).unwrap_err().contains("4 charges for 3 sources"));
     }
 
     #[test]

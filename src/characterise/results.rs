@@ -53,6 +53,13 @@ impl Window {
         0.5 * vdd * (0..sources.len()).filter(|&index| sources[index].kind == SourceKind::Load).map(|index| self.charges[index].abs()).sum::<f64>()
     }
 
+    /// Charge left over when every source's charge is summed, components
+    /// aside because the power rail carries them. Every source returns its
+    /// current to the deck's ground, so the sum is zero but for solver error.
+    pub fn imbalance(&self, sources: &[Source]) -> f64 {
+        (0..sources.len()).filter(|&index| sources[index].kind != SourceKind::Component).map(|index| self.charges[index]).sum()
+    }
+
     /// Internal energy: the supply energy less the leakage over the window
     /// and less the loads' share.
     pub fn internal_energy(&self, sources: &[Source], vdd: f64, leakage_power: f64) -> f64 {
@@ -64,7 +71,7 @@ impl Window {
 #[derive(Serialize, Deserialize, Clone, Debug, PartialEq)]
 pub struct CaseEnergy {
     pub case: usize,
-    /// input levels before the edge, and the steady state that the edge leaves
+    /// input levels before the edge, and the steady state after it
     pub inputs: BTreeMap<String, u8>,
     pub output_edge: Edge,
     pub after: usize,

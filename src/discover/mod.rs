@@ -124,7 +124,7 @@ pub fn discover(name: &str, netlist: &Path) -> Result<Discovery, Failure> {
     let behaviour = function::analyse(&machine, &found, reference)?;
     let (mut arcs, mut arc_notes) = arcs::find(&machine, &behaviour)?;
 
-    // list the steady states, and the one each case's edge leaves
+    // list the steady states, and the one each case's edge settles into
     let states = states::list(&machine, &behaviour.stable);
     for arc in arcs.iter_mut() {
         for (index, case) in arc.cases.iter_mut().enumerate() {

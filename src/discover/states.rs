@@ -1,4 +1,4 @@
-// Steady states and the state each edge leaves
+// Steady states and the state after each edge
 
 use super::machine::{Config, Machine};
 use super::walk::goal;

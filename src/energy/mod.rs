@@ -80,7 +80,7 @@ impl Breakdown {
     }
 }
 
-/// Leakage power of the state a case's edge leaves.
+/// Leakage power of the state that a case's edge settles into.
 pub fn leakage_power(results: &CellResults, case: &CaseEnergy) -> Result<f64, String> {
     results
         .leakage

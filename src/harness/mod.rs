@@ -33,6 +33,8 @@ pub enum SourceKind {
     Component,
     /// an output's load capacitor
     Load,
+    /// an input's driver
+    Input,
 }
 
 /// A source whose current a delay job integrates.
@@ -139,7 +141,7 @@ impl Harness {
         Harness { storage_nets: Vec::new(), plain: true, ..self.instance() }
     }
 
-    /// Every source whose current a job integrates: rails and body pins, components, loads.
+    /// Every source whose current a job integrates: rails and body pins, components, loads, inputs.
     pub fn sources(&self) -> Vec<Source> {
         let mut sources: Vec<Source> = self
             .rails
@@ -151,6 +153,9 @@ impl Harness {
         }
         for pin in &self.outputs {
             sources.push(Source { vector: format!("i(vload_{})", pin.to_lowercase()), kind: SourceKind::Load, label: pin.clone() });
+        }
+        for pin in &self.inputs {
+            sources.push(Source { vector: format!("i(v{})", pin.to_lowercase()), kind: SourceKind::Input, label: pin.clone() });
         }
         sources
     }

@@ -107,7 +107,7 @@ pub enum Measure {
         output_edge: Edge,
         /// sources that feed the cell from the supply; their current, negated, is the supply current
         supply: Vec<String>,
-        /// supply current of the state that the edge leaves, amperes
+        /// supply current of the state that the edge settles into, amperes
         leakage: f64,
         sources: Vec<String>,
     },
@@ -331,12 +331,16 @@ pub fn evaluate_point(measures: &[Measure], waves: &Waveforms, thresholds: &Thre
     Ok(values)
 }
 
+/// True when a supply current lies in the settled band around a leakage current.
+pub fn settled(current: f64, leakage: f64) -> bool {
+    (current - leakage).abs() <= (SETTLED_SHARE * leakage.abs()).max(SETTLED_FLOOR)
+}
+
 /// End of the energy window in a supply current trace: the first time after
 /// `from` by which the current has stayed within the settled band around
 /// `leakage` for SETTLED_HOLD. None when the trace ends first.
 pub fn window_end(time: &[f64], current: &[f64], from: f64, leakage: f64) -> Option<f64> {
-    let band = (SETTLED_SHARE * leakage.abs()).max(SETTLED_FLOOR);
-    let within = |value: f64| (value - leakage).abs() <= band;
+    let within = |value: f64| settled(value, leakage);
     let mut quiet_since = value_at(time, current, from).ok().filter(|&value| within(value)).map(|_| from);
     for (index, &at) in time.iter().enumerate() {
         if at <= from {
@@ -374,6 +378,18 @@ fn evaluate_window(measure: &Measure, waves: &Waveforms, thresholds: &Thresholds
         for (total, value) in current.iter_mut().zip(waves.get(name)?) {
             *total -= value;
         }
+    }
+
+    // Refuse a window that opens while the walk into the state still draws current
+    let opening = value_at(&waves.time, &current, *start)?;
+    if !settled(opening, *leakage) {
+        return Err(MeasureError::Missed(format!(
+            "the supply current is {:.3e} A when the ramp starts at {:.3} ns, outside {:.0}% of the leakage or {:.0} nA",
+            opening,
+            start * 1e9,
+            SETTLED_SHARE * 100.0,
+            SETTLED_FLOOR * 1e9
+        )));
     }
     let end = window_end(&waves.time, &current, from, *leakage).ok_or_else(|| {
         let last = current[current.len() - 1];
@@ -701,7 +717,7 @@ mod tests {
     #[test]
     fn a_window_that_never_settles_or_lacks_a_vector_fails() {
         println!("window: a current that never returns misses by name; a missing or garbled vector, and no supply, are invalid");
-        let waves = window_waves(0.5e-9, 2e-9, |_| 50e-9);
+        let waves = window_waves(0.5e-9, 2e-9, |at| if at < 0.2e-9 { 0.0 } else { 50e-9 });
         let error = evaluate(&[window(0.1e-9, 0.3e-9, 6.8e-12)], &waves, &sky130_thresholds()).unwrap_err();
         assert!(matches!(&error, MeasureError::Missed(text) if text.contains("did not stay") && text.contains("10 nA")), "{}", error);
         let mut missing = window_waves(0.5e-9, 2e-9, |_| 0.0);
@@ -715,6 +731,19 @@ mod tests {
             supply.clear();
         }
         assert!(matches!(evaluate(&[bare], &window_waves(0.5e-9, 2e-9, |_| 0.0), &sky130_thresholds()), Err(MeasureError::Invalid(_))));
+    }
+
+    #[test]
+    fn a_window_that_opens_on_an_unsettled_supply_misses() {
+        println!("window: 10.1 nA at the ramp's start misses, 9.9 nA does not");
+        for (opening, opens) in [(9.9e-9, true), (10.1e-9, false)] {
+            let waves = window_waves(0.5e-9, 2e-9, |at| if at < 0.15e-9 { opening } else { 0.0 });
+            let result = evaluate(&[window(0.1e-9, 0.3e-9, 0.0)], &waves, &sky130_thresholds());
+            assert_eq!(result.is_ok(), opens, "{:?}", result);
+            if let Err(error) = result {
+                assert!(matches!(&error, MeasureError::Missed(text) if text.contains("when the ramp starts")), "{}", error);
+            }
+        }
     }
 
     #[test]

@@ -24,7 +24,7 @@ A delay job does not start in its side state. Discovery gives every side state a
 | dfrtp_1 CLK to Q rise (D=1, Q=0 stored) | CLK=0, D=1, RESET_B=1 | CLK rises, CLK falls, RESET_B falls (Q falls), RESET_B rises |
 | dlclkp_1 CLK to GCLK fall (GATE=1, CLK=1) | CLK=0, GATE=1 | CLK rises (GCLK rises) |
 
-Each walk move is a 0.1 ns full-swing ramp, the first starting at 0.3 ns. A move that leaves every output still is followed by 0.5 ns. A move that can move an output is followed by three settle times, because the opposite output edge can be over twice as slow as the measured one (dlxtp_1 Q at 160 fF: 1.70 ns rising, 0.68 ns falling). The settle time is what the measured edge is given after its ramp (see below). The measured edge then starts, and its delay and transition are measured from that start.
+Each walk move is a 0.1 ns full-swing ramp, the first starting at 0.3 ns. A move that leaves every output still is followed by 0.5 ns, and the last move by at least 8 ns, so that its current has settled when the measured edge's energy window opens. A move that can move an output is followed by three settle times, because the opposite output edge can be over twice as slow as the measured one (dlxtp_1 Q at 160 fF: 1.70 ns rising, 0.68 ns falling). The settle time is what the measured edge is given after its ramp (see below). The measured edge then starts, and its delay and transition are measured from that start.
 
 Every delay job checks the state that the walk reached when the measured edge starts. Each storage net must be on its own side of 40% and 60% of VDD, and the output within 2% of VDD of its rail. A job that fails either check is a missed crossing, so it is rerun with the settle time doubled, and a point that still fails is reported by cell, arc, case and point with the net that was wrong.
 
@@ -46,7 +46,7 @@ The step was the cause of a separate error in transitions. ngspice's default cha
 |---|---|
 | first walk move starts at | 0.3 ns |
 | walk move | linear, full swing over 0.1 ns |
-| time after a walk move | 0.5 ns, or three settle times when it can move an output |
+| time after a walk move | 0.5 ns, or three settle times when it can move an output, and at least 8 ns (or one settle time) after the last |
 | measured input ramp | linear, full swing over slew / 0.6 (the header's 20 to 80% thresholds) |
 | delay | 50% of the related pin to 50% of the output |
 | transition | 20% to 80% of the output, around its first 50% crossing |
@@ -59,7 +59,7 @@ The step was the cause of a separate error in transitions. ngspice's default cha
 
 The stage first removes the earlier figures of its cells, so that a failed run leaves none for the writer. Before any simulation it plans every cell, as if every delay arc confirms, and prints the planned transients and model loads with their core-seconds, counted as in the CI plan below. The plan, with its rerun allowance, is the stage's limit.
 
-The leakage of every steady state of every cell is solved first, one operating point on each cell's leakage deck, because each energy window settles to the leakage of the state that its edge leaves. A state whose loop nets do not hold their levels is reported by name and left out.
+The leakage of every steady state of every cell is solved first, one operating point on each cell's leakage deck, because each energy window settles to the leakage of the state that its edge settles into. A state whose loop nets do not hold their levels is reported by name and left out.
 
 The cells are then taken in groups no larger than the pool, heaviest first by planned table and pin transients, so that the cells of a group keep their workers about equally busy. Each group runs on the same workers in this order:
 

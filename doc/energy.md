@@ -15,6 +15,7 @@ The harness deck copies the cell's subcircuit from the extracted netlist as `CEL
 | `vrail_vpb`, `vrail_vnb` | the n-well and the p-well |
 | `vrail_vgnd` | the ground rail |
 | `vload_PIN` | the output's load capacitor |
+| `vPIN` | an input's driver |
 
 The wiring share is the power rail's current less the sum of the component sources, which is the charge that flows straight from the rail into the extraction's capacitors. The extraction also puts capacitance from signal nets to the n-well, so a rising net returns charge to VPB and a falling one draws it. The supply energy of an edge is therefore VDD times the charge drawn from VPWR and VPB together.
 
@@ -38,14 +39,18 @@ Each delay job integrates every source over its own window.
 
 | Rule | Value |
 |---|---|
-| window opens | at the start of the measured input ramp |
+| window opens | at the start of the measured input ramp, 8 ns or more after the last walk move |
+| at the opening | the supply current must already be in the settled band |
 | settling is tested from | the later of the ramp's end and the output's 50% crossing |
-| settled band | the supply current within 1% of the leakage current of the state that the edge leaves, or within 10 nA, whichever is wider |
+| settled band | the supply current within 1% of the leakage current of the state after the edge, or within 10 nA, whichever is wider |
 | window closes | once the current has stayed in the band for 200 ps |
 | least time after the ramp | 6 ns, or 1.5 times the point's settle time when that is longer |
-| a window that has not closed | the point is rerun with its time doubled, three times at most, and then fails by cell, arc, side state and point |
+| a window that has not closed, or opened outside the band | the point is rerun with its settle time doubled from at least 6 ns, three times at most, and then fails by cell, arc, side state and point |
+| charge balance | the charges of every source but the components (which the rail already carries) must sum to zero within 0.1% of the largest, or the point fails |
 
-The window opens at the ramp start rather than at the input's 50% crossing, so a slow ramp keeps the charge it moves in its quiet start. Settling is tested only after the output has crossed, so a lull between the input and the output does not close the window early.
+The window opens at the ramp start rather than at the input's 50% crossing, so a slow ramp keeps the charge it moves in its quiet start. Settling is tested only after the output has crossed, so a lull between the input and the output does not close the window early. The walk into the side state leaves currents that decay for nanoseconds, so the measured edge waits at least 8 ns after the last walk move, and a window that would open on more than the band fails like one that does not close.
+
+The band leaves a small energy outside every window, always of the same sign: the tail of the current after it has fallen under 10 nA. On dfrtp_1 CLK to Q fall at 0.01 ns and 0.5 fF the tail from the window's end to 60 ns holds 0.10 fJ, 0.27% of the edge's 37.9 fJ, and the supply still draws 0.29 nA at 60 ns. These figures come from the review's own decks, which are not kept.
 
 The tail after the ramp is long because the current settles slowly. A node left floating by the edge drains into the n-well, and a rising output nears its rail exponentially. In a trial deck of dlxtp_1 GATE to Q fall at 0.1 ns and 5 fF, run while the rule was set and not kept, the supply still drew 28 nA 0.7 ns after Q fell and 10.7 nA after 2 ns. In the CI run of commit 8f5f861, dfrtp_1 CLK to Q rise at 1.5 ns and 174.9 fF needed a window of 11.6 ns. The decks integrate with `method=gear`. With the trapezoidal rule, the same trial deck showed the rail and well currents of the settled cell ringing at several hundred nanoamperes after the edge, so no window could close.
 
@@ -55,7 +60,7 @@ Internal energy is worked out when a model is built, from the stored integrals:
 internal = VDD·(Q_VPWR + Q_VPB) − P_leak·(t_end − t_start) − ½·VDD·|Q_load|
 ```
 
-P_leak is the leakage power of the state that the edge leaves, and Q_load the charge through the output's load source. The load's share is taken off every output edge, rising or falling, which is what the shipped header's `switching_power_split_model : "true"` means. Rise plus fall is then the supply energy less C·VDD², which OpenSTA adds back as switching power, and a fall at a large load has a negative internal energy, as it does in the kit's own tables.
+P_leak is the leakage power of the state after the edge, and Q_load the charge through the output's load source. The load's share is taken off every output edge, rising or falling, which is what the shipped header's `switching_power_split_model : "true"` means. Rise plus fall is then the supply energy less C·VDD², which OpenSTA adds back as switching power, and a fall at a large load has a negative internal energy, as it does in the kit's own tables.
 
 ## Reading the breakdown
 
@@ -84,13 +89,13 @@ energy: sky130_fd_sc_hd__dlxtp_1 D -> Q rise case 0 (D=0 GATE=1) at 0.2823 ns an
   internal energy                      37.257
 ```
 
-A negative component energy is charge returned to the rail. A net that falls pulls charge back through the gate-to-drain capacitance of the pull-up it drives, and the component whose output falls sends it back to its own source. The output driver's 36.8 fJ holds the 14.5 fJ load share and the charge of the output's own parasitics.
+A negative component energy is charge returned to the rail. A net that falls pulls charge back through the gate-to-drain capacitance of the pull-up it drives, and the component whose output falls sends it back to its own source. The output driver delivers C·VDD² for the 8.95 fF load (29.0 fJ, half of it stored in the load and half dissipated in the pull-up) and about 7.8 fJ for the output's own parasitics and the short-circuit current.
 
 The window times are absolute, so they include the walk into the side state. The window of this point is 2.15 ns long.
 
 ## Leakage of every state
 
-Discovery lists every steady state of the inputs and storage loops, from the switch-level model, and gives each side state of an arc the state that its edge leaves. Characterisation solves all the states of a cell in one DC operating point, before any transient:
+Discovery lists every steady state of the inputs and storage loops, from the switch-level model, and gives each side state of an arc the state that its edge settles into. Characterisation solves all the states of a cell in one DC operating point, before any transient:
 
 - Each cell gets a leakage deck, `build/decks/CORNER/CELL.leakage.sp`, from `decks/leakage.sp`, with one instance of the plain extracted cell for each state. Each instance has its own sources on every rail, body pin and input, and `.nodeset` puts each loop net on its side.
 - `gmin` is 1e-15, because the default adds several times the real leakage.
@@ -118,12 +123,29 @@ A state that failed leaves the cell's row count short, and `uxar energy` then ex
 
 | Check | What it compares | Bound |
 |---|---|---|
-| `uxar check wiring` | the first case of the first written delay arc of each cell, at the middle of its grid, on the rewired harness and on a plain instance of the cell with no component sources | 0.1% in delay, 0.5% in power-rail energy |
-| `tests/energy.rs` | the kit inverter driving 10 fF: the load's share against ½·C·VDD² on both edges, and the rising supply energy against C·VDD² | 1%, and greater |
-| `tests/leakage.rs` | the dfrtp_1 operating point against the tail of a run with a CLK rise | the tail at 26 ns is over 50 times the operating point |
+| `uxar check wiring` | the first case of the first written delay arc of each cell, at the middle of its grid, on the rewired harness and on a plain instance of the cell with no component sources | 0.1% in delay, 0.5% in power-rail energy, and the n-well energies within 0.5% of the rail's |
+| `uxar check wiring` | every stored window of a rising output: the output driver's charge against the load's, because the load is charged through the driver's pull-up | not under 1 |
+| `tests/energy.rs` | the kit inverter driving 10 fF with 5 fF from Y to the n-well: the load's share against ½·C·VDD² on both edges, the rising supply energy against C·VDD², and the well's C·VDD², which VPB takes back on the rise and delivers on the fall | 1%, greater, and 15% |
+| `tests/leakage.rs` | one dfrtp_1 state from the leakage deck against a batch run of ngspice on that state alone (6.802 pA against 6.826 pA), and against the tail of a run with a CLK rise | 1%, and the tail at 26 ns over 50 times the operating point |
 
-The wiring check prints both delays and both rail energies of each cell. A cell past either bound fails the check unless it stands in `signoff/pending` as `miss:wiring:CELL/CORNER` with its measured difference. In the CI run of commit 8f5f861 the largest differences were 0.0021% in delay and 0.0018% in energy (edfxtp_1).
+The wiring check prints both delays and both rail energies of each cell, and the least ratio of driver to load charge. A cell past a bound fails the check unless it stands in `signoff/pending` as `miss:wiring:CELL/CORNER` with its measured difference. In the CI run of commit 8f5f861 the largest differences were 0.0021% in delay and 0.0018% in energy (edfxtp_1). A moved pull-up shows in neither delay nor rail energy, only in the attribution: with dfrtp_1's Q pull-up on the clock buffer's source, the output driver read 0 fJ and the clock buffer 36.5 fJ, with delay and rail energy unchanged.
+
+The unit tests of the windows and the leakage run on made-up traces and values:
+
+| Test | Case |
+|---|---|
+| `the_band_is_a_percent_of_the_leakage_or_ten_nanoamps` | 19.9 and 20.1 nA off a 2 uA leakage, 9.9 and 10.1 nA off 5 pA |
+| `the_current_must_stay_in_the_band_for_two_hundred_picoseconds` | 199 ps and 200 ps of quiet |
+| `the_window_ends_after_the_last_excursion_in_either_order` | a large then a small excursion, and the reverse |
+| `settling_waits_for_the_later_of_the_ramp_end_and_the_crossing` | the crossing before the ramp's end, and after it |
+| `a_slow_ramp_keeps_its_late_charge` | a 1.5 ns slew with 400 ps of quiet first |
+| `a_window_that_opens_on_an_unsettled_supply_misses` | 9.9 and 10.1 nA at the ramp's start |
+| `a_window_that_never_settles_or_lacks_a_vector_fails` | a current that never returns, a missing vector, a NaN, no supply |
+| `charges_must_sum_to_zero_within_a_thousandth` | 0.099 and 0.101 fC left over of 100 fC, either sign |
+| `a_loop_net_just_inside_and_just_past_its_band` | 0.17 and 0.19 V for a low net, 1.63 and 1.61 V for a high one |
+| `a_failed_or_short_operating_point_fails_every_state` | a failed solve and a short list of values |
+| `a_point_that_failed_is_named_by_cell_arc_side_state_and_point` | the message of an unsettled window |
 
 ## CI plan
 
-The leakage deck of each cell is one model load and one job, counted with characterisation. The wiring check runs two transients for each cell on two decks, with the same rerun allowance as the other checks.
+The leakage deck of each cell is one model load and one job, counted with characterisation as one transient for each state, because the solve grows with the instances (sdfxtp_1's 32 states take 3.9 to 5.4 s). The wiring check runs two transients for each cell on two decks, with the same rerun allowance as the other checks.
