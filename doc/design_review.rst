@@ -692,7 +692,7 @@ on its nodeset.
      - None.
    * - E8
      - The guide said the output driver's 36.8 fJ held the 14.5 fJ load
-       share. By hand it delivers C·VDD² (29.0 fJ) for the load.
+       share. The driver delivers C·VDD² (29.0 fJ) for the load.
      - low
      - The text is corrected.
      - None.

@@ -51,7 +51,7 @@ fn the_load_takes_half_of_c_v_squared_on_each_edge() {
         println!("  n-well {:.3} fJ, charge left over {:.3e} C", well * 1e15, imbalance);
         assert!(imbalance.abs() < 1e-3 * load / VDD, "the sources' charges do not sum to zero");
         println!(
-            "  Y {}: load share {:.3} fJ against {:.3} fJ by hand ({:+.2}%), supply {:.3} fJ, window {:.2} ns",
+            "  Y {}: load share {:.3} fJ against half C VDD squared, {:.3} fJ ({:+.2}%), supply {:.3} fJ, window {:.2} ns",
             case.output_edge.name(),
             load * 1e15,
             half * 1e15,

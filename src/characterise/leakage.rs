@@ -2,7 +2,7 @@
 
 use crate::cell::{extracted_net, Cell};
 use crate::characterise::job::{Analysis, Job, JobResult};
-use crate::harness::subcircuit_ports;
+use crate::harness::{absolute, subcircuit_ports};
 use crate::kit::Corner;
 use crate::measure::{Measure, Thresholds};
 use serde::{Deserialize, Serialize};
@@ -213,14 +213,6 @@ fn judge(
 /// True when a solved loop net sits within HELD_WITHIN of its level's rail.
 pub fn held(volts: f64, level: u8, vdd: f64) -> bool {
     (volts - level as f64 * vdd).abs() <= HELD_WITHIN * vdd
-}
-
-fn absolute(path: &Path) -> PathBuf {
-    if path.is_absolute() {
-        path.to_path_buf()
-    } else {
-        std::env::current_dir().map(|here| here.join(path)).unwrap_or_else(|_| path.to_path_buf())
-    }
 }
 
 #[cfg(test)]

@@ -139,7 +139,8 @@ impl Bench<'_> {
     /// A delay and transition job: the case's walk takes the cell into its
     /// state with real edges, then the related pin ramps from its start level
     /// and the output is loaded. A walk move that can move an output is given
-    /// MOVING_SETTLES times `settle`, and the measured ramp is given `settle`.
+    /// MOVING_SETTLES times `settle`, the last move at least WALK_LAST, and the
+    /// measured ramp its `tail`, long enough for the energy window to close.
     pub fn delay_job(&self, id: u64, arc: &Arc, case: &Case, slew: f64, load: f64, settle: f64) -> Result<Job, String> {
         let vdd = self.thresholds.vdd;
         let walk = case

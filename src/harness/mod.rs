@@ -344,7 +344,8 @@ pub fn subcircuit_nodes(netlist: &Path, cell: &str) -> Result<std::collections::
     Ok(nodes)
 }
 
-fn absolute(path: &Path) -> PathBuf {
+/// A path made absolute from the working folder, as a deck includes it.
+pub fn absolute(path: &Path) -> PathBuf {
     if path.is_absolute() {
         path.to_path_buf()
     } else {
