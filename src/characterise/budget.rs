@@ -20,12 +20,12 @@ pub const BUDGET: f64 = 7000.0;
 // Fixed allowances in core-seconds, measured with the six cells and rounded up
 /// Release build of uxar and its crates from a clean clone (134 measured).
 pub const BUILD: f64 = 140.0;
-/// `cargo test --release --lib --tests`, test builds included (137 measured).
-pub const UNIT_TESTS: f64 = 150.0;
+/// `cargo test --release --lib --tests` after the release build, test builds included (255 measured).
+pub const UNIT_TESTS: f64 = 260.0;
 /// Magic extraction and discovery, run once for the plan and again for the library (2 x 12.5 measured).
 pub const NETLISTS: f64 = 30.0;
-/// The ignored flow, probe, mapping and walk tests of `make checks` (403 measured).
-pub const CHECK_TESTS: f64 = 420.0;
+/// The ignored flow, probe, mapping, walk, leakage and component tests of `make checks` (440 measured).
+pub const CHECK_TESTS: f64 = 460.0;
 /// Two library writes and the pending list (1.1 measured).
 pub const WRITES: f64 = 5.0;
 /// Yosys mapping of the register design (0.1 measured), kept as a start-up allowance.

@@ -136,10 +136,10 @@ The steps that uxar does not plan by count stand in the total as fixed allowance
 | Step | Core-seconds |
 |---|---|
 | release build from a clean clone | 140 |
-| `cargo test --release --lib --tests` | 150 |
+| `cargo test --release --lib --tests` after the release build | 260 |
 | extraction and discovery, once for the plan and once for the library | 30 |
 | library writes and the pending list | 5 |
-| tests of `make checks` | 420 |
+| tests of `make checks` | 460 |
 | Yosys mapping | 5 |
 | sign-off with its faults (54 measured with the nokit fault, doubled for the faults to come) | 110 |
 
