@@ -76,4 +76,28 @@ mod tests {
             assert_eq!(after.outputs["Q"], case.output_edge.end_level());
         }
     }
+
+    #[test]
+    fn an_edge_into_an_unlisted_state_fails_by_name() {
+        println!("states: with the state after dfrtp_1's CLK rise struck from the list, the case names what it reached");
+        use crate::circuit::{Circuit, Structure};
+        use crate::discover::machine::Machine;
+        let cell = dfrtp();
+        let netlist = crate::kit::kit_netlist().unwrap();
+        let flat = crate::spice::read(&netlist).unwrap().flatten(&cell.name).unwrap();
+        let circuit = Circuit::build(&flat).unwrap();
+        let structure = Structure::analyse(&circuit).unwrap();
+        let loops = cell.loops.iter().map(|each| each.nets.iter().map(|net| (circuit.net(&net.net).unwrap(), net.polarity)).collect()).collect();
+        let mut machine = Machine::new(&circuit, &structure, loops);
+        machine.anchors = cell.loops.iter().map(|each| circuit.net(&each.nets[0].net).unwrap()).collect();
+        let arc = cell.arcs.iter().find(|arc| arc.related_pin == "CLK" && arc.timing_type == "rising_edge").unwrap();
+        let case = &arc.cases[0];
+        assert_eq!(super::after(&machine, &cell.states, case, "CLK").unwrap(), case.after.unwrap());
+        let mut states = cell.states.clone();
+        states.remove(case.after.unwrap());
+        let error = super::after(&machine, &states, case, "CLK").unwrap_err();
+        println!("  {}", error);
+        assert!(error.contains("not a steady state") && error.contains("CLK=1"), "{}", error);
+        assert!(super::after(&machine, &cell.states, case, "SCE").unwrap_err().contains("SCE"));
+    }
 }

@@ -85,6 +85,8 @@ A delay arc has one case for each stable state in which the related edge moves t
 
 Every case also holds a walk, which is how characterisation reaches it. The walk is the shortest sequence of single input moves that takes the switch-level model from an input vector at which every loop is X, through a state where every output is the opposite of the case's, into the case. Start vectors nearest the case's vector are tried first, and clock pins are moved before the other pins, so that among walks of one length the clock settles before the data pins move. A walk holds its start vector, the loop levels that the harness forces at time 0 (the model's where the start vector sets a loop, else the opposite of the case's), and its moves, each marked when an output can move. A delay case with no walk of 8 moves or fewer stops discovery with the case named. A constraint case without one is noted and left without a walk.
 
+The cell description also lists every steady state: each input vector with each loop state that the evaluation leaves as it was, with the level of every loop net and output (12 states for dfrtp_1, 32 for sdfxtp_1, 6 for dlxtp_1). Each case names the steady state that its edge settles into, found by moving the related pin on the model. Characterisation solves the leakage of every state, and each energy window settles to the leakage of its case's state after the edge. A case whose edge settles into no listed state stops discovery with the case named.
+
 ## Findings
 
 The findings table at the end of the `uxar discover` output sets your discovered cell against the same cell in the shipped tt library (the Liberty guide lists the items compared). The shipped clock gates keep their state in a `statetable` with an internal node (M0) instead of a `latch` group, so one `function storage` row compares that table with the discovered group by truth table. Every input vector and stored value is tried, with no input moving and with each input in turn just rising or falling. The rows may use `L`, `H`, `-`, `R`, `F`, `~R` and `~F` for inputs, `L`, `H` and `-` for the stored value, and `L`, `H`, `N`, `X` and `-` for the next state. A step that no row covers counts as `X` and disagrees with the discovered group. Any other symbol, a malformed row, two rows that apply to one step with different next states, or more than one internal node stops the comparison with an error. The shipped `state_function` of GCLK is compared with the internal node standing for `IQ`.
