@@ -46,18 +46,19 @@ Discovery reads the plain kit netlist and finds, for every side state, the input
 
 ## Results
 
-These figures come from `.ci/run` on a clean clone of commit 122c395 with an empty HOME, held to two cores with `taskset -c 0,1`, so that the pool ran 2 workers as on the smallest CI machine. The run took 46 min 5 s and ended with `SIGNOFF PASS`.
+These figures come from `.ci/run` on a clean clone of commit 56610fd with an empty HOME, held to two cores with `taskset -c 0,1`, so that the pool ran 2 workers as on the smallest CI machine. The run took 45 min 21 s and ended with `SIGNOFF PASS`.
 
 | Stage | Figures |
 |---|---|
-| plan | 3,467 core-seconds of 7,000, printed before any simulation |
-| characterise | 2,295 transients as planned, 6 model loads, no reruns, 1,148.2 s of ngspice analysis in 964.4 s of wall time |
-| unseen check | 1,600 transients over the 30 tables, worst 4.09% (0.92 ps, the fall transition of dlclkp_1 CLK to GCLK) and 6.75 ps (1.28%, the fall delay of edfxtp_1 CLK to Q), against 5% or 2 ps |
+| plan | 3,899 core-seconds of 7,000, printed before any simulation |
+| characterise | 84 steady states solved in 6 operating points, then 2,301 transients as planned, 12 model loads, no reruns, 1,414.4 s of ngspice analysis in 1,108.5 s of wall time |
+| unseen check | 1,600 transients over the 30 tables, worst 4.01% (0.90 ps, the fall transition of dlclkp_1 CLK to GCLK) and 6.74 ps (1.28%, the fall delay of edfxtp_1 CLK to Q), against 5% or 2 ps |
 | capacitance check | 195 transients, worst ratio 0.845 (dlxtp_1 D rising), against 1.3 either way |
-| walk check | 60 transients over the 30 cases of the 8 delay arcs, delays within 0.092% of the plain walked-in deck, worst 0.456% (the rise transition of dlxtp_1 D to Q, 25.67 ps against 25.78 ps), against 0.5% |
-| sign-off | median error 4.74% against the kit's tables over 2,034 entries (edfxtp_1 furthest, at 6.35%), all 77 delay, slew and capacitance items within bounds |
+| walk check | 60 transients over the 30 cases of the 8 delay arcs, worst 0.126% (dlxtp_1 D to Q, case 0), against 0.5% |
+| wiring check | 12 transients, the rewired harness and a plain instance within 0.0018% in delay, 0.0028% in rail energy and 0.0030% of the rail in n-well energy, against 0.1% and 0.5%; over the 828 stored windows of a rising output, the output driver delivered at least 1.0147 times the load's charge |
+| sign-off | median error 4.74% against the kit's tables over 2,034 entries (edfxtp_1 furthest, at 6.42%), all 77 delay, slew and capacitance items within bounds |
 
-Every one of the 60 delay and slew items of sign-off's arcs check is within 1% of its ngspice run, the worst at -0.95% (sdlclkp_4 CLK to GCLK rise, between grid points). In sign-off's report of the library built from commit 3ce42c2, before the cells were walked into their states, 7 of them were past 1%, and dlxtp_1 GATE to Q rise read 399.2 ps against 404.6 ps at 650.7 ps and 0.5 fF. At that point `walks_on_the_latch` (in `tests/walk.rs`, run alone on the tree of 122c395 with `--nocapture`) printed 404.34 ps on the harness, 404.47 ps on the plain deck and 399.12 ps from the forced start without a walk.
+Every one of the 60 delay and slew items of sign-off's arcs check is within 1% of its ngspice run, the worst at -0.76% (edfxtp_1 CLK to Q fall transition, between grid points). The energy of every delay point and the leakage of every state are printed by `uxar energy` in the same run. dfrtp_1, for example, draws 36.68 fJ from its power rail on a CLK rise that takes Q low at 0.2823 ns and 9.35 fF, and leaks from 12.16 pW (CLK=1, D=0, RESET_B=0) to 23.60 pW (CLK=1, D=1, RESET_B=1, Q=1).
 
 Of the characterise transients, 46 gave no value. They were side states rejected for pin capacitance because the output moved.
 

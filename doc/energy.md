@@ -52,7 +52,7 @@ The window opens at the ramp start rather than at the input's 50% crossing, so a
 
 The band leaves a small energy outside every window, always of the same sign: the tail of the current after it has fallen under 10 nA. On dfrtp_1 CLK to Q fall at 0.01 ns and 0.5 fF the tail from the window's end to 60 ns holds 0.10 fJ, 0.27% of the edge's 37.9 fJ, and the supply still draws 0.29 nA at 60 ns. These figures come from the review's own decks, which are not kept.
 
-The tail after the ramp is long because the current settles slowly. A node left floating by the edge drains into the n-well, and a rising output nears its rail exponentially. In a trial deck of dlxtp_1 GATE to Q fall at 0.1 ns and 5 fF, run while the rule was set and not kept, the supply still drew 28 nA 0.7 ns after Q fell and 10.7 nA after 2 ns. In the CI run of commit 8f5f861, dfrtp_1 CLK to Q rise at 1.5 ns and 174.9 fF needed a window of 11.6 ns. The decks integrate with `method=gear`. With the trapezoidal rule, the same trial deck showed the rail and well currents of the settled cell ringing at several hundred nanoamperes after the edge, so no window could close.
+The tail after the ramp is long because the current settles slowly. A node left floating by the edge drains into the n-well, and a rising output nears its rail exponentially. In a trial deck of dlxtp_1 GATE to Q fall at 0.1 ns and 5 fF, run while the rule was set and not kept, the supply still drew 28 nA 0.7 ns after Q fell and 10.7 nA after 2 ns. In the CI run of commit 56610fd, dfrtp_1 CLK to Q rise at 1.5 ns and 174.9 fF needed a window of 11.6 ns. The decks integrate with `method=gear`. With the trapezoidal rule, the same trial deck showed the rail and well currents of the settled cell ringing at several hundred nanoamperes after the edge, so no window could close.
 
 Internal energy is worked out when a model is built, from the stored integrals:
 
@@ -68,21 +68,21 @@ P_leak is the leakage power of the state after the edge, and Q_load the charge t
 uxar energy --corner tt sky130_fd_sc_hd__dlxtp_1
 ```
 
-prints, for every side state of every arc, the energy of each source at the middle of the arc's grid, its share of the power rail, the wiring, and the sum of components and wiring against the rail. The same table then gives the n-well, the supply, the leakage over the window, the load's share and the internal energy. The example below is dlxtp_1 D to Q rise from the CI run of commit 8f5f861.
+prints, for every side state of every arc, the energy of each source at the middle of the arc's grid, its share of the power rail, the wiring, and the sum of components and wiring against the rail. The same table then gives the n-well, the supply, the leakage over the window, the load's share and the internal energy. The example below is dlxtp_1 D to Q rise from the CI run of commit 56610fd.
 
 ```
-energy: sky130_fd_sc_hd__dlxtp_1 D -> Q rise case 0 (D=0 GATE=1) at 0.2823 ns and 0.00895 pF, window 7.874 to 10.019 ns
+energy: sky130_fd_sc_hd__dlxtp_1 D -> Q rise case 0 (D=0 GATE=1) at 0.2823 ns and 0.00895 pF, window 8.300 to 10.445 ns
   source                                   fJ   of rail
   a_299_47                             -1.655     -3.2%
-  latch a_560_47                       20.069     38.6%
+  latch a_560_47                       20.071     38.6%
   output driver Q                      36.844     70.8%
   clock buffer a_27_47                  0.000      0.0%
   latch a_713_21                       -2.405     -4.6%
   clock buffer a_193_47                -1.008     -1.9%
   wiring                                0.177      0.3%
-  components and wiring                52.022    100.0%
-  power rail                           52.022    100.0%
-  n-well                               -0.274     -0.5%
+  components and wiring                52.025    100.0%
+  power rail                           52.025    100.0%
+  n-well                               -0.276     -0.5%
   supply (rail and n-well)             51.749
   leakage over the window            0.000018
   load share, half VDD times charge     14.492
@@ -128,7 +128,7 @@ A state that failed leaves the cell's row count short, and `uxar energy` then ex
 | `tests/energy.rs` | the kit inverter driving 10 fF with 5 fF from Y to the n-well: the load's share against ½·C·VDD² on both edges, the rising supply energy against C·VDD², and the well's C·VDD², which VPB takes back on the rise and delivers on the fall | 1%, greater, and 15% |
 | `tests/leakage.rs` | one dfrtp_1 state from the leakage deck against a batch run of ngspice on that state alone (6.802 pA against 6.826 pA), and against the tail of a run with a CLK rise | 1%, and the tail at 26 ns over 50 times the operating point |
 
-The wiring check prints both delays and both rail energies of each cell, and the least ratio of driver to load charge. A cell past a bound fails the check unless it stands in `signoff/pending` as `miss:wiring:CELL/CORNER` with its measured difference. In the CI run of commit 8f5f861 the largest differences were 0.0021% in delay and 0.0018% in energy (edfxtp_1). A moved pull-up shows in neither delay nor rail energy, only in the attribution: with dfrtp_1's Q pull-up on the clock buffer's source, the output driver read 0 fJ and the clock buffer 36.5 fJ, with delay and rail energy unchanged.
+The wiring check prints both delays and both rail energies of each cell, and the least ratio of driver to load charge. A cell past a bound fails the check unless it stands in `signoff/pending` as `miss:wiring:CELL/CORNER` with its measured difference. In the CI run of commit 56610fd the largest differences were 0.0018% in delay (dfrtp_1), 0.0028% in rail energy (edfxtp_1 and sdfxtp_1) and 0.0030% of the rail in n-well energy (edfxtp_1), and the least ratio of driver to load charge was 1.0147 (dfrtp_1 CLK to Q rise). A moved pull-up shows in neither delay nor rail energy, only in the attribution: with dfrtp_1's Q pull-up on the clock buffer's source, the output driver read 0 fJ and the clock buffer 36.5 fJ, with delay and rail energy unchanged.
 
 The unit tests of the windows and the leakage run on made-up traces and values:
 
