@@ -210,6 +210,15 @@ pub fn count_cell(cell: &Cell, plan: &CellPlan) -> CellCounts {
     }
 }
 
+/// Transients that the CI plan gives a check over the cells, one count of each cell.
+pub fn planned(cells: &[Cell], grids: &Grids, count_of: fn(&CellCounts) -> usize) -> Result<usize, String> {
+    let mut planned = 0;
+    for cell in cells {
+        planned += count_of(&count(cell, grids)?);
+    }
+    Ok(planned)
+}
+
 /// Counts of one discovered cell on the corner's grids.
 pub fn count(cell: &Cell, grids: &Grids) -> Result<CellCounts, String> {
     Ok(count_cell(cell, &grid::plan_cell(cell, grids, true)?))

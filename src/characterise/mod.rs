@@ -168,10 +168,10 @@ pub fn benches<'a>(cells: &'a [Cell], corner: &Corner, thresholds: Thresholds, l
         .collect()
 }
 
-/// Supply currents of the steady states that solved, read back from written figures.
-pub fn leakage_of(results: &CellResults, cell: &Cell) -> Vec<Option<f64>> {
+/// Supply current of each steady state of a cell, where the state solved.
+pub fn supply_currents(states: &[StateLeakage], cell: &Cell) -> Vec<Option<f64>> {
     let mut currents = vec![None; cell.states.len()];
-    for state in &results.leakage {
+    for state in states {
         if let Some(slot) = currents.get_mut(state.state) {
             *slot = Some(state.supply_current(cell));
         }
@@ -184,7 +184,7 @@ pub fn stored_leakage(cells: &[Cell], corner: &str) -> Result<Leakages, String> 
     let mut leakages = Leakages::new();
     for cell in cells {
         let results = CellResults::load(&results_path(corner, &cell.name))?;
-        leakages.insert(cell.name.clone(), leakage_of(&results, cell));
+        leakages.insert(cell.name.clone(), supply_currents(&results.leakage, cell));
     }
     Ok(leakages)
 }
@@ -278,11 +278,7 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
     let mut leakages = Leakages::new();
     let mut leakage_results = HashMap::new();
     for (cell, (states, left_out)) in cells.iter().zip(leakage(&cells, corner, thresholds, &mut stage)?) {
-        let mut currents = vec![None; cell.states.len()];
-        for state in &states {
-            currents[state.state] = Some(state.supply_current(cell));
-        }
-        leakages.insert(cell.name.clone(), currents);
+        leakages.insert(cell.name.clone(), supply_currents(&states, cell));
         leakage_results.insert(cell.name.clone(), (states, left_out));
     }
 

@@ -213,10 +213,7 @@ pub fn run(corner: &Corner) -> Result<Verdict, String> {
     let (points, keys) = plan_points(&cells, &written)?;
 
     // Hold the points to the CI plan, which counts every delay arc as written
-    let mut planned = 0;
-    for cell in &cells {
-        planned += budget::count(cell, &grids)?.unseen;
-    }
+    let planned = budget::planned(&cells, &grids, |counts| counts.unseen)?;
     let (mut stage, plan, workers) = budget::hold_check("unseen check", points.len(), planned, cells.len(), true)?;
     println!("unseen: {}", plan.summary(workers));
     let outcomes = run_points(&benches, points, "unseen", &mut stage)?;

@@ -111,10 +111,7 @@ pub fn run(corner: &Corner) -> Result<Vec<CaseVerdict>, String> {
     }
 
     // Hold the runs to the CI plan
-    let mut planned = 0;
-    for cell in &cells {
-        planned += budget::count(cell, &grids)?.walk;
-    }
+    let planned = budget::planned(&cells, &grids, |counts| counts.walk)?;
     let (mut stage, plan, workers) = budget::hold_check("walk check", points.len(), planned, all.len(), true)?;
     println!("walk: {}", plan.summary(workers));
     let outcomes = run_points(&all, points, "walk", &mut stage)?;

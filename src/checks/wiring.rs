@@ -117,10 +117,7 @@ pub fn run(corner: &Corner) -> Result<Vec<Verdict>, String> {
     }
 
     // Hold the runs to the CI plan
-    let mut planned = 0;
-    for cell in &cells {
-        planned += budget::count(cell, &grids)?.wiring;
-    }
+    let planned = budget::planned(&cells, &grids, |counts| counts.wiring)?;
     let (mut stage, plan, workers) = budget::hold_check("wiring check", points.len(), planned, all.len(), true)?;
     println!("wiring: {}", plan.summary(workers));
     let outcomes = run_points(&all, points, "wiring", &mut stage)?;

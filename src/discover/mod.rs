@@ -65,7 +65,7 @@ pub fn command(cell: &str, netlist: Option<&Path>, out: &Path, confirm: bool) ->
         let mut leakage = crate::characterise::Leakages::new();
         let (states, _) = crate::characterise::leakage(&cells, corner, thresholds, &mut stage)?.remove(0);
         let cell = &cells[0];
-        leakage.insert(cell.name.clone(), crate::characterise::leakage_of(&crate::characterise::results::CellResults { leakage: states, ..Default::default() }, cell));
+        leakage.insert(cell.name.clone(), crate::characterise::supply_currents(&states, cell));
         crate::characterise::confirm(&mut cells, corner, &grids, &leakage, &mut stage)?;
         discovery.cell = cells.remove(0);
     }
