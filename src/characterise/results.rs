@@ -43,6 +43,19 @@ impl Window {
         }
     }
 
+    /// Energy delivered by every source of one kind, joules. Fails on a
+    /// window whose charges do not match the sources, or with no such source.
+    pub fn energy_of(&self, kind: SourceKind, sources: &[Source], vdd: f64) -> Result<f64, String> {
+        if self.charges.len() != sources.len() {
+            return Err(format!("a window holds {} charges for {} sources", self.charges.len(), sources.len()));
+        }
+        let indices: Vec<usize> = (0..sources.len()).filter(|&index| sources[index].kind == kind).collect();
+        if indices.is_empty() {
+            return Err(format!("the deck has no {:?} source", kind));
+        }
+        Ok(vdd * indices.into_iter().map(|index| self.delivered(index, sources)).sum::<f64>())
+    }
+
     /// Energy drawn from the power rail and the n-well, joules.
     pub fn supply_energy(&self, sources: &[Source], vdd: f64) -> f64 {
         vdd * (0..sources.len()).filter(|&index| sources[index].is_supply()).map(|index| self.delivered(index, sources)).sum::<f64>()

@@ -72,11 +72,9 @@ pub fn rail_energy(figures: &Figures, sources: &[crate::harness::Source], vdd: f
     source_energy(figures, sources, vdd, SourceKind::Power)
 }
 
-/// Energy drawn from the first source of one kind over a point's window.
+/// Energy drawn from the sources of one kind over a point's window.
 pub fn source_energy(figures: &Figures, sources: &[crate::harness::Source], vdd: f64, kind: SourceKind) -> Result<f64, String> {
-    let window = figures.window.as_ref().ok_or("the run has no energy window")?;
-    let index = sources.iter().position(|source| source.kind == kind).ok_or_else(|| format!("the deck has no {:?} source", kind))?;
-    Ok(vdd * window.delivered(index, sources))
+    figures.window.as_ref().ok_or("the run has no energy window")?.energy_of(kind, sources, vdd)
 }
 
 /// Run the first case of the first written delay arc of each cell, at the

@@ -30,13 +30,7 @@ pub struct Breakdown {
 
 impl Breakdown {
     pub fn of(window: &Window, sources: &[Source], vdd: f64, leakage_power: f64) -> Result<Breakdown, String> {
-        if window.charges.len() != sources.len() {
-            return Err(format!("a window holds {} charges for {} sources", window.charges.len(), sources.len()));
-        }
-        let energy = |kind: SourceKind| -> f64 {
-            (0..sources.len()).filter(|&index| sources[index].kind == kind).map(|index| vdd * window.delivered(index, sources)).sum()
-        };
-        let rail = energy(SourceKind::Power);
+        let rail = window.energy_of(SourceKind::Power, sources, vdd)?;
         if rail == 0.0 || !rail.is_finite() {
             return Err(format!("the power rail delivered {:e} J, so no share can be taken of it", rail));
         }
@@ -52,7 +46,7 @@ impl Breakdown {
             components,
             wiring,
             rail,
-            nwell: energy(SourceKind::Nwell),
+            nwell: if sources.iter().any(|source| source.kind == SourceKind::Nwell) { window.energy_of(SourceKind::Nwell, sources, vdd)? } else { 0.0 },
             supply: window.supply_energy(sources, vdd),
             leakage: leakage_power * (window.end - window.start),
             load: window.load_energy(sources, vdd),
