@@ -10,7 +10,7 @@ uxar characterise --corner tt sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dlxtp_1
 
 Each cell gets one harness deck, `build/decks/CORNER/CELL.sp`, written from `decks/harness.sp`. It loads the combined sky130 models at the corner's section, holds a copy of the cell's extracted subcircuit with each supply component on a port of its own (see the energy guide, `doc/energy.md`), and sets `scale=1e-6`, `gmin=1e-15`, `chgtol=1e-17`, `trtol=0.3`, `method=gear` and the temperature. Every rail and body pin has its own source, and every component is fed from the power rail through a zero-volt source. Every input is a PWL source behind a series resistor, every output has a capacitor fed through its own zero-volt source, and every storage-loop net found by discovery has a switch to a source of its own. The switches are closed at time 0 and open at 20 ps, so that the DC operating point starts from a known state of every loop.
 
-A worker loads the deck once and then runs every job of the cell on it. A job sets every source with `alter` (the PWL points, the series resistances, the load and the storage levels), because an altered value stays in force for the next job. It then runs `bg_tran` with its own step and stop time, reads the vectors, and removes the plots with `destroy all`. ngspice loads each further deck of a process more slowly (dfrtp_1: 11 s, 27 s, 49 s and 69 s for four loads of one deck), so a worker that already holds a deck and is sent a job on another one replaces its process image and loads the new deck in the fresh process. The job is carried over in `carried.json` in the worker's run folder, and the worker reads its standard input a byte at a time, so that the jobs behind it stay in the pipe.
+A worker loads the deck once and then runs every job of the cell on it. A job sets every source with `alter` (the PWL points, the series resistances, the load and the storage levels), because an altered value stays in force for the next job. It then runs `bg_tran` with its own step and stop time, reads the vectors, and removes the plots with `destroy all`. ngspice loads each further deck of a process more slowly (dfrtp_1's leakage deck loaded four times in one session took 11 s, 27 s, 49 s and 69 s, in a trial run while this was built and not kept), so a worker that already holds a deck and is sent a job on another one replaces its process image and loads the new deck in the fresh process. The job is carried over in `carried.json` in the worker's run folder, and the worker reads its standard input a byte at a time, so that the jobs behind it stay in the pipe.
 
 Every delay job also integrates the current of every source over the edge's energy window, as the energy guide describes, and gives its measured edge at least 6 ns, or 1.5 settle times, after the ramp for the window to close.
 
