@@ -41,8 +41,9 @@ checks: uxar
 	$(UXAR) check capacitance --corner $(CORNER)
 	$(UXAR) check walk --corner $(CORNER)
 	$(UXAR) check wiring --corner $(CORNER)
+	$(UXAR) check load --corner $(CORNER)
 	for cell in $(CELLS); do $(UXAR) energy --corner $(CORNER) $$cell || exit 1; done
-	cargo test --release --test flow --test probes --test mapping --test walk --test leakage --test components -- --ignored --skip capacitance_counts_the_charge_that_follows_the_ramp
+	cargo test --release --test flow --test probes --test mapping --test walk --test leakage --test components --test power -- --ignored --skip capacitance_counts_the_charge_that_follows_the_ramp
 
 mapping:
 	yosys -q -s synth/map.ys -l build/mapping.log

@@ -32,7 +32,7 @@ fn verdict(tables: &[(&str, bool)]) -> String {
         .iter()
         .map(|(table, passes)| {
             format!(
-                r#"{{"cell": "sky130_fd_sc_hd__dlxtp_1", "related_pin": "D", "pin": "Q", "timing_type": "combinational", "table": "{}", "points": 3, "worst_pct": {}, "worst_ps": {}, "passes": {}}}"#,
+                r#"{{"cell": "sky130_fd_sc_hd__dlxtp_1", "related_pin": "D", "pin": "Q", "timing_type": "combinational", "table": "{}", "points": 3, "worst_pct": {}, "worst": {}, "unit": "ps", "passes": {}}}"#,
                 table,
                 if *passes { 0.4 } else { 12.24 },
                 if *passes { 4.9 } else { 38.78 },

@@ -34,8 +34,8 @@ fn write_verdict(root: &Path, text: &str) {
 fn verdict(clear_passes: bool) -> String {
     format!(
         r#"{{"corner":"tt","complete":true,"tables":[
-        {{"cell":"sky130_fd_sc_hd__dfrtp_1","related_pin":"CLK","pin":"Q","timing_type":"rising_edge","table":"cell_rise","points":3,"worst_pct":1.2,"worst_ps":0.8,"passes":true}},
-        {{"cell":"sky130_fd_sc_hd__dfrtp_1","related_pin":"RESET_B","pin":"Q","timing_type":"clear","table":"cell_fall","points":3,"worst_pct":7.5,"worst_ps":4.25,"passes":{}}}]}}"#,
+        {{"cell":"sky130_fd_sc_hd__dfrtp_1","related_pin":"CLK","pin":"Q","timing_type":"rising_edge","table":"cell_rise","points":3,"worst_pct":1.2,"worst":0.8,"unit":"ps","passes":true}},
+        {{"cell":"sky130_fd_sc_hd__dfrtp_1","related_pin":"RESET_B","pin":"Q","timing_type":"clear","table":"cell_fall","points":3,"worst_pct":7.5,"worst":4.25,"unit":"ps","passes":{}}}]}}"#,
         clear_passes
     )
 }
@@ -111,4 +111,33 @@ fn command_line_prints_what_it_wrote() {
     assert!(printed.contains("skipped sky130_fd_sc_hd__dlxtp_1"));
     assert!(printed.contains("left out sky130_fd_sc_hd__dfrtp_1 arc RESET_B->Q clear: unseen check: cell_fall off by 7.50% (4.25 ps)"));
     assert!(printed.contains("wrote arc sky130_fd_sc_hd__dfrtp_1 CLK->Q rising_edge"));
+}
+
+fn power_related_pins(path: &Path) -> Vec<String> {
+    let library = parser::read(path).unwrap();
+    let cell = library.cell("sky130_fd_sc_hd__dfrtp_1").unwrap();
+    cell.pin("Q").unwrap().groups_of("internal_power").map(|group| group.text("related_pin").unwrap().to_string()).collect()
+}
+
+#[test]
+fn failed_power_table_leaves_out_only_its_power() {
+    println!("command: CLK->Q rise_power missed the unseen check, so its timing stays and its internal_power goes");
+    let root = scratch("command_failed_power");
+    lay_out(&root);
+    let text = r#"{"corner":"tt","complete":true,"tables":[
+        {"cell":"sky130_fd_sc_hd__dfrtp_1","related_pin":"CLK","pin":"Q","timing_type":"rising_edge","table":"cell_rise","points":3,"worst_pct":1.2,"worst":0.8,"unit":"ps","passes":true},
+        {"cell":"sky130_fd_sc_hd__dfrtp_1","related_pin":"CLK","pin":"Q","timing_type":"rising_edge","table":"rise_power","points":4,"worst_pct":6.5,"worst":2.25,"unit":"fJ","passes":false}]}"#;
+    write_verdict(&root, text);
+    let output = Command::new(env!("CARGO_BIN_EXE_uxar")).arg("liberty").current_dir(&root).output().unwrap();
+    let printed = String::from_utf8_lossy(&output.stdout);
+    println!("{}", printed);
+    assert!(output.status.success(), "{}", String::from_utf8_lossy(&output.stderr));
+    assert!(printed.contains("left out sky130_fd_sc_hd__dfrtp_1 power of arc CLK->Q rising_edge: unseen check: rise_power off by 6.50% (2.25 fJ)"), "{}", printed);
+    let path = root.join("build/lib/tt/uxar_tt.lib");
+    assert_eq!(related_pins(&path), vec!["CLK", "RESET_B"]);
+    assert_eq!(power_related_pins(&path), vec!["RESET_B"]);
+
+    println!("command: a verdict in an unknown unit fails");
+    write_verdict(&root, &text.replace("\"unit\":\"fJ\"", "\"unit\":\"mW\""));
+    assert!(liberty::run(&root, "tt").unwrap_err().contains("neither ps nor fJ"));
 }

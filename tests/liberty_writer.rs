@@ -102,6 +102,18 @@ fn sample_reads_cleanly_in_opensta_and_yosys() {
     assert_eq!(timings[1].group.groups_of("cell_fall").next().unwrap().args, vec!["uxar_delay_2x4"]);
     assert!(timings[1].group.groups_of("cell_rise").next().is_none());
 
+    println!("writer: CLK->Q internal power in pJ, 1.8 V times 26.81 fC of supply less 20 zJ of leakage and 1.62 fJ of load share");
+    let powers: Vec<&parser::Group> = q.groups_of("internal_power").collect();
+    assert_eq!(powers.iter().map(|group| group.text("related_pin").unwrap()).collect::<Vec<_>>(), ["CLK", "RESET_B"]);
+    assert!(powers.iter().all(|group| group.text("when").is_none()));
+    let rise_power = powers[0].groups_of("rise_power").next().unwrap();
+    assert_eq!(rise_power.args, vec!["uxar_power_3x3"]);
+    let table = rise_power.table(&library).unwrap();
+    assert!((table.values[0][0] - 0.04663798).abs() < 1e-9, "{}", table.values[0][0]);
+    let fall = powers[0].groups_of("fall_power").next().unwrap().table(&library).unwrap();
+    assert!((fall.values[0][0] - (1.8 * 20.01 - 0.5 * 1.8 * 1.8 - 0.00002) * 1e-3).abs() < 1e-9, "{}", fall.values[0][0]);
+    assert!(powers[1].groups_of("rise_power").next().is_none(), "RESET_B only takes Q low");
+
     println!("writer: OpenSTA reads it with no warning");
     let report = read_in_opensta(&path, &folder);
     assert!(report.contains("uxar cells: 1"), "{}", report);

@@ -61,6 +61,8 @@ pub struct CellCounts {
     pub leakage: usize,
     /// one point on the rewired harness and on a plain instance
     pub wiring: usize,
+    /// each case of each delay arc at the smallest slew and largest load
+    pub load: usize,
 }
 
 impl CellCounts {
@@ -207,6 +209,7 @@ pub fn count_cell(cell: &Cell, plan: &CellPlan) -> CellCounts {
         walk: 2 * confirmation_count(cell),
         leakage: cell.states.len(),
         wiring: 2,
+        load: confirmation_count(cell),
     }
 }
 
@@ -244,12 +247,14 @@ pub fn stages(counts: &[CellCounts], workers: usize) -> Vec<StagePlan> {
     let capacitance = counts.iter().map(|cell| cell.capacitance).sum();
     let walk = counts.iter().map(|cell| cell.walk).sum();
     let wiring = counts.iter().map(|cell| cell.wiring).sum();
+    let load = counts.iter().map(|cell| cell.load).sum();
     vec![
         characterise_stage(counts, workers),
         check_stage("unseen check", unseen, counts.len(), workers, true),
         check_stage("capacitance check", capacitance, counts.len(), workers, false),
         check_stage("walk check", walk, 2 * counts.len(), workers, true),
         check_stage("wiring check", wiring, 2 * counts.len(), workers, true),
+        check_stage("load check", load, counts.len(), workers, true),
     ]
 }
 
@@ -285,7 +290,7 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
         Harness::new(&cell, corner, &netlist)?;
         let cell_counts = count(&cell, &grids)?;
         println!(
-            "plan: {} has {} confirmation, {} delay, {} capacitance (and as many in the capacitance check), {} unseen, {} walked-in and {} wiring transients, and one operating point for its {} states, counted as {} transients",
+            "plan: {} has {} confirmation, {} delay, {} capacitance (and as many in the capacitance check), {} unseen, {} walked-in, {} wiring and {} load transients, and one operating point for its {} states, counted as {} transients",
             cell_counts.cell,
             cell_counts.confirmations,
             cell_counts.delay,
@@ -293,6 +298,7 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
             cell_counts.unseen,
             cell_counts.walk,
             cell_counts.wiring,
+            cell_counts.load,
             cell.states.len(),
             cell_counts.leakage
         );
@@ -452,6 +458,7 @@ mod tests {
                 pin: arc.pin.clone(),
                 timing_type: arc.timing_type.clone(),
                 tables,
+                ..JudgedArc::default()
             });
         }
         let (points, _) = plan_points(std::slice::from_ref(&cell), &written).unwrap();

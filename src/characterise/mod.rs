@@ -6,6 +6,7 @@ pub mod job;
 pub mod leakage;
 pub mod plan;
 pub mod pool;
+pub mod power;
 pub mod results;
 pub mod worker;
 
@@ -347,6 +348,7 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
         stage.loads,
         plan.load_limit()
     );
+    print_spreads(&all_results, corner.vdd)?;
     for (cell, cell_counts) in cells.iter().zip(&counts) {
         let used = stage.by_deck.get(&deck_path(corner.name, &cell.name)).copied().unwrap_or(0);
         println!(
@@ -370,6 +372,42 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
             unlisted.len(),
             unlisted.join(", ")
         )));
+    }
+    Ok(())
+}
+
+/// Print, for each arc, the largest spread of internal energy between side
+/// states of one edge and the internal_power groups that it leads to.
+pub fn print_spreads(all_results: &[CellResults], vdd: f64) -> Result<(), String> {
+    for results in all_results {
+        for arc in &results.arcs {
+            let states = power::state_energies(arc, results, vdd)?;
+            let name = power::arc_name(&results.cell, arc);
+            let spread = match power::largest_spread(&states) {
+                Some(spread) => {
+                    let table = power::axes(arc, spread.edge).ok_or_else(|| format!("{}: no delay table of the {} edge", name, spread.edge.name()))?;
+                    format!(
+                        "largest spread between side states {:.3} fJ ({:.2}%), {} cases {} and {} at ({:.4} ns, {:.5} pF)",
+                        spread.error.fj,
+                        spread.error.pct,
+                        spread.edge.name(),
+                        spread.cases.0,
+                        spread.cases.1,
+                        table.index_1[spread.point.0] * 1e9,
+                        table.index_2[spread.point.1] * 1e12
+                    )
+                }
+                None => "one side state on each edge".to_string(),
+            };
+            let groups = match power::groups(arc, &states) {
+                Ok(groups) => {
+                    let whens: Vec<String> = groups.iter().map(|group| group.when.clone().unwrap_or_else(|| "no when".into())).collect();
+                    format!("{} internal_power groups ({})", groups.len(), whens.join(", "))
+                }
+                Err(error) => format!("no internal_power group: {}", error),
+            };
+            println!("characterise: {}: {}; {}", name, spread, groups);
+        }
     }
     Ok(())
 }

@@ -72,12 +72,6 @@ impl Window {
     pub fn imbalance(&self, sources: &[Source]) -> f64 {
         (0..sources.len()).filter(|&index| sources[index].kind != SourceKind::Component).map(|index| self.charges[index]).sum()
     }
-
-    /// Internal energy: the supply energy less the leakage over the window
-    /// and less the loads' share.
-    pub fn internal_energy(&self, sources: &[Source], vdd: f64, leakage_power: f64) -> f64 {
-        self.supply_energy(sources, vdd) - leakage_power * (self.end - self.start) - self.load_energy(sources, vdd)
-    }
 }
 
 /// Energy of every point of one side state of an arc.

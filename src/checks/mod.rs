@@ -2,6 +2,7 @@
 
 pub mod capacitance;
 pub mod interpolate;
+pub mod load;
 pub mod pending;
 pub mod unseen;
 pub mod walk;
@@ -16,6 +17,7 @@ pub fn command(name: &str, corner: &str) -> Outcome {
         "pending" => pending::command(),
         "walk" => walk::command(crate::kit::corner(corner)?),
         "wiring" => wiring::command(crate::kit::corner(corner)?),
-        _ => Err(Failure::new(format!("unknown check {} (known: unseen, capacitance, walk, wiring, pending)", name))),
+        "load" => load::command(crate::kit::corner(corner)?),
+        _ => Err(Failure::new(format!("unknown check {} (known: unseen, capacitance, walk, wiring, load, pending)", name))),
     }
 }

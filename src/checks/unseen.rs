@@ -2,7 +2,9 @@
 
 use crate::cell::{Cell, Edge};
 use crate::characterise::plan::{settle_time, Point};
+use crate::characterise::power::{self, EnergyError, PowerGroup};
 use crate::characterise::results::Table;
+use crate::harness::Source;
 use crate::characterise::{benches, budget, cell_path, run_points};
 use crate::checks::interpolate::bilinear;
 use crate::characterise::grid::Grids;
@@ -21,11 +23,24 @@ pub struct TableVerdict {
     pub related_pin: String,
     pub pin: String,
     pub timing_type: String,
+    /// cell_rise, rise_transition, ... for timing; rise_power or fall_power for
+    /// internal power, or internal_power for an arc whose groups could not be built
     pub table: String,
+    /// `when` of an internal_power group
+    #[serde(default)]
+    pub when: Option<String>,
     pub points: usize,
     pub worst_pct: f64,
-    pub worst_ps: f64,
+    /// worst error in `unit`: ps for timing, fJ for internal power
+    pub worst: f64,
+    pub unit: String,
     pub passes: bool,
+}
+
+impl TableVerdict {
+    pub fn is_power(&self) -> bool {
+        self.unit == "fJ"
+    }
 }
 
 #[derive(Serialize, Deserialize, Clone, Debug)]
@@ -82,14 +97,23 @@ struct Comparison {
     expected_transition: f64,
 }
 
-/// A timing group to judge, with its tables in seconds and farads.
-#[derive(Clone, Debug)]
+/// A timing group to judge, with its tables in seconds and farads, and its
+/// internal_power groups in joules.
+#[derive(Clone, Debug, Default)]
 pub struct JudgedArc {
     pub cell: String,
     pub related_pin: String,
     pub pin: String,
     pub timing_type: String,
     pub tables: Vec<(String, Table)>,
+    pub power: Vec<PowerGroup>,
+    /// why the side states could not be put into power groups
+    pub power_error: Option<String>,
+    /// the largest spread between side states of one edge, where two exist
+    pub spread: Option<EnergyError>,
+    /// leakage power of the state that each side state's edge settles into, by case
+    pub leakage: BTreeMap<usize, f64>,
+    pub sources: Vec<Source>,
 }
 
 pub fn verdict_path(corner: &str) -> PathBuf {
@@ -105,10 +129,25 @@ pub fn arc_key(cell: &str, corner: &str, related_pin: &str, pin: &str, timing_ty
     format!("arc:{}/{}/{}/{}/{}", cell, corner, related_pin, pin, timing_type)
 }
 
-/// Every delay and transition table that the writer takes, from the raw
-/// figures of each characterised cell. The check judges these rather than the
-/// written library, which leaves out what an earlier verdict failed.
+/// Pending key of an arc whose internal power is left out of the library.
+pub fn power_key(cell: &str, corner: &str, related_pin: &str, pin: &str, timing_type: &str) -> String {
+    format!("{}/internal_power", arc_key(cell, corner, related_pin, pin, timing_type))
+}
+
+/// Pending key of a judged table.
+pub fn table_key(table: &TableVerdict, corner: &str) -> String {
+    if table.is_power() {
+        power_key(&table.cell, corner, &table.related_pin, &table.pin, &table.timing_type)
+    } else {
+        arc_key(&table.cell, corner, &table.related_pin, &table.pin, &table.timing_type)
+    }
+}
+
+/// Every delay, transition and internal power table that the writer takes,
+/// from the raw figures of each characterised cell. The check judges these
+/// rather than the written library, which leaves out what an earlier verdict failed.
 pub fn tables_to_judge(root: &Path, corner: &str) -> Result<Vec<JudgedArc>, String> {
+    let vdd = crate::kit::corner(corner)?.vdd;
     let folder = root.join("build/results").join(corner);
     let mut paths: Vec<PathBuf> = std::fs::read_dir(&folder)
         .map_err(|error| format!("cannot read {}: {}", folder.display(), error))?
@@ -129,15 +168,32 @@ pub fn tables_to_judge(root: &Path, corner: &str) -> Result<Vec<JudgedArc>, Stri
             .into_iter()
             .filter_map(|(name, table)| table.clone().map(|table| (name.to_string(), table)))
             .collect();
-            if !tables.is_empty() {
-                arcs.push(JudgedArc {
-                    cell: results.cell.clone(),
-                    related_pin: arc.related_pin.clone(),
-                    pin: arc.pin.clone(),
-                    timing_type: arc.timing_type.clone(),
-                    tables,
-                });
+            if tables.is_empty() {
+                continue;
             }
+
+            // Build the power groups as the writer does
+            let states = power::state_energies(arc, &results, vdd)?;
+            let (groups, power_error) = match power::groups(arc, &states) {
+                Ok(groups) => (groups, None),
+                Err(error) => (Vec::new(), Some(error)),
+            };
+            let mut leakage = BTreeMap::new();
+            for case in &arc.energy {
+                leakage.insert(case.case, power::leakage_of(&results, case.after)?);
+            }
+            arcs.push(JudgedArc {
+                cell: results.cell.clone(),
+                related_pin: arc.related_pin.clone(),
+                pin: arc.pin.clone(),
+                timing_type: arc.timing_type.clone(),
+                tables,
+                power: groups,
+                power_error,
+                spread: power::largest_spread(&states).map(|spread| spread.error),
+                leakage,
+                sources: results.sources.clone(),
+            });
         }
     }
     if arcs.is_empty() {
@@ -146,9 +202,9 @@ pub fn tables_to_judge(root: &Path, corner: &str) -> Result<Vec<JudgedArc>, Stri
     Ok(arcs)
 }
 
-/// Where one direct run goes: the judged arc, its edge, the point, and the
-/// interpolated delay and transition there.
-pub type Key = (usize, Edge, usize, f64, f64);
+/// Where one direct run goes: the judged arc, its edge, the point, the side
+/// state, and the interpolated delay and transition there.
+pub type Key = (usize, Edge, usize, usize, f64, f64);
 
 /// Direct runs of the check, each a cell index and a point, with their keys.
 pub type PlannedPoints = (Vec<(usize, Point)>, Vec<Key>);
@@ -180,7 +236,7 @@ pub fn plan_points(cells: &[Cell], written: &[JudgedArc]) -> Result<PlannedPoint
                     for (case_index, _) in arc.cases.iter().enumerate().filter(|(_, case)| case.output_edge == edge) {
                         let settle = settle_time(Some((expected_delay, expected_transition, load)), load);
                         points.push((cell_index, Point { arc: arc_index, case: case_index, slew, load, settle, tries: 0 }));
-                        keys.push((written_index, edge, point_index, expected_delay, expected_transition));
+                        keys.push((written_index, edge, point_index, case_index, expected_delay, expected_transition));
                     }
                 }
             }
@@ -218,10 +274,11 @@ pub fn run(corner: &Corner) -> Result<Verdict, String> {
     println!("unseen: {}", plan.summary(workers));
     let outcomes = run_points(&benches, points, "unseen", &mut stage)?;
 
-    // Take the slowest case at each point and compare
+    // Take the slowest case at each point, and keep each case's internal energy
     let mut failures = Vec::new();
     let mut direct: BTreeMap<(usize, Edge, usize), Comparison> = BTreeMap::new();
-    for ((written_index, edge, point_index, expected_delay, expected_transition), outcome) in keys.into_iter().zip(outcomes) {
+    let mut energies: Energies = BTreeMap::new();
+    for ((written_index, edge, point_index, case_index, expected_delay, expected_transition), outcome) in keys.into_iter().zip(outcomes) {
         match outcome {
             Ok(figures) => {
                 let entry = direct.entry((written_index, edge, point_index)).or_insert(Comparison {
@@ -232,6 +289,10 @@ pub fn run(corner: &Corner) -> Result<Verdict, String> {
                 });
                 entry.delay = entry.delay.max(figures.delay);
                 entry.transition = entry.transition.max(figures.transition);
+                let arc = &written[written_index];
+                let window = figures.window.as_ref().ok_or_else(|| format!("{} {}->{}: a direct run has no energy window", arc.cell, arc.related_pin, arc.pin))?;
+                let leakage = arc.leakage.get(&case_index).ok_or_else(|| format!("{} {}->{} case {}: no leakage after the edge", arc.cell, arc.related_pin, arc.pin, case_index))?;
+                energies.insert((written_index, edge, point_index, case_index), power::internal_energy(window, &arc.sources, corner.vdd, *leakage));
             }
             Err(message) => failures.push(message),
         }
@@ -271,19 +332,76 @@ pub fn run(corner: &Corner) -> Result<Verdict, String> {
                     pin: arc_tables.pin.clone(),
                     timing_type: arc_tables.timing_type.clone(),
                     table: name.to_string(),
+                    when: None,
                     points: errors.len(),
                     worst_pct: worst_error.pct,
-                    worst_ps: worst_error.ps,
+                    worst: worst_error.ps,
+                    unit: "ps".into(),
                     passes: errors.iter().all(PointError::passes),
                 });
             }
         }
     }
+    verdicts.extend(judge_power(&written, &energies)?);
     println!(
         "unseen: {} transients, {} model loads, {:.1} s of ngspice analysis",
         stage.transients, stage.loads, stage.analysis_seconds
     );
     Ok(Verdict { corner: corner.name.to_string(), complete: true, tables: verdicts })
+}
+
+/// Internal energy of each direct run, by judged arc, edge, point and side state.
+pub type Energies = BTreeMap<(usize, Edge, usize, usize), f64>;
+
+/// Judge every internal power table at its unseen points: the table's
+/// interpolation against the mean of the direct runs of the side states that
+/// it holds. An arc whose groups could not be built is a miss.
+pub fn judge_power(written: &[JudgedArc], energies: &Energies) -> Result<Vec<TableVerdict>, String> {
+    let mut verdicts = Vec::new();
+    for (written_index, arc) in written.iter().enumerate() {
+        let verdict = |table: &str, when: Option<String>, points: usize, error: EnergyError, passes: bool| TableVerdict {
+            cell: arc.cell.clone(),
+            related_pin: arc.related_pin.clone(),
+            pin: arc.pin.clone(),
+            timing_type: arc.timing_type.clone(),
+            table: table.to_string(),
+            when,
+            points,
+            worst_pct: error.pct.min(f64::MAX),
+            worst: error.fj.min(f64::MAX),
+            unit: "fJ".into(),
+            passes,
+        };
+        if let Some(reason) = &arc.power_error {
+            println!("unseen: {} {}->{} {} has no power groups: {}", arc.cell, arc.related_pin, arc.pin, arc.timing_type, reason);
+            let spread = arc.spread.ok_or_else(|| format!("{} {}->{} {}: {}", arc.cell, arc.related_pin, arc.pin, arc.timing_type, reason))?;
+            verdicts.push(verdict("internal_power", None, 0, spread, false));
+            continue;
+        }
+        if arc.power.is_empty() {
+            return Err(format!("{} {}->{} {} has no internal power group to judge", arc.cell, arc.related_pin, arc.pin, arc.timing_type));
+        }
+        for group in &arc.power {
+            for (edge, name) in [(Edge::Rise, "rise_power"), (Edge::Fall, "fall_power")] {
+                let Some(table) = group.table(edge) else { continue };
+                let mut errors = Vec::new();
+                for (point_index, (slew, load)) in unseen_points(&table.index_1, &table.index_2).into_iter().enumerate() {
+                    let interpolated = bilinear(&table.index_1, &table.index_2, &table.values, slew, load)?;
+                    let mut sum = 0.0;
+                    for case in group.cases(edge) {
+                        sum += energies.get(&(written_index, edge, point_index, *case)).ok_or_else(|| {
+                            format!("{} {}->{} {}: no direct run of case {} at unseen point {}", arc.cell, arc.related_pin, arc.pin, name, case, point_index)
+                        })?;
+                    }
+                    let mean = sum / group.cases(edge).len() as f64;
+                    errors.push((EnergyError::new(interpolated, mean), point_index));
+                }
+                let (worst_error, _) = power::worst(&errors).map_err(|error| format!("{} {}->{} {}: {}", arc.cell, arc.related_pin, arc.pin, name, error))?;
+                verdicts.push(verdict(name, group.when.clone(), errors.len(), worst_error, errors.iter().all(|(error, _)| error.passes())));
+            }
+        }
+    }
+    Ok(verdicts)
 }
 
 fn table<'a>(arc: &'a JudgedArc, name: &str) -> Option<&'a Table> {
@@ -293,22 +411,42 @@ fn table<'a>(arc: &'a JudgedArc, name: &str) -> Option<&'a Table> {
 /// Print the verdict, write it, and fail unless every missed arc is listed as pending.
 pub fn command(corner: &Corner) -> crate::Outcome {
     let verdict = run(corner)?;
-    println!("{:<28} {:<24} {:<16} {:>6} {:>9} {:>9}  verdict", "cell", "arc", "table", "points", "worst %", "worst ps");
+    println!("{:<28} {:<24} {:<28} {:>6} {:>9} {:>10}  verdict", "cell", "arc", "table", "points", "worst %", "worst");
     for table in &verdict.tables {
+        let name = match &table.when {
+            Some(when) => format!("{} when {}", table.table, when),
+            None => table.table.clone(),
+        };
         println!(
-            "{:<28} {:<24} {:<16} {:>6} {:>9.2} {:>9.2}  {}",
+            "{:<28} {:<24} {:<28} {:>6} {:>9.2} {:>7.2} {:<2}  {}",
             table.cell,
             format!("{}->{} {}", table.related_pin, table.pin, table.timing_type),
-            table.table,
+            name,
             table.points,
             table.worst_pct,
-            table.worst_ps,
+            table.worst,
+            table.unit,
             if table.passes { "pass" } else { "MISS" }
         );
     }
-    let worst_pct = verdict.tables.iter().map(|table| table.worst_pct).fold(0.0, f64::max);
-    let worst_ps = verdict.tables.iter().map(|table| table.worst_ps).fold(0.0, f64::max);
-    println!("unseen: worst error {:.2}% and {:.2} ps over {} tables (bound {}% or {} ps)", worst_pct, worst_ps, verdict.tables.len(), BOUND_PCT, BOUND_PS);
+    for (power, bound) in [(false, format!("{}% or {} ps", BOUND_PCT, BOUND_PS)), (true, format!("{}% or {} fJ", power::BOUND_PCT, power::BOUND_FJ))] {
+        let tables: Vec<&TableVerdict> = verdict.tables.iter().filter(|table| table.is_power() == power).collect();
+        let worst_pct = tables.iter().map(|table| table.worst_pct).fold(0.0, f64::max);
+        let worst = tables.iter().map(|table| table.worst).fold(0.0, f64::max);
+        let unit = if power { "fJ" } else { "ps" };
+        let what = if power { "energy" } else { "timing" };
+        let missed = tables.iter().filter(|table| !table.passes).count();
+        println!(
+            "unseen: worst {} error {:.2}% and {:.2} {} over {} tables, {} past the bound of {}",
+            what,
+            worst_pct,
+            worst,
+            unit,
+            tables.len(),
+            missed,
+            bound
+        );
+    }
 
     let path = verdict_path(corner.name);
     std::fs::create_dir_all(path.parent().unwrap()).map_err(|error| error.to_string())?;
@@ -333,7 +471,7 @@ pub fn unlisted_misses(verdict: &Verdict, pending: &crate::checks::pending::Pend
         .tables
         .iter()
         .filter(|table| !table.passes)
-        .map(|table| arc_key(&table.cell, &verdict.corner, &table.related_pin, &table.pin, &table.timing_type))
+        .map(|table| table_key(table, &verdict.corner))
         .filter(|key| !pending.lists(key))
         .collect();
     keys.dedup();
@@ -407,9 +545,11 @@ mod tests {
             pin: "Q".into(),
             timing_type: "combinational".into(),
             table: "cell_rise".into(),
+            when: None,
             points: 3,
             worst_pct: 6.0,
-            worst_ps: 9.0,
+            worst: 9.0,
+            unit: "ps".into(),
             passes,
         };
         let verdict = Verdict { corner: "tt".into(), complete: true, tables: vec![table(false)] };
@@ -419,5 +559,60 @@ mod tests {
         assert!(unlisted_misses(&verdict, &listed).is_empty());
         let passing = Verdict { corner: "tt".into(), complete: true, tables: vec![table(true)] };
         assert!(unlisted_misses(&passing, &empty).is_empty());
+    }
+
+    /// An arc whose one fall group holds the mean of cases 0 and 1, on a 2 by 2
+    /// grid whose four corners differ: 10, 20, 30 and 60 fJ.
+    fn power_arc() -> JudgedArc {
+        let table = Table { index_1: vec![0.01e-9, 0.5e-9], index_2: vec![1e-15, 100e-15], values: vec![vec![10e-15, 20e-15], vec![30e-15, 60e-15]] };
+        JudgedArc {
+            cell: "sky130_fd_sc_hd__dfrtp_1".into(),
+            related_pin: "RESET_B".into(),
+            pin: "Q".into(),
+            timing_type: "clear".into(),
+            power: vec![PowerGroup { when: Some("!CLK".into()), rise_cases: Vec::new(), fall_cases: vec![0, 1], rise_power: None, fall_power: Some(table) }],
+            ..JudgedArc::default()
+        }
+    }
+
+    #[test]
+    fn power_is_judged_against_the_mean_of_its_states_off_the_grid() {
+        println!("unseen: the middle of a 10, 20, 30, 60 fJ table is 30 fJ; states at 29 and 33 fJ give 31 fJ, 1 fJ off");
+        let arc = power_arc();
+        let run = |first: f64, second: f64| -> Energies { BTreeMap::from([((0, Edge::Fall, 0, 0), first * 1e-15), ((0, Edge::Fall, 0, 1), second * 1e-15)]) };
+        let verdicts = judge_power(std::slice::from_ref(&arc), &run(29.0, 33.0)).unwrap();
+        assert_eq!(verdicts.len(), 1);
+        let verdict = &verdicts[0];
+        assert_eq!((verdict.table.as_str(), verdict.when.as_deref(), verdict.unit.as_str(), verdict.points), ("fall_power", Some("!CLK"), "fJ", 1));
+        assert!((verdict.worst - 1.0).abs() < 1e-9 && verdict.passes, "{:?}", verdict);
+
+        println!("unseen: 1.6 fJ off the mean (5.1%) misses, 1.5 fJ off (4.76%) passes");
+        assert!(!judge_power(std::slice::from_ref(&arc), &run(29.0, 34.2)).unwrap()[0].passes);
+        assert!(judge_power(std::slice::from_ref(&arc), &run(29.0, 34.0)).unwrap()[0].passes);
+
+        println!("unseen: a direct run missing for one of the states fails");
+        let short: Energies = BTreeMap::from([((0, Edge::Fall, 0, 0), 30e-15)]);
+        assert!(judge_power(std::slice::from_ref(&arc), &short).unwrap_err().contains("no direct run of case 1"));
+    }
+
+    #[test]
+    fn an_arc_with_no_power_groups_is_a_miss_under_its_power_key() {
+        println!("unseen: side states that no split reconciles stand as a missed internal_power table");
+        let mut arc = power_arc();
+        arc.power.clear();
+        arc.power_error = Some("no split".into());
+        arc.spread = Some(EnergyError::new(45e-15, 30e-15));
+        let verdicts = judge_power(std::slice::from_ref(&arc), &Energies::new()).unwrap();
+        assert_eq!(verdicts[0].table, "internal_power");
+        assert!(!verdicts[0].passes);
+        assert_eq!(table_key(&verdicts[0], "tt"), "arc:sky130_fd_sc_hd__dfrtp_1/tt/RESET_B/Q/clear/internal_power");
+        let verdict = Verdict { corner: "tt".into(), complete: true, tables: verdicts };
+        let listed = crate::checks::pending::Pending::parse("arc:sky130_fd_sc_hd__dfrtp_1/tt/RESET_B/Q/clear/internal_power   states 15 fJ apart\n").unwrap();
+        assert!(unlisted_misses(&verdict, &listed).is_empty());
+        assert_eq!(unlisted_misses(&verdict, &crate::checks::pending::Pending::default()).len(), 1);
+
+        println!("unseen: an arc with neither groups nor a reason fails");
+        arc.power_error = None;
+        assert!(judge_power(std::slice::from_ref(&arc), &Energies::new()).is_err());
     }
 }

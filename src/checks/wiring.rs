@@ -379,7 +379,7 @@ mod tests {
         let window = crate::characterise::results::Window { start: 0.0, end: 1e-9, charges: vec![-20e-15, -19e-15, 16e-15] };
         let case = crate::characterise::results::CaseEnergy { case: 1, inputs: Default::default(), output_edge: crate::cell::Edge::Rise, after: 0, windows: vec![vec![window]] };
         let arc = crate::characterise::results::ArcTables { related_pin: "CLK".into(), pin: "Q".into(), timing_type: "rising_edge".into(), energy: vec![case], ..Default::default() };
-        let written = vec![crate::checks::unseen::JudgedArc { cell: "sky130_fd_sc_hd__dfrtp_1".into(), related_pin: "CLK".into(), pin: "Q".into(), timing_type: "rising_edge".into(), tables: Vec::new() }];
+        let written = vec![crate::checks::unseen::JudgedArc { cell: "sky130_fd_sc_hd__dfrtp_1".into(), related_pin: "CLK".into(), pin: "Q".into(), timing_type: "rising_edge".into(), tables: Vec::new(), ..Default::default() }];
         let mut results = CellResults {
             cell: "sky130_fd_sc_hd__dfrtp_1".into(),
             sources: vec![source("i(vrail_vpwr)", SourceKind::Power, "VPWR"), source("i(vcomp_q)", SourceKind::Component, "output driver Q"), source("i(vload_q)", SourceKind::Load, "Q")],

@@ -1,6 +1,7 @@
 // Energy breakdown by sub-circuit
 
 use crate::cell::Cell;
+use crate::characterise::power::internal_energy;
 use crate::characterise::results::{CaseEnergy, CellResults, Window};
 use crate::characterise::{cell_path, results_path};
 use crate::harness::{Source, SourceKind};
@@ -50,7 +51,7 @@ impl Breakdown {
             supply: window.supply_energy(sources, vdd),
             leakage: leakage_power * (window.end - window.start),
             load: window.load_energy(sources, vdd),
-            internal: window.internal_energy(sources, vdd, leakage_power),
+            internal: internal_energy(window, sources, vdd, leakage_power),
         })
     }
 
@@ -173,7 +174,7 @@ mod tests {
             let supply = window.supply_energy(&sources(), 1.8);
             assert!((supply - 37.8e-15).abs() < 1e-21, "{}", supply);
             assert!((window.load_energy(&sources(), 1.8) - 8.1e-15).abs() < 1e-21);
-            let internal = window.internal_energy(&sources(), 1.8, 1e-6);
+            let internal = internal_energy(&window, &sources(), 1.8, 1e-6);
             assert!((internal - (37.8e-15 - 2e-15 - 8.1e-15)).abs() < 1e-21, "{}", internal);
         }
     }

@@ -229,6 +229,97 @@ pub fn equivalent(first: &Expression, second: &Expression, complements: &[(Strin
     Ok(true)
 }
 
+/// Most names that a smallest sum of products is searched over.
+pub const MOST_COVER_NAMES: usize = 6;
+
+/// The smallest sum of products over `names` that is true on every vector of
+/// `on` and false on every vector of `off`, each vector giving the level of
+/// each name in order. Vectors in neither list may fall either way. Products
+/// are counted first, then literals. Gives None where `off` is empty, as the
+/// function is then true everywhere.
+pub fn smallest_cover(names: &[String], on: &[Vec<u8>], off: &[Vec<u8>]) -> Result<Option<String>, String> {
+    if names.len() > MOST_COVER_NAMES {
+        return Err(format!("a cover over {} names is past the {} searched", names.len(), MOST_COVER_NAMES));
+    }
+    if on.iter().chain(off).any(|vector| vector.len() != names.len() || vector.iter().any(|level| *level > 1)) {
+        return Err(format!("a vector does not give 0 or 1 for each of {}", names.join(", ")));
+    }
+    if on.is_empty() {
+        return Err("a cover needs at least one vector where it is true".into());
+    }
+    if on.iter().any(|vector| off.contains(vector)) {
+        return Err("a vector is both in and out of the cover".into());
+    }
+    if off.is_empty() {
+        return Ok(None);
+    }
+
+    // Every product that holds no vector of `off`, each a level or a free name
+    type Product = Vec<Option<u8>>;
+    let holds = |product: &Product, vector: &Vec<u8>| product.iter().zip(vector).all(|(literal, level)| literal.is_none_or(|wanted| wanted == *level));
+    let mut products: Vec<Product> = vec![Vec::new()];
+    for _ in names {
+        products = products.into_iter().flat_map(|product| [None, Some(0), Some(1)].map(|literal| [product.clone(), vec![literal]].concat())).collect();
+    }
+    let candidates: Vec<Product> = products
+        .into_iter()
+        .filter(|product| !off.iter().any(|vector| holds(product, vector)) && on.iter().any(|vector| holds(product, vector)))
+        .collect();
+    let primes: Vec<&Product> = candidates
+        .iter()
+        .filter(|product| !candidates.iter().any(|other| other != *product && other.iter().zip(product.iter()).all(|(wide, narrow)| wide.is_none() || wide == narrow)))
+        .collect();
+
+    // Search the fewest primes that hold every vector of `on`, then the fewest
+    // literals, then the products that name the earlier names, so that a tie
+    // always falls the same way
+    let bound = |index: usize| -> Vec<(usize, u8)> { primes[index].iter().enumerate().filter_map(|(place, literal)| literal.map(|level| (place, level))).collect() };
+    let rank = |chosen: &[usize]| -> (usize, Vec<Vec<(usize, u8)>>) {
+        let mut terms: Vec<Vec<(usize, u8)>> = chosen.iter().map(|&index| bound(index)).collect();
+        terms.sort();
+        (terms.iter().map(Vec::len).sum(), terms)
+    };
+    for count in 1..=primes.len() {
+        let mut best: Option<Vec<usize>> = None;
+        let mut chosen = Vec::new();
+        search(primes.len(), count, 0, &mut chosen, &mut |chosen| {
+            let covers = on.iter().all(|vector| chosen.iter().any(|&index| holds(primes[index], vector)));
+            if covers && best.as_ref().is_none_or(|known| rank(chosen) < rank(known)) {
+                best = Some(chosen.to_vec());
+            }
+        });
+        if let Some(mut best) = best {
+            best.sort_by_key(|&index| bound(index));
+            let terms: Vec<String> = best
+                .iter()
+                .map(|&index| {
+                    let parts: Vec<String> = primes[index]
+                        .iter()
+                        .zip(names)
+                        .filter_map(|(literal, name)| literal.map(|level| if level == 1 { name.clone() } else { format!("!{}", name) }))
+                        .collect();
+                    if parts.len() > 1 && best.len() > 1 { format!("({})", parts.join("&")) } else { parts.join("&") }
+                })
+                .collect();
+            return Ok(Some(terms.join("|")));
+        }
+    }
+    Err("no sum of products holds every vector".into())
+}
+
+/// Call `visit` with every choice of `count` indices below `total`, in order.
+fn search(total: usize, count: usize, from: usize, chosen: &mut Vec<usize>, visit: &mut dyn FnMut(&[usize])) {
+    if chosen.len() == count {
+        visit(chosen);
+        return;
+    }
+    for index in from..total {
+        chosen.push(index);
+        search(total, count, index + 1, chosen, visit);
+        chosen.pop();
+    }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -284,5 +375,52 @@ mod tests {
             let error = parse(text).unwrap_err();
             println!("  {}", error);
         }
+    }
+
+    fn names(list: &[&str]) -> Vec<String> {
+        list.iter().map(|name| name.to_string()).collect()
+    }
+
+    #[test]
+    fn smallest_cover_merges_three_of_four_vectors_into_an_or() {
+        println!("function: GATE|SCE from three of the four vectors, and !GATE&!SCE from the fourth");
+        let pins = names(&["GATE", "SCE"]);
+        let others = [vec![0, 1], vec![1, 0], vec![1, 1]];
+        assert_eq!(smallest_cover(&pins, &others, &[vec![0, 0]]).unwrap().as_deref(), Some("GATE|SCE"));
+        assert_eq!(smallest_cover(&pins, &[vec![0, 0]], &others).unwrap().as_deref(), Some("!GATE&!SCE"));
+    }
+
+    #[test]
+    fn smallest_cover_of_an_exclusive_or_keeps_both_products() {
+        println!("function: A xor B needs two products of two literals");
+        let pins = names(&["A", "B"]);
+        let cover = smallest_cover(&pins, &[vec![0, 1], vec![1, 0]], &[vec![0, 0], vec![1, 1]]).unwrap().unwrap();
+        assert_eq!(cover, "(!A&B)|(A&!B)");
+        let parsed = parse(&cover).unwrap();
+        for (a, b) in [(false, false), (false, true), (true, false), (true, true)] {
+            let levels = HashMap::from([("A".to_string(), a), ("B".to_string(), b)]);
+            assert_eq!(parsed.evaluate(&levels), a != b);
+        }
+    }
+
+    #[test]
+    fn smallest_cover_uses_free_vectors_and_drops_a_pin_that_does_not_matter() {
+        println!("function: CLK alone splits four vectors of CLK and D, and a free vector shortens the cover");
+        let pins = names(&["CLK", "D"]);
+        assert_eq!(smallest_cover(&pins, &[vec![1, 0], vec![1, 1]], &[vec![0, 0], vec![0, 1]]).unwrap().as_deref(), Some("CLK"));
+        assert_eq!(smallest_cover(&pins, &[vec![1, 1]], &[vec![0, 0]]).unwrap().as_deref(), Some("CLK"));
+        assert_eq!(smallest_cover(&pins, &[vec![1, 1]], &[]).unwrap(), None);
+    }
+
+    #[test]
+    fn smallest_cover_refuses_what_it_cannot_hold() {
+        println!("function: a vector in and out, no vector in, a short vector and too many names fail");
+        let pins = names(&["A", "B"]);
+        assert!(smallest_cover(&pins, &[vec![0, 1]], &[vec![0, 1]]).is_err());
+        assert!(smallest_cover(&pins, &[], &[vec![0, 1]]).is_err());
+        assert!(smallest_cover(&pins, &[vec![0]], &[vec![1, 1]]).is_err());
+        assert!(smallest_cover(&pins, &[vec![0, 2]], &[vec![1, 1]]).is_err());
+        let many = names(&["A", "B", "C", "D", "E", "F", "G"]);
+        assert!(smallest_cover(&many, &[vec![0; 7]], &[vec![1; 7]]).is_err());
     }
 }

@@ -316,6 +316,11 @@ impl Header {
         capacitance_farads(*scale, unit)
     }
 
+    /// Joules in one unit of internal power: the voltage unit times the capacitance unit.
+    pub fn joules_per_energy_unit(&self) -> Result<f64, String> {
+        Ok(self.volts_per_voltage_unit()? * self.farads_per_capacitance_unit()?)
+    }
+
     fn check_thresholds(&self) -> Result<(), String> {
         let shares = &self.percentages;
         let all = [

@@ -20,8 +20,11 @@ pub fn read_verdict(path: &Path, corner: &str) -> Result<Verdict, String> {
         return Err(format!("{} is the verdict of corner {}, not {}", path.display(), verdict.corner, corner));
     }
     for table in &verdict.tables {
-        if !table.worst_pct.is_finite() || !table.worst_ps.is_finite() {
+        if !table.worst_pct.is_finite() || !table.worst.is_finite() {
             return Err(format!("{}: {} {} has a non-finite error", path.display(), table.cell, table.table));
+        }
+        if table.unit != "ps" && table.unit != "fJ" {
+            return Err(format!("{}: {} {} has an error in '{}', neither ps nor fJ", path.display(), table.cell, table.table, table.unit));
         }
     }
     Ok(verdict)
@@ -38,11 +41,17 @@ pub fn apply_verdict(verdict: &Verdict, cells: &mut [(Cell, CellResults)]) -> Ve
             notes.push(format!("the unseen verdict names {}, which has no results here", table.cell));
             continue;
         };
+        let when = table.when.as_ref().map(|when| format!(" when {}", when)).unwrap_or_default();
+        let item = if table.is_power() {
+            format!("{}{}", writer::power_item(&table.related_pin, &table.pin, &table.timing_type), when)
+        } else {
+            writer::arc_item(&table.related_pin, &table.pin, &table.timing_type)
+        };
         results.left_out.push(LeftOut {
-            item: writer::arc_item(&table.related_pin, &table.pin, &table.timing_type),
+            item,
             reason: format!(
-                "unseen check: {} off by {:.2}% ({:.2} ps) at worst over {} points",
-                table.table, table.worst_pct, table.worst_ps, table.points
+                "unseen check: {}{} off by {:.2}% ({:.2} {}) at worst over {} points",
+                table.table, when, table.worst_pct, table.worst, table.unit, table.points
             ),
         });
     }
@@ -110,6 +119,9 @@ pub fn run(root: &Path, corner_name: &str) -> Result<PathBuf, String> {
     for arc in &written.arcs {
         println!("wrote arc {}", arc);
     }
-    println!("wrote {} ({} cells, {} arcs)", path.display(), written.cells.len(), written.arcs.len());
+    for group in &written.power {
+        println!("wrote internal power {}", group);
+    }
+    println!("wrote {} ({} cells, {} arcs, {} internal_power groups)", path.display(), written.cells.len(), written.arcs.len(), written.power.len());
     Ok(path)
 }

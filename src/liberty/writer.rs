@@ -3,6 +3,7 @@
 use super::function;
 use super::header::Header;
 use crate::cell::{Cell, Direction};
+use crate::characterise::power::{self, PowerGroup};
 use crate::characterise::results::{ArcTables, CellResults, Table};
 use std::collections::{BTreeSet, HashMap};
 use std::fmt::Write as _;
@@ -15,6 +16,8 @@ pub struct Written {
     pub cells: Vec<String>,
     /// "CELL R->P TYPE", one for each timing group written
     pub arcs: Vec<String>,
+    /// "CELL R->P TYPE", with " when W" for a conditional group, one for each internal_power group written
+    pub power: Vec<String>,
     /// one line for each cell or arc left out, with its reason
     pub notes: Vec<String>,
 }
@@ -26,6 +29,11 @@ pub fn library_name(corner: &str) -> String {
 /// Item name under which an arc is left out.
 pub fn arc_item(related_pin: &str, pin: &str, timing_type: &str) -> String {
     format!("arc {}->{} {}", related_pin, pin, timing_type)
+}
+
+/// Item name under which the internal power of an arc is left out.
+pub fn power_item(related_pin: &str, pin: &str, timing_type: &str) -> String {
+    format!("power {}->{} {}", related_pin, pin, timing_type)
 }
 
 /// A number with at least eight significant digits, in plain notation where that is short.
@@ -74,30 +82,49 @@ pub fn macro_areas(lef: &Path) -> Result<HashMap<String, f64>, String> {
 struct Scale {
     seconds: f64,
     farads: f64,
+    joules: f64,
 }
 
-/// Which arcs of a cell are written, read from its left-out entries.
+/// A left-out item: the "R->P TYPE" key of an arc, the `when` it names, if
+/// any, and the reason.
+type LeftOutArc = (String, Option<String>, String);
+
+/// Which arcs and power groups of a cell are written, read from its left-out entries.
 enum Plan {
     Cell(String),
-    Arcs(Vec<(String, Option<String>, String)>),
+    Arcs { arcs: Vec<LeftOutArc>, power: Vec<LeftOutArc> },
 }
 
 fn plan(results: &CellResults) -> Result<Plan, String> {
     let mut arcs = Vec::new();
+    let mut power = Vec::new();
     for entry in &results.left_out {
         if entry.item == "cell" {
             return Ok(Plan::Cell(entry.reason.clone()));
         }
-        let Some(rest) = entry.item.strip_prefix("arc ") else {
-            return Err(format!("{}: cannot leave out '{}': only a cell or an arc can be", results.cell, entry.item));
+        let (list, rest) = if let Some(rest) = entry.item.strip_prefix("arc ") {
+            (&mut arcs, rest)
+        } else if let Some(rest) = entry.item.strip_prefix("power ") {
+            (&mut power, rest)
+        } else {
+            return Err(format!("{}: cannot leave out '{}': only a cell, an arc or an arc's power can be", results.cell, entry.item));
         };
         let (key, when) = match rest.split_once(" when ") {
             Some((key, when)) => (key.to_string(), Some(when.to_string())),
             None => (rest.to_string(), None),
         };
-        arcs.push((key, when, entry.reason.clone()));
+        list.push((key, when, entry.reason.clone()));
     }
-    Ok(Plan::Arcs(arcs))
+    Ok(Plan::Arcs { arcs, power })
+}
+
+/// Reasons that the left-out list gives for one key and `when`; an entry with no `when` covers every one.
+fn reasons<'a>(left_out: &'a [LeftOutArc], key: &str, when: &Option<String>) -> Vec<&'a str> {
+    left_out
+        .iter()
+        .filter(|(left_key, left_when, _)| left_key == key && (left_when.is_none() || left_when == when))
+        .map(|(_, _, reason)| reason.as_str())
+        .collect()
 }
 
 fn table_names(arc: &ArcTables) -> Vec<(&'static str, &Table)> {
@@ -143,6 +170,10 @@ fn template_name(table: &Table) -> String {
     format!("uxar_delay_{}x{}", table.index_1.len(), table.index_2.len())
 }
 
+fn power_template_name(table: &Table) -> String {
+    format!("uxar_power_{}x{}", table.index_1.len(), table.index_2.len())
+}
+
 fn list(values: impl Iterator<Item = f64>) -> String {
     values.map(number).collect::<Vec<_>>().join(", ")
 }
@@ -173,11 +204,12 @@ impl Text {
 
 /// Write the library of a corner from the header and the measured cells.
 pub fn write(header: &Header, corner: &str, cells: &[(Cell, CellResults)], lef: &Path) -> Result<Written, String> {
-    let scale = Scale { seconds: header.seconds_per_time_unit()?, farads: header.farads_per_capacitance_unit()? };
+    let scale = Scale { seconds: header.seconds_per_time_unit()?, farads: header.farads_per_capacitance_unit()?, joules: header.joules_per_energy_unit()? };
+    let vdd = crate::kit::corner(corner)?.vdd;
     let mut written = Written::default();
 
-    // choose the cells and arcs to write
-    let mut chosen: Vec<(&Cell, &CellResults, Vec<&ArcTables>)> = Vec::new();
+    // choose the cells, arcs and power groups to write
+    let mut chosen: Vec<(&Cell, &CellResults, Vec<ChosenArc>)> = Vec::new();
     for (cell, results) in cells {
         if results.cell != cell.name {
             return Err(format!("results of {} were given for cell {}", results.cell, cell.name));
@@ -185,28 +217,46 @@ pub fn write(header: &Header, corner: &str, cells: &[(Cell, CellResults)], lef: 
         if results.corner != corner {
             return Err(format!("results of {} are for corner {}, not {}", cell.name, results.corner, corner));
         }
-        let left_out = match plan(results)? {
+        let (left_out, left_out_power) = match plan(results)? {
             Plan::Cell(reason) => {
                 written.notes.push(format!("left out cell {}: {}", cell.name, reason));
                 continue;
             }
-            Plan::Arcs(arcs) => arcs,
+            Plan::Arcs { arcs, power } => (arcs, power),
         };
         let mut arcs = Vec::new();
         for arc in &results.arcs {
             let key = format!("{}->{} {}", arc.related_pin, arc.pin, arc.timing_type);
-            let reasons: Vec<&str> = left_out
-                .iter()
-                .filter(|(left_key, when, _)| *left_key == key && (when.is_none() || *when == arc.when))
-                .map(|(_, _, reason)| reason.as_str())
-                .collect();
-            if reasons.is_empty() {
-                arcs.push(arc);
-            } else {
-                for reason in reasons {
+            let arc_reasons = reasons(&left_out, &key, &arc.when);
+            if !arc_reasons.is_empty() {
+                for reason in arc_reasons {
                     written.notes.push(format!("left out {} arc {}: {}", cell.name, key, reason));
                 }
+                continue;
             }
+
+            // Build the arc's power groups from its windows, and drop those left out
+            let states = power::state_energies(arc, results, vdd)?;
+            let groups = match power::groups(arc, &states) {
+                Ok(groups) => groups,
+                Err(error) => {
+                    written.notes.push(format!("left out {} power of arc {}: {}", cell.name, key, error));
+                    Vec::new()
+                }
+            };
+            let mut kept = Vec::new();
+            for group in groups {
+                let power_reasons = reasons(&left_out_power, &key, &group.when);
+                if power_reasons.is_empty() {
+                    kept.push(group);
+                } else {
+                    for reason in power_reasons {
+                        let when = group.when.as_ref().map(|when| format!(" when {}", when)).unwrap_or_default();
+                        written.notes.push(format!("left out {} power of arc {}{}: {}", cell.name, key, when, reason));
+                    }
+                }
+            }
+            arcs.push(ChosenArc { arc, power: kept });
         }
         chosen.push((cell, results, arcs));
     }
@@ -216,8 +266,10 @@ pub fn write(header: &Header, corner: &str, cells: &[(Cell, CellResults)], lef: 
 
     // gather the table shapes and the areas
     let mut shapes = BTreeSet::new();
+    let mut power_shapes = BTreeSet::new();
     for (cell, _, arcs) in &chosen {
-        for arc in arcs {
+        for chosen_arc in arcs {
+            let arc = chosen_arc.arc;
             let tables = table_names(arc);
             if tables.is_empty() {
                 return Err(format!("{} arc {}->{} {} has no table", cell.name, arc.related_pin, arc.pin, arc.timing_type));
@@ -227,22 +279,32 @@ pub fn write(header: &Header, corner: &str, cells: &[(Cell, CellResults)], lef: 
                 check_table(table, &what)?;
                 shapes.insert((table.index_1.len(), table.index_2.len()));
             }
+            for group in &chosen_arc.power {
+                for (name, table) in power_tables(group) {
+                    let what = format!("{} arc {}->{} {} {}", cell.name, arc.related_pin, arc.pin, arc.timing_type, name);
+                    check_table(table, &what)?;
+                    power_shapes.insert((table.index_1.len(), table.index_2.len()));
+                }
+            }
         }
     }
     let areas = macro_areas(lef)?;
 
     let mut out = Text { text: String::new() };
-    write_header(&mut out, header, corner, &shapes);
+    write_header(&mut out, header, corner, &shapes, &power_shapes);
     for (cell, results, arcs) in &chosen {
         let area = *areas
             .get(&cell.name)
             .ok_or_else(|| format!("{} has no MACRO {}", lef.display(), cell.name))?;
         write_cell(&mut out, header, &scale, cell, results, arcs, area)?;
         written.cells.push(cell.name.clone());
-        for arc in arcs {
-            written
-                .arcs
-                .push(format!("{} {}->{} {}", cell.name, arc.related_pin, arc.pin, arc.timing_type));
+        for chosen_arc in arcs {
+            let arc = chosen_arc.arc;
+            let name = format!("{} {}->{} {}", cell.name, arc.related_pin, arc.pin, arc.timing_type);
+            for group in &chosen_arc.power {
+                written.power.push(format!("{}{}", name, group.when.as_ref().map(|when| format!(" when {}", when)).unwrap_or_default()));
+            }
+            written.arcs.push(name);
         }
     }
     out.line(0, "}");
@@ -250,7 +312,20 @@ pub fn write(header: &Header, corner: &str, cells: &[(Cell, CellResults)], lef: 
     Ok(written)
 }
 
-fn write_header(out: &mut Text, header: &Header, corner: &str, shapes: &BTreeSet<(usize, usize)>) {
+/// An arc to write with the internal_power groups that are kept.
+struct ChosenArc<'a> {
+    arc: &'a ArcTables,
+    power: Vec<PowerGroup>,
+}
+
+fn power_tables(group: &PowerGroup) -> Vec<(&'static str, &Table)> {
+    [("rise_power", &group.rise_power), ("fall_power", &group.fall_power)]
+        .into_iter()
+        .filter_map(|(name, table)| table.as_ref().map(|table| (name, table)))
+        .collect()
+}
+
+fn write_header(out: &mut Text, header: &Header, corner: &str, shapes: &BTreeSet<(usize, usize)>, power_shapes: &BTreeSet<(usize, usize)>) {
     out.line(0, &format!("library (\"{}\") {{", library_name(corner)));
     out.line(1, &format!("technology (\"{}\");", header.technology));
     out.quoted(1, "delay_model", "table_lookup");
@@ -332,10 +407,18 @@ fn write_header(out: &mut Text, header: &Header, corner: &str, shapes: &BTreeSet
         out.line(2, &format!("index_2 (\"{}\");", list((1..=*columns).map(|place| place as f64))));
         out.line(1, "}");
     }
+    for (rows, columns) in power_shapes {
+        out.line(1, &format!("power_lut_template (\"uxar_power_{}x{}\") {{", rows, columns));
+        out.quoted(2, "variable_1", "input_transition_time");
+        out.quoted(2, "variable_2", "total_output_net_capacitance");
+        out.line(2, &format!("index_1 (\"{}\");", list((1..=*rows).map(|place| place as f64))));
+        out.line(2, &format!("index_2 (\"{}\");", list((1..=*columns).map(|place| place as f64))));
+        out.line(1, "}");
+    }
 }
 
 /// Check that every function of a cell parses and names only its pins and state.
-fn check_functions(cell: &Cell, arcs: &[&ArcTables]) -> Result<(), String> {
+fn check_functions(cell: &Cell, arcs: &[ChosenArc]) -> Result<(), String> {
     let group = &cell.group;
     let mut known: BTreeSet<String> = cell.pins.iter().map(|pin| pin.name.clone()).collect();
     let required: &[(&str, &Option<String>)] = match group.kind.as_str() {
@@ -364,9 +447,15 @@ fn check_functions(cell: &Cell, arcs: &[&ArcTables]) -> Result<(), String> {
             functions.push((format!("function of {}", pin.name), function));
         }
     }
-    for arc in arcs {
+    for chosen in arcs {
+        let arc = chosen.arc;
         if let Some(when) = &arc.when {
             functions.push((format!("when of {}->{} {}", arc.related_pin, arc.pin, arc.timing_type), when));
+        }
+        for group in &chosen.power {
+            if let Some(when) = &group.when {
+                functions.push((format!("when of the power of {}->{} {}", arc.related_pin, arc.pin, arc.timing_type), when));
+            }
         }
     }
     for (what, text) in functions {
@@ -386,7 +475,7 @@ fn write_cell(
     scale: &Scale,
     cell: &Cell,
     results: &CellResults,
-    arcs: &[&ArcTables],
+    arcs: &[ChosenArc],
     area: f64,
 ) -> Result<(), String> {
     check_functions(cell, arcs)?;
@@ -443,7 +532,7 @@ fn write_cell(
     }
 
     // check that every arc and capacitance names a pin of the cell
-    for arc in arcs {
+    for arc in arcs.iter().map(|chosen| chosen.arc) {
         let related = cell.pin(&arc.related_pin).map(|pin| pin.direction);
         let output = cell.pin(&arc.pin).map(|pin| pin.direction);
         if related != Some(Direction::Input) || output != Some(Direction::Output) {
@@ -493,10 +582,10 @@ fn write_cell(
                 if let Some(function) = &pin.function {
                     out.quoted(3, "function", function);
                 }
-                let pin_arcs: Vec<&&ArcTables> = arcs.iter().filter(|arc| arc.pin == pin.name).collect();
+                let pin_arcs: Vec<&ChosenArc> = arcs.iter().filter(|chosen| chosen.arc.pin == pin.name).collect();
                 let largest_load = pin_arcs
                     .iter()
-                    .flat_map(|arc| table_names(arc))
+                    .flat_map(|chosen| table_names(chosen.arc))
                     .flat_map(|(_, table)| table.index_2.iter().copied())
                     .fold(None, |largest: Option<f64>, load| Some(largest.map_or(load, |known| known.max(load))));
                 if let Some(load) = largest_load {
@@ -504,8 +593,13 @@ fn write_cell(
                 }
                 out.quoted(3, "related_power_pin", &rails.power);
                 out.quoted(3, "related_ground_pin", &rails.ground);
-                for arc in pin_arcs {
-                    write_timing(out, scale, arc);
+                for chosen in &pin_arcs {
+                    for group in &chosen.power {
+                        write_power(out, scale, chosen.arc, group);
+                    }
+                }
+                for chosen in pin_arcs {
+                    write_timing(out, scale, chosen.arc);
                 }
             }
         }
@@ -513,6 +607,23 @@ fn write_cell(
     }
     out.line(1, "}");
     Ok(())
+}
+
+fn write_power(out: &mut Text, scale: &Scale, arc: &ArcTables, group: &PowerGroup) {
+    out.line(3, "internal_power () {");
+    out.quoted(4, "related_pin", &arc.related_pin);
+    if let Some(when) = &group.when {
+        out.quoted(4, "when", when);
+    }
+    for (name, table) in power_tables(group) {
+        out.line(4, &format!("{} (\"{}\") {{", name, power_template_name(table)));
+        out.line(5, &format!("index_1 (\"{}\");", list(table.index_1.iter().map(|slew| slew / scale.seconds))));
+        out.line(5, &format!("index_2 (\"{}\");", list(table.index_2.iter().map(|load| load / scale.farads))));
+        let rows: Vec<String> = table.values.iter().map(|row| list(row.iter().map(|energy| energy / scale.joules))).collect();
+        out.rows(5, &rows);
+        out.line(4, "}");
+    }
+    out.line(3, "}");
 }
 
 fn write_timing(out: &mut Text, scale: &Scale, arc: &ArcTables) {

@@ -4,7 +4,11 @@
 use std::path::PathBuf;
 use std::sync::OnceLock;
 use uxar::cell::{Arc, Cell, Direction, Group, Pin, Rails, Role};
-use uxar::characterise::results::{ArcTables, CellResults, PinCapacitance, Table};
+use std::collections::BTreeMap;
+use uxar::cell::Edge;
+use uxar::characterise::leakage::StateLeakage;
+use uxar::characterise::results::{ArcTables, CaseEnergy, CellResults, PinCapacitance, Table, Window};
+use uxar::harness::{Source, SourceKind};
 use uxar::liberty::parser;
 
 pub fn case(name: &str) -> PathBuf {
@@ -99,6 +103,48 @@ pub fn made_up_table(slews: &[f64], loads: &[f64], base: f64) -> Table {
     }
 }
 
+/// Sources of the made-up windows: the power rail, the n-well and the load on `output`.
+pub fn made_up_sources(output: &str) -> Vec<Source> {
+    vec![
+        Source { vector: "i(vrail_vpwr)".into(), kind: SourceKind::Power, label: "VPWR".into() },
+        Source { vector: "i(vrail_vpb)".into(), kind: SourceKind::Nwell, label: "VPB".into() },
+        Source { vector: format!("i(vload_{})", output.to_lowercase()), kind: SourceKind::Load, label: output.into() },
+    ]
+}
+
+/// Made-up leakage of 10 pW for each of `states` states.
+pub fn made_up_leakage(states: usize) -> Vec<StateLeakage> {
+    (0..states)
+        .map(|state| StateLeakage { state, levels: format!("state {}", state), currents: BTreeMap::new(), loop_volts: BTreeMap::new(), power: 10e-12 })
+        .collect()
+}
+
+/// Made-up windows of one side state at 1.8 V: the rail gives `base` fC and
+/// a rising output's load charge, and the load takes C·VDD on either edge.
+pub fn made_up_energy(case: usize, inputs: &[(&str, u8)], edge: Edge, slews: &[f64], loads: &[f64], base: f64) -> CaseEnergy {
+    let windows = slews
+        .iter()
+        .map(|slew| {
+            loads
+                .iter()
+                .map(|load| {
+                    let charge = load * 1.8;
+                    let rail = base * 1e-15 + 1e-6 * slew + if edge == Edge::Rise { charge } else { 0.0 };
+                    let through_load = if edge == Edge::Rise { charge } else { -charge };
+                    Window { start: 1e-9, end: 3e-9, charges: vec![-rail, 0.0, through_load] }
+                })
+                .collect()
+        })
+        .collect();
+    CaseEnergy {
+        case,
+        inputs: inputs.iter().map(|(pin, level)| (pin.to_string(), *level)).collect(),
+        output_edge: edge,
+        after: case,
+        windows,
+    }
+}
+
 /// Made-up results for `dfrtp_cell`, round numbers that no simulation gave.
 pub fn dfrtp_results() -> CellResults {
     let slews = [10e-12, 100e-12, 1e-9];
@@ -124,7 +170,10 @@ pub fn dfrtp_results() -> CellResults {
                 cell_fall: Some(made_up_table(&slews, &loads, 400e-12)),
                 rise_transition: Some(made_up_table(&slews, &loads, 20e-12)),
                 fall_transition: Some(made_up_table(&slews, &loads, 30e-12)),
-                energy: Vec::new(),
+                energy: vec![
+                    made_up_energy(0, &[("CLK", 0), ("D", 0), ("RESET_B", 1)], Edge::Fall, &slews, &loads, 20.0),
+                    made_up_energy(1, &[("CLK", 0), ("D", 1), ("RESET_B", 1)], Edge::Rise, &slews, &loads, 25.0),
+                ],
             },
             ArcTables {
                 related_pin: "RESET_B".into(),
@@ -136,12 +185,12 @@ pub fn dfrtp_results() -> CellResults {
                 cell_fall: Some(made_up_table(&clear_slews, &clear_loads, 200e-12)),
                 rise_transition: None,
                 fall_transition: Some(made_up_table(&clear_slews, &clear_loads, 25e-12)),
-                energy: Vec::new(),
+                energy: vec![made_up_energy(2, &[("CLK", 0), ("D", 0), ("RESET_B", 1)], Edge::Fall, &clear_slews, &clear_loads, 15.0)],
             },
         ],
         left_out: Vec::new(),
-        sources: Vec::new(),
-        leakage: Vec::new(),
+        sources: made_up_sources("Q"),
+        leakage: made_up_leakage(3),
     }
 }
 
@@ -199,10 +248,13 @@ pub fn sdlclkp_results() -> CellResults {
             cell_fall: Some(made_up_table(&slews, &loads, 200e-12)),
             rise_transition: Some(made_up_table(&slews, &loads, 20e-12)),
             fall_transition: Some(made_up_table(&slews, &loads, 30e-12)),
-            energy: Vec::new(),
+            energy: vec![
+                made_up_energy(0, &[("CLK", 1), ("GATE", 0), ("SCE", 0)], Edge::Fall, &slews, &loads, 30.0),
+                made_up_energy(1, &[("CLK", 0), ("GATE", 1), ("SCE", 0)], Edge::Rise, &slews, &loads, 40.0),
+            ],
         }],
         left_out: Vec::new(),
-        sources: Vec::new(),
-        leakage: Vec::new(),
+        sources: made_up_sources("GCLK"),
+        leakage: made_up_leakage(2),
     }
 }

@@ -83,15 +83,16 @@ Each input is ramped away from a side state and back, at 100 ps, with the output
 
 | Check | Command | Bound |
 |---|---|---|
-| unseen points | `uxar check unseen` | 5% or 2 ps, whichever is larger |
+| unseen points | `uxar check unseen` | 5% or 2 ps, whichever is larger, for timing; 5% or 1 fJ for internal power |
 | pin capacitance by RC delay | `uxar check capacitance` | ratio within 1.3 either way |
 | walked in on a plain deck | `uxar check walk` | 0.5% in delay and in transition, case by case |
 | rewired harness against a plain instance | `uxar check wiring` | 0.1% in delay, 0.5% in power-rail energy |
+| internal power against the supply less ½·C·VDD² | `uxar check load` | 5% or 1 fJ |
 | pending list | `uxar check pending` | no row names an accuracy check |
 
-Each check prints its planned transients and model loads before it simulates and holds them, with reruns, as its limits. A check with more jobs than the CI plan counts for its cells stops before it simulates. The tests that need the built cells (`tests/flow.rs`, `tests/probes.rs`, `tests/mapping.rs`, `tests/walk.rs`, `tests/leakage.rs` and `tests/components.rs`) are marked ignored for `cargo test` and run by `make checks`, except the one listed as `miss:capacitance_window`.
+Each check prints its planned transients and model loads before it simulates and holds them, with reruns, as its limits. A check with more jobs than the CI plan counts for its cells stops before it simulates. The tests that need the built cells (`tests/flow.rs`, `tests/probes.rs`, `tests/mapping.rs`, `tests/walk.rs`, `tests/leakage.rs`, `tests/components.rs` and `tests/power.rs`) are marked ignored for `cargo test` and run by `make checks`, except the one listed as `miss:capacitance_window`.
 
-The unseen check takes every delay and transition table from the raw figures of the characterised cells, which are the tables that the writer takes, and runs every side state at the middle of every interval, in both axes at once (36 points for a 7 by 7 table). It does not read the written library, which leaves out what an earlier verdict failed. The direct value is the slowest side state, as in the table, and the interpolation is the bilinear one that static timing uses. A table misses when any point is past the bound. The verdict goes to `build/checks/unseen/CORNER.json`, and `uxar liberty` then leaves out every arc with a missed table. An arc that misses must stand in `signoff/pending` as `arc:CELL/CORNER/RELATED/PIN/TIMING_TYPE` with its measured error, otherwise the check fails.
+The unseen check takes every delay, transition and internal power table from the raw figures of the characterised cells, which are the tables that the writer takes, and runs every side state at the middle of every interval, in both axes at once (36 points for a 7 by 7 table). The energy of each run is judged with the same runs, as the energy guide describes. It does not read the written library, which leaves out what an earlier verdict failed. The direct value is the slowest side state, as in the table, and the interpolation is the bilinear one that static timing uses. A table misses when any point is past the bound. The verdict goes to `build/checks/unseen/CORNER.json`, and `uxar liberty` then leaves out every arc with a missed table. An arc that misses must stand in `signoff/pending` as `arc:CELL/CORNER/RELATED/PIN/TIMING_TYPE` with its measured error, otherwise the check fails.
 
 The walk check is the second simulation of every written delay arc. At the middle slew and the smallest load of the arc's grid, it runs each case twice: on the harness, and on a plain deck (`build/decks/CORNER/CELL.walk.sp`, from `decks/walk.sp`) that has no forcing switches, so that the loops start wherever the operating point puts them and only the walk's edges set them. The plain deck leaves at least 2 ns after every walk move. The check prints both delays and transitions of every case with their difference, and the worst case. A case that differs by more than 0.5% fails the check, unless it stands in `signoff/pending` as `miss:walk:CELL/CORNER/RELATED/PIN/TIMING_TYPE` with its measured difference, and a row under which no case misses fails it too.
 
@@ -114,6 +115,7 @@ The plan counts the transients of each stage with the same functions that the st
 | capacitance check | inputs × quiet candidate states | none |
 | walk check | 2 × cases of each delay arc | a tenth of the points, at least 3 |
 | wiring check | 2 for each cell | a tenth of the points, at least 3 |
+| load check | cases of each delay arc | a tenth of the points, at least 3 |
 
 A point still reruns at most 3 times, and the allowance is shared by every point of the stage. The allowance is at least 3, so that a single point can use all of its reruns.
 
@@ -126,6 +128,7 @@ Model loads are bounded by how the pool hands out decks. Characterise gives each
 | capacitance check | cells plus busy workers | none |
 | walk check | twice the cells plus busy workers | 3 rerun batches, each bounded like the first |
 | wiring check | twice the cells plus busy workers | 3 rerun batches, each bounded like the first |
+| load check | cells plus busy workers | 3 rerun batches, each bounded like the first |
 
 A transient is counted at 0.45 core-seconds and a model load at 6.8, and the total counts every stage run to its limits, reruns and rerun loads included.
 
@@ -145,7 +148,7 @@ The steps that uxar does not plan by count stand in the total as fixed allowance
 
 ## Rules for the parts not built yet
 
-Constraints and power are not characterised yet. These rules come from measured cases and hold when they are built:
+Constraints, hidden power and the leakage groups are not written yet. These rules come from measured cases and hold when they are built:
 
 - A constraint point is the largest value over every side state and stored value that its `when` allows, and the unseen check runs each of them.
 - A clock-gate setup or hold point fails when the gated clock leaves its expected level by more than 10% of VDD at any time, besides a wrong final value or a 10% push-out of the clock-to-output delay.

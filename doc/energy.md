@@ -2,7 +2,7 @@
 
 Every delay point that characterisation runs also measures the energy of its edge, split by sub-circuit, and every steady state of the cell gets its leakage from a DC operating point. The method is that of "A Methodology for Accurate Modeling of Energy Dissipation in Array Structures", section 4 (Methodology): a zero-volt source at the supply of each channel-connected component, one in series with the output load, energy as VDD times the integral of each source's current over a window that grows until the current settles back to leakage, and a separate steady-state solution for the leakage. Energy is measured on the extracted netlist, as timing is, because about half of a cell's energy goes into the parasitics that only the extraction carries.
 
-The raw figures are stored in `build/results/CORNER/CELL.json`. The internal_power and leakage groups of the library are written from them by later stages.
+The raw figures are stored in `build/results/CORNER/CELL.json`, and the internal_power groups of the library are written from them. The hidden power on the input pins and the leakage_power groups are not written yet.
 
 ## Components and sources
 
@@ -61,6 +61,44 @@ internal = VDD·(Q_VPWR + Q_VPB) − P_leak·(t_end − t_start) − ½·VDD·|Q
 ```
 
 P_leak is the leakage power of the state after the edge, and Q_load the charge through the output's load source. The load's share is taken off every output edge, rising or falling, which is what the shipped header's `switching_power_split_model : "true"` means. Rise plus fall is then the supply energy less C·VDD², which OpenSTA adds back as switching power, and a fall at a large load has a negative internal energy, as it does in the kit's own tables.
+
+## Internal power in the library
+
+`uxar liberty` writes an internal_power group on the output pin for every arc with an output transition, from the stored windows. Its `related_pin` is the arc's, and its rise_power and fall_power tables lie on the arc's own delay grid, over input slew by output load, on a `power_lut_template` named for its size (`uxar_power_9x7`). The values are in the library's energy unit, the voltage unit times the capacitance unit, which is 1 pJ for the kit's header (1 V and 1 pF).
+
+Each table value is the internal energy of the point, worked out as above, averaged over the side states that the group holds. The side states of an arc are compared edge by edge at every grid point. Two states agree when they lie within 5% of the smaller or within 1 fJ. The rules below give the groups.
+
+| Rule | Effect |
+|---|---|
+| every state of each edge agrees with every other | one group, with no `when` of its own, holding the mean of each edge |
+| states differ | the states are split on the fewest side pins (the related pin aside) that leave each part's states of each edge in agreement, taking the split whose parts agree most closely |
+| parts whose states still agree together | merged into one group |
+| a group's `when` | the smallest sum of products over the split pins that holds exactly its parts, after the arc's own `when` where it has one |
+| a group with no state of one edge | holds the mean of every state of that edge, which must then agree |
+
+OpenSTA takes an output pin's internal energy as the mean of a group's rise and fall tables, weighted by the duty of each group's `when`, so every group must hold both edges of an arc that has both. A group that held only one edge would be averaged with zero and read half its energy. The shared edge is the case of the clock gates, whose output rise is the same whatever GATE is, while the fall depends on whether the latch flips as CLK falls.
+
+The spread between the side states of every arc, and the groups it leads to, are printed at the end of `uxar characterise`. In the CI run of commit RUNREF they were:
+
+SPREADTABLE
+
+RESET_B to Q of dfrtp_1 only falls, so its groups hold fall_power alone. OpenSTA averages that table with a missing rise table, which it reads as zero, as it does for the kit's own library.
+
+The subtraction of ½·VDD·|Q_load| on every output edge is what makes rise plus fall equal to the supply energy less C·VDD². Along the load axis, rise_power therefore grows by ½·ΔC·VDD² and fall_power falls by as much. `dfrtp_1_power_steps_by_half_c_v_squared_along_the_load` in `tests/power.rs` checks this on the written library, for dfrtp_1 CLK to Q at the smallest slew, within 5%. In the CI run of commit RUNREF the rise step was HANDRISE and the fall step HANDFALL of ½·ΔC·VDD².
+
+### Checks of the power tables
+
+| Check | What it compares | Bound |
+|---|---|---|
+| `uxar check unseen` | each power table's bilinear value at the middle of every interval, both axes off the grid, against the mean internal energy of the direct runs of the states that the table holds | 5% or 1 fJ, whichever is larger, on the worst point |
+| `uxar check load` | each rise_power and fall_power table of the written library at its smallest slew and largest load, against a fresh run of each of its states: supply energy less leakage over the window less ½·C·VDD², with C the table's load | 5% or 1 fJ |
+| sign-off's arcs check | each output pin's rise plus fall energy at one point against its own runs | a factor of 1.35 |
+
+The unseen check shares its direct runs with the timing tables, so the energy costs no transient of its own. A power table that misses is left out of the library (`power CLK->Q rising_edge when GATE` in the results' left-out list), and its arc must stand in `signoff/pending` as `arc:CELL/CORNER/RELATED/PIN/TIMING_TYPE/internal_power` with its measured error, otherwise the check fails. An arc whose states cannot be grouped is a miss under the same key.
+
+The load check reads the written library, so it judges what OpenSTA reads. Its hand figure takes the load's share from the capacitance on the table's axis, not from the charge through the load source that the model builder uses, so a model builder that drops or doubles the subtraction cannot pass. The states of a table are those of its edge that its `when` allows, or every state of the edge where the `when` allows none. The check prints every table with its supply energy, load share and hand figure, then each arc that failed and how many of how many arcs failed. An arc that misses must stand in `signoff/pending` as `miss:load:CELL/CORNER/RELATED/PIN`, and a timed arc with no internal_power group must be listed as left out.
+
+The planted fault `drop_load_energy` (`tests/faults/drop_load_energy.patch`, in `signoff/uxar.toml`) removes the subtraction from the model builder in a copy of the project, writes the library there again and runs the load check, which must print `8 of 8 arcs failed the load check`. Without the subtraction a rise reads ½·C·VDD² high and a fall loses its sign. RESET_B to Q of dfrtp_1, which only falls, fails as the others do.
 
 ## Reading the breakdown
 

@@ -16,7 +16,7 @@ The command reads the files below, relative to the current folder, and writes `b
 | --- | --- | --- |
 | `build/cells/CELL.json` | discovered cell: pins, rails, storage group, arcs | the command fails if there is none |
 | `build/results/CORNER/CELL.json` | measured tables and pin capacitances, in seconds and farads | the cell is skipped with a printed line |
-| `build/checks/unseen/CORNER.json` | verdict of the unseen-point check, one entry for each table | every measured arc is written |
+| `build/checks/unseen/CORNER.json` | verdict of the unseen-point check, one entry for each timing and power table | every measured arc is written |
 | shipped Liberty of the corner (PDK) | header | the command fails |
 | kit LEF (PDK) | `SIZE` of each `MACRO`, for the cell area | the command fails, also for a single missing macro |
 
@@ -24,7 +24,7 @@ The command reads the files below, relative to the current folder, and writes `b
 
 The library is named `uxar_CORNER`. Its header repeats the shipped units, operating conditions, nominal values, thresholds, slew derate, voltage map and normalized driver waveform. The `define` statements and wire-load models of the shipped header are not carried over.
 
-Each table shape has its own template, named for its size (`uxar_delay_7x7` has seven input transitions and seven output loads). Every table also carries its own `index_1` and `index_2`, so the template breakpoints are placeholders.
+Each table shape has its own template, named for its size (`uxar_delay_7x7` has seven input transitions and seven output loads, and `power_lut_template ("uxar_power_7x7")` is its power twin over `input_transition_time` and `total_output_net_capacitance`). Every table also carries its own `index_1` and `index_2`, so the template breakpoints are placeholders.
 
 Each cell contains:
 
@@ -36,15 +36,17 @@ Each cell contains:
 | `ff` or `latch` | the discovered storage group, with its state names |
 | `pg_pin` | the discovered rails as primary power, primary ground, n-well and p-well |
 | input `pin` | direction, `clock : true` for clock pins, rise, fall and mean capacitance |
-| output `pin` | direction, function, `max_capacitance` (largest load of its tables) and timing groups |
+| output `pin` | direction, function, `max_capacitance` (largest load of its tables), internal_power groups and timing groups |
 
 A clock gate is written with a `latch` group that holds its enable (for sdlclkp_4, `enable : "!CLK"` and `data_in : "GATE | SCE"`) and an output function over the latch state (`GCLK` is `CLK&IQ`). Its pins carry `clock_gate_clock_pin`, `clock_gate_enable_pin`, `clock_gate_test_pin` and `clock_gate_out_pin` from their discovered roles. The shipped cells describe the same storage with a `statetable` and an internal pin. The latch form was chosen because OpenSTA, Yosys and sign-off's logic check all read it, and Yosys `clockgate -liberty` picks a gate by its pin attributes alone. The output function is not the latch state itself, so `dfflibmap` does not take a clock gate for a latch (its log lists dlxtp_1 as the only latch cell).
 
-Times are written in the header's time unit and capacitances in its capacitance unit, with eight significant digits. Every function and `when` condition must parse and must name only pins of the cell and its state variables, otherwise the writer stops. It also stops on a table whose breakpoints do not rise strictly or whose values are not finite.
+Each arc with an output transition gets one or more internal_power groups on its output pin, with its `related_pin`, a `when` where its side states had to be split, and rise_power and fall_power on the arc's delay grid. How the groups are formed is described in the energy guide, under "Internal power in the library". An arc whose output moves one way only, such as a clear, has only that table.
+
+Times are written in the header's time unit, capacitances in its capacitance unit and energies in the voltage unit times the capacitance unit, with eight significant digits. Every function and `when` condition must parse and must name only pins of the cell and its state variables, otherwise the writer stops. It also stops on a table whose breakpoints do not rise strictly or whose values are not finite.
 
 ## Arcs and cells that are left out
 
-An arc is left out when its results list it (for example `arc CLK->Q rising_edge`, or `arc CLK->Q rising_edge when D` for one condition only), or when any of its tables fails the unseen-point check. A cell whose results list `cell` is left out whole. Any other left-out item stops the writer, because it cannot be honoured.
+An arc is left out, with its timing and its power, when its results list it (for example `arc CLK->Q rising_edge`, or `arc CLK->Q rising_edge when D` for one condition only), or when any of its timing tables fails the unseen-point check. Its internal power alone is left out when a power table fails that check (`power CLK->GCLK combinational when GATE`, or without `when` for every group of the arc), and when its side states cannot be put into groups, which the writer prints. A cell whose results list `cell` is left out whole. Any other left-out item stops the writer, because it cannot be honoured.
 
 ## Checking the library
 
