@@ -43,7 +43,7 @@ checks: uxar
 	$(UXAR) check wiring --corner $(CORNER)
 	$(UXAR) check load --corner $(CORNER)
 	for cell in $(CELLS); do $(UXAR) energy --corner $(CORNER) $$cell || exit 1; done
-	cargo test --release --test flow --test probes --test mapping --test walk --test leakage --test components --test power -- --ignored --skip capacitance_counts_the_charge_that_follows_the_ramp
+	cargo test --release --test flow --test probes --test mapping --test walk --test leakage --test components --test power --test opensta_power -- --ignored --skip capacitance_counts_the_charge_that_follows_the_ramp --skip opensta_weights_a_gate_held_enabled_by_its_gate_group
 
 mapping:
 	yosys -q -s synth/map.ys -l build/mapping.log

@@ -40,14 +40,19 @@ Findings of the first review
      - dfrtp_1 CLK to Q at 10 ps and 174.9 fF: load energy subtracted on the
        rise only gives internal energies up to 300% off, with the sign flipped.
      - high
-     - Subtract ``½·VDD·|∫i_load|`` on every output edge.
+     - Subtract ``½·VDD·|∫i_load|`` on every output edge, in the model
+       builder's ``power::internal_energy``.
      - ``energy::tests::internal_energy_takes_the_load_share_off_either_edge``
        (the same share comes off a rising and a falling load charge), and
        ``tests/energy.rs``, ``the_load_takes_half_of_c_v_squared_on_each_edge``
        (the kit inverter's load share within 1% of ½·C·VDD² on both edges).
-       Not built yet: the load check with its planted fault
-       (``todo:fault:drop_load_energy``), which comes with the internal
-       power tables.
+       ``uxar check load`` compares every written rise_power and fall_power
+       table at its largest load with a fresh run's supply energy less
+       leakage less ½·C·VDD², and the planted fault ``drop_load_energy``
+       fails it on all 8 arcs, RESET_B to Q included. ``tests/power.rs``,
+       ``dfrtp_1_power_steps_by_half_c_v_squared_along_the_load``: the
+       written rise_power and fall_power of dfrtp_1 CLK to Q step by
+       +½·ΔC·VDD² and -½·ΔC·VDD² along the load axis, within 5%.
    * - R3
      - edfxtp_1 with DE = 1: a non-switching ``when`` on the CLK group drops
        the falling-clock energy in OpenSTA, so the bank reads 18% low.
@@ -723,3 +728,109 @@ on its nodeset.
 The review also suspected that the fixed allowances for the test steps
 predate the new tests. They were measured again in the CI run that the
 README cites.
+
+Review of the internal power tables
+-----------------------------------
+
+The internal power work writes an internal_power group on every output arc,
+judges it between grid points with the unseen check and against a hand figure
+with the load check, and plants the ``drop_load_energy`` fault. A fresh reading
+of the issue, the energy guide and the code ran copies of the project with
+edited results and libraries, the planted patch, and OpenSTA on one instance of
+dfrtp_1, dlclkp_1 and sdlclkp_4 with its power debug output. V1 to V9 come from
+it. The same reading found the fault caught on all 8 arcs, the dfrtp_1 load
+steps at 1.0036 and 0.9967 of ½·ΔC·VDD², and OpenSTA reading dfrtp_1 CLK to Q
+at 0.3709 µW against 0.370 µW from the tables.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test
+   * - V1
+     - dlclkp_1 held enabled: OpenSTA reads 5.79 µW against 4.87 µW from
+       its ``GATE`` group (+18.9%), and sdlclkp_4 9.58 µW against 8.54 µW,
+       because GCLK's function names CLK and OpenSTA then weights every CLK
+       group alike.
+     - high
+     - Not changed in the library. The split groups are what the states
+       draw, and the issue asks for them. The energy guide states how
+       OpenSTA weights them, and the case stands as
+       ``miss:opensta_gclk_when`` for the register bank to measure.
+     - ``tests/opensta_power.rs``,
+       ``opensta_weights_a_gate_held_enabled_by_its_gate_group`` (listed,
+       skipped by ``make checks``);
+       ``opensta_reads_dfrtp_1_clock_to_q_power_as_its_tables``.
+   * - V2
+     - The load check took 5% of the whole table, about 12 fJ at 175 fF on a
+       cell's own 29 to 43 fJ, so dfrtp_1 RESET_B to Q split on D instead of
+       CLK passed at 2.8%.
+     - medium
+     - Each state of a table is judged on its own, in percent of the cell's
+       own energy, the table less the load share that the edge stores or
+       takes off.
+     - ``load::tests::the_percentage_is_of_the_cells_own_energy``,
+       ``every_state_of_a_table_is_judged_on_its_own``.
+   * - V3
+     - dfrtp_1 CLK to Q with the rising state's energy removed: the writer
+       wrote fall_power alone, every check passed, and OpenSTA read half the
+       flop's internal power.
+     - medium
+     - The writer refuses an arc whose stored energy does not hold every
+       discovered side state, the model builder an edge with a delay table
+       and no state, and the load check a group without an edge of its
+       timing group.
+     - ``power::tests::a_garbled_or_empty_arc_fails``,
+       ``load::tests::a_group_without_an_edge_of_its_timing_group_fails``.
+   * - V4
+     - A library with one rise_power table doubled but for the value that
+       the load check reads, and with the power template's variables
+       swapped, passed the load check while OpenSTA read +48%.
+     - medium
+     - The load check refuses a template over other variables and reads
+       every written value back against the model built from the stored
+       windows.
+     - ``tests/load_check.rs``,
+       ``the_written_tables_read_back_as_the_model_builds_them``,
+       ``a_power_template_over_other_variables_fails``.
+   * - V5
+     - A verdict left from grouping sdlclkp_4's states four ways judged none
+       of the two groups written, and a miss under an old ``when`` was
+       dropped with no word.
+     - medium
+     - ``uxar liberty`` fails when a verdict has no row for a table that it
+       writes. The planted fault's copy writes its library with no verdict.
+     - ``tests/liberty_command.rs``,
+       ``a_verdict_that_did_not_judge_a_written_table_fails``.
+   * - V6
+     - dfrtp_1 with RESET_B toggling as often as CLK: the split of RESET_B
+       into two groups changes OpenSTA's shares, 0.2384 µW against
+       0.2715 µW with one group.
+     - low
+     - Not changed. It matters only where the reset toggles, and the energy
+       guide states it.
+     - None.
+   * - V7
+     - The energy guide held placeholders for the CI run's figures.
+     - low
+     - Filled from the CI run that the README cites.
+     - None.
+   * - V8
+     - The written library did not say that its power tables follow the
+       switching power split model.
+     - low
+     - The header defines and sets ``switching_power_split_model``.
+     - ``tests/liberty_writer.rs``,
+       ``sample_reads_cleanly_in_opensta_and_yosys``.
+   * - V9
+     - Leaving out one group of a split arc would give the groups that stay
+       its weight in OpenSTA (by reasoning).
+     - low
+     - A missed power table leaves out every group of its arc.
+     - ``tests/liberty_command.rs``,
+       ``failed_power_table_leaves_out_only_its_power``.
+

@@ -27,20 +27,40 @@ fn root(name: &str) -> PathBuf {
     root
 }
 
-fn verdict(tables: &[(&str, bool)]) -> String {
-    let rows: Vec<String> = tables
-        .iter()
-        .map(|(table, passes)| {
-            format!(
-                r#"{{"cell": "sky130_fd_sc_hd__dlxtp_1", "related_pin": "D", "pin": "Q", "timing_type": "combinational", "table": "{}", "points": 3, "worst_pct": {}, "worst": {}, "unit": "ps", "passes": {}}}"#,
-                table,
-                if *passes { 0.4 } else { 12.24 },
-                if *passes { 4.9 } else { 38.78 },
-                passes
-            )
-        })
-        .collect();
-    format!(r#"{{"corner": "tt", "complete": true, "tables": [{}]}}"#, rows.join(", "))
+/// A verdict on every table that the writer takes from `root`, passing but
+/// for dlxtp_1 D->Q cell_rise, which misses by 12.24%.
+fn verdict(root: &Path) -> String {
+    use uxar::checks::unseen::{tables_to_judge, TableVerdict, Verdict};
+    let row = |arc: &uxar::checks::unseen::JudgedArc, table: &str, when: Option<String>, unit: &str| {
+        let missed = arc.cell == CELLS[1] && arc.related_pin == "D" && table == "cell_rise";
+        TableVerdict {
+            cell: arc.cell.clone(),
+            related_pin: arc.related_pin.clone(),
+            pin: arc.pin.clone(),
+            timing_type: arc.timing_type.clone(),
+            table: table.to_string(),
+            when,
+            points: 3,
+            worst_pct: if missed { 12.24 } else { 0.4 },
+            worst: if missed { 38.78 } else { 0.2 },
+            unit: unit.to_string(),
+            passes: !missed,
+        }
+    };
+    let mut tables = Vec::new();
+    for arc in tables_to_judge(root, "tt").unwrap() {
+        for (name, _) in &arc.tables {
+            tables.push(row(&arc, name, None, "ps"));
+        }
+        for group in &arc.power {
+            for (edge, name) in [(uxar::cell::Edge::Rise, "rise_power"), (uxar::cell::Edge::Fall, "fall_power")] {
+                if group.table(edge).is_some() {
+                    tables.push(row(&arc, name, group.when.clone(), "fJ"));
+                }
+            }
+        }
+    }
+    serde_json::to_string_pretty(&Verdict { corner: "tt".into(), complete: true, tables }).unwrap()
 }
 
 fn has_d_to_q(library: &Path) -> bool {
@@ -56,7 +76,7 @@ fn an_arc_that_missed_stays_out_after_the_next_check() {
     let verdict_path = root.join("build/checks/unseen/tt.json");
 
     println!("flow: the check finds D->Q cell_rise 12.24% off");
-    fs::write(&verdict_path, verdict(&[("cell_rise", false), ("rise_transition", true)])).unwrap();
+    fs::write(&verdict_path, verdict(&root)).unwrap();
     let library = uxar::liberty::run(&root, "tt").unwrap();
     assert!(!has_d_to_q(&library), "the missed arc was written");
 
@@ -126,7 +146,7 @@ fn root_with_grids_and_netlists(name: &str) -> PathBuf {
 fn an_unseen_check_past_the_plan_stops_before_simulating() {
     let root = root_with_grids_and_netlists("flow_unseen_plan");
 
-    println!("flow: dlxtp_1 D->Q cell_rise and rise_transition get one more slew row");
+    println!("flow: dlxtp_1 D->Q cell_rise and rise_transition, and the rising state's windows, get one more slew row");
     let path = root.join("build/results/tt").join(format!("{}.json", CELLS[1]));
     let mut results: serde_json::Value = serde_json::from_str(&fs::read_to_string(&path).unwrap()).unwrap();
     let arc = results["arcs"].as_array_mut().unwrap().iter_mut().find(|arc| arc["related_pin"] == "D").unwrap();
@@ -136,6 +156,10 @@ fn an_unseen_check_past_the_plan_stops_before_simulating() {
         table["index_1"].as_array_mut().unwrap().push(serde_json::json!(last * 2.0));
         let row = table["values"].as_array().unwrap().last().unwrap().clone();
         table["values"].as_array_mut().unwrap().push(row);
+    }
+    for case in arc["energy"].as_array_mut().unwrap().iter_mut().filter(|case| case["output_edge"] == "rise") {
+        let row = case["windows"].as_array().unwrap().last().unwrap().clone();
+        case["windows"].as_array_mut().unwrap().push(row);
     }
     fs::write(&path, serde_json::to_string(&results).unwrap()).unwrap();
 

@@ -31,13 +31,46 @@ fn write_verdict(root: &Path, text: &str) {
     std::fs::write(folder.join("tt.json"), text).unwrap();
 }
 
+/// A verdict on every table of the sample, passing but for the (related pin, table) pairs given.
+fn verdict_missing(missed: &[(&str, &str)]) -> String {
+    verdict_without(missed, &[])
+}
+
+/// The same with no row at all for the pairs in `omitted`.
+fn verdict_without(missed: &[(&str, &str)], omitted: &[(&str, &str)]) -> String {
+    let tables = [
+        ("CLK", "rising_edge", "cell_rise"),
+        ("CLK", "rising_edge", "rise_transition"),
+        ("CLK", "rising_edge", "cell_fall"),
+        ("CLK", "rising_edge", "fall_transition"),
+        ("CLK", "rising_edge", "rise_power"),
+        ("CLK", "rising_edge", "fall_power"),
+        ("RESET_B", "clear", "cell_fall"),
+        ("RESET_B", "clear", "fall_transition"),
+        ("RESET_B", "clear", "fall_power"),
+    ];
+    let rows: Vec<String> = tables
+        .iter()
+        .filter(|(related_pin, _, table)| !omitted.contains(&(*related_pin, *table)))
+        .map(|(related_pin, timing_type, table)| {
+            let passes = !missed.contains(&(*related_pin, *table));
+            let (unit, pct, worst) = match (table.ends_with("power"), passes) {
+                (false, true) => ("ps", 1.2, 0.8),
+                (false, false) => ("ps", 7.5, 4.25),
+                (true, true) => ("fJ", 0.3, 0.05),
+                (true, false) => ("fJ", 6.5, 2.25),
+            };
+            format!(
+                r#"{{"cell":"sky130_fd_sc_hd__dfrtp_1","related_pin":"{}","pin":"Q","timing_type":"{}","table":"{}","points":3,"worst_pct":{},"worst":{},"unit":"{}","passes":{}}}"#,
+                related_pin, timing_type, table, pct, worst, unit, passes
+            )
+        })
+        .collect();
+    format!(r#"{{"corner":"tt","complete":true,"tables":[{}]}}"#, rows.join(",\n"))
+}
+
 fn verdict(clear_passes: bool) -> String {
-    format!(
-        r#"{{"corner":"tt","complete":true,"tables":[
-        {{"cell":"sky130_fd_sc_hd__dfrtp_1","related_pin":"CLK","pin":"Q","timing_type":"rising_edge","table":"cell_rise","points":3,"worst_pct":1.2,"worst":0.8,"unit":"ps","passes":true}},
-        {{"cell":"sky130_fd_sc_hd__dfrtp_1","related_pin":"RESET_B","pin":"Q","timing_type":"clear","table":"cell_fall","points":3,"worst_pct":7.5,"worst":4.25,"unit":"ps","passes":{}}}]}}"#,
-        clear_passes
-    )
+    if clear_passes { verdict_missing(&[]) } else { verdict_missing(&[("RESET_B", "cell_fall")]) }
 }
 
 fn related_pins(path: &Path) -> Vec<String> {
@@ -124,9 +157,7 @@ fn failed_power_table_leaves_out_only_its_power() {
     println!("command: CLK->Q rise_power missed the unseen check, so its timing stays and its internal_power goes");
     let root = scratch("command_failed_power");
     lay_out(&root);
-    let text = r#"{"corner":"tt","complete":true,"tables":[
-        {"cell":"sky130_fd_sc_hd__dfrtp_1","related_pin":"CLK","pin":"Q","timing_type":"rising_edge","table":"cell_rise","points":3,"worst_pct":1.2,"worst":0.8,"unit":"ps","passes":true},
-        {"cell":"sky130_fd_sc_hd__dfrtp_1","related_pin":"CLK","pin":"Q","timing_type":"rising_edge","table":"rise_power","points":4,"worst_pct":6.5,"worst":2.25,"unit":"fJ","passes":false}]}"#;
+    let text = &verdict_missing(&[("CLK", "rise_power")]);
     write_verdict(&root, text);
     let output = Command::new(env!("CARGO_BIN_EXE_uxar")).arg("liberty").current_dir(&root).output().unwrap();
     let printed = String::from_utf8_lossy(&output.stdout);
@@ -138,6 +169,17 @@ fn failed_power_table_leaves_out_only_its_power() {
     assert_eq!(power_related_pins(&path), vec!["RESET_B"]);
 
     println!("command: a verdict in an unknown unit fails");
-    write_verdict(&root, &text.replace("\"unit\":\"fJ\"", "\"unit\":\"mW\""));
+    write_verdict(&root, &text.replacen("\"unit\":\"fJ\"", "\"unit\":\"mW\"", 1));
     assert!(liberty::run(&root, "tt").unwrap_err().contains("neither ps nor fJ"));
+}
+
+#[test]
+fn a_verdict_that_did_not_judge_a_written_table_fails() {
+    println!("command: a verdict with no row for RESET_B->Q fall_power, as one left from another grouping would be");
+    let root = scratch("command_stale_verdict");
+    lay_out(&root);
+    write_verdict(&root, &verdict_without(&[], &[("RESET_B", "fall_power")]));
+    let error = liberty::run(&root, "tt").unwrap_err();
+    println!("  {}", error);
+    assert!(error.contains("does not judge 1 of the 9 tables written") && error.contains("RESET_B->Q clear fall_power"), "{}", error);
 }

@@ -78,7 +78,8 @@ fn sample_reads_cleanly_in_opensta_and_yosys() {
     println!("writer: reading it back with our parser");
     let library = parser::read(&path).unwrap();
     assert_eq!(library.args, vec!["uxar_tt"]);
-    assert!(library.attribute("define").is_none());
+    assert_eq!(library.text("switching_power_split_model"), Some("true"));
+    assert_eq!(library.attributes().filter(|attribute| attribute.name == "define").count(), 1);
     assert!(library.groups_of("wire_load").next().is_none());
     let cell = library.cell("sky130_fd_sc_hd__dfrtp_1").unwrap();
     let area = cell.number("area").unwrap().unwrap();

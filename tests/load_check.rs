@@ -21,7 +21,7 @@ fn tables_are_read_at_their_smallest_slew_and_largest_load() {
     let written = load::read(&library).unwrap();
     let found: Vec<(String, Edge)> = written.tables.iter().map(|table| (table.related_pin.clone(), table.edge)).collect();
     assert_eq!(found, [("CLK".to_string(), Edge::Rise), ("CLK".to_string(), Edge::Fall), ("RESET_B".to_string(), Edge::Fall)]);
-    assert_eq!(written.timed.len(), 2);
+    assert_eq!(written.timed.values().cloned().collect::<Vec<_>>(), [vec![Edge::Rise, Edge::Fall], vec![Edge::Fall]]);
 
     // The made-up rise at 10 ps and 100 fF: 1.8 V times 25.01 fC and 180 fC, less 20 zJ and 162 fJ
     let rise = &written.tables[0];
@@ -81,4 +81,44 @@ fn a_garbled_power_table_fails() {
     let error = load::read(&parser::parse(&empty).unwrap()).unwrap_err();
     println!("  {}", error);
     assert!(error.contains("neither rise_power nor fall_power"), "{}", error);
+}
+
+#[test]
+fn the_written_tables_read_back_as_the_model_builds_them() {
+    println!("load: every value of the sample's power tables against the groups built from its results");
+    let library = parser::parse(&sample()).unwrap();
+    let written = load::read(&library).unwrap();
+    let problems = load::read_back(&written, &[dfrtp_results()], 1.8).unwrap();
+    assert!(problems.is_empty(), "{:?}", problems);
+
+    println!("load: one value doubled, one 2e-7 off, one 5e-8 off");
+    for (factor, caught) in [(2.0, true), (1.0 + 2e-7, true), (1.0 + 5e-8, false)] {
+        let mut changed = written.clone();
+        changed.tables[0].table.values[1][1] *= factor;
+        let problems = load::read_back(&changed, &[dfrtp_results()], 1.8).unwrap();
+        println!("  x{}: {:?}", factor, problems);
+        assert_eq!(!problems.is_empty(), caught);
+    }
+
+    println!("load: a group written under another when, and results with no such cell, fail");
+    let mut renamed = written.clone();
+    renamed.tables[2].when = Some("CLK".into());
+    assert_eq!(load::read_back(&renamed, &[dfrtp_results()], 1.8).unwrap().len(), 2);
+    assert!(load::read_back(&written, &[], 1.8).is_err());
+}
+
+#[test]
+fn a_power_template_over_other_variables_fails() {
+    println!("load: the power template with its two variables swapped");
+    let text = sample();
+    let start = text.find("power_lut_template").unwrap();
+    let end = start + text[start..].find('}').unwrap();
+    let swapped = text[start..end]
+        .replace("input_transition_time", "SLEW")
+        .replace("total_output_net_capacitance", "input_transition_time")
+        .replace("SLEW", "total_output_net_capacitance");
+    let library = parser::parse(&format!("{}{}{}", &text[..start], swapped, &text[end..])).unwrap();
+    let error = load::read(&library).unwrap_err();
+    println!("  {}", error);
+    assert!(error.contains("not [\"input_transition_time\", \"total_output_net_capacitance\"]"), "{}", error);
 }

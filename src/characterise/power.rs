@@ -121,6 +121,13 @@ pub fn state_energies(arc: &ArcTables, results: &CellResults, vdd: f64) -> Resul
         }
         states.push(StateEnergy { case: case.case, edge: case.output_edge, inputs: case.inputs.clone(), values });
     }
+
+    // Refuse an edge with a delay table and no energy, which OpenSTA would read as zero
+    for edge in [Edge::Rise, Edge::Fall] {
+        if axes(arc, edge).is_some() && !states.iter().any(|state| state.edge == edge) {
+            return Err(format!("{} has a {} delay table but no side state with its energy", name, edge.name()));
+        }
+    }
     Ok(states)
 }
 
@@ -538,6 +545,13 @@ mod tests {
         assert!(state_energies(&short, &results, 1.8).unwrap_err().contains("do not fit"));
         short.energy[0].windows[1].push(window);
         assert!(state_energies(&short, &results, 1.8).unwrap_err().contains("no leakage"));
+
+        println!("power: an arc with a fall delay table and the energy of its rise alone fails");
+        let mut one_edge = short.clone();
+        one_edge.cell_fall = Some(grid());
+        let results = CellResults { leakage: vec![crate::characterise::leakage::StateLeakage { state: 0, levels: String::new(), currents: BTreeMap::new(), loop_volts: BTreeMap::new(), power: 0.0 }], ..results };
+        assert!(state_energies(&short, &results, 1.8).is_ok());
+        assert!(state_energies(&one_edge, &results, 1.8).unwrap_err().contains("fall delay table but no side state"));
     }
 
     #[test]

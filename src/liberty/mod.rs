@@ -41,9 +41,11 @@ pub fn apply_verdict(verdict: &Verdict, cells: &mut [(Cell, CellResults)]) -> Ve
             notes.push(format!("the unseen verdict names {}, which has no results here", table.cell));
             continue;
         };
+        // A missed power group takes every group of its arc out with it, because
+        // OpenSTA would give the groups that stay the weight of the one that went
         let when = table.when.as_ref().map(|when| format!(" when {}", when)).unwrap_or_default();
         let item = if table.is_power() {
-            format!("{}{}", writer::power_item(&table.related_pin, &table.pin, &table.timing_type), when)
+            writer::power_item(&table.related_pin, &table.pin, &table.timing_type)
         } else {
             writer::arc_item(&table.related_pin, &table.pin, &table.timing_type)
         };
@@ -56,6 +58,16 @@ pub fn apply_verdict(verdict: &Verdict, cells: &mut [(Cell, CellResults)]) -> Ve
         });
     }
     notes
+}
+
+/// Written tables, by `writer::table_key`, that the verdict has no row for.
+pub fn unjudged(verdict: &Verdict, written: &[String]) -> Vec<String> {
+    let judged: std::collections::BTreeSet<String> = verdict
+        .tables
+        .iter()
+        .map(|table| writer::table_key(&table.cell, &table.related_pin, &table.pin, &table.timing_type, &table.table, table.when.as_deref()))
+        .collect();
+    written.iter().filter(|key| !judged.contains(*key)).cloned().collect()
 }
 
 pub fn command(corner: &str) -> Outcome {
@@ -93,20 +105,37 @@ pub fn run(root: &Path, corner_name: &str) -> Result<PathBuf, String> {
 
     // leave out the arcs that failed the unseen check
     let verdict_path = build.join("checks/unseen").join(format!("{}.json", corner.name));
-    if verdict_path.exists() {
+    let verdict = if verdict_path.exists() {
         let verdict = read_verdict(&verdict_path, corner.name)?;
         for note in apply_verdict(&verdict, &mut cells) {
             println!("{}", note);
         }
+        Some(verdict)
     } else {
         println!("no unseen check verdict at {}", verdict_path.display());
-    }
+        None
+    };
 
     let shipped = kit::shipped_liberty(corner)?;
     let header = header::Header::read(&shipped)?;
     let written = writer::write(&header, corner.name, &cells, &kit::lef()?)?;
     for note in &written.notes {
         println!("{}", note);
+    }
+
+    // Refuse a verdict that did not judge every table written, such as one
+    // left from grouping the side states another way
+    if let Some(verdict) = &verdict {
+        let unjudged = unjudged(verdict, &written.tables);
+        if !unjudged.is_empty() {
+            return Err(format!(
+                "{} does not judge {} of the {} tables written, among them {}; run uxar check unseen again",
+                verdict_path.display(),
+                unjudged.len(),
+                written.tables.len(),
+                unjudged[0]
+            ));
+        }
     }
 
     let folder = build.join("lib").join(corner.name);

@@ -18,6 +18,8 @@ pub struct Written {
     pub arcs: Vec<String>,
     /// "CELL R->P TYPE", with " when W" for a conditional group, one for each internal_power group written
     pub power: Vec<String>,
+    /// every table written, by `table_key`
+    pub tables: Vec<String>,
     /// one line for each cell or arc left out, with its reason
     pub notes: Vec<String>,
 }
@@ -29,6 +31,12 @@ pub fn library_name(corner: &str) -> String {
 /// Item name under which an arc is left out.
 pub fn arc_item(related_pin: &str, pin: &str, timing_type: &str) -> String {
     format!("arc {}->{} {}", related_pin, pin, timing_type)
+}
+
+/// Name of one written table: "CELL R->P TYPE TABLE", with " when W" for a conditional power group.
+pub fn table_key(cell: &str, related_pin: &str, pin: &str, timing_type: &str, table: &str, when: Option<&str>) -> String {
+    let when = when.map(|when| format!(" when {}", when)).unwrap_or_default();
+    format!("{} {}->{} {} {}{}", cell, related_pin, pin, timing_type, table, when)
 }
 
 /// Item name under which the internal power of an arc is left out.
@@ -235,7 +243,16 @@ pub fn write(header: &Header, corner: &str, cells: &[(Cell, CellResults)], lef: 
                 continue;
             }
 
-            // Build the arc's power groups from its windows, and drop those left out
+            // Build the arc's power groups from the windows of every discovered side state
+            let discovered = cell
+                .arcs
+                .iter()
+                .find(|found| found.related_pin == arc.related_pin && found.pin == arc.pin && found.timing_type == arc.timing_type)
+                .ok_or_else(|| format!("{}: arc {} was not discovered", cell.name, key))?;
+            let stored: Vec<usize> = arc.energy.iter().map(|case| case.case).collect();
+            if stored != (0..discovered.cases.len()).collect::<Vec<usize>>() {
+                return Err(format!("{}: arc {} holds the energy of side states {:?} of its {}", cell.name, key, stored, discovered.cases.len()));
+            }
             let states = power::state_energies(arc, results, vdd)?;
             let groups = match power::groups(arc, &states) {
                 Ok(groups) => groups,
@@ -301,8 +318,15 @@ pub fn write(header: &Header, corner: &str, cells: &[(Cell, CellResults)], lef: 
         for chosen_arc in arcs {
             let arc = chosen_arc.arc;
             let name = format!("{} {}->{} {}", cell.name, arc.related_pin, arc.pin, arc.timing_type);
+            let key = |table: &str, when: Option<&str>| table_key(&cell.name, &arc.related_pin, &arc.pin, &arc.timing_type, table, when);
+            for (table, _) in table_names(arc) {
+                written.tables.push(key(table, None));
+            }
             for group in &chosen_arc.power {
                 written.power.push(format!("{}{}", name, group.when.as_ref().map(|when| format!(" when {}", when)).unwrap_or_default()));
+                for (table, _) in power_tables(group) {
+                    written.tables.push(key(table, group.when.as_deref()));
+                }
             }
             written.arcs.push(name);
         }
@@ -329,6 +353,10 @@ fn write_header(out: &mut Text, header: &Header, corner: &str, shapes: &BTreeSet
     out.line(0, &format!("library (\"{}\") {{", library_name(corner)));
     out.line(1, &format!("technology (\"{}\");", header.technology));
     out.quoted(1, "delay_model", "table_lookup");
+
+    // Every power table has the load's share taken off each output edge
+    out.line(1, "define (switching_power_split_model, library, string);");
+    out.quoted(1, "switching_power_split_model", "true");
 
     // write the units
     out.quoted(1, "time_unit", &header.time_unit);
@@ -399,21 +427,16 @@ fn write_header(out: &mut Text, header: &Header, corner: &str, shapes: &BTreeSet
     out.line(1, "}");
 
     // add one template for each table shape
-    for (rows, columns) in shapes {
-        out.line(1, &format!("lu_table_template (\"uxar_delay_{}x{}\") {{", rows, columns));
-        out.quoted(2, "variable_1", "input_net_transition");
-        out.quoted(2, "variable_2", "total_output_net_capacitance");
-        out.line(2, &format!("index_1 (\"{}\");", list((1..=*rows).map(|place| place as f64))));
-        out.line(2, &format!("index_2 (\"{}\");", list((1..=*columns).map(|place| place as f64))));
-        out.line(1, "}");
-    }
-    for (rows, columns) in power_shapes {
-        out.line(1, &format!("power_lut_template (\"uxar_power_{}x{}\") {{", rows, columns));
-        out.quoted(2, "variable_1", "input_transition_time");
-        out.quoted(2, "variable_2", "total_output_net_capacitance");
-        out.line(2, &format!("index_1 (\"{}\");", list((1..=*rows).map(|place| place as f64))));
-        out.line(2, &format!("index_2 (\"{}\");", list((1..=*columns).map(|place| place as f64))));
-        out.line(1, "}");
+    let kinds = [("lu_table_template", "uxar_delay", "input_net_transition", shapes), ("power_lut_template", "uxar_power", "input_transition_time", power_shapes)];
+    for (kind, prefix, slew, shapes) in kinds {
+        for (rows, columns) in shapes {
+            out.line(1, &format!("{} (\"{}_{}x{}\") {{", kind, prefix, rows, columns));
+            out.quoted(2, "variable_1", slew);
+            out.quoted(2, "variable_2", "total_output_net_capacitance");
+            out.line(2, &format!("index_1 (\"{}\");", list((1..=*rows).map(|place| place as f64))));
+            out.line(2, &format!("index_2 (\"{}\");", list((1..=*columns).map(|place| place as f64))));
+            out.line(1, "}");
+        }
     }
 }
 
@@ -616,14 +639,19 @@ fn write_power(out: &mut Text, scale: &Scale, arc: &ArcTables, group: &PowerGrou
         out.quoted(4, "when", when);
     }
     for (name, table) in power_tables(group) {
-        out.line(4, &format!("{} (\"{}\") {{", name, power_template_name(table)));
-        out.line(5, &format!("index_1 (\"{}\");", list(table.index_1.iter().map(|slew| slew / scale.seconds))));
-        out.line(5, &format!("index_2 (\"{}\");", list(table.index_2.iter().map(|load| load / scale.farads))));
-        let rows: Vec<String> = table.values.iter().map(|row| list(row.iter().map(|energy| energy / scale.joules))).collect();
-        out.rows(5, &rows);
-        out.line(4, "}");
+        write_table(out, scale, name, &power_template_name(table), table, scale.joules);
     }
     out.line(3, "}");
+}
+
+/// One table group over slew and load, its values divided by `unit`.
+fn write_table(out: &mut Text, scale: &Scale, name: &str, template: &str, table: &Table, unit: f64) {
+    out.line(4, &format!("{} (\"{}\") {{", name, template));
+    out.line(5, &format!("index_1 (\"{}\");", list(table.index_1.iter().map(|slew| slew / scale.seconds))));
+    out.line(5, &format!("index_2 (\"{}\");", list(table.index_2.iter().map(|load| load / scale.farads))));
+    let rows: Vec<String> = table.values.iter().map(|row| list(row.iter().map(|value| value / unit))).collect();
+    out.rows(5, &rows);
+    out.line(4, "}");
 }
 
 fn write_timing(out: &mut Text, scale: &Scale, arc: &ArcTables) {
@@ -635,16 +663,7 @@ fn write_timing(out: &mut Text, scale: &Scale, arc: &ArcTables) {
         out.quoted(4, "when", when);
     }
     for (name, table) in table_names(arc) {
-        out.line(4, &format!("{} (\"{}\") {{", name, template_name(table)));
-        out.line(5, &format!("index_1 (\"{}\");", list(table.index_1.iter().map(|slew| slew / scale.seconds))));
-        out.line(5, &format!("index_2 (\"{}\");", list(table.index_2.iter().map(|load| load / scale.farads))));
-        let rows: Vec<String> = table
-            .values
-            .iter()
-            .map(|row| list(row.iter().map(|value| value / scale.seconds)))
-            .collect();
-        out.rows(5, &rows);
-        out.line(4, "}");
+        write_table(out, scale, name, &template_name(table), table, scale.seconds);
     }
     out.line(3, "}");
 }

@@ -3,7 +3,7 @@
 
 use std::path::PathBuf;
 use std::sync::OnceLock;
-use uxar::cell::{Arc, Cell, Direction, Group, Pin, Rails, Role};
+use uxar::cell::{Arc, Case, Cell, Direction, Group, Pin, Rails, Role};
 use std::collections::BTreeMap;
 use uxar::cell::Edge;
 use uxar::characterise::leakage::StateLeakage;
@@ -42,16 +42,28 @@ fn pin(name: &str, direction: Direction, role: Role, clock: bool, function: Opti
     Pin { name: name.into(), direction, role, clock, function: function.map(str::to_string) }
 }
 
-fn arc(related_pin: &str, timing_type: &str, timing_sense: &str) -> Arc {
+fn arc(related_pin: &str, timing_type: &str, timing_sense: &str, cases: Vec<Case>) -> Arc {
     Arc {
         related_pin: related_pin.into(),
         pin: "Q".into(),
         timing_type: timing_type.into(),
         timing_sense: timing_sense.into(),
         when: None,
-        cases: Vec::new(),
+        cases,
         confirmed: Some(true),
         confirm_note: None,
+    }
+}
+
+/// A side state of a made-up arc, with no loop nets and no walk.
+fn side_state(related_edge: Edge, output_edge: Edge, inputs: &[(&str, u8)]) -> Case {
+    Case {
+        related_edge,
+        output_edge,
+        inputs: inputs.iter().map(|(pin, level)| (pin.to_string(), *level)).collect(),
+        loop_nets: BTreeMap::new(),
+        walk: None,
+        after: None,
     }
 }
 
@@ -84,7 +96,18 @@ pub fn dfrtp_cell() -> Cell {
             clear: Some("(!RESET_B)".into()),
             ..Group::default()
         },
-        arcs: vec![arc("CLK", "rising_edge", "non_unate"), arc("RESET_B", "clear", "positive_unate")],
+        arcs: vec![
+            arc(
+                "CLK",
+                "rising_edge",
+                "non_unate",
+                vec![
+                    side_state(Edge::Rise, Edge::Fall, &[("CLK", 0), ("D", 0), ("RESET_B", 1)]),
+                    side_state(Edge::Rise, Edge::Rise, &[("CLK", 0), ("D", 1), ("RESET_B", 1)]),
+                ],
+            ),
+            arc("RESET_B", "clear", "positive_unate", vec![side_state(Edge::Fall, Edge::Fall, &[("CLK", 0), ("D", 0), ("RESET_B", 1)])]),
+        ],
         findings: Vec::new(),
         states: Vec::new(),
     }
@@ -185,7 +208,7 @@ pub fn dfrtp_results() -> CellResults {
                 cell_fall: Some(made_up_table(&clear_slews, &clear_loads, 200e-12)),
                 rise_transition: None,
                 fall_transition: Some(made_up_table(&clear_slews, &clear_loads, 25e-12)),
-                energy: vec![made_up_energy(2, &[("CLK", 0), ("D", 0), ("RESET_B", 1)], Edge::Fall, &clear_slews, &clear_loads, 15.0)],
+                energy: vec![made_up_energy(0, &[("CLK", 0), ("D", 0), ("RESET_B", 1)], Edge::Fall, &clear_slews, &clear_loads, 15.0)],
             },
         ],
         left_out: Vec::new(),
@@ -196,7 +219,15 @@ pub fn dfrtp_results() -> CellResults {
 
 /// A cell written out in the test to match the kit's function of sdlclkp_4.
 pub fn sdlclkp_cell() -> Cell {
-    let mut clock = arc("CLK", "combinational", "positive_unate");
+    let mut clock = arc(
+        "CLK",
+        "combinational",
+        "positive_unate",
+        vec![
+            side_state(Edge::Fall, Edge::Fall, &[("CLK", 1), ("GATE", 0), ("SCE", 0)]),
+            side_state(Edge::Rise, Edge::Rise, &[("CLK", 0), ("GATE", 1), ("SCE", 0)]),
+        ],
+    );
     clock.pin = "GCLK".into();
     Cell {
         name: "sky130_fd_sc_hd__sdlclkp_4".into(),

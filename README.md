@@ -1,6 +1,6 @@
 # uxar
 
-uxar characterises sequential standard cells from their transistor netlists. It reads a cell's netlist, finds its rails, storage loops, clock, function and timing arcs without being told, simulates every arc in ngspice through libngspice, and writes a Liberty library that OpenSTA and Yosys read. The first library is built from sky130_fd_sc_hd cells at the tt corner (1.80 V, 25 C). It holds six cells with their delay and transition tables and pin capacitances:
+uxar characterises sequential standard cells from their transistor netlists. It reads a cell's netlist, finds its rails, storage loops, clock, function and timing arcs without being told, simulates every arc in ngspice through libngspice, and writes a Liberty library that OpenSTA and Yosys read. The first library is built from sky130_fd_sc_hd cells at the tt corner (1.80 V, 25 C). It holds six cells with their delay and transition tables, the internal power of every output arc and their pin capacitances:
 
 | Cell | Kind | Written as |
 |---|---|---|
@@ -11,7 +11,7 @@ uxar characterises sequential standard cells from their transistor netlists. It 
 | sky130_fd_sc_hd__dlclkp_1 | clock gate | `clock_gating_integrated_cell` `latch_posedge`, CLK to GCLK |
 | sky130_fd_sc_hd__sdlclkp_4 | clock gate with a test pin | `clock_gating_integrated_cell` `latch_posedge_precontrol`, CLK to GCLK |
 
-Every delay point also measures the energy of its edge, split by sub-circuit, and every steady state of each cell has its leakage from a DC operating point. They are stored with the raw figures and printed by `uxar energy`. The power groups of the library, and the constraint tables, are open items in `signoff/pending`.
+Every delay point also measures the energy of its edge, split by sub-circuit, and every steady state of each cell has its leakage from a DC operating point. They are stored with the raw figures and printed by `uxar energy`, and the internal_power groups of the output arcs are written from them. The hidden power of the input pins, the leakage groups and the constraint tables are open items in `signoff/pending`.
 
 ## On a fresh machine
 
@@ -25,7 +25,7 @@ Run the tests, which build uxar, print the CI plan and stop if it is over budget
 
 Both need the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`), Rust, libngspice in `/usr/local/lib`, Magic, Yosys, OpenSTA, and `signoff`, the sign-off tool that the project needs. `.ci/run` sets up the toolchain paths, installs the system packages and runs `make test`.
 
-Sign-off is `signoff run signoff/uxar.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints with its row count. The pending list also names the parts that are not built yet (constraint tables, power, the event model, the register bank and the slow corners), which sign-off does not judge, so no release is cut while it holds a row, whatever sign-off's last line says.
+Sign-off is `signoff run signoff/uxar.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints with its row count. The pending list also names the parts that are not built yet (constraint tables, hidden power and leakage groups, the event model, the register bank and the slow corners), which sign-off does not judge, so no release is cut while it holds a row, whatever sign-off's last line says.
 
 ## Flow
 
@@ -39,7 +39,7 @@ Each stage reads and writes files under `build/`, so you can rerun any stage alo
 | Characterise | `uxar characterise --corner tt CELL...` | leakage of every state, arc confirmation, `build/results/tt/CELL.json` with the energy of every delay point |
 | Energy | `uxar energy --corner tt CELL` | energy by sub-circuit at the middle of each arc's grid and leakage by state, on the terminal |
 | Model | `uxar liberty --corner tt` | `build/lib/tt/uxar_tt.lib` |
-| Check | `uxar check unseen`, `uxar check capacitance`, `uxar check walk`, `uxar check wiring` | verdict tables, `build/checks/unseen/tt.json` |
+| Check | `uxar check unseen`, `uxar check capacitance`, `uxar check walk`, `uxar check wiring`, `uxar check load` | verdict tables, `build/checks/unseen/tt.json` |
 | Map | `make mapping` | Yosys log in `build/mapping.log` |
 
 Discovery reads the plain kit netlist and finds, for every side state, the input moves that walk the cell into it. Characterisation simulates the extracted netlist, which is the one that sign-off simulates, and walks the cell into each side state with real input edges before the measured one. `make library` writes the library, runs the unseen-point check, and writes it again without any arc that missed.

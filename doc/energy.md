@@ -76,7 +76,11 @@ Each table value is the internal energy of the point, worked out as above, avera
 | a group's `when` | the smallest sum of products over the split pins that holds exactly its parts, after the arc's own `when` where it has one |
 | a group with no state of one edge | holds the mean of every state of that edge, which must then agree |
 
-OpenSTA takes an output pin's internal energy as the mean of a group's rise and fall tables, weighted by the duty of each group's `when`, so every group must hold both edges of an arc that has both. A group that held only one edge would be averaged with zero and read half its energy. The shared edge is the case of the clock gates, whose output rise is the same whatever GATE is, while the fall depends on whether the latch flips as CLK falls.
+OpenSTA takes an output pin's internal energy for each group as the mean of its rise and fall tables, so every group must hold both edges of an arc that has both, and an arc whose side states lack the energy of one edge is refused. A group that held only one edge would be averaged with zero and read half its energy. The shared edge is the case of the clock gates, whose output rise is the same whatever GATE is, while the fall depends on whether the latch flips as CLK falls.
+
+OpenSTA then weights the groups of one related pin by the duty of their `when`, except where the output's function names the related pin. GCLK is `CLK&IQ`, so OpenSTA weights every CLK group of a clock gate alike and reads the mean of the groups whatever GATE does. A dlclkp_1 held enabled at 10 ps, 0.5 fF and a 10 ns clock reads 5.79 µW in OpenSTA against 4.87 µW from its `GATE` group (+18.9%). The split groups are still written, because the `when` is what the states draw and other readers of the library honour it. The case is `opensta_weights_a_gate_held_enabled_by_its_gate_group` in `tests/opensta_power.rs`, which stands in `signoff/pending` as `miss:opensta_gclk_when`. The same file checks that OpenSTA reads dfrtp_1's CLK to Q power as its tables give it, within 5%.
+
+A split also changes how OpenSTA shares an output's toggles between its related pins. A group with no `when` counts with a duty of 0.5, and the groups of a split pin with duties that sum to 1. In an OpenSTA probe of the review, which is not kept, dfrtp_1 with RESET_B toggling as often as CLK read 0.2384 µW of internal power, 12% less than the 0.2715 µW with RESET_B's two groups merged into one. This only matters where the reset toggles, and is not changed.
 
 The spread between the side states of every arc, and the groups it leads to, are printed at the end of `uxar characterise`. In the CI run of commit RUNREF they were:
 
@@ -91,12 +95,15 @@ The subtraction of ½·VDD·|Q_load| on every output edge is what makes rise plu
 | Check | What it compares | Bound |
 |---|---|---|
 | `uxar check unseen` | each power table's bilinear value at the middle of every interval, both axes off the grid, against the mean internal energy of the direct runs of the states that the table holds | 5% or 1 fJ, whichever is larger, on the worst point |
-| `uxar check load` | each rise_power and fall_power table of the written library at its smallest slew and largest load, against a fresh run of each of its states: supply energy less leakage over the window less ½·C·VDD², with C the table's load | 5% or 1 fJ |
+| `uxar check load` | each rise_power and fall_power table of the written library at its smallest slew and largest load, against a fresh run of each state that it holds: supply energy less leakage over the window less ½·C·VDD², with C the table's load | 5% of the cell's own energy or 1 fJ, for every state |
+| `uxar check load` | every value of every written power table against the groups that the model builder makes from the stored windows | the writer's eight digits |
 | sign-off's arcs check | each output pin's rise plus fall energy at one point against its own runs | a factor of 1.35 |
 
-The unseen check shares its direct runs with the timing tables, so the energy costs no transient of its own. A power table that misses is left out of the library (`power CLK->Q rising_edge when GATE` in the results' left-out list), and its arc must stand in `signoff/pending` as `arc:CELL/CORNER/RELATED/PIN/TIMING_TYPE/internal_power` with its measured error, otherwise the check fails. An arc whose states cannot be grouped is a miss under the same key.
+The unseen check shares its direct runs with the timing tables, so the energy costs no transient of its own. A power table that misses takes every internal_power group of its arc out of the library (`power CLK->Q rising_edge` in the results' left-out list), because OpenSTA would give the groups that stay the weight of the one that went. The arc must then stand in `signoff/pending` as `arc:CELL/CORNER/RELATED/PIN/TIMING_TYPE/internal_power` with its measured error, otherwise the check fails. An arc whose states cannot be grouped is a miss under the same key. `uxar liberty` refuses a verdict that has no row for a table that it writes, such as one left from grouping the states another way.
 
-The load check reads the written library, so it judges what OpenSTA reads. Its hand figure takes the load's share from the capacitance on the table's axis, not from the charge through the load source that the model builder uses, so a model builder that drops or doubles the subtraction cannot pass. The states of a table are those of its edge that its `when` allows, or every state of the edge where the `when` allows none. The check prints every table with its supply energy, load share and hand figure, then each arc that failed and how many of how many arcs failed. An arc that misses must stand in `signoff/pending` as `miss:load:CELL/CORNER/RELATED/PIN`, and a timed arc with no internal_power group must be listed as left out.
+The load check reads the written library, so it judges what OpenSTA reads. Its hand figure takes the load's share from the capacitance on the table's axis, not from the charge through the load source that the model builder uses, so a model builder that drops or doubles the subtraction cannot pass. The states of a table are those of its edge that its `when` allows, or every state of the edge where the `when` allows none, and each state is judged on its own. The percentage is taken of the cell's own energy, the table less the ½·C·VDD² that a rise stores in it and a fall takes off it. At the largest load that share is about 283 fJ against a cell's own 29 to 43 fJ, and 5% of the whole table would let a table of the wrong side state pass.
+
+The check also refuses a power table whose template is not over input_transition_time by total_output_net_capacitance, an internal_power group that lacks an edge its timing group has, and a timed arc with no internal_power group unless its power is listed as left out. It reads every written value back against the model built from the stored windows, since the fresh runs see one value of each table. It prints every table with its supply energy, load share, hand figure and worst state, then each arc that failed and how many of how many arcs failed. An arc that misses must stand in `signoff/pending` as `miss:load:CELL/CORNER/RELATED/PIN`.
 
 The planted fault `drop_load_energy` (`tests/faults/drop_load_energy.patch`, in `signoff/uxar.toml`) removes the subtraction from the model builder in a copy of the project, writes the library there again and runs the load check, which must print `8 of 8 arcs failed the load check`. Without the subtraction a rise reads ½·C·VDD² high and a fall loses its sign. RESET_B to Q of dfrtp_1, which only falls, fails as the others do.
 

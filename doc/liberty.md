@@ -22,7 +22,7 @@ The command reads the files below, relative to the current folder, and writes `b
 
 ## What is written
 
-The library is named `uxar_CORNER`. Its header repeats the shipped units, operating conditions, nominal values, thresholds, slew derate, voltage map and normalized driver waveform. The `define` statements and wire-load models of the shipped header are not carried over.
+The library is named `uxar_CORNER`. Its header repeats the shipped units, operating conditions, nominal values, thresholds, slew derate, voltage map and normalized driver waveform. The `define` statements and wire-load models of the shipped header are not carried over. The library defines and sets `switching_power_split_model : "true"` itself, because every power table has the load's share taken off each output edge.
 
 Each table shape has its own template, named for its size (`uxar_delay_7x7` has seven input transitions and seven output loads, and `power_lut_template ("uxar_power_7x7")` is its power twin over `input_transition_time` and `total_output_net_capacitance`). Every table also carries its own `index_1` and `index_2`, so the template breakpoints are placeholders.
 
@@ -46,7 +46,7 @@ Times are written in the header's time unit, capacitances in its capacitance uni
 
 ## Arcs and cells that are left out
 
-An arc is left out, with its timing and its power, when its results list it (for example `arc CLK->Q rising_edge`, or `arc CLK->Q rising_edge when D` for one condition only), or when any of its timing tables fails the unseen-point check. Its internal power alone is left out when a power table fails that check (`power CLK->GCLK combinational when GATE`, or without `when` for every group of the arc), and when its side states cannot be put into groups, which the writer prints. A cell whose results list `cell` is left out whole. Any other left-out item stops the writer, because it cannot be honoured.
+An arc is left out, with its timing and its power, when its results list it (for example `arc CLK->Q rising_edge`, or `arc CLK->Q rising_edge when D` for one condition only), or when any of its timing tables fails the unseen-point check. Its internal power alone, every group of it, is left out when a power table fails that check (`power CLK->GCLK combinational`), and when its side states cannot be put into groups, which the writer prints. When a verdict exists, it must judge every table that is written, or the command fails. A cell whose results list `cell` is left out whole. Any other left-out item stops the writer, because it cannot be honoured.
 
 ## Checking the library
 
