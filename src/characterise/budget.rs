@@ -24,14 +24,15 @@ pub const BUILD: f64 = 140.0;
 pub const UNIT_TESTS: f64 = 260.0;
 /// Magic extraction and discovery, run once for the plan and again for the library (2 x 12.5 measured).
 pub const NETLISTS: f64 = 30.0;
-/// The ignored flow, probe, mapping, walk, leakage and component tests of `make checks` (440 measured).
+/// The ignored flow, probe, mapping, walk, leakage, component and power tests of `make checks` (445 measured).
 pub const CHECK_TESTS: f64 = 460.0;
 /// Two library writes and the pending list (1.1 measured).
 pub const WRITES: f64 = 5.0;
 /// Yosys mapping of the register design (0.1 measured), kept as a start-up allowance.
 pub const MAPPING: f64 = 5.0;
-/// Sign-off run with its nokit fault (54 measured), kept at twice that for the faults still to come.
-pub const SIGNOFF: f64 = 110.0;
+/// Sign-off run with its nokit and drop_load_energy faults on 2 cores (304 measured). The
+/// load-energy fault builds uxar again in its copy, writes the library and runs the load check.
+pub const SIGNOFF: f64 = 320.0;
 
 /// Steps that are not planned by count, with their allowances.
 pub const ALLOWANCES: [(&str, f64); 7] = [

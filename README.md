@@ -46,21 +46,24 @@ Discovery reads the plain kit netlist and finds, for every side state, the input
 
 ## Results
 
-These figures come from `.ci/run` on a clean clone of commit 56610fd with an empty HOME, held to two cores with `taskset -c 0,1`, so that the pool ran 2 workers as on the smallest CI machine. The run took 45 min 21 s and ended with `SIGNOFF PASS`.
+These figures come from `.ci/run` on a clean clone of commit 3e0829e with an empty HOME, held to two cores with `taskset -c 0,1`, so that the pool ran 2 workers as on the smallest CI machine. The run took 42 min 9 s and ended with `SIGNOFF PASS`.
 
 | Stage | Figures |
 |---|---|
-| plan | 3,899 core-seconds of 7,000, printed before any simulation |
-| characterise | 84 steady states solved in 6 operating points, then 2,301 transients as planned, 12 model loads, no reruns, 1,414.4 s of ngspice analysis in 1,108.5 s of wall time |
-| unseen check | 1,600 transients over the 30 tables, worst 4.01% (0.90 ps, the fall transition of dlclkp_1 CLK to GCLK) and 6.74 ps (1.28%, the fall delay of edfxtp_1 CLK to Q), against 5% or 2 ps |
+| plan | 4,070 core-seconds of 7,000, printed before any simulation |
+| characterise | 84 steady states solved in 6 operating points, then 2,301 transients as planned, 12 model loads, no reruns, 1,435.0 s of ngspice analysis in 1,122.7 s of wall time |
+| unseen check | 1,609 transients over the 30 timing and 20 power tables. Timing: worst 4.01% (0.90 ps, the fall transition of dlclkp_1 CLK to GCLK) and 6.74 ps (1.28%, the fall delay of edfxtp_1 CLK to Q), against 5% or 2 ps. Power: worst 0.19 fJ (5.01%, sdlclkp_4 CLK to GCLK fall_power when GATE\|SCE), against 5% or 1 fJ |
 | capacitance check | 195 transients, worst ratio 0.845 (dlxtp_1 D rising), against 1.3 either way |
 | walk check | 60 transients over the 30 cases of the 8 delay arcs, worst 0.126% (dlxtp_1 D to Q, case 0), against 0.5% |
 | wiring check | 12 transients, the rewired harness and a plain instance within 0.0018% in delay, 0.0028% in rail energy and 0.0030% of the rail in n-well energy, against 0.1% and 0.5%; over the 828 stored windows of a rising output, the output driver delivered at least 1.0147 times the load's charge |
-| sign-off | median error 4.74% against the kit's tables over 2,034 entries (edfxtp_1 furthest, at 6.42%), all 77 delay, slew and capacitance items within bounds |
+| load check | 1,404 values of 20 power tables read back against the model, none differing; 30 transients, every side state within 0.37 fJ of its hand figure at the largest load (dfrtp_1 RESET_B to Q when !CLK, 1.29% of the cell's own energy), 0 of 8 arcs missed |
+| sign-off | median error 4.74% against the kit's tables over 2,034 entries (edfxtp_1 furthest, at 6.42%), all 83 delay, slew, capacitance and energy items within bounds, and both planted faults caught, `drop_load_energy` with `8 of 8 arcs failed the load check` |
 
-Every one of the 60 delay and slew items of sign-off's arcs check is within 1% of its ngspice run, the worst at -0.76% (edfxtp_1 CLK to Q fall transition, between grid points). The energy of every delay point and the leakage of every state are printed by `uxar energy` in the same run. dfrtp_1, for example, draws 36.68 fJ from its power rail on a CLK rise that takes Q low at 0.2823 ns and 9.35 fF, and leaks from 12.16 pW (CLK=1, D=0, RESET_B=0) to 23.60 pW (CLK=1, D=1, RESET_B=1, Q=1).
+Every one of the 60 delay and slew items of sign-off's arcs check is within 1% of its ngspice run, the worst at -0.91% (sdlclkp_4 CLK to GCLK rise delay, between grid points). Its six energy items compare rise plus fall energy at 10 ps and 0.5 fF with its own runs, all within 0.8% (dlclkp_1: 48.71 fJ in the library against 49.08 fJ). The energy of every delay point and the leakage of every state are printed by `uxar energy` in the same run. dfrtp_1, for example, draws 36.68 fJ from its power rail on a CLK rise that takes Q low at 0.2823 ns and 9.35 fF, and leaks from 12.16 pW (CLK=1, D=0, RESET_B=0) to 23.60 pW (CLK=1, D=1, RESET_B=1, Q=1).
 
 Of the characterise transients, 46 gave no value. They were side states rejected for pin capacitance because the output moved.
+
+After that run the sign-off allowance of the plan was measured again with both faults (304 core-seconds on two cores) and raised from 110 to 320 core-seconds, so `uxar plan` now prints 210 core-seconds more for the same cells.
 
 ## Documents
 

@@ -134,7 +134,7 @@ A transient is counted at 0.45 core-seconds and a model load at 6.8, and the tot
 
 Each stage holds two limits by count. The transient limit is the planned transients plus the rerun allowance, and the load limit is the planned model loads plus the rerun loads. A batch that would pass the transient limit, or a rerun batch that would pass the rerun allowance, is refused before it runs. The loads are checked after each batch, because a worker reports a load with its result, and a stage past its load limit fails with its name and the counts. A worker that crashes holds no deck afterwards. When it is the only worker on its deck, its restarted process loads the deck again, and in characterise, whose limit has no spare load, that fails the whole stage. A stage with no plan runs nothing.
 
-The steps that uxar does not plan by count stand in the total as fixed allowances. Each was measured once with the six cells, as the user and system seconds of the step run alone on an 8-core machine, and rounded up.
+The steps that uxar does not plan by count stand in the total as fixed allowances. Each was measured with the six cells, as the user and system seconds of the step, and rounded up. The first four were measured alone on an 8-core machine, and the tests of `make checks` and sign-off held to two cores with `taskset`, beside a CI run on the other two.
 
 | Step | Core-seconds |
 |---|---|
@@ -142,9 +142,9 @@ The steps that uxar does not plan by count stand in the total as fixed allowance
 | `cargo test --release --lib --tests` after the release build | 260 |
 | extraction and discovery, once for the plan and once for the library | 30 |
 | library writes and the pending list | 5 |
-| tests of `make checks` | 460 |
+| tests of `make checks` (445 measured on 2 cores) | 460 |
 | Yosys mapping | 5 |
-| sign-off with its faults (54 measured with the nokit fault, doubled for the faults to come) | 110 |
+| sign-off with its nokit and drop_load_energy faults (304 measured on 2 cores) | 320 |
 
 ## Rules for the parts not built yet
 

@@ -78,17 +78,25 @@ Each table value is the internal energy of the point, worked out as above, avera
 
 OpenSTA takes an output pin's internal energy for each group as the mean of its rise and fall tables, so every group must hold both edges of an arc that has both, and an arc whose side states lack the energy of one edge is refused. A group that held only one edge would be averaged with zero and read half its energy. The shared edge is the case of the clock gates, whose output rise is the same whatever GATE is, while the fall depends on whether the latch flips as CLK falls.
 
-OpenSTA then weights the groups of one related pin by the duty of their `when`, except where the output's function names the related pin. GCLK is `CLK&IQ`, so OpenSTA weights every CLK group of a clock gate alike and reads the mean of the groups whatever GATE does. A dlclkp_1 held enabled at 10 ps, 0.5 fF and a 10 ns clock reads 5.79 µW in OpenSTA against 4.87 µW from its `GATE` group (+18.9%). The split groups are still written, because the `when` is what the states draw and other readers of the library honour it. The case is `opensta_weights_a_gate_held_enabled_by_its_gate_group` in `tests/opensta_power.rs`, which stands in `signoff/pending` as `miss:opensta_gclk_when`. The same file checks that OpenSTA reads dfrtp_1's CLK to Q power as its tables give it, within 5%.
+OpenSTA then weights the groups of one related pin by the duty of their `when`, except where the output's function names the related pin. GCLK is `CLK&IQ`, so OpenSTA weights every CLK group of a clock gate alike and reads the mean of the groups whatever GATE does. On the library of the CI run of commit 3e0829e, a dlclkp_1 held enabled at 10 ps, 0.5 fF and a 10 ns clock reads 5.79 µW in OpenSTA against 4.87 µW from its `GATE` group (+18.9%). The split groups are still written, because the `when` is what the states draw and other readers of the library honour it. The case is `opensta_weights_a_gate_held_enabled_by_its_gate_group` in `tests/opensta_power.rs`, which stands in `signoff/pending` as `miss:opensta_gclk_when`. The same file checks that OpenSTA reads dfrtp_1's CLK to Q power as its tables give it, within 5%.
 
 A split also changes how OpenSTA shares an output's toggles between its related pins. A group with no `when` counts with a duty of 0.5, and the groups of a split pin with duties that sum to 1. In an OpenSTA probe of the review, which is not kept, dfrtp_1 with RESET_B toggling as often as CLK read 0.2384 µW of internal power, 12% less than the 0.2715 µW with RESET_B's two groups merged into one. This only matters where the reset toggles, and is not changed.
 
-The spread between the side states of every arc, and the groups it leads to, are printed at the end of `uxar characterise`. In the CI run of commit RUNREF they were:
+The spread between the side states of every arc, and the groups it leads to, are printed at the end of `uxar characterise`. In the CI run of commit 3e0829e they were:
 
-SPREADTABLE
+| Arc | Largest spread between side states of one edge | Groups (`when`) |
+|---|---|---|
+| dfrtp_1 CLK to Q | one state on each edge | one |
+| dfrtp_1 RESET_B to Q | 14.82 fJ, falls with CLK low and high, at 10 ps and 9.35 fF | `!CLK`, `CLK` |
+| sdfxtp_1 CLK to Q | 0.41 fJ, falls with SCE low and high, at 122.5 ps and 23.7 fF | one |
+| edfxtp_1 CLK to Q | one state on each edge | one |
+| dlxtp_1 D to Q and GATE to Q | one state on each edge | one each |
+| dlclkp_1 CLK to GCLK | 18.42 fJ, falls with GATE low and high, at 10 ps and 8.74 fF | `!GATE`, `GATE` |
+| sdlclkp_4 CLK to GCLK | 21.21 fJ, falls with GATE and SCE both low and both high, at 1.5 ns and 52.2 fF | `!GATE&!SCE`, `GATE\|SCE` |
 
 RESET_B to Q of dfrtp_1 only falls, so its groups hold fall_power alone. OpenSTA averages that table with a missing rise table, which it reads as zero, as it does for the kit's own library.
 
-The subtraction of ½·VDD·|Q_load| on every output edge is what makes rise plus fall equal to the supply energy less C·VDD². Along the load axis, rise_power therefore grows by ½·ΔC·VDD² and fall_power falls by as much. `dfrtp_1_power_steps_by_half_c_v_squared_along_the_load` in `tests/power.rs` checks this on the written library, for dfrtp_1 CLK to Q at the smallest slew, within 5%. In the CI run of commit RUNREF the rise step was HANDRISE and the fall step HANDFALL of ½·ΔC·VDD².
+The subtraction of ½·VDD·|Q_load| on every output edge is what makes rise plus fall equal to the supply energy less C·VDD². Along the load axis, rise_power therefore grows by ½·ΔC·VDD² and fall_power falls by as much. `dfrtp_1_power_steps_by_half_c_v_squared_along_the_load` in `tests/power.rs` checks this on the written library, for dfrtp_1 CLK to Q at the smallest slew, within 5%. In the CI run of commit 3e0829e the rise step was 283.51 fJ and the fall step -281.55 fJ against 282.49 fJ, 1.0036 and 0.9967 of ½·ΔC·VDD².
 
 ### Checks of the power tables
 
