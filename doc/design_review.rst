@@ -830,7 +830,10 @@ at 0.3709 µW against 0.370 µW from the tables.
      - Leaving out one group of a split arc would give the groups that stay
        its weight in OpenSTA (by reasoning).
      - low
-     - A missed power table leaves out every group of its arc.
+     - A missed power table, or any left-out power item of an arc, leaves
+       out every group of the arc.
      - ``tests/liberty_command.rs``,
-       ``failed_power_table_leaves_out_only_its_power``.
+       ``failed_power_table_leaves_out_only_its_power``;
+       ``tests/liberty_writer.rs``,
+       ``left_out_arc_and_cell_are_not_written``.
 

@@ -201,6 +201,14 @@ fn left_out_arc_and_cell_are_not_written() {
     let error = writer::write(&header(), "tt", &[(dfrtp_cell(), results)], &lef()).unwrap_err();
     println!("  {}", error);
 
+    println!("writer: a left-out power item drops every power group of its arc, even one that names a when, and keeps its timing");
+    let mut results = dfrtp_results();
+    results.left_out.push(LeftOut { item: "power CLK->Q rising_edge when D".into(), reason: "made-up reason".into() });
+    let written = writer::write(&header(), "tt", &[(dfrtp_cell(), results)], &lef()).unwrap();
+    assert_eq!(written.arcs.len(), 2);
+    assert_eq!(written.power, vec!["sky130_fd_sc_hd__dfrtp_1 RESET_B->Q clear"]);
+    assert!(written.notes[0].contains("power of arc CLK->Q rising_edge: made-up reason"), "{:?}", written.notes);
+
     println!("writer: an item that is neither a cell nor an arc fails");
     let mut results = dfrtp_results();
     results.left_out.push(LeftOut { item: "pin D".into(), reason: "made-up reason".into() });

@@ -27,7 +27,7 @@ fn tables_are_read_at_their_smallest_slew_and_largest_load() {
     let rise = &written.tables[0];
     assert!((rise.slew - 10e-12).abs() < 1e-18 && (rise.load - 100e-15).abs() < 1e-21, "{:?}", rise);
     let expected = 1.8 * (25.01 + 180.0) - 0.00002 - 162.0;
-    println!("  {:.5} fJ written, {:.5} fJ by hand", rise.energy * 1e15, expected);
+    println!("  {:.5} fJ written, {:.5} fJ worked out from the made-up charges", rise.energy * 1e15, expected);
     assert!((rise.energy * 1e15 - expected).abs() < 1e-4);
     let (delay, transition, neighbour) = rise.timing.unwrap();
     assert!((neighbour - 10e-15).abs() < 1e-21);

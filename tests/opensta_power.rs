@@ -55,7 +55,7 @@ fn opensta_internal(name: &str, netlist: &str, activity: &str, instance: &str) -
 
 fn judge(found: f64, hand: f64) {
     let ratio = found / hand;
-    println!("power: OpenSTA {:.4} uW against {:.4} uW by hand, {:.4} of it", found * 1e6, hand * 1e6, ratio);
+    println!("power: OpenSTA {:.4} uW against {:.4} uW from the tables, {:.4} of it", found * 1e6, hand * 1e6, ratio);
     assert!((ratio - 1.0).abs() <= WITHIN, "OpenSTA reads {:.4} of the hand figure", ratio);
 }
 

@@ -41,8 +41,6 @@ pub fn apply_verdict(verdict: &Verdict, cells: &mut [(Cell, CellResults)]) -> Ve
             notes.push(format!("the unseen verdict names {}, which has no results here", table.cell));
             continue;
         };
-        // A missed power group takes every group of its arc out with it, because
-        // OpenSTA would give the groups that stay the weight of the one that went
         let when = table.when.as_ref().map(|when| format!(" when {}", when)).unwrap_or_default();
         let item = if table.is_power() {
             writer::power_item(&table.related_pin, &table.pin, &table.timing_type)

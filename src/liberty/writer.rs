@@ -261,18 +261,15 @@ pub fn write(header: &Header, corner: &str, cells: &[(Cell, CellResults)], lef: 
                     Vec::new()
                 }
             };
-            let mut kept = Vec::new();
-            for group in groups {
-                let power_reasons = reasons(&left_out_power, &key, &group.when);
-                if power_reasons.is_empty() {
-                    kept.push(group);
-                } else {
-                    for reason in power_reasons {
-                        let when = group.when.as_ref().map(|when| format!(" when {}", when)).unwrap_or_default();
-                        written.notes.push(format!("left out {} power of arc {}{}: {}", cell.name, key, when, reason));
-                    }
-                }
+
+            // Leave out every group of an arc whose power is listed, whatever
+            // `when` the entry names, as OpenSTA would give the groups that
+            // stay the weight of those that went
+            let power_reasons: Vec<&str> = left_out_power.iter().filter(|(left_key, _, _)| *left_key == key).map(|(_, _, reason)| reason.as_str()).collect();
+            for reason in &power_reasons {
+                written.notes.push(format!("left out {} power of arc {}: {}", cell.name, key, reason));
             }
+            let kept = if power_reasons.is_empty() { groups } else { Vec::new() };
             arcs.push(ChosenArc { arc, power: kept });
         }
         chosen.push((cell, results, arcs));
