@@ -53,7 +53,7 @@ pending: uxar
 	$(UXAR) check pending
 
 signoff:
-	signoff run signoff/uxar.toml
+	signoff run -v signoff/uxar.toml
 
 test: uxar
 	$(MAKE) plan

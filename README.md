@@ -25,7 +25,7 @@ Run the tests, which build uxar, print the CI plan and stop if it is over budget
 
 Both need the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`), Rust, libngspice in `/usr/local/lib`, Magic, Yosys, OpenSTA, and `signoff`, the sign-off tool that the project needs. `.ci/run` sets up the toolchain paths, installs the system packages and runs `make test`.
 
-Sign-off is `signoff run signoff/uxar.toml`. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints with its row count. The pending list also names the parts that are not built yet (constraint tables, hidden power and leakage groups, the event model, the register bank and the slow corners), which sign-off does not judge, so no release is cut while it holds a row, whatever sign-off's last line says.
+Sign-off is `signoff run signoff/uxar.toml`, which `make signoff` runs with `-v` so that every item is printed, each planted fault among them. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints with its row count. The pending list also names the parts that are not built yet (constraint tables, hidden power and leakage groups, the event model, the register bank and the slow corners), which sign-off does not judge, so no release is cut while it holds a row, whatever sign-off's last line says.
 
 ## Flow
 
