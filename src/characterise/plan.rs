@@ -60,10 +60,12 @@ pub const RERUNS: usize = 3;
 pub const CAPACITANCE_SLEW: f64 = 100e-12;
 
 pub fn is_delay_arc(arc: &Arc) -> bool {
-    matches!(
-        arc.timing_type.as_str(),
-        "rising_edge" | "falling_edge" | "clear" | "preset" | "combinational" | "combinational_rise" | "combinational_fall"
-    )
+    is_delay_type(&arc.timing_type)
+}
+
+/// Timing types whose tables are delays and transitions.
+pub fn is_delay_type(timing_type: &str) -> bool {
+    matches!(timing_type, "rising_edge" | "falling_edge" | "clear" | "preset" | "combinational" | "combinational_rise" | "combinational_fall")
 }
 
 /// One cell loaded for simulation. A plain bench has no forcing switches and

@@ -220,6 +220,13 @@ fn of_edge<'a>(members: &[&'a StateEnergy], edge: Edge) -> Vec<&'a StateEnergy> 
     members.iter().copied().filter(|state| state.edge == edge).collect()
 }
 
+/// The states of one edge that a group of `members` holds: its own, or every
+/// state of the edge where it has none, as the edge is then shared.
+fn held<'a>(members: &[&'a StateEnergy], all: &[&'a StateEnergy], edge: Edge) -> Vec<&'a StateEnergy> {
+    let own = of_edge(members, edge);
+    if own.is_empty() { of_edge(all, edge) } else { own }
+}
+
 /// Subsets of `count` items of `size`, in order.
 fn subsets(count: usize, size: usize) -> Vec<Vec<usize>> {
     if size == 0 {
@@ -285,8 +292,7 @@ pub fn groups(arc: &ArcTables, states: &[StateEnergy]) -> Result<Vec<PowerGroup>
             let mut excess: f64 = 0.0;
             for members in parts.values() {
                 for &edge in &edges {
-                    let own = of_edge(members, edge);
-                    let judged = if own.is_empty() { of_edge(&all, edge) } else { own };
+                    let judged = held(members, &all, edge);
                     fits &= agree(&judged);
                     excess = excess.max(worst_excess(&judged));
                 }
@@ -298,10 +304,7 @@ pub fn groups(arc: &ArcTables, states: &[StateEnergy]) -> Result<Vec<PowerGroup>
         let Some((_, subset, parts)) = best else { continue };
 
         // Merge the parts whose states still agree together, in order
-        let fits = |members: &[&StateEnergy]| edges.iter().all(|&edge| {
-            let own = of_edge(members, edge);
-            agree(&if own.is_empty() { of_edge(&all, edge) } else { own })
-        });
+        let fits = |members: &[&StateEnergy]| edges.iter().all(|&edge| agree(&held(members, &all, edge)));
         let mut merged: Vec<(Vec<Vec<u8>>, Vec<&StateEnergy>)> = Vec::new();
         for (key, members) in &parts {
             let place = merged.iter().position(|(_, held)| fits(&[held.as_slice(), members.as_slice()].concat()));
@@ -326,8 +329,7 @@ pub fn groups(arc: &ArcTables, states: &[StateEnergy]) -> Result<Vec<PowerGroup>
             let split = smallest_cover(&names, keys, &off)?;
             let mut group = PowerGroup { when: combined(&arc.when, split), rise_cases: Vec::new(), fall_cases: Vec::new(), rise_power: None, fall_power: None };
             for &edge in &edges {
-                let own = of_edge(members, edge);
-                let held = if own.is_empty() { of_edge(&all, edge) } else { own };
+                let held = held(members, &all, edge);
                 let table = axes(arc, edge).ok_or_else(|| format!("{}->{} {}: no delay table of the {} edge", arc.related_pin, arc.pin, arc.timing_type, edge.name()))?;
                 let mut cases: Vec<usize> = held.iter().map(|state| state.case).collect();
                 cases.sort();

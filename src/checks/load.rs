@@ -2,7 +2,7 @@
 
 use crate::cell::{Arc, Cell, Edge};
 use crate::characterise::grid::Grids;
-use crate::characterise::plan::{is_delay_arc, settle_time, Point};
+use crate::characterise::plan::{is_delay_arc, is_delay_type, settle_time, Point};
 use crate::characterise::power::{self, EnergyError};
 use crate::characterise::results::{CellResults, Table};
 use crate::characterise::{benches, budget, cell_path, results_path, run_points, stored_leakage};
@@ -159,10 +159,6 @@ pub fn read(library: &Group) -> Result<Written, String> {
         }
     }
     Ok(written)
-}
-
-fn is_delay_type(timing_type: &str) -> bool {
-    matches!(timing_type, "rising_edge" | "falling_edge" | "clear" | "preset" | "combinational" | "combinational_rise" | "combinational_fall")
 }
 
 /// The delay arc of a cell that an internal_power group relates to.
@@ -385,9 +381,10 @@ pub fn read_back(written: &Written, results: &[CellResults], vdd: f64) -> Result
     Ok(problems)
 }
 
-/// Run every side state of every written power table at the table's
-/// smallest slew and largest load.
-pub fn run(corner: &Corner, written: &Written) -> Result<Vec<Verdict>, String> {
+/// Read every written power table back against the model, then run every
+/// side state of each at the table's smallest slew and largest load. Gives
+/// the verdicts and what the read-back found to differ.
+pub fn run(corner: &Corner, written: &Written) -> Result<(Vec<Verdict>, Vec<String>), String> {
     if written.tables.is_empty() {
         return Err("the library holds no internal_power table of an output".into());
     }
@@ -400,6 +397,12 @@ pub fn run(corner: &Corner, written: &Written) -> Result<Vec<Verdict>, String> {
         cells.push(Cell::load(&cell_path(name))?);
         results.push(CellResults::load(&results_path(corner.name, name))?);
     }
+
+    // Read every written value back against the model built from the stored windows
+    let read_back = read_back(written, &results, corner.vdd)?;
+    let values: usize = written.tables.iter().map(|table| table.table.values.iter().flatten().count()).sum();
+    println!("load: {} power tables of {} values read back against the model built from the stored windows, {} differ", written.tables.len(), values, read_back.len());
+
     let grids = Grids::load(corner)?;
     let thresholds = grids.thresholds()?;
     let benches = benches(&cells, corner, thresholds, &stored_leakage(&cells, corner.name)?)?;
@@ -452,26 +455,14 @@ pub fn run(corner: &Corner, written: &Written) -> Result<Vec<Verdict>, String> {
         verdicts.push(Verdict { table: table.clone(), states, share: load_share(table.load, corner.vdd) });
     }
     println!("load: {} transients, {} model loads, {:.1} s of ngspice analysis", stage.transients, stage.loads, stage.analysis_seconds);
-    Ok(verdicts)
+    Ok((verdicts, read_back))
 }
 
 pub fn command(corner: &Corner) -> crate::Outcome {
     let path = library_path(corner.name);
     let library = crate::liberty::parser::read(&path)?;
     let written = read(&library)?;
-
-    // Read every written value back against the model built from the stored windows
-    let mut names: Vec<String> = written.tables.iter().map(|table| table.cell.clone()).collect();
-    names.dedup();
-    let mut results = Vec::new();
-    for name in &names {
-        results.push(CellResults::load(&results_path(corner.name, name))?);
-    }
-    let mut problems = read_back(&written, &results, corner.vdd)?;
-    let values: usize = written.tables.iter().map(|table| table.table.values.iter().flatten().count()).sum();
-    println!("load: {} power tables of {} values read back against the model built from the stored windows, {} differ", written.tables.len(), values, problems.len());
-
-    let verdicts = run(corner, &written)?;
+    let (verdicts, mut problems) = run(corner, &written)?;
     println!(
         "{:<36} {:<16} {:<5} {:>8} {:>9} {:>10} {:>10} {:>9} {:>10} {:>6} {:>8} {:>8}",
         "arc", "when", "edge", "slew ns", "load pF", "table fJ", "supply fJ", "½CV² fJ", "hand fJ", "worst", "fJ off", "% own"
