@@ -42,6 +42,10 @@ checks: uxar
 	$(UXAR) check walk --corner $(CORNER)
 	$(UXAR) check wiring --corner $(CORNER)
 	$(UXAR) check load --corner $(CORNER)
+	$(UXAR) check hidden --corner $(CORNER)
+	$(UXAR) check spread --corner $(CORNER)
+	$(UXAR) check leakage --corner $(CORNER)
+	$(UXAR) check reproduce --corner $(CORNER)
 	for cell in $(CELLS); do $(UXAR) energy --corner $(CORNER) $$cell || exit 1; done
 	cargo test --release --test flow --test probes --test mapping --test walk --test leakage --test components --test power --test opensta_power -- --ignored --skip capacitance_counts_the_charge_that_follows_the_ramp --skip opensta_weights_a_gate_held_enabled_by_its_gate_group
 

@@ -202,6 +202,43 @@ pub struct Step {
     pub moves_output: bool,
 }
 
+/// One edge of one input pin, from every steady state that holds the pin at
+/// the edge's start level, as the switch-level model moves it.
+#[derive(Serialize, Deserialize, Clone, Debug, PartialEq)]
+pub struct PinEdge {
+    pub pin: String,
+    pub edge: Edge,
+    pub states: Vec<EdgeState>,
+}
+
+/// One state before a pin edge: where the edge leaves the cell, and whether an output moves.
+#[derive(Serialize, Deserialize, Clone, Debug, PartialEq)]
+pub struct EdgeState {
+    /// index in `Cell::states` of the state before the edge, and of the state it settles into
+    pub before: usize,
+    pub after: usize,
+    /// an output moves, so the edge's energy in this state belongs to an output arc
+    pub switches: bool,
+    /// stage outputs other than the ports that the edge moves, kit names, with their edge
+    #[serde(default)]
+    pub moves: BTreeMap<String, Edge>,
+    /// input moves into the state before the edge
+    #[serde(default)]
+    pub walk: Option<Walk>,
+}
+
+impl PinEdge {
+    /// The pin and edge as the results and reports name them, e.g. "CLK rise".
+    pub fn name(&self) -> String {
+        format!("{} {}", self.pin, self.edge.name())
+    }
+
+    /// The states in which the edge leaves every output still.
+    pub fn quiet(&self) -> impl Iterator<Item = &EdgeState> {
+        self.states.iter().filter(|state| !state.switches)
+    }
+}
+
 #[derive(Serialize, Deserialize, Clone, Debug)]
 pub struct Arc {
     pub related_pin: String,
@@ -246,6 +283,9 @@ pub struct Cell {
     /// every steady state of the inputs and loops
     #[serde(default)]
     pub states: Vec<State>,
+    /// both edges of every input pin from every state, as the switch-level model moves them
+    #[serde(default)]
+    pub edges: Vec<PinEdge>,
 }
 
 impl Cell {
@@ -273,6 +313,17 @@ impl Cell {
 
     pub fn outputs(&self) -> impl Iterator<Item = &Pin> {
         self.pins.iter().filter(|pin| pin.direction == Direction::Output)
+    }
+
+    /// The edges of one input pin, as discovery lists them.
+    pub fn pin_edge(&self, pin: &str, edge: Edge) -> Option<&PinEdge> {
+        self.edges.iter().find(|each| each.pin == pin && each.edge == edge)
+    }
+
+    /// True when the outputs carry the stored state, as a flip-flop's or a
+    /// latch's Q does. A clock gate's GCLK follows the clock, so it does not.
+    pub fn outputs_store(&self) -> bool {
+        self.group.kind != "clock_gating_integrated_cell"
     }
 
     pub fn load(path: &std::path::Path) -> Result<Cell, String> {

@@ -56,6 +56,11 @@ enum Command {
         name: String,
         #[arg(long, default_value = "tt")]
         corner: String,
+        /// reproduce only: the one cell whose hidden power of `--pin` is run again
+        #[arg(long)]
+        cell: Option<String>,
+        #[arg(long, requires = "cell")]
+        pin: Option<String>,
     },
     /// Serve simulation jobs on standard input (started by the pool)
     #[command(hide = true)]
@@ -77,7 +82,7 @@ fn main() -> ExitCode {
         Command::Plan { corner, cells } => uxar::characterise::budget::command(&corner, &cells),
         Command::Liberty { corner } => uxar::liberty::command(&corner),
         Command::Energy { corner, cell } => uxar::energy::command(&corner, &cell),
-        Command::Check { name, corner } => uxar::checks::command(&name, &corner),
+        Command::Check { name, corner, cell, pin } => uxar::checks::command(&name, &corner, cell.as_deref(), pin.as_deref()),
         Command::Worker { index, dir } => uxar::characterise::worker::main(index, &dir),
     };
     match outcome {

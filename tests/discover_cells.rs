@@ -290,3 +290,52 @@ fn edfxtp_1_slave_left_unknown_is_forced_opposite_and_written_by_the_clock() {
         assert_eq!((moving[0].pin.as_str(), moving[0].level), ("CLK", 1));
     }
 }
+
+#[test]
+fn every_pin_edge_lists_each_state_once_and_marks_the_moving_ones() {
+    let cell = discover("dfrtp_1");
+    println!("pin edges: both edges of CLK, D and RESET_B, each from every state with the pin at its start level");
+    assert_eq!(cell.edges.len(), 6);
+    for pin_edge in &cell.edges {
+        let expected: Vec<usize> = (0..cell.states.len()).filter(|&state| cell.states[state].inputs[&pin_edge.pin] == pin_edge.edge.start_level()).collect();
+        let listed: Vec<usize> = pin_edge.states.iter().map(|entry| entry.before).collect();
+        assert_eq!(listed, expected, "{}", pin_edge.name());
+        for entry in &pin_edge.states {
+            let (before, after) = (&cell.states[entry.before], &cell.states[entry.after]);
+            assert_eq!(after.inputs[&pin_edge.pin], pin_edge.edge.end_level(), "{} ends with the pin moved", pin_edge.name());
+            assert_eq!(entry.switches, before.outputs != after.outputs, "{} from {}", pin_edge.name(), before.describe());
+            assert!(entry.walk.is_some(), "{} from {} has a walk", pin_edge.name(), before.describe());
+        }
+    }
+
+    println!("pin edges: the CLK rise moves Q exactly where RESET_B is high and D differs from Q");
+    let rise = cell.pin_edge("CLK", Edge::Rise).unwrap();
+    for entry in &rise.states {
+        let state = &cell.states[entry.before];
+        assert_eq!(entry.switches, state.inputs["RESET_B"] == 1 && state.inputs["D"] != state.outputs["Q"], "{}", state.describe());
+        assert!(!entry.moves.is_empty(), "the clock buffers move on every CLK rise");
+    }
+
+    println!("pin edges: no CLK fall or D edge moves Q, and RESET_B falls move Q only where it is high");
+    for (pin, edge) in [("CLK", Edge::Fall), ("D", Edge::Rise), ("D", Edge::Fall), ("RESET_B", Edge::Rise)] {
+        assert!(cell.pin_edge(pin, edge).unwrap().states.iter().all(|entry| !entry.switches), "{} {}", pin, edge.name());
+    }
+    let reset = cell.pin_edge("RESET_B", Edge::Fall).unwrap();
+    assert!(reset.states.iter().all(|entry| entry.switches == (cell.states[entry.before].outputs["Q"] == 1)));
+}
+
+#[test]
+fn the_clock_fall_of_sdfxtp_1_flips_the_master_where_the_next_state_differs_from_q() {
+    let cell = discover("sdfxtp_1");
+    println!("pin edges: sdfxtp_1 CLK falls leave Q still in all 16 states, and move the master where the selected data differs from Q");
+    let fall = cell.pin_edge("CLK", Edge::Fall).unwrap();
+    assert_eq!(fall.states.len(), 16);
+    let master: Vec<&str> = cell.loops[0].nets.iter().map(|net| net.net.as_str()).collect();
+    for entry in &fall.states {
+        assert!(!entry.switches);
+        let state = &cell.states[entry.before];
+        let next = if state.inputs["SCE"] == 1 { state.inputs["SCD"] } else { state.inputs["D"] };
+        let flips = master.iter().any(|net| entry.moves.contains_key(*net));
+        assert_eq!(flips, next != state.outputs["Q"], "{}", state.describe());
+    }
+}

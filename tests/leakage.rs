@@ -115,3 +115,66 @@ fn a_clock_rise_leaves_a_tail_a_hundred_times_the_leakage() {
     assert!(start < ramp_end && tail > 50.0 * point, "the tail must stand far above the leakage");
     assert!(early > tail, "the tail still falls at 26 ns");
 }
+
+/// Share by which a written leakage state may differ from the plain kit cell.
+const PLAIN_WITHIN: f64 = 0.05;
+
+/// One written leakage state of dfrtp_1 against a separate batch run of
+/// ngspice on the plain kit netlist of the cell held in the same state: the
+/// supply times the current from the power rail, the n-well and every input
+/// held high.
+#[test]
+#[ignore = "needs the library that the flow writes to build/lib"]
+fn a_written_leakage_state_against_the_plain_kit_cell() {
+    let cell = Cell::load(&cell_path(CELL)).unwrap();
+    let state_index = cell.states.iter().position(|state| state.describe() == "CLK=1 D=0 RESET_B=1 Q=0").expect("the state after a CLK rise with D=0");
+    let state = &cell.states[state_index];
+
+    println!("leakage: the written group of {}", state.describe());
+    let library = uxar::liberty::parser::read(std::path::Path::new("build/lib/tt/uxar_tt.lib")).unwrap();
+    let written = uxar::checks::state_power::read(&library).unwrap().into_iter().find(|each| each.cell == CELL).expect("dfrtp_1 in the library");
+    let rows: Vec<&uxar::checks::state_power::LeakageRow> =
+        written.leakage.iter().filter(|row| uxar::checks::state_power::holds(&cell, Some(&row.when), state_index).unwrap()).collect();
+    assert_eq!(rows.len(), 1, "one leakage group holds the state");
+
+    println!("leakage: the plain kit cell in a batch run of ngspice");
+    let folder = common::scratch("leakage_plain_kit");
+    let models = uxar::kit::models().unwrap();
+    let kit = uxar::kit::kit_netlist().unwrap();
+    let mut deck = vec![
+        format!("* {} held in {}", CELL, state.describe()),
+        format!(".lib \"{}\" tt", models.display()),
+        format!(".include \"{}\"", kit.display()),
+        ".option scale=1e-6 gmin=1e-15".to_string(),
+        ".temp 25".to_string(),
+        "vpwr vpwr 0 1.8".to_string(),
+        "vpb vpb 0 1.8".to_string(),
+        "vgnd vgnd 0 0".to_string(),
+        "vnb vnb 0 0".to_string(),
+    ];
+    let mut high = vec!["vpwr".to_string(), "vpb".to_string()];
+    for (pin, level) in &state.inputs {
+        deck.push(format!("v{} {} 0 {}", pin.to_lowercase(), pin, *level as f64 * 1.8));
+        if *level == 1 {
+            high.push(format!("v{}", pin.to_lowercase()));
+        }
+    }
+    deck.push(format!("xcell {} {}", cell.ports.join(" "), CELL));
+    let nodesets: Vec<String> = state.loop_nets.iter().map(|(net, level)| format!("v(xcell.{})={}", net, *level as f64 * 1.8)).collect();
+    deck.push(format!(".nodeset {}", nodesets.join(" ")));
+    let printed: Vec<String> = high.iter().map(|source| format!("i({})", source)).collect();
+    deck.extend([".control".to_string(), "op".to_string(), format!("print {}", printed.join(" ")), ".endc".to_string(), ".end".to_string()]);
+    let path = folder.join("plain_kit.sp");
+    std::fs::write(&path, deck.join("\n") + "\n").unwrap();
+    let output = std::process::Command::new("ngspice").arg("-b").arg(&path).output().expect("ngspice must be on the PATH");
+    let text = String::from_utf8_lossy(&output.stdout);
+    let mut current = 0.0;
+    for name in &printed {
+        let line = text.lines().find(|line| line.trim_start().starts_with(&format!("{} = ", name))).unwrap_or_else(|| panic!("no {} in\n{}", name, text));
+        current -= line.split('=').nth(1).unwrap().trim().parse::<f64>().unwrap();
+    }
+    let plain = 1.8 * current;
+    let error = (rows[0].power - plain) / plain;
+    println!("  written {:.3} pW, plain kit cell {:.3} pW ({:+.2}%)", rows[0].power * 1e12, plain * 1e12, 100.0 * error);
+    assert!(plain > 0.0 && error.abs() <= PLAIN_WITHIN, "the written leakage is {:+.2}% from the plain kit cell", 100.0 * error);
+}

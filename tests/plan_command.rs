@@ -84,14 +84,14 @@ fn one_cell_passes_and_thirty_copies_fail() {
     let output = uxar(&root, &["plan", "--corner", "tt", CELL]);
     assert!(output.status.success(), "{}", stderr(&output));
     let text = String::from_utf8_lossy(&output.stdout);
-    for stage in ["characterise", "unseen check", "capacitance check", "walk check", "wiring check", "sign-off", "total"] {
+    for stage in ["characterise", "unseen check", "capacitance check", "walk check", "wiring check", "load check", "reproduce check", "leakage check", "sign-off", "total"] {
         assert!(text.lines().any(|line| line.starts_with(stage)), "no {} row:\n{}", stage, text);
     }
 
     // Check the reruns, model loads and rerun loads of the characterise row
     let row: Vec<&str> = text.lines().find(|line| line.starts_with("characterise ")).unwrap().split_whitespace().collect();
     println!("plan: characterise row {:?}", row);
-    assert_eq!(row[1..5], ["420", "38", "3", "0"]);
+    assert_eq!(row[1..5], ["630", "59", "3", "0"]);
 
     println!("plan: thirty copies of {}, which must fail", CELL);
     let mut arguments = vec!["plan", "--corner", "tt"];
@@ -125,7 +125,7 @@ fn the_plan_of_dfrtp_1_is_what_characterise_plans() {
     assert!(line.contains(&limits), "{} lacks {}", line, limits);
 
     // The leakage deck, two workers given the harness, and none loads again
-    assert_eq!((plan.reruns, plan.loads, plan.rerun_loads), (38, 3, 0));
+    assert_eq!((plan.reruns, plan.loads, plan.rerun_loads), (59, 3, 0));
 
     // Count CLK->Q and RESET_B->Q on the shipped 7 by 7 grids with two slews added
     assert_eq!(counts.confirmations, 2 + 4);
@@ -133,4 +133,8 @@ fn the_plan_of_dfrtp_1_is_what_characterise_plans() {
     assert_eq!(counts.unseen, 48 * (2 + 4));
     assert_eq!(counts.walk, 2 * (2 + 4));
     assert_eq!((counts.leakage, counts.wiring), (12, 2));
+
+    // Count the 30 quiet states of the six pin edges at 3 slews, and their tables over the other 4
+    assert_eq!((counts.hidden_states, counts.hidden_tables), (30 * 3, 30 * 4));
+    assert_eq!(counts.reproduce, 5 * (2 + 4) + 12 + 30 * 3);
 }

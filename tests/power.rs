@@ -1,8 +1,17 @@
 // Internal power of the written library against a hand figure
 
+#[path = "common/simulation.rs"]
+mod common;
+
 use std::path::Path;
+use uxar::cell::{Cell, Edge};
+use uxar::characterise::plan::{Bench, HIDDEN_SETTLE};
+use uxar::characterise::results::{CellResults, Window};
+use uxar::characterise::{benches, cell_path, results_path, stored_leakage};
+use uxar::checks::state_power;
 use uxar::liberty::header::Header;
 use uxar::liberty::parser;
+use uxar::ngspice::Session;
 
 /// Share of ½·ΔC·VDD² that a step along the load axis may miss.
 const WITHIN: f64 = 0.05;
@@ -54,4 +63,88 @@ fn a_step_of_twice_or_the_wrong_sign_is_caught() {
         println!("  {:.4} of ½·ΔC·VDD²", ratio);
         assert_eq!((ratio - 1.0).abs() <= WITHIN, passes);
     }
+}
+
+/// Share by which a hidden power entry may differ from the plain instance's supply energy.
+const PLAIN_WITHIN: f64 = 0.02;
+
+/// The CLK rise of dfrtp_1 with D equal to Q and RESET_B high, at the middle
+/// slew, on a plain instance of the cell with no component sources: the
+/// energy drawn from the power rail and the n-well less the leakage over the
+/// window, against the written hidden power entry of the group that holds
+/// the state. The CLK fall of the same state reads about half as much again,
+/// so a swapped edge cannot pass.
+#[test]
+#[ignore = "needs the library that the flow writes to build/lib"]
+fn dfrtp_1_clock_rise_hidden_power_on_a_plain_instance() {
+    const CELL: &str = "sky130_fd_sc_hd__dfrtp_1";
+    let corner = uxar::kit::corner("tt").unwrap();
+    let cells = vec![Cell::load(&cell_path(CELL)).unwrap()];
+    let cell = &cells[0];
+    let results = CellResults::load(&results_path(corner.name, CELL)).unwrap();
+    let thresholds = uxar::characterise::grid::Grids::load(corner).unwrap().thresholds().unwrap();
+
+    println!("power: the dfrtp_1 state with D=Q=0 and RESET_B=1 before a CLK rise");
+    let pin_edge = cell.pin_edge("CLK", Edge::Rise).unwrap();
+    let position = pin_edge
+        .states
+        .iter()
+        .position(|entry| {
+            let state = &cell.states[entry.before];
+            state.inputs["D"] == 0 && state.inputs["RESET_B"] == 1 && state.outputs["Q"] == 0
+        })
+        .expect("a CLK rise from D=Q=0");
+    let entry = &pin_edge.states[position];
+    assert!(!entry.switches, "the CLK rise from D=Q leaves Q still");
+
+    println!("power: the written entry of the CLK group that holds the state, at the middle slew");
+    let library = parser::read(Path::new("build/lib/tt/uxar_tt.lib")).unwrap();
+    let written = state_power::read(&library).unwrap().into_iter().find(|each| each.cell == CELL).expect("dfrtp_1 in the library");
+    let holding: Vec<&state_power::InputGroup> = written
+        .groups
+        .iter()
+        .filter(|group| group.pin == "CLK" && group.rise.is_some() && state_power::holds(cell, group.when.as_deref(), entry.before).unwrap())
+        .collect();
+    assert_eq!(holding.len(), 1, "one CLK rise group holds the state");
+    let curve = holding[0].rise.as_ref().unwrap();
+    let middle = curve.slews.len() / 2;
+    let (slew, table) = (curve.slews[middle], curve.energy[middle]);
+
+    println!("power: the same rise on a plain instance at {:.4} ns", slew * 1e9);
+    let leakage = stored_leakage(&cells, corner.name).unwrap();
+    let rewired = benches(&cells, corner, thresholds, &leakage).unwrap().remove(0);
+    let folder = common::scratch("plain_clock_rise");
+    let instance = rewired.harness.instance();
+    let deck = folder.join("instance.sp");
+    instance.write(corner, &uxar::characterise::netlist_path(CELL), &deck).unwrap();
+    let plain = Bench { cell, harness: instance, deck, thresholds, leakage: rewired.leakage.clone() };
+    let job = plain.hidden_job(0, pin_edge, entry, slew, HIDDEN_SETTLE).unwrap();
+    let start = job
+        .measures
+        .iter()
+        .find_map(|measure| match measure {
+            uxar::measure::Measure::Window { start, .. } => Some(*start),
+            _ => None,
+        })
+        .unwrap();
+    let mut session = Session::start().unwrap();
+    let values = common::run_job(&mut session, &job).unwrap();
+    let sources = plain.harness.sources();
+    let window = Window { start, end: values[0], charges: values[1..1 + sources.len()].to_vec() };
+    let leakage_power = uxar::characterise::power::leakage_of(&results, entry.after).unwrap();
+    let supply = window.supply_energy(&sources, corner.vdd) - leakage_power * (window.end - window.start);
+    let error = (table - supply) / supply;
+    println!("  plain instance {:.3} fJ over {:.2} ns, written {:.3} fJ ({:+.2}%)", supply * 1e15, (window.end - window.start) * 1e9, table * 1e15, 100.0 * error);
+    assert!(error.abs() <= PLAIN_WITHIN, "the written CLK rise is {:+.2}% from the plain instance", 100.0 * error);
+
+    println!("power: the written CLK fall of the same state differs by far more than the bound");
+    let fall = written
+        .groups
+        .iter()
+        .find(|group| group.pin == "CLK" && group.fall.is_some() && state_power::holds(cell, group.when.as_deref(), entry.before).unwrap())
+        .and_then(|group| group.fall.as_ref())
+        .expect("a CLK fall group that holds D=Q=0");
+    let swapped = (fall.energy[middle] - supply) / supply;
+    println!("  CLK fall {:.3} fJ ({:+.1}% from the rise)", fall.energy[middle] * 1e15, 100.0 * swapped);
+    assert!(swapped.abs() > 5.0 * PLAIN_WITHIN);
 }

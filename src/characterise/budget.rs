@@ -24,15 +24,15 @@ pub const BUILD: f64 = 140.0;
 pub const UNIT_TESTS: f64 = 260.0;
 /// Magic extraction and discovery, run once for the plan and again for the library (2 x 12.5 measured).
 pub const NETLISTS: f64 = 30.0;
-/// The ignored flow, probe, mapping, walk, leakage, component and power tests of `make checks` (445 measured).
-pub const CHECK_TESTS: f64 = 460.0;
+/// The ignored flow, probe, mapping, walk, leakage, component and power tests of `make checks`.
+pub const CHECK_TESTS: f64 = 480.0;
 /// Two library writes and the pending list (1.1 measured).
 pub const WRITES: f64 = 5.0;
 /// Yosys mapping of the register design (0.1 measured), kept as a start-up allowance.
 pub const MAPPING: f64 = 5.0;
-/// Sign-off run with its nokit and drop_load_energy faults on 2 cores (304 measured). The
-/// load-energy fault builds uxar again in its copy, writes the library and runs the load check.
-pub const SIGNOFF: f64 = 320.0;
+/// Sign-off run with its five faults on 2 cores. The load-energy and clock `when` faults
+/// build uxar again in their copies and write the library there.
+pub const SIGNOFF: f64 = 500.0;
 
 /// Steps that are not planned by count, with their allowances.
 pub const ALLOWANCES: [(&str, f64); 7] = [
@@ -64,12 +64,40 @@ pub struct CellCounts {
     pub wiring: usize,
     /// each case of each delay arc at the smallest slew and largest load
     pub load: usize,
+    /// every state that leaves the outputs still, of every pin edge, at the grouping slews
+    pub hidden_states: usize,
+    /// the written state of every group over the rest of its pin's slews, as
+    /// if every state were a group of its own
+    pub hidden_tables: usize,
+    /// fresh runs of the reproduce check: each hidden power table at both ends
+    /// and the middle, as if every state were a group of its own; each state of
+    /// each output arc at its table's four corners and centre; the operating
+    /// point of every state, counted as one transient for each
+    pub reproduce: usize,
 }
 
 impl CellCounts {
     pub fn characterise(&self) -> usize {
-        self.confirmations + self.delay + self.capacitance + self.leakage
+        self.confirmations + self.delay + self.capacitance + self.leakage + self.hidden_states + self.hidden_tables
     }
+}
+
+/// Hidden power runs of a cell: the state runs at the grouping slews, and the
+/// table runs as if every state were a group of its own. Fails where a pin
+/// has no slew axis.
+pub fn hidden_counts(cell: &Cell, grids: &Grids) -> Result<(usize, usize), String> {
+    let (mut states, mut tables) = (0, 0);
+    for pin_edge in &cell.edges {
+        let quiet = pin_edge.quiet().count();
+        if quiet == 0 {
+            continue;
+        }
+        let slews = grids.hidden_slews(cell, &pin_edge.pin)?.len();
+        let grouping = crate::characterise::hidden::grouping_slews(slews).len();
+        states += quiet * grouping;
+        tables += quiet * (slews - grouping);
+    }
+    Ok((states, tables))
 }
 
 /// Transients of one planned stage, its rerun allowance and its model loads.
@@ -162,7 +190,7 @@ pub fn characterise_loads(counts: &[CellCounts], workers: usize) -> usize {
 
 /// Table and pin transients of a cell, by which the workers of a group are shared.
 pub fn weight(counts: &CellCounts) -> usize {
-    counts.delay + counts.capacitance
+    counts.delay + counts.capacitance + counts.hidden_states + counts.hidden_tables
 }
 
 /// Cell indices, heaviest first. Each worker of a group keeps to one deck, so
@@ -211,8 +239,16 @@ pub fn count_cell(cell: &Cell, plan: &CellPlan) -> CellCounts {
         leakage: cell.states.len(),
         wiring: 2,
         load: confirmation_count(cell),
+        hidden_states: 0,
+        hidden_tables: 0,
+        reproduce: REPRODUCE_POINTS * confirmation_count(cell) + cell.states.len(),
     }
 }
+
+/// Points of each table that the reproduce check runs again: four corners
+/// and the centre of an output table, or both ends and the middle of a
+/// hidden power table.
+pub const REPRODUCE_POINTS: usize = 5;
 
 /// Transients that the CI plan gives a check over the cells, one count of each cell.
 pub fn planned(cells: &[Cell], grids: &Grids, count_of: fn(&CellCounts) -> usize) -> Result<usize, String> {
@@ -225,7 +261,10 @@ pub fn planned(cells: &[Cell], grids: &Grids, count_of: fn(&CellCounts) -> usize
 
 /// Counts of one discovered cell on the corner's grids.
 pub fn count(cell: &Cell, grids: &Grids) -> Result<CellCounts, String> {
-    Ok(count_cell(cell, &grid::plan_cell(cell, grids, true)?))
+    let mut counts = count_cell(cell, &grid::plan_cell(cell, grids, true)?);
+    (counts.hidden_states, counts.hidden_tables) = hidden_counts(cell, grids)?;
+    counts.reproduce += counts.hidden_states;
+    Ok(counts)
 }
 
 /// The characterise stage of the cells: reruns are allowed on delay points only.
@@ -234,7 +273,7 @@ pub fn characterise_stage(counts: &[CellCounts], workers: usize) -> StagePlan {
     StagePlan {
         stage: "characterise",
         transients,
-        reruns: reruns(counts.iter().map(|cell| cell.delay).sum()),
+        reruns: reruns(counts.iter().map(|cell| cell.delay + cell.hidden_states + cell.hidden_tables).sum()),
         loads: characterise_loads(counts, workers),
         rerun_loads: 0,
     }
@@ -249,6 +288,8 @@ pub fn stages(counts: &[CellCounts], workers: usize) -> Vec<StagePlan> {
     let walk = counts.iter().map(|cell| cell.walk).sum();
     let wiring = counts.iter().map(|cell| cell.wiring).sum();
     let load = counts.iter().map(|cell| cell.load).sum();
+    let reproduce = counts.iter().map(|cell| cell.reproduce).sum();
+    let leakage = counts.iter().map(|cell| cell.leakage).sum();
     vec![
         characterise_stage(counts, workers),
         check_stage("unseen check", unseen, counts.len(), workers, true),
@@ -256,6 +297,8 @@ pub fn stages(counts: &[CellCounts], workers: usize) -> Vec<StagePlan> {
         check_stage("walk check", walk, 2 * counts.len(), workers, true),
         check_stage("wiring check", wiring, 2 * counts.len(), workers, true),
         check_stage("load check", load, counts.len(), workers, true),
+        check_stage("reproduce check", reproduce, 2 * counts.len(), workers, true),
+        check_stage("leakage check", leakage, counts.len(), workers, false),
     ]
 }
 
@@ -291,15 +334,18 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
         Harness::new(&cell, corner, &netlist)?;
         let cell_counts = count(&cell, &grids)?;
         println!(
-            "plan: {} has {} confirmation, {} delay, {} capacitance (and as many in the capacitance check), {} unseen, {} walked-in, {} wiring and {} load transients, and one operating point for its {} states, counted as {} transients",
+            "plan: {} has {} confirmation, {} delay, {} capacitance (and as many in the capacitance check), {} hidden power state and at most {} hidden power table, {} unseen, {} walked-in, {} wiring, {} load and {} reproduce transients, and one operating point for its {} states, counted as {} transients, in characterisation and in the leakage check",
             cell_counts.cell,
             cell_counts.confirmations,
             cell_counts.delay,
             cell_counts.capacitance,
+            cell_counts.hidden_states,
+            cell_counts.hidden_tables,
             cell_counts.unseen,
             cell_counts.walk,
             cell_counts.wiring,
             cell_counts.load,
+            cell_counts.reproduce,
             cell.states.len(),
             cell_counts.leakage
         );
@@ -396,6 +442,7 @@ mod tests {
             ],
             findings: Vec::new(),
             states: vec![state(0, 1, 1), state(1, 0, 0), state(1, 1, 1)],
+            edges: Vec::new(),
         }
     }
 

@@ -86,6 +86,30 @@ impl Grids {
     }
 }
 
+impl Grids {
+    /// Slew axis of an input pin's hidden power, in seconds: the breakpoints
+    /// of the shipped internal_power table of the pin.
+    pub fn hidden_slews(&self, cell: &Cell, pin: &str) -> Result<Vec<f64>, String> {
+        let shipped = self.shipped.as_ref().ok_or("grids were not loaded")?;
+        let seconds = crate::liberty::header::scaled_unit(shipped.text("time_unit").ok_or("the library has no time_unit")?, "s")?;
+        let pin_group = shipped
+            .cell(&cell.name)
+            .ok_or_else(|| format!("no cell {} in the shipped library", cell.name))?
+            .pin(pin)
+            .ok_or_else(|| format!("{} has no pin {} in the shipped library", cell.name, pin))?;
+        let table = pin_group
+            .groups_of("internal_power")
+            .flat_map(|group| group.groups_of("rise_power").chain(group.groups_of("fall_power")))
+            .next()
+            .ok_or_else(|| format!("{} pin {} has no shipped hidden power table to take its slews from", cell.name, pin))?;
+        let numbers = table.table(shipped)?;
+        if numbers.index_1.len() < 3 || !numbers.index_2.is_empty() {
+            return Err(format!("{} pin {}: the shipped hidden power table is not over at least three slews", cell.name, pin));
+        }
+        Ok(merge(numbers.index_1.iter().map(|value| value * seconds).collect()))
+    }
+}
+
 /// Sorted breakpoints with near-duplicates (within 0.1%) dropped.
 pub fn merge(mut values: Vec<f64>) -> Vec<f64> {
     values.sort_by(|a, b| a.partial_cmp(b).unwrap());
@@ -189,6 +213,7 @@ mod tests {
             arcs: vec![arc("CLK", "rising_edge"), arc("CLK", "setup_rising")],
             findings: Vec::new(),
             states: Vec::new(),
+            edges: Vec::new(),
         };
         let row = |cell: &str, related: &str, timing_type: &str| {
             format!(r#"{{"extra": [{{"cell": "{}", "related_pin": "{}", "pin": "Q", "timing_type": "{}", "slews_ns": [1.0]}}]}}"#, cell, related, timing_type)

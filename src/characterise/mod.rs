@@ -2,6 +2,7 @@
 
 pub mod budget;
 pub mod grid;
+pub mod hidden;
 pub mod job;
 pub mod leakage;
 pub mod plan;
@@ -305,8 +306,15 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
         // Pin capacitance, then the delay and transition tables
         let capacitances = capacitance(&benches, &mut stage)?;
         let measured = tables(&benches, &plans, corner.name, &mut stage, &mut failures)?;
-        for ((bench, (arcs, mut left_out)), (pins, confirm_left_out)) in benches.iter().zip(measured).zip(capacitances.into_iter().zip(verdicts)) {
+
+        // Hidden power of every pin edge in the states that leave the outputs still
+        let solved: Vec<Vec<StateLeakage>> = benches.iter().map(|bench| leakage_results.get(&bench.cell.name).map(|(states, _)| states.clone()).unwrap_or_default()).collect();
+        let hidden = hidden::characterise(&benches, &grids, corner.name, &solved, &mut stage, &mut failures)?;
+        for (((bench, (arcs, mut left_out)), (pins, confirm_left_out)), (hidden, hidden_left_out)) in
+            benches.iter().zip(measured).zip(capacitances.into_iter().zip(verdicts)).zip(hidden)
+        {
             left_out.extend(confirm_left_out);
+            left_out.extend(hidden_left_out);
             let (states, leakage_left_out) = leakage_results.remove(&bench.cell.name).unwrap_or_default();
             left_out.extend(leakage_left_out);
             all_results.push(CellResults {
@@ -317,6 +325,7 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
                 left_out,
                 sources: bench.harness.sources(),
                 leakage: states,
+                hidden,
             });
         }
     }

@@ -1,6 +1,6 @@
 // Jobs of one characterisation
 
-use crate::cell::{extracted_net, Arc, Case, Cell, Edge, Walk};
+use crate::cell::{extracted_net, Arc, Case, Cell, Edge, EdgeState, PinEdge, Walk};
 use crate::characterise::job::Job;
 use crate::characterise::results::Window;
 use crate::harness::{Harness, Stimulus, EDGE_START};
@@ -58,6 +58,15 @@ pub const RERUNS: usize = 3;
 
 /// Input transition used for pin capacitance, seconds.
 pub const CAPACITANCE_SLEW: f64 = 100e-12;
+
+/// Load on every output while an input's hidden power is measured: the
+/// smallest load of the shipped tables. The output stays still, so the load
+/// holds its charge.
+pub const HIDDEN_LOAD: f64 = 0.5e-15;
+
+/// Settle time of a hidden power job before any rerun: the time given after
+/// each walk move that moves an output is MOVING_SETTLES of it.
+pub const HIDDEN_SETTLE: f64 = 1e-9;
 
 pub fn is_delay_arc(arc: &Arc) -> bool {
     is_delay_type(&arc.timing_type)
@@ -189,8 +198,7 @@ impl Bench<'_> {
             measures.push(Measure::Window {
                 start: edge,
                 ramp_end: edge + length,
-                output: to.clone(),
-                output_edge: case.output_edge,
+                crossings: vec![(to.clone(), case.output_edge)],
                 supply: sources.iter().filter(|source| source.is_supply()).map(|source| source.vector.clone()).collect(),
                 leakage,
                 sources: sources.into_iter().map(|source| source.vector).collect(),
@@ -207,6 +215,70 @@ impl Bench<'_> {
             commands: self.harness.commands(&stimulus)?,
             step: DELAY_STEP,
             stop: edge + length + tail(settle, !self.harness.is_plain()),
+            max_points: MAX_POINTS,
+            thresholds: self.thresholds,
+            measures,
+        })
+    }
+
+    /// A hidden power job: the walk takes the cell into the state before the
+    /// pin edge with real edges, then the pin ramps with every output loaded by
+    /// HIDDEN_LOAD. The window gives its end and the charge of every source,
+    /// and settles only once the ramp has ended and every stage output that the
+    /// edge moves has crossed. Each loop net and output must hold its level when
+    /// the edge starts, and each output must end where it was.
+    pub fn hidden_job(&self, id: u64, pin_edge: &PinEdge, entry: &EdgeState, slew: f64, settle: f64) -> Result<Job, String> {
+        let vdd = self.thresholds.vdd;
+        let name = format!("{} {} from state {}", self.cell.name, pin_edge.name(), entry.before);
+        if self.harness.is_plain() {
+            return Err(format!("{}: a hidden power job integrates its window, which a plain bench does not", name));
+        }
+        if entry.switches {
+            return Err(format!("{}: the edge moves an output, so its energy belongs to an output arc", name));
+        }
+        let state = self.cell.states.get(entry.before).ok_or_else(|| format!("{}: no such state", name))?;
+        let walk = entry.walk.as_ref().ok_or_else(|| format!("{}: the state has no walk; run uxar discover again", name))?;
+        let (mut stimulus, edge) = walked(walk, WALK_QUIET, MOVING_SETTLES * settle, WALK_LAST.max(settle), vdd)?;
+        stimulus.storage = walk.loop_nets.clone();
+
+        // Add the measured ramp to the pin's waveform
+        let length = self.thresholds.ramp_length(slew, pin_edge.edge);
+        let waveform = stimulus.waveforms.get_mut(&pin_edge.pin).ok_or_else(|| format!("{}: no input {}", name, pin_edge.pin))?;
+        let (_, last) = *waveform.last().unwrap();
+        if (last - pin_edge.edge.start_level() as f64 * vdd).abs() > 1e-9 {
+            return Err(format!("{}: the walk leaves {} at {} V, not at its start level", name, pin_edge.pin, last));
+        }
+        waveform.push((edge, last));
+        waveform.push((edge + length, pin_edge.edge.end_level() as f64 * vdd));
+        for pin in state.outputs.keys() {
+            stimulus.loads.insert(pin.clone(), HIDDEN_LOAD);
+        }
+
+        let leakage = self.leakage.get(entry.after).copied().flatten().ok_or_else(|| format!("{}: the state after the edge has no leakage to settle to", name))?;
+        let sources = self.harness.sources();
+        let mut measures = vec![Measure::Window {
+            start: edge,
+            ramp_end: edge + length,
+            crossings: entry.moves.iter().map(|(net, edge)| (format!("v(xdut.{})", extracted_net(net)), *edge)).collect(),
+            supply: sources.iter().filter(|source| source.is_supply()).map(|source| source.vector.clone()).collect(),
+            leakage,
+            sources: sources.into_iter().map(|source| source.vector).collect(),
+        }];
+        for (net, level) in &state.loop_nets {
+            measures.push(Measure::Level { vector: format!("v(xdut.{})", extracted_net(net)), at: edge, level: *level, within: STORAGE_WITHIN });
+        }
+        for (pin, level) in &state.outputs {
+            let vector = format!("v({})", pin.to_lowercase());
+            measures.push(Measure::Level { vector: vector.clone(), at: edge, level: *level, within: OUTPUT_WITHIN });
+            measures.push(Measure::Settles { vector, level: *level });
+        }
+        Ok(Job {
+            id,
+            analysis: Default::default(),
+            deck: self.deck.clone(),
+            commands: self.harness.commands(&stimulus)?,
+            step: DELAY_STEP,
+            stop: edge + length + tail(settle, true),
             max_points: MAX_POINTS,
             thresholds: self.thresholds,
             measures,

@@ -132,6 +132,9 @@ pub struct CellResults {
     /// leakage of each steady state that solved
     #[serde(default)]
     pub leakage: Vec<StateLeakage>,
+    /// energy of every pin edge in every state that leaves the outputs still
+    #[serde(default)]
+    pub hidden: Vec<crate::characterise::hidden::HiddenEdge>,
 }
 
 impl CellResults {

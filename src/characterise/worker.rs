@@ -209,8 +209,8 @@ pub fn vector_names(measures: &[Measure]) -> Vec<String> {
             | Measure::Quiet { vector, .. }
             | Measure::Level { vector, .. }
             | Measure::Value { vector } => add(vector),
-            Measure::Window { output, supply, sources, .. } => {
-                add(output);
+            Measure::Window { crossings, supply, sources, .. } => {
+                crossings.iter().for_each(|(net, _)| add(net));
                 supply.iter().chain(sources).for_each(|name| add(name));
             }
         }

@@ -150,6 +150,19 @@ pub fn discover(name: &str, netlist: &Path) -> Result<Discovery, Failure> {
         }
     }
 
+    // list both edges of every input from every state, and walk into each state
+    let watched: Vec<usize> = structure.stages.iter().filter(|stage| !stage.kind.is_switch()).map(|stage| stage.output).collect();
+    let mut edges = states::edges(&machine, &behaviour.stable, &states, &watched).map_err(|message| Failure::new(format!("{}: {}", circuit.name, message)))?;
+    let mut walks: Vec<Option<crate::cell::Walk>> = vec![None; states.len()];
+    for entry in edges.iter_mut().flat_map(|edge| edge.states.iter_mut()) {
+        if walks[entry.before].is_none() {
+            let walk = walk::find(&machine, &states::as_case(&states[entry.before]), &order)
+                .map_err(|message| Failure::new(format!("{} state {}: {}", circuit.name, states[entry.before].describe(), message)))?;
+            walks[entry.before] = Some(walk);
+        }
+        entry.walk = walks[entry.before].clone();
+    }
+
     // assemble the cell
     let net = |index: usize| circuit.net_name(index).to_string();
     let ports = &structure.ports;
@@ -235,6 +248,7 @@ pub fn discover(name: &str, netlist: &Path) -> Result<Discovery, Failure> {
         arcs,
         findings: behaviour.ties.clone(),
         states,
+        edges,
     };
     Ok(Discovery { cell, notes, select_paths })
 }

@@ -2,7 +2,7 @@
 
 use super::machine::{Config, Machine};
 use super::walk::goal;
-use crate::cell::{Case, State};
+use crate::cell::{Case, Edge, EdgeState, PinEdge, State};
 use crate::circuit::Level;
 use std::collections::BTreeMap;
 
@@ -47,6 +47,72 @@ pub fn after(machine: &Machine, states: &[State], case: &Case, related: &str) ->
         .iter()
         .position(|each| *each == reached)
         .ok_or_else(|| format!("{} moving from {} settles in {}, which is not a steady state", related, machine.describe(&before, None), reached.describe()))
+}
+
+/// Both edges of every input from every steady state that holds the input at
+/// the edge's start level: the state each settles into, whether an output
+/// moves, and which of the `watched` nets (stage outputs) move. The walks are
+/// added by the caller.
+pub fn edges(machine: &Machine, stable: &[Config], states: &[State], watched: &[usize]) -> Result<Vec<PinEdge>, String> {
+    // Settled values of each state, from the first configuration that gives it
+    let mut values_of: Vec<Option<&[Level]>> = vec![None; states.len()];
+    for config in stable {
+        let found = state(machine, &config.values);
+        if let Some(index) = states.iter().position(|each| *each == found) {
+            values_of[index].get_or_insert(&config.values);
+        }
+    }
+
+    let mut edges = Vec::new();
+    for input in 0..machine.inputs.len() {
+        let pin = machine.input_name(input).to_string();
+        for edge in [Edge::Rise, Edge::Fall] {
+            let mut entries = Vec::new();
+            for (before, listed) in states.iter().enumerate() {
+                if listed.inputs.get(&pin) != Some(&edge.start_level()) {
+                    continue;
+                }
+                let values = values_of[before].ok_or_else(|| format!("state {} has no settled configuration", listed.describe()))?;
+                let moved = machine.apply(values, input, edge.end_level())?;
+                let reached = state(machine, &moved);
+                let after = states.iter().position(|each| *each == reached).ok_or_else(|| {
+                    format!("{} {} from {} settles in {}, which is not a steady state", pin, edge.name(), listed.describe(), reached.describe())
+                })?;
+                let mut switches = false;
+                for &net in &machine.outputs {
+                    match (values[net].bit(), moved[net].bit()) {
+                        (Some(old), Some(new)) => switches |= old != new,
+                        _ => return Err(format!("{} {} from {} leaves {} unknown", pin, edge.name(), listed.describe(), machine.circuit.net_name(net))),
+                    }
+                }
+                let moves = watched
+                    .iter()
+                    .filter(|&&net| !machine.outputs.contains(&net))
+                    .filter_map(|&net| match (values[net].bit(), moved[net].bit()) {
+                        (Some(old), Some(new)) if old != new => {
+                            Some((machine.circuit.net_name(net).to_string(), if new == 1 { Edge::Rise } else { Edge::Fall }))
+                        }
+                        _ => None,
+                    })
+                    .collect();
+                entries.push(EdgeState { before, after, switches, moves, walk: None });
+            }
+            edges.push(PinEdge { pin: pin.clone(), edge, states: entries });
+        }
+    }
+    Ok(edges)
+}
+
+/// A state as a case, so that a walk can be found into it.
+pub fn as_case(state: &State) -> Case {
+    Case {
+        related_edge: Edge::Rise,
+        output_edge: Edge::Rise,
+        inputs: state.inputs.clone(),
+        loop_nets: state.loop_nets.clone(),
+        walk: None,
+        after: None,
+    }
 }
 
 #[cfg(test)]

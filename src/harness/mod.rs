@@ -383,6 +383,7 @@ pub(crate) mod tests {
             arcs: vec![],
             findings: vec![],
             states: vec![],
+            edges: Vec::new(),
         }
     }
 

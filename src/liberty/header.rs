@@ -317,6 +317,11 @@ impl Header {
     }
 
     /// Joules in one unit of internal power: the voltage unit times the capacitance unit.
+    /// Watts in one leakage_power_unit, e.g. 1e-9 for "1nW".
+    pub fn watts_per_leakage_unit(&self) -> Result<f64, String> {
+        scaled_unit(&self.leakage_power_unit, "w")
+    }
+
     pub fn joules_per_energy_unit(&self) -> Result<f64, String> {
         Ok(self.volts_per_voltage_unit()? * self.farads_per_capacitance_unit()?)
     }
@@ -371,7 +376,7 @@ fn positive(value: f64) -> bool {
 }
 
 /// Size of a unit such as "1ns", "10ps" or "1mV" in its base unit.
-fn scaled_unit(text: &str, base: &str) -> Result<f64, String> {
+pub fn scaled_unit(text: &str, base: &str) -> Result<f64, String> {
     let lower = text.trim().to_lowercase();
     let split = lower
         .find(|c: char| c.is_ascii_alphabetic())

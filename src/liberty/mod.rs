@@ -149,6 +149,20 @@ pub fn run(root: &Path, corner_name: &str) -> Result<PathBuf, String> {
     for group in &written.power {
         println!("wrote internal power {}", group);
     }
-    println!("wrote {} ({} cells, {} arcs, {} internal_power groups)", path.display(), written.cells.len(), written.arcs.len(), written.power.len());
+    for group in &written.hidden {
+        println!("wrote hidden power {}", group);
+    }
+    for group in &written.leakage {
+        println!("wrote leakage {}", group);
+    }
+    println!(
+        "wrote {} ({} cells, {} arcs, {} internal_power groups on outputs and {} on inputs, {} leakage_power groups)",
+        path.display(),
+        written.cells.len(),
+        written.arcs.len(),
+        written.power.len(),
+        written.hidden.len(),
+        written.leakage.len()
+    );
     Ok(path)
 }

@@ -2,7 +2,8 @@
 
 use super::function;
 use super::header::Header;
-use crate::cell::{Cell, Direction};
+use crate::cell::{Cell, Direction, Edge};
+use crate::characterise::hidden::{self, LeakageGroup, PinGroup};
 use crate::characterise::power::{self, PowerGroup};
 use crate::characterise::results::{ArcTables, CellResults, Table};
 use std::collections::{BTreeSet, HashMap};
@@ -18,8 +19,14 @@ pub struct Written {
     pub arcs: Vec<String>,
     /// "CELL R->P TYPE", with " when W" for a conditional group, one for each internal_power group written
     pub power: Vec<String>,
-    /// every table written, by `table_key`
+    /// every table of an output pin written, by `table_key`
     pub tables: Vec<String>,
+    /// every hidden power table written, by `hidden_table_key`
+    pub hidden_tables: Vec<String>,
+    /// "CELL PIN", with " when W" for a conditional group, one for each input pin's internal_power group written
+    pub hidden: Vec<String>,
+    /// "CELL when W", one for each leakage_power group written
+    pub leakage: Vec<String>,
     /// one line for each cell or arc left out, with its reason
     pub notes: Vec<String>,
 }
@@ -37,6 +44,12 @@ pub fn arc_item(related_pin: &str, pin: &str, timing_type: &str) -> String {
 pub fn table_key(cell: &str, related_pin: &str, pin: &str, timing_type: &str, table: &str, when: Option<&str>) -> String {
     let when = when.map(|when| format!(" when {}", when)).unwrap_or_default();
     format!("{} {}->{} {} {}{}", cell, related_pin, pin, timing_type, table, when)
+}
+
+/// Name of one written hidden power table: "CELL PIN hidden TABLE", with " when W" for a conditional group.
+pub fn hidden_table_key(cell: &str, pin: &str, table: &str, when: Option<&str>) -> String {
+    let when = when.map(|when| format!(" when {}", when)).unwrap_or_default();
+    format!("{} {} hidden {}{}", cell, pin, table, when)
 }
 
 /// Item name under which the internal power of an arc is left out.
@@ -91,6 +104,7 @@ struct Scale {
     seconds: f64,
     farads: f64,
     joules: f64,
+    watts: f64,
 }
 
 /// A left-out item: the "R->P TYPE" key of an arc, the `when` it names, if
@@ -100,22 +114,40 @@ type LeftOutArc = (String, Option<String>, String);
 /// Which arcs and power groups of a cell are written, read from its left-out entries.
 enum Plan {
     Cell(String),
-    Arcs { arcs: Vec<LeftOutArc>, power: Vec<LeftOutArc> },
+    Arcs { arcs: Vec<LeftOutArc>, power: Vec<LeftOutArc>, hidden: Vec<(String, Edge, String)>, leakage: Vec<String> },
 }
 
 fn plan(results: &CellResults) -> Result<Plan, String> {
     let mut arcs = Vec::new();
     let mut power = Vec::new();
+    let mut hidden = Vec::new();
+    let mut leakage = Vec::new();
     for entry in &results.left_out {
         if entry.item == "cell" {
             return Ok(Plan::Cell(entry.reason.clone()));
+        }
+        if entry.item == "leakage" {
+            leakage.push(entry.reason.clone());
+            continue;
+        }
+        if let Some(rest) = entry.item.strip_prefix("hidden ") {
+            let edge = match rest.rsplit_once(' ') {
+                Some((pin, "rise")) => (pin.to_string(), Edge::Rise),
+                Some((pin, "fall")) => (pin.to_string(), Edge::Fall),
+                _ => return Err(format!("{}: cannot leave out '{}': hidden power is left out as 'hidden PIN rise' or 'hidden PIN fall'", results.cell, entry.item)),
+            };
+            hidden.push((edge.0, edge.1, entry.reason.clone()));
+            continue;
         }
         let (list, rest) = if let Some(rest) = entry.item.strip_prefix("arc ") {
             (&mut arcs, rest)
         } else if let Some(rest) = entry.item.strip_prefix("power ") {
             (&mut power, rest)
         } else {
-            return Err(format!("{}: cannot leave out '{}': only a cell, an arc or an arc's power can be", results.cell, entry.item));
+            return Err(format!(
+                "{}: cannot leave out '{}': only a cell, an arc, an arc's power, a pin edge's hidden power or the leakage can be",
+                results.cell, entry.item
+            ));
         };
         let (key, when) = match rest.split_once(" when ") {
             Some((key, when)) => (key.to_string(), Some(when.to_string())),
@@ -123,7 +155,7 @@ fn plan(results: &CellResults) -> Result<Plan, String> {
         };
         list.push((key, when, entry.reason.clone()));
     }
-    Ok(Plan::Arcs { arcs, power })
+    Ok(Plan::Arcs { arcs, power, hidden, leakage })
 }
 
 /// Reasons that the left-out list gives for one key and `when`; an entry with no `when` covers every one.
@@ -212,12 +244,17 @@ impl Text {
 
 /// Write the library of a corner from the header and the measured cells.
 pub fn write(header: &Header, corner: &str, cells: &[(Cell, CellResults)], lef: &Path) -> Result<Written, String> {
-    let scale = Scale { seconds: header.seconds_per_time_unit()?, farads: header.farads_per_capacitance_unit()?, joules: header.joules_per_energy_unit()? };
+    let scale = Scale {
+        seconds: header.seconds_per_time_unit()?,
+        farads: header.farads_per_capacitance_unit()?,
+        joules: header.joules_per_energy_unit()?,
+        watts: header.watts_per_leakage_unit()?,
+    };
     let vdd = crate::kit::corner(corner)?.vdd;
     let mut written = Written::default();
 
     // choose the cells, arcs and power groups to write
-    let mut chosen: Vec<(&Cell, &CellResults, Vec<ChosenArc>)> = Vec::new();
+    let mut chosen: Vec<(&Cell, &CellResults, Vec<ChosenArc>, Power)> = Vec::new();
     for (cell, results) in cells {
         if results.cell != cell.name {
             return Err(format!("results of {} were given for cell {}", results.cell, cell.name));
@@ -225,12 +262,12 @@ pub fn write(header: &Header, corner: &str, cells: &[(Cell, CellResults)], lef: 
         if results.corner != corner {
             return Err(format!("results of {} are for corner {}, not {}", cell.name, results.corner, corner));
         }
-        let (left_out, left_out_power) = match plan(results)? {
+        let (left_out, left_out_power, left_out_hidden, left_out_leakage) = match plan(results)? {
             Plan::Cell(reason) => {
                 written.notes.push(format!("left out cell {}: {}", cell.name, reason));
                 continue;
             }
-            Plan::Arcs { arcs, power } => (arcs, power),
+            Plan::Arcs { arcs, power, hidden, leakage } => (arcs, power, hidden, leakage),
         };
         let mut arcs = Vec::new();
         for arc in &results.arcs {
@@ -272,7 +309,8 @@ pub fn write(header: &Header, corner: &str, cells: &[(Cell, CellResults)], lef: 
             let kept = if power_reasons.is_empty() { groups } else { Vec::new() };
             arcs.push(ChosenArc { arc, power: kept });
         }
-        chosen.push((cell, results, arcs));
+        let power = choose_power(cell, results, vdd, &left_out_hidden, &left_out_leakage, &mut written.notes)?;
+        chosen.push((cell, results, arcs, power));
     }
     if chosen.is_empty() {
         return Err("no cell is left to write".into());
@@ -281,7 +319,16 @@ pub fn write(header: &Header, corner: &str, cells: &[(Cell, CellResults)], lef: 
     // gather the table shapes and the areas
     let mut shapes = BTreeSet::new();
     let mut power_shapes = BTreeSet::new();
-    for (cell, _, arcs) in &chosen {
+    let mut hidden_shapes = BTreeSet::new();
+    for (cell, _, _, power) in &chosen {
+        for group in &power.hidden {
+            for edge in [&group.rise, &group.fall].into_iter().flatten() {
+                check_axis(&edge.slews, &edge.energy, &format!("{} pin {} hidden power", cell.name, group.pin))?;
+                hidden_shapes.insert(edge.slews.len());
+            }
+        }
+    }
+    for (cell, _, arcs, _) in &chosen {
         for chosen_arc in arcs {
             let arc = chosen_arc.arc;
             let tables = table_names(arc);
@@ -305,13 +352,25 @@ pub fn write(header: &Header, corner: &str, cells: &[(Cell, CellResults)], lef: 
     let areas = macro_areas(lef)?;
 
     let mut out = Text { text: String::new() };
-    write_header(&mut out, header, corner, &shapes, &power_shapes);
-    for (cell, results, arcs) in &chosen {
+    write_header(&mut out, header, corner, &shapes, &power_shapes, &hidden_shapes);
+    for (cell, results, arcs, power) in &chosen {
         let area = *areas
             .get(&cell.name)
             .ok_or_else(|| format!("{} has no MACRO {}", lef.display(), cell.name))?;
-        write_cell(&mut out, header, &scale, cell, results, arcs, area)?;
+        write_cell(&mut out, header, &scale, cell, results, arcs, power, area)?;
         written.cells.push(cell.name.clone());
+        for group in &power.hidden {
+            let when = group.when.as_deref();
+            written.hidden.push(format!("{} {}{}", cell.name, group.pin, when.map(|when| format!(" when {}", when)).unwrap_or_default()));
+            for (table, edge) in [("rise_power", &group.rise), ("fall_power", &group.fall)] {
+                if edge.is_some() {
+                    written.hidden_tables.push(hidden_table_key(&cell.name, &group.pin, table, when));
+                }
+            }
+        }
+        for group in &power.leakage {
+            written.leakage.push(format!("{} when {}", cell.name, group.when));
+        }
         for chosen_arc in arcs {
             let arc = chosen_arc.arc;
             let name = format!("{} {}->{} {}", cell.name, arc.related_pin, arc.pin, arc.timing_type);
@@ -333,6 +392,74 @@ pub fn write(header: &Header, corner: &str, cells: &[(Cell, CellResults)], lef: 
     Ok(written)
 }
 
+/// Hidden power groups of a cell's input pins, and its leakage groups.
+#[derive(Default)]
+struct Power {
+    hidden: Vec<PinGroup>,
+    leakage: Vec<LeakageGroup>,
+}
+
+/// The hidden power groups and leakage groups to write. A pin edge whose
+/// states leave the outputs still must have stored energy or be left out,
+/// and a pin edge that cannot be grouped is left out with a note. A
+/// leakage state that failed leaves out every leakage group, as
+/// cell_leakage_power is the largest of them.
+fn choose_power(cell: &Cell, results: &CellResults, vdd: f64, left_out: &[(String, Edge, String)], leakage_left_out: &[String], notes: &mut Vec<String>) -> Result<Power, String> {
+    let mut power = Power::default();
+    let mut by_pin: Vec<(String, Vec<hidden::WrittenEdge>)> = Vec::new();
+    for pin_edge in &cell.edges {
+        if pin_edge.quiet().next().is_none() {
+            continue;
+        }
+        let name = format!("{} {}", cell.name, pin_edge.name());
+        let reasons: Vec<&String> = left_out.iter().filter(|(pin, edge, _)| *pin == pin_edge.pin && *edge == pin_edge.edge).map(|(_, _, reason)| reason).collect();
+        if !reasons.is_empty() {
+            for reason in reasons {
+                notes.push(format!("left out {} hidden power: {}", name, reason));
+            }
+            continue;
+        }
+        let stored = results
+            .hidden
+            .iter()
+            .find(|each| each.pin == pin_edge.pin && each.edge == pin_edge.edge)
+            .ok_or_else(|| format!("{}: the results hold no hidden power of this edge and do not leave it out; characterise the cell again", name))?;
+        match hidden::written_edge(cell, stored, results, vdd) {
+            Ok(edges) => match by_pin.iter_mut().find(|(pin, _)| *pin == pin_edge.pin) {
+                Some((_, list)) => list.extend(edges),
+                None => by_pin.push((pin_edge.pin.clone(), edges)),
+            },
+            Err(error) => notes.push(format!("left out {} hidden power: {}", name, error)),
+        }
+    }
+    for (pin, edges) in by_pin {
+        power.hidden.extend(hidden::pin_groups(&pin, edges));
+    }
+    if let Some(reason) = leakage_left_out.first() {
+        notes.push(format!("left out {} leakage: {}", cell.name, reason));
+    } else {
+        match hidden::leakage_groups(cell, results) {
+            Ok(groups) => power.leakage = groups,
+            Err(error) => notes.push(format!("left out {} leakage: {}", cell.name, error)),
+        }
+    }
+    Ok(power)
+}
+
+/// Refuse a hidden power axis that is empty, does not rise strictly or does not fit its values.
+fn check_axis(slews: &[f64], values: &[f64], what: &str) -> Result<(), String> {
+    if slews.is_empty() || slews.len() != values.len() {
+        return Err(format!("{} holds {} values on {} breakpoints", what, values.len(), slews.len()));
+    }
+    if slews.iter().any(|value| !value.is_finite() || *value < 0.0) || slews.windows(2).any(|pair| pair[1] <= pair[0]) {
+        return Err(format!("{} has breakpoints that do not rise strictly from zero or more", what));
+    }
+    if values.iter().any(|value| !value.is_finite()) {
+        return Err(format!("{} has a non-finite value", what));
+    }
+    Ok(())
+}
+
 /// An arc to write with the internal_power groups that are kept.
 struct ChosenArc<'a> {
     arc: &'a ArcTables,
@@ -346,7 +473,7 @@ fn power_tables(group: &PowerGroup) -> Vec<(&'static str, &Table)> {
         .collect()
 }
 
-fn write_header(out: &mut Text, header: &Header, corner: &str, shapes: &BTreeSet<(usize, usize)>, power_shapes: &BTreeSet<(usize, usize)>) {
+fn write_header(out: &mut Text, header: &Header, corner: &str, shapes: &BTreeSet<(usize, usize)>, power_shapes: &BTreeSet<(usize, usize)>, hidden_shapes: &BTreeSet<usize>) {
     out.line(0, &format!("library (\"{}\") {{", library_name(corner)));
     out.line(1, &format!("technology (\"{}\");", header.technology));
     out.quoted(1, "delay_model", "table_lookup");
@@ -435,10 +562,20 @@ fn write_header(out: &mut Text, header: &Header, corner: &str, shapes: &BTreeSet
             out.line(1, "}");
         }
     }
+    for rows in hidden_shapes {
+        out.line(1, &format!("power_lut_template (\"{}\") {{", hidden_template_name(*rows)));
+        out.quoted(2, "variable_1", "input_transition_time");
+        out.line(2, &format!("index_1 (\"{}\");", list((1..=*rows).map(|place| place as f64))));
+        out.line(1, "}");
+    }
+}
+
+fn hidden_template_name(rows: usize) -> String {
+    format!("uxar_hidden_{}", rows)
 }
 
 /// Check that every function of a cell parses and names only its pins and state.
-fn check_functions(cell: &Cell, arcs: &[ChosenArc]) -> Result<(), String> {
+fn check_functions(cell: &Cell, arcs: &[ChosenArc], power: &Power) -> Result<(), String> {
     let group = &cell.group;
     let mut known: BTreeSet<String> = cell.pins.iter().map(|pin| pin.name.clone()).collect();
     let required: &[(&str, &Option<String>)] = match group.kind.as_str() {
@@ -478,6 +615,14 @@ fn check_functions(cell: &Cell, arcs: &[ChosenArc]) -> Result<(), String> {
             }
         }
     }
+    for group in &power.hidden {
+        if let Some(when) = &group.when {
+            functions.push((format!("when of the hidden power of {}", group.pin), when));
+        }
+    }
+    for group in &power.leakage {
+        functions.push((format!("when of the leakage of state {}", group.state), &group.when));
+    }
     for (what, text) in functions {
         let expression = function::parse(text).map_err(|error| format!("{}: {}: {}", cell.name, what, error))?;
         let mut names = BTreeSet::new();
@@ -496,11 +641,23 @@ fn write_cell(
     cell: &Cell,
     results: &CellResults,
     arcs: &[ChosenArc],
+    power: &Power,
     area: f64,
 ) -> Result<(), String> {
-    check_functions(cell, arcs)?;
+    check_functions(cell, arcs, power)?;
     out.line(1, &format!("cell (\"{}\") {{", cell.name));
     out.simple(2, "area", &number(area));
+
+    // write the leakage of every state, and the largest as the cell's
+    if !power.leakage.is_empty() {
+        out.simple(2, "cell_leakage_power", &number(hidden::largest_leakage(&power.leakage)? / scale.watts));
+        for group in &power.leakage {
+            out.line(2, "leakage_power () {");
+            out.quoted(3, "when", &group.when);
+            out.simple(3, "value", &number(group.power / scale.watts));
+            out.line(2, "}");
+        }
+    }
     out.quoted(2, "driver_waveform_rise", &header.driver_waveform.cell_rise);
     out.quoted(2, "driver_waveform_fall", &header.driver_waveform.cell_fall);
 
@@ -593,6 +750,9 @@ fn write_cell(
                 out.simple(3, "fall_capacitance", &number(capacitance.fall / scale.farads));
                 out.quoted(3, "related_power_pin", &rails.power);
                 out.quoted(3, "related_ground_pin", &rails.ground);
+                for group in power.hidden.iter().filter(|group| group.pin == pin.name) {
+                    write_hidden(out, scale, group);
+                }
             }
             Direction::Output => {
                 out.quoted(3, "direction", "output");
@@ -637,6 +797,21 @@ fn write_power(out: &mut Text, scale: &Scale, arc: &ArcTables, group: &PowerGrou
     }
     for (name, table) in power_tables(group) {
         write_table(out, scale, name, &power_template_name(table), table, scale.joules);
+    }
+    out.line(3, "}");
+}
+
+fn write_hidden(out: &mut Text, scale: &Scale, group: &PinGroup) {
+    out.line(3, "internal_power () {");
+    if let Some(when) = &group.when {
+        out.quoted(4, "when", when);
+    }
+    for (name, edge) in [("rise_power", &group.rise), ("fall_power", &group.fall)] {
+        let Some(edge) = edge else { continue };
+        out.line(4, &format!("{} (\"{}\") {{", name, hidden_template_name(edge.slews.len())));
+        out.line(5, &format!("index_1 (\"{}\");", list(edge.slews.iter().map(|slew| slew / scale.seconds))));
+        out.line(5, &format!("values (\"{}\");", list(edge.energy.iter().map(|value| value / scale.joules))));
+        out.line(4, "}");
     }
     out.line(3, "}");
 }

@@ -102,9 +102,10 @@ pub enum Measure {
         /// start and end of the measured input ramp
         start: f64,
         ramp_end: f64,
-        /// settling is tested once this output has crossed its threshold
-        output: String,
-        output_edge: Edge,
+        /// settling is tested once every one of these nets has crossed its
+        /// threshold on its edge: the output of a delay job, or the internal
+        /// nets that a pin edge moves while the output stays still
+        crossings: Vec<(String, Edge)>,
         /// sources that feed the cell from the supply; their current, negated, is the supply current
         supply: Vec<String>,
         /// supply current of the state that the edge settles into, amperes
@@ -359,18 +360,21 @@ pub fn window_end(time: &[f64], current: &[f64], from: f64, leakage: f64) -> Opt
 }
 
 fn evaluate_window(measure: &Measure, waves: &Waveforms, thresholds: &Thresholds) -> Result<Vec<f64>, MeasureError> {
-    let Measure::Window { start, ramp_end, output, output_edge, supply, leakage, sources } = measure else {
+    let Measure::Window { start, ramp_end, crossings, supply, leakage, sources } = measure else {
         unreachable!("only windows come here");
     };
     if supply.is_empty() || sources.is_empty() || !leakage.is_finite() || ramp_end < start {
-        return Err(MeasureError::Invalid(format!("the window of {} has no supply, no sources or a garbled ramp", output)));
+        return Err(MeasureError::Invalid(format!("the window from {:.3} ns has no supply, no sources or a garbled ramp", start * 1e9)));
     }
 
-    // Test settling once the ramp has ended and the output has crossed
-    let level = thresholds.output(*output_edge) * thresholds.vdd;
-    let crossed = crossing(&waves.time, waves.get(output)?, level, *output_edge, *start)
-        .ok_or_else(|| MeasureError::Missed(format!("{} {} at {:.3} V", output, output_edge.name(), level)))?;
-    let from = crossed.max(*ramp_end);
+    // Test settling once the ramp has ended and every net has crossed
+    let mut from = *ramp_end;
+    for (net, edge) in crossings {
+        let level = thresholds.output(*edge) * thresholds.vdd;
+        let crossed = crossing(&waves.time, waves.get(net)?, level, *edge, *start)
+            .ok_or_else(|| MeasureError::Missed(format!("{} {} at {:.3} V", net, edge.name(), level)))?;
+        from = from.max(crossed);
+    }
 
     // Sum the supply current, drawn from the supply as positive
     let mut current = vec![0.0; waves.time.len()];
@@ -681,8 +685,7 @@ mod tests {
         Measure::Window {
             start,
             ramp_end,
-            output: "v(q)".into(),
-            output_edge: Edge::Rise,
+            crossings: vec![("v(q)".into(), Edge::Rise)],
             supply: vec!["i(vrail_vpwr)".into()],
             leakage,
             sources: vec!["i(vrail_vpwr)".into(), "i(vload_q)".into()],
@@ -698,6 +701,38 @@ mod tests {
             assert_eq!(values.len(), 3);
             assert!((values[0] - 1.2e-9).abs() < 1.5e-12, "{:?}", values);
         }
+    }
+
+    #[test]
+    fn settling_waits_for_the_last_of_several_crossings_in_either_order() {
+        println!("window: nets crossing at 0.5 and 1.5 ns, listed either way, end the window at 1.7 ns; with none it ends 0.2 ns after the ramp");
+        let waves = window_waves(0.5e-9, 3e-9, |_| 0.0);
+        let mut vectors = waves.vectors.clone();
+        vectors.insert("v(late)".into(), waves.time.iter().map(|&at| if at < 1.5e-9 { 1.8 } else { 0.0 }).collect());
+        let waves = Waveforms { time: waves.time.clone(), vectors };
+        let both = [("v(q)".to_string(), Edge::Rise), ("v(late)".to_string(), Edge::Fall)];
+        for crossings in [both.to_vec(), both.iter().rev().cloned().collect()] {
+            let mut measure = window(0.1e-9, 0.3e-9, 0.0);
+            if let Measure::Window { crossings: listed, .. } = &mut measure {
+                *listed = crossings;
+            }
+            let values = evaluate(&[measure], &waves, &sky130_thresholds()).unwrap();
+            assert!((values[0] - 1.7e-9).abs() < 1.5e-12, "{:?}", values);
+        }
+        let mut measure = window(0.1e-9, 0.3e-9, 0.0);
+        if let Measure::Window { crossings, .. } = &mut measure {
+            crossings.clear();
+        }
+        let values = evaluate(&[measure], &waves, &sky130_thresholds()).unwrap();
+        assert!((values[0] - 0.5e-9).abs() < 1.5e-12, "{:?}", values);
+
+        println!("window: a listed net that never crosses misses by name");
+        let mut measure = window(0.1e-9, 0.3e-9, 0.0);
+        if let Measure::Window { crossings, .. } = &mut measure {
+            crossings.push(("v(late)".into(), Edge::Rise));
+        }
+        let error = evaluate(&[measure], &waves, &sky130_thresholds()).unwrap_err();
+        assert!(matches!(&error, MeasureError::Missed(text) if text.contains("v(late) rise")), "{}", error);
     }
 
     #[test]

@@ -110,6 +110,7 @@ pub fn dfrtp_cell() -> Cell {
         ],
         findings: Vec::new(),
         states: Vec::new(),
+        edges: Vec::new(),
     }
 }
 
@@ -214,6 +215,7 @@ pub fn dfrtp_results() -> CellResults {
         left_out: Vec::new(),
         sources: made_up_sources("Q"),
         leakage: made_up_leakage(3),
+        hidden: Vec::new(),
     }
 }
 
@@ -254,6 +256,7 @@ pub fn sdlclkp_cell() -> Cell {
         arcs: vec![clock],
         findings: Vec::new(),
         states: Vec::new(),
+        edges: Vec::new(),
     }
 }
 
@@ -287,5 +290,6 @@ pub fn sdlclkp_results() -> CellResults {
         left_out: Vec::new(),
         sources: made_up_sources("GCLK"),
         leakage: made_up_leakage(2),
+        hidden: Vec::new(),
     }
 }
