@@ -24,18 +24,49 @@ fn mean_energy(cell: &str, pin: &str, related_pin: &str, when: Option<&str>) -> 
     0.5 * (first("rise_power") + first("fall_power"))
 }
 
-/// Internal power of one instance in watts, from OpenSTA's report_power.
+/// The library's text without the internal_power groups of input pins,
+/// which carry no related_pin, so that OpenSTA's internal power is that of
+/// the output pins alone.
+fn output_power_only(text: &str) -> String {
+    let mut kept = Vec::new();
+    let mut block: Option<Vec<&str>> = None;
+    for line in text.lines() {
+        if let Some(lines) = block.as_mut() {
+            lines.push(line);
+            if line == "      }" {
+                let lines = block.take().unwrap();
+                if lines.iter().any(|line| line.trim_start().starts_with("related_pin")) {
+                    kept.extend(lines);
+                }
+            }
+        } else if line == "      internal_power () {" {
+            block = Some(vec![line]);
+        } else {
+            kept.push(line);
+        }
+    }
+    kept.join("\n") + "\n"
+}
+
+/// Internal power of one instance in watts, from OpenSTA's report_power on
+/// the library's output-pin groups.
 fn opensta_internal(name: &str, netlist: &str, activity: &str, instance: &str) -> f64 {
     let folder = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(name);
     let _ = std::fs::remove_dir_all(&folder);
     std::fs::create_dir_all(&folder).unwrap();
     std::fs::write(folder.join("top.v"), netlist).unwrap();
+    let library = folder.join("outputs.lib");
+    let text = std::fs::read_to_string(LIBRARY).unwrap();
+    let stripped = output_power_only(&text);
+    assert!(text.contains("_power (\"uxar_hidden_") && !stripped.contains("_power (\"uxar_hidden_"), "the input-pin groups must go");
+    assert_eq!(stripped.matches("related_pin : \"CLK\";").count(), text.matches("related_pin : \"CLK\";").count());
+    std::fs::write(&library, stripped).unwrap();
     let script = format!(
         "read_liberty {}\nread_verilog {}\nlink_design top\n\
          create_clock -name clk -period 10 [get_ports clk]\n\
          set_input_transition 0.01 [all_inputs]\nset_clock_transition 0.01 [get_clocks clk]\n\
          set_load 0.0005 [all_outputs]\n{}\nreport_power -instances [get_cells {}] -digits 6\n",
-        std::fs::canonicalize(LIBRARY).unwrap().display(),
+        library.display(),
         folder.join("top.v").display(),
         activity,
         instance
