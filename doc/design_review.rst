@@ -57,8 +57,15 @@ Findings of the first review
      - edfxtp_1 with DE = 1: a non-switching ``when`` on the CLK group drops
        the falling-clock energy in OpenSTA, so the bank reads 18% low.
      - high
-     - The falling CLK edge goes in a group with no ``when`` and no rise table.
-     - Not built yet: internal and hidden power (``todo:power``) and the bank
+     - An input pin's groups hold every quiet state of each edge once. The
+       CLK falls of a flip-flop never move Q, so they are held by groups
+       whose ``when`` strings cover every state between them (edfxtp_1: three
+       fall groups split on whether the master flips).
+     - ``uxar check hidden`` proves at switch level that each quiet state of
+       every pin edge is held by exactly one written group and that no group
+       holds a state whose edge moves an output. It passes on 32 of the 34
+       pin edges. The two clock-gate CLK falls are left out and listed (see
+       H1). The OpenSTA bank on a DE = 1 trace comes with the bank
        (``todo:bank``).
    * - R4
      - dfrtp_1 CLK hidden rise at 1.5 ns: a window that opens at the edge
@@ -70,8 +77,9 @@ Findings of the first review
        slew, 400 ps of quiet, then the charge: the window holds the whole
        transient less leakage within 1 fJ) and
        ``settling_waits_for_the_later_of_the_ramp_end_and_the_crossing``.
-       Hidden power, whose windows settle after the last switching internal
-       net, comes later (``todo:power``).
+       Hidden power windows settle after the ramp and after every stage output
+       that the edge moves has crossed 50%:
+       ``settling_waits_for_the_last_of_several_crossings_in_either_order``.
    * - R5
      - dfrtp_1 CLK to Q at 1.5 ns and 174.9 fF does not fit a fixed 3 ns
        transient.
@@ -212,7 +220,13 @@ stand in ``signoff/pending``.
      - medium
      - Split the CLK-fall group by whether the master changes, and make the
        reproduction check run every state that a group's ``when`` covers.
-     - Not built yet (``miss:review:clock_fall_energy``).
+     - The CLK-fall groups split by whether the master flips: sdfxtp_1 draws
+       24.28 fJ at 10 ps with the master still, and 41.03 fJ and 36.90 fJ
+       with it falling and rising, in three groups.
+       ``tests/discover_cells.rs``,
+       ``the_clock_fall_of_sdfxtp_1_flips_the_master_where_the_next_state_differs_from_q``,
+       and the reproduce check, which reruns the written state of each
+       group.
    * - S5
      - A doubled pin capacitance would reach the library unseen, and minimum
        pulse width has no check.
@@ -455,8 +469,13 @@ decks on the extracted dfrtp_1 and dlclkp_1.
      - high
      - A state joins a group only within 5% or 1 fJ of the written state,
        at the middle and both ends of the slew axis.
-     - Not built yet: hidden power and its spread and reproduce checks
-       (``todo:power``).
+     - ``hidden::tests::a_state_joins_only_within_the_bound_of_the_written_state``
+       runs the three states as a grouping case: the 16.47 fJ state stands
+       alone. ``uxar check spread`` judges every state that a group holds
+       at the three slews against the written table (0 of 86 tables fail),
+       and ``uxar check reproduce`` reruns each written state (0 of 442
+       entries fail). The ``long_clock_inverter`` fault fails reproduce on
+       6 of 6 entries of dlclkp_1's CLK hidden power.
    * - P2
      - The power checks and the model loads that the first budget left out
        take CI to about 8,370 core-seconds, 70 minutes on 2 cores.
@@ -467,7 +486,9 @@ decks on the extracted dfrtp_1 and dlclkp_1.
        and one operating point for each cell) are counted with
        characterisation, and the wiring check is its own row.
        ``characterise::budget::tests::stage_rows_of_two_small_cells`` counts
-       both. The reproduce sample comes with hidden power (``todo:power``).
+       both. The hidden power runs, the reproduce sample (every state as its
+       own group, at three slews) and the leakage check are rows of the plan,
+       ``tests/plan_command.rs`` checks dfrtp_1's counts.
    * - P3
      - dfrtp_1 after a CLK rise with D=0 and Q falling into 174.9 fF: the
        slave feedback node drains into VPB, and the supply current is still
@@ -487,15 +508,20 @@ decks on the extracted dfrtp_1 and dlclkp_1.
      - medium
      - The hidden check also proves at switch level that each pin edge's
        non-switching states are covered once.
-     - Not built yet: the hidden check (``todo:power``,
-       ``todo:fault:drop_clock_when``).
+     - ``hidden::tests::a_lost_or_doubled_group_fails`` and
+       ``a_dropped_when_covers_a_moving_state``. The ``drop_clock_when``
+       fault drops the ``when`` of sdfxtp_1's CLK rise group, and the hidden
+       check fails on its CLK rise.
    * - P5
      - dlclkp_1's CLK falls with GCLK still: a ``when`` that names GCLK is
        weighted 0.65 by OpenSTA where the falls happen in 0.30 of cycles.
      - medium
-     - A clock gate's ``when`` names input pins only.
-     - Not built yet: hidden power and the bank (``todo:power``,
-       ``todo:bank``).
+     - A clock gate's ``when`` names input pins only. The CLK fall with GCLK
+       still then cannot be parted from the fall that moves GCLK, so it is
+       left out (H1).
+     - ``hidden::tests::a_clock_gate_fall_that_no_when_can_part_is_refused``.
+       The OpenSTA test on dlclkp_1 traces at 70% and 90% enable comes with
+       the register bank (``todo:bank``).
 
 Review of the walk-in changes
 -----------------------------
@@ -836,4 +862,68 @@ at 0.3709 µW against 0.370 µW from the tables.
        ``failed_power_table_leaves_out_only_its_power``;
        ``tests/liberty_writer.rs``,
        ``left_out_arc_and_cell_are_not_written``.
+
+Review of the hidden power change
+---------------------------------
+
+The hidden power and leakage change was read once more, against the plan
+and the issue, by a reviewer who recomputed the groups from copies of the
+built cell descriptions, raw figures and library. The OpenSTA figures below
+are worked by OpenSTA's weighting rule from those tables, not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - H1
+     - dlclkp_1 CLK fall: the group ``!GATE`` (20.52 fJ) was written although
+       it also held CLK=1 GATE=0 GCLK=1, whose fall moves GCLK, and no group
+       held CLK=1 GATE=1 GCLK=0 (35.4 to 36.2 fJ). With GATE moving after the
+       CLK rise at 70% enable, OpenSTA would read the CLK-fall hidden power
+       34% low. sdlclkp_4 the same.
+     - high
+     - A pin edge whose quiet states share a ``when`` vector with moving ones
+       is refused, left out of the library and listed as
+       ``arc:CELL/tt/CLK/fall/hidden_power`` with its energies.
+     - ``hidden::tests::a_clock_gate_fall_that_no_when_can_part_is_refused``;
+       ``uxar check hidden`` finds no group on either edge and passes them
+       on their left-out rows only.
+   * - H2
+     - A listed ``miss:hidden`` row excused any later fault on its pin edge,
+       such as a group that lost its ``when``.
+     - medium
+     - No ``miss:hidden`` row stands. A left-out row excuses an edge only
+       while no group holds it.
+     - ``hidden::tests::a_failure_passes_only_when_listed_and_a_listed_pass_fails``.
+   * - H3
+     - OpenSTA weights a ``when`` by the pins' average duty: dlclkp_1's GATE
+       groups ``!CLK`` and ``CLK`` read 11.50 fJ of hidden power a cycle
+       against 15.09 fJ with GATE moving while CLK is low (-24%), and
+       dfrtp_1 with D toggling in half the cycles 46.6 fJ against 43.2 fJ
+       (+7.9%).
+     - medium
+     - Not changed: the groups hold what the states draw. Listed as
+       ``miss:opensta_when_duty``.
+     - OpenSTA against ngspice on single cells with the data launched in
+       each clock phase comes with the register bank (``todo:bank``).
+   * - H4
+     - dlclkp_1 held enabled: its leakage ``when`` strings name GCLK, so
+       OpenSTA may give 0.25 of the weight to CLK&GATE&!GCLK, which no
+       state holds, and read 7.61 pW against 11.11 pW.
+     - low
+     - Not changed. The ``when`` strings are full products over every pin,
+       as in the kit's own library, and the case is a few picowatts.
+     - None. OpenSTA's leakage report of a held dlclkp_1 comes with the
+       register bank.
+
+The same reading recomputed, without a fault, the states and pin edges of all
+six cells, the coverage of every pin edge of the four flip-flops and latches,
+every covered state against its written table (worst 0.99 of the bound), the
+merging of rise and fall groups, the leakage minterms and loop levels, and the
+hidden power runs against their plan.
 

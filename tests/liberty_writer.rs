@@ -373,3 +373,60 @@ fn clock_gate_without_its_kind_or_latch_fails() {
     println!("  {}", error);
     assert!(error.contains("data_in"));
 }
+
+#[test]
+fn hidden_power_and_leakage_read_cleanly_in_opensta() {
+    println!("writer: a made-up D rise of dfrtp_1, quiet in three states of 10, 10.5 and 20 fJ, with six leakage states");
+    let folder = scratch("writer_hidden");
+    let (cell, results) = common::dfrtp_with_hidden();
+    let written = writer::write(&header(), "tt", &[(cell, results)], &lef()).unwrap();
+    let path = folder.join("uxar_tt.lib");
+    std::fs::write(&path, &written.text).unwrap();
+    assert_eq!(written.hidden.len(), 2, "{:?}", written.hidden);
+    assert_eq!(written.leakage.len(), 6);
+
+    println!("writer: two D groups, 10 fJ less 5 pW over 1 ns written for both CLK-low states and the 20 fJ one on its own");
+    let library = parser::read(&path).unwrap();
+    let cell = library.cell("sky130_fd_sc_hd__dfrtp_1").unwrap();
+    let groups: Vec<&parser::Group> = cell.pin("D").unwrap().groups_of("internal_power").collect();
+    assert_eq!(groups.len(), 2);
+    assert_eq!(groups.iter().map(|group| group.text("when").unwrap()).collect::<Vec<_>>(), ["!CLK", "CLK"]);
+    let first = groups[0].groups_of("rise_power").next().unwrap();
+    assert_eq!(first.args, vec!["uxar_hidden_3"]);
+    let table = first.table(&library).unwrap();
+    assert!(table.index_2.is_empty() && (table.index_1[2] - 1.0).abs() < 1e-12);
+    let expected = (10e-15 - 5e-12 * 1e-9) / 1e-12;
+    assert!(table.values[0].iter().all(|value| (value - expected).abs() < 1e-12), "{:?}", table.values);
+    assert!(groups.iter().all(|group| group.groups_of("fall_power").next().is_none() && group.text("related_pin").is_none()));
+
+    println!("writer: six leakage groups in nW with their full when, and cell_leakage_power the largest");
+    let leakage: Vec<(&str, f64)> = cell.groups_of("leakage_power").map(|group| (group.text("when").unwrap(), group.number("value").unwrap().unwrap())).collect();
+    assert_eq!(leakage[0], ("!CLK&!D&RESET_B&!Q", 0.005));
+    assert_eq!(leakage.len(), 6);
+    assert!((cell.number("cell_leakage_power").unwrap().unwrap() - 0.009).abs() < 1e-12);
+
+    println!("writer: OpenSTA reads it with no warning");
+    let report = read_in_opensta(&path, &folder);
+    assert!(report.contains("uxar cells: 1"), "{}", report);
+}
+
+#[test]
+fn a_hidden_edge_without_energy_or_leakage_of_a_state_is_refused_or_left_out() {
+    println!("writer: results that lack a listed pin edge are refused; a missing leakage state leaves out every leakage group");
+    let (cell, mut results) = common::dfrtp_with_hidden();
+    let mut bare = results.clone();
+    bare.hidden.clear();
+    let error = writer::write(&header(), "tt", &[(cell.clone(), bare)], &lef()).unwrap_err();
+    assert!(error.contains("hold no hidden power"), "{}", error);
+    results.leakage.pop();
+    let written = writer::write(&header(), "tt", &[(cell.clone(), results.clone())], &lef()).unwrap();
+    assert!(written.leakage.is_empty() && !written.text.contains("cell_leakage_power"));
+    assert!(written.notes.iter().any(|note| note.contains("leakage")), "{:?}", written.notes);
+
+    println!("writer: a left-out pin edge is noted and not written");
+    results.left_out.push(LeftOut { item: "hidden D rise".into(), reason: "a point failed to simulate".into() });
+    let written = writer::write(&header(), "tt", &[(cell.clone(), results.clone())], &lef()).unwrap();
+    assert!(written.hidden.is_empty() && written.notes.iter().any(|note| note.contains("D rise hidden power")), "{:?}", written.notes);
+    results.left_out.push(LeftOut { item: "hidden D sideways".into(), reason: "garbled".into() });
+    assert!(writer::write(&header(), "tt", &[(cell, results)], &lef()).is_err());
+}

@@ -214,6 +214,12 @@ pub fn check_stage(stage: &'static str, transients: usize, decks: usize, workers
     }
 }
 
+/// A check that solves one operating point on each of `cells` leakage decks,
+/// each counted as the `states` it solves. A job loads its deck once at most.
+pub fn operating_point_stage(stage: &'static str, states: usize, cells: usize) -> StagePlan {
+    StagePlan { stage, transients: states, reruns: 0, loads: cells.min(states), rerun_loads: 0 }
+}
+
 /// A fresh stage for a check, held to its plan. It fails before any simulation
 /// when the check has more jobs than the CI plan counted for its cells.
 pub fn hold_check(stage: &'static str, jobs: usize, planned: usize, decks: usize, reruns: bool) -> Result<(crate::characterise::Stage, StagePlan, usize), String> {
@@ -298,7 +304,7 @@ pub fn stages(counts: &[CellCounts], workers: usize) -> Vec<StagePlan> {
         check_stage("wiring check", wiring, 2 * counts.len(), workers, true),
         check_stage("load check", load, counts.len(), workers, true),
         check_stage("reproduce check", reproduce, 2 * counts.len(), workers, true),
-        check_stage("leakage check", leakage, counts.len(), workers, false),
+        operating_point_stage("leakage check", leakage, counts.len()),
     ]
 }
 
@@ -530,6 +536,11 @@ mod tests {
         assert_eq!(stages[1], StagePlan { stage: "unseen check", transients: 26, reruns: 3, loads: 4, rerun_loads: 12 });
         assert_eq!(stages[2], StagePlan { stage: "capacitance check", transients: 16, reruns: 0, loads: 4, rerun_loads: 0 });
         assert_eq!(stages[2].load_limit(), 4);
+
+        // The leakage check loads each cell's leakage deck once, for one operating point of its 3 states
+        let leakage = stages.iter().find(|stage| stage.stage == "leakage check").unwrap();
+        assert_eq!(*leakage, StagePlan { stage: "leakage check", transients: 6, reruns: 0, loads: 2, rerun_loads: 0 });
+        assert_eq!(operating_point_stage("leakage check", 1, 2).loads, 1);
         for stage in &stages {
             println!("budget: {:?}, {:.2} core-seconds", stage, stage.core_seconds());
         }

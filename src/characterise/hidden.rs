@@ -71,56 +71,38 @@ pub fn vector_of(cell: &Cell, names: &[String], state: usize) -> Result<Vec<u8>,
 }
 
 /// The vectors over the `when` names of one pin edge: those a group may
-/// hold, with their quiet states, and those it must not.
+/// hold, with their quiet states, those it must not, and those that hold
+/// states of both kinds.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Vectors {
     pub names: Vec<String>,
-    /// each vector that a group may hold, with its states that leave the outputs still
+    /// each vector whose states all leave the outputs still, with those states
     pub quiet: Vec<(Vec<u8>, Vec<usize>)>,
-    /// each vector that no group may hold
+    /// each vector whose states all move an output
     pub off: Vec<Vec<u8>>,
-    /// quiet states in a vector that no group may hold
-    pub uncovered: Vec<usize>,
-    /// states that move an output in a vector that a group holds
-    pub overlapped: Vec<usize>,
+    /// each vector with quiet states and moving ones, which no `when` can part
+    pub mixed: Vec<(Vec<u8>, Vec<usize>, Vec<usize>)>,
 }
 
 /// Sort the states of a pin edge by their vector over the `when` names. A
-/// vector whose states all leave the outputs still may be held, and one
-/// whose states all move an output may not. A vector that holds both, which
-/// only happens where the outputs do not carry the stored state, follows
-/// its usual states: those that the pin's other edge reaches with every
-/// other input held. A clock gate's CLK fall with GATE low is quiet when
-/// the latch holds the low that GATE gave it at the rise, and moves GCLK
-/// only when GATE fell while the clock was high.
+/// vector can hold quiet and moving states only where the outputs do not
+/// carry the stored state: a clock gate's CLK fall with GATE low leaves GCLK
+/// low when the latch holds low, and takes it low when GATE fell while the
+/// clock was high.
 pub fn vectors(cell: &Cell, pin_edge: &PinEdge) -> Result<Vectors, String> {
     let names = when_names(cell, &pin_edge.pin);
-    let usual: Vec<usize> = cell
-        .pin_edge(&pin_edge.pin, pin_edge.edge.opposite())
-        .map(|other| other.states.iter().map(|state| state.after).collect())
-        .unwrap_or_default();
     let mut by_vector: BTreeMap<Vec<u8>, Vec<(usize, bool)>> = BTreeMap::new();
     for state in &pin_edge.states {
         by_vector.entry(vector_of(cell, &names, state.before)?).or_default().push((state.before, state.switches));
     }
-    let mut found = Vectors { names, quiet: Vec::new(), off: Vec::new(), uncovered: Vec::new(), overlapped: Vec::new() };
+    let mut found = Vectors { names, quiet: Vec::new(), off: Vec::new(), mixed: Vec::new() };
     for (vector, states) in by_vector {
         let quiet: Vec<usize> = states.iter().filter(|(_, switches)| !switches).map(|(state, _)| *state).collect();
         let moving: Vec<usize> = states.iter().filter(|(_, switches)| *switches).map(|(state, _)| *state).collect();
-        let held = if moving.is_empty() {
-            true
-        } else if quiet.is_empty() {
-            false
-        } else {
-            let usual_states: Vec<&(usize, bool)> = states.iter().filter(|(state, _)| usual.contains(state)).collect();
-            !usual_states.is_empty() && usual_states.iter().all(|(_, switches)| !switches)
-        };
-        if held {
-            found.overlapped.extend(moving);
-            found.quiet.push((vector, quiet));
-        } else {
-            found.uncovered.extend(quiet);
-            found.off.push(vector);
+        match (quiet.is_empty(), moving.is_empty()) {
+            (false, true) => found.quiet.push((vector, quiet)),
+            (true, false) => found.off.push(vector),
+            _ => found.mixed.push((vector, quiet, moving)),
         }
     }
     Ok(found)
@@ -146,6 +128,13 @@ pub struct EdgeGroup {
 pub fn group_edge(cell: &Cell, pin_edge: &PinEdge, energies: &BTreeMap<usize, Vec<f64>>) -> Result<Vec<EdgeGroup>, String> {
     let name = format!("{} {}", cell.name, pin_edge.name());
     let sorted = vectors(cell, pin_edge)?;
+
+    // Refuse an edge whose quiet states no `when` can part from its moving ones
+    if !sorted.mixed.is_empty() {
+        let states = |list: &[usize]| list.iter().map(|state| cell.states[*state].describe()).collect::<Vec<_>>().join(", ");
+        let parts: Vec<String> = sorted.mixed.iter().map(|(_, quiet, moving)| format!("{} against {}", states(quiet), states(moving))).collect();
+        return Err(format!("{}: no when over {} parts the quiet states from those that move an output ({})", name, sorted.names.join(", "), parts.join("; ")));
+    }
     let energy = |state: usize| energies.get(&state).ok_or_else(|| format!("{}: state {} has no energy", name, state));
     let agrees = |state: usize, written: usize| -> Result<bool, String> {
         let (values, reference) = (energy(state)?, energy(written)?);
@@ -640,8 +629,8 @@ mod tests {
     }
 
     #[test]
-    fn a_clock_gate_fall_follows_its_usual_state() {
-        println!("hidden groups: a clock gate's CLK fall with GATE low is held when the latch holds low, and with GATE high is not");
+    fn a_clock_gate_fall_that_no_when_can_part_is_refused() {
+        println!("hidden groups: a clock gate's CLK fall with GATE low holds a quiet and a moving latch state, so it is refused by name");
         let mut cell = flop();
         cell.group.kind = "clock_gating_integrated_cell".into();
         cell.pins = vec![pin("CLK", Direction::Input), pin("GATE", Direction::Input), pin("GCLK", Direction::Output)];
@@ -658,26 +647,27 @@ mod tests {
         ];
         let sorted = vectors(&cell, &cell.edges[1]).unwrap();
         assert_eq!(sorted.names, vec!["GATE"]);
-        assert_eq!(sorted.quiet, vec![(vec![0], vec![2])]);
-        assert_eq!((sorted.off.clone(), sorted.uncovered.clone(), sorted.overlapped.clone()), (vec![vec![1]], vec![3], vec![4]));
-        let groups = group_edge(&cell, &cell.edges[1], &energies(&[(2, [20.5; 3]), (3, [35.5; 3])])).unwrap();
-        assert_eq!(groups.len(), 1);
+        assert_eq!(sorted.mixed, vec![(vec![0], vec![2], vec![4]), (vec![1], vec![3], vec![5])]);
+        let error = group_edge(&cell, &cell.edges[1], &energies(&[(2, [20.5; 3]), (3, [35.5; 3])])).unwrap_err();
+        println!("  {}", error);
+        assert!(error.contains("no when over GATE parts") && error.contains("CLK=1 GATE=0 GCLK=0 against CLK=1 GATE=0 GCLK=1"), "{}", error);
+
+        println!("hidden groups: the CLK rise parts on GATE alone, so !GATE holds its quiet state");
+        let groups = group_edge(&cell, &cell.edges[0], &energies(&[(0, [6.5; 3])])).unwrap();
         assert_eq!(groups[0].when.as_deref(), Some("!GATE"));
     }
 
     #[test]
     fn states_of_one_vector_that_differ_cannot_be_grouped() {
-        println!("hidden groups: two quiet states that no when can part, 5 fJ apart, fail; a state with no energy fails");
+        println!("hidden groups: with Q out of the names and every CLK rise quiet, states 1 and 3 share D=1; 5 fJ apart they fail, 0.5 fJ apart they group");
         let mut cell = flop();
         cell.pins.retain(|pin| pin.name != "Q");
         cell.group.kind = "clock_gating_integrated_cell".into();
-        let error = group_edge(&cell, &cell.edges[0], &energies(&[(0, [10.0; 3]), (1, [10.0; 3]), (2, [10.0; 3])]));
-        assert!(error.is_ok(), "{:?}", error);
-        let mut twin = cell.clone();
-        twin.states[1].inputs.insert("D".into(), 0);
-        twin.edges[0].states[3].switches = false;
-        let error = group_edge(&twin, &twin.edges[0], &energies(&[(0, [10.0; 3]), (1, [15.0; 3]), (2, [10.0; 3]), (3, [10.0; 3])])).unwrap_err();
+        cell.edges[0].states[3].switches = false;
+        let error = group_edge(&cell, &cell.edges[0], &energies(&[(0, [10.0; 3]), (1, [15.0; 3]), (2, [10.0; 3]), (3, [10.0; 3])])).unwrap_err();
         assert!(error.contains("no group can hold"), "{}", error);
+        let groups = group_edge(&cell, &cell.edges[0], &energies(&[(0, [10.0; 3]), (1, [10.5; 3]), (2, [10.0; 3]), (3, [10.0; 3])])).unwrap();
+        assert_eq!(groups.len(), 1);
         assert!(group_edge(&cell, &cell.edges[0], &energies(&[(0, [10.0; 3])])).unwrap_err().contains("no energy"));
     }
 

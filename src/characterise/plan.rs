@@ -153,30 +153,12 @@ impl Bench<'_> {
     /// MOVING_SETTLES times `settle`, the last move at least WALK_LAST, and the
     /// measured ramp its `tail`, long enough for the energy window to close.
     pub fn delay_job(&self, id: u64, arc: &Arc, case: &Case, slew: f64, load: f64, settle: f64) -> Result<Job, String> {
-        let vdd = self.thresholds.vdd;
         let walk = case
             .walk
             .as_ref()
             .ok_or_else(|| format!("{} {}->{}: a case has no walk; run uxar discover again", self.cell.name, arc.related_pin, arc.pin))?;
-        let moving = MOVING_SETTLES * settle;
-        let (mut stimulus, edge) = if self.harness.is_plain() {
-            walked(walk, PLAIN_GAP, moving.max(PLAIN_GAP), PLAIN_GAP, vdd)?
-        } else {
-            let (mut stimulus, edge) = walked(walk, WALK_QUIET, moving, WALK_LAST.max(settle), vdd)?;
-            stimulus.storage = walk.loop_nets.clone();
-            (stimulus, edge)
-        };
-
-        // Add the measured ramp to the related pin's waveform
-        let length = self.thresholds.ramp_length(slew, case.related_edge);
-        let start_level = case.related_edge.start_level();
-        let waveform = stimulus.waveforms.get_mut(&arc.related_pin).ok_or_else(|| format!("{}: no input {}", self.cell.name, arc.related_pin))?;
-        let (_, last) = *waveform.last().unwrap();
-        if (last - start_level as f64 * vdd).abs() > 1e-9 {
-            return Err(format!("{} {}->{}: the walk leaves {} at {} V, not at its start level", self.cell.name, arc.related_pin, arc.pin, arc.related_pin, last));
-        }
-        waveform.push((edge, last));
-        waveform.push((edge + length, (1 - start_level) as f64 * vdd));
+        let name = format!("{} {}->{}", self.cell.name, arc.related_pin, arc.pin);
+        let (mut stimulus, edge, length) = self.walk_then_ramp(walk, settle, &arc.related_pin, case.related_edge, slew, &name)?;
         stimulus.loads.insert(arc.pin.clone(), load);
 
         // Check the state that the walk reached, then measure from the edge
@@ -194,15 +176,7 @@ impl Bench<'_> {
                 .after
                 .and_then(|state| self.leakage.get(state).copied().flatten())
                 .ok_or_else(|| format!("{} {}->{}: the state after the edge has no leakage to settle to", self.cell.name, arc.related_pin, arc.pin))?;
-            let sources = self.harness.sources();
-            measures.push(Measure::Window {
-                start: edge,
-                ramp_end: edge + length,
-                crossings: vec![(to.clone(), case.output_edge)],
-                supply: sources.iter().filter(|source| source.is_supply()).map(|source| source.vector.clone()).collect(),
-                leakage,
-                sources: sources.into_iter().map(|source| source.vector).collect(),
-            });
+            measures.push(self.window(edge, edge + length, vec![(to.clone(), case.output_edge)], leakage));
         }
         for (net, level) in &case.loop_nets {
             measures.push(Measure::Level { vector: format!("v(xdut.{})", extracted_net(net)), at: edge, level: *level, within: STORAGE_WITHIN });
@@ -228,7 +202,6 @@ impl Bench<'_> {
     /// edge moves has crossed. Each loop net and output must hold its level when
     /// the edge starts, and each output must end where it was.
     pub fn hidden_job(&self, id: u64, pin_edge: &PinEdge, entry: &EdgeState, slew: f64, settle: f64) -> Result<Job, String> {
-        let vdd = self.thresholds.vdd;
         let name = format!("{} {} from state {}", self.cell.name, pin_edge.name(), entry.before);
         if self.harness.is_plain() {
             return Err(format!("{}: a hidden power job integrates its window, which a plain bench does not", name));
@@ -238,32 +211,14 @@ impl Bench<'_> {
         }
         let state = self.cell.states.get(entry.before).ok_or_else(|| format!("{}: no such state", name))?;
         let walk = entry.walk.as_ref().ok_or_else(|| format!("{}: the state has no walk; run uxar discover again", name))?;
-        let (mut stimulus, edge) = walked(walk, WALK_QUIET, MOVING_SETTLES * settle, WALK_LAST.max(settle), vdd)?;
-        stimulus.storage = walk.loop_nets.clone();
-
-        // Add the measured ramp to the pin's waveform
-        let length = self.thresholds.ramp_length(slew, pin_edge.edge);
-        let waveform = stimulus.waveforms.get_mut(&pin_edge.pin).ok_or_else(|| format!("{}: no input {}", name, pin_edge.pin))?;
-        let (_, last) = *waveform.last().unwrap();
-        if (last - pin_edge.edge.start_level() as f64 * vdd).abs() > 1e-9 {
-            return Err(format!("{}: the walk leaves {} at {} V, not at its start level", name, pin_edge.pin, last));
-        }
-        waveform.push((edge, last));
-        waveform.push((edge + length, pin_edge.edge.end_level() as f64 * vdd));
+        let (mut stimulus, edge, length) = self.walk_then_ramp(walk, settle, &pin_edge.pin, pin_edge.edge, slew, &name)?;
         for pin in state.outputs.keys() {
             stimulus.loads.insert(pin.clone(), HIDDEN_LOAD);
         }
 
         let leakage = self.leakage.get(entry.after).copied().flatten().ok_or_else(|| format!("{}: the state after the edge has no leakage to settle to", name))?;
-        let sources = self.harness.sources();
-        let mut measures = vec![Measure::Window {
-            start: edge,
-            ramp_end: edge + length,
-            crossings: entry.moves.iter().map(|(net, edge)| (format!("v(xdut.{})", extracted_net(net)), *edge)).collect(),
-            supply: sources.iter().filter(|source| source.is_supply()).map(|source| source.vector.clone()).collect(),
-            leakage,
-            sources: sources.into_iter().map(|source| source.vector).collect(),
-        }];
+        let crossings = entry.moves.iter().map(|(net, edge)| (format!("v(xdut.{})", extracted_net(net)), *edge)).collect();
+        let mut measures = vec![self.window(edge, edge + length, crossings, leakage)];
         for (net, level) in &state.loop_nets {
             measures.push(Measure::Level { vector: format!("v(xdut.{})", extracted_net(net)), at: edge, level: *level, within: STORAGE_WITHIN });
         }
@@ -283,6 +238,46 @@ impl Bench<'_> {
             thresholds: self.thresholds,
             measures,
         })
+    }
+
+    /// Waveforms of a walk into a state, then a ramp of `pin` on `edge`. A walk
+    /// move that can move an output is given MOVING_SETTLES times `settle`,
+    /// and the last move at least WALK_LAST, or PLAIN_GAP on a plain bench.
+    /// Returns the waveforms, the ramp's start and its length.
+    fn walk_then_ramp(&self, walk: &Walk, settle: f64, pin: &str, edge: Edge, slew: f64, name: &str) -> Result<(Stimulus, f64, f64), String> {
+        let vdd = self.thresholds.vdd;
+        let moving = MOVING_SETTLES * settle;
+        let (mut stimulus, start) = if self.harness.is_plain() {
+            walked(walk, PLAIN_GAP, moving.max(PLAIN_GAP), PLAIN_GAP, vdd)?
+        } else {
+            let (mut stimulus, start) = walked(walk, WALK_QUIET, moving, WALK_LAST.max(settle), vdd)?;
+            stimulus.storage = walk.loop_nets.clone();
+            (stimulus, start)
+        };
+
+        // Add the measured ramp to the pin's waveform
+        let length = self.thresholds.ramp_length(slew, edge);
+        let waveform = stimulus.waveforms.get_mut(pin).ok_or_else(|| format!("{}: no input {}", self.cell.name, pin))?;
+        let (_, last) = *waveform.last().unwrap();
+        if (last - edge.start_level() as f64 * vdd).abs() > 1e-9 {
+            return Err(format!("{}: the walk leaves {} at {} V, not at its start level", name, pin, last));
+        }
+        waveform.push((start, last));
+        waveform.push((start + length, edge.end_level() as f64 * vdd));
+        Ok((stimulus, start, length))
+    }
+
+    /// The energy window of an edge over every source of the harness.
+    fn window(&self, start: f64, ramp_end: f64, crossings: Vec<(String, Edge)>, leakage: f64) -> Measure {
+        let sources = self.harness.sources();
+        Measure::Window {
+            start,
+            ramp_end,
+            crossings,
+            supply: sources.iter().filter(|source| source.is_supply()).map(|source| source.vector.clone()).collect(),
+            leakage,
+            sources: sources.into_iter().map(|source| source.vector).collect(),
+        }
     }
 
     /// A pin capacitance job: the pin ramps away and back from the state of `case`,

@@ -127,7 +127,13 @@ pub fn command(corner: &Corner) -> Outcome {
     // Solve every state of every cell again, one operating point a cell
     let states: usize = cells.iter().map(|cell| cell.states.len()).sum();
     let planned = budget::planned(&cells, &grids, |counts| counts.leakage)?;
-    let (mut stage, plan, workers) = budget::hold_check("leakage check", states, planned, cells.len(), false)?;
+    if states > planned {
+        return Err(crate::Failure::new(format!("leakage check: {} states against a CI plan of {} transients", states, planned)));
+    }
+    let plan = budget::operating_point_stage("leakage check", states, cells.len());
+    let mut stage = crate::characterise::Stage::default();
+    let workers = stage.workers()?.count();
+    stage.hold(&plan);
     println!("leakage: {}", plan.summary(workers));
     let solved = crate::characterise::leakage(&cells, corner, grids.thresholds()?, &mut stage)?;
 

@@ -293,3 +293,40 @@ pub fn sdlclkp_results() -> CellResults {
         hidden: Vec::new(),
     }
 }
+
+/// `dfrtp_cell` and its results with three made-up states and the D rise:
+/// quiet from all three, which draw 10 fJ, 10.5 fJ and 20 fJ at every slew,
+/// and 5, 9 and 7 pW of leakage. None of it is measured.
+pub fn dfrtp_with_hidden() -> (Cell, CellResults) {
+    use uxar::cell::{EdgeState, PinEdge, State};
+    use uxar::characterise::hidden::{HiddenEdge, HiddenState};
+    let mut cell = dfrtp_cell();
+    let state = |clock: u8, data: u8, q: u8| State {
+        inputs: [("CLK".to_string(), clock), ("D".to_string(), data), ("RESET_B".to_string(), 1)].into(),
+        loop_nets: BTreeMap::new(),
+        outputs: [("Q".to_string(), q)].into(),
+    };
+    cell.states = vec![state(0, 0, 0), state(0, 0, 1), state(1, 0, 0), state(0, 1, 0), state(0, 1, 1), state(1, 1, 0)];
+    let entry = |before: usize| EdgeState { before, after: before + 3, switches: false, moves: BTreeMap::new(), walk: None };
+    cell.edges = vec![PinEdge { pin: "D".into(), edge: Edge::Rise, states: vec![entry(0), entry(1), entry(2)] }];
+
+    let mut results = dfrtp_results();
+    let slews = vec![10e-12, 100e-12, 1e-9];
+    let window = |fj: f64| Window { start: 1e-9, end: 2e-9, charges: vec![-fj * 1e-15 / 1.8, 0.0, 0.0] };
+    results.hidden = vec![HiddenEdge {
+        pin: "D".into(),
+        edge: Edge::Rise,
+        slews: slews.clone(),
+        states: [10.0, 10.5, 20.0]
+            .iter()
+            .enumerate()
+            .map(|(before, fj)| HiddenState { before, after: before + 3, windows: slews.iter().map(|_| Some(window(*fj))).collect() })
+            .collect(),
+    }];
+    results.leakage = [5e-12, 9e-12, 7e-12, 5e-12, 9e-12, 7e-12]
+        .iter()
+        .enumerate()
+        .map(|(state, power)| StateLeakage { state, levels: String::new(), currents: BTreeMap::new(), loop_volts: BTreeMap::new(), power: *power })
+        .collect();
+    (cell, results)
+}

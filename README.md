@@ -1,6 +1,6 @@
 # uxar
 
-uxar characterises sequential standard cells from their transistor netlists. It reads a cell's netlist, finds its rails, storage loops, clock, function and timing arcs without being told, simulates every arc in ngspice through libngspice, and writes a Liberty library that OpenSTA and Yosys read. The first library is built from sky130_fd_sc_hd cells at the tt corner (1.80 V, 25 C). It holds six cells with their delay and transition tables, the internal power of every output arc and their pin capacitances:
+uxar characterises sequential standard cells from their transistor netlists. It reads a cell's netlist, finds its rails, storage loops, clock, function and timing arcs without being told, simulates every arc in ngspice through libngspice, and writes a Liberty library that OpenSTA and Yosys read. The first library is built from sky130_fd_sc_hd cells at the tt corner (1.80 V, 25 C). It holds six cells with their delay and transition tables, the internal power of every output arc, the hidden power of every input pin, the leakage of every state and their pin capacitances:
 
 | Cell | Kind | Written as |
 |---|---|---|
@@ -11,7 +11,7 @@ uxar characterises sequential standard cells from their transistor netlists. It 
 | sky130_fd_sc_hd__dlclkp_1 | clock gate | `clock_gating_integrated_cell` `latch_posedge`, CLK to GCLK |
 | sky130_fd_sc_hd__sdlclkp_4 | clock gate with a test pin | `clock_gating_integrated_cell` `latch_posedge_precontrol`, CLK to GCLK |
 
-Every delay point also measures the energy of its edge, split by sub-circuit, and every steady state of each cell has its leakage from a DC operating point. They are stored with the raw figures and printed by `uxar energy`, and the internal_power groups of the output arcs are written from them. The hidden power of the input pins, the leakage groups and the constraint tables are open items in `signoff/pending`.
+Every delay point also measures the energy of its edge, split by sub-circuit, and every steady state of each cell has its leakage from a DC operating point. Every edge of every input pin is also run in each state where it leaves the outputs still. They are stored with the raw figures and printed by `uxar energy`, and the internal_power groups of the output and input pins and the leakage_power groups are written from them. The constraint tables are open items in `signoff/pending`, and so is the hidden power of the clock gates' CLK falls, which no `when` over their input pins can part from the falls that move GCLK.
 
 ## On a fresh machine
 
@@ -25,7 +25,7 @@ Run the tests, which build uxar, print the CI plan and stop if it is over budget
 
 Both need the sky130A PDK under `$PDK_ROOT` (default `/opt/pdk`), Rust, libngspice in `/usr/local/lib`, Magic, Yosys, OpenSTA, and `signoff`, the sign-off tool that the project needs. `.ci/run` sets up the toolchain paths, installs the system packages and runs `make test`.
 
-Sign-off is `signoff run signoff/uxar.toml`, which `make signoff` runs with `-v` so that every item is printed, each planted fault among them. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints with its row count. The pending list also names the parts that are not built yet (constraint tables, hidden power and leakage groups, the event model, the register bank and the slow corners), which sign-off does not judge, so no release is cut while it holds a row, whatever sign-off's last line says.
+Sign-off is `signoff run signoff/uxar.toml`, which `make signoff` runs with `-v` so that every item is printed, each planted fault among them. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in `signoff/pending`, which CI prints with its row count. The pending list also names the parts that are not built yet (constraint tables, the event model, the register bank and the slow corners), which sign-off does not judge, so no release is cut while it holds a row, whatever sign-off's last line says.
 
 ## Flow
 
@@ -36,10 +36,10 @@ Each stage reads and writes files under `build/`, so you can rerun any stage alo
 | Extract | `make netlists` | `build/netlists/CELL.spice` (Magic, C only, from `signoff extract`) |
 | Discover | `uxar discover CELL` | `build/cells/CELL.json`, tables and findings on the terminal |
 | Plan | `uxar plan --corner tt CELL...` | transients, model loads and core-seconds of every stage, on the terminal |
-| Characterise | `uxar characterise --corner tt CELL...` | leakage of every state, arc confirmation, `build/results/tt/CELL.json` with the energy of every delay point |
+| Characterise | `uxar characterise --corner tt CELL...` | leakage of every state, arc confirmation, `build/results/tt/CELL.json` with the energy of every delay point and of every quiet input edge |
 | Energy | `uxar energy --corner tt CELL` | energy by sub-circuit at the middle of each arc's grid and leakage by state, on the terminal |
 | Model | `uxar liberty --corner tt` | `build/lib/tt/uxar_tt.lib` |
-| Check | `uxar check unseen`, `uxar check capacitance`, `uxar check walk`, `uxar check wiring`, `uxar check load` | verdict tables, `build/checks/unseen/tt.json` |
+| Check | `uxar check unseen`, `capacitance`, `walk`, `wiring`, `load`, `hidden`, `spread`, `leakage`, `reproduce` | verdict tables, `build/checks/unseen/tt.json` |
 | Map | `make mapping` | Yosys log in `build/mapping.log` |
 
 Discovery reads the plain kit netlist and finds, for every side state, the input moves that walk the cell into it. Characterisation simulates the extracted netlist, which is the one that sign-off simulates, and walks the cell into each side state with real input edges before the measured one. `make library` writes the library, runs the unseen-point check, and writes it again without any arc that missed.
@@ -71,7 +71,7 @@ After that run the sign-off allowance of the plan was measured again with both f
 |---|---|
 | `doc/discovery.md` | how rails, stages, loops, roles, the function and the arcs are found |
 | `doc/characterisation.md` | harness, stages, grids, pin capacitance, the project's checks |
-| `doc/energy.md` | energy by sub-circuit, windows, leakage of every state, and how to read them |
+| `doc/energy.md` | energy by sub-circuit, windows, internal and hidden power, leakage of every state, and how to read them |
 | `doc/liberty.md` | what the writer takes from where, and what it leaves out |
 | `doc/design_review.rst` | the design review findings with their fixes and tests |
 

@@ -66,6 +66,7 @@ The cells are then taken in groups no larger than the pool, heaviest first by pl
 1. Confirmation: one transient for each side state of each delay arc, at the middle of the arc's grid. The output must cross and settle at the expected level. An arc that does not confirm is reported and left out.
 2. Pin capacitance of every input.
 3. Delay and transition tables, one load column at a time over the group, so that each point's settle time comes from its neighbour at the next smaller load.
+4. Hidden power: every state in which an input edge leaves the outputs still, at the first, middle and last slew of the pin's axis, then the written state of each group over the other slews (see the energy guide). A pin edge with a point that fails, or whose states cannot be grouped, is left out and reported under `arc:CELL/CORNER/PIN/EDGE/hidden_power`, and the stage fails unless that key stands in the pending list.
 
 The workers of a group are shared among its cells in proportion to their planned transients, and each keeps to its cell's deck for the whole group. A batch smaller than the pool goes to the workers that hold its decks, one for each deck first.
 
@@ -88,6 +89,10 @@ Each input is ramped away from a side state and back, at 100 ps, with the output
 | walked in on a plain deck | `uxar check walk` | 0.5% in delay and in transition, case by case |
 | rewired harness against a plain instance | `uxar check wiring` | 0.1% in delay, 0.5% in power-rail energy |
 | internal power against the supply less ½·C·VDD² | `uxar check load` | 5% or 1 fJ |
+| hidden power groups against the switch-level model | `uxar check hidden` | exact |
+| states of each hidden power group against its table | `uxar check spread` | 5% or 1 fJ |
+| leakage groups against fresh operating points | `uxar check leakage` | 1% |
+| written power and leakage against fresh runs | `uxar check reproduce` | 1% or 0.1 fJ |
 | pending list | `uxar check pending` | no row names an accuracy check |
 
 Each check prints its planned transients and model loads before it simulates and holds them, with reruns, as its limits. A check with more jobs than the CI plan counts for its cells stops before it simulates. The tests that need the built cells (`tests/flow.rs`, `tests/probes.rs`, `tests/mapping.rs`, `tests/walk.rs`, `tests/leakage.rs`, `tests/components.rs`, `tests/power.rs` and `tests/opensta_power.rs`) are marked ignored for `cargo test` and run by `make checks`, except the two listed as `miss:capacitance_window` and `miss:opensta_gclk_when`.
@@ -110,12 +115,14 @@ The plan counts the transients of each stage with the same functions that the st
 
 | Stage | Planned transients | Rerun allowance |
 |---|---|---|
-| characterise | one operating point for each cell, one confirmation for each case of each delay arc, cases × slews × loads for the tables, inputs × quiet candidate states for pin capacitance | a tenth of the table points, at least 3 |
+| characterise | one operating point for each cell, one confirmation for each case of each delay arc, cases × slews × loads for the tables, inputs × quiet candidate states for pin capacitance, each quiet state of each pin edge at 3 slews and over the other slews as if it were a group of its own | a tenth of the table and hidden power points, at least 3 |
 | unseen check | cases × (slews − 1) × (loads − 1) for each delay arc | a tenth of the points, at least 3 |
 | capacitance check | inputs × quiet candidate states | none |
 | walk check | 2 × cases of each delay arc | a tenth of the points, at least 3 |
 | wiring check | 2 for each cell | a tenth of the points, at least 3 |
 | load check | cases of each delay arc | a tenth of the points, at least 3 |
+| reproduce check | each quiet state of each pin edge at 3 slews, 5 points for each case of each delay arc, and the operating point of every state | a tenth of the points, at least 3 |
+| leakage check | the operating point of every state, one job and one load for each cell | none |
 
 A point still reruns at most 3 times, and the allowance is shared by every point of the stage. The allowance is at least 3, so that a single point can use all of its reruns.
 

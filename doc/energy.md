@@ -2,7 +2,7 @@
 
 Every delay point that characterisation runs also measures the energy of its edge, split by sub-circuit, and every steady state of the cell gets its leakage from a DC operating point. The method is that of "A Methodology for Accurate Modeling of Energy Dissipation in Array Structures", section 4 (Methodology): a zero-volt source at the supply of each channel-connected component, one in series with the output load, energy as VDD times the integral of each source's current over a window that grows until the current settles back to leakage, and a separate steady-state solution for the leakage. Energy is measured on the extracted netlist, as timing is, because about half of a cell's energy goes into the parasitics that only the extraction carries.
 
-The raw figures are stored in `build/results/CORNER/CELL.json`, and the internal_power groups of the library are written from them. The hidden power on the input pins and the leakage_power groups are not written yet.
+The raw figures are stored in `build/results/CORNER/CELL.json`, and the internal_power groups of the output and input pins, the leakage_power groups and cell_leakage_power of the library are written from them.
 
 ## Components and sources
 
@@ -115,6 +115,46 @@ The check also refuses a power table whose template is not over input_transition
 
 The planted fault `drop_load_energy` (`tests/faults/drop_load_energy.patch`, in `signoff/uxar.toml`) removes the subtraction from the model builder in a copy of the project, writes the library there again and runs the load check, which must print `8 of 8 arcs failed the load check`. Without the subtraction a rise reads ½·C·VDD² high and a fall loses its sign. RESET_B to Q of dfrtp_1, which only falls, fails as the others do.
 
+## Hidden power on the input pins
+
+An input edge that leaves every output still draws energy that no output arc holds: the clock buffers, a master that follows D while the clock is low, a scan or enable multiplexer. Liberty carries it in internal_power groups on the input pin, with a `when` for the states that each group holds and a table over the pin's input transition.
+
+Discovery lists, for every input pin and both of its edges, every steady state with the pin at the edge's start level. For each state it gives the state that the edge settles into, whether an output moves, and the stage outputs inside the cell that move. It also finds a walk into each state, as it does for the side states of an arc. A state in which the edge moves an output belongs to that output's arc, and never to the input pin.
+
+Each quiet state is run once at the first, middle and last slew of the pin's axis, which is the axis of the shipped hidden power table (7 slews from 10 ps to 1.5 ns). A job walks into the state, ramps the pin with every output loaded by 0.5 fF, and integrates every source over the edge's window. The window follows the rules of the delay jobs, except that settling is tested only after the ramp has ended and every stage output that the edge moves has crossed 50%. Each loop net and output must hold its level when the edge starts, and each output must end where it was. The energy is the supply energy less the leakage of the state after the edge over the window.
+
+The quiet states of one pin edge are then grouped:
+
+| Rule | Effect |
+|---|---|
+| `when` names | the other input pins, and the outputs where they carry the stored state (Q of a flip-flop or a latch, never a clock gate's GCLK) |
+| a group | forms around the state whose table is written, which is the state that gathers the most others (the lowest state on a tie) |
+| a state joins | only if it lies within 5% or 1 fJ of the written state at all three slews |
+| states that no `when` can part | must join one group together, or the pin edge cannot be grouped and is left out |
+| a group's `when` | the smallest sum of products that is true on its states and false on every other state of the edge, quiet or moving |
+| rise and fall groups with one `when` | are written as one internal_power group |
+
+The written state is then run at the other four slews, so that each group's table holds one state over the whole axis. OpenSTA weights an input-pin group by the duty of its `when`, so a group must never hold energy for a state outside it, and a group without `when` is read as covering every state.
+
+The written groups of sdfxtp_1's CLK pin, from the flow run of commit c25ff18 at 10 ps:
+
+| `when` | Edge | Energy | States |
+|---|---|---|---|
+| `(!D&!SCE&!Q)\|(D&!SCE&Q)\|(!SCD&SCE&!Q)\|(SCD&SCE&Q)` | rise | 19.22 fJ | the selected data equals Q, so Q stays |
+| the same | fall | 24.28 fJ | the master opens and keeps its level |
+| `(!D&!SCE&Q)\|(!SCD&SCE&Q)` | fall | 41.03 fJ | the master opens and falls |
+| `(D&!SCE&!Q)\|(SCD&SCE&!Q)` | fall | 36.90 fJ | the master opens and rises |
+
+The CLK rises where the selected data differs from Q move Q, so they are on the output arc. Every CLK fall leaves Q still, and the falling clock opens the master, which flips when the selected data differs from Q. Those falls draw 12 to 17 fJ more, so they form groups of their own.
+
+A clock gate's `when` names its input pins only. OpenSTA weights a `when` by the product of the pins' time-averaged duties, and GCLK is high for half of each enabled cycle, so a `when` on GCLK would weight dlclkp_1's gated CLK falls 0.65 at 70% enable, where they happen in 0.30 of cycles. The input pins cannot part the latch's two states while CLK is high, so a vector of input levels can hold a state whose CLK fall leaves GCLK low and one whose fall takes GCLK low (GATE fell while CLK was high). No `when` can then hold the one without the other, so the pin edge is left out of the library and stands in `signoff/pending` as `arc:CELL/CORNER/CLK/fall/hidden_power` with its energies. In the flow run of commit c25ff18, dlclkp_1's CLK falls with GCLK still drew 20.52 fJ with the latch holding low and 35.37 fJ where GATE rose while CLK was high, at 122.5 ps. The CLK rise parts on the input pins alone (`!GATE`, 6.58 fJ at 10 ps).
+
+OpenSTA also weights a `when` that names the clock or Q by the pin's average duty, not by its level when the edge comes. dfrtp_1's D groups `!CLK` and `CLK` are each weighted 0.5 whichever phase D moves in, so OpenSTA's reading depends on the design's timing where the states do not. Worked by OpenSTA's rule on the library of commit c25ff18, dfrtp_1 with D toggling in half the cycles reads 46.6 fJ of hidden power a cycle against 43.2 fJ from its states. The case stands in `signoff/pending` as `miss:opensta_when_duty`, and the runs of OpenSTA against ngspice come with the register bank.
+
+## Leakage in the library
+
+Each steady state gets a leakage_power group with its operating-point leakage and a `when` that is the product of every input and output level, such as `CLK&!D&RESET_B&!Q`, and cell_leakage_power is the largest of them. A clock gate's `when` names GCLK here, because two latch states with the same inputs differ only on GCLK. A cell with a state that did not solve gets no leakage group at all, as cell_leakage_power would then not be the largest.
+
 ## Reading the breakdown
 
 ```
@@ -172,6 +212,29 @@ energy: sky130_fd_sc_hd__dlxtp_1 leakage of 6 states (6 steady states found)
 
 A state that failed leaves the cell's row count short, and `uxar energy` then exits with status 1.
 
+## Checks of hidden power and leakage
+
+| Check | What it compares | Bound |
+|---|---|---|
+| `uxar check hidden` | every state that a written input-pin group's `when` holds, for each edge that it has a table of, against the switch-level model: the edge must leave the outputs still, and each quiet state of every pin edge must be held by exactly one group | exact |
+| `uxar check spread` | every quiet state that a group's `when` holds, at the first, middle and last slew, from the stored windows, against the group's written table | 5% or 1 fJ |
+| `uxar check reproduce` | fresh runs of the netlist that sign-off simulates against the written library: each hidden power table at both ends and the middle, each output power table at its four corners and centre (every state whose mean it holds), and each leakage state | 1% or 0.1 fJ, 1% for leakage |
+| `uxar check leakage` | each leakage group against a fresh operating point of its state, and cell_leakage_power against the largest group | 1%, and the writer's eight digits |
+| `tests/power.rs` | dfrtp_1's written CLK rise with D=Q=0 at 122.5 ps against the rail and n-well energy of a plain instance with no component sources (16.831 fJ both), and the CLK fall of the same state, 54.9% higher | 2% |
+| `tests/leakage.rs` | dfrtp_1's written leakage of CLK=1 D=0 RESET_B=1 Q=0 against a batch run of ngspice on the plain kit netlist of the cell in that state (12.243 pW against 12.489 pW) | 5% |
+
+The hidden check reads the library and the pin edges of the cell descriptions, so it judges what OpenSTA reads. A pin edge that fails must stand in `signoff/pending` as `miss:hidden:CELL/CORNER/PIN/EDGE`, or, where no group holds the edge, as the left-out `arc:CELL/CORNER/PIN/EDGE/hidden_power`. A left-out row does not excuse a group written on its edge. The spread check fails a table unless it stands as `miss:spread:CELL/CORNER/PIN/EDGE`, the reproduce check a cell unless it stands as `miss:reproduce:CELL/CORNER`, and the leakage check a cell unless it stands as `miss:leakage:CELL/CORNER`. Each fails too when a row stands under which nothing fails. The figures of the two tests come from the flow run of commit c25ff18.
+
+The reproduce check reruns the state that a group's table was written from, and every state that an output table averages. It takes `--cell` and `--pin` to rerun the hidden power of one pin alone.
+
+Three planted faults in `signoff/uxar.toml` guard these checks:
+
+| Fault | How it is planted | What fails |
+|---|---|---|
+| `drop_clock_when` | `tests/faults/drop_clock_when.patch` drops the `when` of every CLK group of sdfxtp_1 that has a rise table, and the library is written again | `uxar check hidden`, on sdfxtp_1's CLK rise |
+| `long_clock_inverter` | `tests/faults/long_clock_inverter.sh` doubles the channel length of the inverter that discovery finds on CLK in dlclkp_1's extracted netlist, after characterisation | `uxar check reproduce --cell sky130_fd_sc_hd__dlclkp_1 --pin CLK`, 6 of 6 entries |
+| `leakage_swap` | `tests/faults/leakage_swap.sh` swaps the highest and the lowest leakage_power values of the written library | `uxar check leakage`, 2 of 84 states |
+
 ## Checks of the energy figures
 
 | Check | What it compares | Bound |
@@ -202,3 +265,5 @@ The unit tests of the windows and the leakage run on made-up traces and values:
 ## CI plan
 
 The leakage deck of each cell is one model load and one job, counted with characterisation as one transient for each state, because the solve grows with the instances (sdfxtp_1's 32 states take 3.9 to 5.4 s). The wiring check runs two transients for each cell on two decks, with the same rerun allowance as the other checks.
+
+Hidden power is counted with characterisation: each quiet state of every pin edge at three slews, and the table runs as if every state were a group of its own (242 states, 726 and 968 transients for the six cells). The reproduce check plans each hidden power table at three slews on the same count, every state of every output table at five points, and the operating point of every state. The leakage check is one operating point for each cell, counted as one transient for each state. The hidden and spread checks run no simulation.

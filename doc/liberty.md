@@ -24,29 +24,32 @@ The command reads the files below, relative to the current folder, and writes `b
 
 The library is named `uxar_CORNER`. Its header repeats the shipped units, operating conditions, nominal values, thresholds, slew derate, voltage map and normalized driver waveform. The `define` statements and wire-load models of the shipped header are not carried over. The library defines and sets `switching_power_split_model : "true"` itself, because every power table has the load's share taken off each output edge.
 
-Each table shape has its own template, named for its size (`uxar_delay_7x7` has seven input transitions and seven output loads, and `power_lut_template ("uxar_power_7x7")` is its power twin over `input_transition_time` and `total_output_net_capacitance`). Every table also carries its own `index_1` and `index_2`, so the template breakpoints are placeholders.
+Each table shape has its own template, named for its size (`uxar_delay_7x7` has seven input transitions and seven output loads, and `power_lut_template ("uxar_power_7x7")` is its power twin over `input_transition_time` and `total_output_net_capacitance`). Hidden power tables lie over `input_transition_time` alone, on `uxar_hidden_7`. Every table also carries its own `index_1` and `index_2`, so the template breakpoints are placeholders.
 
 Each cell contains:
 
 | Group or attribute | Source |
 | --- | --- |
 | `area` | width times height of the LEF macro, in square microns |
+| `cell_leakage_power`, `leakage_power` | the largest state's leakage, and one group for each steady state with its `when` over every pin, in the header's leakage power unit |
 | `driver_waveform_rise`, `driver_waveform_fall` | the names used by the shipped cells |
 | `clock_gating_integrated_cell` | the discovered gating kind of a clock gate (`latch_posedge`, `latch_posedge_precontrol`) |
 | `ff` or `latch` | the discovered storage group, with its state names |
 | `pg_pin` | the discovered rails as primary power, primary ground, n-well and p-well |
-| input `pin` | direction, `clock : true` for clock pins, rise, fall and mean capacitance |
+| input `pin` | direction, `clock : true` for clock pins, rise, fall and mean capacitance, internal_power groups of hidden power |
 | output `pin` | direction, function, `max_capacitance` (largest load of its tables), internal_power groups and timing groups |
 
 A clock gate is written with a `latch` group that holds its enable (for sdlclkp_4, `enable : "!CLK"` and `data_in : "GATE | SCE"`) and an output function over the latch state (`GCLK` is `CLK&IQ`). Its pins carry `clock_gate_clock_pin`, `clock_gate_enable_pin`, `clock_gate_test_pin` and `clock_gate_out_pin` from their discovered roles. The shipped cells describe the same storage with a `statetable` and an internal pin. The latch form was chosen because OpenSTA, Yosys and sign-off's logic check all read it, and Yosys `clockgate -liberty` picks a gate by its pin attributes alone. The output function is not the latch state itself, so `dfflibmap` does not take a clock gate for a latch (its log lists dlxtp_1 as the only latch cell).
 
 Each arc with an output transition gets one or more internal_power groups on its output pin, with its `related_pin`, a `when` where its side states had to be split, and rise_power and fall_power on the arc's delay grid. How the groups are formed is described in the energy guide, under "Internal power in the library". An arc whose output moves one way only, such as a clear, has only that table.
 
+Each input pin gets internal_power groups with no `related_pin`, a `when` where the states of an edge had to be split, and rise_power or fall_power over the pin's slew, for the states in which its edges leave the outputs still. A rise group and a fall group with the same `when` are written as one. How the groups are formed is described in the energy guide, under "Hidden power on the input pins".
+
 Times are written in the header's time unit, capacitances in its capacitance unit and energies in the voltage unit times the capacitance unit, with eight significant digits. Every function and `when` condition must parse and must name only pins of the cell and its state variables, otherwise the writer stops. It also stops on a table whose breakpoints do not rise strictly or whose values are not finite.
 
 ## Arcs and cells that are left out
 
-An arc is left out, with its timing and its power, when its results list it (for example `arc CLK->Q rising_edge`, or `arc CLK->Q rising_edge when D` for one condition only), or when any of its timing tables fails the unseen-point check. Its internal power alone, every group of it, is left out when a power table fails that check (`power CLK->GCLK combinational`), and when its side states cannot be put into groups, which the writer prints. When a verdict exists, it must judge every table that is written, or the command fails. A cell whose results list `cell` is left out whole. Any other left-out item stops the writer, because it cannot be honoured.
+An arc is left out, with its timing and its power, when its results list it (for example `arc CLK->Q rising_edge`, or `arc CLK->Q rising_edge when D` for one condition only), or when any of its timing tables fails the unseen-point check. Its internal power alone, every group of it, is left out when a power table fails that check (`power CLK->GCLK combinational`), and when its side states cannot be put into groups, which the writer prints. When a verdict exists, it must judge every table that is written, or the command fails. A pin edge's hidden power is left out when its results list it (`hidden CLK fall`) or its states cannot be grouped, and the leakage groups of a cell when any of its states did not solve (`leakage`). A cell whose results list `cell` is left out whole. Any other left-out item stops the writer, because it cannot be honoured.
 
 ## Checking the library
 
