@@ -475,7 +475,7 @@ decks on the extracted dfrtp_1 and dlclkp_1.
        at the three slews against the written table (0 of 86 tables fail),
        and ``uxar check reproduce`` reruns each written state (0 of 442
        entries fail). The ``long_clock_inverter`` fault fails reproduce on
-       6 of 6 entries of dlclkp_1's CLK hidden power.
+       3 of 3 entries of dlclkp_1's CLK hidden power.
    * - P2
      - The power checks and the model loads that the first budget left out
        take CI to about 8,370 core-seconds, 70 minutes on 2 cores.

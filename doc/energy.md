@@ -232,7 +232,7 @@ Three planted faults in `signoff/uxar.toml` guard these checks:
 | Fault | How it is planted | What fails |
 |---|---|---|
 | `drop_clock_when` | `tests/faults/drop_clock_when.patch` drops the `when` of every CLK group of sdfxtp_1 that has a rise table, and the library is written again | `uxar check hidden`, on sdfxtp_1's CLK rise |
-| `long_clock_inverter` | `tests/faults/long_clock_inverter.sh` doubles the channel length of the inverter that discovery finds on CLK in dlclkp_1's extracted netlist, after characterisation | `uxar check reproduce --cell sky130_fd_sc_hd__dlclkp_1 --pin CLK`, 6 of 6 entries |
+| `long_clock_inverter` | `tests/faults/long_clock_inverter.sh` doubles the channel length of the inverter that discovery finds on CLK in dlclkp_1's extracted netlist, after characterisation | `uxar check reproduce --cell sky130_fd_sc_hd__dlclkp_1 --pin CLK`, 3 of 3 entries |
 | `leakage_swap` | `tests/faults/leakage_swap.sh` swaps the highest and the lowest leakage_power values of the written library | `uxar check leakage`, 2 of 84 states |
 
 ## Checks of the energy figures
