@@ -256,11 +256,13 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
     for cell in &cells {
         let cell_counts = budget::count(cell, &grids)?;
         println!(
-            "characterise: {} plans {} confirmation, {} delay and {} capacitance transients ({:.0} core-seconds before loads)",
+            "characterise: {} plans {} confirmation, {} delay, {} capacitance, {} hidden power state and at most {} hidden power table transients ({:.0} core-seconds before loads)",
             cell.name,
             cell_counts.confirmations,
             cell_counts.delay,
             cell_counts.capacitance,
+            cell_counts.hidden_states,
+            cell_counts.hidden_tables,
             budget::core_seconds(cell_counts.characterise(), 0)
         );
         counts.push(cell_counts);
