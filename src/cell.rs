@@ -320,6 +320,12 @@ impl Cell {
         self.edges.iter().find(|each| each.pin == pin && each.edge == edge)
     }
 
+    /// The opposite edge of the same pin from the state that `entry` settles
+    /// into, where it returns the cell to the state before `entry`.
+    pub fn return_edge(&self, pin_edge: &PinEdge, entry: &EdgeState) -> Option<&EdgeState> {
+        self.pin_edge(&pin_edge.pin, pin_edge.edge.opposite())?.states.iter().find(|back| back.before == entry.after && back.after == entry.before)
+    }
+
     /// True when the outputs carry the stored state, as a flip-flop's or a
     /// latch's Q does. A clock gate's GCLK follows the clock, so it does not.
     pub fn outputs_store(&self) -> bool {

@@ -118,7 +118,7 @@ fn dfrtp_1_clock_rise_hidden_power_on_a_plain_instance() {
     let deck = folder.join("instance.sp");
     instance.write(corner, &uxar::characterise::netlist_path(CELL), &deck).unwrap();
     let plain = Bench { cell, harness: instance, deck, thresholds, leakage: rewired.leakage.clone() };
-    let job = plain.hidden_job(0, pin_edge, entry, slew, HIDDEN_SETTLE).unwrap();
+    let job = plain.hidden_job(0, pin_edge, entry, &[slew], HIDDEN_SETTLE).unwrap();
     let start = job
         .measures
         .iter()

@@ -375,7 +375,9 @@ pub fn hidden_failure(cell: &Cell, point: &HiddenPoint, slew: f64, message: &str
 
 /// Simulate hidden power points, rerunning a missed crossing, state or
 /// window with its settle time doubled, at most RERUNS times. `slews` holds
-/// each bench's slew axis of each of its cell's pin edges.
+/// each bench's slew axis of each of its cell's pin edges. The slews of one
+/// state of one pin edge share a run where moving the pin back returns the
+/// cell to that state, so that the walk into it is run once.
 pub fn run_hidden(
     benches: &[crate::characterise::plan::Bench],
     slews: &[Vec<Vec<f64>>],
@@ -385,50 +387,79 @@ pub fn run_hidden(
 ) -> Result<Vec<Result<Window, String>>, String> {
     use crate::characterise::job::Failure as JobFailure;
     use crate::characterise::plan::{balanced, rerun_settle, RERUNS};
-    let mut outcomes: Vec<Option<Result<Window, String>>> = vec![None; points.len()];
-    let mut pending: Vec<(usize, HiddenPoint)> = points.into_iter().enumerate().collect();
+
+    // Gather the points of one state of one pin edge into runs
+    let mut runs: Vec<(Vec<usize>, Vec<HiddenPoint>)> = Vec::new();
+    for (slot, point) in points.into_iter().enumerate() {
+        let bench = benches.get(point.bench).ok_or_else(|| format!("{}: no bench {}", label, point.bench))?;
+        let pin_edge = bench.cell.edges.get(point.edge).ok_or_else(|| format!("{} {}: no pin edge {}", label, bench.cell.name, point.edge))?;
+        let entry = pin_edge.states.get(point.entry).ok_or_else(|| format!("{} {}: no state {}", bench.cell.name, pin_edge.name(), point.entry))?;
+        let shared = bench.cell.return_edge(pin_edge, entry).is_some();
+        let same = |first: &HiddenPoint| first.bench == point.bench && first.edge == point.edge && first.entry == point.entry && first.settle == point.settle && first.tries == point.tries;
+        match runs.iter_mut().find(|(_, members)| shared && same(&members[0])) {
+            Some((slots, members)) => {
+                slots.push(slot);
+                members.push(point);
+            }
+            None => runs.push((vec![slot], vec![point])),
+        }
+    }
+
+    let total: usize = runs.iter().map(|(slots, _)| slots.len()).sum();
+    let mut outcomes: Vec<Option<Result<Window, String>>> = vec![None; total];
     let mut first = true;
-    while !pending.is_empty() {
+    while !runs.is_empty() {
         let mut jobs = Vec::new();
-        for (index, (_, point)) in pending.iter().enumerate() {
+        for (index, (_, members)) in runs.iter().enumerate() {
+            let point = &members[0];
             let bench = &benches[point.bench];
             let pin_edge = &bench.cell.edges[point.edge];
-            let entry = pin_edge.states.get(point.entry).ok_or_else(|| format!("{} {}: no state {}", bench.cell.name, pin_edge.name(), point.entry))?;
-            jobs.push(bench.hidden_job(index as u64, pin_edge, entry, slews[point.bench][point.edge][point.slew], point.settle)?);
+            let run_slews: Vec<f64> = members.iter().map(|member| slews[member.bench][member.edge][member.slew]).collect();
+            jobs.push(bench.hidden_job(index as u64, pin_edge, &pin_edge.states[point.entry], &run_slews, point.settle)?);
         }
-        let starts: Vec<f64> = jobs
+        let starts: Vec<Vec<f64>> = jobs
             .iter()
             .map(|job| {
-                job.measures.iter().find_map(|measure| match measure {
-                    crate::measure::Measure::Window { start, .. } => Some(*start),
-                    _ => None,
-                })
+                job.measures
+                    .iter()
+                    .filter_map(|measure| match measure {
+                        crate::measure::Measure::Window { start, .. } => Some(*start),
+                        _ => None,
+                    })
+                    .collect()
             })
-            .collect::<Option<Vec<f64>>>()
-            .ok_or("a hidden power job has no window")?;
+            .collect();
         if !first {
             stage.allow_reruns(jobs.len(), label)?;
         }
         first = false;
         let results = crate::characterise::simulate(jobs, label, stage)?;
         let mut again = Vec::new();
-        for (((slot, point), result), start) in pending.into_iter().zip(results).zip(starts) {
-            let bench = &benches[point.bench];
-            let slew = slews[point.bench][point.edge][point.slew];
-            if result.ok() {
+        for (((slots, members), result), starts) in runs.into_iter().zip(results).zip(starts) {
+            let bench = &benches[members[0].bench];
+            let width = 1 + bench.harness.sources().len();
+            if result.ok() && result.values.len() >= width * members.len() && starts.len() == members.len() {
                 let sources = bench.harness.sources();
-                let window = Window { start, end: result.values[0], charges: result.values.get(1..1 + sources.len()).unwrap_or(&[]).to_vec() };
-                outcomes[slot] = Some(match balanced(&window, &sources) {
-                    Ok(()) => Ok(window),
-                    Err(message) => Err(hidden_failure(bench.cell, &point, slew, &message)),
-                });
-            } else if result.failure == Some(JobFailure::Missed) && point.tries < RERUNS {
-                again.push((slot, HiddenPoint { settle: rerun_settle(point.settle), tries: point.tries + 1, ..point }));
+                for (k, (slot, point)) in slots.iter().zip(&members).enumerate() {
+                    let values = &result.values[k * width..(k + 1) * width];
+                    let window = Window { start: starts[k], end: values[0], charges: values[1..].to_vec() };
+                    let slew = slews[point.bench][point.edge][point.slew];
+                    outcomes[*slot] = Some(match balanced(&window, &sources) {
+                        Ok(()) => Ok(window),
+                        Err(message) => Err(hidden_failure(bench.cell, point, slew, &message)),
+                    });
+                }
+            } else if result.failure == Some(JobFailure::Missed) && members[0].tries < RERUNS {
+                let members = members.into_iter().map(|point| HiddenPoint { settle: rerun_settle(point.settle), tries: point.tries + 1, ..point }).collect();
+                again.push((slots, members));
             } else {
-                outcomes[slot] = Some(Err(hidden_failure(bench.cell, &point, slew, &result.message.unwrap_or_default())));
+                let message = result.message.clone().unwrap_or_else(|| "the run gave too few values".into());
+                for (slot, point) in slots.iter().zip(&members) {
+                    outcomes[*slot] = Some(Err(hidden_failure(bench.cell, point, slews[point.bench][point.edge][point.slew], &message)));
+                }
             }
         }
-        pending = again;
+        runs = again;
     }
     Ok(outcomes.into_iter().map(|outcome| outcome.unwrap()).collect())
 }

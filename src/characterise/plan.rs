@@ -196,12 +196,19 @@ impl Bench<'_> {
     }
 
     /// A hidden power job: the walk takes the cell into the state before the
-    /// pin edge with real edges, then the pin ramps with every output loaded by
-    /// HIDDEN_LOAD. The window gives its end and the charge of every source,
-    /// and settles only once the ramp has ended and every stage output that the
-    /// edge moves has crossed. Each loop net and output must hold its level when
-    /// the edge starts, and each output must end where it was.
-    pub fn hidden_job(&self, id: u64, pin_edge: &PinEdge, entry: &EdgeState, slew: f64, settle: f64) -> Result<Job, String> {
+    /// pin edge with real edges, then the pin ramps at each of `slews` in turn
+    /// with every output loaded by HIDDEN_LOAD. Where moving the pin back
+    /// returns the cell to the state, the walk ends with the pin's edge and
+    /// its return at WALK_RAMP, and every measured ramp follows a return, so
+    /// that each slew is measured after the same history and one walk serves
+    /// them all. Each return waits at least WALK_LAST before the next ramp.
+    /// Each ramp's window gives its end and the charge of every source, and
+    /// settles only once the ramp has ended and every stage output that the
+    /// edge moves has crossed. Each loop net and output must hold its level
+    /// when each ramp starts, and each output must end where it was. The
+    /// windows come first among the job's values.
+    pub fn hidden_job(&self, id: u64, pin_edge: &PinEdge, entry: &EdgeState, slews: &[f64], settle: f64) -> Result<Job, String> {
+        let vdd = self.thresholds.vdd;
         let name = format!("{} {} from state {}", self.cell.name, pin_edge.name(), entry.before);
         if self.harness.is_plain() {
             return Err(format!("{}: a hidden power job integrates its window, which a plain bench does not", name));
@@ -209,31 +216,64 @@ impl Bench<'_> {
         if entry.switches {
             return Err(format!("{}: the edge moves an output, so its energy belongs to an output arc", name));
         }
+        if slews.is_empty() {
+            return Err(format!("{}: no slew to run", name));
+        }
+        let back = self.cell.return_edge(pin_edge, entry);
+        if slews.len() > 1 && back.is_none() {
+            return Err(format!("{}: moving the pin back does not return the cell to the state, so its slews cannot share a run", name));
+        }
         let state = self.cell.states.get(entry.before).ok_or_else(|| format!("{}: no such state", name))?;
         let walk = entry.walk.as_ref().ok_or_else(|| format!("{}: the state has no walk; run uxar discover again", name))?;
-        let (mut stimulus, edge, length) = self.walk_then_ramp(walk, settle, &pin_edge.pin, pin_edge.edge, slew, &name)?;
+
+        // Walk in, with the pin's edge and its return as the last two moves where it returns
+        let primed = back.map(|back| {
+            let mut walk = walk.clone();
+            walk.steps.push(crate::cell::Step { pin: pin_edge.pin.clone(), level: pin_edge.edge.end_level(), moves_output: false });
+            walk.steps.push(crate::cell::Step { pin: pin_edge.pin.clone(), level: pin_edge.edge.start_level(), moves_output: back.switches });
+            walk
+        });
+        let (mut stimulus, start, length) = self.walk_then_ramp(primed.as_ref().unwrap_or(walk), settle, &pin_edge.pin, pin_edge.edge, slews[0], &name)?;
         for pin in state.outputs.keys() {
             stimulus.loads.insert(pin.clone(), HIDDEN_LOAD);
         }
 
+        // Move the pin back after each window's tail, then ramp it again
+        let mut ramps = vec![(start, length)];
+        for slew in &slews[1..] {
+            let (last_start, last_length) = *ramps.last().unwrap();
+            let back_at = last_start + last_length + tail(settle, true);
+            let gap = if back.is_some_and(|back| back.switches) { (MOVING_SETTLES * settle).max(WALK_LAST) } else { WALK_LAST.max(settle) };
+            let next = back_at + WALK_RAMP + gap;
+            let next_length = self.thresholds.ramp_length(*slew, pin_edge.edge);
+            let waveform = stimulus.waveforms.get_mut(&pin_edge.pin).unwrap();
+            let (start_level, end_level) = (pin_edge.edge.start_level() as f64 * vdd, pin_edge.edge.end_level() as f64 * vdd);
+            waveform.extend([(back_at, end_level), (back_at + WALK_RAMP, start_level), (next, start_level), (next + next_length, end_level)]);
+            ramps.push((next, next_length));
+        }
+
         let leakage = self.leakage.get(entry.after).copied().flatten().ok_or_else(|| format!("{}: the state after the edge has no leakage to settle to", name))?;
-        let crossings = entry.moves.iter().map(|(net, edge)| (format!("v(xdut.{})", extracted_net(net)), *edge)).collect();
-        let mut measures = vec![self.window(edge, edge + length, crossings, leakage)];
-        for (net, level) in &state.loop_nets {
-            measures.push(Measure::Level { vector: format!("v(xdut.{})", extracted_net(net)), at: edge, level: *level, within: STORAGE_WITHIN });
+        let crossings: Vec<(String, Edge)> = entry.moves.iter().map(|(net, edge)| (format!("v(xdut.{})", extracted_net(net)), *edge)).collect();
+        let mut measures: Vec<Measure> = ramps.iter().map(|&(start, length)| self.window(start, start + length, crossings.clone(), leakage)).collect();
+        for &(start, _) in &ramps {
+            for (net, level) in &state.loop_nets {
+                measures.push(Measure::Level { vector: format!("v(xdut.{})", extracted_net(net)), at: start, level: *level, within: STORAGE_WITHIN });
+            }
+            for (pin, level) in &state.outputs {
+                measures.push(Measure::Level { vector: format!("v({})", pin.to_lowercase()), at: start, level: *level, within: OUTPUT_WITHIN });
+            }
         }
         for (pin, level) in &state.outputs {
-            let vector = format!("v({})", pin.to_lowercase());
-            measures.push(Measure::Level { vector: vector.clone(), at: edge, level: *level, within: OUTPUT_WITHIN });
-            measures.push(Measure::Settles { vector, level: *level });
+            measures.push(Measure::Settles { vector: format!("v({})", pin.to_lowercase()), level: *level });
         }
+        let (last_start, last_length) = *ramps.last().unwrap();
         Ok(Job {
             id,
             analysis: Default::default(),
             deck: self.deck.clone(),
             commands: self.harness.commands(&stimulus)?,
             step: DELAY_STEP,
-            stop: edge + length + tail(settle, true),
+            stop: last_start + last_length + tail(settle, true),
             max_points: MAX_POINTS,
             thresholds: self.thresholds,
             measures,
@@ -474,6 +514,66 @@ mod tests {
         assert_eq!(supply, &["i(vrail_vpwr)", "i(vrail_vpb)"]);
         assert!(sources.contains(&"i(vload_q)".to_string()) && sources.contains(&"i(vrail_vgnd)".to_string()));
         assert!(job.stop >= WINDOW_TAIL, "the window is given its least tail");
+    }
+
+    /// The latch fixture with D edges from two states: D rises with GATE low
+    /// (Q still, and D's fall returns the latch there) and D falls with GATE
+    /// high (Q moves).
+    fn latch_with_edges() -> (Cell, PathBuf) {
+        use crate::cell::{EdgeState, PinEdge, State};
+        let mut cell = crate::harness::tests::latch();
+        let path = crate::harness::tests::netlist(".subckt sky130_fd_sc_hd__dlxtp_1 D GATE VGND VNB VPB VPWR Q\nX1 a_560_47 a_713_21 VGND VNB nfet w=1\n.ends\n");
+        let state = |d: u8, gate: u8, q: u8| State {
+            inputs: [("D".to_string(), d), ("GATE".to_string(), gate)].into(),
+            loop_nets: [("a_560_47#".to_string(), 1 - q), ("a_713_21#".to_string(), q)].into(),
+            outputs: [("Q".to_string(), q)].into(),
+        };
+        cell.states = vec![state(0, 0, 0), state(1, 0, 0), state(1, 1, 1), state(0, 1, 0)];
+        let walk = Walk { start: [("D".to_string(), 0), ("GATE".to_string(), 0)].into(), loop_nets: [("a_560_47#".to_string(), 1), ("a_713_21#".to_string(), 0)].into(), steps: Vec::new() };
+        let entry = |before: usize, after: usize, switches: bool| EdgeState { before, after, switches, moves: Default::default(), walk: Some(walk.clone()) };
+        cell.edges = vec![
+            PinEdge { pin: "D".into(), edge: Edge::Rise, states: vec![entry(0, 1, false)] },
+            PinEdge { pin: "D".into(), edge: Edge::Fall, states: vec![entry(1, 0, false), entry(2, 3, true)] },
+        ];
+        (cell, path)
+    }
+
+    #[test]
+    fn the_slews_of_one_state_share_a_run_with_the_pin_moved_back_between_them() {
+        println!("plan: D rises from state 0 at 10 ps, 100 ps and 1 ns in one run, falling back to state 0 between them");
+        let (cell, path) = latch_with_edges();
+        let bench = Bench {
+            cell: &cell,
+            harness: Harness::new(&cell, &crate::kit::CORNERS[0], &path).unwrap(),
+            deck: path.clone(),
+            thresholds: Thresholds::symmetric(1.8),
+            leakage: vec![Some(5e-12); 4],
+        };
+        let rise = &cell.edges[0];
+        let job = bench.hidden_job(0, rise, &rise.states[0], &[10e-12, 100e-12, 1e-9], HIDDEN_SETTLE).unwrap();
+        let starts: Vec<f64> = job.measures.iter().filter_map(|measure| if let Measure::Window { start, .. } = measure { Some(*start) } else { None }).collect();
+        assert_eq!(starts.len(), 3, "one window for each slew, first among the measures");
+        assert!(job.measures[..3].iter().all(|measure| matches!(measure, Measure::Window { .. })));
+        let length = |slew: f64| Thresholds::symmetric(1.8).ramp_length(slew, Edge::Rise);
+        for pair in starts.windows(2).zip([10e-12, 100e-12]) {
+            let ((earlier, later), slew) = ((pair.0[0], pair.0[1]), pair.1);
+            let expected = earlier + length(slew) + WINDOW_TAIL + WALK_RAMP + WALK_LAST;
+            assert!((later - expected).abs() < 1e-15, "{} {}", later, expected);
+        }
+        assert!((job.stop - (starts[2] + length(1e-9) + WINDOW_TAIL)).abs() < 1e-15);
+        let levels = job.measures.iter().filter(|measure| matches!(measure, Measure::Level { .. })).count();
+        assert_eq!(levels, 3 * 3, "two loop nets and Q at each ramp");
+
+        println!("plan: one slew of an edge that moves Q is refused, and so are two slews of an edge whose return misses the state");
+        let fall = &cell.edges[1];
+        assert!(bench.hidden_job(0, fall, &fall.states[1], &[10e-12], HIDDEN_SETTLE).unwrap_err().contains("moves an output"));
+        let mut one_way = cell.clone();
+        one_way.edges[1].states[0].after = 3;
+        let bench = Bench { cell: &one_way, ..bench };
+        let rise = &one_way.edges[0];
+        assert!(bench.hidden_job(0, rise, &rise.states[0], &[10e-12, 1e-9], HIDDEN_SETTLE).unwrap_err().contains("cannot share a run"));
+        assert!(bench.hidden_job(0, rise, &rise.states[0], &[10e-12], HIDDEN_SETTLE).is_ok());
+        assert!(bench.hidden_job(0, rise, &rise.states[0], &[], HIDDEN_SETTLE).is_err());
     }
 
     #[test]

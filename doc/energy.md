@@ -121,7 +121,9 @@ An input edge that leaves every output still draws energy that no output arc hol
 
 Discovery lists, for every input pin and both of its edges, every steady state with the pin at the edge's start level. For each state it gives the state that the edge settles into, whether an output moves, and the stage outputs inside the cell that move. It also finds a walk into each state, as it does for the side states of an arc. A state in which the edge moves an output belongs to that output's arc, and never to the input pin.
 
-Each quiet state is run once at the first, middle and last slew of the pin's axis, which is the axis of the shipped hidden power table (7 slews from 10 ps to 1.5 ns). A job walks into the state, ramps the pin with every output loaded by 0.5 fF, and integrates every source over the edge's window. The window follows the rules of the delay jobs, except that settling is tested only after the ramp has ended and every stage output that the edge moves has crossed 50%. Each loop net and output must hold its level when the edge starts, and each output must end where it was. The energy is the supply energy less the leakage of the state after the edge over the window.
+Each quiet state is run at the first, middle and last slew of the pin's axis, which is the axis of the shipped hidden power table (7 slews from 10 ps to 1.5 ns). One run serves all three slews. It walks into the state, moves the pin and back at 0.1 ns, and then ramps the pin at each slew in turn, moving it back 6 ns after each ramp and waiting 8 ns before the next, with every output loaded by 0.5 fF. Every measured edge therefore follows the pin's own return edge and the same wait, as a pin that toggles sees it. Where moving the pin back does not return the cell to the state (a flip-flop's CLK fall with D differing from Q, whose return captures D), each slew has a run of its own that ends with the walk. Each ramp's window follows the rules of the delay jobs, except that settling is tested only after the ramp has ended and every stage output that the edge moves has crossed 50%. Each loop net and output must hold its level when each ramp starts, and each output must end where it was. The energy is the supply energy less the leakage of the state after the edge over the window.
+
+The history matters. In a trial run while this was built, which is not kept, dfrtp_1's CLK rise with RESET_B low read 38.0 fJ at 1.5 ns with the walk alone before it, and 34.0 fJ after the pin's return edge, because nodes that no device drives in that state keep the charge of the last edge that moved them.
 
 The quiet states of one pin edge are then grouped:
 
@@ -134,7 +136,7 @@ The quiet states of one pin edge are then grouped:
 | a group's `when` | the smallest sum of products that is true on its states and false on every other state of the edge, quiet or moving |
 | rise and fall groups with one `when` | are written as one internal_power group |
 
-The written state is then run at the other four slews, so that each group's table holds one state over the whole axis. OpenSTA weights an input-pin group by the duty of its `when`, so a group must never hold energy for a state outside it, and a group without `when` is read as covering every state.
+The written state is then run at the other four slews, in one run where the pin returns, so that each group's table holds one state over the whole axis. OpenSTA weights an input-pin group by the duty of its `when`, so a group must never hold energy for a state outside it, and a group without `when` is read as covering every state.
 
 The written groups of sdfxtp_1's CLK pin, from the flow run of commit c25ff18 at 10 ps:
 
