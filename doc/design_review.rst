@@ -927,3 +927,75 @@ every covered state against its written table (worst 0.99 of the bound), the
 merging of rise and fall groups, the leakage minterms and loop levels, and the
 hidden power runs against their plan.
 
+Review of the shared hidden power runs
+--------------------------------------
+
+One run then came to serve every slew of a quiet state, each ramp after the
+pin's own return edge. A second reading compared the result sets of the
+flow runs of commits c25ff18 (every slew after the walk alone) and b83abfa
+(the shared runs) and read the new code.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - A window that had not closed when its pin moved back would take in
+       the return edge's charge (sdfxtp_1 SCD rise from CLK=0 D=0 SCD=0
+       SCE=1 Q=0 at 10 ps closed 4.87 ns after its ramp, 1.1 ns before the
+       return).
+     - high
+     - A window gives the time of the next edge, and one that closes after
+       it is a miss that reruns the whole run with its settle time doubled.
+     - ``measure::tests::a_window_must_close_before_the_next_edge``,
+       ``plan::tests::the_slews_of_one_state_share_a_run_with_the_pin_moved_back_between_them``.
+   * - C2
+     - The first ramp of a run followed an edge held 0.5 ns before its
+       return, the later ones an edge held 6 ns, so sdfxtp_1's D fall with
+       SCE high read 1.172 and 1.171 fJ and then 1.057 fJ (10%).
+     - medium
+     - The unmeasured edge after the walk is held for the window's tail,
+       as every measured edge is.
+     - ``plan::tests::the_slews_of_one_state_share_a_run_with_the_pin_moved_back_between_them``
+       checks the spacing.
+   * - C3
+     - A deselected data pin's edge depends on how long the pin rested at
+       its other level: edfxtp_1 D fall with DE low, 1.40 fJ 8 ns after the
+       return against 2.42 fJ after the walk.
+     - medium
+     - Not changed. Listed as ``miss:hidden_history``. A clock's edge
+       follows its return as the shared run has it.
+     - The rest that a design gives its data pins comes with the event
+       traces (``todo:events``).
+   * - C4
+     - A state with no return (a CLK fall that flips the master) is run
+       after the walk alone and can join a group whose written state was run
+       after its return: dfrtp_1's CLK fall, 1.65 fJ apart against an
+       allowance of 1.89 fJ.
+     - low
+     - Not changed. The grouping bound holds on the figures as measured,
+       and the spread check judges them.
+     - ``uxar check spread``.
+   * - C5
+     - An output that moved on a ramp and moved back with the return passed.
+     - low
+     - Every output is checked before each return.
+     - ``plan::tests::the_slews_of_one_state_share_a_run_with_the_pin_moved_back_between_them``
+       counts the checks.
+   * - C6
+     - A rerun of a shared run was charged as one rerun though it runs every
+       slew.
+     - low
+     - A rerun is charged one for each slew that it runs, as the plan counts
+       them.
+     - None beyond the stage's allowance.
+
+The same reading found, without a fault, that each run's windows are read
+back in order, that no state without a return is shared, and that the gap
+after a return follows the walk's rule for its last move.
+

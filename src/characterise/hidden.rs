@@ -430,7 +430,7 @@ pub fn run_hidden(
             })
             .collect();
         if !first {
-            stage.allow_reruns(jobs.len(), label)?;
+            stage.allow_reruns(runs.iter().map(|(slots, _)| slots.len()).sum(), label)?;
         }
         first = false;
         let results = crate::characterise::simulate(jobs, label, stage)?;

@@ -176,7 +176,7 @@ impl Bench<'_> {
                 .after
                 .and_then(|state| self.leakage.get(state).copied().flatten())
                 .ok_or_else(|| format!("{} {}->{}: the state after the edge has no leakage to settle to", self.cell.name, arc.related_pin, arc.pin))?;
-            measures.push(self.window(edge, edge + length, vec![(to.clone(), case.output_edge)], leakage));
+            measures.push(self.window(edge, edge + length, vec![(to.clone(), case.output_edge)], leakage, None));
         }
         for (net, level) in &case.loop_nets {
             measures.push(Measure::Level { vector: format!("v(xdut.{})", extracted_net(net)), at: edge, level: *level, within: STORAGE_WITHIN });
@@ -198,15 +198,14 @@ impl Bench<'_> {
     /// A hidden power job: the walk takes the cell into the state before the
     /// pin edge with real edges, then the pin ramps at each of `slews` in turn
     /// with every output loaded by HIDDEN_LOAD. Where moving the pin back
-    /// returns the cell to the state, the walk ends with the pin's edge and
-    /// its return at WALK_RAMP, and every measured ramp follows a return, so
-    /// that each slew is measured after the same history and one walk serves
-    /// them all. Each return waits at least WALK_LAST before the next ramp.
-    /// Each ramp's window gives its end and the charge of every source, and
-    /// settles only once the ramp has ended and every stage output that the
-    /// edge moves has crossed. Each loop net and output must hold its level
-    /// when each ramp starts, and each output must end where it was. The
-    /// windows come first among the job's values.
+    /// returns the cell to the state, the walk is followed by the pin's edge at
+    /// WALK_RAMP, and every edge, measured or not, is held for the window's
+    /// tail, moved back at WALK_RAMP and followed by at least WALK_LAST before
+    /// the next. Every measured ramp then follows the same history, and one
+    /// walk serves every slew. Each window must close before its pin moves
+    /// back. Each loop net and output must hold its level when each ramp
+    /// starts, and each output before each return and at the end. The windows
+    /// come first among the job's values.
     pub fn hidden_job(&self, id: u64, pin_edge: &PinEdge, entry: &EdgeState, slews: &[f64], settle: f64) -> Result<Job, String> {
         let vdd = self.thresholds.vdd;
         let name = format!("{} {} from state {}", self.cell.name, pin_edge.name(), entry.before);
@@ -226,22 +225,20 @@ impl Bench<'_> {
         let state = self.cell.states.get(entry.before).ok_or_else(|| format!("{}: no such state", name))?;
         let walk = entry.walk.as_ref().ok_or_else(|| format!("{}: the state has no walk; run uxar discover again", name))?;
 
-        // Walk in, with the pin's edge and its return as the last two moves where it returns
-        let primed = back.map(|back| {
-            let mut walk = walk.clone();
-            walk.steps.push(crate::cell::Step { pin: pin_edge.pin.clone(), level: pin_edge.edge.end_level(), moves_output: false });
-            walk.steps.push(crate::cell::Step { pin: pin_edge.pin.clone(), level: pin_edge.edge.start_level(), moves_output: back.switches });
-            walk
-        });
-        let (mut stimulus, start, length) = self.walk_then_ramp(primed.as_ref().unwrap_or(walk), settle, &pin_edge.pin, pin_edge.edge, slews[0], &name)?;
+        // Walk in, then the first ramp: an unmeasured edge at WALK_RAMP where the pin returns
+        let (lower, upper) = self.thresholds.slew(pin_edge.edge);
+        let first = if back.is_some() { WALK_RAMP * (upper - lower) / self.thresholds.slew_derate } else { slews[0] };
+        let (mut stimulus, start, length) = self.walk_then_ramp(walk, settle, &pin_edge.pin, pin_edge.edge, first, &name)?;
+        let mut ramps: Vec<(f64, f64, bool)> = vec![(start, length, back.is_none())];
         for pin in state.outputs.keys() {
             stimulus.loads.insert(pin.clone(), HIDDEN_LOAD);
         }
 
-        // Move the pin back after each window's tail, then ramp it again
-        let mut ramps = vec![(start, length)];
-        for slew in &slews[1..] {
-            let (last_start, last_length) = *ramps.last().unwrap();
+        // Hold each edge for the window's tail, move the pin back, then ramp it again
+        let measured_after: &[f64] = if back.is_some() { slews } else { &[] };
+        let mut returns = Vec::new();
+        for slew in measured_after {
+            let (last_start, last_length, _) = *ramps.last().unwrap();
             let back_at = last_start + last_length + tail(settle, true);
             let gap = if back.is_some_and(|back| back.switches) { (MOVING_SETTLES * settle).max(WALK_LAST) } else { WALK_LAST.max(settle) };
             let next = back_at + WALK_RAMP + gap;
@@ -249,13 +246,23 @@ impl Bench<'_> {
             let waveform = stimulus.waveforms.get_mut(&pin_edge.pin).unwrap();
             let (start_level, end_level) = (pin_edge.edge.start_level() as f64 * vdd, pin_edge.edge.end_level() as f64 * vdd);
             waveform.extend([(back_at, end_level), (back_at + WALK_RAMP, start_level), (next, start_level), (next + next_length, end_level)]);
-            ramps.push((next, next_length));
+            returns.push(back_at);
+            ramps.push((next, next_length, true));
         }
 
+        // Measure each window before its return, then the levels
         let leakage = self.leakage.get(entry.after).copied().flatten().ok_or_else(|| format!("{}: the state after the edge has no leakage to settle to", name))?;
         let crossings: Vec<(String, Edge)> = entry.moves.iter().map(|(net, edge)| (format!("v(xdut.{})", extracted_net(net)), *edge)).collect();
-        let mut measures: Vec<Measure> = ramps.iter().map(|&(start, length)| self.window(start, start + length, crossings.clone(), leakage)).collect();
-        for &(start, _) in &ramps {
+        let mut measures = Vec::new();
+        for (index, &(start, length, measured)) in ramps.iter().enumerate() {
+            if measured {
+                measures.push(self.window(start, start + length, crossings.clone(), leakage, returns.get(index).copied()));
+            }
+        }
+        for &(start, _, measured) in &ramps {
+            if !measured {
+                continue;
+            }
             for (net, level) in &state.loop_nets {
                 measures.push(Measure::Level { vector: format!("v(xdut.{})", extracted_net(net)), at: start, level: *level, within: STORAGE_WITHIN });
             }
@@ -264,9 +271,12 @@ impl Bench<'_> {
             }
         }
         for (pin, level) in &state.outputs {
+            for &back_at in &returns {
+                measures.push(Measure::Level { vector: format!("v({})", pin.to_lowercase()), at: back_at, level: *level, within: OUTPUT_WITHIN });
+            }
             measures.push(Measure::Settles { vector: format!("v({})", pin.to_lowercase()), level: *level });
         }
-        let (last_start, last_length) = *ramps.last().unwrap();
+        let (last_start, last_length, _) = *ramps.last().unwrap();
         Ok(Job {
             id,
             analysis: Default::default(),
@@ -308,7 +318,7 @@ impl Bench<'_> {
     }
 
     /// The energy window of an edge over every source of the harness.
-    fn window(&self, start: f64, ramp_end: f64, crossings: Vec<(String, Edge)>, leakage: f64) -> Measure {
+    fn window(&self, start: f64, ramp_end: f64, crossings: Vec<(String, Edge)>, leakage: f64, until: Option<f64>) -> Measure {
         let sources = self.harness.sources();
         Measure::Window {
             start,
@@ -317,6 +327,7 @@ impl Bench<'_> {
             supply: sources.iter().filter(|source| source.is_supply()).map(|source| source.vector.clone()).collect(),
             leakage,
             sources: sources.into_iter().map(|source| source.vector).collect(),
+            until,
         }
     }
 
@@ -522,7 +533,7 @@ mod tests {
     fn latch_with_edges() -> (Cell, PathBuf) {
         use crate::cell::{EdgeState, PinEdge, State};
         let mut cell = crate::harness::tests::latch();
-        let path = crate::harness::tests::netlist(".subckt sky130_fd_sc_hd__dlxtp_1 D GATE VGND VNB VPB VPWR Q\nX1 a_560_47 a_713_21 VGND VNB nfet w=1\n.ends\n");
+        let path = crate::harness::tests::netlist("* latch with pin edges\n.subckt sky130_fd_sc_hd__dlxtp_1 D GATE VGND VNB VPB VPWR Q\nX1 a_560_47 a_713_21 VGND VNB nfet w=1\n.ends\n");
         let state = |d: u8, gate: u8, q: u8| State {
             inputs: [("D".to_string(), d), ("GATE".to_string(), gate)].into(),
             loop_nets: [("a_560_47#".to_string(), 1 - q), ("a_713_21#".to_string(), q)].into(),
@@ -551,18 +562,24 @@ mod tests {
         };
         let rise = &cell.edges[0];
         let job = bench.hidden_job(0, rise, &rise.states[0], &[10e-12, 100e-12, 1e-9], HIDDEN_SETTLE).unwrap();
-        let starts: Vec<f64> = job.measures.iter().filter_map(|measure| if let Measure::Window { start, .. } = measure { Some(*start) } else { None }).collect();
-        assert_eq!(starts.len(), 3, "one window for each slew, first among the measures");
-        assert!(job.measures[..3].iter().all(|measure| matches!(measure, Measure::Window { .. })));
+        let windows: Vec<(f64, Option<f64>)> =
+            job.measures.iter().filter_map(|measure| if let Measure::Window { start, until, .. } = measure { Some((*start, *until)) } else { None }).collect();
+        assert_eq!(windows.len(), 3, "one window for each slew");
+        assert!(job.measures[..3].iter().all(|measure| matches!(measure, Measure::Window { .. })), "the windows come first");
         let length = |slew: f64| Thresholds::symmetric(1.8).ramp_length(slew, Edge::Rise);
-        for pair in starts.windows(2).zip([10e-12, 100e-12]) {
-            let ((earlier, later), slew) = ((pair.0[0], pair.0[1]), pair.1);
-            let expected = earlier + length(slew) + WINDOW_TAIL + WALK_RAMP + WALK_LAST;
-            assert!((later - expected).abs() < 1e-15, "{} {}", later, expected);
+
+        println!("plan: the empty walk is followed by an unmeasured 0.1 ns rise and its return, held as a measured one is");
+        let primed = EDGE_START;
+        assert!((windows[0].0 - (primed + WALK_RAMP + WINDOW_TAIL + WALK_RAMP + WALK_LAST)).abs() < 1e-15, "{:?}", windows);
+        for (pair, slew) in windows.windows(2).zip([10e-12, 100e-12]) {
+            let back_at = pair[0].0 + length(slew) + WINDOW_TAIL;
+            assert_eq!(pair[0].1, Some(back_at), "a window must close before its pin moves back");
+            assert!((pair[1].0 - (back_at + WALK_RAMP + WALK_LAST)).abs() < 1e-15, "{} {}", pair[1].0, back_at);
         }
-        assert!((job.stop - (starts[2] + length(1e-9) + WINDOW_TAIL)).abs() < 1e-15);
+        assert_eq!(windows[2].1, None, "the last window runs to the end");
+        assert!((job.stop - (windows[2].0 + length(1e-9) + WINDOW_TAIL)).abs() < 1e-15);
         let levels = job.measures.iter().filter(|measure| matches!(measure, Measure::Level { .. })).count();
-        assert_eq!(levels, 3 * 3, "two loop nets and Q at each ramp");
+        assert_eq!(levels, 3 * 3 + 3, "two loop nets and Q at each ramp, and Q before each of the three returns");
 
         println!("plan: one slew of an edge that moves Q is refused, and so are two slews of an edge whose return misses the state");
         let fall = &cell.edges[1];

@@ -111,6 +111,9 @@ pub enum Measure {
         /// supply current of the state that the edge settles into, amperes
         leakage: f64,
         sources: Vec<String>,
+        /// time by which the window must have closed, where another edge follows
+        #[serde(default)]
+        until: Option<f64>,
     },
 }
 
@@ -360,7 +363,7 @@ pub fn window_end(time: &[f64], current: &[f64], from: f64, leakage: f64) -> Opt
 }
 
 fn evaluate_window(measure: &Measure, waves: &Waveforms, thresholds: &Thresholds) -> Result<Vec<f64>, MeasureError> {
-    let Measure::Window { start, ramp_end, crossings, supply, leakage, sources } = measure else {
+    let Measure::Window { start, ramp_end, crossings, supply, leakage, sources, until } = measure else {
         unreachable!("only windows come here");
     };
     if supply.is_empty() || sources.is_empty() || !leakage.is_finite() || ramp_end < start {
@@ -408,6 +411,15 @@ fn evaluate_window(measure: &Measure, waves: &Waveforms, thresholds: &Thresholds
             waves.time[waves.time.len() - 1] * 1e9
         ))
     })?;
+
+    if let Some(until) = until.filter(|until| end > *until) {
+        return Err(MeasureError::Missed(format!(
+            "the window from {:.3} ns closes at {:.3} ns, after the next edge at {:.3} ns",
+            start * 1e9,
+            end * 1e9,
+            until * 1e9
+        )));
+    }
 
     let mut values = vec![end];
     for name in sources {
@@ -689,6 +701,7 @@ mod tests {
             supply: vec!["i(vrail_vpwr)".into()],
             leakage,
             sources: vec!["i(vrail_vpwr)".into(), "i(vload_q)".into()],
+            until: None,
         }
     }
 
@@ -733,6 +746,23 @@ mod tests {
         }
         let error = evaluate(&[measure], &waves, &sky130_thresholds()).unwrap_err();
         assert!(matches!(&error, MeasureError::Missed(text) if text.contains("v(late) rise")), "{}", error);
+    }
+
+    #[test]
+    fn a_window_must_close_before_the_next_edge() {
+        println!("window: a window that closes at 1.2 ns passes with the next edge at 1.21 ns and misses with it at 1.19 ns");
+        let waves = window_waves(0.5e-9, 2e-9, |_| 0.0);
+        for (until, closes) in [(1.21e-9, true), (1.19e-9, false)] {
+            let mut measure = window(0.1e-9, 1.0e-9, 0.0);
+            if let Measure::Window { until: limit, .. } = &mut measure {
+                *limit = Some(until);
+            }
+            let result = evaluate(&[measure], &waves, &sky130_thresholds());
+            assert_eq!(result.is_ok(), closes, "{:?}", result);
+            if let Err(error) = result {
+                assert!(matches!(&error, MeasureError::Missed(text) if text.contains("after the next edge")), "{}", error);
+            }
+        }
     }
 
     #[test]

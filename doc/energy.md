@@ -121,9 +121,9 @@ An input edge that leaves every output still draws energy that no output arc hol
 
 Discovery lists, for every input pin and both of its edges, every steady state with the pin at the edge's start level. For each state it gives the state that the edge settles into, whether an output moves, and the stage outputs inside the cell that move. It also finds a walk into each state, as it does for the side states of an arc. A state in which the edge moves an output belongs to that output's arc, and never to the input pin.
 
-Each quiet state is run at the first, middle and last slew of the pin's axis, which is the axis of the shipped hidden power table (7 slews from 10 ps to 1.5 ns). One run serves all three slews. It walks into the state, moves the pin and back at 0.1 ns, and then ramps the pin at each slew in turn, moving it back 6 ns after each ramp and waiting 8 ns before the next, with every output loaded by 0.5 fF. Every measured edge therefore follows the pin's own return edge and the same wait, as a pin that toggles sees it. Where moving the pin back does not return the cell to the state (a flip-flop's CLK fall with D differing from Q, whose return captures D), each slew has a run of its own that ends with the walk. Each ramp's window follows the rules of the delay jobs, except that settling is tested only after the ramp has ended and every stage output that the edge moves has crossed 50%. Each loop net and output must hold its level when each ramp starts, and each output must end where it was. The energy is the supply energy less the leakage of the state after the edge over the window.
+Each quiet state is run at the first, middle and last slew of the pin's axis, which is the axis of the shipped hidden power table (7 slews from 10 ps to 1.5 ns). One run serves all three slews where moving the pin back returns the cell to the state. It walks into the state and moves the pin at 0.1 ns, and then every edge, measured or not, is held 6 ns after its ramp, moved back at 0.1 ns and followed by 8 ns before the next ramp at the next slew, with every output loaded by 0.5 fF. Every measured edge therefore follows the pin's own return edge and the same wait, as a pin that toggles sees it. Where moving the pin back does not return the cell to the state (a flip-flop's CLK fall with D differing from Q, whose return captures D), each slew has a run of its own that ends with the walk. Each ramp's window follows the rules of the delay jobs, except that settling is tested only after the ramp has ended and every stage output that the edge moves has crossed 50%, and that a window still open when the pin moves back is a miss, which reruns the whole run with its settle time doubled. Each loop net and output must hold its level when each ramp starts, each output must still hold it before each return, and each output must end where it was. The energy is the supply energy less the leakage of the state after the edge over the window.
 
-The history matters. In a trial run while this was built, which is not kept, dfrtp_1's CLK rise with RESET_B low read 38.0 fJ at 1.5 ns with the walk alone before it, and 34.0 fJ after the pin's return edge, because nodes that no device drives in that state keep the charge of the last edge that moved them.
+The history matters, because nodes that no device drives in a state keep the charge of the last edge that moved them. Between the flow runs of commits c25ff18 (each slew after the walk alone) and b83abfa (each slew after the pin's return edge), the median state moved by 0.018 fJ and 27 of 1,024 points by more than 1 fJ. dfrtp_1's CLK rise with RESET_B low read 38.0 fJ at 1.5 ns after the walk and 34.0 fJ after the return, which is what a running clock sees. A data pin that a multiplexer leaves deselected goes the other way: edfxtp_1's D fall with DE low read 2.42 fJ after the walk and 1.40 fJ 8 ns after the return, so its figure depends on how long the pin rested at its other level. That case stands in `signoff/pending` as `miss:hidden_history`, and the rest that a design gives its data pins comes with the event traces.
 
 The quiet states of one pin edge are then grouped:
 
