@@ -4,9 +4,10 @@ CORNER ?= tt
 CELLS ?= sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__sdfxtp_1 sky130_fd_sc_hd__edfxtp_1 \
 	sky130_fd_sc_hd__dlxtp_1 sky130_fd_sc_hd__dlclkp_1 sky130_fd_sc_hd__sdlclkp_4
 UXAR := target/release/uxar
+PROBES := storage_levels_hold_after_the_release delay_does_not_depend_on_the_edge_start clock_gate_inputs_have_a_quiet_capacitance_state
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all uxar netlists discover plan characterise library checks mapping pending signoff test
+.PHONY: all uxar netlists discover plan characterise library checks check-tests mapping pending signoff test
 
 all: library
 
@@ -47,7 +48,14 @@ checks: uxar
 	$(UXAR) check leakage --corner $(CORNER)
 	$(UXAR) check reproduce --corner $(CORNER)
 	for cell in $(CELLS); do $(UXAR) energy --corner $(CORNER) $$cell || exit 1; done
-	cargo test --release --test flow --test probes --test mapping --test walk --test leakage --test components --test power --test opensta_power -- --ignored --skip capacitance_counts_the_charge_that_follows_the_ramp --skip opensta_weights_a_gate_held_enabled_by_its_gate_group
+	$(MAKE) -j2 check-tests $(addprefix probe-,$(PROBES))
+
+check-tests:
+	cargo test --release --test flow --test mapping --test walk --test leakage --test components --test power --test opensta_power -- --ignored --skip opensta_weights_a_gate_held_enabled_by_its_gate_group
+
+# Each probe loads its decks in a process of its own, as ngspice loads every further deck of a process more slowly
+probe-%:
+	cargo test --release --test probes -- --ignored --exact $*
 
 mapping:
 	yosys -q -s synth/map.ys -l build/mapping.log

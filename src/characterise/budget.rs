@@ -24,15 +24,17 @@ pub const BUILD: f64 = 140.0;
 pub const UNIT_TESTS: f64 = 260.0;
 /// Magic extraction and discovery, run once for the plan and again for the library (2 x 12.5 measured).
 pub const NETLISTS: f64 = 30.0;
-/// The ignored flow, probe, mapping, walk, leakage, component and power tests of `make checks`.
-pub const CHECK_TESTS: f64 = 480.0;
+/// The ignored flow, probe, mapping, walk, leakage, component and power tests of `make checks`,
+/// each probe in a process of its own, two at a time (147 s on 2 cores measured).
+pub const CHECK_TESTS: f64 = 300.0;
 /// Two library writes and the pending list (1.1 measured).
 pub const WRITES: f64 = 5.0;
 /// Yosys mapping of the register design (0.1 measured), kept as a start-up allowance.
 pub const MAPPING: f64 = 5.0;
-/// Sign-off run with its five faults on 2 cores. The load-energy and clock `when` faults
-/// build uxar again in their copies and write the library there.
-pub const SIGNOFF: f64 = 500.0;
+/// Sign-off run with its five faults on 2 cores (324 s measured in the CI run of b83abfa).
+/// Each fault runs its command on a clean copy and on the faulty one, and the load-energy
+/// and clock `when` faults build uxar again in their copies and write the library there.
+pub const SIGNOFF: f64 = 660.0;
 
 /// Steps that are not planned by count, with their allowances.
 pub const ALLOWANCES: [(&str, f64); 7] = [

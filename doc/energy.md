@@ -138,18 +138,18 @@ The quiet states of one pin edge are then grouped:
 
 The written state is then run at the other four slews, in one run where the pin returns, so that each group's table holds one state over the whole axis. OpenSTA weights an input-pin group by the duty of its `when`, so a group must never hold energy for a state outside it, and a group without `when` is read as covering every state.
 
-The written groups of sdfxtp_1's CLK pin, from the flow run of commit c25ff18 at 10 ps:
+The written groups of sdfxtp_1's CLK pin, from the two-core CI run of commit b83abfa, at 10 ps:
 
 | `when` | Edge | Energy | States |
 |---|---|---|---|
 | `(!D&!SCE&!Q)\|(D&!SCE&Q)\|(!SCD&SCE&!Q)\|(SCD&SCE&Q)` | rise | 19.22 fJ | the selected data equals Q, so Q stays |
-| the same | fall | 24.28 fJ | the master opens and keeps its level |
+| the same | fall | 23.48 fJ | the master opens and keeps its level |
 | `(!D&!SCE&Q)\|(!SCD&SCE&Q)` | fall | 41.03 fJ | the master opens and falls |
 | `(D&!SCE&!Q)\|(SCD&SCE&!Q)` | fall | 36.90 fJ | the master opens and rises |
 
-The CLK rises where the selected data differs from Q move Q, so they are on the output arc. Every CLK fall leaves Q still, and the falling clock opens the master, which flips when the selected data differs from Q. Those falls draw 12 to 17 fJ more, so they form groups of their own.
+The CLK rises where the selected data differs from Q move Q, so they are on the output arc. Every CLK fall leaves Q still, and the falling clock opens the master, which flips when the selected data differs from Q. Those falls draw 13 to 18 fJ more, so they form groups of their own. Their return edge would capture the new data and move Q, so each of their slews is run after the walk alone.
 
-A clock gate's `when` names its input pins only. OpenSTA weights a `when` by the product of the pins' time-averaged duties, and GCLK is high for half of each enabled cycle, so a `when` on GCLK would weight dlclkp_1's gated CLK falls 0.65 at 70% enable, where they happen in 0.30 of cycles. The input pins cannot part the latch's two states while CLK is high, so a vector of input levels can hold a state whose CLK fall leaves GCLK low and one whose fall takes GCLK low (GATE fell while CLK was high). No `when` can then hold the one without the other, so the pin edge is left out of the library and stands in `signoff/pending` as `arc:CELL/CORNER/CLK/fall/hidden_power` with its energies. In the flow run of commit c25ff18, dlclkp_1's CLK falls with GCLK still drew 20.52 fJ with the latch holding low and 35.37 fJ where GATE rose while CLK was high, at 122.5 ps. The CLK rise parts on the input pins alone (`!GATE`, 6.58 fJ at 10 ps).
+A clock gate's `when` names its input pins only. OpenSTA weights a `when` by the product of the pins' time-averaged duties, and GCLK is high for half of each enabled cycle, so a `when` on GCLK would weight dlclkp_1's gated CLK falls 0.65 at 70% enable, where they happen in 0.30 of cycles. The input pins cannot part the latch's two states while CLK is high, so a vector of input levels can hold a state whose CLK fall leaves GCLK low and one whose fall takes GCLK low (GATE fell while CLK was high). No `when` can then hold the one without the other, so the pin edge is left out of the library and stands in `signoff/pending` as `arc:CELL/CORNER/CLK/fall/hidden_power` with its energies. In the flow run of commit c25ff18, dlclkp_1's CLK falls with GCLK still drew 20.52 fJ with the latch holding low and 35.37 fJ where GATE rose while CLK was high, at 122.5 ps. The CLK rise parts on the input pins alone (`!GATE`, 5.77 fJ at 10 ps in the CI run of commit b83abfa).
 
 OpenSTA also weights a `when` that names the clock or Q by the pin's average duty, not by its level when the edge comes. dfrtp_1's D groups `!CLK` and `CLK` are each weighted 0.5 whichever phase D moves in, so OpenSTA's reading depends on the design's timing where the states do not. Worked by OpenSTA's rule on the library of commit c25ff18, dfrtp_1 with D toggling in half the cycles reads 46.6 fJ of hidden power a cycle against 43.2 fJ from its states. The case stands in `signoff/pending` as `miss:opensta_when_duty`, and the runs of OpenSTA against ngspice come with the register bank.
 
@@ -222,10 +222,10 @@ A state that failed leaves the cell's row count short, and `uxar energy` then ex
 | `uxar check spread` | every quiet state that a group's `when` holds, at the first, middle and last slew, from the stored windows, against the group's written table | 5% or 1 fJ |
 | `uxar check reproduce` | fresh runs of the netlist that sign-off simulates against the written library: each hidden power table at both ends and the middle, each output power table at its four corners and centre (every state whose mean it holds), and each leakage state | 1% or 0.1 fJ, 1% for leakage |
 | `uxar check leakage` | each leakage group against a fresh operating point of its state, and cell_leakage_power against the largest group | 1%, and the writer's eight digits |
-| `tests/power.rs` | dfrtp_1's written CLK rise with D=Q=0 at 122.5 ps against the rail and n-well energy of a plain instance with no component sources (16.831 fJ both), and the CLK fall of the same state, 54.9% higher | 2% |
+| `tests/power.rs` | dfrtp_1's written CLK rise with D=Q=0 at 122.5 ps against the rail and n-well energy of a plain instance with no component sources (16.824 fJ against 16.823 fJ), and the CLK fall of the same state, 51.3% higher | 2% |
 | `tests/leakage.rs` | dfrtp_1's written leakage of CLK=1 D=0 RESET_B=1 Q=0 against a batch run of ngspice on the plain kit netlist of the cell in that state (12.243 pW against 12.489 pW) | 5% |
 
-The hidden check reads the library and the pin edges of the cell descriptions, so it judges what OpenSTA reads. A pin edge that fails must stand in `signoff/pending` as `miss:hidden:CELL/CORNER/PIN/EDGE`, or, where no group holds the edge, as the left-out `arc:CELL/CORNER/PIN/EDGE/hidden_power`. A left-out row does not excuse a group written on its edge. The spread check fails a table unless it stands as `miss:spread:CELL/CORNER/PIN/EDGE`, the reproduce check a cell unless it stands as `miss:reproduce:CELL/CORNER`, and the leakage check a cell unless it stands as `miss:leakage:CELL/CORNER`. Each fails too when a row stands under which nothing fails. The figures of the two tests come from the flow run of commit c25ff18.
+The hidden check reads the library and the pin edges of the cell descriptions, so it judges what OpenSTA reads. A pin edge that fails must stand in `signoff/pending` as `miss:hidden:CELL/CORNER/PIN/EDGE`, or, where no group holds the edge, as the left-out `arc:CELL/CORNER/PIN/EDGE/hidden_power`. A left-out row does not excuse a group written on its edge. The spread check fails a table unless it stands as `miss:spread:CELL/CORNER/PIN/EDGE`, the reproduce check a cell unless it stands as `miss:reproduce:CELL/CORNER`, and the leakage check a cell unless it stands as `miss:leakage:CELL/CORNER`. Each fails too when a row stands under which nothing fails. The figures of the two tests come from the library of the flow run of commit b83abfa.
 
 The reproduce check reruns the state that a group's table was written from, and every state that an output table averages. It takes `--cell` and `--pin` to rerun the hidden power of one pin alone.
 
