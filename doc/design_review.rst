@@ -221,9 +221,9 @@ stand in ``signoff/pending``.
      - Split the CLK-fall group by whether the master changes, and make the
        reproduction check run every state that a group's ``when`` covers.
      - The CLK-fall groups split by whether the master flips: sdfxtp_1 draws
-       23.48 fJ at 10 ps with the master still, and 41.03 fJ and 36.90 fJ
+       23.42 fJ at 10 ps with the master still, and 41.03 fJ and 36.90 fJ
        with it falling and rising, in three groups (CI run of commit
-       b83abfa).
+       f356ee3).
        ``tests/discover_cells.rs``,
        ``the_clock_fall_of_sdfxtp_1_flips_the_master_where_the_next_state_differs_from_q``,
        and the reproduce check, which reruns the written state of each
@@ -475,7 +475,7 @@ decks on the extracted dfrtp_1 and dlclkp_1.
        alone. ``uxar check spread`` judges every state that a group holds
        at the three slews against the written table, and ``uxar check
        reproduce`` reruns each written state. In the CI run of commit
-       b83abfa, 0 of 86 tables and 0 of 442 entries failed. The ``long_clock_inverter`` fault fails reproduce on
+       f356ee3, 0 of 86 tables and 0 of 442 entries failed. The ``long_clock_inverter`` fault fails reproduce on
        3 of 3 entries of dlclkp_1's CLK hidden power.
    * - P2
      - The power checks and the model loads that the first budget left out

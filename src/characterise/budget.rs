@@ -25,13 +25,13 @@ pub const UNIT_TESTS: f64 = 260.0;
 /// Magic extraction and discovery, run once for the plan and again for the library (2 x 12.5 measured).
 pub const NETLISTS: f64 = 30.0;
 /// The ignored flow, probe, mapping, walk, leakage, component and power tests of `make checks`,
-/// each probe in a process of its own, two at a time (147 s on 2 cores measured).
-pub const CHECK_TESTS: f64 = 300.0;
+/// each probe in a process of its own, two at a time (156 s on 2 cores in the CI run of f356ee3).
+pub const CHECK_TESTS: f64 = 320.0;
 /// Two library writes and the pending list (1.1 measured).
 pub const WRITES: f64 = 5.0;
 /// Yosys mapping of the register design (0.1 measured), kept as a start-up allowance.
 pub const MAPPING: f64 = 5.0;
-/// Sign-off run with its five faults on 2 cores (324 s measured in the CI run of b83abfa).
+/// Sign-off run with its five faults on 2 cores (324 s in the CI run of b83abfa, 295 s in that of f356ee3).
 /// Each fault runs its command on a clean copy and on the faulty one, and the load-energy
 /// and clock `when` faults build uxar again in their copies and write the library there.
 pub const SIGNOFF: f64 = 660.0;

@@ -46,24 +46,29 @@ Discovery reads the plain kit netlist and finds, for every side state, the input
 
 ## Results
 
-These figures come from `.ci/run` on a clean clone of commit 3e0829e with an empty HOME, held to two cores with `taskset -c 0,1`, so that the pool ran 2 workers as on the smallest CI machine. The run took 42 min 9 s and ended with `SIGNOFF PASS`.
+These figures come from `.ci/run` on a clean clone of commit f356ee3 with an empty HOME, held to two cores with `taskset -c 0,1`, so that the pool ran 2 workers as on the smallest CI machine. The run took 51 min 50 s and ended with `SIGNOFF PASS`.
 
 | Stage | Figures |
 |---|---|
-| plan | 4,070 core-seconds of 7,000, printed before any simulation |
-| characterise | 84 steady states solved in 6 operating points, then 2,301 transients as planned, 12 model loads, no reruns, 1,435.0 s of ngspice analysis in 1,122.7 s of wall time |
-| unseen check | 1,609 transients over the 30 timing and 20 power tables. Timing: worst 4.01% (0.90 ps, the fall transition of dlclkp_1 CLK to GCLK) and 6.74 ps (1.28%, the fall delay of edfxtp_1 CLK to Q), against 5% or 2 ps. Power: worst 0.19 fJ (5.01%, sdlclkp_4 CLK to GCLK fall_power when GATE\|SCE), against 5% or 1 fJ |
-| capacitance check | 195 transients, worst ratio 0.845 (dlxtp_1 D rising), against 1.3 either way |
-| walk check | 60 transients over the 30 cases of the 8 delay arcs, worst 0.126% (dlxtp_1 D to Q, case 0), against 0.5% |
-| wiring check | 12 transients, the rewired harness and a plain instance within 0.0018% in delay, 0.0028% in rail energy and 0.0030% of the rail in n-well energy, against 0.1% and 0.5%; over the 828 stored windows of a rising output, the output driver delivered at least 1.0147 times the load's charge |
-| load check | 1,404 values of 20 power tables read back against the model, none differing; 30 transients, every side state within 0.37 fJ of its hand figure at the largest load (dfrtp_1 RESET_B to Q when !CLK, 1.29% of the cell's own energy), 0 of 8 arcs missed |
-| sign-off | median error 4.74% against the kit's tables over 2,034 entries (edfxtp_1 furthest, at 6.42%), all 83 delay, slew, capacitance and energy items within bounds, and both planted faults caught, `drop_load_energy` with `8 of 8 arcs failed the load check` |
+| plan | 6,234 core-seconds of 7,000, printed before any simulation |
+| characterise | 84 steady states solved in 6 operating points, then 2,676 transients (hidden power included), 12 model loads, no reruns, 1,717.1 s of ngspice analysis in 1,289.8 s of wall time |
+| hidden power | 242 quiet states of 34 pin edges at three slews, 86 written group tables on the input pins. The clock gates' CLK falls are left out and listed |
+| unseen check | over 30 timing tables the worst errors were 4.01% and 6.74 ps, against 5% or 2 ps; over 20 power tables 9.02% and 0.19 fJ, against 5% or 1 fJ; none past its bound |
+| capacitance check | worst ratio 0.845 (dlxtp_1 D rising), against 1.3 either way |
+| walk check | worst 0.126% (dlxtp_1 D to Q, case 0), against 0.5% |
+| wiring check | within 0.1% in delay and 0.5% in rail energy; the output driver delivered at least 1.0147 times the load's charge |
+| load check | 1,404 values of 20 power tables read back with none differing, 0 of 8 arcs missed |
+| hidden check | 32 of 34 pin edges pass; dlclkp_1 and sdlclkp_4 CLK fall fail with no group and stand as left-out arcs |
+| spread check | 0 of 86 group tables failed, worst 1.439 fJ (4.69%, sdfxtp_1 SCE fall at 1.5 ns), against 5% or 1 fJ |
+| leakage check | 0 of 84 states failed, each within 0.000% of a fresh operating point, and cell_leakage_power the largest state in every cell |
+| reproduce check | 0 of 442 entries failed (hidden power 258, internal energy 100, leakage 84), worst 0.0087 fJ (0.047%, dlclkp_1 CLK to GCLK rise_power at 10 ps), against 1% or 0.1 fJ |
+| sign-off | median error 4.74% against the kit's tables, all 122 arcs items within bounds (21 energy items of output and input pins and 18 leakage states among them), and all five planted faults caught |
 
-Every one of the 60 delay and slew items of sign-off's arcs check is within 1% of its ngspice run, the worst at -0.91% (sdlclkp_4 CLK to GCLK rise delay, between grid points). Its six energy items compare rise plus fall energy at 10 ps and 0.5 fF with its own runs, all within 0.8% (dlclkp_1: 48.71 fJ in the library against 49.08 fJ). The energy of every delay point and the leakage of every state are printed by `uxar energy` in the same run. dfrtp_1, for example, draws 36.68 fJ from its power rail on a CLK rise that takes Q low at 0.2823 ns and 9.35 fF, and leaks from 12.16 pW (CLK=1, D=0, RESET_B=0) to 23.60 pW (CLK=1, D=1, RESET_B=1, Q=1).
+The faults print `model nokit_fd_pr__` (nokit), `8 of 8 arcs failed the load check` (drop_load_energy), `FAIL sky130_fd_sc_hd__sdfxtp_1 CLK rise` (drop_clock_when), `3 of 3 entries failed the reproduce check` (long_clock_inverter) and `2 of 84 states` (leakage_swap).
 
-Of the characterise transients, 46 gave no value. They were side states rejected for pin capacitance because the output moved.
+Sign-off's arcs check compares each input pin's rise plus fall energy at 10 ps with its own run within a factor of 1.35. It passes, but the deselected data pins read near zero in the library against its run (sdfxtp_1 D: 0.0105 fJ against 0.648 fJ, edfxtp_1 D: 0.0100 fJ against 0.964 fJ), because the library measures each edge 8 ns after the pin's return edge. That case stands as `miss:hidden_history`.
 
-After that run the sign-off allowance of the plan was measured again with both faults (304 core-seconds on two cores) and raised from 110 to 320 core-seconds, so `uxar plan` now prints 210 core-seconds more for the same cells.
+After that run the check-test allowance of the plan was set to the 156 s (312 core-seconds) that it measured, so `uxar plan` now prints 20 core-seconds more for the same cells.
 
 ## Documents
 

@@ -138,18 +138,18 @@ The quiet states of one pin edge are then grouped:
 
 The written state is then run at the other four slews, in one run where the pin returns, so that each group's table holds one state over the whole axis. OpenSTA weights an input-pin group by the duty of its `when`, so a group must never hold energy for a state outside it, and a group without `when` is read as covering every state.
 
-The written groups of sdfxtp_1's CLK pin, from the two-core CI run of commit b83abfa, at 10 ps:
+The written groups of sdfxtp_1's CLK pin, from the two-core CI run of commit f356ee3, at 10 ps:
 
 | `when` | Edge | Energy | States |
 |---|---|---|---|
-| `(!D&!SCE&!Q)\|(D&!SCE&Q)\|(!SCD&SCE&!Q)\|(SCD&SCE&Q)` | rise | 19.22 fJ | the selected data equals Q, so Q stays |
-| the same | fall | 23.48 fJ | the master opens and keeps its level |
+| `(!D&!SCE&!Q)\|(D&!SCE&Q)\|(!SCD&SCE&!Q)\|(SCD&SCE&Q)` | rise | 19.21 fJ | the selected data equals Q, so Q stays |
+| the same | fall | 23.42 fJ | the master opens and keeps its level |
 | `(!D&!SCE&Q)\|(!SCD&SCE&Q)` | fall | 41.03 fJ | the master opens and falls |
 | `(D&!SCE&!Q)\|(SCD&SCE&!Q)` | fall | 36.90 fJ | the master opens and rises |
 
 The CLK rises where the selected data differs from Q move Q, so they are on the output arc. Every CLK fall leaves Q still, and the falling clock opens the master, which flips when the selected data differs from Q. Those falls draw 13 to 18 fJ more, so they form groups of their own. Their return edge would capture the new data and move Q, so each of their slews is run after the walk alone.
 
-A clock gate's `when` names its input pins only. OpenSTA weights a `when` by the product of the pins' time-averaged duties, and GCLK is high for half of each enabled cycle, so a `when` on GCLK would weight dlclkp_1's gated CLK falls 0.65 at 70% enable, where they happen in 0.30 of cycles. The input pins cannot part the latch's two states while CLK is high, so a vector of input levels can hold a state whose CLK fall leaves GCLK low and one whose fall takes GCLK low (GATE fell while CLK was high). No `when` can then hold the one without the other, so the pin edge is left out of the library and stands in `signoff/pending` as `arc:CELL/CORNER/CLK/fall/hidden_power` with its energies. In the flow run of commit c25ff18, dlclkp_1's CLK falls with GCLK still drew 20.52 fJ with the latch holding low and 35.37 fJ where GATE rose while CLK was high, at 122.5 ps. The CLK rise parts on the input pins alone (`!GATE`, 5.77 fJ at 10 ps in the CI run of commit b83abfa).
+A clock gate's `when` names its input pins only. OpenSTA weights a `when` by the product of the pins' time-averaged duties, and GCLK is high for half of each enabled cycle, so a `when` on GCLK would weight dlclkp_1's gated CLK falls 0.65 at 70% enable, where they happen in 0.30 of cycles. The input pins cannot part the latch's two states while CLK is high, so a vector of input levels can hold a state whose CLK fall leaves GCLK low and one whose fall takes GCLK low (GATE fell while CLK was high). No `when` can then hold the one without the other, so the pin edge is left out of the library and stands in `signoff/pending` as `arc:CELL/CORNER/CLK/fall/hidden_power` with its energies. In the flow run of commit c25ff18, dlclkp_1's CLK falls with GCLK still drew 20.52 fJ with the latch holding low and 35.37 fJ where GATE rose while CLK was high, at 122.5 ps. The CLK rise parts on the input pins alone (`!GATE`, 5.76 fJ at 10 ps in the CI run of commit f356ee3).
 
 OpenSTA also weights a `when` that names the clock or Q by the pin's average duty, not by its level when the edge comes. dfrtp_1's D groups `!CLK` and `CLK` are each weighted 0.5 whichever phase D moves in, so OpenSTA's reading depends on the design's timing where the states do not. Worked by OpenSTA's rule on the library of commit c25ff18, dfrtp_1 with D toggling in half the cycles reads 46.6 fJ of hidden power a cycle against 43.2 fJ from its states. The case stands in `signoff/pending` as `miss:opensta_when_duty`, and the runs of OpenSTA against ngspice come with the register bank.
 
