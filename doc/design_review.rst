@@ -88,7 +88,7 @@ Findings of the first review
        measured delay and transition, scaled by the load ratio. A missed
        crossing reruns at twice the stop time, at most three times, and the
        point then fails by name.
-     - ``plan::tests::stop_time_grows_with_the_neighbour_and_the_load`` and
+     - ``bench::tests::settle_time_grows_with_the_neighbour_and_the_load`` and
        ``measure::tests::slew_missed_when_the_transient_stops_early``. CI
        characterises the (1.5 ns, largest load) corner of every dfrtp_1 and
        dlxtp_1 arc, and of every arc of the other four cells (sdlclkp_4 CLK
@@ -103,8 +103,9 @@ Findings of the first review
        core-seconds, and holds them (with the rerun allowance) as its limit.
      - CI prints each cell's planned count and the stage's limit, and after
        the stage each cell's transients against its plan (sdfxtp_1 plans
-       496). ``characterise::budget`` tests the counts of a small made-up
-       cell against counts written out in the test, and
+       496). ``plan::tests::small_cell_counts_match_a_count_by_hand`` tests
+       the counts of a small made-up cell against counts written out in the
+       test, and
        ``tests/plan_command.rs`` checks
        that ``uxar characterise`` plans what ``uxar plan`` prints for
        dfrtp_1.
@@ -124,7 +125,7 @@ Findings of the first review
      - ``make test`` runs ``uxar plan`` first. It prints the transients,
        model loads and core-seconds of every simulating stage and the fixed
        allowance of every other step, and fails before any simulation when
-       the total passes 7,000 core-seconds. ``characterise::budget`` tests a
+       the total passes 7,000 core-seconds. ``plan::tests`` tests a
        plan just under and just over the limit, and ``tests/plan_command.rs``
        a missing cell, a garbled grids file and a missing netlist. Events
        and the bank join the plan when they are built.
@@ -404,7 +405,7 @@ the plan, the issue and these changes hunted faults with failing cases.
        most for one point, and the total counts them with their loads. A
        stage past its allowance fails by count.
      - ``pool_stage.rs``, ``reruns_past_the_allowance_fail_by_count``, and
-       ``budget::tests::reruns_are_a_tenth_of_the_points_and_at_least_three``.
+       ``pool::limits::tests::reruns_are_a_tenth_of_the_points_and_at_least_three``.
    * - C5
      - A grids row for a misspelt cell, or with ``slew_ns`` for
        ``slews_ns``, was read without a word and added nothing.
@@ -486,7 +487,7 @@ decks on the extracted dfrtp_1 and dlclkp_1.
      - ``make test`` runs ``uxar plan`` first. The leakage decks (one load
        and one operating point for each cell) are counted with
        characterisation, and the wiring check is its own row.
-       ``characterise::budget::tests::stage_rows_of_two_small_cells`` counts
+       ``plan::tests::stage_rows_of_two_small_cells`` counts
        both. The hidden power runs, the reproduce sample (every state as its
        own group, at three slews) and the leakage check are rows of the plan,
        ``tests/plan_command.rs`` checks dfrtp_1's counts.
@@ -683,7 +684,7 @@ on its nodeset.
      - ``tests/energy.rs``,
        ``the_load_takes_half_of_c_v_squared_on_each_edge``: VPB -16.27 and
        +16.28 fJ against 16.2 fJ, 1.9e-23 C left over.
-       ``plan::tests::charges_must_sum_to_zero_within_a_thousandth``.
+       ``bench::tests::charges_must_sum_to_zero_within_a_thousandth``.
    * - E3
      - The review read the rerun rule as leaving the first column's window
        time at 6 ns for two reruns.
@@ -691,7 +692,7 @@ on its nodeset.
      - No change in the rule. A rerun doubles the settle time from at least
        6 ns, so the time after the ramp goes 6, 18, 36 and 72 ns. The rule
        is now one function and the guide says so.
-     - ``plan::tests::every_rerun_at_least_doubles_the_time_after_the_ramp``.
+     - ``bench::tests::every_rerun_at_least_doubles_the_time_after_the_ramp``.
    * - E4
      - A ``miss:wiring`` row lets CI pass a broken harness, and the issue
        names no such row.
@@ -740,7 +741,7 @@ on its nodeset.
        against 0.45 s counted for one job.
      - low
      - An operating point counts one transient for each state it holds.
-     - ``budget::tests::stage_rows_of_two_small_cells``,
+     - ``plan::tests::stage_rows_of_two_small_cells``,
        ``tests/plan_command.rs``.
    * - E11
      - The issue's role list has no plain "latch", and a window that never

@@ -9,8 +9,13 @@ pub mod energy;
 pub mod harness;
 pub mod kit;
 pub mod liberty;
+pub mod library;
 pub mod measure;
 pub mod ngspice;
+pub mod paths;
+pub mod pending;
+pub mod plan;
+pub mod pool;
 pub mod spice;
 
 /// A failed command: its message and exit status.

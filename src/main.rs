@@ -20,7 +20,7 @@ enum Command {
         #[arg(long)]
         netlist: Option<PathBuf>,
         /// folder for CELL.json
-        #[arg(long, default_value = "build/cells")]
+        #[arg(long, default_value = uxar::paths::CELLS)]
         out: PathBuf,
         /// confirm each arc with one transient on the extracted netlist
         #[arg(long)]
@@ -79,11 +79,11 @@ fn main() -> ExitCode {
             uxar::discover::command(&cell, netlist.as_deref(), &out, confirm)
         }
         Command::Characterise { corner, cells } => uxar::characterise::command(&corner, &cells),
-        Command::Plan { corner, cells } => uxar::characterise::budget::command(&corner, &cells),
-        Command::Liberty { corner } => uxar::liberty::command(&corner),
+        Command::Plan { corner, cells } => uxar::plan::command(&corner, &cells),
+        Command::Liberty { corner } => uxar::library::command(&corner),
         Command::Energy { corner, cell } => uxar::energy::command(&corner, &cell),
         Command::Check { name, corner, cell, pin } => uxar::checks::command(&name, &corner, cell.as_deref(), pin.as_deref()),
-        Command::Worker { index, dir } => uxar::characterise::worker::main(index, &dir),
+        Command::Worker { index, dir } => uxar::pool::worker::main(index, &dir),
     };
     match outcome {
         Ok(()) => ExitCode::SUCCESS,

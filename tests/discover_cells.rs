@@ -248,7 +248,7 @@ fn walked_levels(case: &Case) -> BTreeMap<String, u8> {
 fn every_delay_case_is_walked_into_through_the_opposite_output() {
     for short in ["dfrtp_1", "sdfxtp_1", "edfxtp_1", "dlxtp_1", "dlclkp_1", "sdlclkp_4"] {
         let cell = discover(short);
-        for arc in cell.arcs.iter().filter(|arc| uxar::characterise::plan::is_delay_arc(arc)) {
+        for arc in cell.arcs.iter().filter(|arc| uxar::characterise::bench::is_delay_arc(arc)) {
             for (index, case) in arc.cases.iter().enumerate() {
                 println!("{} {}->{} case {}: walk ends at the case's inputs and moves the output", cell.name, arc.related_pin, arc.pin, index);
                 assert_eq!(walked_levels(case), case.inputs);

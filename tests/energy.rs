@@ -5,7 +5,7 @@ mod common;
 
 use common::{case, kit_subcircuit, scratch, INVERTER};
 use uxar::cell::{Cell, Edge};
-use uxar::characterise::plan::{Bench, WINDOW_VALUES};
+use uxar::characterise::bench::{Bench, WINDOW_VALUES};
 use uxar::characterise::results::Window;
 use uxar::harness::Harness;
 use uxar::ngspice::Session;

@@ -77,7 +77,7 @@ fn an_arc_that_missed_stays_out_after_the_next_check() {
 
     println!("flow: the check finds D->Q cell_rise 12.24% off");
     fs::write(&verdict_path, verdict(&root)).unwrap();
-    let library = uxar::liberty::run(&root, "tt").unwrap();
+    let library = uxar::library::run(&root, "tt").unwrap();
     assert!(!has_d_to_q(&library), "the missed arc was written");
 
     println!("flow: the next check takes its tables from the raw figures, D->Q among them");
@@ -179,7 +179,7 @@ fn a_capacitance_check_past_the_plan_stops_before_simulating() {
     let root = root_with_grids_and_netlists("flow_capacitance_plan");
 
     println!("flow: the written library with dfrtp_1's D pin listed twice");
-    let written = uxar::liberty::run(&root, "tt").unwrap();
+    let written = uxar::library::run(&root, "tt").unwrap();
     let text = fs::read_to_string(&written).unwrap();
     let start = text.find("pin (\"D\")").expect("a D pin");
     let end = start + text[start..].find("\n    }\n").expect("the end of the D pin") + "\n    }\n".len();

@@ -5,9 +5,10 @@ mod common;
 
 use std::time::Duration;
 use uxar::cell::{Cell, Edge};
-use uxar::characterise::job::JobResult;
+use uxar::pool::job::JobResult;
 use uxar::characterise::leakage::Leakage;
-use uxar::characterise::{benches, cell_path, netlist_path, Leakages};
+use uxar::characterise::{benches, Leakages};
+use uxar::paths::{cell_path, netlist_path};
 use uxar::measure::{value_at, Measure};
 use uxar::ngspice::Session;
 
@@ -69,7 +70,7 @@ fn a_clock_rise_leaves_a_tail_a_hundred_times_the_leakage() {
     let leakage = Leakage::new(&[cell], &[netlist_path(CELL)], corner, &folder.join("leakage.sp"), thresholds).unwrap();
     session.load(&leakage.deck).unwrap();
     session.operating_point(Duration::from_secs(60)).unwrap();
-    let names = uxar::characterise::worker::vector_names(&leakage.job.measures);
+    let names = uxar::pool::worker::vector_names(&leakage.job.measures);
     let values = uxar::measure::evaluate_point(&leakage.job.measures, &session.point(&names).unwrap(), &thresholds).unwrap();
     let states: Vec<_> = leakage.read(&[cell], &JobResult { values, ..Default::default() }, corner.vdd).remove(0).into_iter().map(Result::unwrap).collect();
     let state = states.iter().find(|state| state.levels == "CLK=1 D=0 RESET_B=1 Q=0").expect("the state after the rise");

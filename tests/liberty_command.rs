@@ -5,7 +5,8 @@ mod common;
 use common::{dfrtp_cell, dfrtp_results, scratch};
 use std::path::Path;
 use std::process::Command;
-use uxar::liberty::{self, parser};
+use uxar::liberty::parser;
+use uxar::library;
 
 /// Lay out build/ with the sample dfrtp_1 and its results, and a dlxtp_1 that has none.
 fn lay_out(root: &Path) {
@@ -85,7 +86,7 @@ fn failed_unseen_table_leaves_its_arc_out() {
     let root = scratch("command_failed_table");
     lay_out(&root);
     write_verdict(&root, &verdict(false));
-    let path = liberty::run(&root, "tt").unwrap();
+    let path = library::run(&root, "tt").unwrap();
     assert_eq!(path, root.join("build/lib/tt/uxar_tt.lib"));
     assert_eq!(related_pins(&path), vec!["CLK"]);
     let text = std::fs::read_to_string(&path).unwrap();
@@ -93,7 +94,7 @@ fn failed_unseen_table_leaves_its_arc_out() {
 
     println!("command: with every table passing, both arcs are written");
     write_verdict(&root, &verdict(true));
-    let path = liberty::run(&root, "tt").unwrap();
+    let path = library::run(&root, "tt").unwrap();
     assert_eq!(related_pins(&path), vec!["CLK", "RESET_B"]);
 }
 
@@ -102,7 +103,7 @@ fn no_verdict_writes_every_arc() {
     println!("command: without a verdict every measured arc is written");
     let root = scratch("command_no_verdict");
     lay_out(&root);
-    let path = liberty::run(&root, "tt").unwrap();
+    let path = library::run(&root, "tt").unwrap();
     assert_eq!(related_pins(&path), vec!["CLK", "RESET_B"]);
 }
 
@@ -114,7 +115,7 @@ fn garbled_or_foreign_verdict_fails() {
     let good = verdict(true);
     for text in [good[..good.len() / 2].to_string(), good.replace(",\"passes\":true", ""), good.replace("\"corner\":\"tt\"", "\"corner\":\"nokit\"")] {
         write_verdict(&root, &text);
-        let error = liberty::run(&root, "tt").unwrap_err();
+        let error = library::run(&root, "tt").unwrap_err();
         println!("  {}", error);
     }
 }
@@ -125,10 +126,10 @@ fn nothing_to_write_fails() {
     let root = scratch("command_nothing");
     lay_out(&root);
     std::fs::remove_dir_all(root.join("build/results")).unwrap();
-    assert!(liberty::run(&root, "tt").is_err());
-    assert!(liberty::run(&root, "nokit").is_err());
+    assert!(library::run(&root, "tt").is_err());
+    assert!(library::run(&root, "nokit").is_err());
     let empty = scratch("command_empty");
-    assert!(liberty::run(&empty, "tt").is_err());
+    assert!(library::run(&empty, "tt").is_err());
 }
 
 #[test]
@@ -170,7 +171,7 @@ fn failed_power_table_leaves_out_only_its_power() {
 
     println!("command: a verdict in an unknown unit fails");
     write_verdict(&root, &text.replacen("\"unit\":\"fJ\"", "\"unit\":\"mW\"", 1));
-    assert!(liberty::run(&root, "tt").unwrap_err().contains("neither ps nor fJ"));
+    assert!(library::run(&root, "tt").unwrap_err().contains("neither ps nor fJ"));
 }
 
 #[test]
@@ -179,7 +180,7 @@ fn a_verdict_that_did_not_judge_a_written_table_fails() {
     let root = scratch("command_stale_verdict");
     lay_out(&root);
     write_verdict(&root, &verdict_without(&[], &[("RESET_B", "fall_power")]));
-    let error = liberty::run(&root, "tt").unwrap_err();
+    let error = library::run(&root, "tt").unwrap_err();
     println!("  {}", error);
     assert!(error.contains("does not judge 1 of the 9 tables written") && error.contains("RESET_B->Q clear fall_power"), "{}", error);
 }

@@ -7,7 +7,8 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 use uxar::characterise::results::LeftOut;
 use uxar::liberty::header::Header;
-use uxar::liberty::{parser, writer};
+use uxar::liberty::parser;
+use uxar::library::writer;
 
 fn header() -> Header {
     Header::from_library(shipped()).unwrap()

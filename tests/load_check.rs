@@ -5,9 +5,10 @@ mod common;
 use common::{dfrtp_cell, dfrtp_results, shipped};
 use uxar::cell::Edge;
 use uxar::checks::load;
-use uxar::checks::pending::Pending;
+use uxar::pending::Pending;
 use uxar::liberty::header::Header;
-use uxar::liberty::{parser, writer};
+use uxar::liberty::parser;
+use uxar::library::writer;
 
 fn sample() -> String {
     let header = Header::from_library(shipped()).unwrap();

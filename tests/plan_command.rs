@@ -3,7 +3,7 @@
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
-use uxar::characterise::budget;
+use uxar::plan;
 
 const CELL: &str = "sky130_fd_sc_hd__dfrtp_1";
 
@@ -117,8 +117,8 @@ fn the_plan_of_dfrtp_1_is_what_characterise_plans() {
 
     let cell = uxar::cell::Cell::load(&root.join("build/cells").join(format!("{}.json", CELL))).unwrap();
     let grids = uxar::characterise::grid::Grids::load(uxar::kit::corner("tt").unwrap()).unwrap();
-    let counts = budget::count(&cell, &grids).unwrap();
-    let plan = budget::characterise_stage(std::slice::from_ref(&counts), 2);
+    let counts = plan::count(&cell, &grids).unwrap();
+    let plan = uxar::characterise::limits(std::slice::from_ref(&counts.characterise), 2);
     println!("plan: characterise planned {} transients and {} loads, the plan {:?}", transients, loads, plan);
     assert_eq!((transients, loads), (plan.transients, plan.loads));
     let limits = format!("limits {} transients with {} reruns and {} model loads", plan.limit(), plan.reruns, plan.load_limit());
@@ -128,13 +128,13 @@ fn the_plan_of_dfrtp_1_is_what_characterise_plans() {
     assert_eq!((plan.reruns, plan.loads, plan.rerun_loads), (59, 3, 0));
 
     // Count CLK->Q and RESET_B->Q on the shipped 7 by 7 grids with two slews added
-    assert_eq!(counts.confirmations, 2 + 4);
-    assert_eq!(counts.delay, 63 * (2 + 4));
+    assert_eq!(counts.characterise.confirmations, 2 + 4);
+    assert_eq!(counts.characterise.delay, 63 * (2 + 4));
     assert_eq!(counts.unseen, 48 * (2 + 4));
     assert_eq!(counts.walk, 2 * (2 + 4));
-    assert_eq!((counts.leakage, counts.wiring), (12, 2));
+    assert_eq!((counts.characterise.leakage, counts.leakage, counts.wiring), (12, 12, 2));
 
     // Count the 30 quiet states of the six pin edges at 3 slews, and their tables over the other 4
-    assert_eq!((counts.hidden_states, counts.hidden_tables), (30 * 3, 30 * 4));
+    assert_eq!((counts.characterise.hidden_states, counts.characterise.hidden_tables), (30 * 3, 30 * 4));
     assert_eq!(counts.reproduce, 5 * (2 + 4) + 12 + 30 * 3);
 }

@@ -8,8 +8,8 @@ use std::fs;
 use std::path::{Path, PathBuf};
 use std::time::Duration;
 use uxar::cell::Edge;
-use uxar::characterise::job::{Failure, Job};
-use uxar::characterise::pool::{self, Pool};
+use uxar::pool::job::{Failure, Job};
+use uxar::pool::{self, Pool};
 
 fn pool(program: &Path, workers: usize, folder: &Path) -> Pool {
     Pool { program: program.to_path_buf(), workers, folder: folder.to_path_buf(), job_timeout: pool::JOB_TIMEOUT }

@@ -6,10 +6,10 @@ mod common;
 use common::*;
 use std::fs;
 use std::path::{Path, PathBuf};
-use uxar::characterise::budget::{self, CellCounts, StagePlan};
-use uxar::characterise::job::Job;
-use uxar::characterise::pool::{self, Pool, Workers};
-use uxar::characterise::{groups, simulate, Stage};
+use uxar::characterise::{self, groups, Counts};
+use uxar::pool::job::Job;
+use uxar::pool::limits::{self, Limits};
+use uxar::pool::{self, simulate, Pool, Stage, Workers};
 
 fn uxar() -> PathBuf {
     PathBuf::from(env!("CARGO_BIN_EXE_uxar"))
@@ -22,7 +22,7 @@ fn stand_in_stage(workers: usize, folder: &Path) -> Stage {
 }
 
 /// Counts of the six cells as `uxar plan --corner tt` gives them, on 7 by 7 grids.
-fn six_cells() -> Vec<CellCounts> {
+fn six_cells() -> Vec<Counts> {
     let cells = [
         ("sky130_fd_sc_hd__dfrtp_1", 6, 6, 24),
         ("sky130_fd_sc_hd__sdfxtp_1", 8, 8, 96),
@@ -33,12 +33,12 @@ fn six_cells() -> Vec<CellCounts> {
     ];
     cells
         .iter()
-        .map(|&(cell, confirmations, cases, capacitance)| CellCounts {
+        .map(|&(cell, confirmations, cases, capacitance)| Counts {
             cell: cell.to_string(),
             confirmations,
             delay: 49 * cases,
             capacitance,
-            ..CellCounts::default()
+            ..Counts::default()
         })
         .collect()
 }
@@ -60,8 +60,8 @@ fn batch(counts: &[(PathBuf, usize)], next: &mut u64) -> Vec<Job> {
 fn six_cells_stay_within_the_load_bound(workers: usize) {
     let folder = scratch(&format!("pool_bound_{}", workers));
     let cells = six_cells();
-    let plan = budget::characterise_stage(&cells, workers);
-    let counts: Vec<CellCounts> = budget::heaviest_first(&cells).into_iter().map(|index| cells[index].clone()).collect();
+    let plan = characterise::limits(&cells, workers);
+    let counts: Vec<Counts> = characterise::heaviest_first(&cells).into_iter().map(|index| cells[index].clone()).collect();
     println!(
         "pool: {} workers plan {} transients, {} loads for the batches and {} for {} reruns",
         workers,
@@ -77,7 +77,7 @@ fn six_cells_stay_within_the_load_bound(workers: usize) {
     let (mut batch_loads, mut rerun_loads) = (0, 0);
     for range in groups(counts.len(), workers) {
         let group = &counts[range];
-        let deck = |cell: &CellCounts| folder.join(format!("{}.sp", cell.cell));
+        let deck = |cell: &Counts| folder.join(format!("{}.sp", cell.cell));
         let shares: Vec<(PathBuf, usize)> = group.iter().map(|cell| (deck(cell), cell.delay + cell.capacitance)).collect();
         stage.workers().unwrap().assign(&shares);
 
@@ -149,13 +149,13 @@ fn a_batch_past_the_load_limit_fails_and_one_at_it_passes() {
 
     println!("pool: two loads against a limit of two");
     let mut stage = stand_in_stage(1, &folder);
-    stage.hold(&StagePlan { stage: "characterise", transients: 6, reruns: 0, loads: 2, rerun_loads: 0 });
+    stage.hold(&Limits { stage: "characterise", transients: 6, reruns: 0, loads: 2, rerun_loads: 0 });
     simulate(batch(&decks, &mut 0), "at the limit", &mut stage).unwrap();
     assert_eq!(stage.loads, 2);
 
     println!("pool: two loads against a limit of one");
     let mut stage = stand_in_stage(1, &folder);
-    stage.hold(&StagePlan { stage: "characterise", transients: 6, reruns: 0, loads: 1, rerun_loads: 0 });
+    stage.hold(&Limits { stage: "characterise", transients: 6, reruns: 0, loads: 1, rerun_loads: 0 });
     let message = simulate(batch(&decks, &mut 0), "past the limit", &mut stage).unwrap_err();
     println!("pool: {}", message);
     assert!(message.contains("the characterise stage has taken 2 model loads, past its limit of 1"), "{}", message);
@@ -168,7 +168,7 @@ fn a_check_stays_within_its_batch_bound() {
     let folder = scratch("pool_check_limits");
     let decks = [(folder.join("a.sp"), 3), (folder.join("b.sp"), 3)];
     let mut stage = stand_in_stage(1, &folder);
-    let plan = budget::check_stage("unseen check", 6, 2, 1, true);
+    let plan = limits::batch("unseen check", 6, 2, 1, true);
     println!("pool: the check plans {:?}", plan);
     assert_eq!((plan.reruns, plan.loads, plan.rerun_loads), (3, 3, 9));
     stage.hold(&plan);
@@ -181,7 +181,7 @@ fn a_check_stays_within_its_batch_bound() {
 fn reruns_past_the_allowance_fail_by_count() {
     println!("pool: three reruns pass an allowance of three, a fourth fails");
     let mut stage = Stage::default();
-    stage.hold(&StagePlan { stage: "unseen check", transients: 20, reruns: 3, loads: 2, rerun_loads: 0 });
+    stage.hold(&Limits { stage: "unseen check", transients: 20, reruns: 3, loads: 2, rerun_loads: 0 });
     stage.allow_reruns(2, "unseen").unwrap();
     stage.allow_reruns(1, "unseen").unwrap();
     let message = stage.allow_reruns(1, "unseen").unwrap_err();
@@ -197,7 +197,7 @@ fn a_job_the_stand_in_cannot_read_fails() {
     let folder = scratch("pool_stand_in_garbled");
     println!("pool: a job with no deck makes the stand-in leave, so the job fails rather than passing unloaded");
     let mut stage = stand_in_stage(1, &folder);
-    stage.hold(&budget::check_stage("garbled", 1, 1, 1, false));
+    stage.hold(&limits::batch("garbled", 1, 1, 1, false));
     let mut job = rc_job(0, &folder.join("a.sp"));
     job.deck = PathBuf::new();
     let results = simulate(vec![job], "garbled", &mut stage).unwrap();
@@ -293,7 +293,7 @@ fn a_small_batch_takes_a_holder_of_each_deck() {
     let folder = scratch("pool_small_batch");
     let decks = [folder.join("a.sp"), folder.join("b.sp")];
     let mut stage = stand_in_stage(3, &folder);
-    stage.hold(&budget::check_stage("small batch", 62, 2, 3, false));
+    stage.hold(&limits::batch("small batch", 62, 2, 3, false));
     stage.workers().unwrap().assign(&[(decks[0].clone(), 40), (decks[1].clone(), 20)]);
 
     println!("pool: a column of 40 and 20 jobs loads each worker's deck once");

@@ -5,9 +5,10 @@ mod common;
 
 use std::path::Path;
 use uxar::cell::{Cell, Edge};
-use uxar::characterise::plan::{Bench, HIDDEN_SETTLE};
+use uxar::characterise::bench::{Bench, HIDDEN_SETTLE};
 use uxar::characterise::results::{CellResults, Window};
-use uxar::characterise::{benches, cell_path, results_path, stored_leakage};
+use uxar::characterise::{benches, stored_leakage};
+use uxar::paths::{cell_path, results_path};
 use uxar::checks::state_power;
 use uxar::liberty::header::Header;
 use uxar::liberty::parser;
@@ -116,7 +117,7 @@ fn dfrtp_1_clock_rise_hidden_power_on_a_plain_instance() {
     let folder = common::scratch("plain_clock_rise");
     let instance = rewired.harness.instance();
     let deck = folder.join("instance.sp");
-    instance.write(corner, &uxar::characterise::netlist_path(CELL), &deck).unwrap();
+    instance.write(corner, &uxar::paths::netlist_path(CELL), &deck).unwrap();
     let plain = Bench { cell, harness: instance, deck, thresholds, leakage: rewired.leakage.clone() };
     let job = plain.hidden_job(0, pin_edge, entry, &[slew], HIDDEN_SETTLE).unwrap();
     let start = job

@@ -5,8 +5,9 @@ mod common;
 
 use std::time::Duration;
 use uxar::cell::{Case, Cell, Edge};
-use uxar::characterise::plan::{is_delay_arc, Bench, CAPACITANCE_SLEW};
-use uxar::characterise::{benches, cell_path, quiet_candidates};
+use uxar::characterise::bench::{is_delay_arc, Bench, CAPACITANCE_SLEW};
+use uxar::characterise::{benches, quiet_candidates};
+use uxar::paths::cell_path;
 use uxar::harness::{Stimulus, EDGE_START};
 use uxar::measure::{self, integral, Measure, Waveforms};
 use uxar::ngspice::Session;

@@ -5,9 +5,11 @@ mod common;
 
 use common::run_job;
 use uxar::cell::{Arc, Case, Cell, Edge, Step, Walk};
-use uxar::characterise::plan::{settle_time, Bench};
-use uxar::characterise::{benches, cell_path, netlist_path};
-use uxar::checks::walk::{difference_pct, plain_deck_path, BOUND_PCT};
+use uxar::characterise::bench::{settle_time, Bench};
+use uxar::characterise::benches;
+use uxar::paths::{cell_path, netlist_path};
+use uxar::checks::walk::{difference_pct, BOUND_PCT};
+use uxar::paths::walk_deck_path;
 use uxar::measure::MeasureError;
 use uxar::ngspice::Session;
 
@@ -26,7 +28,7 @@ fn on_latch(test: impl FnOnce(&mut Session, &Bench, &Bench, &Arc, &Case)) {
     let leakage = uxar::characterise::stored_leakage(&cells, corner.name).unwrap();
     let harness = benches(&cells, corner, thresholds, &leakage).unwrap().remove(0);
     let plain = harness.harness.plain();
-    let deck = plain_deck_path(corner.name, &cells[0].name);
+    let deck = walk_deck_path(corner.name, &cells[0].name);
     plain.write(corner, &netlist_path(&cells[0].name), &deck).unwrap();
     let walked = Bench { cell: &cells[0], harness: plain, deck, thresholds, leakage: Vec::new() };
     let arc = cells[0].arcs.iter().find(|arc| arc.related_pin == "GATE").unwrap();

@@ -6,7 +6,7 @@ mod common;
 use common::*;
 use std::io::Write;
 use std::process::{Command, Stdio};
-use uxar::characterise::job::{Failure, JobResult};
+use uxar::pool::job::{Failure, JobResult};
 
 fn worker(folder: &std::path::Path, input: &str) -> std::process::Output {
     let mut child = Command::new(env!("CARGO_BIN_EXE_uxar"))

@@ -1,7 +1,7 @@
 // Table grids
 
 use crate::cell::{Arc, Cell, Edge};
-use crate::characterise::plan::is_delay_arc;
+use crate::characterise::bench::is_delay_arc;
 use crate::kit::Corner;
 use crate::measure::Thresholds;
 use serde::Deserialize;

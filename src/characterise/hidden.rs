@@ -32,6 +32,24 @@ pub struct HiddenState {
     pub windows: Vec<Option<Window>>,
 }
 
+/// Hidden power runs of a cell: the state runs at the grouping slews, and the
+/// table runs as if every state were a group of its own. Fails where a pin
+/// has no slew axis.
+pub fn counts(cell: &Cell, grids: &crate::characterise::grid::Grids) -> Result<(usize, usize), String> {
+    let (mut states, mut tables) = (0, 0);
+    for pin_edge in &cell.edges {
+        let quiet = pin_edge.quiet().count();
+        if quiet == 0 {
+            continue;
+        }
+        let slews = grids.hidden_slews(cell, &pin_edge.pin)?.len();
+        let grouping = grouping_slews(slews).len();
+        states += quiet * grouping;
+        tables += quiet * (slews - grouping);
+    }
+    Ok((states, tables))
+}
+
 /// Slew indices at which every quiet state is run: the first, the middle and the last.
 pub fn grouping_slews(count: usize) -> Vec<usize> {
     match count {
@@ -379,14 +397,15 @@ pub fn hidden_failure(cell: &Cell, point: &HiddenPoint, slew: f64, message: &str
 /// state of one pin edge share a run where moving the pin back returns the
 /// cell to that state, so that the walk into it is run once.
 pub fn run_hidden(
-    benches: &[crate::characterise::plan::Bench],
+    benches: &[crate::characterise::bench::Bench],
     slews: &[Vec<Vec<f64>>],
     points: Vec<HiddenPoint>,
     label: &str,
-    stage: &mut crate::characterise::Stage,
+    stage: &mut crate::pool::Stage,
 ) -> Result<Vec<Result<Window, String>>, String> {
-    use crate::characterise::job::Failure as JobFailure;
-    use crate::characterise::plan::{balanced, rerun_settle, RERUNS};
+    use crate::pool::job::Failure as JobFailure;
+    use crate::characterise::bench::{balanced, rerun_settle};
+    use crate::pool::limits::RERUNS;
 
     // Gather the points of one state of one pin edge into runs
     let mut runs: Vec<(Vec<usize>, Vec<HiddenPoint>)> = Vec::new();
@@ -433,7 +452,7 @@ pub fn run_hidden(
             stage.allow_reruns(runs.iter().map(|(slots, _)| slots.len()).sum(), label)?;
         }
         first = false;
-        let results = crate::characterise::simulate(jobs, label, stage)?;
+        let results = crate::pool::simulate(jobs, label, stage)?;
         let mut again = Vec::new();
         for (((slots, members), result), starts) in runs.into_iter().zip(results).zip(starts) {
             let bench = &benches[members[0].bench];
@@ -470,14 +489,14 @@ pub fn run_hidden(
 /// failed point or an edge that cannot be grouped goes to `failures` under
 /// its pending key.
 pub fn characterise(
-    benches: &[crate::characterise::plan::Bench],
+    benches: &[crate::characterise::bench::Bench],
     grids: &crate::characterise::grid::Grids,
     corner: &str,
     leakage: &[Vec<crate::characterise::leakage::StateLeakage>],
-    stage: &mut crate::characterise::Stage,
+    stage: &mut crate::pool::Stage,
     failures: &mut Vec<(String, String)>,
 ) -> Result<Vec<(Vec<HiddenEdge>, Vec<crate::characterise::results::LeftOut>)>, String> {
-    use crate::characterise::plan::HIDDEN_SETTLE;
+    use crate::characterise::bench::HIDDEN_SETTLE;
     use crate::characterise::results::LeftOut;
     let vdd = benches.first().map(|bench| bench.thresholds.vdd).unwrap_or(0.0);
     let slews: Vec<Vec<Vec<f64>>> = benches

@@ -1,7 +1,7 @@
 // Leakage of every steady state
 
 use crate::cell::{extracted_net, Cell};
-use crate::characterise::job::{Analysis, Job, JobResult};
+use crate::pool::job::{Analysis, Job, JobResult};
 use crate::harness::{absolute, subcircuit_ports};
 use crate::kit::Corner;
 use crate::measure::{Measure, Thresholds};
@@ -55,10 +55,6 @@ pub struct Leakage {
     pub deck: PathBuf,
     pub job: Job,
     instances: Vec<Instance>,
-}
-
-pub fn deck_path(corner: &str) -> PathBuf {
-    PathBuf::from("build/decks").join(corner).join("leakage.sp")
 }
 
 impl Leakage {
@@ -265,7 +261,7 @@ mod tests {
         assert!(text.contains("xs0 ") && text.contains("xs1 "), "one instance for each state");
         assert_eq!(leakage.job.analysis, Analysis::OperatingPoint);
 
-        let failed = JobResult { failure: Some(crate::characterise::job::Failure::Error), message: Some("no convergence".into()), ..Default::default() };
+        let failed = JobResult { failure: Some(crate::pool::job::Failure::Error), message: Some("no convergence".into()), ..Default::default() };
         let states = leakage.read(&[&cell], &failed, 1.8).remove(0);
         assert_eq!(states.len(), 2);
         assert!(states.iter().all(|state| state.as_ref().unwrap_err().contains("no convergence")));

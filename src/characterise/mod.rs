@@ -1,152 +1,27 @@
-// Characterisation: grids, jobs, worker pool and tables
+// Characterisation: grids, benches, tables, hidden power and leakage
 
-pub mod budget;
+pub mod bench;
 pub mod grid;
 pub mod hidden;
-pub mod job;
 pub mod leakage;
-pub mod plan;
-pub mod pool;
 pub mod power;
 pub mod results;
-pub mod worker;
 
 use crate::cell::{Cell, Edge};
-use crate::characterise::job::{Failure as JobFailure, Job, JobResult};
-use crate::characterise::plan::{is_delay_arc, settle_time, Bench, Figures, Outcome as PointOutcome, Point, RERUNS, WINDOW_VALUES};
-use crate::characterise::plan::rerun_settle;
+use crate::characterise::bench::{balanced, is_delay_arc, rerun_settle, settle_time, Bench, Figures, Outcome as PointOutcome, Point, WINDOW_VALUES};
 use crate::characterise::leakage::StateLeakage;
 use crate::characterise::results::{ArcTables, CaseEnergy, CellResults, LeftOut, PinCapacitance, Table, Window};
 use crate::harness::Harness;
 use crate::kit::Corner;
 use crate::measure::Thresholds;
+use crate::pool::job::{Failure as JobFailure, Job, JobResult};
+use crate::pool::limits::{self, Limits, RERUNS};
+use crate::pool::{simulate, Stage};
+use crate::paths::{cell_path, deck_path, leakage_deck_path, netlist_path, results_path};
 use crate::{Failure, Outcome};
 use std::collections::HashMap;
 use std::path::PathBuf;
 use std::time::Instant;
-
-pub fn cell_path(cell: &str) -> PathBuf {
-    PathBuf::from("build/cells").join(format!("{}.json", cell))
-}
-
-pub fn netlist_path(cell: &str) -> PathBuf {
-    PathBuf::from("build/netlists").join(format!("{}.spice", cell))
-}
-
-pub fn deck_path(corner: &str, cell: &str) -> PathBuf {
-    PathBuf::from("build/decks").join(corner).join(format!("{}.sp", cell))
-}
-
-pub fn results_path(corner: &str, cell: &str) -> PathBuf {
-    PathBuf::from("build/results").join(corner).join(format!("{}.json", cell))
-}
-
-/// The worker pool of one stage and the totals of every batch it ran.
-#[derive(Default)]
-pub struct Stage {
-    pub pool: Option<pool::Workers>,
-    pub loads: usize,
-    pub transients: usize,
-    pub failed: usize,
-    pub analysis_seconds: f64,
-    pub workers: usize,
-    /// transients this stage may run, reruns included, from its plan; nothing runs before it is set
-    pub limit: usize,
-    /// stage named in limit messages
-    pub name: String,
-    /// reruns this stage may run within `limit`
-    pub rerun_limit: Option<usize>,
-    pub reruns: usize,
-    /// model loads this stage may take, rerun loads included
-    pub load_limit: Option<usize>,
-    /// transients run on each deck
-    pub by_deck: std::collections::BTreeMap<PathBuf, usize>,
-}
-
-impl Stage {
-    /// Hold the stage to the limits of its plan.
-    pub fn hold(&mut self, plan: &budget::StagePlan) {
-        self.name = plan.stage.to_string();
-        self.limit = plan.limit();
-        self.rerun_limit = Some(plan.reruns);
-        self.load_limit = Some(plan.load_limit());
-    }
-
-    /// Count reruns against the stage's allowance before they run.
-    pub fn allow_reruns(&mut self, count: usize, label: &str) -> Result<(), String> {
-        let Some(limit) = self.rerun_limit else {
-            return Err(format!("{}: the {} stage has no rerun allowance", label, self.name));
-        };
-        if self.reruns + count > limit {
-            return Err(format!(
-                "{}: {} more reruns would pass the {} stage's allowance of {} ({} run)",
-                label, count, self.name, limit, self.reruns
-            ));
-        }
-        self.reruns += count;
-        Ok(())
-    }
-
-    /// The stage's workers, started with the first batch.
-    pub fn workers(&mut self) -> Result<&pool::Workers, String> {
-        if self.pool.is_none() {
-            self.pool = Some(pool::Workers::from_env()?);
-        }
-        Ok(self.pool.as_ref().unwrap())
-    }
-
-    pub fn add(&mut self, results: &[JobResult]) {
-        self.loads += results.iter().filter(|result| result.loaded).count();
-        self.transients += results.len();
-        self.failed += results.iter().filter(|result| !result.ok()).count();
-        self.analysis_seconds += results.iter().map(|result| result.analysis_seconds).sum::<f64>();
-        let workers = results.iter().map(|result| result.worker + 1).max().unwrap_or(0);
-        self.workers = self.workers.max(workers);
-    }
-}
-
-/// Run jobs on the stage's pool, within its limit, and add them to its totals.
-pub fn simulate(jobs: Vec<Job>, label: &str, stage: &mut Stage) -> Result<Vec<JobResult>, String> {
-    if jobs.is_empty() {
-        return Ok(Vec::new());
-    }
-    if stage.limit == 0 {
-        return Err(format!("{}: the stage has no plan, so it has no transient limit", label));
-    }
-    if stage.transients + jobs.len() > stage.limit {
-        return Err(format!(
-            "{}: {} more transients would pass the planned limit of {} ({} run)",
-            label,
-            jobs.len(),
-            stage.limit,
-            stage.transients
-        ));
-    }
-
-    let Some(load_limit) = stage.load_limit else {
-        return Err(format!("{}: the stage has no plan, so it has no load limit", label));
-    };
-
-    for job in &jobs {
-        *stage.by_deck.entry(job.deck.clone()).or_default() += 1;
-    }
-    let (results, _) = stage.workers()?.run(jobs, label)?;
-    let before = stage.loads;
-    stage.add(&results);
-
-    // Check the loads once the batch has run, as a worker reports a load with its result
-    if stage.loads > load_limit {
-        return Err(format!(
-            "{}: the {} stage has taken {} model loads, past its limit of {} ({} in this batch)",
-            label,
-            stage.name,
-            stage.loads,
-            load_limit,
-            stage.loads - before
-        ));
-    }
-    Ok(results)
-}
 
 /// Supply current of each steady state of each cell, by cell name.
 pub type Leakages = HashMap<String, Vec<Option<f64>>>;
@@ -228,10 +103,6 @@ pub fn leakage(cells: &[Cell], corner: &Corner, thresholds: Thresholds, stage: &
     Ok(all)
 }
 
-pub fn leakage_deck_path(corner: &str, cell: &str) -> PathBuf {
-    PathBuf::from("build/decks").join(corner).join(format!("{}.leakage.sp", cell))
-}
-
 pub fn command(corner_name: &str, names: &[String]) -> Outcome {
     let started = Instant::now();
     let corner = crate::kit::corner(corner_name)?;
@@ -254,7 +125,7 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
     let grids = grid::Grids::load(corner)?;
     let mut counts = Vec::new();
     for cell in &cells {
-        let cell_counts = budget::count(cell, &grids)?;
+        let cell_counts = count(cell, &grids)?;
         println!(
             "characterise: {} plans {} confirmation, {} delay, {} capacitance, {} hidden power state and at most {} hidden power table transients ({:.0} core-seconds before loads)",
             cell.name,
@@ -263,17 +134,17 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
             cell_counts.capacitance,
             cell_counts.hidden_states,
             cell_counts.hidden_tables,
-            budget::core_seconds(cell_counts.characterise(), 0)
+            limits::core_seconds(cell_counts.transients(), 0)
         );
         counts.push(cell_counts);
     }
-    let plan = budget::characterise_stage(&counts, workers);
+    let plan = limits(&counts, workers);
 
     // Group cells of like weight, as the plan does
-    let order = budget::heaviest_first(&counts);
+    let order = heaviest_first(&counts);
     let mut cells: Vec<Cell> = order.iter().map(|&index| cells[index].clone()).collect();
-    let counts: Vec<budget::CellCounts> = order.iter().map(|&index| counts[index].clone()).collect();
-    let weights: Vec<usize> = counts.iter().map(budget::weight).collect();
+    let counts: Vec<Counts> = order.iter().map(|&index| counts[index].clone()).collect();
+    let weights: Vec<usize> = counts.iter().map(Counts::weight).collect();
     stage.hold(&plan);
     println!("characterise: {}", plan.summary(workers));
 
@@ -366,12 +237,12 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
             "characterise: {} ran {} transients against its plan of {}, and one operating point for its {} states",
             cell.name,
             used,
-            cell_counts.characterise() - cell_counts.leakage,
+            cell_counts.transients() - cell_counts.leakage,
             cell_counts.leakage
         );
     }
     // Fail on any point that failed, unless the pending list holds its arc
-    let pending = crate::checks::pending::Pending::load(std::path::Path::new(crate::checks::pending::PENDING))?;
+    let pending = crate::pending::Pending::load(std::path::Path::new(crate::pending::PENDING))?;
     let unlisted = judge_failures(&failures, &pending);
     for (key, message) in &failures {
         eprintln!("characterise: {} ({})", message, if pending.lists(key) { format!("listed as {}", key) } else { format!("not listed as {}", key) });
@@ -424,7 +295,7 @@ pub fn print_spreads(all_results: &[CellResults], vdd: f64) -> Result<(), String
 }
 
 /// Arcs with a failed point that the pending list does not hold, each once.
-pub fn judge_failures(failures: &[(String, String)], pending: &crate::checks::pending::Pending) -> Vec<String> {
+pub fn judge_failures(failures: &[(String, String)], pending: &crate::pending::Pending) -> Vec<String> {
     let mut unlisted: Vec<String> = Vec::new();
     for (key, _) in failures {
         if !pending.lists(key) && !unlisted.contains(key) {
@@ -432,6 +303,98 @@ pub fn judge_failures(failures: &[(String, String)], pending: &crate::checks::pe
         }
     }
     unlisted
+}
+
+/// Transients of one cell in characterisation, counted before any run as if
+/// every delay arc confirms.
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct Counts {
+    pub cell: String,
+    pub confirmations: usize,
+    pub delay: usize,
+    /// pin transients
+    pub capacitance: usize,
+    /// steady states, all solved by one operating point on the cell's leakage
+    /// deck and counted as a transient each, because the solve grows with them
+    /// (sdfxtp_1's 32 states take 3.9 to 5.4 s)
+    pub leakage: usize,
+    /// every state that leaves the outputs still, of every pin edge, at the grouping slews
+    pub hidden_states: usize,
+    /// the written state of every group over the rest of its pin's slews, as
+    /// if every state were a group of its own
+    pub hidden_tables: usize,
+}
+
+impl Counts {
+    /// Every transient of the cell, its operating point counted as its states.
+    pub fn transients(&self) -> usize {
+        self.confirmations + self.delay + self.capacitance + self.leakage + self.hidden_states + self.hidden_tables
+    }
+
+    /// Table and pin transients, by which the workers of a group are shared.
+    pub fn weight(&self) -> usize {
+        self.delay + self.capacitance + self.hidden_states + self.hidden_tables
+    }
+}
+
+/// Counts of one cell from its grid plan, its hidden power left at none.
+pub fn count_plan(cell: &Cell, plan: &grid::CellPlan) -> Counts {
+    Counts {
+        cell: cell.name.clone(),
+        confirmations: confirmation_count(cell),
+        delay: plan.transients(),
+        capacitance: pin_transients(cell, cell.inputs().count()),
+        leakage: cell.states.len(),
+        hidden_states: 0,
+        hidden_tables: 0,
+    }
+}
+
+/// Counts of one discovered cell on the corner's grids.
+pub fn count(cell: &Cell, grids: &grid::Grids) -> Result<Counts, String> {
+    let mut counts = count_plan(cell, &grid::plan_cell(cell, grids, true)?);
+    (counts.hidden_states, counts.hidden_tables) = hidden::counts(cell, grids)?;
+    Ok(counts)
+}
+
+/// Pin transients: each pin from every quiet candidate state.
+pub fn pin_transients(cell: &Cell, pins: usize) -> usize {
+    pins * quiet_candidates(cell).len()
+}
+
+/// Cell indices, heaviest first. Each worker of a group keeps to one deck, so
+/// cells of like weight are grouped together to keep the workers equally busy.
+pub fn heaviest_first(counts: &[Counts]) -> Vec<usize> {
+    let mut order: Vec<usize> = (0..counts.len()).collect();
+    order.sort_by_key(|&index| std::cmp::Reverse(counts[index].weight()));
+    order
+}
+
+// Characterise assigns each group's decks to the workers, which then keep to
+// them, so it loads once for each worker in each group and never in a batch.
+
+/// Loads of the characterise stage: each cell's leakage deck once, then one
+/// for each worker given a deck by `Workers::assign` in each group of the
+/// cells, heaviest first.
+pub fn loads(counts: &[Counts], workers: usize) -> usize {
+    let ordered: Vec<&Counts> = heaviest_first(counts).into_iter().map(|index| &counts[index]).collect();
+    counts.len()
+        + groups(ordered.len(), workers)
+            .into_iter()
+            .map(|range| workers.min(ordered[range].iter().map(|cell| cell.transients() - cell.leakage).sum()))
+            .sum::<usize>()
+}
+
+/// Limits of the characterise stage of the cells: reruns are allowed on
+/// delay and hidden power points only.
+pub fn limits(counts: &[Counts], workers: usize) -> Limits {
+    Limits {
+        stage: "characterise",
+        transients: counts.iter().map(Counts::transients).sum(),
+        reruns: limits::reruns(counts.iter().map(|cell| cell.delay + cell.hidden_states + cell.hidden_tables).sum()),
+        loads: loads(counts, workers),
+        rerun_loads: 0,
+    }
 }
 
 /// Consecutive groups of at most `workers` cells.
@@ -641,7 +604,7 @@ fn tables(benches: &[Bench], plans: &[grid::CellPlan], corner: &str, stage: &mut
                 Err(message) => {
                     let cell = benches[bench_index].cell;
                     let arc = &cell.arcs[plans[bench_index].arcs[plan_index].arc];
-                    let key = crate::checks::unseen::arc_key(&cell.name, corner, &arc.related_pin, &arc.pin, &arc.timing_type);
+                    let key = crate::pending::arc_key(&cell.name, corner, &arc.related_pin, &arc.pin, &arc.timing_type);
                     failures.push((key, message));
                     if !failed.contains(&(bench_index, plan_index)) {
                         failed.push((bench_index, plan_index));
@@ -776,7 +739,7 @@ pub fn run_points(benches: &[Bench], points: Vec<(usize, Point)>, label: &str, s
                     end: result.values[WINDOW_VALUES],
                     charges: result.values[WINDOW_VALUES + 1..WINDOW_VALUES + 1 + sources.len()].to_vec(),
                 });
-                let balance = window.as_ref().map(|window| plan::balanced(window, &sources)).unwrap_or(Ok(()));
+                let balance = window.as_ref().map(|window| balanced(window, &sources)).unwrap_or(Ok(()));
                 outcomes[slot] = Some(match balance {
                     Ok(()) => Ok(Figures { delay: result.values[0], transition: result.values[1], settle: point.settle, reruns: point.tries, window }),
                     Err(message) => Err(point_failure(bench.cell, &point, &message)),
@@ -829,6 +792,38 @@ pub fn slowest(values: impl Iterator<Item = f64>) -> f64 {
 mod tests {
     use super::*;
 
+    fn made_up(cell: &str, confirmations: usize, cases: usize, capacitance: usize) -> Counts {
+        Counts {
+            cell: cell.into(),
+            confirmations,
+            delay: 49 * cases,
+            capacitance,
+            ..Counts::default()
+        }
+    }
+
+    #[test]
+    fn characterise_loads_follow_the_groups() {
+        println!("characterise: two cells of 7 by 7 grids in one group and in two");
+        let cells = [made_up("first", 2, 2, 8), made_up("second", 4, 4, 0)];
+
+        // Two leakage decks, then one group on 2 and on 8 workers, two groups on 1 worker
+        assert_eq!(loads(&cells, 2), 2 + 2);
+        assert_eq!(loads(&cells, 8), 2 + 8);
+        assert_eq!(loads(&cells, 1), 2 + 2);
+        assert_eq!(loads(&[], 2), 0);
+
+        println!("characterise: cells of unequal weight in either order are taken heaviest first");
+        let light = made_up("light", 1, 1, 2);
+        let heavy = made_up("heavy", 1, 3, 2);
+        assert_eq!(heaviest_first(&[light.clone(), heavy.clone()]), vec![1, 0]);
+        assert_eq!(heaviest_first(&[heavy, light]), vec![0, 1]);
+
+        println!("characterise: a group with fewer jobs than workers loads only the busy ones");
+        assert_eq!(loads(&[made_up("tiny", 1, 0, 2)], 8), 1 + 3);
+    }
+
+
     fn dummy_jobs(count: usize) -> Vec<Job> {
         (0..count as u64)
             .map(|id| Job {
@@ -849,8 +844,8 @@ mod tests {
     fn the_limit_holds_just_at_and_fails_just_past() {
         println!("stage: three jobs pass a limit of three and fail a limit of two; no plan fails");
         let folder = std::env::temp_dir().join(format!("uxar-limit-{}", std::process::id()));
-        let dead = pool::Pool { program: PathBuf::from("/bin/true"), workers: 1, folder, job_timeout: pool::JOB_TIMEOUT };
-        let mut stage = Stage { limit: 3, load_limit: Some(1), pool: Some(pool::Workers::start(dead).unwrap()), ..Stage::default() };
+        let dead = crate::pool::Pool { program: PathBuf::from("/bin/true"), workers: 1, folder, job_timeout: crate::pool::JOB_TIMEOUT };
+        let mut stage = Stage { limit: 3, load_limit: Some(1), pool: Some(crate::pool::Workers::start(dead).unwrap()), ..Stage::default() };
         assert_eq!(simulate(dummy_jobs(3), "at the limit", &mut stage).unwrap().len(), 3);
         let mut stage = Stage { limit: 2, load_limit: Some(1), ..Stage::default() };
         assert!(simulate(dummy_jobs(3), "past the limit", &mut stage).unwrap_err().contains("planned limit of 2"));
@@ -919,9 +914,9 @@ mod tests {
         println!("characterise: an unlisted failed arc fails the stage once, a listed one stands");
         let key = "arc:sky130_fd_sc_hd__dfrtp_1/tt/CLK/Q/rising_edge".to_string();
         let failures = vec![(key.clone(), "window did not settle".to_string()), (key.clone(), "window did not settle".to_string())];
-        let empty = crate::checks::pending::Pending::default();
+        let empty = crate::pending::Pending::default();
         assert_eq!(judge_failures(&failures, &empty), vec![key.clone()]);
-        let listed = crate::checks::pending::Pending::parse("arc:sky130_fd_sc_hd__dfrtp_1/tt/CLK/Q/rising_edge   a window did not settle\n").unwrap();
+        let listed = crate::pending::Pending::parse("arc:sky130_fd_sc_hd__dfrtp_1/tt/CLK/Q/rising_edge   a window did not settle\n").unwrap();
         assert!(judge_failures(&failures, &listed).is_empty());
     }
 }

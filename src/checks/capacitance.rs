@@ -1,13 +1,16 @@
 // Pin capacitance by RC delay
 
 use crate::cell::{Cell, Edge};
-use crate::characterise::job::Job;
-use crate::characterise::plan::{step_for, Bench, MAX_POINTS};
-use crate::characterise::{benches, budget, cell_path, quiet_candidates, simulate};
-use crate::harness::{Stimulus, EDGE_START};
+use crate::characterise::bench::{step_for, Bench, MAX_POINTS};
 use crate::characterise::grid::Grids;
+use crate::characterise::{benches, pin_transients, quiet_candidates};
+use crate::harness::{Stimulus, EDGE_START};
 use crate::kit::Corner;
 use crate::measure::Measure;
+use crate::paths::cell_path;
+use crate::pool::job::Job;
+use crate::pool::limits::hold_batch;
+use crate::pool::simulate;
 
 /// Series resistance that the check drives each pin through.
 pub const DRIVE_OHMS: f64 = 50e3;
@@ -114,7 +117,7 @@ impl Bench<'_> {
 }
 
 pub fn run(corner: &Corner) -> Result<Vec<PinVerdict>, String> {
-    let library = crate::checks::unseen::library_path(corner.name);
+    let library = crate::paths::library_path(corner.name);
     let written = written_capacitances(&library)?;
     let mut names: Vec<String> = written.iter().map(|(cell, ..)| cell.clone()).collect();
     names.dedup();
@@ -134,9 +137,9 @@ pub fn run(corner: &Corner) -> Result<Vec<PinVerdict>, String> {
         }
     }
 
-    // Hold the jobs to the CI plan, which counts every input of each cell
-    let planned: usize = cells.iter().map(|cell| budget::pin_transients(cell, cell.inputs().count())).sum();
-    let (mut stage, plan, workers) = budget::hold_check("capacitance check", jobs.len(), planned, cells.len(), false)?;
+    // Hold the jobs to the count of the CI plan, which counts every input of each cell
+    let counted: usize = cells.iter().map(count).sum();
+    let (mut stage, plan, workers) = hold_batch("capacitance check", jobs.len(), counted, cells.len(), false)?;
     println!(
         "capacitance: planned {} transients and {} model loads ({:.0} core-seconds) on {} pins and {} workers",
         plan.transients,
@@ -165,6 +168,12 @@ pub fn run(corner: &Corner) -> Result<Vec<PinVerdict>, String> {
         verdicts.push(PinVerdict { cell: cell.clone(), pin: pin.clone(), edge: Edge::Fall, written: *fall, measured: rc_capacitance(fall_delay) });
     }
     Ok(verdicts)
+}
+
+/// Pin transients of the check on a cell, as many as characterisation runs:
+/// each input from every quiet candidate state.
+pub fn count(cell: &Cell) -> usize {
+    pin_transients(cell, cell.inputs().count())
 }
 
 pub fn command(corner: &Corner) -> crate::Outcome {

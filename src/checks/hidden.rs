@@ -1,11 +1,11 @@
 // Hidden power groups against the switch-level model
 
 use crate::cell::{Cell, Edge, PinEdge};
-use crate::characterise::cell_path;
+use crate::paths::cell_path;
 use crate::characterise::hidden::hidden_key;
-use crate::checks::pending::{matches, Pending, PENDING};
+use crate::pending::{matches, Pending, PENDING};
 use crate::checks::state_power::{self, holds, InputGroup};
-use crate::checks::unseen::library_path;
+use crate::paths::library_path;
 use crate::kit::Corner;
 use crate::Outcome;
 use std::path::Path;

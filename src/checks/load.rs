@@ -2,17 +2,18 @@
 
 use crate::cell::{Arc, Cell, Edge};
 use crate::characterise::grid::Grids;
-use crate::characterise::plan::{is_delay_arc, is_delay_type, settle_time, Point};
+use crate::characterise::bench::{is_delay_arc, is_delay_type, settle_time, Point};
 use crate::characterise::power::{self, EnergyError};
 use crate::characterise::results::{CellResults, Table};
-use crate::characterise::{benches, budget, cell_path, results_path, run_points, stored_leakage};
+use crate::characterise::{benches, confirmation_count, run_points, stored_leakage};
 use crate::checks::interpolate::bilinear;
-use crate::checks::pending::{matches, Pending};
-use crate::checks::unseen::{library_path, power_key};
 use crate::kit::Corner;
 use crate::liberty::function;
 use crate::liberty::header::Header;
 use crate::liberty::parser::Group;
+use crate::paths::{cell_path, library_path, results_path};
+use crate::pending::{matches, power_key, Pending};
+use crate::pool::limits::hold_batch;
 use std::collections::{BTreeMap, BTreeSet, HashMap};
 use std::path::Path;
 
@@ -427,8 +428,8 @@ pub fn run(corner: &Corner, written: &Written) -> Result<(Vec<Verdict>, Vec<Stri
     }
 
     // Hold the runs to the CI plan
-    let planned = budget::planned(&cells, &grids, |counts| counts.load)?;
-    let (mut stage, plan, workers) = budget::hold_check("load check", points.len(), planned, cells.len(), true)?;
+    let counted: usize = cells.iter().map(count).sum();
+    let (mut stage, plan, workers) = hold_batch("load check", points.len(), counted, cells.len(), true)?;
     println!("load: {}", plan.summary(workers));
     let outcomes = run_points(&benches, points, "load", &mut stage)?;
     let failures: Vec<&String> = outcomes.iter().filter_map(|outcome| outcome.as_ref().err()).collect();
@@ -456,6 +457,11 @@ pub fn run(corner: &Corner, written: &Written) -> Result<(Vec<Verdict>, Vec<Stri
     }
     println!("load: {} transients, {} model loads, {:.1} s of ngspice analysis", stage.transients, stage.loads, stage.analysis_seconds);
     Ok((verdicts, read_back))
+}
+
+/// Runs of the check on a cell: each case of each delay arc at the smallest slew and largest load.
+pub fn count(cell: &Cell) -> usize {
+    confirmation_count(cell)
 }
 
 pub fn command(corner: &Corner) -> crate::Outcome {
@@ -488,7 +494,7 @@ pub fn command(corner: &Corner) -> crate::Outcome {
             if verdict.passes() { "pass" } else { "FAIL" }
         );
     }
-    let pending = Pending::load(Path::new(crate::checks::pending::PENDING))?;
+    let pending = Pending::load(Path::new(crate::pending::PENDING))?;
     let judgement = judge(&verdicts, &written.timed, corner.name, &pending);
     for name in &judgement.failed {
         println!("load: {} failed the load check", name);

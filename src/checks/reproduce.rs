@@ -3,15 +3,16 @@
 use crate::cell::{Cell, Edge};
 use crate::characterise::grid::Grids;
 use crate::characterise::hidden::{grouping_slews, run_hidden, window_energy, written_edge, HiddenPoint, WrittenEdge};
-use crate::characterise::plan::{settle_time, Point, HIDDEN_SETTLE};
+use crate::characterise::bench::{settle_time, Point, HIDDEN_SETTLE};
 use crate::characterise::power::{self, EnergyError};
 use crate::characterise::results::{CellResults, Table};
-use crate::characterise::{benches, budget, cell_path, leakage, results_path, run_points, stored_leakage};
+use crate::characterise::{benches, confirmation_count, hidden, leakage, run_points, stored_leakage};
 use crate::checks::load::{self, cases_of, find_arc, PowerTable};
-use crate::checks::pending::{matches, Pending};
 use crate::checks::state_power::{self, holds, CellPower};
-use crate::checks::unseen::library_path;
 use crate::kit::Corner;
+use crate::paths::{cell_path, library_path, results_path};
+use crate::pending::{matches, Pending};
+use crate::pool::limits::hold_batch;
 use crate::{Failure, Outcome};
 use std::collections::HashMap;
 use std::path::Path;
@@ -510,10 +511,10 @@ pub fn run(corner: &Corner, powers: &[CellPower], tables: &[PowerTable], only: O
     );
 
     // Hold the runs to the CI plan, each operating point counted as its states
-    let planned = budget::planned(&cells, &grids, |counts| counts.reproduce)?;
+    let counted = cells.iter().map(|cell| count(cell, &grids)).sum::<Result<usize, String>>()?;
     let decks = if only.is_none() { 2 * cells.len() } else { cells.len() };
     let jobs = hidden_points.len() + internal_runs.len() + states;
-    let (mut stage, plan, workers) = budget::hold_check("reproduce check", jobs, planned, decks, true)?;
+    let (mut stage, plan, workers) = hold_batch("reproduce check", jobs, counted, decks, true)?;
     println!("reproduce: {}", plan.summary(workers));
 
     // Solve the leakage first, as its decks differ from the harness decks
@@ -571,6 +572,24 @@ pub fn run(corner: &Corner, powers: &[CellPower], tables: &[PowerTable], only: O
     Ok(all)
 }
 
+/// Points of each table that the check runs again: four corners and the
+/// centre of an output table, or both ends and the middle of a hidden power table.
+pub const POINTS: usize = 5;
+
+/// Runs of the check on a cell: each hidden power table at both ends and the
+/// middle, as if every state were a group of its own; each state of each
+/// output arc at its table's four corners and centre; the operating point of
+/// every state, counted as one transient for each.
+pub fn count(cell: &Cell, grids: &Grids) -> Result<usize, String> {
+    let (hidden_states, _) = hidden::counts(cell, grids)?;
+    Ok(count_with(cell, hidden_states))
+}
+
+/// Runs of the check on a cell with `hidden_states` quiet states at the grouping slews.
+pub fn count_with(cell: &Cell, hidden_states: usize) -> usize {
+    POINTS * confirmation_count(cell) + cell.states.len() + hidden_states
+}
+
 pub fn command(corner: &Corner, cell: Option<&str>, pin: Option<&str>) -> Outcome {
     let started = Instant::now();
     let only = match (cell, pin) {
@@ -599,7 +618,7 @@ pub fn command(corner: &Corner, cell: Option<&str>, pin: Option<&str>) -> Outcom
     let mut checked: Vec<String> = entries.iter().map(|entry| entry.cell.clone()).collect();
     checked.sort();
     checked.dedup();
-    let pending = Pending::load(Path::new(crate::checks::pending::PENDING))?;
+    let pending = Pending::load(Path::new(crate::pending::PENDING))?;
     let judgement = judge(&entries, &checked, corner.name, &pending);
     for cell in &judgement.failed {
         println!("reproduce: {} failed the reproduce check", cell);

@@ -1,14 +1,17 @@
 // Unseen-point check
 
 use crate::cell::{Cell, Edge};
-use crate::characterise::plan::{settle_time, Point};
+use crate::characterise::bench::{settle_time, Point};
+use crate::characterise::grid::{self, CellPlan, Grids};
 use crate::characterise::power::{self, EnergyError, PowerGroup};
 use crate::characterise::results::Table;
-use crate::harness::Source;
-use crate::characterise::{benches, budget, cell_path, run_points};
+use crate::characterise::{benches, run_points};
 use crate::checks::interpolate::bilinear;
-use crate::characterise::grid::Grids;
+use crate::harness::Source;
 use crate::kit::Corner;
+use crate::paths::{cell_path, verdict_path};
+use crate::pending::{arc_key, power_key};
+use crate::pool::limits::hold_batch;
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
@@ -97,6 +100,17 @@ struct Comparison {
     expected_transition: f64,
 }
 
+/// Off-grid runs of a cell's delay arcs: every case at every unseen point of
+/// its grid, counted as if every delay arc confirms.
+pub fn count(cell: &Cell, grids: &Grids) -> Result<usize, String> {
+    Ok(count_plan(&grid::plan_cell(cell, grids, true)?))
+}
+
+/// Off-grid runs of the arcs of one grid plan.
+pub fn count_plan(plan: &CellPlan) -> usize {
+    plan.arcs.iter().map(|arc| unseen_points(&arc.slews, &arc.loads).len() * arc.cases).sum()
+}
+
 /// A timing group to judge, with its tables in seconds and farads, and its
 /// internal_power groups in joules.
 #[derive(Clone, Debug, Default)]
@@ -116,24 +130,6 @@ pub struct JudgedArc {
     pub sources: Vec<Source>,
 }
 
-pub fn verdict_path(corner: &str) -> PathBuf {
-    PathBuf::from("build/checks/unseen").join(format!("{}.json", corner))
-}
-
-pub fn library_path(corner: &str) -> PathBuf {
-    PathBuf::from("build/lib").join(corner).join(format!("uxar_{}.lib", corner))
-}
-
-/// Pending key of an arc that is left out of the library.
-pub fn arc_key(cell: &str, corner: &str, related_pin: &str, pin: &str, timing_type: &str) -> String {
-    format!("arc:{}/{}/{}/{}/{}", cell, corner, related_pin, pin, timing_type)
-}
-
-/// Pending key of an arc whose internal power is left out of the library.
-pub fn power_key(cell: &str, corner: &str, related_pin: &str, pin: &str, timing_type: &str) -> String {
-    format!("{}/internal_power", arc_key(cell, corner, related_pin, pin, timing_type))
-}
-
 /// Pending key of a judged table.
 pub fn table_key(table: &TableVerdict, corner: &str) -> String {
     if table.is_power() {
@@ -148,7 +144,7 @@ pub fn table_key(table: &TableVerdict, corner: &str) -> String {
 /// rather than the written library, which leaves out what an earlier verdict failed.
 pub fn tables_to_judge(root: &Path, corner: &str) -> Result<Vec<JudgedArc>, String> {
     let vdd = crate::kit::corner(corner)?.vdd;
-    let folder = root.join("build/results").join(corner);
+    let folder = root.join(crate::paths::results_folder(corner));
     let mut paths: Vec<PathBuf> = std::fs::read_dir(&folder)
         .map_err(|error| format!("cannot read {}: {}", folder.display(), error))?
         .filter_map(|entry| entry.ok().map(|entry| entry.path()))
@@ -268,9 +264,9 @@ pub fn run(corner: &Corner) -> Result<Verdict, String> {
     // Plan every case at every unseen point of each delay table
     let (points, keys) = plan_points(&cells, &written)?;
 
-    // Hold the points to the CI plan, which counts every delay arc as written
-    let planned = budget::planned(&cells, &grids, |counts| counts.unseen)?;
-    let (mut stage, plan, workers) = budget::hold_check("unseen check", points.len(), planned, cells.len(), true)?;
+    // Hold the points to the count of the CI plan, which counts every delay arc as written
+    let counted = cells.iter().map(|cell| count(cell, &grids)).sum::<Result<usize, String>>()?;
+    let (mut stage, plan, workers) = hold_batch("unseen check", points.len(), counted, cells.len(), true)?;
     println!("unseen: {}", plan.summary(workers));
     let outcomes = run_points(&benches, points, "unseen", &mut stage)?;
 
@@ -453,7 +449,7 @@ pub fn command(corner: &Corner) -> crate::Outcome {
     std::fs::write(&path, serde_json::to_string_pretty(&verdict).map_err(|error| error.to_string())?)
         .map_err(|error| format!("cannot write {}: {}", path.display(), error))?;
 
-    let pending = crate::checks::pending::Pending::load(Path::new(crate::checks::pending::PENDING))?;
+    let pending = crate::pending::Pending::load(Path::new(crate::pending::PENDING))?;
     let unlisted = unlisted_misses(&verdict, &pending);
     for key in &unlisted {
         eprintln!("unseen: {} missed its bound and is not listed in signoff/pending", key);
@@ -466,7 +462,7 @@ pub fn command(corner: &Corner) -> crate::Outcome {
 }
 
 /// Keys of missed arcs that the pending list does not name.
-pub fn unlisted_misses(verdict: &Verdict, pending: &crate::checks::pending::Pending) -> Vec<String> {
+pub fn unlisted_misses(verdict: &Verdict, pending: &crate::pending::Pending) -> Vec<String> {
     let mut keys: Vec<String> = verdict
         .tables
         .iter()
@@ -553,9 +549,9 @@ mod tests {
             passes,
         };
         let verdict = Verdict { corner: "tt".into(), complete: true, tables: vec![table(false)] };
-        let empty = crate::checks::pending::Pending::parse("").unwrap();
+        let empty = crate::pending::Pending::parse("").unwrap();
         assert_eq!(unlisted_misses(&verdict, &empty), ["arc:sky130_fd_sc_hd__dlxtp_1/tt/D/Q/combinational"]);
-        let listed = crate::checks::pending::Pending::parse("arc:sky130_fd_sc_hd__dlxtp_1/tt/D/Q/combinational   unseen 6.0% (9.0 ps)\n").unwrap();
+        let listed = crate::pending::Pending::parse("arc:sky130_fd_sc_hd__dlxtp_1/tt/D/Q/combinational   unseen 6.0% (9.0 ps)\n").unwrap();
         assert!(unlisted_misses(&verdict, &listed).is_empty());
         let passing = Verdict { corner: "tt".into(), complete: true, tables: vec![table(true)] };
         assert!(unlisted_misses(&passing, &empty).is_empty());
@@ -607,9 +603,9 @@ mod tests {
         assert!(!verdicts[0].passes);
         assert_eq!(table_key(&verdicts[0], "tt"), "arc:sky130_fd_sc_hd__dfrtp_1/tt/RESET_B/Q/clear/internal_power");
         let verdict = Verdict { corner: "tt".into(), complete: true, tables: verdicts };
-        let listed = crate::checks::pending::Pending::parse("arc:sky130_fd_sc_hd__dfrtp_1/tt/RESET_B/Q/clear/internal_power   states 15 fJ apart\n").unwrap();
+        let listed = crate::pending::Pending::parse("arc:sky130_fd_sc_hd__dfrtp_1/tt/RESET_B/Q/clear/internal_power   states 15 fJ apart\n").unwrap();
         assert!(unlisted_misses(&verdict, &listed).is_empty());
-        assert_eq!(unlisted_misses(&verdict, &crate::checks::pending::Pending::default()).len(), 1);
+        assert_eq!(unlisted_misses(&verdict, &crate::pending::Pending::default()).len(), 1);
 
         println!("unseen: an arc with neither groups nor a reason fails");
         arc.power_error = None;

@@ -1,12 +1,14 @@
 // Walked-in check
 
+use crate::cell::Cell;
+use crate::characterise::bench::{settle_time, Bench, Point};
 use crate::characterise::grid::Grids;
-use crate::characterise::plan::{settle_time, Bench, Point};
-use crate::characterise::{benches, budget, run_points};
-use crate::checks::pending::Pending;
+use crate::characterise::{benches, confirmation_count, run_points};
 use crate::checks::unseen::written_cells;
 use crate::kit::Corner;
-use std::path::{Path, PathBuf};
+use crate::pending::Pending;
+use crate::pool::limits::hold_batch;
+use std::path::Path;
 
 /// Harness against the plain walked-in deck, in delay and in transition.
 pub const BOUND_PCT: f64 = 0.5;
@@ -60,10 +62,6 @@ pub fn worst(verdicts: &[CaseVerdict]) -> Result<&CaseVerdict, String> {
     Ok(iter.fold(first, |worst, verdict| if verdict.worst_pct() > worst.worst_pct() { verdict } else { worst }))
 }
 
-pub fn plain_deck_path(corner: &str, cell: &str) -> PathBuf {
-    PathBuf::from("build/decks").join(corner).join(format!("{}.walk.sp", cell))
-}
-
 /// The check's point of an arc: the middle slew and the smallest load of its grid.
 pub fn point_of(index_1: &[f64], index_2: &[f64]) -> Result<(f64, f64), String> {
     if index_1.is_empty() || index_2.is_empty() {
@@ -84,8 +82,8 @@ pub fn run(corner: &Corner) -> Result<Vec<CaseVerdict>, String> {
     let harness_count = all.len();
     for index in 0..harness_count {
         let plain = all[index].harness.plain();
-        let deck = plain_deck_path(corner.name, &cells[index].name);
-        plain.write(corner, &crate::characterise::netlist_path(&cells[index].name), &deck)?;
+        let deck = crate::paths::walk_deck_path(corner.name, &cells[index].name);
+        plain.write(corner, &crate::paths::netlist_path(&cells[index].name), &deck)?;
         all.push(Bench { cell: &cells[index], harness: plain, deck, thresholds, leakage: Vec::new() });
     }
 
@@ -111,8 +109,8 @@ pub fn run(corner: &Corner) -> Result<Vec<CaseVerdict>, String> {
     }
 
     // Hold the runs to the CI plan
-    let planned = budget::planned(&cells, &grids, |counts| counts.walk)?;
-    let (mut stage, plan, workers) = budget::hold_check("walk check", points.len(), planned, all.len(), true)?;
+    let counted: usize = cells.iter().map(count).sum();
+    let (mut stage, plan, workers) = hold_batch("walk check", points.len(), counted, all.len(), true)?;
     println!("walk: {}", plan.summary(workers));
     let outcomes = run_points(&all, points, "walk", &mut stage)?;
 
@@ -158,7 +156,7 @@ pub fn judge(verdicts: &[CaseVerdict], corner: &str, pending: &Pending) -> Vec<S
         }
     }
     for row in pending.rows.iter().filter(|row| row.key.starts_with("miss:walk:")) {
-        let needed = verdicts.iter().any(|verdict| !verdict.passes() && crate::checks::pending::matches(&row.key, &verdict.key(corner)));
+        let needed = verdicts.iter().any(|verdict| !verdict.passes() && crate::pending::matches(&row.key, &verdict.key(corner)));
         if !needed {
             problems.push(format!("{} lists a walked-in miss, but no case misses", row.key));
         }
@@ -168,6 +166,11 @@ pub fn judge(verdicts: &[CaseVerdict], corner: &str, pending: &Pending) -> Vec<S
 
 fn describe(verdict: &CaseVerdict) -> String {
     format!("{} {}->{} {}", verdict.cell, verdict.related_pin, verdict.pin, verdict.timing_type)
+}
+
+/// Runs of the check on a cell: each case of each delay arc on the harness and on the plain deck.
+pub fn count(cell: &Cell) -> usize {
+    2 * confirmation_count(cell)
 }
 
 pub fn command(corner: &Corner) -> crate::Outcome {
@@ -200,7 +203,7 @@ pub fn command(corner: &Corner) -> crate::Outcome {
         BOUND_PCT,
         verdicts.len()
     );
-    let pending = Pending::load(Path::new(crate::checks::pending::PENDING))?;
+    let pending = Pending::load(Path::new(crate::pending::PENDING))?;
     let problems = judge(&verdicts, corner.name, &pending);
     if !problems.is_empty() {
         return Err(crate::Failure::new(format!("walk: {}", problems.join("; "))));

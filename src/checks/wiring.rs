@@ -1,15 +1,17 @@
 // Rewired harness against a plain instance
 
+use crate::cell::Cell;
+use crate::characterise::bench::{settle_time, Bench, Figures, Point};
 use crate::characterise::grid::Grids;
-use crate::characterise::plan::{settle_time, Bench, Figures, Point};
 use crate::characterise::results::CellResults;
-use crate::characterise::{benches, budget, run_points, stored_leakage};
-use crate::checks::pending::Pending;
+use crate::characterise::{benches, run_points, stored_leakage};
 use crate::checks::unseen::written_cells;
 use crate::checks::walk::difference_pct;
 use crate::harness::SourceKind;
 use crate::kit::Corner;
-use std::path::{Path, PathBuf};
+use crate::pending::Pending;
+use crate::pool::limits::hold_batch;
+use std::path::Path;
 
 /// Delay of the rewired harness against the plain instance, percent.
 pub const DELAY_BOUND_PCT: f64 = 0.1;
@@ -55,10 +57,6 @@ impl Verdict {
     }
 }
 
-pub fn instance_deck_path(corner: &str, cell: &str) -> PathBuf {
-    PathBuf::from("build/decks").join(corner).join(format!("{}.instance.sp", cell))
-}
-
 /// The middle point of a grid.
 pub fn middle(index_1: &[f64], index_2: &[f64]) -> Result<(f64, f64), String> {
     if index_1.is_empty() || index_2.is_empty() {
@@ -90,8 +88,8 @@ pub fn run(corner: &Corner) -> Result<Vec<Verdict>, String> {
     let rewired_count = all.len();
     for index in 0..rewired_count {
         let instance = all[index].harness.instance();
-        let deck = instance_deck_path(corner.name, &cells[index].name);
-        instance.write(corner, &crate::characterise::netlist_path(&cells[index].name), &deck)?;
+        let deck = crate::paths::instance_deck_path(corner.name, &cells[index].name);
+        instance.write(corner, &crate::paths::netlist_path(&cells[index].name), &deck)?;
         let leakage = all[index].leakage.clone();
         all.push(Bench { cell: &cells[index], harness: instance, deck, thresholds, leakage });
     }
@@ -115,8 +113,8 @@ pub fn run(corner: &Corner) -> Result<Vec<Verdict>, String> {
     }
 
     // Hold the runs to the CI plan
-    let planned = budget::planned(&cells, &grids, |counts| counts.wiring)?;
-    let (mut stage, plan, workers) = budget::hold_check("wiring check", points.len(), planned, all.len(), true)?;
+    let counted: usize = cells.iter().map(count).sum();
+    let (mut stage, plan, workers) = hold_batch("wiring check", points.len(), counted, all.len(), true)?;
     println!("wiring: {}", plan.summary(workers));
     let outcomes = run_points(&all, points, "wiring", &mut stage)?;
 
@@ -243,12 +241,17 @@ pub fn judge(verdicts: &[Verdict], corner: &str, pending: &Pending) -> Vec<Strin
         }
     }
     for row in pending.rows.iter().filter(|row| row.key.starts_with("miss:wiring:")) {
-        let needed = verdicts.iter().any(|verdict| !verdict.passes() && crate::checks::pending::matches(&row.key, &verdict.key(corner)));
+        let needed = verdicts.iter().any(|verdict| !verdict.passes() && crate::pending::matches(&row.key, &verdict.key(corner)));
         if !needed {
             problems.push(format!("{} lists a wiring miss, but no cell misses", row.key));
         }
     }
     problems
+}
+
+/// Runs of the check on a cell: one point on the rewired harness and on a plain instance.
+pub fn count(_cell: &Cell) -> usize {
+    2
 }
 
 pub fn command(corner: &Corner) -> crate::Outcome {
@@ -283,7 +286,7 @@ pub fn command(corner: &Corner) -> crate::Outcome {
     let (written, cells) = written_cells(corner)?;
     let mut found = Vec::new();
     for cell in &cells {
-        let results = CellResults::load(&crate::characterise::results_path(corner.name, &cell.name))?;
+        let results = CellResults::load(&crate::paths::results_path(corner.name, &cell.name))?;
         found.extend(attributions(&results, &written)?);
     }
     let least = least(&found)?;
@@ -295,7 +298,7 @@ pub fn command(corner: &Corner) -> crate::Outcome {
         least.arc,
         least.case
     );
-    let pending = Pending::load(Path::new(crate::checks::pending::PENDING))?;
+    let pending = Pending::load(Path::new(crate::pending::PENDING))?;
     let mut problems = judge(&verdicts, corner.name, &pending);
     for each in found.iter().filter(|each| !each.passes()) {
         let key = format!("miss:wiring:{}/{}", each.cell, corner.name);

@@ -55,9 +55,9 @@ pub fn command(cell: &str, netlist: Option<&Path>, out: &Path, confirm: bool) ->
         let corner = kit::corner("tt")?;
         let mut cells = vec![discovery.cell.clone()];
         let count = crate::characterise::confirmation_count(&discovery.cell);
-        let mut stage = crate::characterise::Stage::default();
+        let mut stage = crate::pool::Stage::default();
         let workers = stage.workers()?.count();
-        let plan = crate::characterise::budget::check_stage("confirm", count + 1, 2, workers, false);
+        let plan = crate::pool::limits::batch("confirm", count + 1, 2, workers, false);
         println!("\nconfirm: planned {} transients and {} model loads, the leakage of every state included", plan.transients, plan.loads);
         stage.hold(&plan);
         let grids = crate::characterise::grid::Grids::load(corner)?;
@@ -138,7 +138,7 @@ pub fn discover(name: &str, netlist: &Path) -> Result<Discovery, Failure> {
     let clocks: Vec<bool> = behaviour.roles.iter().map(|role| *role == Role::Clock).collect();
     let order = walk::order(&clocks);
     for arc in arcs.iter_mut() {
-        let delay = crate::characterise::plan::is_delay_arc(arc);
+        let delay = crate::characterise::bench::is_delay_arc(arc);
         for (index, case) in arc.cases.iter_mut().enumerate() {
             match walk::find(&machine, case, &order) {
                 Ok(walk) => case.walk = Some(walk),

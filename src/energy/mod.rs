@@ -3,7 +3,7 @@
 use crate::cell::Cell;
 use crate::characterise::power::internal_energy;
 use crate::characterise::results::{CaseEnergy, CellResults, Window};
-use crate::characterise::{cell_path, results_path};
+use crate::paths::{cell_path, results_path};
 use crate::harness::{Source, SourceKind};
 use crate::{Failure, Outcome};
 

@@ -5,7 +5,7 @@
 use std::fs;
 use std::path::{Path, PathBuf};
 use uxar::cell::Edge;
-use uxar::characterise::job::Job;
+use uxar::pool::job::Job;
 use uxar::measure::{Measure, MeasureError, Thresholds};
 use uxar::ngspice::Session;
 
@@ -101,7 +101,7 @@ pub fn run_job(session: &mut Session, job: &Job) -> Result<Vec<f64>, MeasureErro
         session.command(command).unwrap();
     }
     session.transient(job.step, job.stop, job.max_points, std::time::Duration::from_secs(120)).unwrap();
-    let names = uxar::characterise::worker::vector_names(&job.measures);
+    let names = uxar::pool::worker::vector_names(&job.measures);
     let waves = session.waveforms(&names).unwrap();
     session.clear().unwrap();
     uxar::measure::evaluate(&job.measures, &waves, &job.thresholds)

@@ -1,7 +1,7 @@
 // Jobs of one characterisation
 
 use crate::cell::{extracted_net, Arc, Case, Cell, Edge, EdgeState, PinEdge, Walk};
-use crate::characterise::job::Job;
+use crate::pool::job::Job;
 use crate::characterise::results::Window;
 use crate::harness::{Harness, Stimulus, EDGE_START};
 use crate::measure::{Measure, Thresholds};
@@ -52,9 +52,6 @@ pub const OUTPUT_WITHIN: f64 = 0.02;
 
 /// Accepted time points of one transient before it is halted.
 pub const MAX_POINTS: usize = 200_000;
-
-/// Longest run of one point: its first stop time doubled three times.
-pub const RERUNS: usize = 3;
 
 /// Input transition used for pin capacitance, seconds.
 pub const CAPACITANCE_SLEW: f64 = 100e-12;
@@ -418,6 +415,7 @@ pub fn settle_time(neighbour: Option<(f64, f64, f64)>, load: f64) -> f64 {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::pool::limits::RERUNS;
 
     #[test]
     fn settle_time_grows_with_the_neighbour_and_the_load() {

@@ -1,11 +1,11 @@
 // Liberty writer
 
-use super::function;
-use super::header::Header;
 use crate::cell::{Cell, Direction, Edge};
 use crate::characterise::hidden::{self, LeakageGroup, PinGroup};
 use crate::characterise::power::{self, PowerGroup};
 use crate::characterise::results::{ArcTables, CellResults, Table};
+use crate::liberty::function;
+use crate::liberty::header::Header;
 use std::collections::{BTreeSet, HashMap};
 use std::fmt::Write as _;
 use std::path::Path;
@@ -29,10 +29,6 @@ pub struct Written {
     pub leakage: Vec<String>,
     /// one line for each cell or arc left out, with its reason
     pub notes: Vec<String>,
-}
-
-pub fn library_name(corner: &str) -> String {
-    format!("uxar_{}", corner)
 }
 
 /// Item name under which an arc is left out.
@@ -474,7 +470,7 @@ fn power_tables(group: &PowerGroup) -> Vec<(&'static str, &Table)> {
 }
 
 fn write_header(out: &mut Text, header: &Header, corner: &str, shapes: &BTreeSet<(usize, usize)>, power_shapes: &BTreeSet<(usize, usize)>, hidden_shapes: &BTreeSet<usize>) {
-    out.line(0, &format!("library (\"{}\") {{", library_name(corner)));
+    out.line(0, &format!("library (\"{}\") {{", crate::paths::library_name(corner)));
     out.line(1, &format!("technology (\"{}\");", header.technology));
     out.quoted(1, "delay_model", "table_lookup");
 

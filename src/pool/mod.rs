@@ -1,6 +1,13 @@
-// Worker pool
+// Job control: the worker processes, their jobs, and the limits that each stage is held to
 
-use crate::characterise::job::{Failure, Job, JobResult};
+pub mod job;
+pub mod limits;
+pub mod stage;
+pub mod worker;
+
+pub use stage::{simulate, Stage};
+
+use crate::pool::job::{Failure, Job, JobResult};
 use std::collections::{HashMap, VecDeque};
 use std::fmt;
 use std::io::{BufRead, BufReader, Write};
@@ -64,7 +71,7 @@ impl Pool {
             Err(std::env::VarError::NotPresent) => thread::available_parallelism().map(|count| count.get()).unwrap_or(1),
             Err(error) => return Err(format!("UXAR_WORKERS: {}", error)),
         };
-        Ok(Pool { program, workers, folder: PathBuf::from("build/runs"), job_timeout: JOB_TIMEOUT })
+        Ok(Pool { program, workers, folder: PathBuf::from(crate::paths::RUNS), job_timeout: JOB_TIMEOUT })
     }
 }
 

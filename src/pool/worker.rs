@@ -1,6 +1,6 @@
 // Simulation worker process
 
-use crate::characterise::job::{Analysis, Failure, Job, JobResult};
+use crate::pool::job::{Analysis, Failure, Job, JobResult};
 use crate::measure::{self, Measure, MeasureError};
 use crate::ngspice::Session;
 use crate::Outcome;

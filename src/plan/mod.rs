@@ -1,0 +1,367 @@
+// CI plan: every stage's count of its own jobs, added up and held to the budget
+//
+// Each stage and check counts its own jobs from its cells and grids, and is
+// held to that count before it simulates. The plan adds the counts up with
+// the fixed allowances, prints the table and refuses a plan over the budget.
+
+use crate::cell::Cell;
+use crate::characterise::{self, grid::{CellPlan, Grids}};
+use crate::checks::{capacitance, leakage, load, reproduce, unseen, walk, wiring};
+use crate::harness::Harness;
+use crate::paths::{cell_path, netlist_path};
+use crate::pool::limits::{batch, operating_points, Limits, SECONDS_PER_LOAD, SECONDS_PER_TRANSIENT};
+use crate::{Failure, Outcome};
+
+/// Core-seconds that one CI run may plan: 60 minutes on 2 cores, less a margin.
+pub const BUDGET: f64 = 7000.0;
+
+// Fixed allowances in core-seconds, measured with the six cells and rounded up
+/// Release build of uxar and its crates from a clean clone (134 measured).
+pub const BUILD: f64 = 140.0;
+/// `cargo test --release --lib --tests` after the release build, test builds included (255 measured).
+pub const UNIT_TESTS: f64 = 260.0;
+/// Magic extraction and discovery, run once for the plan and again for the library (2 x 12.5 measured).
+pub const NETLISTS: f64 = 30.0;
+/// The ignored flow, probe, mapping, walk, leakage, component and power tests of `make checks`,
+/// each probe in a process of its own, two at a time (156 s on 2 cores in the CI run of f356ee3).
+pub const CHECK_TESTS: f64 = 320.0;
+/// Two library writes and the pending list (1.1 measured).
+pub const WRITES: f64 = 5.0;
+/// Yosys mapping of the register design (0.1 measured), kept as a start-up allowance.
+pub const MAPPING: f64 = 5.0;
+/// Sign-off run with its five faults on 2 cores (324 s in the CI run of b83abfa, 295 s in that of f356ee3).
+/// Each fault runs its command on a clean copy and on the faulty one, and the load-energy
+/// and clock `when` faults build uxar again in their copies and write the library there.
+pub const SIGNOFF: f64 = 660.0;
+
+/// Steps that are not planned by count, with their allowances.
+pub const ALLOWANCES: [(&str, f64); 7] = [
+    ("build", BUILD),
+    ("unit tests", UNIT_TESTS),
+    ("netlists and discovery", NETLISTS),
+    ("library writes", WRITES),
+    ("check tests", CHECK_TESTS),
+    ("mapping", MAPPING),
+    ("sign-off", SIGNOFF),
+];
+
+/// Transients of one cell in characterisation and in each check that simulates it.
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct CellCounts {
+    pub characterise: characterise::Counts,
+    pub unseen: usize,
+    pub capacitance: usize,
+    pub walk: usize,
+    pub wiring: usize,
+    pub load: usize,
+    pub reproduce: usize,
+    pub leakage: usize,
+}
+
+/// Counts of one cell from its grid plan, made as if every delay arc
+/// confirms, with no hidden power.
+pub fn count_plan(cell: &Cell, plan: &CellPlan) -> CellCounts {
+    CellCounts {
+        characterise: characterise::count_plan(cell, plan),
+        unseen: unseen::count_plan(plan),
+        capacitance: capacitance::count(cell),
+        walk: walk::count(cell),
+        wiring: wiring::count(cell),
+        load: load::count(cell),
+        reproduce: reproduce::count_with(cell, 0),
+        leakage: leakage::count(cell),
+    }
+}
+
+/// Counts of one discovered cell on the corner's grids.
+pub fn count(cell: &Cell, grids: &Grids) -> Result<CellCounts, String> {
+    Ok(CellCounts {
+        characterise: characterise::count(cell, grids)?,
+        unseen: unseen::count(cell, grids)?,
+        capacitance: capacitance::count(cell),
+        walk: walk::count(cell),
+        wiring: wiring::count(cell),
+        load: load::count(cell),
+        reproduce: reproduce::count(cell, grids)?,
+        leakage: leakage::count(cell),
+    })
+}
+
+/// The stages that simulate, for the cells given: characterise, then the
+/// checks, each of which runs one batch over all its cells on a fresh pool.
+/// The walked-in check loads two decks of each cell.
+pub fn stages(counts: &[CellCounts], workers: usize) -> Vec<Limits> {
+    let unseen = counts.iter().map(|cell| cell.unseen).sum();
+    let capacitance = counts.iter().map(|cell| cell.capacitance).sum();
+    let walk = counts.iter().map(|cell| cell.walk).sum();
+    let wiring = counts.iter().map(|cell| cell.wiring).sum();
+    let load = counts.iter().map(|cell| cell.load).sum();
+    let reproduce = counts.iter().map(|cell| cell.reproduce).sum();
+    let leakage = counts.iter().map(|cell| cell.leakage).sum();
+    let cells: Vec<characterise::Counts> = counts.iter().map(|cell| cell.characterise.clone()).collect();
+    vec![
+        characterise::limits(&cells, workers),
+        batch("unseen check", unseen, counts.len(), workers, true),
+        batch("capacitance check", capacitance, counts.len(), workers, false),
+        batch("walk check", walk, 2 * counts.len(), workers, true),
+        batch("wiring check", wiring, 2 * counts.len(), workers, true),
+        batch("load check", load, counts.len(), workers, true),
+        batch("reproduce check", reproduce, 2 * counts.len(), workers, true),
+        operating_points("leakage check", leakage, counts.len()),
+    ]
+}
+
+/// Planned stages and fixed allowances against the budget.
+pub fn total(stages: &[Limits]) -> f64 {
+    stages.iter().map(Limits::core_seconds).sum::<f64>() + ALLOWANCES.iter().map(|(_, seconds)| seconds).sum::<f64>()
+}
+
+/// Refuse a plan over the budget.
+pub fn judge(total: f64) -> Result<(), String> {
+    if total.is_finite() && total <= BUDGET {
+        Ok(())
+    } else {
+        Err(format!("the CI plan of {:.0} core-seconds is over the budget of {:.0}", total, BUDGET))
+    }
+}
+
+/// Print the CI plan of the cells and fail when it is over the budget.
+pub fn command(corner_name: &str, names: &[String]) -> Outcome {
+    let corner = crate::kit::corner(corner_name)?;
+    let workers = crate::pool::Pool::from_env()?.workers;
+    let grids = Grids::load(corner)?;
+
+    // Count each cell, refusing one that characterise could not load
+    let mut counts = Vec::new();
+    for name in names {
+        let name = crate::kit::full_name(name);
+        let cell = Cell::load(&cell_path(&name))?;
+        let netlist = netlist_path(&name);
+        if !netlist.exists() {
+            return Err(Failure::new(format!("{} is missing: run make netlists", netlist.display())));
+        }
+        Harness::new(&cell, corner, &netlist)?;
+        let cell_counts = count(&cell, &grids)?;
+        println!(
+            "plan: {} has {} confirmation, {} delay, {} capacitance (and as many in the capacitance check), {} hidden power state and at most {} hidden power table, {} unseen, {} walked-in, {} wiring, {} load and {} reproduce transients, and one operating point for its {} states, counted as {} transients, in characterisation and in the leakage check",
+            cell_counts.characterise.cell,
+            cell_counts.characterise.confirmations,
+            cell_counts.characterise.delay,
+            cell_counts.characterise.capacitance,
+            cell_counts.characterise.hidden_states,
+            cell_counts.characterise.hidden_tables,
+            cell_counts.unseen,
+            cell_counts.walk,
+            cell_counts.wiring,
+            cell_counts.load,
+            cell_counts.reproduce,
+            cell.states.len(),
+            cell_counts.characterise.leakage
+        );
+        counts.push(cell_counts);
+    }
+    if counts.is_empty() {
+        return Err(Failure::new("plan: no cells given"));
+    }
+
+    // Print the stages, then the allowances
+    let stages = stages(&counts, workers);
+    println!(
+        "plan: corner {} on {} workers, {} s a transient, {} s a model load",
+        corner.name, workers, SECONDS_PER_TRANSIENT, SECONDS_PER_LOAD
+    );
+    println!(
+        "{:<24} {:>10} {:>14} {:>11} {:>11} {:>12}",
+        "stage", "transients", "reruns allowed", "model loads", "rerun loads", "core-seconds"
+    );
+    for stage in &stages {
+        println!(
+            "{:<24} {:>10} {:>14} {:>11} {:>11} {:>12.0}",
+            stage.stage,
+            stage.transients,
+            stage.reruns,
+            stage.loads,
+            stage.rerun_loads,
+            stage.core_seconds()
+        );
+    }
+    for (name, seconds) in ALLOWANCES {
+        println!("{:<24} {:>10} {:>14} {:>11} {:>11} {:>12.0}", name, "-", "-", "-", "-", seconds);
+    }
+    let total = total(&stages);
+    println!("{:<24} {:>10} {:>14} {:>11} {:>11} {:>12.0}", "total", "", "", "", "", total);
+    judge(total)?;
+    println!("plan: {:.0} core-seconds of {:.0}", total, BUDGET);
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::cell::{Arc, Case, Direction, Edge, Group, Pin, Rails, Role};
+    use crate::characterise::grid::ArcPlan;
+    use crate::characterise::results::Table;
+    use crate::checks::unseen::{plan_points, JudgedArc};
+    use std::collections::BTreeMap;
+
+    fn case(related_edge: Edge, output_edge: Edge, levels: [u8; 2]) -> Case {
+        Case {
+            related_edge,
+            output_edge,
+            inputs: BTreeMap::from([("CLK".to_string(), levels[0]), ("D".to_string(), levels[1])]),
+            loop_nets: BTreeMap::new(),
+            walk: None,
+            after: None,
+        }
+    }
+
+    fn arc(related_pin: &str, timing_type: &str, cases: Vec<Case>) -> Arc {
+        Arc {
+            related_pin: related_pin.into(),
+            pin: "Q".into(),
+            timing_type: timing_type.into(),
+            timing_sense: "non_unate".into(),
+            when: None,
+            cases,
+            confirmed: None,
+            confirm_note: None,
+        }
+    }
+
+    fn pin(name: &str, direction: Direction, role: Role) -> Pin {
+        Pin { name: name.into(), direction, role, clock: role == Role::Clock, function: None }
+    }
+
+    /// A made-up flip-flop: CLK->Q with two cases, D->Q combinational with one,
+    /// and a setup arc whose two cases repeat one CLK->Q state and add one new.
+    fn small_cell() -> Cell {
+        Cell {
+            name: "small".into(),
+            kit: "none".into(),
+            ports: vec!["CLK".into(), "D".into(), "Q".into()],
+            rails: Rails { power: "VPWR".into(), ground: "VGND".into(), nwell: None, pwell: None },
+            pins: vec![pin("CLK", Direction::Input, Role::Clock), pin("D", Direction::Input, Role::Data), pin("Q", Direction::Output, Role::Output)],
+            stages: Vec::new(),
+            loops: Vec::new(),
+            group: Group::default(),
+            arcs: vec![
+                arc("CLK", "rising_edge", vec![case(Edge::Rise, Edge::Rise, [0, 1]), case(Edge::Rise, Edge::Fall, [0, 0])]),
+                arc("D", "combinational", vec![case(Edge::Rise, Edge::Rise, [1, 0])]),
+                arc("CLK", "setup_rising", vec![case(Edge::Rise, Edge::Rise, [0, 1]), case(Edge::Rise, Edge::Rise, [1, 1])]),
+            ],
+            findings: Vec::new(),
+            states: vec![state(0, 1, 1), state(1, 0, 0), state(1, 1, 1)],
+            edges: Vec::new(),
+        }
+    }
+
+    fn state(clock: u8, data: u8, output: u8) -> crate::cell::State {
+        crate::cell::State {
+            inputs: BTreeMap::from([("CLK".to_string(), clock), ("D".to_string(), data)]),
+            loop_nets: BTreeMap::new(),
+            outputs: BTreeMap::from([("Q".to_string(), output)]),
+        }
+    }
+
+    /// CLK->Q on 3 slews by 4 loads, D->Q on 2 by 2.
+    fn small_plan() -> CellPlan {
+        CellPlan {
+            arcs: vec![
+                ArcPlan { arc: 0, slews: vec![1e-11, 1e-10, 1e-9], loads: vec![1e-15, 1e-14, 5e-14, 1e-13], cases: 2 },
+                ArcPlan { arc: 1, slews: vec![1e-11, 1e-9], loads: vec![1e-15, 1e-13], cases: 1 },
+            ],
+        }
+    }
+
+    #[test]
+    fn small_cell_counts_match_a_count_by_hand() {
+        println!("plan: the made-up cell counted in the test and by the plan");
+        let counts = count_plan(&small_cell(), &small_plan());
+
+        // One per delay case: 2 + 1
+        assert_eq!(counts.characterise.confirmations, 3);
+        // 3 x 4 x 2 + 2 x 2 x 1
+        assert_eq!(counts.characterise.delay, 28);
+        // 2 pins from 4 states: (0,1) rise, (0,0) fall, (1,0) rise, (1,1) rise
+        assert_eq!(counts.characterise.capacitance, 8);
+        assert_eq!(counts.capacitance, 8);
+        // 2 x 3 points x 2 cases + 1 x 1 point x 1 case
+        assert_eq!(counts.unseen, 13);
+        println!("plan: {:?}", counts);
+    }
+
+    #[test]
+    fn the_unseen_count_is_what_the_check_plans() {
+        println!("plan: the unseen check plans the made-up cell's tables as the budget counts them");
+        let cell = small_cell();
+        let plan = small_plan();
+        let mut written = Vec::new();
+        for arc_plan in &plan.arcs {
+            let arc = &cell.arcs[arc_plan.arc];
+            let table = || Table {
+                index_1: arc_plan.slews.clone(),
+                index_2: arc_plan.loads.clone(),
+                values: arc_plan.slews.iter().map(|slew| arc_plan.loads.iter().map(|load| 1e-10 + 0.5 * slew + 4e3 * load).collect()).collect(),
+            };
+            let mut tables = Vec::new();
+            for (edge, delay, transition) in [(Edge::Rise, "cell_rise", "rise_transition"), (Edge::Fall, "cell_fall", "fall_transition")] {
+                if arc.cases.iter().any(|case| case.output_edge == edge) {
+                    tables.push((delay.to_string(), table()));
+                    tables.push((transition.to_string(), table()));
+                }
+            }
+            written.push(JudgedArc {
+                cell: cell.name.clone(),
+                related_pin: arc.related_pin.clone(),
+                pin: arc.pin.clone(),
+                timing_type: arc.timing_type.clone(),
+                tables,
+                ..JudgedArc::default()
+            });
+        }
+        let (points, _) = plan_points(std::slice::from_ref(&cell), &written).unwrap();
+        println!("plan: the check plans {} points", points.len());
+        assert_eq!(points.len(), count_plan(&cell, &plan).unseen);
+    }
+
+    #[test]
+    fn stage_rows_of_two_small_cells() {
+        println!("plan: two made-up cells on 2 workers");
+        let counts = count_plan(&small_cell(), &small_plan());
+        let stages = stages(&[counts.clone(), counts], 2);
+
+        // Each leakage deck once with a transient for each of its 3 states,
+        // then one group: a deck for each worker, and no load after that
+        assert_eq!(stages[0], Limits { stage: "characterise", transients: 84, reruns: 6, loads: 4, rerun_loads: 0 });
+        assert_eq!((stages[0].limit(), stages[0].load_limit()), (90, 4));
+        assert!((stages[0].core_seconds() - (90.0 * 0.45 + 4.0 * 6.8)).abs() < 1e-9);
+
+        // The checks: 2 decks and 2 workers in the batch and in each of 3 rerun batches
+        assert_eq!(stages[1], Limits { stage: "unseen check", transients: 26, reruns: 3, loads: 4, rerun_loads: 12 });
+        assert_eq!(stages[2], Limits { stage: "capacitance check", transients: 16, reruns: 0, loads: 4, rerun_loads: 0 });
+        assert_eq!(stages[2].load_limit(), 4);
+
+        // The leakage check loads each cell's leakage deck once, for one operating point of its 3 states
+        let leakage = stages.iter().find(|stage| stage.stage == "leakage check").unwrap();
+        assert_eq!(*leakage, Limits { stage: "leakage check", transients: 6, reruns: 0, loads: 2, rerun_loads: 0 });
+        assert_eq!(operating_points("leakage check", 1, 2).loads, 1);
+        for stage in &stages {
+            println!("plan: {:?}, {:.2} core-seconds", stage, stage.core_seconds());
+        }
+    }
+
+    #[test]
+    fn a_plan_just_under_the_budget_passes_and_just_over_fails() {
+        let fixed: f64 = ALLOWANCES.iter().map(|(_, seconds)| seconds).sum();
+        let room = ((BUDGET - fixed) / SECONDS_PER_TRANSIENT).floor() as usize;
+        let under = [Limits { stage: "characterise", transients: room, reruns: 0, loads: 0, rerun_loads: 0 }];
+        let over = [Limits { stage: "characterise", transients: room + 1, reruns: 0, loads: 0, rerun_loads: 0 }];
+        println!("plan: {:.2} and {:.2} core-seconds against {}", total(&under), total(&over), BUDGET);
+        assert!(total(&under) > BUDGET - SECONDS_PER_TRANSIENT);
+        assert!(judge(total(&under)).is_ok());
+        assert!(judge(total(&over)).unwrap_err().contains("over the budget"));
+        assert!(judge(BUDGET + 0.01).is_err());
+        assert!(judge(BUDGET - 0.01).is_ok());
+        assert!(judge(f64::NAN).is_err());
+    }
+}

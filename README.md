@@ -80,6 +80,33 @@ After that run the check-test allowance of the plan was set to the 156 s (312 co
 | `doc/liberty.md` | what the writer takes from where, and what it leaves out |
 | `doc/design_review.rst` | the design review findings with their fixes and tests |
 
+## Source layout
+
+The modules stand in floors in the order the data flows. A module imports only modules on its own floor or below, and no two import each other.
+
+| Floor | Path | Contents |
+|---|---|---|
+| 1 | `src/kit.rs` | kit paths, corners and the device table |
+| 1 | `src/cell.rs` | the discovered cell description, `build/cells/CELL.json` |
+| 1 | `src/paths.rs` | the build paths that several stages name |
+| 1 | `src/pending.rs` | the pending list and its keys |
+| 1 | `src/spice/` | netlist parser and flattening |
+| 1 | `src/liberty/` | Liberty reader: parser, header and function strings |
+| 1 | `src/measure/` | thresholds, delay and slew, energy windows, leakage and capacitance measures |
+| 2 | `src/circuit/` | transistor graph and channel-connected stages |
+| 2 | `src/ngspice/` | libngspice FFI, session and callbacks |
+| 3 | `src/harness/` | harness deck filling, stimulus walks and component sources |
+| 3 | `src/pool/` | worker processes, jobs, the pool of one stage and its limits |
+| 4 | `src/discover/` | loops, roles, function, arcs, states, walks and findings |
+| 4 | `src/characterise/` | grids, benches, tables, hidden power, leakage and each cell's count of its runs |
+| 5 | `src/checks/` | the project's own checks, each with the count of its runs |
+| 5 | `src/energy/` | energy by sub-circuit |
+| 6 | `src/library/` | the Liberty writer and the `uxar liberty` command |
+| 6 | `src/plan/` | the CI plan, which adds up the counts of every stage and check |
+| 7 | `src/main.rs` | command line (clap); `src/lib.rs` names the modules |
+
+Discovery, on floor 4, runs its arc confirmation with characterise's confirmation; characterise does not import discovery.
+
 ## Crates
 
 uxar is one Rust crate. It uses nom for the SPICE and Liberty parsers, clap for the command line, and serde with serde_json for its files. The ngspice interface is a hand-written FFI to `sharedspice.h`.

@@ -111,7 +111,7 @@ CI must end within 60 minutes on a 2-core machine, so `make test` runs `uxar pla
 uxar plan --corner tt sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dlxtp_1
 ```
 
-The plan counts the transients of each stage with the same functions that the stage uses for its own plan, as if every delay arc confirms and every arc is written. It reads the cell descriptions, the grids file and the worker count (`UXAR_WORKERS`, else one for each core). A missing cell file, a garbled grids file or a missing netlist makes it fail. It prints one row for each stage and for each fixed allowance, then the total, and it exits with status 1 when the total is over 7,000 core-seconds.
+Each stage and check counts its own jobs for one cell from the cell's description and the grids (`characterise::count` and the `count` of each check), and holds itself to that count before it simulates. The plan (`src/plan/`) adds the same counts up, as if every delay arc confirms and every arc is written; no stage reads the plan's totals. The limits that a stage is held to, and what a transient and a load cost, are job control in `src/pool/limits.rs`. It reads the cell descriptions, the grids file and the worker count (`UXAR_WORKERS`, else one for each core). A missing cell file, a garbled grids file or a missing netlist makes it fail. It prints one row for each stage and for each fixed allowance, then the total, and it exits with status 1 when the total is over 7,000 core-seconds.
 
 | Stage | Planned transients | Rerun allowance |
 |---|---|---|
