@@ -7,7 +7,7 @@ UXAR := target/release/uxar
 PROBES := storage_levels_hold_after_the_release delay_does_not_depend_on_the_edge_start clock_gate_inputs_have_a_quiet_capacitance_state
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all uxar netlists discover plan characterise library checks check-tests mapping pending signoff test
+.PHONY: all uxar netlists models discover plan characterise library checks check-tests mapping pending signoff test
 
 all: library
 
@@ -27,7 +27,11 @@ discover: uxar
 plan: uxar netlists discover
 	$(UXAR) plan --corner $(CORNER) $(CELLS)
 
-characterise: uxar netlists discover
+# Build the corner's model set for the devices of the cells' netlists
+models: uxar netlists
+	$(UXAR) models --corner $(CORNER) $(CELLS)
+
+characterise: uxar netlists discover models
 	$(UXAR) characterise --corner $(CORNER) $(CELLS)
 
 # Write, judge between grid points, and write again without the arcs that missed
@@ -39,6 +43,7 @@ library: characterise
 
 # Run the checks and the tests that need the built cells
 checks: uxar
+	$(UXAR) check models --corner $(CORNER)
 	$(UXAR) check capacitance --corner $(CORNER)
 	$(UXAR) check walk --corner $(CORNER)
 	$(UXAR) check wiring --corner $(CORNER)

@@ -1,5 +1,5 @@
 * uxar leakage deck: {cells} at {corner}, one instance for each steady state
-.lib "{models}" {section}
+{models}
 {includes}
 .option scale=1e-6 gmin=1e-15
 .temp {temp}

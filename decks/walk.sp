@@ -1,5 +1,5 @@
 * uxar walked-in deck: {cell} at {corner}
-.lib "{models}" {section}
+{models}
 {netlist}
 .option scale=1e-6 gmin=1e-15 chgtol=1e-17 trtol=0.3 method=gear
 .temp {temp}

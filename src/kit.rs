@@ -52,8 +52,31 @@ pub fn lef() -> Result<PathBuf, String> {
     Ok(library_dir()?.join("lef").join(format!("{}.lef", LIBRARY)))
 }
 
+/// The kit's combined model library, whose corner sections the model sets are built from.
 pub fn models() -> Result<PathBuf, String> {
     Ok(pdk_root()?.join("sky130A/libs.tech/combined/sky130.lib.spice"))
+}
+
+/// The models that a deck loads.
+#[derive(Clone, Copy, Debug, Default, PartialEq)]
+pub enum Models {
+    /// the corner's model set, build/models/CORNER.spice
+    #[default]
+    Set,
+    /// the whole corner section of the kit's library, which only the models check loads
+    Section,
+}
+
+/// The line that makes a deck load its models.
+pub fn model_line(corner: &Corner, loaded: Models) -> Result<String, String> {
+    match loaded {
+        Models::Set => {
+            let path = crate::paths::models_path(corner.name);
+            let absolute = std::fs::canonicalize(&path).map_err(|_| format!("{} is missing: run uxar models", path.display()))?;
+            Ok(format!(".include \"{}\"", absolute.display()))
+        }
+        Models::Section => Ok(format!(".lib \"{}\" {}", models()?.display(), corner.process)),
+    }
 }
 
 /// Full cell name from a short one: "dfrtp_1" and "sky130_fd_sc_hd__dfrtp_1" name the same cell.

@@ -33,6 +33,13 @@ enum Command {
         #[arg(required = true)]
         cells: Vec<String>,
     },
+    /// Build the corner's model set for the devices of the cells' netlists
+    Models {
+        #[arg(long, default_value = "tt")]
+        corner: String,
+        #[arg(required = true)]
+        cells: Vec<String>,
+    },
     /// Print the CI plan of the cells in core-seconds and fail when it is over budget
     Plan {
         #[arg(long, default_value = "tt")]
@@ -79,6 +86,7 @@ fn main() -> ExitCode {
             uxar::discover::command(&cell, netlist.as_deref(), &out, confirm)
         }
         Command::Characterise { corner, cells } => uxar::characterise::command(&corner, &cells),
+        Command::Models { corner, cells } => uxar::spice::models::command(&corner, &cells),
         Command::Plan { corner, cells } => uxar::plan::command(&corner, &cells),
         Command::Liberty { corner } => uxar::library::command(&corner),
         Command::Energy { corner, cell } => uxar::energy::command(&corner, &cell),

@@ -39,6 +39,11 @@ pub fn leakage_deck_path(corner: &str, cell: &str) -> PathBuf {
     decks_folder(corner).join(format!("{}.leakage.sp", cell))
 }
 
+/// Leakage deck of the models check, every state of every cell an instance.
+pub fn models_leakage_deck_path(corner: &str) -> PathBuf {
+    decks_folder(corner).join("models_check.leakage.sp")
+}
+
 /// Plain deck of the walked-in check.
 pub fn walk_deck_path(corner: &str, cell: &str) -> PathBuf {
     decks_folder(corner).join(format!("{}.walk.sp", cell))
@@ -47,6 +52,16 @@ pub fn walk_deck_path(corner: &str, cell: &str) -> PathBuf {
 /// Plain instance of the wiring check.
 pub fn instance_deck_path(corner: &str, cell: &str) -> PathBuf {
     decks_folder(corner).join(format!("{}.instance.sp", cell))
+}
+
+/// Model set of one corner, built from the kit at build time.
+pub fn models_path(corner: &str) -> PathBuf {
+    PathBuf::from("build/models").join(format!("{}.spice", corner))
+}
+
+/// A deck that loads the kit's whole corner section in place of the model set.
+pub fn section_deck_path(deck: &Path) -> PathBuf {
+    deck.with_extension("section.sp")
 }
 
 /// Folder of the raw figures of one corner.
@@ -89,5 +104,7 @@ mod tests {
         assert_eq!(results_path("tt", cell), Path::new("build/results/tt/sky130_fd_sc_hd__dfrtp_1.json"));
         assert_eq!(verdict_path("tt"), Path::new("build/checks/unseen/tt.json"));
         assert_eq!(library_path("tt"), Path::new("build/lib/tt/uxar_tt.lib"));
+        assert_eq!(models_path("tt"), Path::new("build/models/tt.spice"));
+        assert_eq!(section_deck_path(&leakage_deck_path("tt", cell)), Path::new("build/decks/tt/sky130_fd_sc_hd__dfrtp_1.leakage.section.sp"));
     }
 }

@@ -27,7 +27,8 @@ fn the_load_takes_half_of_c_v_squared_on_each_edge() {
     let mut session = Session::start().unwrap();
 
     println!("energy: A rises and falls into {} fF on the rewired harness", LOAD * 1e15);
-    let harness = Harness::rewired(&cell, corner, &netlist).unwrap();
+    let mut harness = Harness::rewired(&cell, corner, &netlist).unwrap();
+    harness.models = uxar::kit::Models::Section;
     assert_eq!(harness.components.len(), 1, "the inverter is one component");
     let deck = folder.join("harness.sp");
     harness.write(corner, &netlist, &deck).unwrap();

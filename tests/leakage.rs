@@ -67,7 +67,7 @@ fn a_clock_rise_leaves_a_tail_a_hundred_times_the_leakage() {
     let mut session = Session::start().unwrap();
 
     println!("leakage: operating point of every dfrtp_1 state");
-    let leakage = Leakage::new(&[cell], &[netlist_path(CELL)], corner, &folder.join("leakage.sp"), thresholds).unwrap();
+    let leakage = Leakage::new(&[cell], &[netlist_path(CELL)], corner, &folder.join("leakage.sp"), thresholds, uxar::kit::Models::Set).unwrap();
     session.load(&leakage.deck).unwrap();
     session.operating_point(Duration::from_secs(60)).unwrap();
     let names = uxar::pool::worker::vector_names(&leakage.job.measures);

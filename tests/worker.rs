@@ -37,7 +37,7 @@ fn standard_output_holds_only_results() {
     let results: Vec<JobResult> = text.lines().map(|line| serde_json::from_str(line).unwrap()).collect();
     assert_eq!(results.iter().map(|result| result.id).collect::<Vec<_>>(), vec![7, 8, 9]);
     assert!(results[0].ok() && results[2].ok());
-    assert!(results[0].loaded && results[2].loaded, "each deck after the first is loaded in a fresh process");
+    assert!(results[0].loaded && !results[2].loaded, "the first deck stays loaded past a deck that failed to load");
     assert_eq!(results[1].failure, Some(Failure::Error));
     assert!(results.iter().all(|result| result.worker == 3 && result.plots_after == 1));
     assert_eq!(results[0].values, results[2].values);
@@ -46,8 +46,9 @@ fn standard_output_holds_only_results() {
     let log = std::fs::read_to_string(folder.join("w3/worker.log")).unwrap();
     assert!(log.contains("Circuit: * rc testbench"));
 
-    println!("worker: the second deck went to a fresh process, which took the jobs left in the pipe");
-    assert!(log.contains("fresh process for job 8"), "{}", log);
+    println!("worker: one process served all three jobs, the failed deck among them");
+    assert!(!log.contains("restarting"), "{}", log);
+    assert_eq!(log.matches("Circuit: * rc testbench").count(), 1, "{}", log);
 }
 
 #[test]

@@ -3,7 +3,7 @@
 use crate::cell::{extracted_net, Cell};
 use crate::pool::job::{Analysis, Job, JobResult};
 use crate::harness::{absolute, subcircuit_ports};
-use crate::kit::Corner;
+use crate::kit::{Corner, Models};
 use crate::measure::{Measure, Thresholds};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
@@ -60,7 +60,7 @@ pub struct Leakage {
 impl Leakage {
     /// Write a deck that holds every steady state of every cell as its own
     /// instance with its own sources, the loop nets set by nodesets.
-    pub fn new(cells: &[&Cell], netlists: &[PathBuf], corner: &Corner, deck: &Path, thresholds: Thresholds) -> Result<Leakage, String> {
+    pub fn new(cells: &[&Cell], netlists: &[PathBuf], corner: &Corner, deck: &Path, thresholds: Thresholds, models: Models) -> Result<Leakage, String> {
         let vdd = corner.vdd;
         let mut text = Vec::new();
         let mut instances = Vec::new();
@@ -123,14 +123,18 @@ impl Leakage {
             }
         }
 
-        let models = crate::kit::models()?;
+        let model_line = crate::kit::model_line(corner, models)?;
+        if models == Models::Set {
+            for (cell, netlist) in cells.iter().zip(netlists) {
+                crate::spice::models::check_netlist(corner.name, netlist, &cell.name)?;
+            }
+        }
         let includes: Vec<String> = netlists.iter().map(|netlist| format!(".include \"{}\"", absolute(netlist).display())).collect();
         let names: Vec<&str> = cells.iter().map(|cell| cell.name.as_str()).collect();
         let deck_text = TEMPLATE
             .replace("{cells}", &names.join(" "))
             .replace("{corner}", corner.name)
-            .replace("{models}", &models.display().to_string())
-            .replace("{section}", corner.process)
+            .replace("{models}", &model_line)
             .replace("{includes}", &includes.join("\n"))
             .replace("{temp}", &format!("{}", corner.temp))
             .replace("{instances}", &text.join("\n"));
@@ -256,7 +260,7 @@ mod tests {
         println!("leakage: a failed job, and a job with too few values, leave no state a value");
         let (cell, netlist) = inverter();
         let deck = std::env::temp_dir().join(format!("uxar-leakage-{}.sp", std::process::id()));
-        let leakage = Leakage::new(&[&cell], &[netlist], &crate::kit::CORNERS[0], &deck, Thresholds::symmetric(1.8)).unwrap();
+        let leakage = Leakage::new(&[&cell], &[netlist], &crate::kit::CORNERS[0], &deck, Thresholds::symmetric(1.8), Models::Section).unwrap();
         let text = std::fs::read_to_string(&deck).unwrap();
         assert!(text.contains("xs0 ") && text.contains("xs1 "), "one instance for each state");
         assert_eq!(leakage.job.analysis, Analysis::OperatingPoint);

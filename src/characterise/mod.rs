@@ -12,7 +12,7 @@ use crate::characterise::bench::{balanced, is_delay_arc, rerun_settle, settle_ti
 use crate::characterise::leakage::StateLeakage;
 use crate::characterise::results::{ArcTables, CaseEnergy, CellResults, LeftOut, PinCapacitance, Table, Window};
 use crate::harness::Harness;
-use crate::kit::Corner;
+use crate::kit::{Corner, Models};
 use crate::measure::Thresholds;
 use crate::pool::job::{Failure as JobFailure, Job, JobResult};
 use crate::pool::limits::{self, Limits, RERUNS};
@@ -67,8 +67,9 @@ pub fn stored_leakage(cells: &[Cell], corner: &str) -> Result<Leakages, String> 
 }
 
 /// Operating point of every steady state of the cells, one deck and one job
-/// for each cell. Gives each cell's leakage and the states that failed.
-pub fn leakage(cells: &[Cell], corner: &Corner, thresholds: Thresholds, stage: &mut Stage) -> Result<Vec<(Vec<StateLeakage>, Vec<LeftOut>)>, String> {
+/// for each cell, on the models given. Gives each cell's leakage and the
+/// states that failed.
+pub fn leakage(cells: &[Cell], corner: &Corner, thresholds: Thresholds, models: Models, stage: &mut Stage) -> Result<Vec<(Vec<StateLeakage>, Vec<LeftOut>)>, String> {
     let mut decks = Vec::new();
     let mut jobs = Vec::new();
     for cell in cells {
@@ -76,8 +77,11 @@ pub fn leakage(cells: &[Cell], corner: &Corner, thresholds: Thresholds, stage: &
         if !netlist.exists() {
             return Err(format!("{} is missing: run make netlists", netlist.display()));
         }
-        let deck = leakage_deck_path(corner.name, &cell.name);
-        let built = leakage::Leakage::new(&[cell], &[netlist], corner, &deck, thresholds)?;
+        let deck = match models {
+            Models::Set => leakage_deck_path(corner.name, &cell.name),
+            Models::Section => crate::paths::section_deck_path(&leakage_deck_path(corner.name, &cell.name)),
+        };
+        let built = leakage::Leakage::new(&[cell], &[netlist], corner, &deck, thresholds, models)?;
         let mut job = built.job.clone();
         job.id = jobs.len() as u64;
         jobs.push(job);
@@ -152,7 +156,7 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
     let thresholds = grids.thresholds()?;
     let mut leakages = Leakages::new();
     let mut leakage_results = HashMap::new();
-    for (cell, (states, left_out)) in cells.iter().zip(leakage(&cells, corner, thresholds, &mut stage)?) {
+    for (cell, (states, left_out)) in cells.iter().zip(leakage(&cells, corner, thresholds, Models::Set, &mut stage)?) {
         leakages.insert(cell.name.clone(), supply_currents(&states, cell));
         leakage_results.insert(cell.name.clone(), (states, left_out));
     }
@@ -215,11 +219,9 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
     }
 
     println!(
-        "characterise summary: {} model loads, {} transients ({} without a value: rejected capacitance states or missed crossings), {:.1} s of ngspice analysis, {:.1} s wall, {} workers",
-        stage.loads,
-        stage.transients,
+        "characterise summary: {} ({} without a value: rejected capacitance states or missed crossings), {:.1} s wall, {} workers",
+        stage.totals(),
         stage.failed,
-        stage.analysis_seconds,
         started.elapsed().as_secs_f64(),
         stage.workers
     );
@@ -394,6 +396,7 @@ pub fn limits(counts: &[Counts], workers: usize) -> Limits {
         reruns: limits::reruns(counts.iter().map(|cell| cell.delay + cell.hidden_states + cell.hidden_tables).sum()),
         loads: loads(counts, workers),
         rerun_loads: 0,
+        section_loads: 0,
     }
 }
 

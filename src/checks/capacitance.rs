@@ -149,7 +149,7 @@ pub fn run(corner: &Corner) -> Result<Vec<PinVerdict>, String> {
         workers
     );
     let results = simulate(jobs, "capacitance check", &mut stage)?;
-    println!("capacitance: {} transients, {} model loads, {:.1} s of ngspice analysis", stage.transients, stage.loads, stage.analysis_seconds);
+    println!("capacitance: {}", stage.totals());
 
     let mut verdicts = Vec::new();
     for (cell, pin, rise, fall) in &written {

@@ -140,7 +140,8 @@ pub fn command(corner: &Corner) -> Outcome {
     let workers = stage.workers()?.count();
     stage.hold(&plan);
     println!("leakage: {}", plan.summary(workers));
-    let solved = crate::characterise::leakage(&cells, corner, grids.thresholds()?, &mut stage)?;
+    let solved = crate::characterise::leakage(&cells, corner, grids.thresholds()?, crate::kit::Models::Set, &mut stage)?;
+    println!("leakage: {}", stage.totals());
 
     let mut verdicts = Vec::new();
     for ((cell, cell_power), (fresh, _)) in cells.iter().zip(&written).zip(solved) {

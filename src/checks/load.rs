@@ -455,7 +455,7 @@ pub fn run(corner: &Corner, written: &Written) -> Result<(Vec<Verdict>, Vec<Stri
         }
         verdicts.push(Verdict { table: table.clone(), states, share: load_share(table.load, corner.vdd) });
     }
-    println!("load: {} transients, {} model loads, {:.1} s of ngspice analysis", stage.transients, stage.loads, stage.analysis_seconds);
+    println!("load: {}", stage.totals());
     Ok((verdicts, read_back))
 }
 

@@ -5,6 +5,7 @@ pub mod hidden;
 pub mod interpolate;
 pub mod leakage;
 pub mod load;
+pub mod models;
 pub mod pending;
 pub mod reproduce;
 pub mod spread;
@@ -22,6 +23,7 @@ pub fn command(name: &str, corner: &str, cell: Option<&str>, pin: Option<&str>) 
     match name {
         "unseen" => unseen::command(crate::kit::corner(corner)?),
         "capacitance" => capacitance::command(crate::kit::corner(corner)?),
+        "models" => models::command(crate::kit::corner(corner)?),
         "pending" => pending::command(),
         "walk" => walk::command(crate::kit::corner(corner)?),
         "wiring" => wiring::command(crate::kit::corner(corner)?),
@@ -31,7 +33,7 @@ pub fn command(name: &str, corner: &str, cell: Option<&str>, pin: Option<&str>) 
         "leakage" => leakage::command(crate::kit::corner(corner)?),
         "reproduce" => reproduce::command(crate::kit::corner(corner)?, cell, pin),
         _ => Err(Failure::new(format!(
-            "unknown check {} (known: unseen, capacitance, walk, wiring, load, hidden, spread, leakage, reproduce, pending)",
+            "unknown check {} (known: models, unseen, capacitance, walk, wiring, load, hidden, spread, leakage, reproduce, pending)",
             name
         ))),
     }

@@ -520,7 +520,7 @@ pub fn run(corner: &Corner, powers: &[CellPower], tables: &[PowerTable], only: O
     // Solve the leakage first, as its decks differ from the harness decks
     let mut entries = Vec::new();
     if only.is_none() {
-        let solved = leakage(&cells, corner, thresholds, &mut stage)?;
+        let solved = leakage(&cells, corner, thresholds, crate::kit::Models::Set, &mut stage)?;
         for (cell_index, when, power, state) in leakage_rows {
             let (states, _) = &solved[cell_index];
             let fresh = states
@@ -564,7 +564,7 @@ pub fn run(corner: &Corner, powers: &[CellPower], tables: &[PowerTable], only: O
             sample.entry.fresh.push(window_energy(window, &results[sample.cell], corner.vdd, after)?);
         }
     }
-    println!("reproduce: {} transients, {} model loads, {:.1} s of ngspice analysis", stage.transients, stage.loads, stage.analysis_seconds);
+    println!("reproduce: {}", stage.totals());
 
     let mut all: Vec<Entry> = hidden.into_iter().map(|sample| sample.entry).collect();
     all.extend(internal.into_iter().map(|sample| sample.entry));

@@ -339,10 +339,7 @@ pub fn run(corner: &Corner) -> Result<Verdict, String> {
         }
     }
     verdicts.extend(judge_power(&written, &energies)?);
-    println!(
-        "unseen: {} transients, {} model loads, {:.1} s of ngspice analysis",
-        stage.transients, stage.loads, stage.analysis_seconds
-    );
+    println!("unseen: {}", stage.totals());
     Ok(Verdict { corner: corner.name.to_string(), complete: true, tables: verdicts })
 }
 

@@ -113,6 +113,7 @@ pub fn run(corner: &Corner) -> Result<Vec<CaseVerdict>, String> {
     let (mut stage, plan, workers) = hold_batch("walk check", points.len(), counted, all.len(), true)?;
     println!("walk: {}", plan.summary(workers));
     let outcomes = run_points(&all, points, "walk", &mut stage)?;
+    println!("walk: {}", stage.totals());
 
     // Pair each harness run with its plain run
     let mut failures = Vec::new();

@@ -117,6 +117,7 @@ pub fn run(corner: &Corner) -> Result<Vec<Verdict>, String> {
     let (mut stage, plan, workers) = hold_batch("wiring check", points.len(), counted, all.len(), true)?;
     println!("wiring: {}", plan.summary(workers));
     let outcomes = run_points(&all, points, "wiring", &mut stage)?;
+    println!("wiring: {}", stage.totals());
 
     let mut verdicts = Vec::new();
     let mut failures = Vec::new();

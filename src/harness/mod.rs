@@ -3,7 +3,7 @@
 pub mod components;
 
 use crate::cell::{extracted_net, Cell, Direction};
-use crate::kit::Corner;
+use crate::kit::{Corner, Models};
 use components::Component;
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
@@ -73,6 +73,8 @@ pub struct Harness {
     rewired: Option<String>,
     /// no forcing switches: the walk alone sets the storage
     plain: bool,
+    /// the models the deck loads: the corner's model set, or the whole section for the models check
+    pub models: Models,
 }
 
 impl Harness {
@@ -118,6 +120,7 @@ impl Harness {
             rails,
             rewired: None,
             plain: false,
+            models: Models::Set,
         })
     }
 
@@ -165,7 +168,10 @@ impl Harness {
     }
 
     pub fn deck(&self, corner: &Corner, netlist: &Path) -> Result<String, String> {
-        let models = crate::kit::models()?;
+        let models = crate::kit::model_line(corner, self.models)?;
+        if self.models == Models::Set {
+            crate::spice::models::check_netlist(corner.name, netlist, &self.cell)?;
+        }
         let rails: Vec<String> = self
             .rails
             .iter()
@@ -208,8 +214,7 @@ impl Harness {
         Ok(template
             .replace("{cell}", &self.cell)
             .replace("{corner}", corner.name)
-            .replace("{models}", &models.display().to_string())
-            .replace("{section}", corner.process)
+            .replace("{models}", &models)
             .replace("{netlist}", &netlist_text)
             .replace("{temp}", &format!("{}", corner.temp))
             .replace("{rails}", &rails.join("\n"))

@@ -6,10 +6,10 @@
 
 use crate::cell::Cell;
 use crate::characterise::{self, grid::{CellPlan, Grids}};
-use crate::checks::{capacitance, leakage, load, reproduce, unseen, walk, wiring};
+use crate::checks::{capacitance, leakage, load, models, reproduce, unseen, walk, wiring};
 use crate::harness::Harness;
 use crate::paths::{cell_path, netlist_path};
-use crate::pool::limits::{batch, operating_points, Limits, SECONDS_PER_LOAD, SECONDS_PER_TRANSIENT};
+use crate::pool::limits::{batch, operating_points, Limits, SECONDS_PER_LOAD, SECONDS_PER_SECTION_LOAD, SECONDS_PER_TRANSIENT};
 use crate::{Failure, Outcome};
 
 /// Core-seconds that one CI run may plan: 60 minutes on 2 cores, less a margin.
@@ -56,6 +56,7 @@ pub struct CellCounts {
     pub load: usize,
     pub reproduce: usize,
     pub leakage: usize,
+    pub models: usize,
 }
 
 /// Counts of one cell from its grid plan, made as if every delay arc
@@ -70,6 +71,7 @@ pub fn count_plan(cell: &Cell, plan: &CellPlan) -> CellCounts {
         load: load::count(cell),
         reproduce: reproduce::count_with(cell, 0),
         leakage: leakage::count(cell),
+        models: models::count(cell),
     }
 }
 
@@ -84,6 +86,7 @@ pub fn count(cell: &Cell, grids: &Grids) -> Result<CellCounts, String> {
         load: load::count(cell),
         reproduce: reproduce::count(cell, grids)?,
         leakage: leakage::count(cell),
+        models: models::count(cell),
     })
 }
 
@@ -101,6 +104,7 @@ pub fn stages(counts: &[CellCounts], workers: usize) -> Vec<Limits> {
     let cells: Vec<characterise::Counts> = counts.iter().map(|cell| cell.characterise.clone()).collect();
     vec![
         characterise::limits(&cells, workers),
+        models::limits(counts.len(), cells.iter().map(|cell| cell.leakage).sum(), workers),
         batch("unseen check", unseen, counts.len(), workers, true),
         batch("capacitance check", capacitance, counts.len(), workers, false),
         batch("walk check", walk, 2 * counts.len(), workers, true),
@@ -143,7 +147,7 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
         Harness::new(&cell, corner, &netlist)?;
         let cell_counts = count(&cell, &grids)?;
         println!(
-            "plan: {} has {} confirmation, {} delay, {} capacitance (and as many in the capacitance check), {} hidden power state and at most {} hidden power table, {} unseen, {} walked-in, {} wiring, {} load and {} reproduce transients, and one operating point for its {} states, counted as {} transients, in characterisation and in the leakage check",
+            "plan: {} has {} confirmation, {} delay, {} capacitance (and as many in the capacitance check), {} hidden power state and at most {} hidden power table, {} unseen, {} walked-in, {} wiring, {} load, {} reproduce and {} models check transients, and one operating point for its {} states, counted as {} transients, in characterisation and in the leakage check",
             cell_counts.characterise.cell,
             cell_counts.characterise.confirmations,
             cell_counts.characterise.delay,
@@ -155,6 +159,7 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
             cell_counts.wiring,
             cell_counts.load,
             cell_counts.reproduce,
+            cell_counts.models,
             cell.states.len(),
             cell_counts.characterise.leakage
         );
@@ -167,8 +172,8 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
     // Print the stages, then the allowances
     let stages = stages(&counts, workers);
     println!(
-        "plan: corner {} on {} workers, {} s a transient, {} s a model load",
-        corner.name, workers, SECONDS_PER_TRANSIENT, SECONDS_PER_LOAD
+        "plan: corner {} on {} workers, {} s a transient, {} s a model load, {} s a load of the kit's whole section",
+        corner.name, workers, SECONDS_PER_TRANSIENT, SECONDS_PER_LOAD, SECONDS_PER_SECTION_LOAD
     );
     println!(
         "{:<24} {:>10} {:>14} {:>11} {:>11} {:>12}",
@@ -180,7 +185,7 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
             stage.stage,
             stage.transients,
             stage.reruns,
-            stage.loads,
+            stage.loads + stage.section_loads,
             stage.rerun_loads,
             stage.core_seconds()
         );
@@ -332,18 +337,26 @@ mod tests {
 
         // Each leakage deck once with a transient for each of its 3 states,
         // then one group: a deck for each worker, and no load after that
-        assert_eq!(stages[0], Limits { stage: "characterise", transients: 84, reruns: 6, loads: 4, rerun_loads: 0 });
+        assert_eq!(stages[0], Limits { stage: "characterise", transients: 84, reruns: 6, loads: 4, rerun_loads: 0, section_loads: 0 });
         assert_eq!((stages[0].limit(), stages[0].load_limit()), (90, 4));
-        assert!((stages[0].core_seconds() - (90.0 * 0.45 + 4.0 * 6.8)).abs() < 1e-9);
+        assert!((stages[0].core_seconds() - (90.0 * SECONDS_PER_TRANSIENT + 4.0 * SECONDS_PER_LOAD)).abs() < 1e-9);
+        let row = |name: &str| stages.iter().find(|stage| stage.stage == name).unwrap().clone();
+
+        // The models check: each cell's point and its 3 states on both sides, the
+        // points of both cells in one batch on the model set, each deck of the
+        // whole section once, and one leakage deck on each side
+        assert_eq!(row("models check"), Limits { stage: "models check", transients: 16, reruns: 0, loads: 5, rerun_loads: 0, section_loads: 3 });
+        assert_eq!(2 * count_plan(&small_cell(), &small_plan()).models, 16);
+        assert!((row("models check").core_seconds() - (16.0 * SECONDS_PER_TRANSIENT + 5.0 * SECONDS_PER_LOAD + 3.0 * SECONDS_PER_SECTION_LOAD)).abs() < 1e-9);
 
         // The checks: 2 decks and 2 workers in the batch and in each of 3 rerun batches
-        assert_eq!(stages[1], Limits { stage: "unseen check", transients: 26, reruns: 3, loads: 4, rerun_loads: 12 });
-        assert_eq!(stages[2], Limits { stage: "capacitance check", transients: 16, reruns: 0, loads: 4, rerun_loads: 0 });
-        assert_eq!(stages[2].load_limit(), 4);
+        assert_eq!(row("unseen check"), Limits { stage: "unseen check", transients: 26, reruns: 3, loads: 4, rerun_loads: 12, section_loads: 0 });
+        assert_eq!(row("capacitance check"), Limits { stage: "capacitance check", transients: 16, reruns: 0, loads: 4, rerun_loads: 0, section_loads: 0 });
+        assert_eq!(row("capacitance check").load_limit(), 4);
 
         // The leakage check loads each cell's leakage deck once, for one operating point of its 3 states
         let leakage = stages.iter().find(|stage| stage.stage == "leakage check").unwrap();
-        assert_eq!(*leakage, Limits { stage: "leakage check", transients: 6, reruns: 0, loads: 2, rerun_loads: 0 });
+        assert_eq!(*leakage, Limits { stage: "leakage check", transients: 6, reruns: 0, loads: 2, rerun_loads: 0, section_loads: 0 });
         assert_eq!(operating_points("leakage check", 1, 2).loads, 1);
         for stage in &stages {
             println!("plan: {:?}, {:.2} core-seconds", stage, stage.core_seconds());
@@ -354,8 +367,8 @@ mod tests {
     fn a_plan_just_under_the_budget_passes_and_just_over_fails() {
         let fixed: f64 = ALLOWANCES.iter().map(|(_, seconds)| seconds).sum();
         let room = ((BUDGET - fixed) / SECONDS_PER_TRANSIENT).floor() as usize;
-        let under = [Limits { stage: "characterise", transients: room, reruns: 0, loads: 0, rerun_loads: 0 }];
-        let over = [Limits { stage: "characterise", transients: room + 1, reruns: 0, loads: 0, rerun_loads: 0 }];
+        let under = [Limits { stage: "characterise", transients: room, reruns: 0, loads: 0, rerun_loads: 0, section_loads: 0 }];
+        let over = [Limits { stage: "characterise", transients: room + 1, reruns: 0, loads: 0, rerun_loads: 0, section_loads: 0 }];
         println!("plan: {:.2} and {:.2} core-seconds against {}", total(&under), total(&over), BUDGET);
         assert!(total(&under) > BUDGET - SECONDS_PER_TRANSIENT);
         assert!(judge(total(&under)).is_ok());

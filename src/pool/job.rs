@@ -57,6 +57,9 @@ pub struct JobResult {
     pub analysis_seconds: f64,
     /// true when this job loaded its deck (models and circuit)
     pub loaded: bool,
+    /// seconds that loading the deck took, as timed in the worker; zero when it was loaded already
+    #[serde(default)]
+    pub load_seconds: f64,
     /// number of plots that ngspice holds after the job's clean-up
     pub plots_after: usize,
     pub worker: usize,

@@ -6,8 +6,13 @@
 /// Core-seconds of one transient on the extracted cells.
 pub const SECONDS_PER_TRANSIENT: f64 = 0.45;
 
-/// Core-seconds of one deck load (kit models and circuit).
-pub const SECONDS_PER_LOAD: f64 = 6.8;
+/// Core-seconds of one deck load (the corner's model set and the circuit).
+/// Ten harness decks loaded in one process took 0.17 to 0.31 s each.
+pub const SECONDS_PER_LOAD: f64 = 0.5;
+
+/// Core-seconds of one load of a deck that takes the kit's whole corner
+/// section, which only the models check loads (6.8 s measured on the tt section).
+pub const SECONDS_PER_SECTION_LOAD: f64 = 6.8;
 
 /// Times that one point may be run again, its stop time doubled each time.
 pub const RERUNS: usize = 3;
@@ -22,12 +27,14 @@ pub struct Limits {
     pub loads: usize,
     /// bound on the loads of its rerun batches
     pub rerun_loads: usize,
+    /// bound on its loads of decks that take the kit's whole corner section
+    pub section_loads: usize,
 }
 
 impl Limits {
     /// Core-seconds of the stage run to its limits.
     pub fn core_seconds(&self) -> f64 {
-        core_seconds(self.limit(), self.load_limit())
+        core_seconds(self.limit(), self.loads + self.rerun_loads) + self.section_loads as f64 * SECONDS_PER_SECTION_LOAD
     }
 
     /// The stage's transient limit, reruns included.
@@ -35,17 +42,19 @@ impl Limits {
         self.transients + self.reruns
     }
 
-    /// The stage's load limit, rerun loads included.
+    /// The stage's load limit, rerun and section loads included.
     pub fn load_limit(&self) -> usize {
-        self.loads + self.rerun_loads
+        self.loads + self.rerun_loads + self.section_loads
     }
 
     /// The limits as a stage prints them before simulating.
     pub fn summary(&self, workers: usize) -> String {
+        let section = if self.section_loads > 0 { format!(" and {} loads of the kit's whole section", self.section_loads) } else { String::new() };
         format!(
-            "planned {} transients and {} model loads ({:.0} core-seconds with reruns) on {} workers, limits {} transients with {} reruns and {} model loads",
+            "planned {} transients and {} model loads{} ({:.0} core-seconds with reruns) on {} workers, limits {} transients with {} reruns and {} model loads",
             self.transients,
             self.loads,
+            section,
             self.core_seconds(),
             workers,
             self.limit(),
@@ -86,13 +95,14 @@ pub fn batch(stage: &'static str, transients: usize, decks: usize, workers: usiz
         reruns: allowed,
         loads: loads(decks, workers, transients),
         rerun_loads: RERUNS * loads(decks, workers, allowed),
+        section_loads: 0,
     }
 }
 
 /// A stage that solves one operating point on each of `cells` leakage decks,
 /// each counted as the `states` it solves. A job loads its deck once at most.
 pub fn operating_points(stage: &'static str, states: usize, cells: usize) -> Limits {
-    Limits { stage, transients: states, reruns: 0, loads: cells.min(states), rerun_loads: 0 }
+    Limits { stage, transients: states, reruns: 0, loads: cells.min(states), rerun_loads: 0, section_loads: 0 }
 }
 
 /// A fresh stage for a check, held to one batch of its jobs. It fails before
@@ -151,16 +161,19 @@ mod tests {
     #[test]
     fn reruns_and_their_loads_count_in_the_core_seconds() {
         println!("limits: 100 transients with 10 reruns and 5 loads with 20 rerun loads");
-        let stage = Limits { stage: "unseen check", transients: 100, reruns: reruns(100), loads: 5, rerun_loads: 20 };
+        let stage = Limits { stage: "unseen check", transients: 100, reruns: reruns(100), loads: 5, rerun_loads: 20, section_loads: 0 };
         assert_eq!(stage.limit(), 110);
         assert_eq!(stage.load_limit(), 25);
-        assert!((stage.core_seconds() - (110.0 * 0.45 + 25.0 * 6.8)).abs() < 1e-9);
+        assert!((stage.core_seconds() - (110.0 * SECONDS_PER_TRANSIENT + 25.0 * SECONDS_PER_LOAD)).abs() < 1e-9);
+        let section = Limits { section_loads: 2, ..stage };
+        assert_eq!(section.load_limit(), 27);
+        assert!((section.core_seconds() - (110.0 * SECONDS_PER_TRANSIENT + 25.0 * SECONDS_PER_LOAD + 2.0 * SECONDS_PER_SECTION_LOAD)).abs() < 1e-9);
     }
 
     #[test]
     fn one_operating_point_loads_each_deck_once() {
         println!("limits: 6 states of 2 cells load 2 decks, 1 state loads 1");
-        assert_eq!(operating_points("leakage check", 6, 2), Limits { stage: "leakage check", transients: 6, reruns: 0, loads: 2, rerun_loads: 0 });
+        assert_eq!(operating_points("leakage check", 6, 2), Limits { stage: "leakage check", transients: 6, reruns: 0, loads: 2, rerun_loads: 0, section_loads: 0 });
         assert_eq!(operating_points("leakage check", 1, 2).loads, 1);
     }
 }

@@ -13,6 +13,8 @@ pub struct Stage {
     pub transients: usize,
     pub failed: usize,
     pub analysis_seconds: f64,
+    /// seconds that the workers took to load decks
+    pub load_seconds: f64,
     pub workers: usize,
     /// transients this stage may run, reruns included, from its plan; nothing runs before it is set
     pub limit: usize,
@@ -64,8 +66,21 @@ impl Stage {
         self.transients += results.len();
         self.failed += results.iter().filter(|result| !result.ok()).count();
         self.analysis_seconds += results.iter().map(|result| result.analysis_seconds).sum::<f64>();
+        self.load_seconds += results.iter().map(|result| result.load_seconds).sum::<f64>();
         let workers = results.iter().map(|result| result.worker + 1).max().unwrap_or(0);
         self.workers = self.workers.max(workers);
+    }
+}
+
+impl Stage {
+    /// The totals as a stage prints them after it ran: transients, model loads
+    /// with the mean time of one, and the analysis time.
+    pub fn totals(&self) -> String {
+        let mean = if self.loads > 0 { self.load_seconds / self.loads as f64 } else { 0.0 };
+        format!(
+            "{} transients, {} model loads ({:.1} s, {:.3} s each), {:.1} s of ngspice analysis",
+            self.transients, self.loads, self.load_seconds, mean, self.analysis_seconds
+        )
     }
 }
 

@@ -13,11 +13,6 @@ use std::os::raw::c_int;
 use std::path::{Path, PathBuf};
 use std::time::Duration;
 
-/// File in the run folder that holds a job across a restart, and the variable
-/// that tells the new process to take it.
-const CARRIED: &str = "carried.json";
-const CARRIED_FLAG: &str = "UXAR_CARRIED_JOB";
-
 /// Wall time a single transient is given before it is halted and failed.
 pub const RUN_TIMEOUT: Duration = Duration::from_secs(120);
 
@@ -45,37 +40,16 @@ pub fn main(index: usize, dir: &Path) -> Outcome {
     let mut session = Session::start().map_err(|error| fail(format!("cannot start ngspice: {}", error)))?;
     write_lines(&mut log, "start", &session.take_output());
 
-    // Take first the job that the process before this one carried over
-    let carried_path = dir.join(CARRIED);
-    let carried = if std::env::var_os(CARRIED_FLAG).is_some() {
-        let text = fs::read_to_string(&carried_path).map_err(|error| fail(format!("cannot read {}: {}", carried_path.display(), error)))?;
-        Some(Ok(text))
-    } else {
-        None
-    };
-    if carried_path.exists() {
-        fs::remove_file(&carried_path).map_err(|error| fail(format!("cannot remove {}: {}", carried_path.display(), error)))?;
-    }
-
+    // A deck on the model set loads in the same time however many decks the
+    // process loaded before it, so the worker keeps its process from deck to deck
     let mut worker = Worker { index, failed_decks: HashMap::new() };
-    for (number, line) in carried.into_iter().chain(std::iter::from_fn(read_line)).enumerate() {
+    for (number, line) in std::iter::from_fn(read_line).enumerate() {
         let line = line.map_err(|error| fail(format!("cannot read standard input: {}", error)))?;
         if line.trim().is_empty() {
             continue;
         }
         let job: Job = serde_json::from_str(&line)
             .map_err(|error| fail(format!("input line {} is not a job: {}", number + 1, error)))?;
-
-        // Load a second deck in a fresh process. ngspice loads each further deck
-        // of a process more slowly (dfrtp_1: 11 s, 27 s, 49 s, 69 s), so the job
-        // is carried over to a new process image, which loads it at full speed.
-        if session.loads() > 0 && session.deck() != Some(job.deck.as_path()) && !worker.failed_decks.contains_key(&job.deck) {
-            fs::write(&carried_path, &line).map_err(|error| fail(format!("cannot write {}: {}", carried_path.display(), error)))?;
-            let _ = writeln!(log, "fresh process for job {} on {}", job.id, job.deck.display());
-            drop(session);
-            let error = restart(protocol, true);
-            return Err(fail(format!("cannot restart for job {}: {}", job.id, error)));
-        }
 
         let result = worker.serve(&mut session, &job);
 
@@ -98,7 +72,7 @@ pub fn main(index: usize, dir: &Path) -> Outcome {
         // is on its way out.
         if let Some(reason) = session.broken() {
             let _ = writeln!(log, "restarting after job {}: {}", job.id, reason);
-            let error = restart(protocol, false);
+            let error = restart(protocol);
             return Err(fail(format!("cannot restart after job {}: {}", job.id, error)));
         }
     }
@@ -148,7 +122,10 @@ impl Worker {
                 return Err(error(format!("deck failed to load earlier: {}", message)));
             }
             result.loaded = true;
-            if let Err(message) = session.load(&job.deck) {
+            let started = std::time::Instant::now();
+            let loaded = session.load(&job.deck);
+            result.load_seconds = started.elapsed().as_secs_f64();
+            if let Err(message) = loaded {
                 self.failed_decks.insert(job.deck.clone(), message.clone());
                 return Err(error(format!("load: {}", message)));
             }
@@ -265,7 +242,7 @@ fn protocol_output() -> io::Result<File> {
 
 /// Put the protocol back on standard output and run this worker again with the
 /// same arguments, telling it whether a job is carried over. Returns only on failure.
-fn restart(protocol: File, carried: bool) -> io::Error {
+fn restart(protocol: File) -> io::Error {
     let saved = protocol.into_raw_fd();
     if unsafe { dup2(saved, 1) } < 0 {
         return io::Error::last_os_error();
@@ -277,11 +254,6 @@ fn restart(protocol: File, carried: bool) -> io::Error {
     };
     let mut command = std::process::Command::new(program);
     command.args(std::env::args_os().skip(1));
-    if carried {
-        command.env(CARRIED_FLAG, "1");
-    } else {
-        command.env_remove(CARRIED_FLAG);
-    }
     command.exec()
 }
 

@@ -1,6 +1,7 @@
 // SPICE netlists
 
 mod devices;
+pub mod models;
 mod parse;
 
 pub use devices::{DeviceKind, TABLE_KIT, classify, kit_of};

@@ -8,9 +8,33 @@ uxar characterise --corner tt sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dlxtp_1
 
 ## Harness
 
-Each cell gets one harness deck, `build/decks/CORNER/CELL.sp`, written from `decks/harness.sp`. It loads the combined sky130 models at the corner's section, holds a copy of the cell's extracted subcircuit with each supply component on a port of its own (see the energy guide, `doc/energy.md`), and sets `scale=1e-6`, `gmin=1e-15`, `chgtol=1e-17`, `trtol=0.3`, `method=gear` and the temperature. Every rail and body pin has its own source, and every component is fed from the power rail through a zero-volt source. Every input is a PWL source behind a series resistor, every output has a capacitor fed through its own zero-volt source, and every storage-loop net found by discovery has a switch to a source of its own. The switches are closed at time 0 and open at 20 ps, so that the DC operating point starts from a known state of every loop.
+Each cell gets one harness deck, `build/decks/CORNER/CELL.sp`, written from `decks/harness.sp`. It includes the corner's model set, `build/models/CORNER.spice` (next section), holds a copy of the cell's extracted subcircuit with each supply component on a port of its own (see the energy guide, `doc/energy.md`), and sets `scale=1e-6`, `gmin=1e-15`, `chgtol=1e-17`, `trtol=0.3`, `method=gear` and the temperature. Every rail and body pin has its own source, and every component is fed from the power rail through a zero-volt source. Every input is a PWL source behind a series resistor, every output has a capacitor fed through its own zero-volt source, and every storage-loop net found by discovery has a switch to a source of its own. The switches are closed at time 0 and open at 20 ps, so that the DC operating point starts from a known state of every loop.
 
-A worker loads the deck once and then runs every job of the cell on it. A job sets every source with `alter` (the PWL points, the series resistances, the load and the storage levels), because an altered value stays in force for the next job. It then runs `bg_tran` with its own step and stop time, reads the vectors, and removes the plots with `destroy all`. ngspice loads each further deck of a process more slowly (dfrtp_1's leakage deck loaded four times in one session took 11 s, 27 s, 49 s and 69 s, in a trial run while this was built and not kept), so a worker that already holds a deck and is sent a job on another one replaces its process image and loads the new deck in the fresh process. The job is carried over in `carried.json` in the worker's run folder, and the worker reads its standard input a byte at a time, so that the jobs behind it stay in the pipe.
+A worker loads the deck once and then runs every job of the cell on it. A job sets every source with `alter` (the PWL points, the series resistances, the load and the storage levels), because an altered value stays in force for the next job. It then runs `bg_tran` with its own step and stop time, reads the vectors, and removes the plots with `destroy all`. A worker keeps its process from deck to deck and loads the next deck itself, because a deck on the model set loads in the same time however many decks the process loaded before (next section). A worker replaces its process image only when ngspice cannot go on. It reads its standard input a byte at a time, so that the jobs behind it stay in the pipe for the new image.
+
+## Model set
+
+`uxar models --corner tt CELL...` (`make models`, which `make characterise` runs first) writes `build/models/CORNER.spice`. It is built from the kit at build time and never committed. It reads the corner's section of the kit's combined library (`.lib tt` of `sky130.lib.spice`) and follows its includes in order. It keeps:
+
+- every option line (the scale among them);
+- the section's own parameter lines;
+- every file that defines, with `.subckt` or `.model`, a device that the cells' extracted or kit netlists name;
+- every parameter line that defines a name which a kept line or file uses, taken again until nothing more is named.
+
+Files that define devices are kept whole. Parameter files are kept line by line. For the six cells at tt the devices are nfet_01v8, pfet_01v8_hvt and special_nfet_01v8. The set keeps two files whole, `models_fet.spice` and the special_nfet_01v8 tt model, and 39 parameter lines: the section's 5, 23 of `parameters_fet_tt.spice`, 4 of `parameters_res_nom.spice`, 4 of `models_global.spice` and 3 of the special_nfet_01v8 mismatch corner. It also keeps the 4 option lines, 2 of `models_global.spice` and 2 of `corners/all.spice`, which set the same scale. A device that no kept file defines stops the build with its name and the corner, and a deck whose netlist names a device that the set was not built for is refused by name. No run falls back to the whole section.
+
+Every deck includes the set: the harness, plain and instance decks, the leakage decks, the checks, and the copies that sign-off's faults build. Only the models check loads the whole section.
+
+`uxar check models` proves on a fixed sample that the set gives the figures of the whole section. For every characterised cell it runs the first case of the first delay arc at the middle of the arc's table, on the cell's harness deck with the set and on the same deck with the whole section. It compares the delay, the transition, the window's ends and every source's charge over the window. It also solves one leakage deck that holds every state of every cell, on each side, and compares each source's current, each loop net's voltage and the power of every state. Every figure must agree within 1e-9 of the larger or 1e-21 in its own unit. The check fails on any figure past both, on a run that fails on either side, on a point that settles at another time on one side, and on an empty sample. ngspice loads a further deck of the whole section in one process more slowly, so each deck of the whole section runs on a worker started for it alone. RUN_MODELS_CHECK
+
+Load times, each of one harness deck:
+
+| Models | Decks in one process | Seconds for each deck, in order | Run |
+|---|---|---|---|
+| whole tt section | 5 (stopped) | 9.2, 36.3, 48.3, 117.2, 85.8 | RUN_SECTION_LOADS |
+| model set | 10 | RUN_SET_LOADS |
+
+The plan counts RUN_RATE.
 
 Every delay job also integrates the current of every source over the edge's energy window, as the energy guide describes, and gives its measured edge at least 6 ns, or 1.5 settle times, after the ramp for the window to close.
 
@@ -84,6 +108,7 @@ Each input is ramped away from a side state and back, at 100 ps, with the output
 
 | Check | Command | Bound |
 |---|---|---|
+| model set against the kit's whole section | `uxar check models` | 1e-9 relative or 1e-21 absolute, every figure |
 | unseen points | `uxar check unseen` | 5% or 2 ps, whichever is larger, for timing; 5% or 1 fJ for internal power |
 | pin capacitance by RC delay | `uxar check capacitance` | ratio within 1.3 either way |
 | walked in on a plain deck | `uxar check walk` | 0.5% in delay and in transition, case by case |
@@ -95,7 +120,7 @@ Each input is ramped away from a side state and back, at 100 ps, with the output
 | written power and leakage against fresh runs | `uxar check reproduce` | 1% or 0.1 fJ |
 | pending list | `uxar check pending` | no row names an accuracy check |
 
-Each check prints its planned transients and model loads before it simulates and holds them, with reruns, as its limits. A check with more jobs than the CI plan counts for its cells stops before it simulates. The tests that need the built cells (`tests/flow.rs`, `tests/probes.rs`, `tests/mapping.rs`, `tests/walk.rs`, `tests/leakage.rs`, `tests/components.rs`, `tests/power.rs` and `tests/opensta_power.rs`) are marked ignored for `cargo test` and run by `make checks`, except the two listed as `miss:capacitance_window` and `miss:opensta_gclk_when`. `make checks` runs each probe of `tests/probes.rs` in a process of its own, two at a time, because ngspice loads every further deck of a process more slowly.
+Each check prints its planned transients and model loads before it simulates and holds them, with reruns, as its limits. A check with more jobs than the CI plan counts for its cells stops before it simulates. The tests that need the built cells (`tests/flow.rs`, `tests/probes.rs`, `tests/mapping.rs`, `tests/walk.rs`, `tests/leakage.rs`, `tests/components.rs`, `tests/power.rs` and `tests/opensta_power.rs`) are marked ignored for `cargo test` and run by `make checks`, except the two listed as `miss:capacitance_window` and `miss:opensta_gclk_when`. `make checks` runs each probe of `tests/probes.rs` in a process of its own, two at a time, because libngspice holds one circuit for each process and the probes would otherwise run one after another.
 
 The unseen check takes every delay, transition and internal power table from the raw figures of the characterised cells, which are the tables that the writer takes, and runs every side state at the middle of every interval, in both axes at once (36 points for a 7 by 7 table). The energy of each run is judged with the same runs, as the energy guide describes. It does not read the written library, which leaves out what an earlier verdict failed. The direct value is the slowest side state, as in the table, and the interpolation is the bilinear one that static timing uses. A table misses when any point is past the bound. The verdict goes to `build/checks/unseen/CORNER.json`, and `uxar liberty` then leaves out every arc with a missed table. An arc that misses must stand in `signoff/pending` as `arc:CELL/CORNER/RELATED/PIN/TIMING_TYPE` with its measured error, otherwise the check fails.
 
@@ -111,11 +136,12 @@ CI must end within 60 minutes on a 2-core machine, so `make test` runs `uxar pla
 uxar plan --corner tt sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dlxtp_1
 ```
 
-Each stage and check counts its own jobs for one cell from the cell's description and the grids (`characterise::count` and the `count` of each check), and holds itself to that count before it simulates. The plan (`src/plan/`) adds the same counts up, as if every delay arc confirms and every arc is written; no stage reads the plan's totals. The limits that a stage is held to, and what a transient and a load cost, are job control in `src/pool/limits.rs`. It reads the cell descriptions, the grids file and the worker count (`UXAR_WORKERS`, else one for each core). A missing cell file, a garbled grids file or a missing netlist makes it fail. It prints one row for each stage and for each fixed allowance, then the total, and it exits with status 1 when the total is over 7,000 core-seconds.
+Each stage and check counts its own jobs for one cell from the cell's description and the grids (`characterise::count` and the `count` of each check), and holds itself to that count before it simulates. The plan (`src/plan/`) adds the same counts up, as if every delay arc confirms and every arc is written; no stage reads the plan's totals. The limits that a stage is held to, and what a transient and a load cost, are job control in `src/pool/limits.rs`. The plan reads the cell descriptions, the grids file and the worker count (`UXAR_WORKERS`, else one for each core). A missing cell file, a garbled grids file or a missing netlist makes it fail. It prints one row for each stage and for each fixed allowance, then the total, and it exits with status 1 when the total is over 7,000 core-seconds.
 
 | Stage | Planned transients | Rerun allowance |
 |---|---|---|
 | characterise | one operating point for each cell, one confirmation for each case of each delay arc, cases × slews × loads for the tables, inputs × quiet candidate states for pin capacitance, each quiet state of each pin edge at 3 slews and over the other slews as if it were a group of its own | a tenth of the table and hidden power points, at least 3 |
+| models check | 2 for each cell, and the operating point of every state on both sides | none |
 | unseen check | cases × (slews − 1) × (loads − 1) for each delay arc | a tenth of the points, at least 3 |
 | capacitance check | inputs × quiet candidate states | none |
 | walk check | 2 × cases of each delay arc | a tenth of the points, at least 3 |
@@ -131,13 +157,14 @@ Model loads are bounded by how the pool hands out decks. Characterise gives each
 | Stage | Model loads | Rerun loads |
 |---|---|---|
 | characterise | each cell's leakage deck, then busy workers in each group | none |
+| models check | cells plus busy workers, and one leakage deck; each cell's deck of the whole section and one leakage deck of it | none |
 | unseen check | cells plus busy workers | 3 rerun batches, each bounded like the first |
 | capacitance check | cells plus busy workers | none |
 | walk check | twice the cells plus busy workers | 3 rerun batches, each bounded like the first |
 | wiring check | twice the cells plus busy workers | 3 rerun batches, each bounded like the first |
 | load check | cells plus busy workers | 3 rerun batches, each bounded like the first |
 
-A transient is counted at 0.45 core-seconds and a model load at 6.8, and the total counts every stage run to its limits, reruns and rerun loads included.
+A transient is counted at 0.45 core-seconds, a model load at 0.5 and a load of the kit's whole section at 6.8, and the total counts every stage run to its limits, reruns and rerun loads included.
 
 Each stage holds two limits by count. The transient limit is the planned transients plus the rerun allowance, and the load limit is the planned model loads plus the rerun loads. A batch that would pass the transient limit, or a rerun batch that would pass the rerun allowance, is refused before it runs. The loads are checked after each batch, because a worker reports a load with its result, and a stage past its load limit fails with its name and the counts. A worker that crashes holds no deck afterwards. When it is the only worker on its deck, its restarted process loads the deck again, and in characterise, whose limit has no spare load, that fails the whole stage. A stage with no plan runs nothing.
 
@@ -149,13 +176,13 @@ The steps that uxar does not plan by count stand in the total as fixed allowance
 | `cargo test --release --lib --tests` after the release build | 260 |
 | extraction and discovery, once for the plan and once for the library | 30 |
 | library writes and the pending list | 5 |
-| tests of `make checks` (445 measured on 2 cores) | 460 |
+| tests of `make checks`, each probe in a process of its own, two at a time (312 measured on 2 cores in the CI run of f356ee3) | 320 |
 | Yosys mapping | 5 |
-| sign-off with its nokit and drop_load_energy faults (304 measured on 2 cores) | 320 |
+| sign-off with its five faults (324 s on 2 cores in the CI run of b83abfa, 295 s in that of f356ee3) | 660 |
 
 ## Rules for the parts not built yet
 
-Constraints, hidden power and the leakage groups are not written yet. These rules come from measured cases and hold when they are built:
+Constraints are not written yet. These rules come from measured cases and hold when they are built:
 
 - A constraint point is the largest value over every side state and stored value that its `when` allows, and the unseen check runs each of them.
 - A clock-gate setup or hold point fails when the gated clock leaves its expected level by more than 10% of VDD at any time, besides a wrong final value or a 10% push-out of the clock-to-output delay.
@@ -165,4 +192,4 @@ Constraints, hidden power and the leakage groups are not written yet. These rule
 
 ## Summary line
 
-The stage ends with a line that gives the model loads, the transients, the summed ngspice analysis seconds, the wall seconds and the workers, a line that gives the reruns and model loads against their limits, and one line for each cell that gives the transients it ran against its plan.
+The stage ends with a line that gives the transients, the model loads with their summed and mean load seconds, the summed ngspice analysis seconds, the wall seconds and the workers, a line that gives the reruns and model loads against their limits, and one line for each cell that gives the transients it ran against its plan.
