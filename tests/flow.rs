@@ -126,11 +126,13 @@ fn the_checks_print_a_plan_before_simulating() {
     assert!(plan.is_some() && first_run.is_some() && plan < first_run, "no plan printed before the first transient:\n{}", lines.join("\n"));
 }
 
-/// A build folder as `root` makes it, with the project's grids and the extracted netlists.
+/// A build folder as `root` makes it, with the project's grids, the model set and the extracted netlists.
 fn root_with_grids_and_netlists(name: &str) -> PathBuf {
     let root = root(name);
     fs::create_dir_all(root.join("grids")).unwrap();
     fs::copy(here().join("grids/tt.json"), root.join("grids/tt.json")).unwrap();
+    fs::create_dir_all(root.join("build/models")).unwrap();
+    fs::copy(here().join("build/models/tt.spice"), root.join("build/models/tt.spice")).unwrap();
     fs::create_dir_all(root.join("build/netlists")).unwrap();
     for cell in CELLS {
         let name = format!("{}.spice", cell);

@@ -18,12 +18,12 @@ const CELLS: [&str; 6] = [
     "sky130_fd_sc_hd__sdlclkp_4",
 ];
 
-/// The harness decks of the six cells, then the first four again: ten loads.
-fn ten_decks(section: bool) -> Vec<PathBuf> {
+/// The harness decks of the six cells, then the first ones again, `count` loads in all.
+fn decks(count: usize, section: bool) -> Vec<PathBuf> {
     let decks: Vec<PathBuf> = CELLS
         .iter()
         .cycle()
-        .take(10)
+        .take(count)
         .map(|cell| {
             let deck = uxar::paths::deck_path("tt", cell);
             if section { uxar::paths::section_deck_path(&deck) } else { deck }
@@ -54,14 +54,15 @@ fn load_all(decks: &[PathBuf]) -> Vec<f64> {
 #[ignore]
 fn ten_decks_on_the_model_set_in_one_process() {
     println!("loads: ten harness decks on the model set, one after another in one process");
-    let seconds = load_all(&ten_decks(false));
+    let seconds = load_all(&decks(10, false));
     println!("loads: model set {:?}", seconds.iter().map(|value| format!("{:.3}", value)).collect::<Vec<_>>());
 }
 
+/// Four decks, as each further one of the whole section loads more slowly.
 #[test]
 #[ignore]
-fn ten_decks_on_the_whole_section_in_one_process() {
-    println!("loads: ten harness decks on the kit's whole tt section, one after another in one process");
-    let seconds = load_all(&ten_decks(true));
+fn four_decks_on_the_whole_section_in_one_process() {
+    println!("loads: four harness decks on the kit's whole tt section, one after another in one process");
+    let seconds = load_all(&decks(4, true));
     println!("loads: whole section {:?}", seconds.iter().map(|value| format!("{:.3}", value)).collect::<Vec<_>>());
 }

@@ -235,10 +235,19 @@ pub fn run(corner: &Corner) -> Result<Vec<Figure>, String> {
 
     let on_set = run_points(&set, points.clone(), "models check", &mut stage)?;
     let solved_set = solve(&cells, corner, thresholds, Models::Set, &mut stage)?;
+    let (loads, seconds) = (stage.loads, stage.load_seconds);
     let on_section = on_fresh_workers(&section, points, workers, &mut stage)?;
     stage.pool = Some(crate::pool::Workers::start(crate::pool::Pool { workers: 1, ..crate::pool::Pool::from_env()? })?);
     let solved_section = solve(&cells, corner, thresholds, Models::Section, &mut stage)?;
+    let (section_loads, section_seconds) = (stage.loads - loads, stage.load_seconds - seconds);
     println!("models: {}", stage.totals());
+    println!(
+        "models: {} loads of the model set took {:.3} s each, {} loads of the whole section {:.3} s each",
+        loads,
+        if loads > 0 { seconds / loads as f64 } else { 0.0 },
+        section_loads,
+        if section_loads > 0 { section_seconds / section_loads as f64 } else { 0.0 }
+    );
 
     let mut figures = Vec::new();
     for (index, cell) in cells.iter().enumerate() {

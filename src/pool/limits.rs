@@ -11,8 +11,8 @@ pub const SECONDS_PER_TRANSIENT: f64 = 0.45;
 pub const SECONDS_PER_LOAD: f64 = 0.5;
 
 /// Core-seconds of one load of a deck that takes the kit's whole corner
-/// section, which only the models check loads (6.8 s measured on the tt section).
-pub const SECONDS_PER_SECTION_LOAD: f64 = 6.8;
+/// section, which only the models check loads, each in a fresh worker.
+pub const SECONDS_PER_SECTION_LOAD: f64 = 11.0;
 
 /// Times that one point may be run again, its stop time doubled each time.
 pub const RERUNS: usize = 3;

@@ -232,7 +232,8 @@ fn included(from: &Path, line: &str) -> Result<PathBuf, String> {
     if name.is_empty() {
         return Err(format!("{}: an include names no file", from.display()));
     }
-    Ok(from.parent().unwrap_or(Path::new("")).join(name))
+    let path = from.parent().unwrap_or(Path::new("")).join(name);
+    Ok(std::fs::canonicalize(&path).unwrap_or(path))
 }
 
 /// Items of the lines of one file, with the files it includes taken in place.

@@ -164,7 +164,7 @@ Model loads are bounded by how the pool hands out decks. Characterise gives each
 | wiring check | twice the cells plus busy workers | 3 rerun batches, each bounded like the first |
 | load check | cells plus busy workers | 3 rerun batches, each bounded like the first |
 
-A transient is counted at 0.45 core-seconds, a model load at 0.5 and a load of the kit's whole section at 6.8, and the total counts every stage run to its limits, reruns and rerun loads included.
+A transient is counted at 0.45 core-seconds, a model load at 0.5 and a load of the kit's whole section at 11, and the total counts every stage run to its limits, reruns and rerun loads included.
 
 Each stage holds two limits by count. The transient limit is the planned transients plus the rerun allowance, and the load limit is the planned model loads plus the rerun loads. A batch that would pass the transient limit, or a rerun batch that would pass the rerun allowance, is refused before it runs. The loads are checked after each batch, because a worker reports a load with its result, and a stage past its load limit fails with its name and the counts. A worker that crashes holds no deck afterwards. When it is the only worker on its deck, its restarted process loads the deck again, and in characterise, whose limit has no spare load, that fails the whole stage. A stage with no plan runs nothing.
 
