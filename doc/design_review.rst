@@ -955,7 +955,7 @@ flow runs of commits c25ff18 (every slew after the walk alone) and b83abfa
      - A window gives the time of the next edge, and one that closes after
        it is a miss that reruns the whole run with its settle time doubled.
      - ``measure::tests::a_window_must_close_before_the_next_edge``,
-       ``plan::tests::the_slews_of_one_state_share_a_run_with_the_pin_moved_back_between_them``.
+       ``bench::tests::the_slews_of_one_state_share_a_run_with_the_pin_moved_back_between_them``.
    * - C2
      - The first ramp of a run followed an edge held 0.5 ns before its
        return, the later ones an edge held 6 ns, so sdfxtp_1's D fall with
@@ -963,7 +963,7 @@ flow runs of commits c25ff18 (every slew after the walk alone) and b83abfa
      - medium
      - The unmeasured edge after the walk is held for the window's tail,
        as every measured edge is.
-     - ``plan::tests::the_slews_of_one_state_share_a_run_with_the_pin_moved_back_between_them``
+     - ``bench::tests::the_slews_of_one_state_share_a_run_with_the_pin_moved_back_between_them``
        checks the spacing.
    * - C3
      - A deselected data pin's edge depends on how long the pin rested at
@@ -987,7 +987,7 @@ flow runs of commits c25ff18 (every slew after the walk alone) and b83abfa
      - An output that moved on a ramp and moved back with the return passed.
      - low
      - Every output is checked before each return.
-     - ``plan::tests::the_slews_of_one_state_share_a_run_with_the_pin_moved_back_between_them``
+     - ``bench::tests::the_slews_of_one_state_share_a_run_with_the_pin_moved_back_between_them``
        counts the checks.
    * - C6
      - A rerun of a shared run was charged as one rerun though it runs every

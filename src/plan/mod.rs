@@ -15,24 +15,25 @@ use crate::{Failure, Outcome};
 /// Core-seconds that one CI run may plan: 60 minutes on 2 cores, less a margin.
 pub const BUDGET: f64 = 7000.0;
 
-// Fixed allowances in core-seconds, measured with the six cells and rounded up
-/// Release build of uxar and its crates from a clean clone (134 measured).
-pub const BUILD: f64 = 140.0;
-/// `cargo test --release --lib --tests` after the release build, test builds included (255 measured).
-pub const UNIT_TESTS: f64 = 260.0;
-/// Magic extraction and discovery, run once for the plan and again for the library (2 x 12.5 measured).
-pub const NETLISTS: f64 = 30.0;
+// Fixed allowances in core-seconds: each step's wall time on 2 cores in the
+// CI run of 4ac72c8, times two, rounded up
+/// Release build of uxar and its crates from a clean clone (104 s).
+pub const BUILD: f64 = 210.0;
+/// `cargo test --release --lib --tests` after the release build, test builds included (201 s).
+pub const UNIT_TESTS: f64 = 405.0;
+/// Magic extraction and discovery, run once for the plan and again for the library (2 x 12 s).
+pub const NETLISTS: f64 = 50.0;
 /// The ignored flow, probe, mapping, walk, leakage, component and power tests of `make checks`,
-/// each probe in a process of its own, two at a time (156 s on 2 cores in the CI run of f356ee3).
-pub const CHECK_TESTS: f64 = 320.0;
-/// Two library writes and the pending list (1.1 measured).
+/// each probe in a process of its own, two at a time (45 s).
+pub const CHECK_TESTS: f64 = 90.0;
+/// Two library writes and the pending list (under 1 s each).
 pub const WRITES: f64 = 5.0;
-/// Yosys mapping of the register design (0.1 measured), kept as a start-up allowance.
+/// Yosys mapping of the register design (under 1 s), kept as a start-up allowance.
 pub const MAPPING: f64 = 5.0;
-/// Sign-off run with its five faults on 2 cores (324 s in the CI run of b83abfa, 295 s in that of f356ee3).
-/// Each fault runs its command on a clean copy and on the faulty one, and the load-energy
-/// and clock `when` faults build uxar again in their copies and write the library there.
-pub const SIGNOFF: f64 = 660.0;
+/// Sign-off run with its five faults (196 s). Each fault runs its command on a
+/// clean copy and on the faulty one, and the load-energy and clock `when`
+/// faults build uxar again in their copies and write the library there.
+pub const SIGNOFF: f64 = 395.0;
 
 /// Steps that are not planned by count, with their allowances.
 pub const ALLOWANCES: [(&str, f64); 7] = [

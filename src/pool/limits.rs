@@ -6,13 +6,15 @@
 /// Core-seconds of one transient on the extracted cells.
 pub const SECONDS_PER_TRANSIENT: f64 = 0.45;
 
-/// Core-seconds of one deck load (the corner's model set and the circuit).
-/// Ten harness decks loaded in one process took 0.17 to 0.31 s each.
+/// Core-seconds of one deck load (the corner's model set and the circuit):
+/// 0.485 s on the mean of the 88 loads of every stage in the two-core CI run
+/// of 4ac72c8 (the leakage decks about 1 s, the harness decks 0.2 to 0.3 s).
 pub const SECONDS_PER_LOAD: f64 = 0.5;
 
 /// Core-seconds of one load of a deck that takes the kit's whole corner
-/// section, which only the models check loads, each in a fresh worker.
-pub const SECONDS_PER_SECTION_LOAD: f64 = 11.0;
+/// section, which only the models check loads, each in a fresh worker: 7.95 s
+/// on the mean of its 7 loads in the two-core CI run of 4ac72c8.
+pub const SECONDS_PER_SECTION_LOAD: f64 = 8.0;
 
 /// Times that one point may be run again, its stop time doubled each time.
 pub const RERUNS: usize = 3;

@@ -47,39 +47,30 @@ Discovery reads the plain kit netlist and finds, for every side state, the input
 
 ## Results
 
-These figures come from `.ci/run` on a clean clone of commit f356ee3 with an empty HOME, held to two cores with `taskset -c 0,1`, so that the pool ran 2 workers as on the smallest CI machine. The run took 51 min 50 s and ended with `SIGNOFF PASS`.
+These figures come from `.ci/run` on a clean clone of commit 4ac72c8 with an empty HOME, held to two cores with `taskset -c 0,1`, so that the pool ran 2 workers as on the smallest CI machine. The run took 46 min 10 s and ended with `SIGNOFF PASS`. The same run of f356ee3, before the model set, took 51 min 50 s.
 
 | Stage | Figures |
 |---|---|
-| plan | 6,234 core-seconds of 7,000, printed before any simulation |
-| characterise | 84 steady states solved in 6 operating points, then 2,676 transients (hidden power included), 12 model loads, no reruns, 1,717.1 s of ngspice analysis in 1,289.8 s of wall time |
+| plan | 5,131 core-seconds of 7,000, printed before any simulation (6,254 before the model set) |
+| characterise | 84 steady states solved in 6 operating points, then 2,676 transients (hidden power included), 12 model loads of 0.744 s on the mean, no reruns, 1,878.3 s of ngspice analysis in 1,380.3 s of wall time |
 | hidden power | 242 quiet states of 34 pin edges at three slews, 86 written group tables on the input pins. The clock gates' CLK falls are left out and listed |
+| models check | 796 figures of the six cells on the model set and on the kit's whole tt section, every pair the same number (largest difference 0, against 1e-9 relative or 1e-21 absolute) |
 | unseen check | over 30 timing tables the worst errors were 4.01% and 6.74 ps, against 5% or 2 ps; over 20 power tables 9.02% and 0.19 fJ, against 5% or 1 fJ; none past its bound |
 | capacitance check | worst ratio 0.845 (dlxtp_1 D rising), against 1.3 either way |
 | walk check | worst 0.126% (dlxtp_1 D to Q, case 0), against 0.5% |
-| wiring check | within 0.1% in delay and 0.5% in rail energy; the output driver delivered at least 1.0147 times the load's charge |
-| load check | 1,404 values of 20 power tables read back with none differing, 0 of 8 arcs missed |
+| wiring check | within 0.1% in delay and 0.5% in rail energy |
+| load check | 0 of 8 arcs missed |
 | hidden check | 32 of 34 pin edges pass; dlclkp_1 and sdlclkp_4 CLK fall fail with no group and stand as left-out arcs |
 | spread check | 0 of 86 group tables failed, worst 1.439 fJ (4.69%, sdfxtp_1 SCE fall at 1.5 ns), against 5% or 1 fJ |
-| leakage check | 0 of 84 states failed, each within 0.000% of a fresh operating point, and cell_leakage_power the largest state in every cell |
-| reproduce check | 0 of 442 entries failed (hidden power 258, internal energy 100, leakage 84), worst 0.0087 fJ (0.047%, dlclkp_1 CLK to GCLK rise_power at 10 ps), against 1% or 0.1 fJ |
-| sign-off | median error 4.74% against the kit's tables, all 122 arcs items within bounds (21 energy items of output and input pins and 18 leakage states among them), and all five planted faults caught |
+| leakage check | 0 of 84 states failed, and cell_leakage_power the largest state in every cell |
+| reproduce check | 0 of 442 entries failed (hidden power 258, internal energy 100, leakage 84) |
+| sign-off | median error 4.74% against the kit's tables, and all five planted faults caught |
 
-The faults print `model nokit_fd_pr__` (nokit), `8 of 8 arcs failed the load check` (drop_load_energy), `FAIL sky130_fd_sc_hd__sdfxtp_1 CLK rise` (drop_clock_when), `3 of 3 entries failed the reproduce check` (long_clock_inverter) and `2 of 84 states` (leakage_swap).
+The library that this run wrote is byte for byte the one of the CI run of e86a581, before the model set. The faults print `model nokit_fd_pr__` (nokit), `8 of 8 arcs failed the load check` (drop_load_energy), `FAIL sky130_fd_sc_hd__sdfxtp_1 CLK rise` (drop_clock_when), `3 of 3 entries failed the reproduce check` (long_clock_inverter) and `2 of 84 states` (leakage_swap).
 
 Sign-off's arcs check compares each input pin's rise plus fall energy at 10 ps with its own run within a factor of 1.35. It passes, but the deselected data pins read near zero in the library against its run (sdfxtp_1 D: 0.0105 fJ against 0.648 fJ, edfxtp_1 D: 0.0100 fJ against 0.964 fJ), because the library measures each edge 8 ns after the pin's return edge. That case stands as `miss:hidden_history`.
 
-After that run the check-test allowance of the plan was set to the 156 s (312 core-seconds) that it measured, so `uxar plan` now prints 20 core-seconds more for the same cells.
-
-## Documents
-
-| Document | Contents |
-|---|---|
-| `doc/discovery.md` | how rails, stages, loops, roles, the function and the arcs are found |
-| `doc/characterisation.md` | harness, stages, grids, pin capacitance, the project's checks |
-| `doc/energy.md` | energy by sub-circuit, windows, internal and hidden power, leakage of every state, and how to read them |
-| `doc/liberty.md` | what the writer takes from where, and what it leaves out |
-| `doc/design_review.rst` | the design review findings with their fixes and tests |
+After that run the load rates and the fixed allowances of the plan were set to what it measured (see the characterisation guide), so `uxar plan` now prints 4,850 core-seconds for the same cells on 2 workers. The run's own wall time, 2,770 s on 2 cores or 5,540 core-seconds, is above that, because a hidden power run takes longer than the 0.45 s that the plan counts for every transient (1,878.3 s of analysis over 2,676 transients in characterise).
 
 ## Source layout
 

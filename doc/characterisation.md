@@ -25,16 +25,16 @@ Files that define devices are kept whole. Parameter files are kept line by line.
 
 Every deck includes the set: the harness, plain and instance decks, the leakage decks, the checks, and the copies that sign-off's faults build. Only the models check loads the whole section.
 
-`uxar check models` proves on a fixed sample that the set gives the figures of the whole section. For every characterised cell it runs the first case of the first delay arc at the middle of the arc's table, on the cell's harness deck with the set and on the same deck with the whole section. It compares the delay, the transition, the window's ends and every source's charge over the window. It also solves one leakage deck that holds every state of every cell, on each side, and compares each source's current, each loop net's voltage and the power of every state. Every figure must agree within 1e-9 of the larger or 1e-21 in its own unit. The check fails on any figure past both, on a run that fails on either side, on a point that settles at another time on one side, and on an empty sample. ngspice loads a further deck of the whole section in one process more slowly, so each deck of the whole section runs on a worker started for it alone. RUN_MODELS_CHECK
+`uxar check models` proves on a fixed sample that the set gives the figures of the whole section. For every characterised cell it runs the first case of the first delay arc at the middle of the arc's table, on the cell's harness deck with the set and on the same deck with the whole section. It compares the delay, the transition, the window's ends and every source's charge over the window. It also solves one leakage deck that holds every state of every cell, on each side, and compares each source's current, each loop net's voltage and the power of every state. Every figure must agree within 1e-9 of the larger or 1e-21 in its own unit. The check fails on any figure past both, on a run that fails on either side, on a point that settles at another time on one side, and on an empty sample. ngspice loads a further deck of the whole section in one process more slowly, so each deck of the whole section runs on a worker started for it alone. In the two-core CI run of 4ac72c8 the check compared 796 figures of the six cells, and every pair was the same number (largest difference 0).
 
 Load times, each of one harness deck:
 
 | Models | Decks in one process | Seconds for each deck, in order | Run |
 |---|---|---|---|
-| whole tt section | 5 (stopped) | 9.2, 36.3, 48.3, 117.2, 85.8 | RUN_SECTION_LOADS |
-| model set | 10 | RUN_SET_LOADS |
+| whole tt section | 4 | 11.2, 25.4, 38.9, 64.4 | `tests/loads.rs` on the build of the two-core CI run of 64294e0, on one core beside another run |
+| model set | 10 | 0.31, 0.30, 0.30, 0.26, 0.27, 0.29, 0.27, 0.30, 0.30, 0.26 | the same, on the same core |
 
-The plan counts RUN_RATE.
+In the stages of the two-core CI run of 4ac72c8, 88 loads on the model set took 0.485 s each on the mean (the leakage decks about 1 s, the harness decks 0.2 to 0.3 s), and the 7 loads of the whole section in the models check 7.95 s each. The plan counts 0.5 s and 8 s. Before the model set, every load took the whole section and the plan counted 6.8 s.
 
 Every delay job also integrates the current of every source over the edge's energy window, as the energy guide describes, and gives its measured edge at least 6 ns, or 1.5 settle times, after the ramp for the window to close.
 
@@ -164,21 +164,21 @@ Model loads are bounded by how the pool hands out decks. Characterise gives each
 | wiring check | twice the cells plus busy workers | 3 rerun batches, each bounded like the first |
 | load check | cells plus busy workers | 3 rerun batches, each bounded like the first |
 
-A transient is counted at 0.45 core-seconds, a model load at 0.5 and a load of the kit's whole section at 11, and the total counts every stage run to its limits, reruns and rerun loads included.
+A transient is counted at 0.45 core-seconds, a model load at 0.5 and a load of the kit's whole section at 8, and the total counts every stage run to its limits, reruns and rerun loads included.
 
 Each stage holds two limits by count. The transient limit is the planned transients plus the rerun allowance, and the load limit is the planned model loads plus the rerun loads. A batch that would pass the transient limit, or a rerun batch that would pass the rerun allowance, is refused before it runs. The loads are checked after each batch, because a worker reports a load with its result, and a stage past its load limit fails with its name and the counts. A worker that crashes holds no deck afterwards. When it is the only worker on its deck, its restarted process loads the deck again, and in characterise, whose limit has no spare load, that fails the whole stage. A stage with no plan runs nothing.
 
-The steps that uxar does not plan by count stand in the total as fixed allowances. Each was measured with the six cells, as the user and system seconds of the step, and rounded up. The first four were measured alone on an 8-core machine, and the tests of `make checks` and sign-off held to two cores with `taskset`, beside a CI run on the other two.
+The steps that uxar does not plan by count stand in the total as fixed allowances. Each is the step's wall time in the two-core CI run of 4ac72c8, times two, rounded up.
 
-| Step | Core-seconds |
-|---|---|
-| release build from a clean clone | 140 |
-| `cargo test --release --lib --tests` after the release build | 260 |
-| extraction and discovery, once for the plan and once for the library | 30 |
-| library writes and the pending list | 5 |
-| tests of `make checks`, each probe in a process of its own, two at a time (312 measured on 2 cores in the CI run of f356ee3) | 320 |
-| Yosys mapping | 5 |
-| sign-off with its five faults (324 s on 2 cores in the CI run of b83abfa, 295 s in that of f356ee3) | 660 |
+| Step | Wall time | Core-seconds |
+|---|---|---|
+| release build from a clean clone | 104 s | 210 |
+| `cargo test --release --lib --tests` after the release build | 201 s | 405 |
+| extraction and discovery, once for the plan and once for the library | 2 × 12 s | 50 |
+| library writes and the pending list | under 1 s | 5 |
+| tests of `make checks`, each probe in a process of its own, two at a time | 45 s | 90 |
+| Yosys mapping | under 1 s | 5 |
+| sign-off with its five faults | 196 s | 395 |
 
 ## Rules for the parts not built yet
 
