@@ -14,6 +14,17 @@ pub const NETLISTS: &str = "build/netlists";
 /// Folder of the workers' run folders, one for each worker.
 pub const RUNS: &str = "build/runs";
 
+/// The `.json` files of a folder, sorted by name.
+pub fn json_files(folder: &Path) -> Result<Vec<PathBuf>, String> {
+    let mut paths: Vec<PathBuf> = std::fs::read_dir(folder)
+        .map_err(|error| format!("cannot read {}: {}", folder.display(), error))?
+        .filter_map(|entry| entry.ok().map(|entry| entry.path()))
+        .filter(|path| path.extension().is_some_and(|extension| extension == "json"))
+        .collect();
+    paths.sort();
+    Ok(paths)
+}
+
 /// Discovered description of a cell.
 pub fn cell_path(cell: &str) -> PathBuf {
     Path::new(CELLS).join(format!("{}.json", cell))
@@ -106,5 +117,18 @@ mod tests {
         assert_eq!(library_path("tt"), Path::new("build/lib/tt/uxar_tt.lib"));
         assert_eq!(models_path("tt"), Path::new("build/models/tt.spice"));
         assert_eq!(section_deck_path(&leakage_deck_path("tt", cell)), Path::new("build/decks/tt/sky130_fd_sc_hd__dfrtp_1.leakage.section.sp"));
+    }
+
+    #[test]
+    fn json_files_are_sorted_and_a_missing_folder_fails() {
+        println!("paths: two json files and a text file, and a folder that is not there");
+        let folder = std::env::temp_dir().join(format!("uxar_paths_{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        std::fs::create_dir_all(&folder).unwrap();
+        for name in ["b.json", "a.json", "c.txt"] {
+            std::fs::write(folder.join(name), "{}").unwrap();
+        }
+        assert_eq!(json_files(&folder).unwrap(), vec![folder.join("a.json"), folder.join("b.json")]);
+        assert!(json_files(&folder.join("missing")).is_err());
     }
 }

@@ -35,27 +35,25 @@ fn decks(count: usize, section: bool) -> Vec<PathBuf> {
     decks
 }
 
-fn load_all(decks: &[PathBuf]) -> Vec<f64> {
+/// Load the decks one after another in one process and print each time.
+fn load_all(what: &str, decks: &[PathBuf]) {
     let mut session = Session::start().unwrap();
     session.command("set num_threads=1").unwrap();
-    decks
-        .iter()
-        .map(|deck| {
-            let started = Instant::now();
-            session.load(deck).unwrap();
-            let seconds = started.elapsed().as_secs_f64();
-            println!("loads: {} in {:.3} s", deck.display(), seconds);
-            seconds
-        })
-        .collect()
+    let mut seconds = Vec::new();
+    for deck in decks {
+        let started = Instant::now();
+        session.load(deck).unwrap();
+        seconds.push(format!("{:.3}", started.elapsed().as_secs_f64()));
+        println!("loads: {} in {} s", deck.display(), seconds.last().unwrap());
+    }
+    println!("loads: {} {:?}", what, seconds);
 }
 
 #[test]
 #[ignore]
 fn ten_decks_on_the_model_set_in_one_process() {
     println!("loads: ten harness decks on the model set, one after another in one process");
-    let seconds = load_all(&decks(10, false));
-    println!("loads: model set {:?}", seconds.iter().map(|value| format!("{:.3}", value)).collect::<Vec<_>>());
+    load_all("model set", &decks(10, false));
 }
 
 /// Four decks, as each further one of the whole section loads more slowly.
@@ -63,6 +61,5 @@ fn ten_decks_on_the_model_set_in_one_process() {
 #[ignore]
 fn four_decks_on_the_whole_section_in_one_process() {
     println!("loads: four harness decks on the kit's whole tt section, one after another in one process");
-    let seconds = load_all(&decks(4, true));
-    println!("loads: whole section {:?}", seconds.iter().map(|value| format!("{:.3}", value)).collect::<Vec<_>>());
+    load_all("whole section", &decks(4, true));
 }

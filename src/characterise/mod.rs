@@ -67,9 +67,8 @@ pub fn stored_leakage(cells: &[Cell], corner: &str) -> Result<Leakages, String> 
 }
 
 /// Operating point of every steady state of the cells, one deck and one job
-/// for each cell, on the models given. Gives each cell's leakage and the
-/// states that failed.
-pub fn leakage(cells: &[Cell], corner: &Corner, thresholds: Thresholds, models: Models, stage: &mut Stage) -> Result<Vec<(Vec<StateLeakage>, Vec<LeftOut>)>, String> {
+/// for each cell. Gives each cell's leakage and the states that failed.
+pub fn leakage(cells: &[Cell], corner: &Corner, thresholds: Thresholds, stage: &mut Stage) -> Result<Vec<(Vec<StateLeakage>, Vec<LeftOut>)>, String> {
     let mut decks = Vec::new();
     let mut jobs = Vec::new();
     for cell in cells {
@@ -77,11 +76,8 @@ pub fn leakage(cells: &[Cell], corner: &Corner, thresholds: Thresholds, models: 
         if !netlist.exists() {
             return Err(format!("{} is missing: run make netlists", netlist.display()));
         }
-        let deck = match models {
-            Models::Set => leakage_deck_path(corner.name, &cell.name),
-            Models::Section => crate::paths::section_deck_path(&leakage_deck_path(corner.name, &cell.name)),
-        };
-        let built = leakage::Leakage::new(&[cell], &[netlist], corner, &deck, thresholds, models)?;
+        let deck = leakage_deck_path(corner.name, &cell.name);
+        let built = leakage::Leakage::new(&[cell], &[netlist], corner, &deck, thresholds, Models::Set)?;
         let mut job = built.job.clone();
         job.id = jobs.len() as u64;
         jobs.push(job);
@@ -156,7 +152,7 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
     let thresholds = grids.thresholds()?;
     let mut leakages = Leakages::new();
     let mut leakage_results = HashMap::new();
-    for (cell, (states, left_out)) in cells.iter().zip(leakage(&cells, corner, thresholds, Models::Set, &mut stage)?) {
+    for (cell, (states, left_out)) in cells.iter().zip(leakage(&cells, corner, thresholds, &mut stage)?) {
         leakages.insert(cell.name.clone(), supply_currents(&states, cell));
         leakage_results.insert(cell.name.clone(), (states, left_out));
     }

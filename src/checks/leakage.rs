@@ -140,7 +140,7 @@ pub fn command(corner: &Corner) -> Outcome {
     let workers = stage.workers()?.count();
     stage.hold(&plan);
     println!("leakage: {}", plan.summary(workers));
-    let solved = crate::characterise::leakage(&cells, corner, grids.thresholds()?, crate::kit::Models::Set, &mut stage)?;
+    let solved = crate::characterise::leakage(&cells, corner, grids.thresholds()?, &mut stage)?;
     println!("leakage: {}", stage.totals());
 
     let mut verdicts = Vec::new();

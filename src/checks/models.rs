@@ -170,14 +170,8 @@ fn point(cell: &Cell, results: &CellResults) -> Result<Point, String> {
 /// The characterised cells of a corner, with their figures.
 fn characterised(corner: &Corner) -> Result<(Vec<Cell>, Vec<CellResults>), String> {
     let folder = results_folder(corner.name);
-    let mut paths: Vec<std::path::PathBuf> = std::fs::read_dir(&folder)
-        .map_err(|error| format!("cannot read {}: {}", folder.display(), error))?
-        .filter_map(|entry| entry.ok().map(|entry| entry.path()))
-        .filter(|path| path.extension().is_some_and(|extension| extension == "json"))
-        .collect();
-    paths.sort();
     let (mut cells, mut all) = (Vec::new(), Vec::new());
-    for path in paths {
+    for path in crate::paths::json_files(&folder)? {
         let results = CellResults::load(&path)?;
         cells.push(Cell::load(&cell_path(&results.cell))?);
         all.push(results);

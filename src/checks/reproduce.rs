@@ -520,7 +520,7 @@ pub fn run(corner: &Corner, powers: &[CellPower], tables: &[PowerTable], only: O
     // Solve the leakage first, as its decks differ from the harness decks
     let mut entries = Vec::new();
     if only.is_none() {
-        let solved = leakage(&cells, corner, thresholds, crate::kit::Models::Set, &mut stage)?;
+        let solved = leakage(&cells, corner, thresholds, &mut stage)?;
         for (cell_index, when, power, state) in leakage_rows {
             let (states, _) = &solved[cell_index];
             let fresh = states

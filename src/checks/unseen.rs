@@ -14,7 +14,7 @@ use crate::pending::{arc_key, power_key};
 use crate::pool::limits::hold_batch;
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
-use std::path::{Path, PathBuf};
+use std::path::Path;
 
 /// The specification's bound between grid points: 5% or 2 ps, whichever is larger.
 pub const BOUND_PCT: f64 = 5.0;
@@ -145,14 +145,8 @@ pub fn table_key(table: &TableVerdict, corner: &str) -> String {
 pub fn tables_to_judge(root: &Path, corner: &str) -> Result<Vec<JudgedArc>, String> {
     let vdd = crate::kit::corner(corner)?.vdd;
     let folder = root.join(crate::paths::results_folder(corner));
-    let mut paths: Vec<PathBuf> = std::fs::read_dir(&folder)
-        .map_err(|error| format!("cannot read {}: {}", folder.display(), error))?
-        .filter_map(|entry| entry.ok().map(|entry| entry.path()))
-        .filter(|path| path.extension().is_some_and(|extension| extension == "json"))
-        .collect();
-    paths.sort();
     let mut arcs = Vec::new();
-    for path in paths {
+    for path in crate::paths::json_files(&folder)? {
         let results = crate::characterise::results::CellResults::load(&path)?;
         for arc in &results.arcs {
             let tables: Vec<(String, Table)> = [

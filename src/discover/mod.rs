@@ -63,7 +63,7 @@ pub fn command(cell: &str, netlist: Option<&Path>, out: &Path, confirm: bool) ->
         let grids = crate::characterise::grid::Grids::load(corner)?;
         let thresholds = grids.thresholds()?;
         let mut leakage = crate::characterise::Leakages::new();
-        let (states, _) = crate::characterise::leakage(&cells, corner, thresholds, crate::kit::Models::Set, &mut stage)?.remove(0);
+        let (states, _) = crate::characterise::leakage(&cells, corner, thresholds, &mut stage)?.remove(0);
         let cell = &cells[0];
         leakage.insert(cell.name.clone(), crate::characterise::supply_currents(&states, cell));
         crate::characterise::confirm(&mut cells, corner, &grids, &leakage, &mut stage)?;

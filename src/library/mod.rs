@@ -77,12 +77,7 @@ pub fn run(root: &Path, corner_name: &str) -> Result<PathBuf, String> {
 
     // read the cells and their results
     let cells_folder = root.join(crate::paths::CELLS);
-    let mut cell_files: Vec<PathBuf> = std::fs::read_dir(&cells_folder)
-        .map_err(|error| format!("cannot read {}: {}", cells_folder.display(), error))?
-        .filter_map(|entry| entry.ok().map(|entry| entry.path()))
-        .filter(|path| path.extension().is_some_and(|extension| extension == "json"))
-        .collect();
-    cell_files.sort();
+    let cell_files = crate::paths::json_files(&cells_folder)?;
     let mut cells = Vec::new();
     for path in &cell_files {
         let cell = Cell::load(path)?;

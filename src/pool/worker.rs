@@ -241,7 +241,7 @@ fn protocol_output() -> io::Result<File> {
 }
 
 /// Put the protocol back on standard output and run this worker again with the
-/// same arguments, telling it whether a job is carried over. Returns only on failure.
+/// same arguments. Returns only on failure.
 fn restart(protocol: File) -> io::Error {
     let saved = protocol.into_raw_fd();
     if unsafe { dup2(saved, 1) } < 0 {

@@ -142,7 +142,12 @@ pub fn built_for(text: &str) -> Result<BTreeSet<String>, String> {
 
 /// Devices that a netlist's subcircuit `cell` names, flattened.
 pub fn netlist_devices(netlist: &Path, cell: &str) -> Result<BTreeSet<String>, String> {
-    let flat = super::read(netlist).and_then(|read| read.flatten(cell)).map_err(|error| error.to_string())?;
+    devices_of(&super::read(netlist).map_err(|error| error.to_string())?, cell)
+}
+
+/// Devices that subcircuit `cell` of a read netlist names, flattened.
+fn devices_of(netlist: &super::Netlist, cell: &str) -> Result<BTreeSet<String>, String> {
+    let flat = netlist.flatten(cell).map_err(|error| error.to_string())?;
     Ok(flat.devices.iter().map(|device| device.model.to_lowercase()).collect())
 }
 
@@ -171,7 +176,7 @@ pub fn check_devices(text: &str, corner: &str, netlist: &Path, cell: &str) -> Re
 /// kit netlists name, and write it to build/models/CORNER.spice.
 pub fn command(corner_name: &str, names: &[String]) -> crate::Outcome {
     let corner = crate::kit::corner(corner_name)?;
-    let kit_netlist = crate::kit::kit_netlist()?;
+    let kit_netlist = super::read(&crate::kit::kit_netlist()?).map_err(|error| error.to_string())?;
     let mut devices = BTreeSet::new();
     for name in names {
         let name = crate::kit::full_name(name);
@@ -180,7 +185,7 @@ pub fn command(corner_name: &str, names: &[String]) -> crate::Outcome {
             return Err(crate::Failure::new(format!("{} is missing: run make netlists", netlist.display())));
         }
         devices.extend(netlist_devices(&netlist, &name)?);
-        devices.extend(netlist_devices(&kit_netlist, &name)?);
+        devices.extend(devices_of(&kit_netlist, &name)?);
     }
     let library = crate::kit::models()?;
     let built = build(&library, corner.process, &devices).map_err(|error| format!("model set of corner {}: {}", corner.name, error))?;
