@@ -1001,3 +1001,89 @@ The same reading found, without a fault, that each run's windows are read
 back in order, that no state without a return is shared, and that the gap
 after a return follows the walk's rule for its last move.
 
+
+Review of the budget, constraint and corner plan
+------------------------------------------------
+
+When the first constraint work showed that the CI budget could not hold the
+remaining parts, the plan was changed in four places: the walk before each
+measured edge, the constraint definitions, the budget with a fixed CI sample,
+and the slow corners. One more reading of the plan and three short decks found
+five faults. B1 and B5 are fixed in the repair of the runs and the plan. B2
+and B3 belong to the flip-flop constraints and B4 to the latch constraints,
+which are not built yet and stand in ``signoff/pending`` as
+``todo:timing`` rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - B1
+     - A fixed 8 ns gap does not settle a walk edge into the largest load:
+       dfrtp_1 RESET_B to Q fall in the state CLK=1, D=1, whose walk ends
+       with the CLK rise that sets Q. At 1.5 ns and 0.175 pF at tt, 394 nA
+       still flowed 8 ns after the ramp started, and at the slow corner Q
+       crossed 50% only 9.5 ns after a 5 ns ramp.
+     - medium
+     - The window opens only when the walk's supply current passes the
+       window's own settle test. A job whose walk has not settled is a
+       miss and reruns with its settle time doubled, and a move that moves
+       an output is followed by three settle times. The 8 ns is the least
+       gap, not the rule.
+     - ``tests/walk.rs``,
+       ``the_slowest_walk_opens_its_window_settled_or_reruns`` (run by
+       ``make checks``) runs that point through the stage's reruns, prints
+       the supply current when its ramp starts and the reruns it took, and
+       shows that the same window opened 1 ns after the last walk move
+       misses. ``measure::tests::a_window_that_opens_on_an_unsettled_supply_misses``.
+       The slow corner is not built (``todo:corner:ss_n40C``).
+   * - B2
+     - 1,500 core-seconds cannot pay for the constraint searches: about 550
+       searches of the shipped tables and 120 more for second side states
+       and unseen points, at 4 to 6 runs of 0.9 s, are 2,500 to 4,900
+       core-seconds.
+     - high
+     - A constraint run integrates no energy, so it has no 8 ns last gap and
+       no tail. The plan counts a constraint search run at its own rate,
+       measured on a dfrtp_1 D setup run with a 1 ns settle after its walk.
+     - Built with the flip-flop constraints: the constraint stage prints its
+       planned and measured core-seconds on the two-core run.
+   * - B3
+     - edfxtp_1's DE constraint in a state where D equals Q can never fail:
+       Q stayed above 1.791 V at five offsets from -208 ps to +192 ps, so
+       the search would use its 14 runs and fail every DE point.
+     - high
+     - A constraint arc is searched only in the side states in which a late
+       constrained edge changes what is stored, and the findings name each
+       state dropped.
+     - Built with the flip-flop constraints: edfxtp_1's DE arcs hold only
+       states with D differing from Q, and a search asked for in a state
+       where D equals Q is refused before any run.
+   * - B4
+     - A latch reference keyed on the related slew judges two of three D
+       slews against a D to Q delay 80 to 170% off (the shipped cell_fall
+       at 0.5 fF is 196, 355 and 531 ps at D slews of 0.01, 0.5 and 1.5 ns).
+     - medium
+     - The reference is keyed on the slew of the edge whose delay is
+       judged: the related slew for flip-flops and clock gates, the
+       constrained slew for latches.
+     - Built with the latch constraints: dlxtp_1's setup at the 0.01 and
+       1.5 ns D slews each use their own reference, printed with the search.
+   * - B5
+     - A plan of 7,000 core-seconds leaves no room for its own error: the
+       run of 550e936 used 5,100 core-seconds on 2 cores against a printed
+       4,850, and a plan 10% short at 7,000 would run 64 minutes.
+     - medium
+     - The plan costs each kind of run at the rate that the two-core run
+       measured, and must stay under 6,500 core-seconds. There is no
+       wall-clock gate, because limits are counts. Every stage prints its
+       analysis and wall seconds against its plan.
+     - ``plan::tests::a_plan_just_under_the_budget_passes_and_just_over_fails``
+       holds the limit at 6,500, and ``tests/plan_command.rs`` fails a plan
+       over it. The closing note of the repair gives planned against used,
+       stage by stage, on the two-core run.

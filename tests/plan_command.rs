@@ -88,17 +88,18 @@ fn one_cell_passes_and_thirty_copies_fail() {
         assert!(text.lines().any(|line| line.starts_with(stage)), "no {} row:\n{}", stage, text);
     }
 
-    // Check the reruns, model loads and rerun loads of the characterise row
+    // Check the runs, reruns, expected model loads and load limit of the characterise row
     let row: Vec<&str> = text.lines().find(|line| line.starts_with("characterise ")).unwrap().split_whitespace().collect();
     println!("plan: characterise row {:?}", row);
-    assert_eq!(row[1..5], ["630", "59", "3", "0"]);
+    assert_eq!(row[1..5], ["630", "59", "23", "77"]);
+    assert!(text.contains("runs by kind"), "{}", text);
 
     println!("plan: thirty copies of {}, which must fail", CELL);
     let mut arguments = vec!["plan", "--corner", "tt"];
     arguments.extend([CELL; 30]);
     let output = uxar(&root, &arguments);
     assert_eq!(output.status.code(), Some(1));
-    assert!(stderr(&output).contains("over the budget of 7000"), "{}", stderr(&output));
+    assert!(stderr(&output).contains("over the budget of 6500"), "{}", stderr(&output));
 }
 
 /// The characterise stage prints its plan before it looks for the netlist, so
@@ -112,29 +113,33 @@ fn the_plan_of_dfrtp_1_is_what_characterise_plans() {
     assert!(!output.status.success());
     let text = String::from_utf8_lossy(&output.stdout);
     let line = text.lines().find(|line| line.starts_with("characterise: planned ")).expect("characterise printed no plan");
-    let words: Vec<&str> = line.split_whitespace().collect();
-    let (transients, loads): (usize, usize) = (words[2].parse().unwrap(), words[5].parse().unwrap());
+    let number = |before: &str, after: &str| -> usize {
+        let start = line.find(before).unwrap_or_else(|| panic!("{} lacks {:?}", line, before)) + before.len();
+        let end = start + line[start..].find(after).unwrap_or_else(|| panic!("{} lacks {:?}", line, after));
+        line[start..end].parse().unwrap()
+    };
+    let (transients, loads) = (number("planned ", " runs"), number(") and ", " model loads"));
 
     let cell = uxar::cell::Cell::load(&root.join("build/cells").join(format!("{}.json", CELL))).unwrap();
     let grids = uxar::characterise::grid::Grids::load(uxar::kit::corner("tt").unwrap()).unwrap();
     let counts = plan::count(&cell, &grids).unwrap();
     let plan = uxar::characterise::limits(std::slice::from_ref(&counts.characterise), 2);
     println!("plan: characterise planned {} transients and {} loads, the plan {:?}", transients, loads, plan);
-    assert_eq!((transients, loads), (plan.transients, plan.loads));
-    let limits = format!("limits {} transients with {} reruns and {} model loads", plan.limit(), plan.reruns, plan.load_limit());
+    assert_eq!((transients, loads), (plan.transients(), plan.loads));
+    let limits = format!("limits {} runs with {} reruns and {} model loads", plan.limit(), plan.reruns, plan.load_limit());
     assert!(line.contains(&limits), "{} lacks {}", line, limits);
 
-    // The leakage deck, two workers given the harness, and none loads again
-    assert_eq!((plan.reruns, plan.loads, plan.rerun_loads), (59, 3, 0));
+    // The leakage deck, then the harness deck on each of two workers in each of 11 batches
+    assert_eq!((plan.reruns, plan.loads), (59, 1 + 11 * 2));
 
     // Count CLK->Q and RESET_B->Q on the shipped 7 by 7 grids with two slews added
     assert_eq!(counts.characterise.confirmations, 2 + 4);
     assert_eq!(counts.characterise.delay, 63 * (2 + 4));
-    assert_eq!(counts.unseen, 48 * (2 + 4));
-    assert_eq!(counts.walk, 2 * (2 + 4));
-    assert_eq!((counts.characterise.leakage, counts.leakage, counts.wiring), (12, 12, 2));
+    assert_eq!(counts.unseen.total(), 48 * (2 + 4));
+    assert_eq!(counts.walk.total(), 2 * (2 + 4));
+    assert_eq!((counts.characterise.leakage, counts.leakage.total(), counts.wiring.total()), (12, 12, 2));
 
     // Count the 30 quiet states of the six pin edges at 3 slews, and their tables over the other 4
     assert_eq!((counts.characterise.hidden_states, counts.characterise.hidden_tables), (30 * 3, 30 * 4));
-    assert_eq!(counts.reproduce, 5 * (2 + 4) + 12 + 30 * 3);
+    assert_eq!(counts.reproduce.total(), 5 * (2 + 4) + 12 + 30 * 3);
 }

@@ -6,9 +6,10 @@ mod common;
 use common::*;
 use std::fs;
 use std::path::{Path, PathBuf};
-use uxar::characterise::{self, groups, Counts};
+use uxar::characterise::{self, Counts};
 use uxar::pool::job::Job;
-use uxar::pool::limits::{self, Limits};
+use uxar::pool::job::Kind;
+use uxar::pool::limits::{self, Limits, Runs};
 use uxar::pool::{self, simulate, Pool, Stage, Workers};
 
 fn uxar() -> PathBuf {
@@ -38,6 +39,7 @@ fn six_cells() -> Vec<Counts> {
             confirmations,
             delay: 49 * cases,
             capacitance,
+            columns: 7,
             ..Counts::default()
         })
         .collect()
@@ -55,70 +57,48 @@ fn batch(counts: &[(PathBuf, usize)], next: &mut u64) -> Vec<Job> {
 }
 
 /// Run the six cells' counts through the characterise batch order on stand-in
-/// workers held to the plan: heaviest first, and for each group confirmation, capacitance, and
-/// each load column followed by a rerun batch of one point on its first and last deck.
+/// workers held to the plan: confirmation, capacitance, and each load column
+/// over every cell, each column followed by a rerun batch of one point on the
+/// first and last deck.
 fn six_cells_stay_within_the_load_bound(workers: usize) {
     let folder = scratch(&format!("pool_bound_{}", workers));
-    let cells = six_cells();
-    let plan = characterise::limits(&cells, workers);
-    let counts: Vec<Counts> = characterise::heaviest_first(&cells).into_iter().map(|index| cells[index].clone()).collect();
+    let counts = six_cells();
+    let plan = characterise::limits(&counts, workers);
     println!(
-        "pool: {} workers plan {} transients, {} loads for the batches and {} for {} reruns",
+        "pool: {} workers plan {} runs, {} loads expected and {} at most, {} reruns",
         workers,
-        plan.transients,
+        plan.transients(),
         plan.loads,
-        plan.rerun_loads,
+        plan.load_limit(),
         plan.reruns
     );
     let mut stage = stand_in_stage(workers, &folder);
     stage.hold(&plan);
+    let deck = |cell: &Counts| folder.join(format!("{}.sp", cell.cell));
 
+    // Confirm, then pin capacitance
     let mut next = 0;
-    let (mut batch_loads, mut rerun_loads) = (0, 0);
-    for range in groups(counts.len(), workers) {
-        let group = &counts[range];
-        let deck = |cell: &Counts| folder.join(format!("{}.sp", cell.cell));
-        let shares: Vec<(PathBuf, usize)> = group.iter().map(|cell| (deck(cell), cell.delay + cell.capacitance)).collect();
-        stage.workers().unwrap().assign(&shares);
+    let confirmations: Vec<(PathBuf, usize)> = counts.iter().map(|cell| (deck(cell), cell.confirmations)).collect();
+    simulate(batch(&confirmations, &mut next), "confirm", &mut stage).unwrap();
+    let capacitance: Vec<(PathBuf, usize)> = counts.iter().map(|cell| (deck(cell), cell.capacitance)).collect();
+    simulate(batch(&capacitance, &mut next), "capacitance", &mut stage).unwrap();
 
-        // Confirm, then pin capacitance
-        let before = stage.loads;
-        let confirmations: Vec<(PathBuf, usize)> = group.iter().map(|cell| (deck(cell), cell.confirmations)).collect();
-        simulate(batch(&confirmations, &mut next), "confirm", &mut stage).unwrap();
-        let capacitance: Vec<(PathBuf, usize)> = group.iter().map(|cell| (deck(cell), cell.capacitance)).collect();
-        simulate(batch(&capacitance, &mut next), "capacitance", &mut stage).unwrap();
-        batch_loads += stage.loads - before;
-
-        // Send each load column, then its reruns
-        for column in 0..7 {
-            let before = stage.loads;
-            let points: Vec<(PathBuf, usize)> = group.iter().map(|cell| (deck(cell), cell.delay / 7)).collect();
-            simulate(batch(&points, &mut next), &format!("column {}", column + 1), &mut stage).unwrap();
-            batch_loads += stage.loads - before;
-
-            let before = stage.loads;
-            let mut reruns = vec![(deck(&group[0]), 1)];
-            if group.len() > 1 {
-                reruns.push((deck(&group[group.len() - 1]), 1));
-            }
-            let jobs = batch(&reruns, &mut next);
-            stage.allow_reruns(jobs.len(), "reruns").unwrap();
-            simulate(jobs, &format!("column {} reruns", column + 1), &mut stage).unwrap();
-            rerun_loads += stage.loads - before;
-        }
-        println!("pool: {} workers have taken {} loads by the end of group {:?}", workers, stage.loads, group.iter().map(|cell| &cell.cell).collect::<Vec<_>>());
+    // Send each load column, then its reruns
+    for column in 0..7 {
+        let points: Vec<(PathBuf, usize)> = counts.iter().map(|cell| (deck(cell), cell.delay / 7)).collect();
+        simulate(batch(&points, &mut next), &format!("column {}", column + 1), &mut stage).unwrap();
+        let reruns = vec![(deck(&counts[0]), 1), (deck(&counts[counts.len() - 1]), 1)];
+        let jobs = batch(&reruns, &mut next);
+        stage.allow_reruns(jobs.len(), "reruns").unwrap();
+        simulate(jobs, &format!("column {} reruns", column + 1), &mut stage).unwrap();
+        println!("pool: {} workers have taken {} loads by the end of column {}", workers, stage.loads, column + 1);
     }
 
-    println!(
-        "pool: {} workers took {} loads in the batches against {} planned, {} for {} reruns against {}, {} transients",
-        workers, batch_loads, plan.loads, rerun_loads, stage.reruns, plan.rerun_loads, stage.transients
-    );
+    println!("pool: {} workers took {} loads against {} expected and a limit of {}, {} runs", workers, stage.loads, plan.loads, plan.load_limit(), stage.transients);
     assert_eq!(stage.failed, 0, "the stand-in failed jobs");
-    assert_eq!(stage.transients, plan.transients + stage.reruns);
-    assert!(batch_loads >= groups(counts.len(), workers).len(), "{} loads is too few for a stand-in that reports them", batch_loads);
-    assert!(batch_loads <= plan.loads, "{} loads in the batches against a bound of {}", batch_loads, plan.loads);
-    assert_eq!(rerun_loads, 0, "{} loads for {} reruns on decks that their workers keep", rerun_loads, stage.reruns);
-    assert!(stage.loads <= plan.load_limit());
+    assert_eq!(stage.transients, plan.transients() + stage.reruns);
+    assert!(stage.loads >= counts.len(), "{} loads is too few for a stand-in that reports them", stage.loads);
+    assert!(stage.loads <= plan.load_limit(), "{} loads against a bound of {}", stage.loads, plan.load_limit());
 }
 
 #[test]
@@ -149,13 +129,13 @@ fn a_batch_past_the_load_limit_fails_and_one_at_it_passes() {
 
     println!("pool: two loads against a limit of two");
     let mut stage = stand_in_stage(1, &folder);
-    stage.hold(&Limits { stage: "characterise", transients: 6, reruns: 0, loads: 2, rerun_loads: 0, section_loads: 0 });
+    stage.hold(&Limits { stage: "characterise", runs: Runs::of(Kind::Delay, 6), reruns: 0, loads: 2, load_bound: 2, section_loads: 0 });
     simulate(batch(&decks, &mut 0), "at the limit", &mut stage).unwrap();
     assert_eq!(stage.loads, 2);
 
     println!("pool: two loads against a limit of one");
     let mut stage = stand_in_stage(1, &folder);
-    stage.hold(&Limits { stage: "characterise", transients: 6, reruns: 0, loads: 1, rerun_loads: 0, section_loads: 0 });
+    stage.hold(&Limits { stage: "characterise", runs: Runs::of(Kind::Delay, 6), reruns: 0, loads: 1, load_bound: 1, section_loads: 0 });
     let message = simulate(batch(&decks, &mut 0), "past the limit", &mut stage).unwrap_err();
     println!("pool: {}", message);
     assert!(message.contains("the characterise stage has taken 2 model loads, past its limit of 1"), "{}", message);
@@ -168,9 +148,9 @@ fn a_check_stays_within_its_batch_bound() {
     let folder = scratch("pool_check_limits");
     let decks = [(folder.join("a.sp"), 3), (folder.join("b.sp"), 3)];
     let mut stage = stand_in_stage(1, &folder);
-    let plan = limits::batch("unseen check", 6, 2, 1, true);
+    let plan = limits::batch("unseen check", Runs::of(Kind::Delay, 6), 2, 1, true);
     println!("pool: the check plans {:?}", plan);
-    assert_eq!((plan.reruns, plan.loads, plan.rerun_loads), (3, 3, 9));
+    assert_eq!((plan.reruns, plan.loads, plan.load_limit()), (3, 2, 2 + 3 * 2));
     stage.hold(&plan);
     simulate(batch(&decks, &mut 0), "unseen", &mut stage).unwrap();
     println!("pool: the check took {} loads", stage.loads);
@@ -181,7 +161,7 @@ fn a_check_stays_within_its_batch_bound() {
 fn reruns_past_the_allowance_fail_by_count() {
     println!("pool: three reruns pass an allowance of three, a fourth fails");
     let mut stage = Stage::default();
-    stage.hold(&Limits { stage: "unseen check", transients: 20, reruns: 3, loads: 2, rerun_loads: 0, section_loads: 0 });
+    stage.hold(&Limits { stage: "unseen check", runs: Runs::of(Kind::Delay, 20), reruns: 3, loads: 2, load_bound: 2, section_loads: 0 });
     stage.allow_reruns(2, "unseen").unwrap();
     stage.allow_reruns(1, "unseen").unwrap();
     let message = stage.allow_reruns(1, "unseen").unwrap_err();
@@ -197,7 +177,7 @@ fn a_job_the_stand_in_cannot_read_fails() {
     let folder = scratch("pool_stand_in_garbled");
     println!("pool: a job with no deck makes the stand-in leave, so the job fails rather than passing unloaded");
     let mut stage = stand_in_stage(1, &folder);
-    stage.hold(&limits::batch("garbled", 1, 1, 1, false));
+    stage.hold(&limits::batch("garbled", Runs::of(Kind::Delay, 1), 1, 1, false));
     let mut job = rc_job(0, &folder.join("a.sp"));
     job.deck = PathBuf::new();
     let results = simulate(vec![job], "garbled", &mut stage).unwrap();
@@ -207,10 +187,11 @@ fn a_job_the_stand_in_cannot_read_fails() {
     assert_eq!(stage.loads, 0);
 }
 
-/// Six cells on two workers, taken in groups no larger than the pool and each
-/// group's load columns sent as one batch, as the characterise stage does.
+/// Six cells on two workers, each load column of every cell sent as one
+/// batch, as the characterise stage does: each deck is loaded about once a
+/// column, and both workers stay busy to the end of each column.
 #[test]
-fn six_cells_on_two_workers_load_each_deck_about_once() {
+fn six_cells_on_two_workers_share_every_column() {
     let folder = scratch("pool_six_cells");
 
     // Write six RC decks that stand in for six cells
@@ -223,33 +204,29 @@ fn six_cells_on_two_workers_load_each_deck_about_once() {
         })
         .collect();
 
-    // Share two workers by planned jobs within each group of two cells
+    // Send seven columns of 4 to 24 jobs a cell, one batch a column
     let workers = Workers::start(Pool { program: uxar(), workers: 2, folder: folder.clone(), job_timeout: pool::JOB_TIMEOUT }).unwrap();
     let mut loads = 0;
-    for range in uxar::characterise::groups(decks.len(), workers.count()) {
-        let group = &decks[range];
-        let planned: Vec<(PathBuf, usize)> = group.iter().map(|deck| (deck.clone(), 7 * 7 * 2)).collect();
-        workers.assign(&planned);
-
-        // Send seven columns of 14 jobs per cell, one batch per column
-        for column in 0..7 {
-            let jobs: Vec<Job> = group
-                .iter()
-                .flat_map(|deck| (0..14).map(move |index| (deck.clone(), index)))
-                .enumerate()
-                .map(|(id, (deck, _))| rc_job(id as u64, &deck))
-                .collect();
-            let (results, summary) = workers.run(jobs, &format!("column {}", column + 1)).unwrap();
-            assert_eq!(summary.failed, 0);
-            let column_loads = results.iter().filter(|result| result.loaded).count();
-            println!("pool: column {} took {} deck loads", column + 1, column_loads);
-            loads += column_loads;
-        }
+    for column in 0..7 {
+        let jobs: Vec<Job> = decks
+            .iter()
+            .enumerate()
+            .flat_map(|(index, deck)| (0..4 * (index + 1)).map(move |_| deck.clone()))
+            .enumerate()
+            .map(|(id, deck)| rc_job(id as u64, &deck))
+            .collect();
+        let count = jobs.len();
+        let (results, summary) = workers.run(jobs, &format!("column {}", column + 1)).unwrap();
+        assert_eq!(summary.failed, 0);
+        let column_loads = results.iter().filter(|result| result.loaded).count();
+        let on_first = results.iter().filter(|result| result.worker == 0).count();
+        println!("pool: column {} took {} deck loads, worker 0 ran {} of {} jobs", column + 1, column_loads, on_first, count);
+        assert!(column_loads <= limits::load_bound(6, 2, count), "{} loads past the bound", column_loads);
+        assert!(on_first >= count / 4 && on_first <= 3 * count / 4, "worker 0 ran {} of {} jobs", on_first, count);
+        loads += column_loads;
     }
-    println!("pool: {} deck loads for six cells on two workers", loads);
-
-    // Six loads are the least; allow one move per worker per cell as slack
-    assert!(loads <= 12, "{} deck loads for 6 cells on 2 workers; at 6.8 s a load that is {:.0} s", loads, loads as f64 * 6.8);
+    println!("pool: {} deck loads for six cells in seven columns on two workers", loads);
+    assert!(loads <= 7 * limits::loads(6, 2, 84), "{} deck loads against {} expected", loads, 7 * limits::loads(6, 2, 84));
 }
 
 /// A batch smaller than the pool, such as the reruns of one load column, must
@@ -267,41 +244,44 @@ fn a_single_rerun_goes_to_the_worker_that_holds_its_deck() {
         })
         .collect();
     let workers = Workers::start(Pool { program: uxar(), workers: 2, folder: folder.clone(), job_timeout: pool::JOB_TIMEOUT }).unwrap();
-    workers.assign(&[(decks[0].clone(), 40), (decks[1].clone(), 40)]);
 
-    // Load both decks with a full column
-    let column: Vec<Job> = (0..80).map(|id| rc_job(id, &decks[(id % 2) as usize])).collect();
+    // Load each deck on a worker of its own with one job each
+    let (results, _) = workers.run(vec![rc_job(0, &decks[0]), rc_job(1, &decks[1])], "one each").unwrap();
+    let loads = results.iter().filter(|result| result.loaded).count();
+    println!("pool: one job on each deck took {} loads on workers {} and {}", loads, results[0].worker, results[1].worker);
+    assert_eq!(loads, 2);
+    assert_ne!(results[0].worker, results[1].worker);
+
+    // Rerun one point of the second deck: its holder serves it
+    let (rerun, _) = workers.run(vec![rc_job(100, &decks[1])], "rerun").unwrap();
+    println!("pool: the rerun ran on worker {} and loaded: {}", rerun[0].worker, rerun[0].loaded);
+    assert_eq!(rerun[0].worker, results[1].worker);
+    assert!(!rerun[0].loaded, "one rerun job cost a deck load");
+
+    // A full column then stays within the bound of its batch
+    let column: Vec<Job> = (0..80).map(|id| rc_job(200 + id, &decks[(id % 2) as usize])).collect();
     let (results, _) = workers.run(column, "column").unwrap();
     let loads = results.iter().filter(|result| result.loaded).count();
     println!("pool: the column took {} loads", loads);
-    assert_eq!(loads, 2);
-
-    // Rerun one point of the second deck, then the next column
-    let (rerun, _) = workers.run(vec![rc_job(100, &decks[1])], "rerun").unwrap();
-    println!("pool: the rerun ran on worker {} and loaded: {}", rerun[0].worker, rerun[0].loaded);
-    let next: Vec<Job> = (0..80).map(|id| rc_job(200 + id, &decks[(id % 2) as usize])).collect();
-    let (results, _) = workers.run(next, "next column").unwrap();
-    let reloads = results.iter().filter(|result| result.loaded).count() + usize::from(rerun[0].loaded);
-    println!("pool: one rerun cost {} deck loads", reloads);
-    assert_eq!(reloads, 0, "one rerun job cost {} deck loads (6.8 s each on the kit models)", reloads);
+    assert!(loads <= limits::load_bound(2, 2, 80));
 }
 
-/// Two reruns on two decks, on three workers of which two hold the first deck:
-/// the batch must take the holder of the second deck, or a worker reloads.
+/// Two reruns on two decks, on three workers of which one holds each deck and
+/// one holds none: the batch must take the two holders, or a worker reloads.
 #[test]
 fn a_small_batch_takes_a_holder_of_each_deck() {
     let folder = scratch("pool_small_batch");
     let decks = [folder.join("a.sp"), folder.join("b.sp")];
     let mut stage = stand_in_stage(3, &folder);
-    stage.hold(&limits::batch("small batch", 62, 2, 3, false));
-    stage.workers().unwrap().assign(&[(decks[0].clone(), 40), (decks[1].clone(), 20)]);
+    stage.hold(&limits::batch("small batch", Runs::of(Kind::Delay, 62), 2, 3, false));
 
-    println!("pool: a column of 40 and 20 jobs loads each worker's deck once");
-    simulate(batch(&[(decks[0].clone(), 40), (decks[1].clone(), 20)], &mut 0), "column", &mut stage).unwrap();
-    assert_eq!(stage.loads, 3);
+    println!("pool: two jobs on a.sp and one on b.sp load a.sp on one worker and b.sp on another, and the third waits");
+    simulate(batch(&[(decks[0].clone(), 2), (decks[1].clone(), 1)], &mut 0), "column", &mut stage).unwrap();
+    let after_column = stage.loads;
+    assert_eq!(after_column, 2);
 
     println!("pool: one job on each deck loads nothing");
     simulate(batch(&[(decks[0].clone(), 1), (decks[1].clone(), 1)], &mut 100), "reruns", &mut stage).unwrap();
     println!("pool: {} loads in all", stage.loads);
-    assert_eq!(stage.loads, 3);
+    assert_eq!(stage.loads, after_column);
 }

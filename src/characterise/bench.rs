@@ -1,15 +1,58 @@
 // Jobs of one characterisation
 
 use crate::cell::{extracted_net, Arc, Case, Cell, Edge, EdgeState, PinEdge, Walk};
-use crate::pool::job::Job;
+use crate::pool::job::{Job, Kind};
 use crate::characterise::results::Window;
 use crate::harness::{Harness, Stimulus, EDGE_START};
 use crate::measure::{Measure, Thresholds};
 use std::path::PathBuf;
 
-/// Largest time step of a delay job. The deck's charge and truncation
-/// tolerances shorten the step wherever a node moves fast.
+/// Largest time step of a delay job whose output edge may be slow. The deck's
+/// charge and truncation tolerances shorten the step wherever a node moves
+/// fast, so the largest step holds in the gaps, the tails and the slow part of
+/// a slow output edge, whose 20 to 80% times it then sets.
 pub const DELAY_STEP: f64 = 20e-12;
+
+/// Largest time step of a job whose timed edges are all fast, and of a hidden
+/// power job, which times no edge. At 100 ps a 0.6 to 1 ns output transition
+/// moved by up to 0.35% against the 20 ps step, and a faster one by no more
+/// than 0.1 ps or 0.22%.
+pub const QUIET_STEP: f64 = 100e-12;
+
+/// Output transition from which a delay job keeps DELAY_STEP.
+pub const SLOW_EDGE: f64 = 0.3e-9;
+
+/// Largest time step of a delay job whose output transition is expected to be
+/// `transition`: DELAY_STEP for a slow edge, else QUIET_STEP. A point run at
+/// QUIET_STEP whose output edge turns out slow is run again at DELAY_STEP, so
+/// an estimate that is missing or low costs a run and never a figure.
+pub fn delay_step(transition: Option<f64>) -> f64 {
+    match transition {
+        Some(transition) if !(transition < SLOW_EDGE) => DELAY_STEP,
+        _ => QUIET_STEP,
+    }
+}
+
+/// True when a point timed at `step` gave a slow output edge that the
+/// larger step may not have timed closely.
+pub fn needs_finer_step(step: f64, transition: f64) -> bool {
+    step > DELAY_STEP && !(transition < SLOW_EDGE)
+}
+
+/// Output transition expected at `load` from the points at the two next
+/// smaller loads of the same row: a straight line through both, or, with one
+/// point, its transition scaled up by the load ratio.
+pub fn expected_transition(nearer: Option<(f64, f64)>, farther: Option<(f64, f64)>, load: f64) -> Option<f64> {
+    let (near_load, near) = nearer?;
+    match farther {
+        Some((far_load, far)) if near_load > far_load => Some(near + (near - far) / (near_load - far_load) * (load - near_load)),
+        _ => Some(near * (load / near_load).max(1.0)),
+    }
+}
+
+/// Largest time step of a pin capacitance job, whose charge is integrated
+/// over the input ramp alone.
+pub const CAPACITANCE_STEP: f64 = 20e-12;
 
 /// Full-swing ramp of each walk move, seconds.
 pub const WALK_RAMP: f64 = 0.1e-9;
@@ -132,6 +175,9 @@ pub struct Point {
     /// time given after the measured ramp, and after each walk move that moves an output
     pub settle: f64,
     pub tries: usize,
+    /// output transition expected from the neighbouring point or the written
+    /// table, which sets the largest step; None where there is no estimate
+    pub transition: Option<f64>,
 }
 
 impl Bench<'_> {
@@ -149,13 +195,33 @@ impl Bench<'_> {
     /// and the output is loaded. A walk move that can move an output is given
     /// MOVING_SETTLES times `settle`, the last move at least WALK_LAST, and the
     /// measured ramp its `tail`, long enough for the energy window to close.
+    /// On a plain bench the job integrates no window and runs as a walk check run.
     pub fn delay_job(&self, id: u64, arc: &Arc, case: &Case, slew: f64, load: f64, settle: f64) -> Result<Job, String> {
+        let window = !self.harness.is_plain();
+        let mut job = self.timed_job(id, arc, case, slew, load, settle, window)?;
+        job.kind = if window { Kind::Delay } else { Kind::Walk };
+        Ok(job)
+    }
+
+    /// A confirmation job: the delay job's walk and edge with no energy
+    /// window, so the last walk move and the measured ramp are each given the
+    /// settle time alone. It only needs the output to cross and settle, so it
+    /// takes the larger step.
+    pub fn confirm_job(&self, id: u64, arc: &Arc, case: &Case, slew: f64, load: f64, settle: f64) -> Result<Job, String> {
+        let mut job = self.timed_job(id, arc, case, slew, load, settle, false)?;
+        job.kind = Kind::Confirmation;
+        job.step = QUIET_STEP;
+        Ok(job)
+    }
+
+    #[allow(clippy::too_many_arguments)]
+    fn timed_job(&self, id: u64, arc: &Arc, case: &Case, slew: f64, load: f64, settle: f64, window: bool) -> Result<Job, String> {
         let walk = case
             .walk
             .as_ref()
             .ok_or_else(|| format!("{} {}->{}: a case has no walk; run uxar discover again", self.cell.name, arc.related_pin, arc.pin))?;
         let name = format!("{} {}->{}", self.cell.name, arc.related_pin, arc.pin);
-        let (mut stimulus, edge, length) = self.walk_then_ramp(walk, settle, &arc.related_pin, case.related_edge, slew, &name)?;
+        let (mut stimulus, edge, length) = self.walk_then_ramp(walk, settle, window, &arc.related_pin, case.related_edge, slew, &name)?;
         stimulus.loads.insert(arc.pin.clone(), load);
 
         // Check the state that the walk reached, then measure from the edge
@@ -167,8 +233,8 @@ impl Bench<'_> {
             Measure::Settles { vector: to.clone(), level: case.output_edge.end_level() },
         ];
 
-        // Integrate every source over the edge's window, except on a plain bench
-        if !self.harness.is_plain() {
+        // Integrate every source over the edge's window
+        if window {
             let leakage = case
                 .after
                 .and_then(|state| self.leakage.get(state).copied().flatten())
@@ -182,10 +248,12 @@ impl Bench<'_> {
         Ok(Job {
             id,
             analysis: Default::default(),
+            kind: Kind::Delay,
+            units: 1,
             deck: self.deck.clone(),
             commands: self.harness.commands(&stimulus)?,
             step: DELAY_STEP,
-            stop: edge + length + tail(settle, !self.harness.is_plain()),
+            stop: edge + length + tail(settle, window),
             max_points: MAX_POINTS,
             thresholds: self.thresholds,
             measures,
@@ -225,7 +293,7 @@ impl Bench<'_> {
         // Walk in, then the first ramp: an unmeasured edge at WALK_RAMP where the pin returns
         let (lower, upper) = self.thresholds.slew(pin_edge.edge);
         let first = if back.is_some() { WALK_RAMP * (upper - lower) / self.thresholds.slew_derate } else { slews[0] };
-        let (mut stimulus, start, length) = self.walk_then_ramp(walk, settle, &pin_edge.pin, pin_edge.edge, first, &name)?;
+        let (mut stimulus, start, length) = self.walk_then_ramp(walk, settle, true, &pin_edge.pin, pin_edge.edge, first, &name)?;
         let mut ramps: Vec<(f64, f64, bool)> = vec![(start, length, back.is_none())];
         for pin in state.outputs.keys() {
             stimulus.loads.insert(pin.clone(), HIDDEN_LOAD);
@@ -277,9 +345,11 @@ impl Bench<'_> {
         Ok(Job {
             id,
             analysis: Default::default(),
+            kind: Kind::Hidden,
+            units: measured_after.len().max(1),
             deck: self.deck.clone(),
             commands: self.harness.commands(&stimulus)?,
-            step: DELAY_STEP,
+            step: QUIET_STEP,
             stop: last_start + last_length + tail(settle, true),
             max_points: MAX_POINTS,
             thresholds: self.thresholds,
@@ -289,15 +359,18 @@ impl Bench<'_> {
 
     /// Waveforms of a walk into a state, then a ramp of `pin` on `edge`. A walk
     /// move that can move an output is given MOVING_SETTLES times `settle`,
-    /// and the last move at least WALK_LAST, or PLAIN_GAP on a plain bench.
-    /// Returns the waveforms, the ramp's start and its length.
-    fn walk_then_ramp(&self, walk: &Walk, settle: f64, pin: &str, edge: Edge, slew: f64, name: &str) -> Result<(Stimulus, f64, f64), String> {
+    /// and the last move at least WALK_LAST before a ramp whose energy is
+    /// integrated, `settle` before one that is only timed, or PLAIN_GAP on a
+    /// plain bench. Returns the waveforms, the ramp's start and its length.
+    #[allow(clippy::too_many_arguments)]
+    fn walk_then_ramp(&self, walk: &Walk, settle: f64, window: bool, pin: &str, edge: Edge, slew: f64, name: &str) -> Result<(Stimulus, f64, f64), String> {
         let vdd = self.thresholds.vdd;
         let moving = MOVING_SETTLES * settle;
+        let last = if window { WALK_LAST.max(settle) } else { settle };
         let (mut stimulus, start) = if self.harness.is_plain() {
             walked(walk, PLAIN_GAP, moving.max(PLAIN_GAP), PLAIN_GAP, vdd)?
         } else {
-            let (mut stimulus, start) = walked(walk, WALK_QUIET, moving, WALK_LAST.max(settle), vdd)?;
+            let (mut stimulus, start) = walked(walk, WALK_QUIET, moving, last, vdd)?;
             stimulus.storage = walk.loop_nets.clone();
             (stimulus, start)
         };
@@ -342,9 +415,11 @@ impl Bench<'_> {
         Ok(Job {
             id,
             analysis: Default::default(),
+            kind: Kind::Capacitance,
+            units: 1,
             deck: self.deck.clone(),
             commands: self.harness.commands(&stimulus)?,
-            step: step_for(length),
+            step: CAPACITANCE_STEP,
             stop: back + length + 1e-9,
             max_points: MAX_POINTS,
             thresholds: self.thresholds,
@@ -368,11 +443,6 @@ pub fn tail(settle: f64, window: bool) -> f64 {
 /// window's included.
 pub fn rerun_settle(settle: f64) -> f64 {
     settle.max(WINDOW_TAIL) * 2.0
-}
-
-/// Print interval and largest step of a transient whose input ramps over `length`.
-pub fn step_for(length: f64) -> f64 {
-    (length / 100.0).clamp(1e-12, 5e-12)
 }
 
 /// Input waveforms of a walk, each move a WALK_RAMP ramp, the first at
@@ -592,6 +662,36 @@ mod tests {
     }
 
     #[test]
+    fn a_slow_edge_takes_the_smaller_step() {
+        println!("plan: transitions of 0.2999 and 0.3 ns, none, and a garbled one choose their steps");
+        assert_eq!(delay_step(Some(0.2999e-9)), QUIET_STEP);
+        assert_eq!(delay_step(Some(SLOW_EDGE)), DELAY_STEP);
+        assert_eq!(delay_step(Some(1.2e-9)), DELAY_STEP);
+        assert_eq!(delay_step(None), QUIET_STEP);
+        assert_eq!(delay_step(Some(f64::NAN)), DELAY_STEP);
+
+        println!("plan: a slow edge timed at 100 ps runs again, one timed at 20 ps or a fast one does not");
+        assert!(needs_finer_step(QUIET_STEP, SLOW_EDGE));
+        assert!(!needs_finer_step(QUIET_STEP, 0.2999e-9));
+        assert!(!needs_finer_step(DELAY_STEP, 1.2e-9));
+        assert!(needs_finer_step(QUIET_STEP, f64::NAN));
+    }
+
+    #[test]
+    fn the_expected_transition_follows_the_two_smaller_loads() {
+        println!("plan: 100 ps at 10 fF and 60 ps at 5 fF give 180 ps at 20 fF, whichever point comes first");
+        let line = expected_transition(Some((10e-15, 100e-12)), Some((5e-15, 60e-12)), 20e-15).unwrap();
+        assert!((line - 180e-12).abs() < 1e-18, "{}", line);
+        let swapped = expected_transition(Some((5e-15, 60e-12)), Some((10e-15, 100e-12)), 20e-15).unwrap();
+        assert!((swapped - 240e-12).abs() < 1e-18, "the nearer point alone scales by the load ratio: {}", swapped);
+
+        println!("plan: one point scales by the load ratio, none gives no estimate");
+        let one = expected_transition(Some((10e-15, 100e-12)), None, 40e-15).unwrap();
+        assert!((one - 400e-12).abs() < 1e-18, "{}", one);
+        assert_eq!(expected_transition(None, Some((5e-15, 60e-12)), 20e-15), None);
+    }
+
+    #[test]
     fn every_rerun_at_least_doubles_the_time_after_the_ramp() {
         println!("plan: from a 1 ns settle time the window tails are 6, 18, 36 and 72 ns; the delay tails 1, 12, 24 and 48 ns");
         let mut settle = 1e-9;
@@ -619,13 +719,5 @@ mod tests {
         assert!(balanced(&window(0.101e-15), &sources).is_err());
         assert!(balanced(&window(-0.101e-15), &sources).is_err());
         assert!(balanced(&window(0.0), &sources[..3]).unwrap_err().contains("4 charges for 3 sources"));
-    }
-
-    #[test]
-    fn steps_stay_between_one_and_five_picoseconds() {
-        println!("plan: step clamps");
-        assert_eq!(step_for(16.7e-12), 1e-12);
-        assert_eq!(step_for(2.5e-9), 5e-12);
-        assert!((step_for(300e-12) - 3e-12).abs() < 1e-18);
     }
 }

@@ -1,7 +1,7 @@
 // Leakage of every steady state
 
 use crate::cell::{extracted_net, Cell};
-use crate::pool::job::{Analysis, Job, JobResult};
+use crate::pool::job::{Analysis, Job, JobResult, Kind};
 use crate::harness::{absolute, subcircuit_ports};
 use crate::kit::{Corner, Models};
 use crate::measure::{Measure, Thresholds};
@@ -146,6 +146,8 @@ impl Leakage {
         let job = Job {
             id: 0,
             analysis: Analysis::OperatingPoint,
+            kind: Kind::OperatingPoint,
+            units: instances.len(),
             deck: deck.to_path_buf(),
             commands: Vec::new(),
             step: 0.0,

@@ -8,19 +8,19 @@ pub mod power;
 pub mod results;
 
 use crate::cell::{Cell, Edge};
-use crate::characterise::bench::{balanced, is_delay_arc, rerun_settle, settle_time, Bench, Figures, Outcome as PointOutcome, Point, WINDOW_VALUES};
+use crate::characterise::bench::{balanced, delay_step, expected_transition, is_delay_arc, needs_finer_step, rerun_settle, settle_time, Bench, Figures, Outcome as PointOutcome, Point, WINDOW_VALUES};
 use crate::characterise::leakage::StateLeakage;
 use crate::characterise::results::{ArcTables, CaseEnergy, CellResults, LeftOut, PinCapacitance, Table, Window};
 use crate::harness::Harness;
 use crate::kit::{Corner, Models};
 use crate::measure::Thresholds;
 use crate::pool::job::{Failure as JobFailure, Job, JobResult};
-use crate::pool::limits::{self, Limits, RERUNS};
+use crate::pool::job::Kind;
+use crate::pool::limits::{self, Limits, Runs, RERUNS};
 use crate::pool::{simulate, Stage};
 use crate::paths::{cell_path, deck_path, leakage_deck_path, netlist_path, results_path};
 use crate::{Failure, Outcome};
 use std::collections::HashMap;
-use std::path::PathBuf;
 use std::time::Instant;
 
 /// Supply current of each steady state of each cell, by cell name.
@@ -127,24 +127,18 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
     for cell in &cells {
         let cell_counts = count(cell, &grids)?;
         println!(
-            "characterise: {} plans {} confirmation, {} delay, {} capacitance, {} hidden power state and at most {} hidden power table transients ({:.0} core-seconds before loads)",
+            "characterise: {} plans {} confirmation, {} delay, {} capacitance, {} hidden power state and at most {} hidden power table runs ({:.0} core-seconds before loads)",
             cell.name,
             cell_counts.confirmations,
             cell_counts.delay,
             cell_counts.capacitance,
             cell_counts.hidden_states,
             cell_counts.hidden_tables,
-            limits::core_seconds(cell_counts.transients(), 0)
+            cell_counts.runs().core_seconds()
         );
         counts.push(cell_counts);
     }
     let plan = limits(&counts, workers);
-
-    // Group cells of like weight, as the plan does
-    let order = heaviest_first(&counts);
-    let mut cells: Vec<Cell> = order.iter().map(|&index| cells[index].clone()).collect();
-    let counts: Vec<Counts> = order.iter().map(|&index| counts[index].clone()).collect();
-    let weights: Vec<usize> = counts.iter().map(Counts::weight).collect();
     stage.hold(&plan);
     println!("characterise: {}", plan.summary(workers));
 
@@ -157,50 +151,42 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
         leakage_results.insert(cell.name.clone(), (states, left_out));
     }
 
-    // Take the cells in groups no larger than the pool, so that each worker
-    // loads one deck for a whole group rather than one for every load column
+    // Confirm, then plan the confirmed arcs. Every batch holds every cell, and
+    // a worker whose deck has no waiting job loads another cell's deck.
     let mut failures = Vec::new();
     let mut all_results = Vec::new();
-    for range in groups(cells.len(), workers) {
-        let shares: Vec<(PathBuf, usize)> =
-            cells[range.clone()].iter().zip(&weights[range.clone()]).map(|(cell, weight)| (deck_path(corner.name, &cell.name), *weight)).collect();
-        let group = &mut cells[range];
-        stage.workers()?.assign(&shares);
+    let verdicts = confirm(&mut cells, corner, &grids, &leakages, &mut stage)?;
+    for cell in cells.iter() {
+        let text = serde_json::to_string_pretty(cell).map_err(|error| error.to_string())?;
+        std::fs::write(cell_path(&cell.name), text).map_err(|error| error.to_string())?;
+    }
+    let benches = benches(&cells, corner, thresholds, &leakages)?;
+    let plans = benches.iter().map(|bench| grid::plan_cell(bench.cell, &grids, false)).collect::<Result<Vec<_>, _>>()?;
 
-        // Confirm, then plan the confirmed arcs
-        let verdicts = confirm(group, corner, &grids, &leakages, &mut stage)?;
-        for cell in group.iter() {
-            let text = serde_json::to_string_pretty(cell).map_err(|error| error.to_string())?;
-            std::fs::write(cell_path(&cell.name), text).map_err(|error| error.to_string())?;
-        }
-        let benches = benches(group, corner, thresholds, &leakages)?;
-        let plans = benches.iter().map(|bench| grid::plan_cell(bench.cell, &grids, false)).collect::<Result<Vec<_>, _>>()?;
+    // Pin capacitance, then the delay and transition tables
+    let capacitances = capacitance(&benches, &mut stage)?;
+    let measured = tables(&benches, &plans, corner.name, &mut stage, &mut failures)?;
 
-        // Pin capacitance, then the delay and transition tables
-        let capacitances = capacitance(&benches, &mut stage)?;
-        let measured = tables(&benches, &plans, corner.name, &mut stage, &mut failures)?;
-
-        // Hidden power of every pin edge in the states that leave the outputs still
-        let solved: Vec<Vec<StateLeakage>> = benches.iter().map(|bench| leakage_results.get(&bench.cell.name).map(|(states, _)| states.clone()).unwrap_or_default()).collect();
-        let hidden = hidden::characterise(&benches, &grids, corner.name, &solved, &mut stage, &mut failures)?;
-        for (((bench, (arcs, mut left_out)), (pins, confirm_left_out)), (hidden, hidden_left_out)) in
-            benches.iter().zip(measured).zip(capacitances.into_iter().zip(verdicts)).zip(hidden)
-        {
-            left_out.extend(confirm_left_out);
-            left_out.extend(hidden_left_out);
-            let (states, leakage_left_out) = leakage_results.remove(&bench.cell.name).unwrap_or_default();
-            left_out.extend(leakage_left_out);
-            all_results.push(CellResults {
-                cell: bench.cell.name.clone(),
-                corner: corner.name.to_string(),
-                capacitances: pins,
-                arcs,
-                left_out,
-                sources: bench.harness.sources(),
-                leakage: states,
-                hidden,
-            });
-        }
+    // Hidden power of every pin edge in the states that leave the outputs still
+    let solved: Vec<Vec<StateLeakage>> = benches.iter().map(|bench| leakage_results.get(&bench.cell.name).map(|(states, _)| states.clone()).unwrap_or_default()).collect();
+    let hidden = hidden::characterise(&benches, &grids, corner.name, &solved, &mut stage, &mut failures)?;
+    for (((bench, (arcs, mut left_out)), (pins, confirm_left_out)), (hidden, hidden_left_out)) in
+        benches.iter().zip(measured).zip(capacitances.into_iter().zip(verdicts)).zip(hidden)
+    {
+        left_out.extend(confirm_left_out);
+        left_out.extend(hidden_left_out);
+        let (states, leakage_left_out) = leakage_results.remove(&bench.cell.name).unwrap_or_default();
+        left_out.extend(leakage_left_out);
+        all_results.push(CellResults {
+            cell: bench.cell.name.clone(),
+            corner: corner.name.to_string(),
+            capacitances: pins,
+            arcs,
+            left_out,
+            sources: bench.harness.sources(),
+            leakage: states,
+            hidden,
+        });
     }
 
     // Write raw figures
@@ -303,8 +289,8 @@ pub fn judge_failures(failures: &[(String, String)], pending: &crate::pending::P
     unlisted
 }
 
-/// Transients of one cell in characterisation, counted before any run as if
-/// every delay arc confirms.
+/// Runs of one cell in characterisation, counted before any run as if every
+/// delay arc confirms.
 #[derive(Clone, Debug, Default, PartialEq)]
 pub struct Counts {
     pub cell: String,
@@ -313,25 +299,32 @@ pub struct Counts {
     /// pin transients
     pub capacitance: usize,
     /// steady states, all solved by one operating point on the cell's leakage
-    /// deck and counted as a transient each, because the solve grows with them
-    /// (sdfxtp_1's 32 states take 3.9 to 5.4 s)
+    /// deck and counted as a run each, because the solve grows with them
     pub leakage: usize,
     /// every state that leaves the outputs still, of every pin edge, at the grouping slews
     pub hidden_states: usize,
     /// the written state of every group over the rest of its pin's slews, as
     /// if every state were a group of its own
     pub hidden_tables: usize,
+    /// load columns of the cell's widest delay table, each a batch of its own
+    pub columns: usize,
 }
 
 impl Counts {
-    /// Every transient of the cell, its operating point counted as its states.
-    pub fn transients(&self) -> usize {
-        self.confirmations + self.delay + self.capacitance + self.leakage + self.hidden_states + self.hidden_tables
+    /// Every run of the cell by kind, its operating point counted as its
+    /// states and each hidden power chain as its slews.
+    pub fn runs(&self) -> Runs {
+        let mut runs = Runs::of(Kind::Confirmation, self.confirmations);
+        runs.add(Kind::Delay, self.delay);
+        runs.add(Kind::Capacitance, self.capacitance);
+        runs.add(Kind::OperatingPoint, self.leakage);
+        runs.add(Kind::Hidden, self.hidden_states + self.hidden_tables);
+        runs
     }
 
-    /// Table and pin transients, by which the workers of a group are shared.
-    pub fn weight(&self) -> usize {
-        self.delay + self.capacitance + self.hidden_states + self.hidden_tables
+    /// Every counted run of the cell.
+    pub fn transients(&self) -> usize {
+        self.runs().total()
     }
 }
 
@@ -345,6 +338,7 @@ pub fn count_plan(cell: &Cell, plan: &grid::CellPlan) -> Counts {
         leakage: cell.states.len(),
         hidden_states: 0,
         hidden_tables: 0,
+        columns: plan.arcs.iter().map(|arc| arc.loads.len()).max().unwrap_or(0),
     }
 }
 
@@ -360,46 +354,51 @@ pub fn pin_transients(cell: &Cell, pins: usize) -> usize {
     pins * quiet_candidates(cell).len()
 }
 
-/// Cell indices, heaviest first. Each worker of a group keeps to one deck, so
-/// cells of like weight are grouped together to keep the workers equally busy.
-pub fn heaviest_first(counts: &[Counts]) -> Vec<usize> {
-    let mut order: Vec<usize> = (0..counts.len()).collect();
-    order.sort_by_key(|&index| std::cmp::Reverse(counts[index].weight()));
-    order
+/// Batches of the characterise stage after the leakage, and the batches that
+/// may rerun: confirmation, pin capacitance, one for each load column, and the
+/// hidden power states and tables. A column and each hidden power batch may
+/// rerun RERUNS times.
+pub fn batches(counts: &[Counts]) -> (usize, usize) {
+    let columns = counts.iter().map(|cell| cell.columns).max().unwrap_or(0);
+    (4 + columns, RERUNS * (columns + 2))
 }
 
-// Characterise assigns each group's decks to the workers, which then keep to
-// them, so it loads once for each worker in each group and never in a batch.
-
-/// Loads of the characterise stage: each cell's leakage deck once, then one
-/// for each worker given a deck by `Workers::assign` in each group of the
-/// cells, heaviest first.
+/// Loads of the characterise stage: each cell's leakage deck once, then, in
+/// every batch, each cell's deck once and each worker once more.
 pub fn loads(counts: &[Counts], workers: usize) -> usize {
-    let ordered: Vec<&Counts> = heaviest_first(counts).into_iter().map(|index| &counts[index]).collect();
-    counts.len()
-        + groups(ordered.len(), workers)
-            .into_iter()
-            .map(|range| workers.min(ordered[range].iter().map(|cell| cell.transients() - cell.leakage).sum()))
-            .sum::<usize>()
+    if counts.is_empty() {
+        return 0;
+    }
+    let jobs: usize = counts.iter().map(|cell| cell.transients() - cell.leakage).sum();
+    counts.len() + batches(counts).0 * limits::loads(counts.len(), workers, jobs)
+}
+
+/// Bound on the loads of the characterise stage: each cell's leakage deck
+/// once, then every worker on every cell's deck in every batch and rerun batch.
+pub fn load_bound(counts: &[Counts], workers: usize) -> usize {
+    if counts.is_empty() {
+        return 0;
+    }
+    let jobs: usize = counts.iter().map(|cell| cell.transients() - cell.leakage).sum();
+    let (first, reruns) = batches(counts);
+    counts.len() + (first + reruns) * limits::load_bound(counts.len(), workers, jobs)
 }
 
 /// Limits of the characterise stage of the cells: reruns are allowed on
 /// delay and hidden power points only.
 pub fn limits(counts: &[Counts], workers: usize) -> Limits {
+    let mut runs = Runs::default();
+    for cell in counts {
+        runs.merge(&cell.runs());
+    }
     Limits {
         stage: "characterise",
-        transients: counts.iter().map(Counts::transients).sum(),
+        runs,
         reruns: limits::reruns(counts.iter().map(|cell| cell.delay + cell.hidden_states + cell.hidden_tables).sum()),
         loads: loads(counts, workers),
-        rerun_loads: 0,
+        load_bound: load_bound(counts, workers),
         section_loads: 0,
     }
-}
-
-/// Consecutive groups of at most `workers` cells.
-pub fn groups(cells: usize, workers: usize) -> Vec<std::ops::Range<usize>> {
-    let size = workers.max(1);
-    (0..cells).step_by(size).map(|first| first..(first + size).min(cells)).collect()
 }
 
 /// Confirmation transients of a cell: one for each case of each delay arc.
@@ -424,7 +423,7 @@ pub fn confirm(cells: &mut [Cell], corner: &Corner, grids: &grid::Grids, leakage
                 let load = axes.1[axes.1.len() / 2];
                 for (case_index, case) in arc.cases.iter().enumerate() {
                     let settle = settle_time(None, load) + 4e-9;
-                    jobs.push(bench.delay_job(jobs.len() as u64, arc, case, slew, load, settle)?);
+                    jobs.push(bench.confirm_job(jobs.len() as u64, arc, case, slew, load, settle)?);
                     keys.push((cell_index, arc_index, case_index));
                 }
             }
@@ -584,12 +583,12 @@ fn tables(benches: &[Bench], plans: &[grid::CellPlan], corner: &str, stage: &mut
                 for case_index in 0..arc.cases.len() {
                     for (slew_index, &slew) in arc_plan.slews.iter().enumerate() {
                         let load = arc_plan.loads[column];
-                        let neighbour = (column > 0)
-                            .then(|| measured[bench_index][plan_index][case_index][slew_index][column - 1].as_ref())
-                            .flatten()
-                            .map(|figures| (figures.delay, figures.transition, arc_plan.loads[column - 1]));
+                        let row = &measured[bench_index][plan_index][case_index][slew_index];
+                        let at = |back: usize| (column >= back).then(|| row[column - back].as_ref().map(|figures| (figures, arc_plan.loads[column - back]))).flatten();
+                        let neighbour = at(1).map(|(figures, neighbour_load)| (figures.delay, figures.transition, neighbour_load));
                         let settle = settle_time(neighbour, load);
-                        points.push((bench_index, Point { arc: arc_plan.arc, case: case_index, slew, load, settle, tries: 0 }));
+                        let transition = expected_transition(at(1).map(|(figures, at_load)| (at_load, figures.transition)), at(2).map(|(figures, at_load)| (at_load, figures.transition)), load);
+                        points.push((bench_index, Point { arc: arc_plan.arc, case: case_index, slew, load, settle, tries: 0, transition }));
                         places.push((bench_index, plan_index, case_index, slew_index));
                     }
                 }
@@ -709,7 +708,8 @@ fn tables(benches: &[Bench], plans: &[grid::CellPlan], corner: &str, stage: &mut
 }
 
 /// Simulate delay points of several cells, rerunning a missed crossing with its
-/// settle time doubled, at most RERUNS times. Each point gives its delay,
+/// settle time doubled, at most RERUNS times, and a slow edge timed at the
+/// larger step once more at the smaller. Each point gives its delay,
 /// transition, last settle time and reruns, or a message that names it.
 pub fn run_points(benches: &[Bench], points: Vec<(usize, Point)>, label: &str, stage: &mut Stage) -> Result<Vec<PointOutcome>, String> {
     let mut outcomes: Vec<Option<PointOutcome>> = vec![None; points.len()];
@@ -720,8 +720,11 @@ pub fn run_points(benches: &[Bench], points: Vec<(usize, Point)>, label: &str, s
         for (index, (_, bench_index, point)) in pending.iter().enumerate() {
             let bench = &benches[*bench_index];
             let arc = &bench.cell.arcs[point.arc];
-            jobs.push(bench.delay_job(index as u64, arc, &arc.cases[point.case], point.slew, point.load, point.settle)?);
+            let mut job = bench.delay_job(index as u64, arc, &arc.cases[point.case], point.slew, point.load, point.settle)?;
+            job.step = delay_step(point.transition);
+            jobs.push(job);
         }
+        let steps: Vec<f64> = jobs.iter().map(|job| job.step).collect();
         let starts: Vec<Option<f64>> = jobs.iter().map(window_start).collect();
         if !first {
             stage.allow_reruns(jobs.len(), label)?;
@@ -729,8 +732,11 @@ pub fn run_points(benches: &[Bench], points: Vec<(usize, Point)>, label: &str, s
         first = false;
         let results = simulate(jobs, label, stage)?;
         let mut again = Vec::new();
-        for (((slot, bench_index, point), result), start) in pending.into_iter().zip(results).zip(starts) {
-            if result.ok() {
+        for ((((slot, bench_index, point), result), start), step) in pending.into_iter().zip(results).zip(starts).zip(steps) {
+            if result.ok() && needs_finer_step(step, result.values[1]) {
+                // Time a slow edge again at the smaller step, its settle time kept
+                again.push((slot, bench_index, Point { transition: Some(result.values[1]), ..point }));
+            } else if result.ok() {
                 let bench = &benches[bench_index];
                 let sources = bench.harness.sources();
                 let window = start.map(|start| Window {
@@ -752,6 +758,16 @@ pub fn run_points(benches: &[Bench], points: Vec<(usize, Point)>, label: &str, s
         pending = again;
     }
     Ok(outcomes.into_iter().map(|outcome| outcome.unwrap()).collect())
+}
+
+/// Runs of delay points by kind: a point on a plain bench is a walk check run.
+pub fn point_runs(benches: &[Bench], points: &[(usize, Point)]) -> Runs {
+    let mut runs = Runs::default();
+    for (bench, _) in points {
+        let plain = benches.get(*bench).is_some_and(|bench| bench.harness.is_plain());
+        runs.add(if plain { Kind::Walk } else { Kind::Delay }, 1);
+    }
+    runs
 }
 
 /// A failed point by cell, arc, side state and point, with the reason.
@@ -790,6 +806,7 @@ pub fn slowest(values: impl Iterator<Item = f64>) -> f64 {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use std::path::PathBuf;
 
     fn made_up(cell: &str, confirmations: usize, cases: usize, capacitance: usize) -> Counts {
         Counts {
@@ -802,32 +819,42 @@ mod tests {
     }
 
     #[test]
-    fn characterise_loads_follow_the_groups() {
-        println!("characterise: two cells of 7 by 7 grids in one group and in two");
-        let cells = [made_up("first", 2, 2, 8), made_up("second", 4, 4, 0)];
+    fn characterise_loads_follow_the_batches() {
+        println!("characterise: two cells of 7 by 7 grids on 2 and 8 workers, and one worker");
+        let mut cells = [made_up("first", 2, 2, 8), made_up("second", 4, 4, 0)];
+        for cell in &mut cells {
+            cell.columns = 7;
+        }
 
-        // Two leakage decks, then one group on 2 and on 8 workers, two groups on 1 worker
-        assert_eq!(loads(&cells, 2), 2 + 2);
-        assert_eq!(loads(&cells, 8), 2 + 8);
-        assert_eq!(loads(&cells, 1), 2 + 2);
+        // Two leakage decks, then 11 batches of two decks and the busy workers
+        assert_eq!(batches(&cells), (11, 27));
+        assert_eq!(loads(&cells, 2), 2 + 11 * 4);
+        assert_eq!(loads(&cells, 8), 2 + 11 * 10);
+        assert_eq!(loads(&cells, 1), 2 + 11 * 2);
         assert_eq!(loads(&[], 2), 0);
 
-        println!("characterise: cells of unequal weight in either order are taken heaviest first");
-        let light = made_up("light", 1, 1, 2);
-        let heavy = made_up("heavy", 1, 3, 2);
-        assert_eq!(heaviest_first(&[light.clone(), heavy.clone()]), vec![1, 0]);
-        assert_eq!(heaviest_first(&[heavy, light]), vec![0, 1]);
+        println!("characterise: the bound is every worker on every deck in every batch and rerun batch");
+        assert_eq!(load_bound(&cells, 2), 2 + 38 * 4);
+        assert_eq!(load_bound(&cells, 8), 2 + 38 * 16);
+        let plan = limits(&cells, 2);
+        assert_eq!((plan.loads, plan.load_limit()), (46, 154));
+        assert_eq!(plan.runs.get(Kind::Delay), 49 * 6);
+        assert_eq!(plan.runs.get(Kind::Confirmation), 6);
 
-        println!("characterise: a group with fewer jobs than workers loads only the busy ones");
-        assert_eq!(loads(&[made_up("tiny", 1, 0, 2)], 8), 1 + 3);
+        println!("characterise: a cell with fewer jobs than workers loads only the busy ones, each deck once a batch");
+        let mut tiny = made_up("tiny", 1, 0, 2);
+        tiny.columns = 1;
+        assert_eq!(loads(&[tiny.clone()], 8), 1 + 5 * 3);
+        assert_eq!(load_bound(&[tiny], 8), 1 + (5 + 9) * 3);
     }
-
 
     fn dummy_jobs(count: usize) -> Vec<Job> {
         (0..count as u64)
             .map(|id| Job {
                 id,
                 analysis: Default::default(),
+                kind: Default::default(),
+                units: 1,
                 deck: PathBuf::from("tests/cases/rc.spice"),
                 commands: Vec::new(),
                 step: 1e-12,
@@ -854,16 +881,6 @@ mod tests {
         println!("stage: a transient limit with no load limit fails as well");
         let mut stage = Stage { limit: 3, ..Stage::default() };
         assert!(simulate(dummy_jobs(1), "no load limit", &mut stage).unwrap_err().contains("no load limit"));
-    }
-
-    #[test]
-    fn groups_are_no_larger_than_the_pool() {
-        println!("characterise: six cells on two, four and eight workers");
-        assert_eq!(groups(6, 2), vec![0..2, 2..4, 4..6]);
-        assert_eq!(groups(6, 4), vec![0..4, 4..6]);
-        assert_eq!(groups(6, 8), vec![0..6]);
-        assert_eq!(groups(3, 0), vec![0..1, 1..2, 2..3]);
-        assert!(groups(0, 2).is_empty());
     }
 
     #[test]
@@ -900,7 +917,7 @@ mod tests {
     fn a_point_that_failed_is_named_by_cell_arc_side_state_and_point() {
         println!("characterise: an unsettled window is reported with everything that finds the point again");
         let cell: Cell = serde_json::from_str(include_str!("../../tests/cases/inverter_cell.json")).unwrap();
-        let point = Point { arc: 0, case: 1, slew: 1.5e-9, load: 174.9e-15, settle: 24e-9, tries: 3 };
+        let point = Point { arc: 0, case: 1, slew: 1.5e-9, load: 174.9e-15, settle: 24e-9, tries: 3, transition: None };
         let message = point_failure(&cell, &point, "missed crossing: the supply current did not stay within 1% of the leakage");
         println!("  {}", message);
         for part in ["sky130_fd_sc_hd__inv_1", "A->Y combinational", "case 1 (A=1)", "slew 1.5000 ns", "load 0.17490 pF", "3 reruns", "did not stay"] {

@@ -1,15 +1,15 @@
 // Pin capacitance by RC delay
 
 use crate::cell::{Cell, Edge};
-use crate::characterise::bench::{step_for, Bench, MAX_POINTS};
+use crate::characterise::bench::{Bench, CAPACITANCE_STEP, MAX_POINTS};
 use crate::characterise::grid::Grids;
 use crate::characterise::{benches, pin_transients, quiet_candidates};
 use crate::harness::{Stimulus, EDGE_START};
 use crate::kit::Corner;
 use crate::measure::Measure;
 use crate::paths::cell_path;
-use crate::pool::job::Job;
-use crate::pool::limits::hold_batch;
+use crate::pool::job::{Job, Kind};
+use crate::pool::limits::{hold_batch, Runs};
 use crate::pool::simulate;
 
 /// Series resistance that the check drives each pin through.
@@ -100,9 +100,11 @@ impl Bench<'_> {
         let job = Job {
             id,
             analysis: Default::default(),
+            kind: Kind::Rc,
+            units: 1,
             deck: self.deck.clone(),
             commands: self.harness.commands(&stimulus)?,
-            step: step_for(STEP),
+            step: CAPACITANCE_STEP,
             stop: back + 2e-9,
             max_points: MAX_POINTS,
             thresholds: self.thresholds,
@@ -138,11 +140,11 @@ pub fn run(corner: &Corner) -> Result<Vec<PinVerdict>, String> {
     }
 
     // Hold the jobs to the count of the CI plan, which counts every input of each cell
-    let counted: usize = cells.iter().map(count).sum();
-    let (mut stage, plan, workers) = hold_batch("capacitance check", jobs.len(), counted, cells.len(), false)?;
+    let counted: Runs = cells.iter().map(count).sum();
+    let (mut stage, plan, workers) = hold_batch("capacitance check", Runs::of(Kind::Rc, jobs.len()), &counted, cells.len(), false)?;
     println!(
         "capacitance: planned {} transients and {} model loads ({:.0} core-seconds) on {} pins and {} workers",
-        plan.transients,
+        plan.transients(),
         plan.loads,
         plan.core_seconds(),
         written.len(),
@@ -172,8 +174,8 @@ pub fn run(corner: &Corner) -> Result<Vec<PinVerdict>, String> {
 
 /// Pin transients of the check on a cell, as many as characterisation runs:
 /// each input from every quiet candidate state.
-pub fn count(cell: &Cell) -> usize {
-    pin_transients(cell, cell.inputs().count())
+pub fn count(cell: &Cell) -> Runs {
+    Runs::of(Kind::Rc, pin_transients(cell, cell.inputs().count()))
 }
 
 pub fn command(corner: &Corner) -> crate::Outcome {

@@ -6,7 +6,8 @@ use crate::checks::state_power::{self, holds, CellPower};
 use crate::kit::Corner;
 use crate::paths::{cell_path, library_path};
 use crate::pending::{matches, Pending, PENDING};
-use crate::pool::limits::operating_points;
+use crate::pool::job::Kind;
+use crate::pool::limits::{operating_points, Runs};
 use crate::Outcome;
 use std::path::Path;
 
@@ -112,8 +113,8 @@ pub fn miss_key(cell: &str, corner: &str) -> String {
 }
 
 /// Operating point of the check on a cell, counted as one transient for each state it solves.
-pub fn count(cell: &Cell) -> usize {
-    cell.states.len()
+pub fn count(cell: &Cell) -> Runs {
+    Runs::of(Kind::OperatingPoint, cell.states.len())
 }
 
 pub fn command(corner: &Corner) -> Outcome {
@@ -131,7 +132,7 @@ pub fn command(corner: &Corner) -> Outcome {
 
     // Solve every state of every cell again, one operating point a cell
     let states: usize = cells.iter().map(|cell| cell.states.len()).sum();
-    let counted: usize = cells.iter().map(count).sum();
+    let counted = cells.iter().map(count).sum::<Runs>().total();
     if states > counted {
         return Err(crate::Failure::new(format!("leakage check: {} states against a CI plan of {} transients", states, counted)));
     }

@@ -5,7 +5,7 @@ use crate::characterise::grid::Grids;
 use crate::characterise::bench::{is_delay_arc, is_delay_type, settle_time, Point};
 use crate::characterise::power::{self, EnergyError};
 use crate::characterise::results::{CellResults, Table};
-use crate::characterise::{benches, confirmation_count, run_points, stored_leakage};
+use crate::characterise::{benches, confirmation_count, point_runs, run_points, stored_leakage};
 use crate::checks::interpolate::bilinear;
 use crate::kit::Corner;
 use crate::liberty::function;
@@ -13,7 +13,8 @@ use crate::liberty::header::Header;
 use crate::liberty::parser::Group;
 use crate::paths::{cell_path, library_path, results_path};
 use crate::pending::{matches, power_key, Pending};
-use crate::pool::limits::hold_batch;
+use crate::pool::job::Kind;
+use crate::pool::limits::{hold_batch, Runs};
 use std::collections::{BTreeMap, BTreeSet, HashMap};
 use std::path::Path;
 
@@ -420,7 +421,8 @@ pub fn run(corner: &Corner, written: &Written) -> Result<(Vec<Verdict>, Vec<Stri
             let key = (cell_index, arc_index, case, table.slew.to_bits(), table.load.to_bits());
             if !runs.contains(&key) {
                 let settle = settle_time(table.timing, table.load);
-                points.push((cell_index, Point { arc: arc_index, case, slew: table.slew, load: table.load, settle, tries: 0 }));
+                let transition = table.timing.map(|(_, transition, _)| transition);
+                points.push((cell_index, Point { arc: arc_index, case, slew: table.slew, load: table.load, settle, tries: 0, transition }));
                 runs.push(key);
             }
         }
@@ -428,8 +430,8 @@ pub fn run(corner: &Corner, written: &Written) -> Result<(Vec<Verdict>, Vec<Stri
     }
 
     // Hold the runs to the CI plan
-    let counted: usize = cells.iter().map(count).sum();
-    let (mut stage, plan, workers) = hold_batch("load check", points.len(), counted, cells.len(), true)?;
+    let counted: Runs = cells.iter().map(count).sum();
+    let (mut stage, plan, workers) = hold_batch("load check", point_runs(&benches, &points), &counted, cells.len(), true)?;
     println!("load: {}", plan.summary(workers));
     let outcomes = run_points(&benches, points, "load", &mut stage)?;
     let failures: Vec<&String> = outcomes.iter().filter_map(|outcome| outcome.as_ref().err()).collect();
@@ -460,8 +462,8 @@ pub fn run(corner: &Corner, written: &Written) -> Result<(Vec<Verdict>, Vec<Stri
 }
 
 /// Runs of the check on a cell: each case of each delay arc at the smallest slew and largest load.
-pub fn count(cell: &Cell) -> usize {
-    confirmation_count(cell)
+pub fn count(cell: &Cell) -> Runs {
+    Runs::of(Kind::Delay, confirmation_count(cell))
 }
 
 pub fn command(corner: &Corner) -> crate::Outcome {

@@ -19,7 +19,8 @@ use crate::characterise::{benches, run_points, stored_leakage};
 use crate::harness::Harness;
 use crate::kit::{Corner, Models};
 use crate::paths::{cell_path, deck_path, netlist_path, results_folder, section_deck_path};
-use crate::pool::limits::{loads, Limits};
+use crate::pool::job::Kind;
+use crate::pool::limits::{load_bound, loads, Limits, Runs};
 use crate::pool::{simulate, Stage};
 
 /// Two figures agree when they differ by no more than this part of the larger...
@@ -114,15 +115,20 @@ pub fn state_figures(cell: &str, set: &StateLeakage, section: &StateLeakage) -> 
 
 /// Runs of the check on a cell: its point on both sides, and its states in
 /// the operating point of both sides, counted as one transient for each.
-pub fn count(cell: &Cell) -> usize {
-    2 + 2 * cell.states.len()
+pub fn count(cell: &Cell) -> Runs {
+    let mut runs = Runs::of(Kind::Delay, 2);
+    runs.add(Kind::OperatingPoint, 2 * cell.states.len());
+    runs
 }
 
 /// Limits of the check on `cells` cells with `states` states in all: one batch
 /// of points on the model set's decks, bounded by its decks and busy workers,
 /// each deck of the whole section once, and one leakage deck on each side.
 pub fn limits(cells: usize, states: usize, workers: usize) -> Limits {
-    Limits { stage: "models check", transients: 2 * cells + 2 * states, reruns: 0, loads: loads(cells, workers, cells) + 1, rerun_loads: 0, section_loads: cells + 1 }
+    let mut runs = Runs::of(Kind::Delay, 2 * cells);
+    runs.add(Kind::OperatingPoint, 2 * states);
+    let loads = loads(cells, workers, cells) + 1;
+    Limits { stage: "models check", runs, reruns: 0, loads, load_bound: load_bound(cells, workers, cells) + 1, section_loads: cells + 1 }
 }
 
 /// Points on the whole section, each deck on a fresh worker of its own, as
@@ -162,7 +168,7 @@ fn point(cell: &Cell, results: &CellResults) -> Result<Point, String> {
             return Err(format!("{}: the table of {}->{} has no middle", cell.name, arc_tables.related_pin, arc_tables.pin));
         };
         let settle = settle_time(Some((delay_value, transition_value, load)), load);
-        return Ok(Point { arc, case: 0, slew, load, settle, tries: 0 });
+        return Ok(Point { arc, case: 0, slew, load, settle, tries: 0, transition: Some(transition_value) });
     }
     Err(format!("{}: no characterised delay arc", cell.name))
 }
@@ -361,6 +367,7 @@ mod tests {
     fn the_limits_count_both_sides() {
         println!("models: six cells of 84 states on 2 workers");
         let limits = limits(6, 84, 2);
-        assert_eq!((limits.transients, limits.loads, limits.section_loads, limits.load_limit()), (12 + 168, 9, 7, 16));
+        assert_eq!((limits.transients(), limits.loads, limits.section_loads, limits.load_limit()), (12 + 168, 7, 7, 14));
+        assert_eq!((limits.runs.get(Kind::Delay), limits.runs.get(Kind::OperatingPoint)), (12, 168));
     }
 }

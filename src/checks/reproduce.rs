@@ -12,7 +12,8 @@ use crate::checks::state_power::{self, holds, CellPower};
 use crate::kit::Corner;
 use crate::paths::{cell_path, library_path, results_path};
 use crate::pending::{matches, Pending};
-use crate::pool::limits::hold_batch;
+use crate::pool::job::Kind as RunKind;
+use crate::pool::limits::{hold_batch, Runs};
 use crate::{Failure, Outcome};
 use std::collections::HashMap;
 use std::path::Path;
@@ -432,7 +433,7 @@ fn plan_internal(cells: &[Cell], results: &[CellResults], tables: &[PowerTable])
                     Some(run) => run,
                     None => {
                         keys.push(key);
-                        runs.push((cell_index, Point { arc: arc_index, case, slew, load, settle, tries: 0 }));
+                        runs.push((cell_index, Point { arc: arc_index, case, slew, load, settle, tries: 0, transition: Some(transition) }));
                         runs.len() - 1
                     }
                 };
@@ -511,10 +512,12 @@ pub fn run(corner: &Corner, powers: &[CellPower], tables: &[PowerTable], only: O
     );
 
     // Hold the runs to the CI plan, each operating point counted as its states
-    let counted = cells.iter().map(|cell| count(cell, &grids)).sum::<Result<usize, String>>()?;
+    let counted: Runs = cells.iter().map(|cell| count(cell, &grids)).collect::<Result<Vec<Runs>, String>>()?.into_iter().sum();
     let decks = if only.is_none() { 2 * cells.len() } else { cells.len() };
-    let jobs = hidden_points.len() + internal_runs.len() + states;
-    let (mut stage, plan, workers) = hold_batch("reproduce check", jobs, counted, decks, true)?;
+    let mut runs = Runs::of(RunKind::Hidden, hidden_points.len());
+    runs.add(RunKind::Delay, internal_runs.len());
+    runs.add(RunKind::OperatingPoint, states);
+    let (mut stage, plan, workers) = hold_batch("reproduce check", runs, &counted, decks, true)?;
     println!("reproduce: {}", plan.summary(workers));
 
     // Solve the leakage first, as its decks differ from the harness decks
@@ -580,14 +583,17 @@ pub const POINTS: usize = 5;
 /// middle, as if every state were a group of its own; each state of each
 /// output arc at its table's four corners and centre; the operating point of
 /// every state, counted as one transient for each.
-pub fn count(cell: &Cell, grids: &Grids) -> Result<usize, String> {
+pub fn count(cell: &Cell, grids: &Grids) -> Result<Runs, String> {
     let (hidden_states, _) = hidden::counts(cell, grids)?;
     Ok(count_with(cell, hidden_states))
 }
 
 /// Runs of the check on a cell with `hidden_states` quiet states at the grouping slews.
-pub fn count_with(cell: &Cell, hidden_states: usize) -> usize {
-    POINTS * confirmation_count(cell) + cell.states.len() + hidden_states
+pub fn count_with(cell: &Cell, hidden_states: usize) -> Runs {
+    let mut runs = Runs::of(RunKind::Delay, POINTS * confirmation_count(cell));
+    runs.add(RunKind::OperatingPoint, cell.states.len());
+    runs.add(RunKind::Hidden, hidden_states);
+    runs
 }
 
 pub fn command(corner: &Corner, cell: Option<&str>, pin: Option<&str>) -> Outcome {

@@ -5,13 +5,14 @@ use crate::characterise::bench::{settle_time, Point};
 use crate::characterise::grid::{self, CellPlan, Grids};
 use crate::characterise::power::{self, EnergyError, PowerGroup};
 use crate::characterise::results::Table;
-use crate::characterise::{benches, run_points};
+use crate::characterise::{benches, point_runs, run_points};
 use crate::checks::interpolate::bilinear;
 use crate::harness::Source;
 use crate::kit::Corner;
 use crate::paths::{cell_path, verdict_path};
 use crate::pending::{arc_key, power_key};
-use crate::pool::limits::hold_batch;
+use crate::pool::job::Kind;
+use crate::pool::limits::{hold_batch, Runs};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
 use std::path::Path;
@@ -102,8 +103,8 @@ struct Comparison {
 
 /// Off-grid runs of a cell's delay arcs: every case at every unseen point of
 /// its grid, counted as if every delay arc confirms.
-pub fn count(cell: &Cell, grids: &Grids) -> Result<usize, String> {
-    Ok(count_plan(&grid::plan_cell(cell, grids, true)?))
+pub fn count(cell: &Cell, grids: &Grids) -> Result<Runs, String> {
+    Ok(Runs::of(Kind::Delay, count_plan(&grid::plan_cell(cell, grids, true)?)))
 }
 
 /// Off-grid runs of the arcs of one grid plan.
@@ -225,7 +226,7 @@ pub fn plan_points(cells: &[Cell], written: &[JudgedArc]) -> Result<PlannedPoint
                     let expected_transition = bilinear(&transition.index_1, &transition.index_2, &transition.values, slew, load)?;
                     for (case_index, _) in arc.cases.iter().enumerate().filter(|(_, case)| case.output_edge == edge) {
                         let settle = settle_time(Some((expected_delay, expected_transition, load)), load);
-                        points.push((cell_index, Point { arc: arc_index, case: case_index, slew, load, settle, tries: 0 }));
+                        points.push((cell_index, Point { arc: arc_index, case: case_index, slew, load, settle, tries: 0, transition: Some(expected_transition) }));
                         keys.push((written_index, edge, point_index, case_index, expected_delay, expected_transition));
                     }
                 }
@@ -259,8 +260,8 @@ pub fn run(corner: &Corner) -> Result<Verdict, String> {
     let (points, keys) = plan_points(&cells, &written)?;
 
     // Hold the points to the count of the CI plan, which counts every delay arc as written
-    let counted = cells.iter().map(|cell| count(cell, &grids)).sum::<Result<usize, String>>()?;
-    let (mut stage, plan, workers) = hold_batch("unseen check", points.len(), counted, cells.len(), true)?;
+    let counted: Runs = cells.iter().map(|cell| count(cell, &grids)).collect::<Result<Vec<Runs>, String>>()?.into_iter().sum();
+    let (mut stage, plan, workers) = hold_batch("unseen check", point_runs(&benches, &points), &counted, cells.len(), true)?;
     println!("unseen: {}", plan.summary(workers));
     let outcomes = run_points(&benches, points, "unseen", &mut stage)?;
 

@@ -3,11 +3,12 @@
 use crate::cell::Cell;
 use crate::characterise::bench::{settle_time, Bench, Point};
 use crate::characterise::grid::Grids;
-use crate::characterise::{benches, confirmation_count, run_points};
+use crate::characterise::{benches, confirmation_count, point_runs, run_points};
 use crate::checks::unseen::written_cells;
 use crate::kit::Corner;
 use crate::pending::Pending;
-use crate::pool::limits::hold_batch;
+use crate::pool::job::Kind;
+use crate::pool::limits::{hold_batch, Runs};
 use std::path::Path;
 
 /// Harness against the plain walked-in deck, in delay and in transition.
@@ -101,7 +102,7 @@ pub fn run(corner: &Corner) -> Result<Vec<CaseVerdict>, String> {
             let (slew, load) = point_of(&table.index_1, &table.index_2)?;
             for case_index in 0..cell.arcs[arc_index].cases.len() {
                 for bench in [cell_index, harness_count + cell_index] {
-                    points.push((bench, Point { arc: arc_index, case: case_index, slew, load, settle: settle_time(None, load), tries: 0 }));
+                    points.push((bench, Point { arc: arc_index, case: case_index, slew, load, settle: settle_time(None, load), tries: 0, transition: None }));
                 }
                 keys.push((cell_index, arc_index, case_index));
             }
@@ -109,8 +110,8 @@ pub fn run(corner: &Corner) -> Result<Vec<CaseVerdict>, String> {
     }
 
     // Hold the runs to the CI plan
-    let counted: usize = cells.iter().map(count).sum();
-    let (mut stage, plan, workers) = hold_batch("walk check", points.len(), counted, all.len(), true)?;
+    let counted: Runs = cells.iter().map(count).sum();
+    let (mut stage, plan, workers) = hold_batch("walk check", point_runs(&all, &points), &counted, all.len(), true)?;
     println!("walk: {}", plan.summary(workers));
     let outcomes = run_points(&all, points, "walk", &mut stage)?;
     println!("walk: {}", stage.totals());
@@ -170,8 +171,10 @@ fn describe(verdict: &CaseVerdict) -> String {
 }
 
 /// Runs of the check on a cell: each case of each delay arc on the harness and on the plain deck.
-pub fn count(cell: &Cell) -> usize {
-    2 * confirmation_count(cell)
+pub fn count(cell: &Cell) -> Runs {
+    let mut runs = Runs::of(Kind::Delay, confirmation_count(cell));
+    runs.add(Kind::Walk, confirmation_count(cell));
+    runs
 }
 
 pub fn command(corner: &Corner) -> crate::Outcome {

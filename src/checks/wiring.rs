@@ -4,13 +4,14 @@ use crate::cell::Cell;
 use crate::characterise::bench::{settle_time, Bench, Figures, Point};
 use crate::characterise::grid::Grids;
 use crate::characterise::results::CellResults;
-use crate::characterise::{benches, run_points, stored_leakage};
+use crate::characterise::{benches, point_runs, run_points, stored_leakage};
 use crate::checks::unseen::written_cells;
 use crate::checks::walk::difference_pct;
 use crate::harness::SourceKind;
 use crate::kit::Corner;
 use crate::pending::Pending;
-use crate::pool::limits::hold_batch;
+use crate::pool::job::Kind;
+use crate::pool::limits::{hold_batch, Runs};
 use std::path::Path;
 
 /// Delay of the rewired harness against the plain instance, percent.
@@ -107,14 +108,14 @@ pub fn run(corner: &Corner) -> Result<Vec<Verdict>, String> {
         let (_, table) = &arc_tables.tables[0];
         let (slew, load) = middle(&table.index_1, &table.index_2)?;
         for bench in [cell_index, rewired_count + cell_index] {
-            points.push((bench, Point { arc: arc_index, case: 0, slew, load, settle: settle_time(None, load), tries: 0 }));
+            points.push((bench, Point { arc: arc_index, case: 0, slew, load, settle: settle_time(None, load), tries: 0, transition: None }));
         }
         keys.push((cell_index, arc_index, slew, load));
     }
 
     // Hold the runs to the CI plan
-    let counted: usize = cells.iter().map(count).sum();
-    let (mut stage, plan, workers) = hold_batch("wiring check", points.len(), counted, all.len(), true)?;
+    let counted: Runs = cells.iter().map(count).sum();
+    let (mut stage, plan, workers) = hold_batch("wiring check", point_runs(&all, &points), &counted, all.len(), true)?;
     println!("wiring: {}", plan.summary(workers));
     let outcomes = run_points(&all, points, "wiring", &mut stage)?;
     println!("wiring: {}", stage.totals());
@@ -251,8 +252,8 @@ pub fn judge(verdicts: &[Verdict], corner: &str, pending: &Pending) -> Vec<Strin
 }
 
 /// Runs of the check on a cell: one point on the rewired harness and on a plain instance.
-pub fn count(_cell: &Cell) -> usize {
-    2
+pub fn count(_cell: &Cell) -> Runs {
+    Runs::of(Kind::Delay, 2)
 }
 
 pub fn command(corner: &Corner) -> crate::Outcome {

@@ -57,8 +57,10 @@ pub fn command(cell: &str, netlist: Option<&Path>, out: &Path, confirm: bool) ->
         let count = crate::characterise::confirmation_count(&discovery.cell);
         let mut stage = crate::pool::Stage::default();
         let workers = stage.workers()?.count();
-        let plan = crate::pool::limits::batch("confirm", count + 1, 2, workers, false);
-        println!("\nconfirm: planned {} transients and {} model loads, the leakage of every state included", plan.transients, plan.loads);
+        let mut runs = crate::pool::limits::Runs::of(crate::pool::job::Kind::Confirmation, count);
+        runs.add(crate::pool::job::Kind::OperatingPoint, discovery.cell.states.len());
+        let plan = crate::pool::limits::batch("confirm", runs, 2, workers, false);
+        println!("\nconfirm: {}", plan.summary(workers));
         stage.hold(&plan);
         let grids = crate::characterise::grid::Grids::load(corner)?;
         let thresholds = grids.thresholds()?;

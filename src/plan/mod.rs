@@ -1,19 +1,22 @@
-// CI plan: every stage's count of its own jobs, added up and held to the budget
+// CI plan: every stage's count of its own runs, costed and held to the budget
 //
-// Each stage and check counts its own jobs from its cells and grids, and is
-// held to that count before it simulates. The plan adds the counts up with
-// the fixed allowances, prints the table and refuses a plan over the budget.
+// Each stage and check counts its own runs by kind from its cells and grids,
+// and is held to that count before it simulates. The plan costs each kind at
+// its measured rate, adds the fixed allowances, prints the table and refuses a
+// plan over the budget.
 
 use crate::cell::Cell;
 use crate::characterise::{self, grid::{CellPlan, Grids}};
 use crate::checks::{capacitance, leakage, load, models, reproduce, unseen, walk, wiring};
 use crate::harness::Harness;
 use crate::paths::{cell_path, netlist_path};
-use crate::pool::limits::{batch, operating_points, Limits, SECONDS_PER_LOAD, SECONDS_PER_SECTION_LOAD, SECONDS_PER_TRANSIENT};
+use crate::pool::job::Kind;
+use crate::pool::limits::{batch, operating_points, rate, Limits, Runs, SECONDS_PER_LOAD, SECONDS_PER_SECTION_LOAD};
 use crate::{Failure, Outcome};
 
-/// Core-seconds that one CI run may plan: 60 minutes on 2 cores, less a margin.
-pub const BUDGET: f64 = 7000.0;
+/// Core-seconds that one CI run may plan: 60 minutes on 2 cores is 7,200,
+/// less the 10% by which the plan may miss what a run takes.
+pub const BUDGET: f64 = 6500.0;
 
 // Fixed allowances in core-seconds: each step's wall time on 2 cores in the
 // CI run of 4ac72c8, times two, rounded up
@@ -46,18 +49,18 @@ pub const ALLOWANCES: [(&str, f64); 7] = [
     ("sign-off", SIGNOFF),
 ];
 
-/// Transients of one cell in characterisation and in each check that simulates it.
+/// Runs of one cell in characterisation and in each check that simulates it.
 #[derive(Clone, Debug, Default, PartialEq)]
 pub struct CellCounts {
     pub characterise: characterise::Counts,
-    pub unseen: usize,
-    pub capacitance: usize,
-    pub walk: usize,
-    pub wiring: usize,
-    pub load: usize,
-    pub reproduce: usize,
-    pub leakage: usize,
-    pub models: usize,
+    pub unseen: Runs,
+    pub capacitance: Runs,
+    pub walk: Runs,
+    pub wiring: Runs,
+    pub load: Runs,
+    pub reproduce: Runs,
+    pub leakage: Runs,
+    pub models: Runs,
 }
 
 /// Counts of one cell from its grid plan, made as if every delay arc
@@ -65,7 +68,7 @@ pub struct CellCounts {
 pub fn count_plan(cell: &Cell, plan: &CellPlan) -> CellCounts {
     CellCounts {
         characterise: characterise::count_plan(cell, plan),
-        unseen: unseen::count_plan(plan),
+        unseen: Runs::of(Kind::Delay, unseen::count_plan(plan)),
         capacitance: capacitance::count(cell),
         walk: walk::count(cell),
         wiring: wiring::count(cell),
@@ -95,24 +98,18 @@ pub fn count(cell: &Cell, grids: &Grids) -> Result<CellCounts, String> {
 /// checks, each of which runs one batch over all its cells on a fresh pool.
 /// The walked-in check loads two decks of each cell.
 pub fn stages(counts: &[CellCounts], workers: usize) -> Vec<Limits> {
-    let unseen = counts.iter().map(|cell| cell.unseen).sum();
-    let capacitance = counts.iter().map(|cell| cell.capacitance).sum();
-    let walk = counts.iter().map(|cell| cell.walk).sum();
-    let wiring = counts.iter().map(|cell| cell.wiring).sum();
-    let load = counts.iter().map(|cell| cell.load).sum();
-    let reproduce = counts.iter().map(|cell| cell.reproduce).sum();
-    let leakage = counts.iter().map(|cell| cell.leakage).sum();
+    let sum = |pick: fn(&CellCounts) -> &Runs| counts.iter().map(|cell| pick(cell).clone()).sum::<Runs>();
     let cells: Vec<characterise::Counts> = counts.iter().map(|cell| cell.characterise.clone()).collect();
     vec![
         characterise::limits(&cells, workers),
         models::limits(counts.len(), cells.iter().map(|cell| cell.leakage).sum(), workers),
-        batch("unseen check", unseen, counts.len(), workers, true),
-        batch("capacitance check", capacitance, counts.len(), workers, false),
-        batch("walk check", walk, 2 * counts.len(), workers, true),
-        batch("wiring check", wiring, 2 * counts.len(), workers, true),
-        batch("load check", load, counts.len(), workers, true),
-        batch("reproduce check", reproduce, 2 * counts.len(), workers, true),
-        operating_points("leakage check", leakage, counts.len()),
+        batch("unseen check", sum(|cell| &cell.unseen), counts.len(), workers, true),
+        batch("capacitance check", sum(|cell| &cell.capacitance), counts.len(), workers, false),
+        batch("walk check", sum(|cell| &cell.walk), 2 * counts.len(), workers, true),
+        batch("wiring check", sum(|cell| &cell.wiring), 2 * counts.len(), workers, true),
+        batch("load check", sum(|cell| &cell.load), counts.len(), workers, true),
+        batch("reproduce check", sum(|cell| &cell.reproduce), 2 * counts.len(), workers, true),
+        operating_points("leakage check", sum(|cell| &cell.leakage).total(), counts.len()),
     ]
 }
 
@@ -148,21 +145,22 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
         Harness::new(&cell, corner, &netlist)?;
         let cell_counts = count(&cell, &grids)?;
         println!(
-            "plan: {} has {} confirmation, {} delay, {} capacitance (and as many in the capacitance check), {} hidden power state and at most {} hidden power table, {} unseen, {} walked-in, {} wiring, {} load, {} reproduce and {} models check transients, and one operating point for its {} states, counted as {} transients, in characterisation and in the leakage check",
+            "plan: {} has {} confirmation, {} delay, {} capacitance, {} hidden power state and at most {} hidden power table runs, and one operating point for its {} states, in characterisation; {} unseen, {} capacitance, {} walked-in, {} wiring, {} load, {} reproduce, {} leakage and {} models check runs",
             cell_counts.characterise.cell,
             cell_counts.characterise.confirmations,
             cell_counts.characterise.delay,
             cell_counts.characterise.capacitance,
             cell_counts.characterise.hidden_states,
             cell_counts.characterise.hidden_tables,
-            cell_counts.unseen,
-            cell_counts.walk,
-            cell_counts.wiring,
-            cell_counts.load,
-            cell_counts.reproduce,
-            cell_counts.models,
             cell.states.len(),
-            cell_counts.characterise.leakage
+            cell_counts.unseen.total(),
+            cell_counts.capacitance.total(),
+            cell_counts.walk.total(),
+            cell_counts.wiring.total(),
+            cell_counts.load.total(),
+            cell_counts.reproduce.total(),
+            cell_counts.leakage.total(),
+            cell_counts.models.total()
         );
         counts.push(cell_counts);
     }
@@ -170,36 +168,39 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
         return Err(Failure::new("plan: no cells given"));
     }
 
-    // Print the stages, then the allowances
+    // Print the rates, the stages, then the allowances
     let stages = stages(&counts, workers);
+    let rates: Vec<String> = KINDS.iter().map(|kind| format!("{} {} s", kind.name(), rate(*kind))).collect();
+    println!("plan: corner {} on {} workers; core-seconds of a run: {}", corner.name, workers, rates.join(", "));
     println!(
-        "plan: corner {} on {} workers, {} s a transient, {} s a model load, {} s a load of the kit's whole section",
-        corner.name, workers, SECONDS_PER_TRANSIENT, SECONDS_PER_LOAD, SECONDS_PER_SECTION_LOAD
+        "plan: {} s a model load, {} s a load of the kit's whole section; a hidden power chain counts one run for each slew, an operating point one for each state",
+        SECONDS_PER_LOAD, SECONDS_PER_SECTION_LOAD
     );
-    println!(
-        "{:<24} {:>10} {:>14} {:>11} {:>11} {:>12}",
-        "stage", "transients", "reruns allowed", "model loads", "rerun loads", "core-seconds"
-    );
+    println!("{:<24} {:>7} {:>14} {:>11} {:>10} {:>12}  {}", "stage", "runs", "reruns allowed", "model loads", "load limit", "core-seconds", "runs by kind");
     for stage in &stages {
         println!(
-            "{:<24} {:>10} {:>14} {:>11} {:>11} {:>12.0}",
+            "{:<24} {:>7} {:>14} {:>11} {:>10} {:>12.0}  {}",
             stage.stage,
-            stage.transients,
+            stage.transients(),
             stage.reruns,
             stage.loads + stage.section_loads,
-            stage.rerun_loads,
-            stage.core_seconds()
+            stage.load_limit(),
+            stage.core_seconds(),
+            stage.runs.describe()
         );
     }
     for (name, seconds) in ALLOWANCES {
-        println!("{:<24} {:>10} {:>14} {:>11} {:>11} {:>12.0}", name, "-", "-", "-", "-", seconds);
+        println!("{:<24} {:>7} {:>14} {:>11} {:>10} {:>12.0}", name, "-", "-", "-", "-", seconds);
     }
     let total = total(&stages);
-    println!("{:<24} {:>10} {:>14} {:>11} {:>11} {:>12.0}", "total", "", "", "", "", total);
+    println!("{:<24} {:>7} {:>14} {:>11} {:>10} {:>12.0}", "total", "", "", "", "", total);
     judge(total)?;
     println!("plan: {:.0} core-seconds of {:.0}", total, BUDGET);
     Ok(())
 }
+
+/// Kinds of run, in the order the plan prints their rates.
+pub const KINDS: [Kind; 8] = [Kind::Delay, Kind::Confirmation, Kind::Hidden, Kind::Capacitance, Kind::Rc, Kind::Walk, Kind::Constraint, Kind::OperatingPoint];
 
 #[cfg(test)]
 mod tests {
@@ -290,9 +291,11 @@ mod tests {
         assert_eq!(counts.characterise.delay, 28);
         // 2 pins from 4 states: (0,1) rise, (0,0) fall, (1,0) rise, (1,1) rise
         assert_eq!(counts.characterise.capacitance, 8);
-        assert_eq!(counts.capacitance, 8);
+        assert_eq!(counts.capacitance, Runs::of(Kind::Rc, 8));
         // 2 x 3 points x 2 cases + 1 x 1 point x 1 case
-        assert_eq!(counts.unseen, 13);
+        assert_eq!(counts.unseen, Runs::of(Kind::Delay, 13));
+        // Each delay case on the harness and on the plain deck
+        assert_eq!((counts.walk.get(Kind::Delay), counts.walk.get(Kind::Walk)), (3, 3));
         println!("plan: {:?}", counts);
     }
 
@@ -327,7 +330,7 @@ mod tests {
         }
         let (points, _) = plan_points(std::slice::from_ref(&cell), &written).unwrap();
         println!("plan: the check plans {} points", points.len());
-        assert_eq!(points.len(), count_plan(&cell, &plan).unseen);
+        assert_eq!(points.len(), count_plan(&cell, &plan).unseen.total());
     }
 
     #[test]
@@ -336,29 +339,40 @@ mod tests {
         let counts = count_plan(&small_cell(), &small_plan());
         let stages = stages(&[counts.clone(), counts], 2);
 
-        // Each leakage deck once with a transient for each of its 3 states,
-        // then one group: a deck for each worker, and no load after that
-        assert_eq!(stages[0], Limits { stage: "characterise", transients: 84, reruns: 6, loads: 4, rerun_loads: 0, section_loads: 0 });
-        assert_eq!((stages[0].limit(), stages[0].load_limit()), (90, 4));
-        assert!((stages[0].core_seconds() - (90.0 * SECONDS_PER_TRANSIENT + 4.0 * SECONDS_PER_LOAD)).abs() < 1e-9);
+        // Each leakage deck once with a run for each of its 3 states, then
+        // 8 batches of 2 decks and 2 workers, and at most every worker on every
+        // deck in those and in 18 rerun batches
+        let characterise = &stages[0];
+        assert_eq!((characterise.transients(), characterise.reruns), (84, 6));
+        assert_eq!(characterise.runs.get(Kind::Confirmation), 6);
+        assert_eq!(characterise.runs.get(Kind::Delay), 56);
+        assert_eq!(characterise.runs.get(Kind::Capacitance), 16);
+        assert_eq!(characterise.runs.get(Kind::OperatingPoint), 6);
+        assert_eq!((characterise.loads, characterise.load_limit()), (2 + 8 * 4, 2 + 26 * 4));
+        let expected = 6.0 * rate(Kind::Confirmation) + 56.0 * rate(Kind::Delay) + 16.0 * rate(Kind::Capacitance) + 6.0 * rate(Kind::OperatingPoint) + 34.0 * SECONDS_PER_LOAD;
+        assert!((characterise.core_seconds() - expected).abs() < 1e-9, "{}", characterise.core_seconds());
         let row = |name: &str| stages.iter().find(|stage| stage.stage == name).unwrap().clone();
 
         // The models check: each cell's point and its 3 states on both sides, the
         // points of both cells in one batch on the model set, each deck of the
         // whole section once, and one leakage deck on each side
-        assert_eq!(row("models check"), Limits { stage: "models check", transients: 16, reruns: 0, loads: 5, rerun_loads: 0, section_loads: 3 });
-        assert_eq!(2 * count_plan(&small_cell(), &small_plan()).models, 16);
-        assert!((row("models check").core_seconds() - (16.0 * SECONDS_PER_TRANSIENT + 5.0 * SECONDS_PER_LOAD + 3.0 * SECONDS_PER_SECTION_LOAD)).abs() < 1e-9);
+        let models = row("models check");
+        assert_eq!((models.runs.get(Kind::Delay), models.runs.get(Kind::OperatingPoint)), (4, 12));
+        assert_eq!((models.loads, models.load_limit(), models.section_loads), (3, 6, 3));
+        assert_eq!(2 * count_plan(&small_cell(), &small_plan()).models.total(), 16);
+        assert!((models.core_seconds() - (4.0 * rate(Kind::Delay) + 12.0 * rate(Kind::OperatingPoint) + 3.0 * SECONDS_PER_LOAD + 3.0 * SECONDS_PER_SECTION_LOAD)).abs() < 1e-9);
 
         // The checks: 2 decks and 2 workers in the batch and in each of 3 rerun batches
-        assert_eq!(row("unseen check"), Limits { stage: "unseen check", transients: 26, reruns: 3, loads: 4, rerun_loads: 12, section_loads: 0 });
-        assert_eq!(row("capacitance check"), Limits { stage: "capacitance check", transients: 16, reruns: 0, loads: 4, rerun_loads: 0, section_loads: 0 });
-        assert_eq!(row("capacitance check").load_limit(), 4);
+        let unseen = row("unseen check");
+        assert_eq!((unseen.transients(), unseen.reruns, unseen.loads, unseen.load_limit()), (26, 3, 4, 4 + 3 * 3));
+        let capacitance = row("capacitance check");
+        assert_eq!((capacitance.runs.clone(), capacitance.loads, capacitance.load_limit()), (Runs::of(Kind::Rc, 16), 4, 4));
+        let walk = row("walk check");
+        assert_eq!((walk.runs.get(Kind::Delay), walk.runs.get(Kind::Walk), walk.loads), (6, 6, 6));
 
         // The leakage check loads each cell's leakage deck once, for one operating point of its 3 states
-        let leakage = stages.iter().find(|stage| stage.stage == "leakage check").unwrap();
-        assert_eq!(*leakage, Limits { stage: "leakage check", transients: 6, reruns: 0, loads: 2, rerun_loads: 0, section_loads: 0 });
-        assert_eq!(operating_points("leakage check", 1, 2).loads, 1);
+        let leakage = row("leakage check");
+        assert_eq!((leakage.runs.clone(), leakage.loads, leakage.load_limit()), (Runs::of(Kind::OperatingPoint, 6), 2, 2));
         for stage in &stages {
             println!("plan: {:?}, {:.2} core-seconds", stage, stage.core_seconds());
         }
@@ -367,15 +381,20 @@ mod tests {
     #[test]
     fn a_plan_just_under_the_budget_passes_and_just_over_fails() {
         let fixed: f64 = ALLOWANCES.iter().map(|(_, seconds)| seconds).sum();
-        let room = ((BUDGET - fixed) / SECONDS_PER_TRANSIENT).floor() as usize;
-        let under = [Limits { stage: "characterise", transients: room, reruns: 0, loads: 0, rerun_loads: 0, section_loads: 0 }];
-        let over = [Limits { stage: "characterise", transients: room + 1, reruns: 0, loads: 0, rerun_loads: 0, section_loads: 0 }];
+        let room = ((BUDGET - fixed) / rate(Kind::Delay)).floor() as usize;
+        let stage = |runs: usize| Limits { stage: "characterise", runs: Runs::of(Kind::Delay, runs), reruns: 0, loads: 0, load_bound: 0, section_loads: 0 };
+        let (under, over) = ([stage(room)], [stage(room + 1)]);
         println!("plan: {:.2} and {:.2} core-seconds against {}", total(&under), total(&over), BUDGET);
-        assert!(total(&under) > BUDGET - SECONDS_PER_TRANSIENT);
+        assert_eq!(BUDGET, 6500.0);
+        assert!(total(&under) > BUDGET - rate(Kind::Delay));
         assert!(judge(total(&under)).is_ok());
-        assert!(judge(total(&over)).unwrap_err().contains("over the budget"));
+        assert!(judge(total(&over)).unwrap_err().contains("over the budget of 6500"));
         assert!(judge(BUDGET + 0.01).is_err());
         assert!(judge(BUDGET - 0.01).is_ok());
         assert!(judge(f64::NAN).is_err());
+
+        println!("plan: a rerun allowance is held by count and leaves the core-seconds alone");
+        let with_reruns = Limits { reruns: 100, ..stage(room) };
+        assert_eq!(total(&[with_reruns]), total(&under));
     }
 }

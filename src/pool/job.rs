@@ -17,11 +17,60 @@ pub enum Analysis {
     OperatingPoint,
 }
 
+/// What a run measures, by which the plan counts its cost.
+#[derive(Serialize, Deserialize, Clone, Copy, Debug, Default, PartialEq, Eq, PartialOrd, Ord, Hash)]
+#[serde(rename_all = "snake_case")]
+pub enum Kind {
+    /// delay and transition with the edge's energy window
+    #[default]
+    Delay,
+    /// one crossing of a delay arc, with no energy window
+    Confirmation,
+    /// a hidden power chain, one measured slew after another
+    Hidden,
+    /// pin capacitance from the input source's charge
+    Capacitance,
+    /// the capacitance check's step through a resistor
+    Rc,
+    /// a delay run on a deck with no forcing switches
+    Walk,
+    /// one run of a constraint search
+    Constraint,
+    /// the operating point of a leakage deck
+    OperatingPoint,
+}
+
+impl Kind {
+    pub fn name(self) -> &'static str {
+        match self {
+            Kind::Delay => "delay",
+            Kind::Confirmation => "confirmation",
+            Kind::Hidden => "hidden",
+            Kind::Capacitance => "capacitance",
+            Kind::Rc => "rc",
+            Kind::Walk => "walk",
+            Kind::Constraint => "constraint",
+            Kind::OperatingPoint => "operating point",
+        }
+    }
+}
+
+fn one() -> usize {
+    1
+}
+
 #[derive(Serialize, Deserialize, Clone, Debug)]
 pub struct Job {
     pub id: u64,
     #[serde(default)]
     pub analysis: Analysis,
+    /// kind of run, for the stage's totals and the plan's rates
+    #[serde(default)]
+    pub kind: Kind,
+    /// runs that the plan counts for this job: the slews of a hidden power
+    /// chain, the states of an operating point, else one
+    #[serde(default = "one")]
+    pub units: usize,
     /// harness deck for one cell and corner; the session key
     pub deck: PathBuf,
     /// interactive commands sent before the run, e.g. "alter vclk pwl = [ ... ]"

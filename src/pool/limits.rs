@@ -1,10 +1,34 @@
-// Limits of one stage: its transients, reruns and model loads, and what they cost
+// Limits of one stage: its runs by kind, reruns and model loads, and what they cost
 //
 // Each stage counts its own jobs from its own inputs and is held to these
-// limits before it simulates. The CI plan adds up the same counts.
+// limits before it simulates. The CI plan adds up the same counts, each kind
+// of run at its own rate.
 
-/// Core-seconds of one transient on the extracted cells.
-pub const SECONDS_PER_TRANSIENT: f64 = 0.45;
+use crate::pool::job::Kind;
+use std::collections::BTreeMap;
+
+// Core-seconds of one counted run of each kind: its mean ngspice analysis in
+// a four-worker run of characterise and the unseen check on an 8-core machine
+// that ran other work beside it, times that stage's wall time on its workers
+// over its analysis (1.05)
+/// A delay and transition run with its energy window, walked in (0.39 s of analysis).
+pub const SECONDS_PER_DELAY: f64 = 0.41;
+/// An arc confirmation: a walk and one crossing, with no energy window (0.41 s).
+pub const SECONDS_PER_CONFIRMATION: f64 = 0.43;
+/// One measured slew of a hidden power chain, its share of the walk included (0.29 s).
+pub const SECONDS_PER_HIDDEN: f64 = 0.3;
+/// A pin capacitance run: one ramp away from the state and back (0.18 s).
+pub const SECONDS_PER_CAPACITANCE: f64 = 0.19;
+/// The capacitance check's step through its resistor and back: one run on
+/// one core at the check's 20 ps step (0.12 s).
+pub const SECONDS_PER_RC: f64 = 0.13;
+/// The walk check's run on a plain deck, counted as a delay run until it is measured.
+pub const SECONDS_PER_WALK: f64 = 0.41;
+/// A constraint search run with no energy window: a dfrtp_1 CLK to Q run with
+/// a 1 ns settle after its walk and after its edge, on one core (0.29 s).
+pub const SECONDS_PER_CONSTRAINT: f64 = 0.3;
+/// One state of an operating point on a leakage deck (0.052 s).
+pub const SECONDS_PER_STATE: f64 = 0.055;
 
 /// Core-seconds of one deck load (the corner's model set and the circuit):
 /// 0.485 s on the mean of the 88 loads of every stage in the two-core CI run
@@ -19,42 +43,118 @@ pub const SECONDS_PER_SECTION_LOAD: f64 = 8.0;
 /// Times that one point may be run again, its stop time doubled each time.
 pub const RERUNS: usize = 3;
 
-/// Transients of one stage, its rerun allowance and its model loads.
+/// Core-seconds of one counted run of a kind.
+pub fn rate(kind: Kind) -> f64 {
+    match kind {
+        Kind::Delay => SECONDS_PER_DELAY,
+        Kind::Confirmation => SECONDS_PER_CONFIRMATION,
+        Kind::Hidden => SECONDS_PER_HIDDEN,
+        Kind::Capacitance => SECONDS_PER_CAPACITANCE,
+        Kind::Rc => SECONDS_PER_RC,
+        Kind::Walk => SECONDS_PER_WALK,
+        Kind::Constraint => SECONDS_PER_CONSTRAINT,
+        Kind::OperatingPoint => SECONDS_PER_STATE,
+    }
+}
+
+/// Counted runs of each kind. An operating point counts one for each state it
+/// solves, and a hidden power chain one for each slew it measures.
+#[derive(Clone, Debug, Default, PartialEq)]
+pub struct Runs(BTreeMap<Kind, usize>);
+
+impl Runs {
+    pub fn of(kind: Kind, count: usize) -> Runs {
+        let mut runs = Runs::default();
+        runs.add(kind, count);
+        runs
+    }
+
+    pub fn add(&mut self, kind: Kind, count: usize) {
+        if count > 0 {
+            *self.0.entry(kind).or_default() += count;
+        }
+    }
+
+    pub fn merge(&mut self, other: &Runs) {
+        for (kind, count) in &other.0 {
+            self.add(*kind, *count);
+        }
+    }
+
+    pub fn get(&self, kind: Kind) -> usize {
+        self.0.get(&kind).copied().unwrap_or(0)
+    }
+
+    pub fn total(&self) -> usize {
+        self.0.values().sum()
+    }
+
+    /// Core-seconds of the runs, each kind at its rate.
+    pub fn core_seconds(&self) -> f64 {
+        self.0.iter().map(|(kind, count)| *count as f64 * rate(*kind)).sum()
+    }
+
+    /// The runs as a plan prints them, e.g. "delay 2070, hidden 708".
+    pub fn describe(&self) -> String {
+        let parts: Vec<String> = self.0.iter().map(|(kind, count)| format!("{} {}", kind.name(), count)).collect();
+        if parts.is_empty() { "none".into() } else { parts.join(", ") }
+    }
+}
+
+impl std::iter::Sum for Runs {
+    fn sum<I: Iterator<Item = Runs>>(iter: I) -> Runs {
+        let mut total = Runs::default();
+        for runs in iter {
+            total.merge(&runs);
+        }
+        total
+    }
+}
+
+/// Runs of one stage, its rerun allowance and its model loads.
 #[derive(Clone, Debug, PartialEq)]
 pub struct Limits {
     pub stage: &'static str,
-    pub transients: usize,
+    pub runs: Runs,
     pub reruns: usize,
-    /// bound on the loads of the stage's batches, reruns left out
+    /// model loads that the stage is expected to take
     pub loads: usize,
-    /// bound on the loads of its rerun batches
-    pub rerun_loads: usize,
-    /// bound on its loads of decks that take the kit's whole corner section
+    /// bound on its model loads, rerun batches included
+    pub load_bound: usize,
+    /// loads of decks that take the kit's whole corner section, expected and bound
     pub section_loads: usize,
 }
 
 impl Limits {
-    /// Core-seconds of the stage run to its limits.
-    pub fn core_seconds(&self) -> f64 {
-        core_seconds(self.limit(), self.loads + self.rerun_loads) + self.section_loads as f64 * SECONDS_PER_SECTION_LOAD
+    /// Counted runs of the stage.
+    pub fn transients(&self) -> usize {
+        self.runs.total()
     }
 
-    /// The stage's transient limit, reruns included.
+    /// Core-seconds of the stage as planned: its runs at their rates and its
+    /// expected loads. Reruns are held by count and not costed, because a clean
+    /// run takes none.
+    pub fn core_seconds(&self) -> f64 {
+        self.runs.core_seconds() + self.loads as f64 * SECONDS_PER_LOAD + self.section_loads as f64 * SECONDS_PER_SECTION_LOAD
+    }
+
+    /// The stage's run limit, reruns included.
     pub fn limit(&self) -> usize {
-        self.transients + self.reruns
+        self.transients() + self.reruns
     }
 
     /// The stage's load limit, rerun and section loads included.
     pub fn load_limit(&self) -> usize {
-        self.loads + self.rerun_loads + self.section_loads
+        self.load_bound + self.section_loads
     }
 
     /// The limits as a stage prints them before simulating.
     pub fn summary(&self, workers: usize) -> String {
         let section = if self.section_loads > 0 { format!(" and {} loads of the kit's whole section", self.section_loads) } else { String::new() };
         format!(
-            "planned {} transients and {} model loads{} ({:.0} core-seconds with reruns) on {} workers, limits {} transients with {} reruns and {} model loads",
-            self.transients,
+            "planned {} runs ({}) and {} model loads{} ({:.0} core-seconds) on {} workers, limits {} runs with {} reruns and {} model loads",
+            self.transients(),
+            self.runs.describe(),
             self.loads,
             section,
             self.core_seconds(),
@@ -66,37 +166,40 @@ impl Limits {
     }
 }
 
-pub fn core_seconds(transients: usize, loads: usize) -> f64 {
-    transients as f64 * SECONDS_PER_TRANSIENT + loads as f64 * SECONDS_PER_LOAD
-}
-
 /// Rerun allowance of a stage with `points` points: a tenth of them, and at
 /// least RERUNS so that one point can use all of its reruns.
 pub fn reruns(points: usize) -> usize {
     if points == 0 { 0 } else { points.div_ceil(10).max(RERUNS) }
 }
 
-// Within a batch a worker leaves a deck only when it has no waiting jobs, so a
-// deck that no worker holds is loaded once at most, and a worker moves at most
-// once onto a deck that another worker holds. A batch on a shared pool therefore
-// loads at most once for each of its decks and once for each busy worker.
+// A worker takes a job of its own deck while one waits, and only then moves to
+// the deck with the most waiting jobs for each of its workers. No job joins a
+// batch once it runs, so a deck that a worker leaves has no waiting job for the
+// rest of the batch, and each worker loads each deck of a batch once at most.
 
-/// Loads of one batch of `transients` on `decks` decks and `workers` workers
-/// that share them.
-pub fn loads(decks: usize, workers: usize, transients: usize) -> usize {
-    decks.min(transients) + workers.min(transients)
+/// Loads that one batch of `jobs` on `decks` decks and `workers` workers is
+/// expected to take: each deck once, and each busy worker once more as the
+/// decks empty, within the bound.
+pub fn loads(decks: usize, workers: usize, jobs: usize) -> usize {
+    (decks.min(jobs) + workers.min(jobs)).min(load_bound(decks, workers, jobs))
 }
 
-/// A stage that runs one batch of `transients` over `decks` decks on a shared
-/// pool, and, with `reruns`, up to RERUNS rerun batches within its allowance.
-pub fn batch(stage: &'static str, transients: usize, decks: usize, workers: usize, reruns: bool) -> Limits {
-    let allowed = if reruns { self::reruns(transients) } else { 0 };
+/// Bound on the loads of one batch: each busy worker loads each deck once at most.
+pub fn load_bound(decks: usize, workers: usize, jobs: usize) -> usize {
+    jobs.min(workers.min(jobs) * decks)
+}
+
+/// A stage that runs one batch of `runs` over `decks` decks on a shared pool,
+/// and, with `reruns`, up to RERUNS rerun batches within its allowance.
+pub fn batch(stage: &'static str, runs: Runs, decks: usize, workers: usize, reruns: bool) -> Limits {
+    let jobs = runs.total();
+    let allowed = if reruns { self::reruns(jobs) } else { 0 };
     Limits {
         stage,
-        transients,
+        runs,
         reruns: allowed,
-        loads: loads(decks, workers, transients),
-        rerun_loads: RERUNS * loads(decks, workers, allowed),
+        loads: loads(decks, workers, jobs),
+        load_bound: load_bound(decks, workers, jobs) + RERUNS * load_bound(decks, workers, allowed),
         section_loads: 0,
     }
 }
@@ -104,18 +207,19 @@ pub fn batch(stage: &'static str, transients: usize, decks: usize, workers: usiz
 /// A stage that solves one operating point on each of `cells` leakage decks,
 /// each counted as the `states` it solves. A job loads its deck once at most.
 pub fn operating_points(stage: &'static str, states: usize, cells: usize) -> Limits {
-    Limits { stage, transients: states, reruns: 0, loads: cells.min(states), rerun_loads: 0, section_loads: 0 }
+    let loads = cells.min(states);
+    Limits { stage, runs: Runs::of(Kind::OperatingPoint, states), reruns: 0, loads, load_bound: loads, section_loads: 0 }
 }
 
-/// A fresh stage for a check, held to one batch of its jobs. It fails before
-/// any simulation when the check has more jobs than it counted for its cells.
-pub fn hold_batch(stage: &'static str, jobs: usize, counted: usize, decks: usize, reruns: bool) -> Result<(crate::pool::Stage, Limits, usize), String> {
-    if jobs > counted {
-        return Err(format!("{}: {} jobs against a CI plan of {} transients", stage, jobs, counted));
+/// A fresh stage for a check, held to one batch of its runs. It fails before
+/// any simulation when the check has more runs than it counted for its cells.
+pub fn hold_batch(stage: &'static str, runs: Runs, counted: &Runs, decks: usize, reruns: bool) -> Result<(crate::pool::Stage, Limits, usize), String> {
+    if runs.total() > counted.total() {
+        return Err(format!("{}: {} runs against a CI plan of {}", stage, runs.total(), counted.total()));
     }
     let mut held = crate::pool::Stage::default();
     let workers = held.workers()?.count();
-    let limits = batch(stage, jobs, decks, workers, reruns);
+    let limits = batch(stage, runs, decks, workers, reruns);
     held.hold(&limits);
     Ok((held, limits, workers))
 }
@@ -129,18 +233,26 @@ mod tests {
         println!("limits: one batch over six decks on 2 and 8 workers, fewer jobs than workers, and none");
         assert_eq!(loads(6, 2, 1000), 8);
         assert_eq!(loads(6, 8, 1000), 14);
-        assert_eq!(loads(2, 8, 3), 5);
+        assert_eq!(loads(2, 8, 3), 3);
+        assert_eq!(loads(1, 2, 100), 2);
         assert_eq!(loads(2, 8, 0), 0);
+
+        println!("limits: the bound is every busy worker on every deck, and never more than the jobs");
+        assert_eq!(load_bound(6, 2, 1000), 12);
+        assert_eq!(load_bound(6, 8, 1000), 48);
+        assert_eq!(load_bound(2, 8, 3), 3);
+        assert_eq!(load_bound(6, 8, 0), 0);
     }
 
     #[test]
-    fn a_check_one_job_past_its_count_stops_and_one_at_it_holds() {
-        println!("limits: 61 walk jobs against 60 counted fail, 60 hold a stage limited to 60 and 6 reruns");
-        let error = hold_batch("walk check", 61, 60, 12, true).err().expect("past the count must fail");
-        assert!(error.contains("walk check: 61 jobs against a CI plan of 60"), "{}", error);
-        let (_, limits, _) = hold_batch("walk check", 60, 60, 12, true).unwrap();
-        assert_eq!((limits.transients, limits.reruns), (60, 6));
-        let (_, limits, _) = hold_batch("capacitance check", 10, 60, 2, false).unwrap();
+    fn a_check_one_run_past_its_count_stops_and_one_at_it_holds() {
+        println!("limits: 61 walk runs against 60 counted fail, 60 hold a stage limited to 60 and 6 reruns");
+        let counted = Runs::of(Kind::Walk, 60);
+        let error = hold_batch("walk check", Runs::of(Kind::Walk, 61), &counted, 12, true).err().expect("past the count must fail");
+        assert!(error.contains("walk check: 61 runs against a CI plan of 60"), "{}", error);
+        let (_, limits, _) = hold_batch("walk check", Runs::of(Kind::Walk, 60), &counted, 12, true).unwrap();
+        assert_eq!((limits.transients(), limits.reruns), (60, 6));
+        let (_, limits, _) = hold_batch("capacitance check", Runs::of(Kind::Rc, 10), &counted, 2, false).unwrap();
         assert_eq!(limits.reruns, 0);
     }
 
@@ -153,29 +265,44 @@ mod tests {
         assert_eq!(reruns(31), 4);
         assert_eq!(reruns(1470), 147);
 
-        println!("limits: a check of 1080 points on 6 decks and 2 workers may load 8 in each of 3 rerun batches");
-        let unseen = batch("unseen check", 1080, 6, 2, true);
-        assert_eq!((unseen.reruns, unseen.loads, unseen.rerun_loads), (108, 8, 24));
-        let capacitance = batch("capacitance check", 195, 6, 2, false);
-        assert_eq!((capacitance.reruns, capacitance.rerun_loads), (0, 0));
+        println!("limits: a check of 1080 points on 6 decks and 2 workers may load 12 in its batch and in each of 3 rerun batches");
+        let unseen = batch("unseen check", Runs::of(Kind::Delay, 1080), 6, 2, true);
+        assert_eq!((unseen.reruns, unseen.loads, unseen.load_bound), (108, 8, 48));
+        let capacitance = batch("capacitance check", Runs::of(Kind::Rc, 195), 6, 2, false);
+        assert_eq!((capacitance.reruns, capacitance.load_bound), (0, 12));
     }
 
     #[test]
-    fn reruns_and_their_loads_count_in_the_core_seconds() {
-        println!("limits: 100 transients with 10 reruns and 5 loads with 20 rerun loads");
-        let stage = Limits { stage: "unseen check", transients: 100, reruns: reruns(100), loads: 5, rerun_loads: 20, section_loads: 0 };
-        assert_eq!(stage.limit(), 110);
-        assert_eq!(stage.load_limit(), 25);
-        assert!((stage.core_seconds() - (110.0 * SECONDS_PER_TRANSIENT + 25.0 * SECONDS_PER_LOAD)).abs() < 1e-9);
-        let section = Limits { section_loads: 2, ..stage };
-        assert_eq!(section.load_limit(), 27);
-        assert!((section.core_seconds() - (110.0 * SECONDS_PER_TRANSIENT + 25.0 * SECONDS_PER_LOAD + 2.0 * SECONDS_PER_SECTION_LOAD)).abs() < 1e-9);
+    fn each_kind_is_costed_at_its_own_rate_and_reruns_are_not() {
+        println!("limits: 100 delay runs, 30 hidden slews and 12 states with 10 reruns, 5 loads and 2 section loads");
+        let mut runs = Runs::of(Kind::Delay, 100);
+        runs.add(Kind::Hidden, 30);
+        runs.add(Kind::OperatingPoint, 12);
+        runs.add(Kind::Constraint, 0);
+        assert_eq!(runs.describe(), "delay 100, hidden 30, operating point 12");
+        let stage = Limits { stage: "unseen check", runs: runs.clone(), reruns: reruns(142), loads: 5, load_bound: 20, section_loads: 2 };
+        assert_eq!(stage.transients(), 142);
+        assert_eq!(stage.limit(), 157);
+        assert_eq!(stage.load_limit(), 22);
+        let expected = 100.0 * SECONDS_PER_DELAY + 30.0 * SECONDS_PER_HIDDEN + 12.0 * SECONDS_PER_STATE + 5.0 * SECONDS_PER_LOAD + 2.0 * SECONDS_PER_SECTION_LOAD;
+        assert!((stage.core_seconds() - expected).abs() < 1e-9, "{}", stage.core_seconds());
+
+        println!("limits: two kinds swapped change the cost, as their rates differ");
+        let swapped = Limits { runs: { let mut other = Runs::of(Kind::Delay, 30); other.add(Kind::Hidden, 100); other.add(Kind::OperatingPoint, 12); other }, ..stage.clone() };
+        assert!((swapped.core_seconds() - stage.core_seconds()).abs() > 1.0);
+
+        println!("limits: merged runs add up kind by kind");
+        let mut merged = runs.clone();
+        merged.merge(&Runs::of(Kind::Delay, 1));
+        assert_eq!((merged.get(Kind::Delay), merged.get(Kind::Hidden), merged.total()), (101, 30, 143));
     }
 
     #[test]
     fn one_operating_point_loads_each_deck_once() {
         println!("limits: 6 states of 2 cells load 2 decks, 1 state loads 1");
-        assert_eq!(operating_points("leakage check", 6, 2), Limits { stage: "leakage check", transients: 6, reruns: 0, loads: 2, rerun_loads: 0, section_loads: 0 });
+        let two = operating_points("leakage check", 6, 2);
+        assert_eq!((two.transients(), two.loads, two.load_bound), (6, 2, 2));
+        assert_eq!(two.runs, Runs::of(Kind::OperatingPoint, 6));
         assert_eq!(operating_points("leakage check", 1, 2).loads, 1);
     }
 }

@@ -88,13 +88,11 @@ pub fn run_with(pool: &Pool, jobs: Vec<Job>, label: &str) -> Result<(Vec<JobResu
     Workers::start(pool.clone())?.run(jobs, label)
 }
 
-/// Worker processes kept for a whole stage, so that each loads a cell's models
-/// once however many batches the stage sends.
+/// Worker processes kept for a whole stage, so that each keeps its deck
+/// loaded from one batch to the next.
 pub struct Workers {
     pool: Pool,
     slots: Vec<Mutex<Slot>>,
-    /// set by `assign`: workers keep to their decks and move only onto a deck that no worker holds
-    keep: std::sync::atomic::AtomicBool,
 }
 
 impl Workers {
@@ -103,7 +101,7 @@ impl Workers {
             return Err("the pool has no workers".into());
         }
         let slots = (0..pool.workers).map(|index| Mutex::new(Slot { pool: pool.clone(), index, worker: None, deck: None })).collect();
-        Ok(Workers { pool, slots, keep: std::sync::atomic::AtomicBool::new(false) })
+        Ok(Workers { pool, slots })
     }
 
     pub fn from_env() -> Result<Workers, String> {
@@ -112,46 +110,6 @@ impl Workers {
 
     pub fn count(&self) -> usize {
         self.pool.workers
-    }
-
-    /// Give each deck a share of the workers in proportion to its planned jobs,
-    /// at least one each while workers last. A worker loads its deck with its first job.
-    /// From then on no worker moves onto a deck that another holds, because a
-    /// worker that balanced onto another deck at the end of one batch would
-    /// leave its own deck unheld for the next, and reload it.
-    pub fn assign(&self, planned: &[(PathBuf, usize)]) {
-        let total: usize = planned.iter().map(|(_, jobs)| jobs).sum();
-        if total == 0 {
-            return;
-        }
-        self.keep.store(true, std::sync::atomic::Ordering::Relaxed);
-        let slots = self.slots.len();
-        let mut shares: Vec<usize> = planned.iter().map(|(_, jobs)| (jobs * slots / total).max(1)).collect();
-        while shares.iter().sum::<usize>() > slots {
-            let largest = (0..shares.len()).max_by_key(|&index| shares[index]).unwrap();
-            shares[largest] -= 1;
-        }
-        while shares.iter().sum::<usize>() < slots {
-            let neediest = (0..shares.len())
-                .max_by(|&first, &second| {
-                    let need = |index: usize| planned[index].1 as f64 / (shares[index] + 1) as f64;
-                    need(first).total_cmp(&need(second)).then(second.cmp(&first))
-                })
-                .unwrap();
-            shares[neediest] += 1;
-        }
-        let mut slot = 0;
-        for ((deck, _), share) in planned.iter().zip(shares) {
-            for _ in 0..share {
-                if slot < slots {
-                    let mut held = self.slots[slot].lock().unwrap_or_else(|poisoned| poisoned.into_inner());
-                    if held.deck.as_ref() != Some(deck) {
-                        held.deck = Some(deck.clone());
-                    }
-                    slot += 1;
-                }
-            }
-        }
     }
 
     /// Run the jobs and give their results in the order of the jobs.
@@ -200,9 +158,8 @@ impl Workers {
                 scope.spawn(move || {
                     let mut slot = slot.lock().unwrap_or_else(|poisoned| poisoned.into_inner());
                     let mut counted = slot.deck.clone();
-                    let mut balanced = self.keep.load(std::sync::atomic::Ordering::Relaxed);
                     loop {
-                        let next = queue.lock().unwrap_or_else(|poisoned| poisoned.into_inner()).take(jobs, slot.deck.as_ref(), &mut counted, &mut balanced);
+                        let next = queue.lock().unwrap_or_else(|poisoned| poisoned.into_inner()).take(jobs, slot.deck.as_ref(), &mut counted);
                         let position = match next {
                             Take::Job(position) => position,
                             Take::Wait => {
@@ -246,9 +203,6 @@ impl Drop for Workers {
     }
 }
 
-/// Short transients that cost as much as one deck load (models and circuit).
-pub const LOAD_JOBS: usize = 20;
-
 impl Queue {
     fn detach(&mut self, deck: Option<PathBuf>) {
         if let Some(count) = deck.and_then(|deck| self.attached.get_mut(&deck)) {
@@ -271,16 +225,14 @@ struct Queue {
 }
 
 impl Queue {
-    /// Next job for a worker that holds `deck`: one of its own deck, else one of
-    /// the deck with the most waiting jobs for each worker on it, if that deck
-    /// has no worker or enough jobs to pay for a load.
+    /// Next job for a worker that holds `deck`: one of its own deck while one
+    /// waits, else one of the deck with the most waiting jobs for each worker on
+    /// it, this one counted, when that deck has more waiting jobs than workers.
+    /// A deck load takes less time than one run, so a worker moves rather than
+    /// wait whenever it can take a job that would otherwise wait.
     /// `counted` is the deck this worker is counted on, brought up to date with
     /// `deck` first, because a worker that failed a load holds nothing.
-    /// `balanced` is set once the worker has moved onto a deck that another
-    /// worker holds, and it makes no second such move in the batch, which keeps
-    /// the loads of a batch within the bound that the CI plan counts. It starts
-    /// set for workers that keep to assigned decks.
-    fn take(&mut self, jobs: &[Job], deck: Option<&PathBuf>, counted: &mut Option<PathBuf>, balanced: &mut bool) -> Take {
+    fn take(&mut self, jobs: &[Job], deck: Option<&PathBuf>, counted: &mut Option<PathBuf>) -> Take {
         if counted.as_ref() != deck {
             self.detach(counted.take());
             if let Some(deck) = deck {
@@ -298,25 +250,22 @@ impl Queue {
         for &position in &self.waiting {
             *waiting.entry(&jobs[position].deck).or_default() += 1;
         }
-        // A new worker on a deck held by k others saves count/k - count/(k+1) jobs of time
-        let share = |(other, count): (&&PathBuf, &usize)| {
-            let workers = self.attached.get(*other).copied().unwrap_or(0);
-            (workers, *count / (workers * (workers + 1)).max(1))
-        };
-        let Some((other, (workers, per_worker))) = waiting
-            .iter()
-            .map(|entry| (*entry.0, share(entry)))
-            .max_by(|first, second| (first.1.0 == 0, first.1.1, second.0).cmp(&(second.1.0 == 0, second.1.1, first.0)))
-        else {
+
+        // Rank by waiting jobs for each worker once this one joins, then by fewer workers, then by name
+        let workers = |other: &PathBuf| self.attached.get(other).copied().unwrap_or(0);
+        let Some((other, count)) = waiting.iter().max_by(|(first, first_count), (second, second_count)| {
+            let (first_workers, second_workers) = (workers(first), workers(second));
+            (**first_count * (second_workers + 1))
+                .cmp(&(**second_count * (first_workers + 1)))
+                .then(second_workers.cmp(&first_workers))
+                .then(second.cmp(first))
+        }) else {
             return Take::Done;
         };
-        if workers > 0 && (*balanced || per_worker < LOAD_JOBS) {
+        if *count <= workers(other) {
             return Take::Wait;
         }
-        if workers > 0 {
-            *balanced = true;
-        }
-        let other = other.clone();
+        let other = (*other).clone();
         self.detach(counted.take());
         *self.attached.entry(other.clone()).or_default() += 1;
         *counted = Some(other.clone());
@@ -489,7 +438,6 @@ impl Slot {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use std::path::Path;
 
     #[test]
     fn worker_count_from_the_environment_text() {
@@ -505,6 +453,8 @@ mod tests {
         Job {
             id: 0,
             analysis: Default::default(),
+            kind: Default::default(),
+            units: 1,
             deck: PathBuf::from(deck),
             commands: Vec::new(),
             step: 1e-12,
@@ -527,48 +477,50 @@ mod tests {
         println!("pool: a worker holding b.sp takes the b.sp job behind an a.sp job");
         let jobs = vec![job("a.sp"), job("b.sp")];
         let mut waiting = queue(&jobs, &[("a.sp", 1), ("b.sp", 1)]);
-        assert!(matches!(waiting.take(&jobs, Some(&PathBuf::from("b.sp")), &mut Some(PathBuf::from("b.sp")), &mut false), Take::Job(1)));
+        assert!(matches!(waiting.take(&jobs, Some(&PathBuf::from("b.sp")), &mut Some(PathBuf::from("b.sp"))), Take::Job(1)));
     }
 
     #[test]
-    fn a_worker_waits_rather_than_load_for_few_jobs() {
-        println!("pool: 39 jobs on a deck held by one worker wait, 40 are taken, a deck nobody holds is taken at once");
-        let few: Vec<Job> = (0..2 * LOAD_JOBS - 1).map(|_| job("a.sp")).collect();
-        let mut waiting = queue(&few, &[("a.sp", 1)]);
-        assert!(matches!(waiting.take(&few, Some(&PathBuf::from("b.sp")), &mut Some(PathBuf::from("b.sp")), &mut false), Take::Wait));
-        let many: Vec<Job> = (0..2 * LOAD_JOBS).map(|_| job("a.sp")).collect();
-        let mut waiting = queue(&many, &[("a.sp", 1)]);
-        assert!(matches!(waiting.take(&many, Some(&PathBuf::from("b.sp")), &mut Some(PathBuf::from("b.sp")), &mut false), Take::Job(0)));
+    fn a_worker_joins_a_held_deck_only_for_a_job_that_would_wait() {
+        println!("pool: one job on a deck held by one worker waits for it, two are shared, a deck nobody holds is taken at once");
+        let one = vec![job("a.sp")];
+        let mut waiting = queue(&one, &[("a.sp", 1)]);
+        assert!(matches!(waiting.take(&one, Some(&PathBuf::from("b.sp")), &mut Some(PathBuf::from("b.sp"))), Take::Wait));
+        let two = vec![job("a.sp"), job("a.sp")];
+        let mut waiting = queue(&two, &[("a.sp", 1)]);
+        assert!(matches!(waiting.take(&two, Some(&PathBuf::from("b.sp")), &mut Some(PathBuf::from("b.sp"))), Take::Job(0)));
         assert_eq!(waiting.attached[&PathBuf::from("a.sp")], 2);
-        let mut unheld = queue(&few, &[]);
-        assert!(matches!(unheld.take(&few, None, &mut None, &mut false), Take::Job(0)));
+        assert_eq!(waiting.attached.get(&PathBuf::from("b.sp")).copied().unwrap_or(0), 0);
+        let mut unheld = queue(&one, &[]);
+        assert!(matches!(unheld.take(&one, None, &mut None), Take::Job(0)));
     }
 
     #[test]
-    fn a_worker_balances_once_in_a_batch() {
-        println!("pool: a worker takes the deck nobody holds, moves once onto a held deck, then waits rather than move again");
-        let mut jobs: Vec<Job> = (0..4 * LOAD_JOBS).map(|_| job("a.sp")).collect();
-        jobs.extend((0..4 * LOAD_JOBS).map(|_| job("b.sp")));
-        jobs.push(job("e.sp"));
-        let mut waiting = queue(&jobs, &[("a.sp", 1), ("b.sp", 1)]);
-        let mut balanced = false;
+    fn a_worker_moves_on_as_each_deck_empties_and_never_back() {
+        println!("pool: a worker on an empty deck joins the fullest deck for each worker, again when that one empties");
+        let mut jobs: Vec<Job> = (0..6).map(|_| job("a.sp")).collect();
+        jobs.extend((0..4).map(|_| job("b.sp")));
+        let mut waiting = queue(&jobs, &[("a.sp", 1), ("b.sp", 0), ("c.sp", 1)]);
         let mut counted = Some(PathBuf::from("c.sp"));
-        let taken = waiting.take(&jobs, Some(&PathBuf::from("c.sp")), &mut counted, &mut balanced);
-        assert!(matches!(taken, Take::Job(position) if position == 8 * LOAD_JOBS));
-        assert!(!balanced);
 
-        // Move onto a held deck, and empty it as the pool would
-        let Take::Job(position) = waiting.take(&jobs, Some(&PathBuf::from("e.sp")), &mut counted, &mut balanced) else {
-            panic!("the worker did not balance");
-        };
-        assert!(balanced);
-        let joined = jobs[position].deck.clone();
-        assert_eq!(waiting.attached[&joined], 2);
-        waiting.waiting.retain(|&other| jobs[other].deck != joined);
+        // 6 jobs for 2 workers on a.sp against 4 for 1 on b.sp
+        let Take::Job(first) = waiting.take(&jobs, Some(&PathBuf::from("c.sp")), &mut counted) else { panic!("the worker did not move") };
+        assert_eq!(jobs[first].deck, PathBuf::from("b.sp"));
+        assert_eq!(counted, Some(PathBuf::from("b.sp")));
+        assert_eq!(waiting.attached[&PathBuf::from("c.sp")], 0);
 
-        // The other deck still has 80 jobs for one worker, but the worker has balanced
-        assert!(matches!(waiting.take(&jobs, Some(&joined), &mut counted, &mut balanced), Take::Wait));
-        assert_eq!(waiting.waiting.len(), 4 * LOAD_JOBS);
+        // Empty b.sp as the pool would, then the worker joins a.sp
+        waiting.waiting.retain(|&other| jobs[other].deck != PathBuf::from("b.sp"));
+        let Take::Job(second) = waiting.take(&jobs, Some(&PathBuf::from("b.sp")), &mut counted) else { panic!("the worker did not move again") };
+        assert_eq!(jobs[second].deck, PathBuf::from("a.sp"));
+        assert_eq!(waiting.attached[&PathBuf::from("a.sp")], 2);
+
+        println!("pool: with a.sp down to one job for its two workers, a third worker waits and one of a.sp takes it");
+        assert_eq!(second, 0);
+        waiting.waiting.retain(|&other| other == 1);
+        assert!(matches!(waiting.take(&jobs, Some(&PathBuf::from("c.sp")), &mut Some(PathBuf::from("c.sp"))), Take::Wait));
+        assert!(matches!(waiting.take(&jobs, Some(&PathBuf::from("a.sp")), &mut counted), Take::Job(1)));
+        assert!(matches!(waiting.take(&jobs, Some(&PathBuf::from("a.sp")), &mut counted), Take::Done));
     }
 
     #[test]
@@ -577,7 +529,7 @@ mod tests {
         let jobs = vec![job("a.sp"), job("a.sp")];
         let mut waiting = queue(&jobs, &[("a.sp", 1)]);
         let mut counted = Some(PathBuf::from("a.sp"));
-        assert!(matches!(waiting.take(&jobs, None, &mut counted, &mut false), Take::Job(0)));
+        assert!(matches!(waiting.take(&jobs, None, &mut counted), Take::Job(0)));
         assert_eq!(waiting.attached[&PathBuf::from("a.sp")], 1);
     }
 
@@ -587,41 +539,29 @@ mod tests {
         let mut jobs: Vec<Job> = (0..3).map(|_| job("a.sp")).collect();
         jobs.extend((0..5).map(|_| job("b.sp")));
         let mut waiting = queue(&jobs, &[]);
-        assert!(matches!(waiting.take(&jobs, None, &mut None, &mut false), Take::Job(3)));
+        assert!(matches!(waiting.take(&jobs, None, &mut None), Take::Job(3)));
         let mut jobs: Vec<Job> = (0..5).map(|_| job("a.sp")).collect();
         jobs.extend((0..3).map(|_| job("b.sp")));
         let mut waiting = queue(&jobs, &[]);
-        assert!(matches!(waiting.take(&jobs, None, &mut None, &mut false), Take::Job(0)));
+        assert!(matches!(waiting.take(&jobs, None, &mut None), Take::Job(0)));
+
+        println!("pool: 7 jobs on a deck held by one worker beat 3 on an unheld one, and lose to them at 5, in either order");
+        for (held, unheld, joins) in [(7, 3, "a.sp"), (5, 3, "b.sp")] {
+            for flipped in [false, true] {
+                let mut jobs: Vec<Job> = (0..held).map(|_| job("a.sp")).collect();
+                let others: Vec<Job> = (0..unheld).map(|_| job("b.sp")).collect();
+                if flipped {
+                    jobs.splice(0..0, others);
+                } else {
+                    jobs.extend(others);
+                }
+                let mut waiting = queue(&jobs, &[("a.sp", 1)]);
+                let Take::Job(position) = waiting.take(&jobs, None, &mut None) else { panic!("no job taken") };
+                assert_eq!(jobs[position].deck, PathBuf::from(joins), "{} held and {} unheld, flipped {}", held, unheld, flipped);
+            }
+        }
         let mut empty = queue(&[], &[]);
-        assert!(matches!(empty.take(&[], None, &mut None, &mut false), Take::Done));
-    }
-
-    fn held(workers: &Workers) -> Vec<Option<PathBuf>> {
-        workers.slots.iter().map(|slot| slot.lock().unwrap().deck.clone()).collect()
-    }
-
-    #[test]
-    fn workers_are_shared_by_planned_jobs_in_either_order() {
-        println!("pool: 312 and 204 planned jobs take 5 and 3 of 8 workers, in either order");
-        let pool = Pool { program: PathBuf::from("uxar"), workers: 8, folder: PathBuf::from("runs"), job_timeout: JOB_TIMEOUT };
-        let workers = Workers::start(pool.clone()).unwrap();
-        workers.assign(&[(PathBuf::from("a.sp"), 312), (PathBuf::from("b.sp"), 204)]);
-        let decks = held(&workers);
-        assert_eq!(decks.iter().filter(|deck| deck.as_deref() == Some(Path::new("a.sp"))).count(), 5);
-        assert_eq!(decks.iter().filter(|deck| deck.as_deref() == Some(Path::new("b.sp"))).count(), 3);
-        let workers = Workers::start(pool).unwrap();
-        workers.assign(&[(PathBuf::from("b.sp"), 204), (PathBuf::from("a.sp"), 312)]);
-        let decks = held(&workers);
-        assert_eq!(decks.iter().filter(|deck| deck.as_deref() == Some(Path::new("a.sp"))).count(), 5);
-    }
-
-    #[test]
-    fn every_deck_gets_a_worker_while_workers_last() {
-        println!("pool: three decks on two workers leave one deck to whoever is free");
-        let pool = Pool { program: PathBuf::from("uxar"), workers: 2, folder: PathBuf::from("runs"), job_timeout: JOB_TIMEOUT };
-        let workers = Workers::start(pool).unwrap();
-        workers.assign(&[(PathBuf::from("a.sp"), 10), (PathBuf::from("b.sp"), 10), (PathBuf::from("c.sp"), 10)]);
-        assert!(held(&workers).iter().all(Option::is_some));
+        assert!(matches!(empty.take(&[], None, &mut None), Take::Done));
     }
 
     #[test]

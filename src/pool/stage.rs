@@ -1,15 +1,25 @@
 // The pool of one stage: its workers, its limits and the totals of its batches
 
-use crate::pool::job::{Job, JobResult};
+use crate::pool::job::{Job, JobResult, Kind};
 use crate::pool::limits::Limits;
 use crate::pool::Workers;
+use std::collections::BTreeMap;
 use std::path::PathBuf;
+use std::time::Instant;
+
+/// Counted runs of one kind and their ngspice analysis seconds.
+#[derive(Clone, Copy, Debug, Default, PartialEq)]
+pub struct KindTotals {
+    pub runs: usize,
+    pub analysis_seconds: f64,
+}
 
 /// The worker pool of one stage and the totals of every batch it ran.
 #[derive(Default)]
 pub struct Stage {
     pub pool: Option<Workers>,
     pub loads: usize,
+    /// counted runs: a hidden power chain counts its slews, an operating point its states
     pub transients: usize,
     pub failed: usize,
     pub analysis_seconds: f64,
@@ -26,16 +36,21 @@ pub struct Stage {
     /// model loads this stage may take, rerun loads included
     pub load_limit: Option<usize>,
     /// transients run on each deck
-    pub by_deck: std::collections::BTreeMap<PathBuf, usize>,
+    pub by_deck: BTreeMap<PathBuf, usize>,
+    /// runs and analysis seconds of each kind
+    pub by_kind: BTreeMap<Kind, KindTotals>,
+    /// the plan the stage is held to, and when it was held
+    pub planned: Option<(Limits, Instant)>,
 }
 
 impl Stage {
-    /// Hold the stage to the limits of its plan.
+    /// Hold the stage to the limits of its plan, and start its wall clock.
     pub fn hold(&mut self, plan: &Limits) {
         self.name = plan.stage.to_string();
         self.limit = plan.limit();
         self.rerun_limit = Some(plan.reruns);
         self.load_limit = Some(plan.load_limit());
+        self.planned = Some((plan.clone(), Instant::now()));
     }
 
     /// Count reruns against the stage's allowance before they run.
@@ -61,30 +76,53 @@ impl Stage {
         Ok(self.pool.as_ref().unwrap())
     }
 
-    pub fn add(&mut self, results: &[JobResult]) {
+    /// Add a batch's results, each to the kind and count of its job.
+    pub fn add(&mut self, jobs: &[(Kind, usize)], results: &[JobResult]) {
         self.loads += results.iter().filter(|result| result.loaded).count();
-        self.transients += results.len();
+        self.transients += jobs.iter().map(|(_, units)| units).sum::<usize>();
         self.failed += results.iter().filter(|result| !result.ok()).count();
         self.analysis_seconds += results.iter().map(|result| result.analysis_seconds).sum::<f64>();
         self.load_seconds += results.iter().map(|result| result.load_seconds).sum::<f64>();
+        for ((kind, units), result) in jobs.iter().zip(results) {
+            let totals = self.by_kind.entry(*kind).or_default();
+            totals.runs += units;
+            totals.analysis_seconds += result.analysis_seconds;
+        }
         let workers = results.iter().map(|result| result.worker + 1).max().unwrap_or(0);
         self.workers = self.workers.max(workers);
     }
-}
 
-impl Stage {
-    /// The totals as a stage prints them after it ran: transients, model loads
-    /// with the mean time of one, and the analysis time.
+    /// The totals as a stage prints them after it ran: runs, model loads with
+    /// the mean time of one, and the analysis time; then its analysis and wall
+    /// seconds against its plan, and each kind's runs and analysis seconds.
     pub fn totals(&self) -> String {
         let mean = if self.loads > 0 { self.load_seconds / self.loads as f64 } else { 0.0 };
-        format!(
+        let mut text = format!(
             "{} transients, {} model loads ({:.1} s, {:.3} s each), {:.1} s of ngspice analysis",
             self.transients, self.loads, self.load_seconds, mean, self.analysis_seconds
-        )
+        );
+        if let Some((plan, started)) = &self.planned {
+            let workers = crate::pool::Pool::from_env().map(|pool| pool.workers).unwrap_or(self.workers.max(1));
+            let wall = started.elapsed().as_secs_f64();
+            text.push_str(&format!(
+                "; {:.1} s of analysis and {:.1} s of wall on {} workers, {:.0} core-seconds against a plan of {:.0}",
+                self.analysis_seconds,
+                wall,
+                workers,
+                wall * workers as f64,
+                plan.core_seconds()
+            ));
+        }
+        for (kind, totals) in &self.by_kind {
+            let each = if totals.runs > 0 { totals.analysis_seconds / totals.runs as f64 } else { 0.0 };
+            text.push_str(&format!("; {} {} in {:.1} s, {:.3} s each", kind.name(), totals.runs, totals.analysis_seconds, each));
+        }
+        text
     }
 }
 
 /// Run jobs on the stage's pool, within its limit, and add them to its totals.
+/// A job counts as many runs as its units.
 pub fn simulate(jobs: Vec<Job>, label: &str, stage: &mut Stage) -> Result<Vec<JobResult>, String> {
     if jobs.is_empty() {
         return Ok(Vec::new());
@@ -92,13 +130,11 @@ pub fn simulate(jobs: Vec<Job>, label: &str, stage: &mut Stage) -> Result<Vec<Jo
     if stage.limit == 0 {
         return Err(format!("{}: the stage has no plan, so it has no transient limit", label));
     }
-    if stage.transients + jobs.len() > stage.limit {
+    let counted: usize = jobs.iter().map(|job| job.units).sum();
+    if stage.transients + counted > stage.limit {
         return Err(format!(
             "{}: {} more transients would pass the planned limit of {} ({} run)",
-            label,
-            jobs.len(),
-            stage.limit,
-            stage.transients
+            label, counted, stage.limit, stage.transients
         ));
     }
 
@@ -107,11 +143,12 @@ pub fn simulate(jobs: Vec<Job>, label: &str, stage: &mut Stage) -> Result<Vec<Jo
     };
 
     for job in &jobs {
-        *stage.by_deck.entry(job.deck.clone()).or_default() += 1;
+        *stage.by_deck.entry(job.deck.clone()).or_default() += job.units;
     }
+    let kinds: Vec<(Kind, usize)> = jobs.iter().map(|job| (job.kind, job.units)).collect();
     let (results, _) = stage.workers()?.run(jobs, label)?;
     let before = stage.loads;
-    stage.add(&results);
+    stage.add(&kinds, &results);
 
     // Check the loads once the batch has run, as a worker reports a load with its result
     if stage.loads > load_limit {

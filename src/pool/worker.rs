@@ -135,6 +135,13 @@ impl Worker {
             session.command(command).map_err(error)?;
         }
 
+        // Keep only the vectors that the measures read, as every other one costs time at each point
+        let names = vector_names(&job.measures);
+        if job.analysis == Analysis::Transient {
+            session.command("delete all").map_err(error)?;
+            session.command(&format!("save {}", names.join(" "))).map_err(error)?;
+        }
+
         // Run the analysis
         let transient = match job.analysis {
             Analysis::Transient => session.transient(job.step, job.stop, job.max_points, RUN_TIMEOUT),
@@ -153,7 +160,6 @@ impl Worker {
         transient.map_err(|failed| error(failed.message))?;
 
         // Measure
-        let names = vector_names(&job.measures);
         let evaluated = match job.analysis {
             Analysis::Transient => measure::evaluate(&job.measures, &session.waveforms(&names).map_err(error)?, &job.thresholds),
             Analysis::OperatingPoint => measure::evaluate_point(&job.measures, &session.point(&names).map_err(error)?, &job.thresholds),

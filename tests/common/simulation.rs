@@ -63,6 +63,8 @@ pub fn job(id: u64, deck: &Path, commands: &[String], vdd: f64, measures: Vec<Me
     Job {
         id,
         analysis: Default::default(),
+        kind: Default::default(),
+        units: 1,
         deck: deck.to_path_buf(),
         commands: commands.to_vec(),
         step: 1e-12,
