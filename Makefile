@@ -7,7 +7,7 @@ UXAR := target/release/uxar
 PROBES := storage_levels_hold_after_the_release delay_does_not_depend_on_the_edge_start clock_gate_inputs_have_a_quiet_capacitance_state
 export PDK_ROOT ?= /opt/pdk
 
-.PHONY: all uxar netlists models discover plan characterise library checks check-tests mapping pending signoff test
+.PHONY: all uxar netlists models discover plan characterise library checks check-tests slowest-walk mapping pending signoff test
 
 all: library
 
@@ -53,10 +53,14 @@ checks: uxar
 	$(UXAR) check leakage --corner $(CORNER)
 	$(UXAR) check reproduce --corner $(CORNER)
 	for cell in $(CELLS); do $(UXAR) energy --corner $(CORNER) $$cell || exit 1; done
-	$(MAKE) -j2 check-tests $(addprefix probe-,$(PROBES))
+	$(MAKE) -j2 check-tests slowest-walk $(addprefix probe-,$(PROBES))
 
 check-tests:
-	cargo test --release --test flow --test mapping --test walk --test leakage --test components --test power --test opensta_power -- --ignored --skip opensta_weights_a_gate_held_enabled_by_its_gate_group
+	cargo test --release --test flow --test mapping --test walk --test leakage --test components --test power --test opensta_power -- --ignored --skip opensta_weights_a_gate_held_enabled_by_its_gate_group --skip the_slowest_walk_opens_its_window_settled_or_reruns
+
+# Print the slowest walk's supply current when its window opens, and its reruns
+slowest-walk:
+	cargo test --release --test walk -- --ignored --exact the_slowest_walk_opens_its_window_settled_or_reruns --nocapture
 
 # Each probe loads its decks in a process of its own, as ngspice loads every further deck of a process more slowly
 probe-%:

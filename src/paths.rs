@@ -50,9 +50,9 @@ pub fn leakage_deck_path(corner: &str, cell: &str) -> PathBuf {
     decks_folder(corner).join(format!("{}.leakage.sp", cell))
 }
 
-/// Leakage deck of the models check, every state of every cell an instance.
-pub fn models_leakage_deck_path(corner: &str) -> PathBuf {
-    decks_folder(corner).join("models_check.leakage.sp")
+/// Leakage deck of one cell in the models check, every state an instance.
+pub fn models_leakage_deck_path(corner: &str, cell: &str) -> PathBuf {
+    decks_folder(corner).join(format!("models_check.{}.leakage.sp", cell))
 }
 
 /// Plain deck of the walked-in check.

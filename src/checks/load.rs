@@ -2,7 +2,7 @@
 
 use crate::cell::{Arc, Cell, Edge};
 use crate::characterise::grid::Grids;
-use crate::characterise::bench::{is_delay_arc, is_delay_type, settle_time, Point};
+use crate::characterise::bench::{expected_transition, is_delay_arc, is_delay_type, settle_time, Point};
 use crate::characterise::power::{self, EnergyError};
 use crate::characterise::results::{CellResults, Table};
 use crate::characterise::{benches, confirmation_count, point_runs, run_points, stored_leakage};
@@ -421,7 +421,7 @@ pub fn run(corner: &Corner, written: &Written) -> Result<(Vec<Verdict>, Vec<Stri
             let key = (cell_index, arc_index, case, table.slew.to_bits(), table.load.to_bits());
             if !runs.contains(&key) {
                 let settle = settle_time(table.timing, table.load);
-                let transition = table.timing.map(|(_, transition, _)| transition);
+                let transition = table.timing.and_then(|(_, transition, neighbour)| expected_transition(Some((neighbour, transition)), None, table.load));
                 points.push((cell_index, Point { arc: arc_index, case, slew: table.slew, load: table.load, settle, tries: 0, transition }));
                 runs.push(key);
             }

@@ -4,7 +4,7 @@
 // with the corner's model set and once on the same deck with the kit's whole
 // corner section: the first case of its first delay arc at the middle of the
 // arc's table. Both sides also solve the operating point of every steady state
-// of every cell, all cells in one leakage deck. Every figure must agree.
+// of every cell, on one leakage deck a cell. Every figure must agree.
 //
 // ngspice loads a further deck of the whole section in one process more
 // slowly (9.2 s, then 36.3 s), so each deck of the whole section is loaded by a
@@ -121,14 +121,14 @@ pub fn count(cell: &Cell) -> Runs {
     runs
 }
 
-/// Limits of the check on `cells` cells with `states` states in all: one batch
-/// of points on the model set's decks, bounded by its decks and busy workers,
-/// each deck of the whole section once, and one leakage deck on each side.
+/// Limits of the check on `cells` cells with `states` states in all: a batch
+/// of points and a batch of operating points on the model set's decks, one
+/// job a deck, and each deck of the whole section once.
 pub fn limits(cells: usize, states: usize, workers: usize) -> Limits {
     let mut runs = Runs::of(Kind::Delay, 2 * cells);
     runs.add(Kind::OperatingPoint, 2 * states);
-    let loads = loads(cells, workers, cells) + 1;
-    Limits { stage: "models check", runs, reruns: 0, loads, load_bound: load_bound(cells, workers, cells) + 1, section_loads: cells + 1 }
+    let loads = 2 * loads(cells, workers, cells);
+    Limits { stage: "models check", runs, reruns: 0, loads, load_bound: 2 * load_bound(cells, workers, cells), section_loads: 2 * cells }
 }
 
 /// Points on the whole section, each deck on a fresh worker of its own, as
@@ -188,22 +188,44 @@ fn characterised(corner: &Corner) -> Result<(Vec<Cell>, Vec<CellResults>), Strin
     Ok((cells, all))
 }
 
-/// Operating points of every state of every cell, on one deck with the models given.
-fn solve(cells: &[Cell], corner: &Corner, thresholds: crate::measure::Thresholds, models: Models, stage: &mut Stage) -> Result<Vec<Vec<StateLeakage>>, String> {
-    let deck = match models {
-        Models::Set => crate::paths::models_leakage_deck_path(corner.name),
-        Models::Section => section_deck_path(&crate::paths::models_leakage_deck_path(corner.name)),
-    };
-    let refs: Vec<&Cell> = cells.iter().collect();
-    let netlists: Vec<_> = cells.iter().map(|cell| netlist_path(&cell.name)).collect();
-    let leakage = Leakage::new(&refs, &netlists, corner, &deck, thresholds, models)?;
-    let result = simulate(vec![leakage.job.clone()], "models check leakage", stage)?.remove(0);
-    let mut solved = Vec::new();
-    for (cell, states) in cells.iter().zip(leakage.read(&refs, &result, corner.vdd)) {
-        let states = states.into_iter().collect::<Result<Vec<_>, _>>().map_err(|error| format!("{}: {}", cell.name, error))?;
-        solved.push(states);
+/// Leakage decks of the cells with the models given, one a cell, every state
+/// of the cell an instance. One deck for all the cells would solve more slowly
+/// than its parts, because ngspice applies each nodeset by a pass over every
+/// node (on both sides, 84 states in one deck took 101.8 s of analysis, and a
+/// deck for each cell 6.3 s).
+fn leakage_decks(cells: &[Cell], corner: &Corner, thresholds: crate::measure::Thresholds, models: Models) -> Result<Vec<Leakage>, String> {
+    let mut decks = Vec::new();
+    for (index, cell) in cells.iter().enumerate() {
+        let set = crate::paths::models_leakage_deck_path(corner.name, &cell.name);
+        let deck = if models == Models::Section { section_deck_path(&set) } else { set };
+        let mut leakage = Leakage::new(&[cell], &[netlist_path(&cell.name)], corner, &deck, thresholds, models)?;
+        leakage.job.id = index as u64;
+        decks.push(leakage);
     }
-    Ok(solved)
+    Ok(decks)
+}
+
+/// Every state of each cell from the results of its leakage deck.
+fn solved(cells: &[Cell], decks: &[Leakage], results: &[crate::pool::job::JobResult], vdd: f64) -> Result<Vec<Vec<StateLeakage>>, String> {
+    let mut all = Vec::new();
+    for ((cell, deck), result) in cells.iter().zip(decks).zip(results) {
+        let states = deck.read(&[cell], result, vdd).remove(0);
+        all.push(states.into_iter().collect::<Result<Vec<_>, _>>().map_err(|error| format!("{}: {}", cell.name, error))?);
+    }
+    Ok(all)
+}
+
+/// Operating points on the whole section, each deck on a fresh worker of its
+/// own, as many at once as the stage has workers.
+fn solve_on_fresh_workers(decks: &[Leakage], workers: usize, stage: &mut Stage) -> Result<Vec<crate::pool::job::JobResult>, String> {
+    let mut results = Vec::new();
+    for chunk in decks.chunks(workers.max(1)) {
+        let pool = crate::pool::Pool { workers: chunk.len(), ..crate::pool::Pool::from_env()? };
+        stage.pool = Some(crate::pool::Workers::start(pool)?);
+        results.extend(simulate(chunk.iter().map(|deck| deck.job.clone()).collect(), "models check leakage on the whole section", stage)?);
+    }
+    stage.pool = None;
+    Ok(results)
 }
 
 /// Run the sample on both sides and give every figure.
@@ -234,11 +256,14 @@ pub fn run(corner: &Corner) -> Result<Vec<Figure>, String> {
     println!("models: {}", limits.summary(workers));
 
     let on_set = run_points(&set, points.clone(), "models check", &mut stage)?;
-    let solved_set = solve(&cells, corner, thresholds, Models::Set, &mut stage)?;
+    let set_decks = leakage_decks(&cells, corner, thresholds, Models::Set)?;
+    let results = simulate(set_decks.iter().map(|deck| deck.job.clone()).collect(), "models check leakage", &mut stage)?;
+    let solved_set = solved(&cells, &set_decks, &results, corner.vdd)?;
     let (loads, seconds) = (stage.loads, stage.load_seconds);
     let on_section = on_fresh_workers(&section, points, workers, &mut stage)?;
-    stage.pool = Some(crate::pool::Workers::start(crate::pool::Pool { workers: 1, ..crate::pool::Pool::from_env()? })?);
-    let solved_section = solve(&cells, corner, thresholds, Models::Section, &mut stage)?;
+    let section_decks = leakage_decks(&cells, corner, thresholds, Models::Section)?;
+    let results = solve_on_fresh_workers(&section_decks, workers, &mut stage)?;
+    let solved_section = solved(&cells, &section_decks, &results, corner.vdd)?;
     let (section_loads, section_seconds) = (stage.loads - loads, stage.load_seconds - seconds);
     println!("models: {}", stage.totals());
     println!(
@@ -367,7 +392,7 @@ mod tests {
     fn the_limits_count_both_sides() {
         println!("models: six cells of 84 states on 2 workers");
         let limits = limits(6, 84, 2);
-        assert_eq!((limits.transients(), limits.loads, limits.section_loads, limits.load_limit()), (12 + 168, 7, 7, 14));
+        assert_eq!((limits.transients(), limits.loads, limits.section_loads, limits.load_limit()), (12 + 168, 12, 12, 24));
         assert_eq!((limits.runs.get(Kind::Delay), limits.runs.get(Kind::OperatingPoint)), (12, 168));
     }
 }

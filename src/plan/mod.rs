@@ -354,13 +354,13 @@ mod tests {
         let row = |name: &str| stages.iter().find(|stage| stage.stage == name).unwrap().clone();
 
         // The models check: each cell's point and its 3 states on both sides, the
-        // points of both cells in one batch on the model set, each deck of the
-        // whole section once, and one leakage deck on each side
+        // points and the leakage decks of both cells in a batch each on the
+        // model set, and each deck of the whole section once
         let models = row("models check");
         assert_eq!((models.runs.get(Kind::Delay), models.runs.get(Kind::OperatingPoint)), (4, 12));
-        assert_eq!((models.loads, models.load_limit(), models.section_loads), (3, 6, 3));
+        assert_eq!((models.loads, models.load_limit(), models.section_loads), (4, 8, 4));
         assert_eq!(2 * count_plan(&small_cell(), &small_plan()).models.total(), 16);
-        assert!((models.core_seconds() - (4.0 * rate(Kind::Delay) + 12.0 * rate(Kind::OperatingPoint) + 3.0 * SECONDS_PER_LOAD + 3.0 * SECONDS_PER_SECTION_LOAD)).abs() < 1e-9);
+        assert!((models.core_seconds() - (4.0 * rate(Kind::Delay) + 12.0 * rate(Kind::OperatingPoint) + 4.0 * SECONDS_PER_LOAD + 4.0 * SECONDS_PER_SECTION_LOAD)).abs() < 1e-9);
 
         // The checks: 2 decks and 2 workers in the batch and in each of 3 rerun batches
         let unseen = row("unseen check");

@@ -10,7 +10,7 @@ uxar characterise --corner tt sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dlxtp_1
 
 Each cell gets one harness deck, `build/decks/CORNER/CELL.sp`, written from `decks/harness.sp`. It includes the corner's model set, `build/models/CORNER.spice` (next section), holds a copy of the cell's extracted subcircuit with each supply component on a port of its own (see the energy guide, `doc/energy.md`), and sets `scale=1e-6`, `gmin=1e-15`, `chgtol=1e-17`, `trtol=0.3`, `method=gear` and the temperature. Every rail and body pin has its own source, and every component is fed from the power rail through a zero-volt source. Every input is a PWL source behind a series resistor, every output has a capacitor fed through its own zero-volt source, and every storage-loop net found by discovery has a switch to a source of its own. The switches are closed at time 0 and open at 20 ps, so that the DC operating point starts from a known state of every loop.
 
-A worker loads the deck once and then runs every job of the cell on it. A job sets every source with `alter` (the PWL points, the series resistances, the load and the storage levels), because an altered value stays in force for the next job. It then runs `bg_tran` with its own step and stop time, reads the vectors, and removes the plots with `destroy all`. A worker keeps its process from deck to deck and loads the next deck itself, because a deck on the model set loads in the same time however many decks the process loaded before (next section). A worker replaces its process image only when ngspice cannot go on. It reads its standard input a byte at a time, so that the jobs behind it stay in the pipe for the new image.
+A worker loads a deck once and then runs every job of that deck that it takes. A job sets every source with `alter` (the PWL points, the series resistances, the load and the storage levels), because an altered value stays in force for the next job. It saves only the vectors that its measures read, runs `bg_tran` with its own largest step and stop time, reads the vectors, and removes the plots with `destroy all`. A worker keeps its process from deck to deck and loads the next deck itself, because a deck on the model set loads in the same time however many decks the process loaded before (next section). A worker replaces its process image only when ngspice cannot go on. It reads its standard input a byte at a time, so that the jobs behind it stay in the pipe for the new image.
 
 ## Model set
 
@@ -25,7 +25,7 @@ Files that define devices are kept whole. Parameter files are kept line by line.
 
 Every deck includes the set: the harness, plain and instance decks, the leakage decks, the checks, and the copies that sign-off's faults build. Only the models check loads the whole section.
 
-`uxar check models` proves on a fixed sample that the set gives the figures of the whole section. For every characterised cell it runs the first case of the first delay arc at the middle of the arc's table, on the cell's harness deck with the set and on the same deck with the whole section. It compares the delay, the transition, the window's ends and every source's charge over the window. It also solves one leakage deck that holds every state of every cell, on each side, and compares each source's current, each loop net's voltage and the power of every state. Every figure must agree within 1e-9 of the larger or 1e-21 in its own unit. The check fails on any figure past both, on a run that fails on either side, on a point that settles at another time on one side, and on an empty sample. ngspice loads a further deck of the whole section in one process more slowly, so each deck of the whole section runs on a worker started for it alone. In the two-core CI run of 4ac72c8 the check compared 796 figures of the six cells, and every pair was the same number (largest difference 0).
+`uxar check models` proves on a fixed sample that the set gives the figures of the whole section. For every characterised cell it runs the first case of the first delay arc at the middle of the arc's table, on the cell's harness deck with the set and on the same deck with the whole section. It compares the delay, the transition, the window's ends and every source's charge over the window. It also solves a leakage deck of each cell, which holds every state of the cell, on each side, and compares each source's current, each loop net's voltage and the power of every state. One deck for every state of every cell solved more slowly than its parts, because ngspice applies each nodeset by a pass over every node of the deck: on the two sides, one deck of the 84 states took 101.8 s of analysis in the two-core CI run of fb92ea7, and a deck for each cell took 6.3 s in all. Every figure must agree within 1e-9 of the larger or 1e-21 in its own unit. The check fails on any figure past both, on a run that fails on either side, on a point that settles at another time on one side, and on an empty sample. ngspice loads a further deck of the whole section in one process more slowly, so each deck of the whole section runs on a worker started for it alone. In the two-core CI run of 4ac72c8 the check compared 796 figures of the six cells, and every pair was the same number (largest difference 0).
 
 Load times, each of one harness deck:
 
@@ -36,7 +36,7 @@ Load times, each of one harness deck:
 
 In the stages of the two-core CI run of 4ac72c8, 88 loads on the model set took 0.485 s each on the mean (the leakage decks about 1 s, the harness decks 0.2 to 0.3 s), and the 7 loads of the whole section in the models check 7.95 s each. The plan counts 0.5 s and 8 s. Before the model set, every load took the whole section and the plan counted 6.8 s.
 
-Every delay job also integrates the current of every source over the edge's energy window, as the energy guide describes, and gives its measured edge at least 6 ns, or 1.5 settle times, after the ramp for the window to close.
+Every delay job also integrates the current of every source over the edge's energy window, as the energy guide describes, and gives its measured edge at least 6 ns, or 1.5 settle times, after the ramp for the window to close. An arc confirmation integrates no window, so its last walk move and its measured edge are each given the settle time alone.
 
 ### Walking into the side state
 
@@ -64,7 +64,9 @@ The walk replaced a start in which the storage nets were forced straight to the 
 
 The step, the simulator options and the 20 ps release changed the delay by less than 0.02%, so they were ruled out for the delay. The figures of the written library before and after are in the Results table of the README.
 
-The step was the cause of a separate error in transitions. ngspice's default charge tolerance (`chgtol=1e-14`) is larger than the charge that a femtofarad node moves, so the truncation-error control never shortened a step, and each transient ran at its largest step. The earlier rule set that step from the input ramp (ramp / 100, from 1 to 5 ps). A 650.7 ps input then ran at 5 ps while Q rose in 26 ps, and the 20 to 80% transition read 26.20 ps against 25.72 ps at 0.5 ps. With `chgtol=1e-17` and `trtol=0.3` the control shortens the step wherever a node moves fast. These figures come from the same batch decks. The largest step of a delay job is then 20 ps, and the same point reads 25.82 ps in 842 time points, where a 2 ps step read 25.79 ps in 4,527.
+The step was the cause of a separate error in transitions. ngspice's default charge tolerance (`chgtol=1e-14`) is larger than the charge that a femtofarad node moves, so the truncation-error control never shortened a step, and each transient ran at its largest step. The earlier rule set that step from the input ramp (ramp / 100, from 1 to 5 ps). A 650.7 ps input then ran at 5 ps while Q rose in 26 ps, and the 20 to 80% transition read 26.20 ps against 25.72 ps at 0.5 ps. With `chgtol=1e-17` and `trtol=0.3` the control shortens the step wherever a node moves fast. These figures come from the same batch decks. With a largest step of 20 ps the same point reads 25.82 ps in 842 time points, where a 2 ps step read 25.79 ps in 4,527.
+
+The largest step holds where the cell is quiet: in the gaps of the walk, the 8 ns before the measured edge, the tail after it, and the slow part of a slow output edge. There it costs time points and buys nothing, except on a slow output edge, where it sets the 20 to 80% crossings. A run therefore takes a largest step of 100 ps, and a delay job keeps 20 ps when its output transition is expected at 0.3 ns or more. The expected transition comes from a straight line through the two neighbouring points at smaller loads (with one neighbour, its transition scaled up by the load ratio), and in the checks from the written table at the same point or its interpolation. A point timed at 100 ps whose output transition turns out at 0.3 ns or more is run again at 20 ps with its settle time kept, so an estimate that is missing or low costs a run and never a figure. Such a run counts against the stage's rerun allowance. Hidden power and confirmation runs time no edge and always take 100 ps.
 
 | Item | Value |
 |---|---|
@@ -74,10 +76,35 @@ The step was the cause of a separate error in transitions. ngspice's default cha
 | measured input ramp | linear, full swing over slew / 0.6 (the header's 20 to 80% thresholds) |
 | delay | 50% of the related pin to 50% of the output |
 | transition | 20% to 80% of the output, around its first 50% crossing |
-| largest transient step of a delay job | 20 ps |
+| largest transient step | 100 ps, and 20 ps for a delay job whose output transition is expected at 0.3 ns or more |
 | points of one transient | at most 200,000 |
 | time after the measured ramp | 1.5 settle times, at least 6 ns |
 | reruns of a missed crossing, state or window | 3, each with the settle time doubled |
+
+### What a run costs
+
+A run's time goes into its time points, and a point costs most where a node moves fast, because the step control then takes many small steps, each with several Newton iterations. The table splits one delay run into its phases: dfrtp_1 CLK to Q rise with D=1 at a 0.5 ns ramp into 10 fF, with a 1 ns settle time, its walk a CLK rise and fall and a RESET_B fall and rise. Instructions were counted with callgrind on the worker, each stop time run alone and the worker's start and load taken off, so they repeat exactly from run to run, unlike seconds on a shared machine. On one core beside other work the whole run took about 0.38 s of analysis at 20 ps and 0.28 s at 100 ps.
+
+| Phase | Points at 20 ps | Instructions at 20 ps | Points at 100 ps | Instructions at 100 ps |
+|---|---|---|---|---|
+| walk, to the end of the last move (4.4 ns) | 726 | 0.786 G | 615 | 0.698 G |
+| last gap, 8 ns | 425 | 0.285 G | 116 | 0.084 G |
+| measured edge, to 13.6 ns | 205 | 0.262 G | 203 | 0.260 G |
+| tail, to 19.1 ns | 276 | 0.190 G | 59 | 0.046 G |
+| whole run | 1,632 | 1.523 G | 993 | 1.087 G |
+
+The walk's edges and the measured edge cost the same at either step, and the 100 ps step takes 29% off the run by thinning the gap and the tail. A hidden power chain of dfrtp_1's CLK fall at three slews, whose gaps and tails are longer, went from 3.649 G to 2.238 G instructions (39% less). What each setting costs and buys:
+
+| Setting | Cost | What it buys |
+|---|---|---|
+| largest step 100 ps, 20 ps on a slow output edge | 29% of a delay run and 39% of a hidden power chain at 100 ps | 20 ps keeps the 20 to 80% crossings of a slow edge: at 100 ps, 0.6 to 1 ns transitions moved by up to 0.35% |
+| 8 ns after the last walk move | 0.084 G of 1.087 G at 100 ps | the walk's current settles before an energy window opens (B1); a window that opens on a current outside its settle band reruns |
+| tail of 1.5 settle times, at least 6 ns | 0.046 G at 100 ps | room for the energy window to close; the window ends at its own settle test, so a longer tail changes no figure |
+| windowless confirmation | none; its gaps are the settle time alone | the arc is judged on its crossing, not on a window |
+| vectors saved | each job saves only what its measures read | 0.8% of the instructions of the same delay run at 20 ps (1.536 G against 1.523 G), and memory |
+| deck load | 0.3 s on the model set | a worker takes another cell's jobs rather than wait |
+
+Outside ngspice's analysis a job costs about 2 ms in the worker (its `alter` commands, reading the vectors and the measures), measured over 20 jobs on one deck.
 
 ## Stages
 
@@ -85,24 +112,24 @@ The stage first removes the earlier figures of its cells, so that a failed run l
 
 The leakage of every steady state of every cell is solved first, one operating point on each cell's leakage deck, because each energy window settles to the leakage of the state that its edge settles into. A state whose loop nets do not hold their levels is reported by name and left out.
 
-The cells are then taken in groups no larger than the pool, heaviest first by planned table and pin transients, so that the cells of a group keep their workers about equally busy. Each group runs on the same workers in this order:
+Every cell then runs in each batch of the stage, in this order:
 
 1. Confirmation: one transient for each side state of each delay arc, at the middle of the arc's grid. The output must cross and settle at the expected level. An arc that does not confirm is reported and left out.
 2. Pin capacitance of every input.
-3. Delay and transition tables, one load column at a time over the group, so that each point's settle time comes from its neighbour at the next smaller load.
+3. Delay and transition tables, one load column at a time over every cell, so that each point's settle time and step come from its neighbours at smaller loads.
 4. Hidden power: every state in which an input edge leaves the outputs still, at the first, middle and last slew of the pin's axis, then the written state of each group over the other slews (see the energy guide). A pin edge with a point that fails, or whose states cannot be grouped, is left out and reported under `arc:CELL/CORNER/PIN/EDGE/hidden_power`, and the stage fails unless that key stands in the pending list.
 
-The workers of a group are shared among its cells in proportion to their planned transients, and each keeps to its cell's deck for the whole group. A batch smaller than the pool goes to the workers that hold its decks, one for each deck first.
+The jobs of a batch are queued by deck. A worker takes a job of the deck it holds while one waits. When none does, it moves to the deck with the most waiting jobs for each of its workers, counting itself, as long as that deck has more waiting jobs than workers, because a load of a harness deck (about 0.3 s) costs less than one run. Otherwise it waits for the batch to end. A batch smaller than the pool goes to the workers that hold its decks, one for each deck first. Before, each worker kept to one cell's deck for a whole group of cells, and the two-core CI run of 550e936 spent 30% of characterisation's core time outside ngspice's analysis, while one worker waited for the other's cell.
 
 ## Grids and tables
 
 A table starts from the breakpoints of the shipped table of the same arc. Points are added in `grids/CORNER.json`, in ns and pF. Every delay arc of the six cells gets two added slews, 0.4286 ns and 0.988 ns, the geometric middles of the two slowest shipped intervals. The clock gates' CLK to GCLK tables also get two added loads, the geometric middles of their two largest load intervals (36.57 fF and 94.9 fF for dlclkp_1, 93.26 fF and 298.1 fF for sdlclkp_4). On the shipped grid the bilinear value between 282.3 and 650.7 ps, and between 650.7 ps and 1.5 ns, was up to 2% below the direct run (sdlclkp_4 CLK to GCLK fall at 466.5 ps and 34.24 fF: 378.5 ps against 386.1 ps in sign-off's arcs check).
 
-Each table holds the slowest side state that its `when` allows: the cell_rise value at a point is the largest delay over every case with a rising output, and the same holds for each of the four tables. A point's settle time is twice the neighbour's delay and transition scaled by the load ratio, plus 0.2 ns, and the first column uses 1 ns. The transient stops 1.5 settle times after the measured ramp, and at least 6 ns after it, so that the energy window can close. A point that misses a crossing, its state or its window is rerun with twice the settle time (at least 6 ns), three times at most, and then fails by name. Its arc is not written, and the stage fails.
+Each table holds the slowest side state that its `when` allows: the cell_rise value at a point is the largest delay over every case with a rising output, and the same holds for each of the four tables. A point's settle time is twice the neighbour's delay and transition scaled by the load ratio, plus 0.2 ns, and the first column uses 1 ns. Its largest step follows its expected output transition, as the harness section describes. The transient stops 1.5 settle times after the measured ramp, and at least 6 ns after it, so that the energy window can close. A point that misses a crossing, its state or its window is rerun with twice the settle time (at least 6 ns), three times at most, and then fails by name. Its arc is not written, and the stage fails.
 
 ## Pin capacitance
 
-Each input is ramped away from a side state and back, at 100 ps, with the output watched. These jobs start in the side state from the forcing switches, with no walk. The candidate states are the cases of every arc, delay arcs first, and the first that leaves the output within 10% of VDD is used. A clock gate needs a constraint case here, because CLK moves GCLK in every delay case. The capacitance of each edge is the charge from the input's source over that edge's ramp, divided by VDD. Charge that internal nodes draw through the gate after the ramp has ended comes too late to slow the driver, so it is not counted. At slow slews this leaves out charge that the driver does see (dfrtp_1 CLK rise: 1.878 fF over a 100 ps ramp against 2.071 fF over the whole swing), which stands in `signoff/pending` as `miss:capacitance_window`.
+Each input is ramped away from a side state and back, at 100 ps, with the output watched, at a largest step of 20 ps (the charge moved by 0.03% at most against the ramp's hundredth, 1.7 ps). These jobs start in the side state from the forcing switches, with no walk. The candidate states are the cases of every arc, delay arcs first, and the first that leaves the output within 10% of VDD is used. A clock gate needs a constraint case here, because CLK moves GCLK in every delay case. The capacitance of each edge is the charge from the input's source over that edge's ramp, divided by VDD. Charge that internal nodes draw through the gate after the ramp has ended comes too late to slow the driver, so it is not counted. At slow slews this leaves out charge that the driver does see (dfrtp_1 CLK rise: 1.878 fF over a 100 ps ramp against 2.071 fF over the whole swing), which stands in `signoff/pending` as `miss:capacitance_window`.
 
 ## Checks
 
@@ -126,7 +153,7 @@ The unseen check takes every delay, transition and internal power table from the
 
 The walk check is the second simulation of every written delay arc. At the middle slew and the smallest load of the arc's grid, it runs each case twice: on the harness, and on a plain deck (`build/decks/CORNER/CELL.walk.sp`, from `decks/walk.sp`) that has no forcing switches, so that the loops start wherever the operating point puts them and only the walk's edges set them. The plain deck leaves at least 2 ns after every walk move. The check prints both delays and transitions of every case with their difference, and the worst case. A case that differs by more than 0.5% fails the check, unless it stands in `signoff/pending` as `miss:walk:CELL/CORNER/RELATED/PIN/TIMING_TYPE` with its measured difference, and a row under which no case misses fails it too.
 
-The capacitance check drives each input through 50 kΩ from a 1 ps step and takes the capacitance as the 50% delay over R·ln 2. It compares the rise and fall values with the written ones. The two methods weigh a voltage-dependent capacitance differently, so they agree only to about 15%, but a factor of 2 cannot pass.
+The capacitance check drives each input through 50 kΩ from a 1 ps step and takes the capacitance as the 50% delay over R·ln 2, at a largest step of 20 ps (0.05% from a 1 ps step, on dfrtp_1's CLK). It compares the rise and fall values with the written ones. The two methods weigh a voltage-dependent capacitance differently, so they agree only to about 15%, but a factor of 2 cannot pass.
 
 ## CI plan
 
@@ -136,49 +163,42 @@ CI must end within 60 minutes on a 2-core machine, so `make test` runs `uxar pla
 uxar plan --corner tt sky130_fd_sc_hd__dfrtp_1 sky130_fd_sc_hd__dlxtp_1
 ```
 
-Each stage and check counts its own jobs for one cell from the cell's description and the grids (`characterise::count` and the `count` of each check), and holds itself to that count before it simulates. The plan (`src/plan/`) adds the same counts up, as if every delay arc confirms and every arc is written; no stage reads the plan's totals. The limits that a stage is held to, and what a transient and a load cost, are job control in `src/pool/limits.rs`. The plan reads the cell descriptions, the grids file and the worker count (`UXAR_WORKERS`, else one for each core). A missing cell file, a garbled grids file or a missing netlist makes it fail. It prints one row for each stage and for each fixed allowance, then the total, and it exits with status 1 when the total is over 7,000 core-seconds.
+Each stage and check counts its own runs for one cell, by kind, from the cell's description and the grids (`characterise::count` and the `count` of each check), and holds itself to that count before it simulates. The plan (`src/plan/`) adds the same counts up, as if every delay arc confirms and every arc is written, and costs each kind of run at its own rate; no stage reads the plan's totals. The limits that a stage is held to, and what a run of each kind and a load cost, are job control in `src/pool/limits.rs`. The plan reads the cell descriptions, the grids file and the worker count (`UXAR_WORKERS`, else one for each core). A missing cell file, a garbled grids file or a missing netlist makes it fail. It prints the rates, one row for each stage with its runs by kind and for each fixed allowance, then the total, and it exits with status 1 when the total is over 6,500 core-seconds. That is 60 minutes on 2 cores, 7,200 core-seconds, less the 10% by which the plan may miss what a run takes.
 
-| Stage | Planned transients | Rerun allowance |
+| Stage | Planned runs | Rerun allowance |
 |---|---|---|
-| characterise | one operating point for each cell, one confirmation for each case of each delay arc, cases × slews × loads for the tables, inputs × quiet candidate states for pin capacitance, each quiet state of each pin edge at 3 slews and over the other slews as if it were a group of its own | a tenth of the table and hidden power points, at least 3 |
-| models check | 2 for each cell, and the operating point of every state on both sides | none |
-| unseen check | cases × (slews − 1) × (loads − 1) for each delay arc | a tenth of the points, at least 3 |
+| characterise | one operating point for each cell, counted as its states; one confirmation for each case of each delay arc; cases × slews × loads delay runs for the tables; inputs × quiet candidate states for pin capacitance; each quiet state of each pin edge at 3 slews, and over the other slews as if it were a group of its own | a tenth of the table and hidden power points, at least 3 |
+| models check | 2 delay runs for each cell, and the operating point of every state on both sides | none |
+| unseen check | cases × (slews − 1) × (loads − 1) delay runs for each delay arc | a tenth of the points, at least 3 |
 | capacitance check | inputs × quiet candidate states | none |
-| walk check | 2 × cases of each delay arc | a tenth of the points, at least 3 |
-| wiring check | 2 for each cell | a tenth of the points, at least 3 |
-| load check | cases of each delay arc | a tenth of the points, at least 3 |
-| reproduce check | each quiet state of each pin edge at 3 slews, 5 points for each case of each delay arc, and the operating point of every state | a tenth of the points, at least 3 |
+| walk check | a delay run and a plain-deck run for each case of each delay arc | a tenth of the points, at least 3 |
+| wiring check | 2 delay runs for each cell | a tenth of the points, at least 3 |
+| load check | a delay run for each case of each delay arc | a tenth of the points, at least 3 |
+| reproduce check | each quiet state of each pin edge at 3 slews, 5 delay runs for each case of each delay arc, and the operating point of every state | a tenth of the points, at least 3 |
 | leakage check | the operating point of every state, one job and one load for each cell | none |
 
-A point still reruns at most 3 times, and the allowance is shared by every point of the stage. The allowance is at least 3, so that a single point can use all of its reruns.
+A hidden power chain counts one run for each slew it measures, and an operating point one for each state it solves. The table runs of hidden power are counted as if every quiet state formed a group of its own, which is an upper bound, because the groups are only known once the states have run. A point still reruns at most 3 times, and the allowance is shared by every point of the stage. The allowance is at least 3, so that a single point can use all of its reruns. The rerun allowance is held by count and is not costed, because a clean run takes none.
 
-Model loads are bounded by how the pool hands out decks. Characterise gives each worker one deck of its group (`Workers::assign`), and from then on a worker only serves its own deck or one that no worker holds. Every deck of a group is held, so the stage loads once for each busy worker in each group and never again, reruns included. A worker that moved to help with another deck at the end of one batch would leave its own deck unheld and reload it in the next, which is why characterise does not balance. The checks run one batch over all their cells on a fresh pool and do balance. Within a batch a worker leaves a deck only when the deck has no waiting jobs, and it moves at most once onto a deck that another worker holds, so a batch takes at most one load for each of its decks and one for each busy worker.
+Each rate is the core-seconds of one counted run in the two-core CI run of a clean clone: the stage's wall time on its 2 workers, less its deck loads, shared among its kinds by their analysis seconds. The constants in `src/pool/limits.rs` name that run.
 
-| Stage | Model loads | Rerun loads |
+@@RATES@@
+
+Model loads follow from how the pool hands out decks. Within a batch a worker leaves a deck only when the deck has no waiting job, and no job joins a batch once it runs, so each busy worker loads each deck of the batch once at most. That is the bound that a stage is held to. The plan counts each deck once and each busy worker once more in every batch, within the bound. Characterise runs the leakage decks, then confirmation, pin capacitance, each load column and the two hidden power batches, each over every cell, and may rerun each column and each hidden power batch 3 times.
+
+| Stage | Expected model loads | Bound |
 |---|---|---|
-| characterise | each cell's leakage deck, then busy workers in each group | none |
-| models check | cells plus busy workers, and one leakage deck; each cell's deck of the whole section and one leakage deck of it | none |
-| unseen check | cells plus busy workers | 3 rerun batches, each bounded like the first |
-| capacitance check | cells plus busy workers | none |
-| walk check | twice the cells plus busy workers | 3 rerun batches, each bounded like the first |
-| wiring check | twice the cells plus busy workers | 3 rerun batches, each bounded like the first |
-| load check | cells plus busy workers | 3 rerun batches, each bounded like the first |
+| characterise | each cell's leakage deck, then the cells plus the busy workers in every batch | every busy worker on every cell's deck in every batch and rerun batch |
+| models check | the cells' harness decks and their leakage decks, each once; each of those decks of the whole section once, on a fresh worker | the same |
+| unseen, capacitance and load checks | the cells plus the busy workers | every busy worker on every deck, in the batch and in 3 rerun batches |
+| walk and wiring checks | twice the cells plus the busy workers | the same, on twice the decks |
+| reproduce check | twice the cells plus the busy workers | the same, on twice the decks |
+| leakage check | each cell's leakage deck | the same |
 
-A transient is counted at 0.45 core-seconds, a model load at 0.5 and a load of the kit's whole section at 8, and the total counts every stage run to its limits, reruns and rerun loads included.
+Each stage holds two limits by count. The run limit is the planned runs plus the rerun allowance, and the load limit is the load bound. A batch that would pass the run limit, or a rerun batch that would pass the rerun allowance, is refused before it runs. The loads are checked after each batch, because a worker reports a load with its result, and a stage past its load limit fails with its name and the counts. A worker that crashes holds no deck afterwards, and its restarted process loads the deck again. A stage with no plan runs nothing. At its end every stage prints its analysis seconds and its wall seconds on its workers against its planned core-seconds, and the runs and analysis seconds of each kind, so that you can see where the time went.
 
-Each stage holds two limits by count. The transient limit is the planned transients plus the rerun allowance, and the load limit is the planned model loads plus the rerun loads. A batch that would pass the transient limit, or a rerun batch that would pass the rerun allowance, is refused before it runs. The loads are checked after each batch, because a worker reports a load with its result, and a stage past its load limit fails with its name and the counts. A worker that crashes holds no deck afterwards. When it is the only worker on its deck, its restarted process loads the deck again, and in characterise, whose limit has no spare load, that fails the whole stage. A stage with no plan runs nothing.
+The steps that uxar does not plan by count stand in the total as fixed allowances. Each is the step's wall time in the two-core CI run of a clean clone, times two, rounded up.
 
-The steps that uxar does not plan by count stand in the total as fixed allowances. Each is the step's wall time in the two-core CI run of 4ac72c8, times two, rounded up.
-
-| Step | Wall time | Core-seconds |
-|---|---|---|
-| release build from a clean clone | 104 s | 210 |
-| `cargo test --release --lib --tests` after the release build | 201 s | 405 |
-| extraction and discovery, once for the plan and once for the library | 2 × 12 s | 50 |
-| library writes and the pending list | under 1 s | 5 |
-| tests of `make checks`, each probe in a process of its own, two at a time | 45 s | 90 |
-| Yosys mapping | under 1 s | 5 |
-| sign-off with its five faults | 196 s | 395 |
+@@ALLOWANCES@@
 
 ## Rules for the parts not built yet
 
