@@ -25,7 +25,7 @@ Files that define devices are kept whole. Parameter files are kept line by line.
 
 Every deck includes the set: the harness, plain and instance decks, the leakage decks, the checks, and the copies that sign-off's faults build. Only the models check loads the whole section.
 
-`uxar check models` proves on a fixed sample that the set gives the figures of the whole section. For every characterised cell it runs the first case of the first delay arc at the middle of the arc's table, on the cell's harness deck with the set and on the same deck with the whole section. It compares the delay, the transition, the window's ends and every source's charge over the window. It also solves a leakage deck of each cell, which holds every state of the cell, on each side, and compares each source's current, each loop net's voltage and the power of every state. One deck for every state of every cell solved more slowly than its parts, because ngspice applies each nodeset by a pass over every node of the deck: on the two sides, one deck of the 84 states took 101.8 s of analysis in the two-core CI run of fb92ea7, and a deck for each cell took 6.3 s in all. Every figure must agree within 1e-9 of the larger or 1e-21 in its own unit. The check fails on any figure past both, on a run that fails on either side, on a point that settles at another time on one side, and on an empty sample. ngspice loads a further deck of the whole section in one process more slowly, so each deck of the whole section runs on a worker started for it alone. In the two-core CI run of 4ac72c8 the check compared 796 figures of the six cells, and every pair was the same number (largest difference 0).
+`uxar check models` proves on a fixed sample that the set gives the figures of the whole section. For every characterised cell it runs the first case of the first delay arc at the middle of the arc's table, on the cell's harness deck with the set and on the same deck with the whole section. It compares the delay, the transition, the window's ends and every source's charge over the window. It also solves a leakage deck of each cell, which holds every state of the cell, on each side, and compares each source's current, each loop net's voltage and the power of every state. One deck for every state of every cell solved more slowly than its parts, because ngspice applies each nodeset by a pass over every node of the deck: on the two sides, one deck of the 84 states took 101.8 s of analysis in the two-core CI run of fb92ea7, and a deck for each cell took 6.0 s in all, in the checks run on 2 workers of this tree. Every figure must agree within 1e-9 of the larger or 1e-21 in its own unit. The check fails on any figure past both, on a run that fails on either side, on a point that settles at another time on one side, and on an empty sample. ngspice loads a further deck of the whole section in one process more slowly, so each deck of the whole section runs on a worker started for it alone. In the two-core CI run of 4ac72c8 the check compared 796 figures of the six cells, and every pair was the same number (largest difference 0).
 
 Load times, each of one harness deck:
 
