@@ -88,10 +88,11 @@ fn one_cell_passes_and_thirty_copies_fail() {
         assert!(text.lines().any(|line| line.starts_with(stage)), "no {} row:\n{}", stage, text);
     }
 
-    // Check the runs, reruns, expected model loads and load limit of the characterise row
+    // Check the expected runs, run limit, expected model loads and load limit of the characterise row:
+    // 11 hidden power groups expected over 4 slews, against 30 states held, and 59 reruns
     let row: Vec<&str> = text.lines().find(|line| line.starts_with("characterise ")).unwrap().split_whitespace().collect();
     println!("plan: characterise row {:?}", row);
-    assert_eq!(row[1..5], ["630", "59", "23", "77"]);
+    assert_eq!(row[1..5], ["554", "689", "23", "77"]);
     assert!(text.contains("runs by kind"), "{}", text);
 
     println!("plan: thirty copies of {}, which must fail", CELL);
@@ -125,7 +126,7 @@ fn the_plan_of_dfrtp_1_is_what_characterise_plans() {
     let counts = plan::count(&cell, &grids).unwrap();
     let plan = uxar::characterise::limits(std::slice::from_ref(&counts.characterise), 2);
     println!("plan: characterise planned {} transients and {} loads, the plan {:?}", transients, loads, plan);
-    assert_eq!((transients, loads), (plan.transients(), plan.loads));
+    assert_eq!((transients, loads), (plan.expected.total(), plan.loads));
     let limits = format!("limits {} runs with {} reruns and {} model loads", plan.limit(), plan.reruns, plan.load_limit());
     assert!(line.contains(&limits), "{} lacks {}", line, limits);
 
@@ -141,5 +142,6 @@ fn the_plan_of_dfrtp_1_is_what_characterise_plans() {
 
     // Count the 30 quiet states of the six pin edges at 3 slews, and their tables over the other 4
     assert_eq!((counts.characterise.hidden_states, counts.characterise.hidden_tables), (30 * 3, 30 * 4));
+    assert_eq!(counts.characterise.hidden_expected_tables, 11 * 4);
     assert_eq!(counts.reproduce.total(), 5 * (2 + 4) + 12 + 30 * 3);
 }

@@ -129,13 +129,13 @@ fn a_batch_past_the_load_limit_fails_and_one_at_it_passes() {
 
     println!("pool: two loads against a limit of two");
     let mut stage = stand_in_stage(1, &folder);
-    stage.hold(&Limits { stage: "characterise", runs: Runs::of(Kind::Delay, 6), reruns: 0, loads: 2, load_bound: 2, section_loads: 0 });
+    stage.hold(&Limits { stage: "characterise", runs: Runs::of(Kind::Delay, 6), expected: Runs::of(Kind::Delay, 6), reruns: 0, loads: 2, load_bound: 2, section_loads: 0 });
     simulate(batch(&decks, &mut 0), "at the limit", &mut stage).unwrap();
     assert_eq!(stage.loads, 2);
 
     println!("pool: two loads against a limit of one");
     let mut stage = stand_in_stage(1, &folder);
-    stage.hold(&Limits { stage: "characterise", runs: Runs::of(Kind::Delay, 6), reruns: 0, loads: 1, load_bound: 1, section_loads: 0 });
+    stage.hold(&Limits { stage: "characterise", runs: Runs::of(Kind::Delay, 6), expected: Runs::of(Kind::Delay, 6), reruns: 0, loads: 1, load_bound: 1, section_loads: 0 });
     let message = simulate(batch(&decks, &mut 0), "past the limit", &mut stage).unwrap_err();
     println!("pool: {}", message);
     assert!(message.contains("the characterise stage has taken 2 model loads, past its limit of 1"), "{}", message);
@@ -161,7 +161,7 @@ fn a_check_stays_within_its_batch_bound() {
 fn reruns_past_the_allowance_fail_by_count() {
     println!("pool: three reruns pass an allowance of three, a fourth fails");
     let mut stage = Stage::default();
-    stage.hold(&Limits { stage: "unseen check", runs: Runs::of(Kind::Delay, 20), reruns: 3, loads: 2, load_bound: 2, section_loads: 0 });
+    stage.hold(&Limits { stage: "unseen check", runs: Runs::of(Kind::Delay, 20), expected: Runs::of(Kind::Delay, 20), reruns: 3, loads: 2, load_bound: 2, section_loads: 0 });
     stage.allow_reruns(2, "unseen").unwrap();
     stage.allow_reruns(1, "unseen").unwrap();
     let message = stage.allow_reruns(1, "unseen").unwrap_err();

@@ -32,11 +32,22 @@ pub struct HiddenState {
     pub windows: Vec<Option<Window>>,
 }
 
+/// Hidden power runs of a cell, one for each slew.
+#[derive(Clone, Copy, Debug, Default, PartialEq)]
+pub struct HiddenCounts {
+    /// every quiet state at the grouping slews
+    pub states: usize,
+    /// the table runs as if every state were a group of its own, a bound
+    pub tables: usize,
+    /// the table runs of one group for each set of internal nets that the
+    /// quiet states of a pin edge move, as the plan expects them
+    pub expected_tables: usize,
+}
+
 /// Hidden power runs of a cell: the state runs at the grouping slews, and the
-/// table runs as if every state were a group of its own. Fails where a pin
-/// has no slew axis.
-pub fn counts(cell: &Cell, grids: &crate::characterise::grid::Grids) -> Result<(usize, usize), String> {
-    let (mut states, mut tables) = (0, 0);
+/// table runs over the rest of each axis. Fails where a pin has no slew axis.
+pub fn counts(cell: &Cell, grids: &crate::characterise::grid::Grids) -> Result<HiddenCounts, String> {
+    let mut counts = HiddenCounts::default();
     for pin_edge in &cell.edges {
         let quiet = pin_edge.quiet().count();
         if quiet == 0 {
@@ -44,10 +55,26 @@ pub fn counts(cell: &Cell, grids: &crate::characterise::grid::Grids) -> Result<(
         }
         let slews = grids.hidden_slews(cell, &pin_edge.pin)?.len();
         let grouping = grouping_slews(slews).len();
-        states += quiet * grouping;
-        tables += quiet * (slews - grouping);
+        counts.states += quiet * grouping;
+        counts.tables += quiet * (slews - grouping);
+        counts.expected_tables += expected_groups(pin_edge) * (slews - grouping);
     }
-    Ok((states, tables))
+    Ok(counts)
+}
+
+/// Groups that a pin edge is expected to form: one for each set of internal
+/// nets that its quiet states move, because states that move the same nets
+/// draw about the same energy. For the six cells this gives 79 against the 86
+/// groups that formed in the two-core CI run of fb92ea7, not counting the
+/// clock gates' CLK falls, which form none.
+pub fn expected_groups(pin_edge: &PinEdge) -> usize {
+    let mut sets: Vec<&BTreeMap<String, Edge>> = Vec::new();
+    for entry in pin_edge.quiet() {
+        if !sets.contains(&&entry.moves) {
+            sets.push(&entry.moves);
+        }
+    }
+    sets.len()
 }
 
 /// Slew indices at which every quiet state is run: the first, the middle and the last.
@@ -754,6 +781,28 @@ mod tests {
         let mut twins = cell.clone();
         twins.states[3] = twins.states[0].clone();
         assert!(leakage_groups(&twins, &results).unwrap_err().contains("no when can part them"));
+    }
+
+    #[test]
+    fn the_plan_expects_a_group_for_each_set_of_moving_nets() {
+        use crate::cell::{EdgeState, PinEdge};
+        println!("hidden: three quiet states moving {{a}}, {{a, b}} and {{a}} expect two groups in either order; a switching state counts none");
+        let entry = |before: usize, nets: &[&str], switches: bool| EdgeState {
+            before,
+            after: before,
+            switches,
+            moves: nets.iter().map(|net| (net.to_string(), Edge::Rise)).collect(),
+            walk: None,
+        };
+        let states = vec![entry(0, &["a"], false), entry(1, &["a", "b"], false), entry(2, &["a"], false), entry(3, &["c"], true)];
+        let mut pin_edge = PinEdge { pin: "D".into(), edge: Edge::Rise, states };
+        assert_eq!(expected_groups(&pin_edge), 2);
+        pin_edge.states.reverse();
+        assert_eq!(expected_groups(&pin_edge), 2);
+        pin_edge.states[1].moves.insert("a".into(), Edge::Fall);
+        assert_eq!(expected_groups(&pin_edge), 3, "a net that moves the other way is another set");
+        pin_edge.states.clear();
+        assert_eq!(expected_groups(&pin_edge), 0);
     }
 
     #[test]

@@ -306,6 +306,8 @@ pub struct Counts {
     /// the written state of every group over the rest of its pin's slews, as
     /// if every state were a group of its own
     pub hidden_tables: usize,
+    /// the same with the groups that the plan expects
+    pub hidden_expected_tables: usize,
     /// load columns of the cell's widest delay table, each a batch of its own
     pub columns: usize,
 }
@@ -319,6 +321,14 @@ impl Counts {
         runs.add(Kind::Capacitance, self.capacitance);
         runs.add(Kind::OperatingPoint, self.leakage);
         runs.add(Kind::Hidden, self.hidden_states + self.hidden_tables);
+        runs
+    }
+
+    /// The runs that the plan expects: the hidden power tables of the groups
+    /// it expects rather than of every state.
+    pub fn expected(&self) -> Runs {
+        let mut runs = self.runs();
+        runs.remove(Kind::Hidden, self.hidden_tables - self.hidden_expected_tables.min(self.hidden_tables));
         runs
     }
 
@@ -338,6 +348,7 @@ pub fn count_plan(cell: &Cell, plan: &grid::CellPlan) -> Counts {
         leakage: cell.states.len(),
         hidden_states: 0,
         hidden_tables: 0,
+        hidden_expected_tables: 0,
         columns: plan.arcs.iter().map(|arc| arc.loads.len()).max().unwrap_or(0),
     }
 }
@@ -345,7 +356,8 @@ pub fn count_plan(cell: &Cell, plan: &grid::CellPlan) -> Counts {
 /// Counts of one discovered cell on the corner's grids.
 pub fn count(cell: &Cell, grids: &grid::Grids) -> Result<Counts, String> {
     let mut counts = count_plan(cell, &grid::plan_cell(cell, grids, true)?);
-    (counts.hidden_states, counts.hidden_tables) = hidden::counts(cell, grids)?;
+    let hidden = hidden::counts(cell, grids)?;
+    (counts.hidden_states, counts.hidden_tables, counts.hidden_expected_tables) = (hidden.states, hidden.tables, hidden.expected_tables);
     Ok(counts)
 }
 
@@ -387,13 +399,15 @@ pub fn load_bound(counts: &[Counts], workers: usize) -> usize {
 /// Limits of the characterise stage of the cells: reruns are allowed on
 /// delay and hidden power points only.
 pub fn limits(counts: &[Counts], workers: usize) -> Limits {
-    let mut runs = Runs::default();
+    let (mut runs, mut expected) = (Runs::default(), Runs::default());
     for cell in counts {
         runs.merge(&cell.runs());
+        expected.merge(&cell.expected());
     }
     Limits {
         stage: "characterise",
         runs,
+        expected,
         reruns: limits::reruns(counts.iter().map(|cell| cell.delay + cell.hidden_states + cell.hidden_tables).sum()),
         loads: loads(counts, workers),
         load_bound: load_bound(counts, workers),

@@ -128,7 +128,7 @@ pub fn limits(cells: usize, states: usize, workers: usize) -> Limits {
     let mut runs = Runs::of(Kind::Delay, 2 * cells);
     runs.add(Kind::OperatingPoint, 2 * states);
     let loads = 2 * loads(cells, workers, cells);
-    Limits { stage: "models check", runs, reruns: 0, loads, load_bound: 2 * load_bound(cells, workers, cells), section_loads: 2 * cells }
+    Limits { stage: "models check", expected: runs.clone(), runs, reruns: 0, loads, load_bound: 2 * load_bound(cells, workers, cells), section_loads: 2 * cells }
 }
 
 /// Points on the whole section, each deck on a fresh worker of its own, as

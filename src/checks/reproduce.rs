@@ -584,8 +584,7 @@ pub const POINTS: usize = 5;
 /// output arc at its table's four corners and centre; the operating point of
 /// every state, counted as one transient for each.
 pub fn count(cell: &Cell, grids: &Grids) -> Result<Runs, String> {
-    let (hidden_states, _) = hidden::counts(cell, grids)?;
-    Ok(count_with(cell, hidden_states))
+    Ok(count_with(cell, hidden::counts(cell, grids)?.states))
 }
 
 /// Runs of the check on a cell with `hidden_states` quiet states at the grouping slews.

@@ -173,27 +173,27 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
     let rates: Vec<String> = KINDS.iter().map(|kind| format!("{} {} s", kind.name(), rate(*kind))).collect();
     println!("plan: corner {} on {} workers; core-seconds of a run: {}", corner.name, workers, rates.join(", "));
     println!(
-        "plan: {} s a model load, {} s a load of the kit's whole section; a hidden power chain counts one run for each slew, an operating point one for each state",
+        "plan: {} s a model load, {} s a load of the kit's whole section; a hidden power chain counts one run for each slew, an operating point one for each state; the run limit holds the hidden power tables of every state and the reruns",
         SECONDS_PER_LOAD, SECONDS_PER_SECTION_LOAD
     );
-    println!("{:<24} {:>7} {:>14} {:>11} {:>10} {:>12}  {}", "stage", "runs", "reruns allowed", "model loads", "load limit", "core-seconds", "runs by kind");
+    println!("{:<24} {:>7} {:>9} {:>11} {:>10} {:>12}  {}", "stage", "runs", "run limit", "model loads", "load limit", "core-seconds", "runs by kind");
     for stage in &stages {
         println!(
-            "{:<24} {:>7} {:>14} {:>11} {:>10} {:>12.0}  {}",
+            "{:<24} {:>7} {:>9} {:>11} {:>10} {:>12.0}  {}",
             stage.stage,
-            stage.transients(),
-            stage.reruns,
+            stage.expected.total(),
+            stage.limit(),
             stage.loads + stage.section_loads,
             stage.load_limit(),
             stage.core_seconds(),
-            stage.runs.describe()
+            stage.expected.describe()
         );
     }
     for (name, seconds) in ALLOWANCES {
-        println!("{:<24} {:>7} {:>14} {:>11} {:>10} {:>12.0}", name, "-", "-", "-", "-", seconds);
+        println!("{:<24} {:>7} {:>9} {:>11} {:>10} {:>12.0}", name, "-", "-", "-", "-", seconds);
     }
     let total = total(&stages);
-    println!("{:<24} {:>7} {:>14} {:>11} {:>10} {:>12.0}", "total", "", "", "", "", total);
+    println!("{:<24} {:>7} {:>9} {:>11} {:>10} {:>12.0}", "total", "", "", "", "", total);
     judge(total)?;
     println!("plan: {:.0} core-seconds of {:.0}", total, BUDGET);
     Ok(())
@@ -382,7 +382,7 @@ mod tests {
     fn a_plan_just_under_the_budget_passes_and_just_over_fails() {
         let fixed: f64 = ALLOWANCES.iter().map(|(_, seconds)| seconds).sum();
         let room = ((BUDGET - fixed) / rate(Kind::Delay)).floor() as usize;
-        let stage = |runs: usize| Limits { stage: "characterise", runs: Runs::of(Kind::Delay, runs), reruns: 0, loads: 0, load_bound: 0, section_loads: 0 };
+        let stage = |runs: usize| Limits { stage: "characterise", runs: Runs::of(Kind::Delay, runs), expected: Runs::of(Kind::Delay, runs), reruns: 0, loads: 0, load_bound: 0, section_loads: 0 };
         let (under, over) = ([stage(room)], [stage(room + 1)]);
         println!("plan: {:.2} and {:.2} core-seconds against {}", total(&under), total(&over), BUDGET);
         assert_eq!(BUDGET, 6500.0);

@@ -81,6 +81,16 @@ impl Runs {
         }
     }
 
+    /// Take up to `count` runs of a kind off.
+    pub fn remove(&mut self, kind: Kind, count: usize) {
+        if let Some(held) = self.0.get_mut(&kind) {
+            *held = held.saturating_sub(count);
+            if *held == 0 {
+                self.0.remove(&kind);
+            }
+        }
+    }
+
     pub fn get(&self, kind: Kind) -> usize {
         self.0.get(&kind).copied().unwrap_or(0)
     }
@@ -115,7 +125,10 @@ impl std::iter::Sum for Runs {
 #[derive(Clone, Debug, PartialEq)]
 pub struct Limits {
     pub stage: &'static str,
+    /// runs the stage is held to, reruns left out
     pub runs: Runs,
+    /// runs that the plan expects and costs, no more than `runs`
+    pub expected: Runs,
     pub reruns: usize,
     /// model loads that the stage is expected to take
     pub loads: usize,
@@ -131,11 +144,11 @@ impl Limits {
         self.runs.total()
     }
 
-    /// Core-seconds of the stage as planned: its runs at their rates and its
-    /// expected loads. Reruns are held by count and not costed, because a clean
-    /// run takes none.
+    /// Core-seconds of the stage as planned: its expected runs at their rates
+    /// and its expected loads. Reruns are held by count and not costed,
+    /// because a clean run takes none.
     pub fn core_seconds(&self) -> f64 {
-        self.runs.core_seconds() + self.loads as f64 * SECONDS_PER_LOAD + self.section_loads as f64 * SECONDS_PER_SECTION_LOAD
+        self.expected.core_seconds() + self.loads as f64 * SECONDS_PER_LOAD + self.section_loads as f64 * SECONDS_PER_SECTION_LOAD
     }
 
     /// The stage's run limit, reruns included.
@@ -153,8 +166,8 @@ impl Limits {
         let section = if self.section_loads > 0 { format!(" and {} loads of the kit's whole section", self.section_loads) } else { String::new() };
         format!(
             "planned {} runs ({}) and {} model loads{} ({:.0} core-seconds) on {} workers, limits {} runs with {} reruns and {} model loads",
-            self.transients(),
-            self.runs.describe(),
+            self.expected.total(),
+            self.expected.describe(),
             self.loads,
             section,
             self.core_seconds(),
@@ -196,6 +209,7 @@ pub fn batch(stage: &'static str, runs: Runs, decks: usize, workers: usize, reru
     let allowed = if reruns { self::reruns(jobs) } else { 0 };
     Limits {
         stage,
+        expected: runs.clone(),
         runs,
         reruns: allowed,
         loads: loads(decks, workers, jobs),
@@ -208,7 +222,8 @@ pub fn batch(stage: &'static str, runs: Runs, decks: usize, workers: usize, reru
 /// each counted as the `states` it solves. A job loads its deck once at most.
 pub fn operating_points(stage: &'static str, states: usize, cells: usize) -> Limits {
     let loads = cells.min(states);
-    Limits { stage, runs: Runs::of(Kind::OperatingPoint, states), reruns: 0, loads, load_bound: loads, section_loads: 0 }
+    let runs = Runs::of(Kind::OperatingPoint, states);
+    Limits { stage, expected: runs.clone(), runs, reruns: 0, loads, load_bound: loads, section_loads: 0 }
 }
 
 /// A fresh stage for a check, held to one batch of its runs. It fails before
@@ -280,7 +295,7 @@ mod tests {
         runs.add(Kind::OperatingPoint, 12);
         runs.add(Kind::Constraint, 0);
         assert_eq!(runs.describe(), "delay 100, hidden 30, operating point 12");
-        let stage = Limits { stage: "unseen check", runs: runs.clone(), reruns: reruns(142), loads: 5, load_bound: 20, section_loads: 2 };
+        let stage = Limits { stage: "unseen check", runs: runs.clone(), expected: runs.clone(), reruns: reruns(142), loads: 5, load_bound: 20, section_loads: 2 };
         assert_eq!(stage.transients(), 142);
         assert_eq!(stage.limit(), 157);
         assert_eq!(stage.load_limit(), 22);
@@ -288,13 +303,23 @@ mod tests {
         assert!((stage.core_seconds() - expected).abs() < 1e-9, "{}", stage.core_seconds());
 
         println!("limits: two kinds swapped change the cost, as their rates differ");
-        let swapped = Limits { runs: { let mut other = Runs::of(Kind::Delay, 30); other.add(Kind::Hidden, 100); other.add(Kind::OperatingPoint, 12); other }, ..stage.clone() };
+        let mut other = Runs::of(Kind::Delay, 30);
+        other.add(Kind::Hidden, 100);
+        other.add(Kind::OperatingPoint, 12);
+        let swapped = Limits { runs: other.clone(), expected: other, ..stage.clone() };
+
+        println!("limits: the expected runs are costed, the held ones are not");
+        let fewer = Limits { expected: Runs::of(Kind::Delay, 100), ..stage.clone() };
+        assert_eq!(fewer.limit(), stage.limit());
+        assert!((stage.core_seconds() - fewer.core_seconds() - 30.0 * SECONDS_PER_HIDDEN - 12.0 * SECONDS_PER_STATE).abs() < 1e-9);
         assert!((swapped.core_seconds() - stage.core_seconds()).abs() > 1.0);
 
         println!("limits: merged runs add up kind by kind");
         let mut merged = runs.clone();
         merged.merge(&Runs::of(Kind::Delay, 1));
         assert_eq!((merged.get(Kind::Delay), merged.get(Kind::Hidden), merged.total()), (101, 30, 143));
+        merged.remove(Kind::Hidden, 40);
+        assert_eq!((merged.get(Kind::Hidden), merged.total(), merged.describe()), (0, 113, "delay 101, operating point 12".to_string()));
     }
 
     #[test]

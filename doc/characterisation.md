@@ -177,7 +177,7 @@ Each stage and check counts its own runs for one cell, by kind, from the cell's 
 | reproduce check | each quiet state of each pin edge at 3 slews, 5 delay runs for each case of each delay arc, and the operating point of every state | a tenth of the points, at least 3 |
 | leakage check | the operating point of every state, one job and one load for each cell | none |
 
-A hidden power chain counts one run for each slew it measures, and an operating point one for each state it solves. The table runs of hidden power are counted as if every quiet state formed a group of its own, which is an upper bound, because the groups are only known once the states have run. A point still reruns at most 3 times, and the allowance is shared by every point of the stage. The allowance is at least 3, so that a single point can use all of its reruns. The rerun allowance is held by count and is not costed, because a clean run takes none.
+A hidden power chain counts one run for each slew it measures, and an operating point one for each state it solves. The groups of hidden power are only known once the states have run, so the stage is held to table runs as if every quiet state formed a group of its own, while the plan expects one group for each set of internal nets that the quiet states of a pin edge move, because states that move the same nets draw about the same energy. For the six cells the plan expects 79 groups, and 86 formed in the two-core CI run of fb92ea7 (the clock gates' CLK falls, which form none, left out). A point still reruns at most 3 times, and the allowance is shared by every point of the stage. The allowance is at least 3, so that a single point can use all of its reruns. The rerun allowance is held by count and is not costed, because a clean run takes none.
 
 Each rate is the core-seconds of one counted run in the two-core CI run of a clean clone: the stage's wall time on its 2 workers, less its deck loads, shared among its kinds by their analysis seconds. The constants in `src/pool/limits.rs` name that run.
 
