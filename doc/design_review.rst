@@ -1087,3 +1087,84 @@ which are not built yet and stand in ``signoff/pending`` as
        holds the limit at 6,500, and ``tests/plan_command.rs`` fails a plan
        over it. The closing note of the repair gives planned against used,
        stage by stage, on the two-core run.
+
+Review of the repaired runs and plan
+------------------------------------
+
+The repair changed the step of a run, the pool's hand-out of decks, the
+models check's leakage decks and the plan's costs. A fresh reading of the
+changed plan and the issue, with the built cells of fb92ea7 on two cores,
+found three faults and two cases it suspected but could not show.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 8 28 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Q1
+     - The load check took its step from the written transition at the next
+       smaller load: dfrtp_1 CLK to Q fall read 293.4 ps at 65.9 fF and so
+       ran at 100 ps, then measured 748.8 ps at 174.9 fF. Eleven of its 30
+       points were timed again, and the check failed with "11 more reruns
+       would pass the load check stage's allowance of 3", because those runs
+       came out of the allowance for missed crossings.
+     - high
+     - A check estimates the transition at its own point: the load check
+       scales the neighbour's transition by the load ratio (778.7 ps for the
+       case above). A point timed again at the smaller step is held apart
+       from the reruns, one for each delay point, and not costed.
+     - ``bench::tests::the_expected_transition_follows_the_two_smaller_loads``
+       (the case above starts at 20 ps),
+       ``tests/pool_stage.rs``, ``reruns_past_the_allowance_fail_by_count``
+       (20 points timed again pass, a 21st fails, apart from the reruns).
+       Every stage prints its reruns and its points timed again.
+   * - Q2
+     - The models check was planned at 74 core-seconds and used 238: its
+       one leakage deck of all 84 states solved at 0.36 to 0.42 s a state,
+       against 0.05 s on a deck of one cell, because ngspice applies each
+       nodeset by a pass over every node of the deck. Each solve ran alone,
+       so the other core sat idle. The printed total still came out near the
+       run only because the hidden power tables were costed at their bound.
+     - medium
+     - The models check solves a leakage deck a cell on each side, in a
+       batch on the model set and on fresh workers for the whole section,
+       and the plan counts its loads as they run. The plan costs the hidden
+       power tables of the groups that it expects, one for each set of
+       internal nets that a pin edge's quiet states move, and prints the run
+       limit beside the expected runs.
+     - The models check of the repaired tree compared the same 796 figures
+       with a largest difference of 0, in 56 s on two workers.
+       ``hidden::tests::the_plan_expects_a_group_for_each_set_of_moving_nets``,
+       and ``tests/plan_command.rs`` checks the characterise row. The
+       closing note gives each stage's plan against its use.
+   * - Q3
+     - A deck whose load makes ngspice exit restarts its worker, which then
+       forgets the failed deck, while the pool still counted it as held:
+       every later job of that deck loaded it again (8 loads and 8 restarts
+       for 8 jobs on 2 workers, against a bound of 2), and the stage failed
+       on its load limit, not on the missing include.
+     - low
+     - A job whose deck did not load reports it, the worker is then counted
+       on no deck, and the batch refuses the deck's other jobs with the
+       load's message.
+     - ``pool::tests::the_jobs_of_a_deck_that_failed_to_load_are_refused``,
+       ``tests/pool_stage.rs``,
+       ``a_deck_that_fails_to_load_is_loaded_once_a_worker``.
+
+The same reading compared the libraries of 550e936 and fb92ea7 entry by
+entry and found none past the issue's tolerances (the closest, edfxtp_1
+CLK to Q rise_transition at 0.2823 ns and 1.33 fF, 0.215% and 0.088 ps).
+It replayed the measured jobs of the two-core run through the pool's rule
+for 8 workers and found wall time times workers 1.065 times the analysis of
+characterise and unseen; that is a replay, and the measured figure is in the
+closing note. It suspected two cases it could not show: at a slow corner an
+arc whose energy window never settles would now confirm and then fail its
+delay points by name, where it was left out at confirmation before; and a
+hidden power state with no return runs one slew a job, about 0.5 s each,
+against the 0.3 s of the kind's mean. Neither is changed: the first fails
+loudly, by point, and the slow corner is not built; the second is inside the
+kind's measured mean.

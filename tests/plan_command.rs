@@ -92,7 +92,7 @@ fn one_cell_passes_and_thirty_copies_fail() {
     // 11 hidden power groups expected over 4 slews, against 30 states held, and 59 reruns
     let row: Vec<&str> = text.lines().find(|line| line.starts_with("characterise ")).unwrap().split_whitespace().collect();
     println!("plan: characterise row {:?}", row);
-    assert_eq!(row[1..5], ["554", "689", "23", "77"]);
+    assert_eq!(row[1..5], ["554", "1067", "23", "77"]);
     assert!(text.contains("runs by kind"), "{}", text);
 
     println!("plan: thirty copies of {}, which must fail", CELL);
@@ -127,7 +127,7 @@ fn the_plan_of_dfrtp_1_is_what_characterise_plans() {
     let plan = uxar::characterise::limits(std::slice::from_ref(&counts.characterise), 2);
     println!("plan: characterise planned {} transients and {} loads, the plan {:?}", transients, loads, plan);
     assert_eq!((transients, loads), (plan.expected.total(), plan.loads));
-    let limits = format!("limits {} runs with {} reruns and {} model loads", plan.limit(), plan.reruns, plan.load_limit());
+    let limits = format!("limits {} runs with {} reruns and {} points timed again, and {} model loads", plan.limit(), plan.reruns, plan.retimes(), plan.load_limit());
     assert!(line.contains(&limits), "{} lacks {}", line, limits);
 
     // The leakage deck, then the harness deck on each of two workers in each of 11 batches

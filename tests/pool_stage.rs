@@ -170,6 +170,14 @@ fn reruns_past_the_allowance_fail_by_count() {
 
     println!("pool: a stage with no plan has no reruns");
     assert!(Stage::default().allow_reruns(1, "reruns").unwrap_err().contains("no rerun allowance"));
+
+    println!("pool: 20 delay points may each be timed again once, apart from the reruns; a 21st fails");
+    stage.allow_retimes(19, "unseen").unwrap();
+    stage.allow_retimes(1, "unseen").unwrap();
+    let message = stage.allow_retimes(1, "unseen").unwrap_err();
+    println!("pool: {}", message);
+    assert!(message.contains("1 more points timed again at the smaller step would pass the unseen check stage's allowance of 20 (20 run)"), "{}", message);
+    assert!(Stage::default().allow_retimes(1, "retimes").is_err());
 }
 
 #[test]
@@ -284,4 +292,30 @@ fn a_small_batch_takes_a_holder_of_each_deck() {
     simulate(batch(&[(decks[0].clone(), 1), (decks[1].clone(), 1)], &mut 100), "reruns", &mut stage).unwrap();
     println!("pool: {} loads in all", stage.loads);
     assert_eq!(stage.loads, after_column);
+}
+
+/// A deck whose every load fails, on workers that forget it when they start
+/// afresh: its first failed load refuses the deck's other jobs in the batch,
+/// so the loads stay within the bound and every job of the deck fails by the
+/// load's message.
+#[test]
+fn a_deck_that_fails_to_load_is_loaded_once_a_worker() {
+    let folder = scratch("pool_failed_load");
+    let pool = Pool { program: case("failing_load_worker.sh"), workers: 2, folder: folder.clone(), job_timeout: pool::JOB_TIMEOUT };
+    let mut stage = Stage { pool: Some(Workers::start(pool).unwrap()), ..Stage::default() };
+    let decks = [(folder.join("bad.sp"), 8), (folder.join("good.sp"), 4)];
+    let plan = limits::batch("failed load", Runs::of(Kind::Delay, 12), 2, 2, false);
+    stage.hold(&plan);
+
+    println!("pool: 8 jobs on a deck that never loads and 4 on one that does, on 2 workers");
+    let jobs = batch(&decks, &mut 0);
+    let results = simulate(jobs, "failed load", &mut stage).unwrap();
+    let failed: Vec<&str> = results[..8].iter().map(|result| result.message.as_deref().unwrap_or("")).collect();
+    println!("pool: {} loads against a bound of {}; the bad deck's jobs say {:?}", stage.loads, plan.load_limit(), failed[7]);
+    assert!(results[..8].iter().all(|result| !result.ok() && result.load_failed));
+    assert!(failed.iter().all(|message| message.contains("the deck stopped ngspice")), "{:?}", failed);
+    assert!(results[8..].iter().all(|result| result.ok()));
+    assert!(stage.loads <= plan.load_limit(), "{} loads against {}", stage.loads, plan.load_limit());
+    let tries = results[..8].iter().filter(|result| result.loaded).count();
+    assert!((1..=2).contains(&tries), "the bad deck was loaded {} times", tries);
 }

@@ -685,6 +685,12 @@ mod tests {
         let swapped = expected_transition(Some((5e-15, 60e-12)), Some((10e-15, 100e-12)), 20e-15).unwrap();
         assert!((swapped - 240e-12).abs() < 1e-18, "the nearer point alone scales by the load ratio: {}", swapped);
 
+        println!("plan: the load check's dfrtp_1 CLK to Q fall, 293.4 ps at 65.9 fF, is slow at 174.9 fF and starts at 20 ps");
+        let scaled = expected_transition(Some((65.9e-15, 293.4e-12)), None, 174.9e-15).unwrap();
+        assert!((scaled - 778.7e-12).abs() < 0.1e-12, "{}", scaled);
+        assert_eq!(delay_step(Some(scaled)), DELAY_STEP);
+        assert_eq!(delay_step(Some(293.4e-12)), QUIET_STEP, "the neighbour's own transition would have started it at 100 ps");
+
         println!("plan: one point scales by the load ratio, none gives no estimate");
         let one = expected_transition(Some((10e-15, 100e-12)), None, 40e-15).unwrap();
         assert!((one - 400e-12).abs() < 1e-18, "{}", one);

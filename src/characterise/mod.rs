@@ -208,9 +208,11 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
         stage.workers
     );
     println!(
-        "characterise: {} reruns of {} allowed, {} model loads against a limit of {}",
+        "characterise: {} reruns of {} allowed, {} points timed again at the smaller step of {} allowed, {} model loads against a limit of {}",
         stage.reruns,
         plan.reruns,
+        stage.retimes,
+        plan.retimes(),
         stage.loads,
         plan.load_limit()
     );
@@ -728,6 +730,7 @@ fn tables(benches: &[Bench], plans: &[grid::CellPlan], corner: &str, stage: &mut
 pub fn run_points(benches: &[Bench], points: Vec<(usize, Point)>, label: &str, stage: &mut Stage) -> Result<Vec<PointOutcome>, String> {
     let mut outcomes: Vec<Option<PointOutcome>> = vec![None; points.len()];
     let mut pending: Vec<(usize, usize, Point)> = points.into_iter().enumerate().map(|(slot, (bench, point))| (slot, bench, point)).collect();
+    let (mut reruns, mut retimes) = (0, 0);
     let mut first = true;
     while !pending.is_empty() {
         let mut jobs = Vec::new();
@@ -741,14 +744,17 @@ pub fn run_points(benches: &[Bench], points: Vec<(usize, Point)>, label: &str, s
         let steps: Vec<f64> = jobs.iter().map(|job| job.step).collect();
         let starts: Vec<Option<f64>> = jobs.iter().map(window_start).collect();
         if !first {
-            stage.allow_reruns(jobs.len(), label)?;
+            stage.allow_reruns(reruns, label)?;
+            stage.allow_retimes(retimes, label)?;
         }
         first = false;
         let results = simulate(jobs, label, stage)?;
         let mut again = Vec::new();
+        (reruns, retimes) = (0, 0);
         for ((((slot, bench_index, point), result), start), step) in pending.into_iter().zip(results).zip(starts).zip(steps) {
             if result.ok() && needs_finer_step(step, result.values[1]) {
                 // Time a slow edge again at the smaller step, its settle time kept
+                retimes += 1;
                 again.push((slot, bench_index, Point { transition: Some(result.values[1]), ..point }));
             } else if result.ok() {
                 let bench = &benches[bench_index];
@@ -764,6 +770,7 @@ pub fn run_points(benches: &[Bench], points: Vec<(usize, Point)>, label: &str, s
                     Err(message) => Err(point_failure(bench.cell, &point, &message)),
                 });
             } else if result.failure == Some(JobFailure::Missed) && point.tries < RERUNS {
+                reruns += 1;
                 again.push((slot, bench_index, Point { settle: rerun_settle(point.settle), tries: point.tries + 1, ..point }));
             } else {
                 outcomes[slot] = Some(Err(point_failure(benches[bench_index].cell, &point, &result.message.unwrap_or_default())));

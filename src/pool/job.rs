@@ -109,6 +109,9 @@ pub struct JobResult {
     /// seconds that loading the deck took, as timed in the worker; zero when it was loaded already
     #[serde(default)]
     pub load_seconds: f64,
+    /// true when the job failed because its deck did not load, now or earlier
+    #[serde(default)]
+    pub load_failed: bool,
     /// number of plots that ngspice holds after the job's clean-up
     pub plots_after: usize,
     pub worker: usize,

@@ -151,9 +151,16 @@ impl Limits {
         self.expected.core_seconds() + self.loads as f64 * SECONDS_PER_LOAD + self.section_loads as f64 * SECONDS_PER_SECTION_LOAD
     }
 
-    /// The stage's run limit, reruns included.
+    /// Runs that may time a slow edge once more at the smaller step: one for
+    /// each delay point. They are held apart from the reruns of missed
+    /// crossings and not costed, because an estimate that holds takes none.
+    pub fn retimes(&self) -> usize {
+        self.runs.get(Kind::Delay) + self.runs.get(Kind::Walk)
+    }
+
+    /// The stage's run limit, reruns and retimes included.
     pub fn limit(&self) -> usize {
-        self.transients() + self.reruns
+        self.transients() + self.reruns + self.retimes()
     }
 
     /// The stage's load limit, rerun and section loads included.
@@ -165,7 +172,7 @@ impl Limits {
     pub fn summary(&self, workers: usize) -> String {
         let section = if self.section_loads > 0 { format!(" and {} loads of the kit's whole section", self.section_loads) } else { String::new() };
         format!(
-            "planned {} runs ({}) and {} model loads{} ({:.0} core-seconds) on {} workers, limits {} runs with {} reruns and {} model loads",
+            "planned {} runs ({}) and {} model loads{} ({:.0} core-seconds) on {} workers, limits {} runs with {} reruns and {} points timed again, and {} model loads",
             self.expected.total(),
             self.expected.describe(),
             self.loads,
@@ -174,6 +181,7 @@ impl Limits {
             workers,
             self.limit(),
             self.reruns,
+            self.retimes(),
             self.load_limit()
         )
     }
@@ -266,7 +274,7 @@ mod tests {
         let error = hold_batch("walk check", Runs::of(Kind::Walk, 61), &counted, 12, true).err().expect("past the count must fail");
         assert!(error.contains("walk check: 61 runs against a CI plan of 60"), "{}", error);
         let (_, limits, _) = hold_batch("walk check", Runs::of(Kind::Walk, 60), &counted, 12, true).unwrap();
-        assert_eq!((limits.transients(), limits.reruns), (60, 6));
+        assert_eq!((limits.transients(), limits.reruns, limits.retimes()), (60, 6, 60));
         let (_, limits, _) = hold_batch("capacitance check", Runs::of(Kind::Rc, 10), &counted, 2, false).unwrap();
         assert_eq!(limits.reruns, 0);
     }
@@ -297,7 +305,8 @@ mod tests {
         assert_eq!(runs.describe(), "delay 100, hidden 30, operating point 12");
         let stage = Limits { stage: "unseen check", runs: runs.clone(), expected: runs.clone(), reruns: reruns(142), loads: 5, load_bound: 20, section_loads: 2 };
         assert_eq!(stage.transients(), 142);
-        assert_eq!(stage.limit(), 157);
+        assert_eq!(stage.retimes(), 100);
+        assert_eq!(stage.limit(), 142 + 15 + 100);
         assert_eq!(stage.load_limit(), 22);
         let expected = 100.0 * SECONDS_PER_DELAY + 30.0 * SECONDS_PER_HIDDEN + 12.0 * SECONDS_PER_STATE + 5.0 * SECONDS_PER_LOAD + 2.0 * SECONDS_PER_SECTION_LOAD;
         assert!((stage.core_seconds() - expected).abs() < 1e-9, "{}", stage.core_seconds());

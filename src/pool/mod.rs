@@ -146,7 +146,7 @@ impl Workers {
                 *attached.entry(deck.clone()).or_default() += 1;
             }
         }
-        let queue = Mutex::new(Queue { waiting: order.into_iter().collect(), attached });
+        let queue = Mutex::new(Queue { waiting: order.into_iter().collect(), attached, failed: HashMap::new() });
 
         let results: Mutex<Vec<Option<JobResult>>> = Mutex::new(vec![None; jobs.len()]);
         let progress = Mutex::new(Progress::new(label, jobs.len()));
@@ -162,6 +162,14 @@ impl Workers {
                         let next = queue.lock().unwrap_or_else(|poisoned| poisoned.into_inner()).take(jobs, slot.deck.as_ref(), &mut counted);
                         let position = match next {
                             Take::Job(position) => position,
+                            Take::Refuse(position, message) => {
+                                let job = &jobs[position];
+                                let message = format!("deck {} failed to load earlier in this batch: {}", job.deck.display(), message);
+                                let refused = JobResult { id: job.id, failure: Some(Failure::Error), message: Some(message), load_failed: true, worker: slot.index, ..JobResult::default() };
+                                results.lock().unwrap_or_else(|poisoned| poisoned.into_inner())[position] = Some(refused);
+                                progress.lock().unwrap_or_else(|poisoned| poisoned.into_inner()).advance();
+                                continue;
+                            }
                             Take::Wait => {
                                 thread::sleep(Duration::from_millis(50));
                                 continue;
@@ -169,6 +177,13 @@ impl Workers {
                             Take::Done => break,
                         };
                         let result = slot.serve(&jobs[position]);
+
+                        // A worker whose deck failed to load holds nothing, and the deck's other jobs are refused
+                        if result.load_failed {
+                            slot.deck = None;
+                            let message = result.message.clone().unwrap_or_default();
+                            queue.lock().unwrap_or_else(|poisoned| poisoned.into_inner()).failed.insert(jobs[position].deck.clone(), message);
+                        }
                         results.lock().unwrap_or_else(|poisoned| poisoned.into_inner())[position] = Some(result);
                         progress.lock().unwrap_or_else(|poisoned| poisoned.into_inner()).advance();
                     }
@@ -213,15 +228,19 @@ impl Queue {
 
 enum Take {
     Job(usize),
+    /// a job of a deck that failed to load in this batch, with the load's message
+    Refuse(usize, String),
     /// jobs wait, but only on decks that other workers hold and will finish
     Wait,
     Done,
 }
 
-/// Waiting jobs and the number of workers that hold each deck loaded.
+/// Waiting jobs, the number of workers that hold each deck loaded, and the
+/// decks that failed to load in this batch.
 struct Queue {
     waiting: VecDeque<usize>,
     attached: HashMap<PathBuf, usize>,
+    failed: HashMap<PathBuf, String>,
 }
 
 impl Queue {
@@ -242,6 +261,10 @@ impl Queue {
         }
         if self.waiting.is_empty() {
             return Take::Done;
+        }
+        if let Some(at) = self.waiting.iter().position(|&position| self.failed.contains_key(&jobs[position].deck)) {
+            let position = self.waiting.remove(at).expect("a waiting job");
+            return Take::Refuse(position, self.failed[&jobs[position].deck].clone());
         }
         if let Some(at) = self.waiting.iter().position(|&position| Some(&jobs[position].deck) == deck) {
             return self.waiting.remove(at).map_or(Take::Done, Take::Job);
@@ -469,7 +492,20 @@ mod tests {
         Queue {
             waiting: (0..jobs.len()).collect(),
             attached: attached.iter().map(|(deck, count)| (PathBuf::from(deck), *count)).collect(),
+            failed: HashMap::new(),
         }
+    }
+
+    #[test]
+    fn the_jobs_of_a_deck_that_failed_to_load_are_refused() {
+        println!("pool: after b.sp failed to load, its jobs are refused with the load's message and a.sp's are served");
+        let jobs = vec![job("a.sp"), job("b.sp"), job("b.sp")];
+        let mut waiting = queue(&jobs, &[("a.sp", 1)]);
+        waiting.failed.insert(PathBuf::from("b.sp"), "load: no such file".into());
+        assert!(matches!(waiting.take(&jobs, Some(&PathBuf::from("a.sp")), &mut Some(PathBuf::from("a.sp"))), Take::Refuse(1, ref message) if message == "load: no such file"));
+        assert!(matches!(waiting.take(&jobs, Some(&PathBuf::from("a.sp")), &mut Some(PathBuf::from("a.sp"))), Take::Refuse(2, _)));
+        assert!(matches!(waiting.take(&jobs, Some(&PathBuf::from("a.sp")), &mut Some(PathBuf::from("a.sp"))), Take::Job(0)));
+        assert!(matches!(waiting.take(&jobs, Some(&PathBuf::from("a.sp")), &mut Some(PathBuf::from("a.sp"))), Take::Done));
     }
 
     #[test]

@@ -35,6 +35,9 @@ pub struct Stage {
     pub reruns: usize,
     /// model loads this stage may take, rerun loads included
     pub load_limit: Option<usize>,
+    /// delay points this stage may time again at the smaller step, within `limit`
+    pub retime_limit: Option<usize>,
+    pub retimes: usize,
     /// transients run on each deck
     pub by_deck: BTreeMap<PathBuf, usize>,
     /// runs and analysis seconds of each kind
@@ -49,6 +52,7 @@ impl Stage {
         self.name = plan.stage.to_string();
         self.limit = plan.limit();
         self.rerun_limit = Some(plan.reruns);
+        self.retime_limit = Some(plan.retimes());
         self.load_limit = Some(plan.load_limit());
         self.planned = Some((plan.clone(), Instant::now()));
     }
@@ -65,6 +69,22 @@ impl Stage {
             ));
         }
         self.reruns += count;
+        Ok(())
+    }
+
+    /// Count delay points timed again at the smaller step against the stage's
+    /// allowance before they run.
+    pub fn allow_retimes(&mut self, count: usize, label: &str) -> Result<(), String> {
+        let Some(limit) = self.retime_limit else {
+            return Err(format!("{}: the {} stage has no allowance to time points again", label, self.name));
+        };
+        if self.retimes + count > limit {
+            return Err(format!(
+                "{}: {} more points timed again at the smaller step would pass the {} stage's allowance of {} ({} run)",
+                label, count, self.name, limit, self.retimes
+            ));
+        }
+        self.retimes += count;
         Ok(())
     }
 
@@ -98,8 +118,8 @@ impl Stage {
     pub fn totals(&self) -> String {
         let mean = if self.loads > 0 { self.load_seconds / self.loads as f64 } else { 0.0 };
         let mut text = format!(
-            "{} transients, {} model loads ({:.1} s, {:.3} s each), {:.1} s of ngspice analysis",
-            self.transients, self.loads, self.load_seconds, mean, self.analysis_seconds
+            "{} transients, {} model loads ({:.1} s, {:.3} s each), {:.1} s of ngspice analysis, {} reruns, {} points timed again",
+            self.transients, self.loads, self.load_seconds, mean, self.analysis_seconds, self.reruns, self.retimes
         );
         if let Some((plan, started)) = &self.planned {
             let workers = crate::pool::Pool::from_env().map(|pool| pool.workers).unwrap_or(self.workers.max(1));

@@ -119,6 +119,7 @@ impl Worker {
         // Load the deck unless it is loaded already
         if session.deck() != Some(job.deck.as_path()) {
             if let Some(message) = self.failed_decks.get(&job.deck) {
+                result.load_failed = true;
                 return Err(error(format!("deck failed to load earlier: {}", message)));
             }
             result.loaded = true;
@@ -126,6 +127,7 @@ impl Worker {
             let loaded = session.load(&job.deck);
             result.load_seconds = started.elapsed().as_secs_f64();
             if let Err(message) = loaded {
+                result.load_failed = true;
                 self.failed_decks.insert(job.deck.clone(), message.clone());
                 return Err(error(format!("load: {}", message)));
             }
