@@ -144,4 +144,5 @@ fn the_plan_of_dfrtp_1_is_what_characterise_plans() {
     assert_eq!((counts.characterise.hidden_states, counts.characterise.hidden_tables), (30 * 3, 30 * 4));
     assert_eq!(counts.characterise.hidden_expected_tables, 11 * 4);
     assert_eq!(counts.reproduce.total(), 5 * (2 + 4) + 12 + 30 * 3);
+    assert_eq!(counts.reproduce_expected.total(), 5 * (2 + 4) + 12 + 11 * 3);
 }

@@ -42,6 +42,8 @@ pub struct HiddenCounts {
     /// the table runs of one group for each set of internal nets that the
     /// quiet states of a pin edge move, as the plan expects them
     pub expected_tables: usize,
+    /// the written state of each group that the plan expects, at the grouping slews
+    pub expected_written: usize,
 }
 
 /// Hidden power runs of a cell: the state runs at the grouping slews, and the
@@ -58,6 +60,7 @@ pub fn counts(cell: &Cell, grids: &crate::characterise::grid::Grids) -> Result<H
         counts.states += quiet * grouping;
         counts.tables += quiet * (slews - grouping);
         counts.expected_tables += expected_groups(pin_edge) * (slews - grouping);
+        counts.expected_written += expected_groups(pin_edge) * grouping;
     }
     Ok(counts)
 }

@@ -587,6 +587,12 @@ pub fn count(cell: &Cell, grids: &Grids) -> Result<Runs, String> {
     Ok(count_with(cell, hidden::counts(cell, grids)?.states))
 }
 
+/// Runs of the check on a cell that the plan expects: the written state of
+/// each group it expects, rather than of every state.
+pub fn count_expected(cell: &Cell, grids: &Grids) -> Result<Runs, String> {
+    Ok(count_with(cell, hidden::counts(cell, grids)?.expected_written))
+}
+
 /// Runs of the check on a cell with `hidden_states` quiet states at the grouping slews.
 pub fn count_with(cell: &Cell, hidden_states: usize) -> Runs {
     let mut runs = Runs::of(RunKind::Delay, POINTS * confirmation_count(cell));

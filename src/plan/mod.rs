@@ -19,24 +19,24 @@ use crate::{Failure, Outcome};
 pub const BUDGET: f64 = 6500.0;
 
 // Fixed allowances in core-seconds: each step's wall time on 2 cores in the
-// CI run of 4ac72c8, times two, rounded up
-/// Release build of uxar and its crates from a clean clone (104 s).
-pub const BUILD: f64 = 210.0;
-/// `cargo test --release --lib --tests` after the release build, test builds included (201 s).
-pub const UNIT_TESTS: f64 = 405.0;
-/// Magic extraction and discovery, run once for the plan and again for the library (2 x 12 s).
-pub const NETLISTS: f64 = 50.0;
+// CI run of a clean clone of 7cd9ce3, times two, rounded up
+/// Release build of uxar and its crates from a clean clone (75 s).
+pub const BUILD: f64 = 150.0;
+/// `cargo test --release --lib --tests` after the release build, test builds included (150 s).
+pub const UNIT_TESTS: f64 = 300.0;
+/// Magic extraction and discovery, run once for the plan and again for the library (7 s each).
+pub const NETLISTS: f64 = 30.0;
 /// The ignored flow, probe, mapping, walk, leakage, component and power tests of `make checks`,
-/// each probe in a process of its own, two at a time (45 s).
-pub const CHECK_TESTS: f64 = 90.0;
+/// each probe in a process of its own, two at a time (27 s).
+pub const CHECK_TESTS: f64 = 55.0;
 /// Two library writes and the pending list (under 1 s each).
 pub const WRITES: f64 = 5.0;
 /// Yosys mapping of the register design (under 1 s), kept as a start-up allowance.
 pub const MAPPING: f64 = 5.0;
-/// Sign-off run with its five faults (196 s). Each fault runs its command on a
+/// Sign-off run with its five faults (147 s). Each fault runs its command on a
 /// clean copy and on the faulty one, and the load-energy and clock `when`
 /// faults build uxar again in their copies and write the library there.
-pub const SIGNOFF: f64 = 395.0;
+pub const SIGNOFF: f64 = 295.0;
 
 /// Steps that are not planned by count, with their allowances.
 pub const ALLOWANCES: [(&str, f64); 7] = [
@@ -59,6 +59,8 @@ pub struct CellCounts {
     pub wiring: Runs,
     pub load: Runs,
     pub reproduce: Runs,
+    /// the reproduce check's runs with the hidden power groups the plan expects
+    pub reproduce_expected: Runs,
     pub leakage: Runs,
     pub models: Runs,
 }
@@ -74,6 +76,7 @@ pub fn count_plan(cell: &Cell, plan: &CellPlan) -> CellCounts {
         wiring: wiring::count(cell),
         load: load::count(cell),
         reproduce: reproduce::count_with(cell, 0),
+        reproduce_expected: reproduce::count_with(cell, 0),
         leakage: leakage::count(cell),
         models: models::count(cell),
     }
@@ -89,6 +92,7 @@ pub fn count(cell: &Cell, grids: &Grids) -> Result<CellCounts, String> {
         wiring: wiring::count(cell),
         load: load::count(cell),
         reproduce: reproduce::count(cell, grids)?,
+        reproduce_expected: reproduce::count_expected(cell, grids)?,
         leakage: leakage::count(cell),
         models: models::count(cell),
     })
@@ -108,7 +112,7 @@ pub fn stages(counts: &[CellCounts], workers: usize) -> Vec<Limits> {
         batch("walk check", sum(|cell| &cell.walk), 2 * counts.len(), workers, true),
         batch("wiring check", sum(|cell| &cell.wiring), 2 * counts.len(), workers, true),
         batch("load check", sum(|cell| &cell.load), counts.len(), workers, true),
-        batch("reproduce check", sum(|cell| &cell.reproduce), 2 * counts.len(), workers, true),
+        Limits { expected: sum(|cell| &cell.reproduce_expected), ..batch("reproduce check", sum(|cell| &cell.reproduce), 2 * counts.len(), workers, true) },
         operating_points("leakage check", sum(|cell| &cell.leakage).total(), counts.len()),
     ]
 }

@@ -7,38 +7,39 @@
 use crate::pool::job::Kind;
 use std::collections::BTreeMap;
 
-// Core-seconds of one counted run of each kind: its mean ngspice analysis in
-// a four-worker run of characterise and the unseen check on an 8-core machine
-// that ran other work beside it, times that stage's wall time on its workers
-// over its analysis (1.05)
-/// A delay and transition run with its energy window, walked in (0.39 s of analysis).
-pub const SECONDS_PER_DELAY: f64 = 0.41;
-/// An arc confirmation: a walk and one crossing, with no energy window (0.41 s).
-pub const SECONDS_PER_CONFIRMATION: f64 = 0.43;
-/// One measured slew of a hidden power chain, its share of the walk included (0.29 s).
-pub const SECONDS_PER_HIDDEN: f64 = 0.3;
-/// A pin capacitance run: one ramp away from the state and back (0.18 s).
-pub const SECONDS_PER_CAPACITANCE: f64 = 0.19;
-/// The capacitance check's step through its resistor and back: one run on
-/// one core at the check's 20 ps step (0.12 s).
+// Core-seconds of one counted run of each kind, from the two-core CI run of a
+// clean clone of 7cd9ce3: each stage's wall time on its 2 workers, less its
+// deck loads, shared among its kinds by their analysis seconds (characterise
+// spent 1.01 times its analysis, the unseen check 1.007)
+/// A delay and transition run with its energy window, walked in (0.339 s of analysis over 3,921 runs).
+pub const SECONDS_PER_DELAY: f64 = 0.34;
+/// An arc confirmation: a walk and one crossing, with no energy window (0.323 s).
+pub const SECONDS_PER_CONFIRMATION: f64 = 0.33;
+/// One measured slew of a hidden power chain, its share of the walk included (0.229 s over 1,328 slews).
+pub const SECONDS_PER_HIDDEN: f64 = 0.23;
+/// A pin capacitance run: one ramp away from the state and back (0.132 s).
+pub const SECONDS_PER_CAPACITANCE: f64 = 0.13;
+/// The capacitance check's step through its resistor and back (0.124 s).
 pub const SECONDS_PER_RC: f64 = 0.13;
-/// The walk check's run on a plain deck, counted as a delay run until it is measured.
-pub const SECONDS_PER_WALK: f64 = 0.41;
-/// A constraint search run with no energy window: a dfrtp_1 CLK to Q run with
-/// a 1 ns settle after its walk and after its edge, on one core (0.29 s).
+/// The walk check's run on a plain deck (0.277 s).
+pub const SECONDS_PER_WALK: f64 = 0.28;
+/// A constraint search run with no energy window, which that run has none
+/// of: a dfrtp_1 CLK to Q run with a 1 ns settle after its walk and after its
+/// edge took 0.29 s of analysis on one core beside other work.
 pub const SECONDS_PER_CONSTRAINT: f64 = 0.3;
-/// One state of an operating point on a leakage deck (0.052 s).
-pub const SECONDS_PER_STATE: f64 = 0.055;
+/// One state of an operating point on a leakage deck (0.032 s of analysis,
+/// 0.052 core-seconds with the leakage check's wait for its largest deck).
+pub const SECONDS_PER_STATE: f64 = 0.05;
 
-/// Core-seconds of one deck load (the corner's model set and the circuit):
-/// 0.485 s on the mean of the 88 loads of every stage in the two-core CI run
-/// of 4ac72c8 (the leakage decks about 1 s, the harness decks 0.2 to 0.3 s).
-pub const SECONDS_PER_LOAD: f64 = 0.5;
+/// Core-seconds of one deck load on the model set: 0.294 s on the mean of
+/// the 166 loads of every stage in the same run (the leakage decks about
+/// 0.9 s, the harness decks 0.2 to 0.3 s).
+pub const SECONDS_PER_LOAD: f64 = 0.3;
 
 /// Core-seconds of one load of a deck that takes the kit's whole corner
-/// section, which only the models check loads, each in a fresh worker: 7.95 s
-/// on the mean of its 7 loads in the two-core CI run of 4ac72c8.
-pub const SECONDS_PER_SECTION_LOAD: f64 = 8.0;
+/// section, which only the models check loads, each in a fresh worker: 6.67 s
+/// on the mean of its 12 loads in the same run.
+pub const SECONDS_PER_SECTION_LOAD: f64 = 7.0;
 
 /// Times that one point may be run again, its stop time doubled each time.
 pub const RERUNS: usize = 3;
