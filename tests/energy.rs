@@ -32,6 +32,14 @@ fn the_load_takes_half_of_c_v_squared_on_each_edge() {
     assert_eq!(harness.components.len(), 1, "the inverter is one component");
     let deck = folder.join("harness.sp");
     harness.write(corner, &netlist, &deck).unwrap();
+
+    // Load the inverter's model set in place of the kit's whole section, which takes 8 s and gives the same waveforms
+    let section = uxar::kit::model_line(corner, uxar::kit::Models::Section).unwrap();
+    let models = common::model_set(&netlist, INVERTER, &folder);
+    let text = std::fs::read_to_string(&deck).unwrap();
+    assert_eq!(text.matches(&section).count(), 1, "the harness loads the section once");
+    std::fs::write(&deck, text.replace(&section, &format!(".include \"{}\"", models.display()))).unwrap();
+
     let sources = harness.sources();
     // Settle to zero leakage: the inverter leaks a few pA, far inside the 10 nA band
     let bench = Bench { cell: &cell, harness, deck, thresholds, leakage: vec![Some(0.0); cell.states.len()] };

@@ -1,7 +1,7 @@
 * Session testbench: kit inverter driving 5 fF
-* The test fills in the model library and the kit subcircuit.
+* The test fills in the model set and the kit subcircuit.
 .option scale=1e-6
-.lib {models} tt
+.include "{models}"
 {subcircuits}
 
 vpwr vpwr 0 1.8

@@ -1,7 +1,7 @@
 * Session testbench: two kit inverters with a switch on their internal node
-* The test fills in the model library and the kit subcircuit.
+* The test fills in the model set and the kit subcircuit.
 .option scale=1e-6
-.lib {models} tt
+.include "{models}"
 {subcircuits}
 
 .subckt pair a y vgnd vpwr

@@ -33,14 +33,29 @@ pub fn kit_subcircuit(cell: &str) -> String {
     format!("{}\n.ends", &text[start..start + length])
 }
 
-/// Write a testbench from a template in tests/cases with the kit models and the inverter filled in.
+/// The model set of the devices that subcircuit `cell` of `netlist` names,
+/// built from the kit's tt section into `folder`.
+pub fn model_set(netlist: &Path, cell: &str, folder: &Path) -> PathBuf {
+    let library = uxar::kit::models().expect("model library path");
+    assert!(library.is_file(), "no model library at {}", library.display());
+    let devices = uxar::spice::models::netlist_devices(netlist, cell).unwrap();
+    let set = uxar::spice::models::build(&library, "tt", &devices).unwrap();
+    let path = folder.join("models.spice");
+    fs::write(&path, &set.text).unwrap();
+    println!("models: {} for {}", path.display(), devices.iter().cloned().collect::<Vec<_>>().join(", "));
+    path
+}
+
+/// Write a testbench from a template in tests/cases with the inverter's model set and the inverter filled in.
 pub fn kit_deck(template: &str, folder: &Path) -> PathBuf {
-    let models = uxar::kit::models().expect("model library path");
-    assert!(models.is_file(), "no model library at {}", models.display());
+    let subcircuit = kit_subcircuit(INVERTER);
+    let netlist = folder.join("kit_inverter.spice");
+    fs::write(&netlist, format!("* kit inverter\n{}\n", subcircuit)).unwrap();
+    let models = model_set(&netlist, INVERTER, folder);
     let text = fs::read_to_string(case(template)).unwrap();
     let deck = text
         .replace("{models}", models.to_str().unwrap())
-        .replace("{subcircuits}", &kit_subcircuit(INVERTER));
+        .replace("{subcircuits}", &subcircuit);
     let path = folder.join(template);
     fs::write(&path, deck).unwrap();
     path
