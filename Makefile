@@ -56,7 +56,7 @@ checks: uxar
 	$(MAKE) -j2 check-tests slowest-walk $(addprefix probe-,$(PROBES))
 
 check-tests:
-	cargo test --release --test flow --test mapping --test walk --test leakage --test components --test power --test opensta_power -- --ignored --skip opensta_weights_a_gate_held_enabled_by_its_gate_group --skip the_slowest_walk_opens_its_window_settled_or_reruns
+	cargo test --release --test flow --test walk --test leakage --test power --test opensta_power -- --ignored --skip opensta_weights_a_gate_held_enabled_by_its_gate_group --skip the_slowest_walk_opens_its_window_settled_or_reruns
 
 # Print the slowest walk's supply current when its window opens, and its reruns
 slowest-walk:

@@ -28,11 +28,11 @@ Findings of the first review
        are found for each clock phase with the off devices dropped, one state
        bit to a loop, and the switch-level evaluator works on the whole graph
        from a consistent loop state, stopping at its count limit.
-     - ``tests/discover_cells.rs``: ``dfrtp_1`` (two loops on opposite CLK
+     - ``tests/discover/discover_cells.rs``: ``dfrtp_1`` (two loops on opposite CLK
        phases, ff clocked on CLK with clear ``!RESET_B``), ``dlxtp_1`` (one
        loop, latch enabled by GATE), ``sdfxtp_1`` and ``edfxtp_1`` (two
        loops, ff clocked on CLK, the edfxtp_1 hold path a data path), and
-       ``dlclkp_1`` (one loop). ``tests/evaluate.rs``:
+       ``dlclkp_1`` (one loop). ``tests/discover/evaluate.rs``:
        ``dlxtp_from_an_inconsistent_loop_state`` and
        ``ring_stops_past_the_round_limit``. CI discovers and characterises
        all six cells.
@@ -106,7 +106,7 @@ Findings of the first review
        496). ``plan::tests::small_cell_counts_match_a_count_by_hand`` tests
        the counts of a small made-up cell against counts written out in the
        test, and
-       ``tests/plan_command.rs`` checks
+       ``tests/simulation/plan_command.rs`` checks
        that ``uxar characterise`` plans what ``uxar plan`` prints for
        dfrtp_1.
    * - R7
@@ -126,7 +126,7 @@ Findings of the first review
        model loads and core-seconds of every simulating stage and the fixed
        allowance of every other step, and fails before any simulation when
        the total passes 7,000 core-seconds. ``plan::tests`` tests a
-       plan just under and just over the limit, and ``tests/plan_command.rs``
+       plan just under and just over the limit, and ``tests/simulation/plan_command.rs``
        a missing cell, a garbled grids file and a missing netlist. Events
        and the bank join the plan when they are built.
    * - R9
@@ -140,8 +140,8 @@ Findings of the first review
        the test pin.
      - low
      - Symmetric inputs are tied by pin name and the findings say so.
-     - ``tests/discover_cells.rs``, ``sdlclkp_4``: the ``tie`` finding names
-       GATE and SCE and takes SCE as the test pin. ``tests/findings.rs``,
+     - ``tests/discover/discover_cells.rs``, ``sdlclkp_4``: the ``tie`` finding names
+       GATE and SCE and takes SCE as the test pin. ``tests/discover/findings.rs``,
        ``clock_gates_agree_with_their_statetables``: the choice agrees with
        the shipped ``clock_gate_test_pin``.
    * - R11
@@ -149,13 +149,13 @@ Findings of the first review
        devices" also matches Q (X19 is written VPWR, a_1283_21#, Q).
      - low
      - A rail touches channel terminals of one polarity only and no gate.
-     - ``tests/discover_cells.rs``, ``dfrtp_1``: VPWR and VGND are rails and
+     - ``tests/discover/discover_cells.rs``, ``dfrtp_1``: VPWR and VGND are rails and
        Q is an output.
    * - R12
      - ngspice keeps every tran plot, so a long session grows without bound.
      - low
      - ``destroy all`` after each job's figures are read.
-     - ``tests/pool.rs``, ``fifty_inverter_jobs_share_one_model_load``: 53
+     - ``tests/simulation/pool.rs``, ``fifty_inverter_jobs_share_one_model_load``: 53
        jobs in one worker session, one model load, and one plot left after
        every job.
    * - R13
@@ -225,7 +225,7 @@ stand in ``signoff/pending``.
        23.42 fJ at 10 ps with the master still, and 41.03 fJ and 36.90 fJ
        with it falling and rising, in three groups (CI run of commit
        f356ee3).
-       ``tests/discover_cells.rs``,
+       ``tests/discover/discover_cells.rs``,
        ``the_clock_fall_of_sdfxtp_1_flips_the_master_where_the_next_state_differs_from_q``,
        and the reproduce check, which reruns the written state of each
        group.
@@ -490,7 +490,7 @@ decks on the extracted dfrtp_1 and dlclkp_1.
        ``plan::tests::stage_rows_of_two_small_cells`` counts
        both. The hidden power runs, the reproduce sample (every state as its
        own group, at three slews) and the leakage check are rows of the plan,
-       ``tests/plan_command.rs`` checks dfrtp_1's counts.
+       ``tests/simulation/plan_command.rs`` checks dfrtp_1's counts.
    * - P3
      - dfrtp_1 after a CLK rise with D=0 and Q falling into 174.9 fF: the
        slave feedback node drains into VPB, and the supply current is still
@@ -742,7 +742,7 @@ on its nodeset.
      - low
      - An operating point counts one transient for each state it holds.
      - ``plan::tests::stage_rows_of_two_small_cells``,
-       ``tests/plan_command.rs``.
+       ``tests/simulation/plan_command.rs``.
    * - E11
      - The issue's role list has no plain "latch", and a window that never
        settles failed the whole stage, where the issue wants it named in
@@ -822,7 +822,7 @@ at 0.3709 µW against 0.370 µW from the tables.
      - The load check refuses a template over other variables and reads
        every written value back against the model built from the stored
        windows.
-     - ``tests/load_check.rs``,
+     - ``tests/liberty/load_check.rs``,
        ``the_written_tables_read_back_as_the_model_builds_them``,
        ``a_power_template_over_other_variables_fails``.
    * - V5
@@ -832,7 +832,7 @@ at 0.3709 µW against 0.370 µW from the tables.
      - medium
      - ``uxar liberty`` fails when a verdict has no row for a table that it
        writes. The planted fault's copy writes its library with no verdict.
-     - ``tests/liberty_command.rs``,
+     - ``tests/liberty/liberty_command.rs``,
        ``a_verdict_that_did_not_judge_a_written_table_fails``.
    * - V6
      - dfrtp_1 with RESET_B toggling as often as CLK: the split of RESET_B
@@ -852,7 +852,7 @@ at 0.3709 µW against 0.370 µW from the tables.
        switching power split model.
      - low
      - The header defines and sets ``switching_power_split_model``.
-     - ``tests/liberty_writer.rs``,
+     - ``tests/liberty/liberty_writer.rs``,
        ``sample_reads_cleanly_in_opensta_and_yosys``.
    * - V9
      - Leaving out one group of a split arc would give the groups that stay
@@ -860,9 +860,9 @@ at 0.3709 µW against 0.370 µW from the tables.
      - low
      - A missed power table, or any left-out power item of an arc, leaves
        out every group of the arc.
-     - ``tests/liberty_command.rs``,
+     - ``tests/liberty/liberty_command.rs``,
        ``failed_power_table_leaves_out_only_its_power``;
-       ``tests/liberty_writer.rs``,
+       ``tests/liberty/liberty_writer.rs``,
        ``left_out_arc_and_cell_are_not_written``.
 
 Review of the hidden power change
@@ -1084,7 +1084,7 @@ which are not built yet and stand in ``signoff/pending`` as
        wall-clock gate, because limits are counts. Every stage prints its
        analysis and wall seconds against its plan.
      - ``plan::tests::a_plan_just_under_the_budget_passes_and_just_over_fails``
-       holds the limit at 6,500, and ``tests/plan_command.rs`` fails a plan
+       holds the limit at 6,500, and ``tests/simulation/plan_command.rs`` fails a plan
        over it. The closing note of the repair gives planned against used,
        stage by stage, on the two-core run.
 
@@ -1119,7 +1119,7 @@ found three faults and two cases it suspected but could not show.
        from the reruns, one for each delay point, and not costed.
      - ``bench::tests::the_expected_transition_follows_the_two_smaller_loads``
        (the case above starts at 20 ps),
-       ``tests/pool_stage.rs``, ``reruns_past_the_allowance_fail_by_count``
+       ``tests/simulation/pool_stage.rs``, ``reruns_past_the_allowance_fail_by_count``
        (20 points timed again pass, a 21st fails, apart from the reruns).
        Every stage prints its reruns and its points timed again.
    * - Q2
@@ -1139,7 +1139,7 @@ found three faults and two cases it suspected but could not show.
      - The models check of the repaired tree compared the same 796 figures
        with a largest difference of 0, in 56 s on two workers.
        ``hidden::tests::the_plan_expects_a_group_for_each_set_of_moving_nets``,
-       and ``tests/plan_command.rs`` checks the characterise row. The
+       and ``tests/simulation/plan_command.rs`` checks the characterise row. The
        closing note gives each stage's plan against its use.
    * - Q3
      - A deck whose load makes ngspice exit restarts its worker, which then
@@ -1152,7 +1152,7 @@ found three faults and two cases it suspected but could not show.
        on no deck, and the batch refuses the deck's other jobs with the
        load's message.
      - ``pool::tests::the_jobs_of_a_deck_that_failed_to_load_are_refused``,
-       ``tests/pool_stage.rs``,
+       ``tests/simulation/pool_stage.rs``,
        ``a_deck_that_fails_to_load_is_loaded_once_a_worker``.
 
 The same reading compared the libraries of 550e936 and fb92ea7 entry by

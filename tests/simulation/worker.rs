@@ -1,9 +1,6 @@
 // Worker process tests
 
-#[path = "common/simulation.rs"]
-mod common;
-
-use common::*;
+use crate::common::*;
 use std::io::Write;
 use std::process::{Command, Stdio};
 use uxar::pool::job::{Failure, JobResult};

@@ -1,8 +1,6 @@
 // Load check on written libraries
 
-mod common;
-
-use common::{dfrtp_cell, dfrtp_results, shipped};
+use crate::common::{dfrtp_cell, dfrtp_results, shipped};
 use uxar::cell::Edge;
 use uxar::checks::load;
 use uxar::pending::Pending;

@@ -1,8 +1,6 @@
 // Liberty writer tests
 
-mod common;
-
-use common::{dfrtp_cell, dfrtp_results, scratch, sdlclkp_cell, sdlclkp_results, shipped};
+use crate::common::{self, dfrtp_cell, dfrtp_results, scratch, sdlclkp_cell, sdlclkp_results, shipped};
 use std::path::{Path, PathBuf};
 use std::process::Command;
 use uxar::characterise::results::LeftOut;

@@ -1,9 +1,6 @@
 // ngspice session tests
 
-#[path = "common/simulation.rs"]
-mod common;
-
-use common::*;
+use crate::common::*;
 use std::fs;
 use std::time::Duration;
 use uxar::cell::Edge;

@@ -1,8 +1,6 @@
 // Findings against the shipped library
 
-mod common;
-
-use common::{case, dfrtp_cell, shipped, shipped_path};
+use crate::common::{case, dfrtp_cell, shipped, shipped_path};
 use std::sync::OnceLock;
 use uxar::cell::{Arc, Cell, Direction, Finding, Group, Pin, Role};
 use uxar::discover::findings::{compare, compare_with};

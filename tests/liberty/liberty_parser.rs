@@ -1,8 +1,6 @@
 // Liberty parser tests
 
-mod common;
-
-use common::{case, shipped};
+use crate::common::{case, shipped};
 use std::path::Path;
 use uxar::liberty::parser;
 

@@ -1,9 +1,6 @@
 // Pool behaviour over a whole characterise stage
 
-#[path = "common/simulation.rs"]
-mod common;
-
-use common::*;
+use crate::common::*;
 use std::fs;
 use std::path::{Path, PathBuf};
 use uxar::characterise::{self, Counts};

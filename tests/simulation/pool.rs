@@ -1,9 +1,6 @@
 // Worker pool tests
 
-#[path = "common/simulation.rs"]
-mod common;
-
-use common::*;
+use crate::common::*;
 use std::fs;
 use std::path::{Path, PathBuf};
 use std::time::Duration;

@@ -1,8 +1,6 @@
 // Library command tests
 
-mod common;
-
-use common::{dfrtp_cell, dfrtp_results, scratch};
+use crate::common::{dfrtp_cell, dfrtp_results, scratch};
 use std::path::Path;
 use std::process::Command;
 use uxar::liberty::parser;

@@ -1,8 +1,6 @@
 // Library header tests
 
-mod common;
-
-use common::{case, shipped};
+use crate::common::{case, shipped};
 use uxar::liberty::header::{self, Header};
 
 #[test]

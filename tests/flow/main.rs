@@ -1,0 +1,5 @@
+// Tests that need the built cells
+
+mod flow;
+mod mapping;
+mod components;

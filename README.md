@@ -102,3 +102,19 @@ Discovery, on floor 4, runs its arc confirmation with characterise's confirmatio
 ## Crates
 
 uxar is one Rust crate. It uses nom for the SPICE and Liberty parsers, clap for the command line, and serde with serde_json for its files. The ngspice interface is a hand-written FFI to `sharedspice.h`.
+
+## Tests
+
+The unit tests sit beside the code in `src/`. The integration tests are gathered into a few binaries by topic, because every binary links the whole crate and costs its own compile. Each test file is a module of its binary under the name it had as a file, so you run one test as, for example, `cargo test --release --test discover discover_cells::dfrtp_1`.
+
+| Binary | Files | Contents |
+|---|---|---|
+| `discover` | `tests/discover/` | discovery of the kit cells, the discover command, structures, switch-level evaluation and findings |
+| `liberty` | `tests/liberty/` | the Liberty reader and writer, `uxar liberty`, the load check and the unseen points |
+| `simulation` | `tests/simulation/` | the ngspice session, the worker, the pool, the stage limits and the characterise and plan commands |
+| `flow` | `tests/flow/` | stage hand-offs, mapping and the supply components of the built cells |
+| `energy`, `walk`, `leakage`, `power`, `probes`, `loads`, `opensta_power` | `tests/NAME.rs` | one file each |
+
+A file that runs ngspice inside the test process keeps a binary of its own, because libngspice holds one circuit for each process and every further deck of a process loads more slowly. `simulation` holds one such file (`session.rs`), and its other files reach ngspice through worker processes. `opensta_power.rs` keeps its own binary and path, which `signoff/pending` names.
+
+The session, pool and energy tests build the kit inverter's model set in their scratch folders and load it in place of the kit's whole tt section. `build/models/` does not exist yet when `make test` runs `cargo test`, and the whole section takes about 8 s to load where the model set takes 0.2 s.

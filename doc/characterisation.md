@@ -147,7 +147,7 @@ Each input is ramped away from a side state and back, at 100 ps, with the output
 | written power and leakage against fresh runs | `uxar check reproduce` | 1% or 0.1 fJ |
 | pending list | `uxar check pending` | no row names an accuracy check |
 
-Each check prints its planned transients and model loads before it simulates and holds them, with reruns, as its limits. A check with more jobs than the CI plan counts for its cells stops before it simulates. The tests that need the built cells (`tests/flow.rs`, `tests/probes.rs`, `tests/mapping.rs`, `tests/walk.rs`, `tests/leakage.rs`, `tests/components.rs`, `tests/power.rs` and `tests/opensta_power.rs`) are marked ignored for `cargo test` and run by `make checks`, except the two listed as `miss:capacitance_window` and `miss:opensta_gclk_when`. `make checks` runs each probe of `tests/probes.rs` in a process of its own, two at a time, because libngspice holds one circuit for each process and the probes would otherwise run one after another.
+Each check prints its planned transients and model loads before it simulates and holds them, with reruns, as its limits. A check with more jobs than the CI plan counts for its cells stops before it simulates. The tests that need the built cells (`tests/flow/flow.rs`, `tests/probes.rs`, `tests/flow/mapping.rs`, `tests/walk.rs`, `tests/leakage.rs`, `tests/flow/components.rs`, `tests/power.rs` and `tests/opensta_power.rs`) are marked ignored for `cargo test` and run by `make checks`, except the two listed as `miss:capacitance_window` and `miss:opensta_gclk_when`. `make checks` runs each probe of `tests/probes.rs` in a process of its own, two at a time, because libngspice holds one circuit for each process and the probes would otherwise run one after another.
 
 The unseen check takes every delay, transition and internal power table from the raw figures of the characterised cells, which are the tables that the writer takes, and runs every side state at the middle of every interval, in both axes at once (36 points for a 7 by 7 table). The energy of each run is judged with the same runs, as the energy guide describes. It does not read the written library, which leaves out what an earlier verdict failed. The direct value is the slowest side state, as in the table, and the interpolation is the bilinear one that static timing uses. A table misses when any point is past the bound. The verdict goes to `build/checks/unseen/CORNER.json`, and `uxar liberty` then leaves out every arc with a missed table. An arc that misses must stand in `signoff/pending` as `arc:CELL/CORNER/RELATED/PIN/TIMING_TYPE` with its measured error, otherwise the check fails.
 
