@@ -307,10 +307,12 @@ tests now in ``tests/`` cover it.
      - Six cells on two workers, one batch for every load column, took 30
        deck loads where 6 are the least.
      - medium
-     - The stage takes the cells in groups no larger than the pool and shares
-       each group's workers by planned transients.
-     - ``pool_stage.rs``, ``six_cells_on_two_workers_load_each_deck_about_once``,
-       and ``characterise::tests::groups_are_no_larger_than_the_pool``.
+     - The stage took the cells in groups no larger than the pool and shared
+       each group's workers by planned transients. The repair of the runs
+       replaced the groups: every batch holds every cell, and a worker loads
+       each deck of a batch once at most.
+     - ``pool_stage.rs``, ``six_cells_on_two_workers_share_every_column``,
+       and ``characterise::tests::characterise_loads_follow_the_batches``.
    * - V7
      - A batch smaller than the pool ran on the first workers whatever decks
        they held, so one rerun cost two deck loads.
@@ -383,8 +385,8 @@ the plan, the issue and these changes hunted faults with failing cases.
        bound), ``a_batch_past_the_load_limit_fails_and_one_at_it_passes``,
        ``a_check_stays_within_its_batch_bound``,
        ``a_small_batch_takes_a_holder_of_each_deck`` (4 loads under the
-       earlier choice of workers), and
-       ``pool::tests::a_worker_balances_once_in_a_batch``.
+       earlier choice of workers), and, since the repair let every worker
+       move, ``pool::tests::a_worker_moves_on_as_each_deck_empties_and_never_back``.
    * - C3
      - The plan prices every transient at 0.45 s, but the ``.ci/run`` of
        commit 40df284 on 8 cores measured 1.21 s a transient in the
@@ -402,8 +404,9 @@ the plan, the issue and these changes hunted faults with failing cases.
        three for every delay point (4,410 in characterise).
      - low
      - A stage may rerun a tenth of its delay points, at least 3, with 3 at
-       most for one point, and the total counts them with their loads. A
-       stage past its allowance fails by count.
+       most for one point, and the total counted them with their loads until
+       the repair, which holds them by count only (B5). A stage past its
+       allowance fails by count.
      - ``pool_stage.rs``, ``reruns_past_the_allowance_fail_by_count``, and
        ``pool::limits::tests::reruns_are_a_tenth_of_the_points_and_at_least_three``.
    * - C5
@@ -1136,8 +1139,8 @@ found three faults and two cases it suspected but could not show.
        power tables of the groups that it expects, one for each set of
        internal nets that a pin edge's quiet states move, and prints the run
        limit beside the expected runs.
-     - The models check of the repaired tree compared the same 796 figures
-       with a largest difference of 0, in 56 s on two workers.
+     - The models check of the two-core CI run of 20fc8bf compared the same
+       796 figures with a largest difference of 0, in 53 s.
        ``hidden::tests::the_plan_expects_a_group_for_each_set_of_moving_nets``,
        and ``tests/simulation/plan_command.rs`` checks the characterise row. The
        closing note gives each stage's plan against its use.

@@ -192,7 +192,7 @@ fn characterised(corner: &Corner) -> Result<(Vec<Cell>, Vec<CellResults>), Strin
 /// of the cell an instance. One deck for all the cells would solve more slowly
 /// than its parts, because ngspice applies each nodeset by a pass over every
 /// node (on both sides, 84 states in one deck took 101.8 s of analysis, and a
-/// deck for each cell 6.0 s).
+/// deck for each cell 5.1 s).
 fn leakage_decks(cells: &[Cell], corner: &Corner, thresholds: crate::measure::Thresholds, models: Models) -> Result<Vec<Leakage>, String> {
     let mut decks = Vec::new();
     for (index, cell) in cells.iter().enumerate() {

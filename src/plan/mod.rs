@@ -19,27 +19,24 @@ use crate::{Failure, Outcome};
 pub const BUDGET: f64 = 6500.0;
 
 // Fixed allowances in core-seconds: each step's wall time on 2 cores in the
-// CI run of a clean clone of 7cd9ce3, times two, rounded up; the build and
-// the tests as they were timed on 2 cores beside other work after their
-// test binaries were gathered and the release profile lost its LTO pass
-/// Release build of uxar and its crates from a clean clone (54 s).
-pub const BUILD: f64 = 110.0;
-/// `cargo test --release --lib --tests` after the release build, test builds included (44 s and 31 s).
+// CI run of a clean clone of 20fc8bf, times two, rounded up
+/// Release build of uxar and its crates from a clean clone (56 s).
+pub const BUILD: f64 = 115.0;
+/// `cargo test --release --lib --tests` after the release build, test builds included (74 s).
 pub const UNIT_TESTS: f64 = 150.0;
-/// Magic extraction and discovery, run once for the plan and again for the library (7 s each).
-pub const NETLISTS: f64 = 30.0;
-/// The ignored flow, probe, mapping, walk, leakage, component and power tests of `make checks`,
+/// Magic extraction and discovery, run once for the plan and again for the library (8 s each).
+pub const NETLISTS: f64 = 35.0;
+/// The ignored flow, probe, walk, leakage and power tests of `make checks`,
 /// each probe in a process of its own, two at a time (27 s).
 pub const CHECK_TESTS: f64 = 55.0;
 /// Two library writes and the pending list (under 1 s each).
 pub const WRITES: f64 = 5.0;
 /// Yosys mapping of the register design (under 1 s), kept as a start-up allowance.
 pub const MAPPING: f64 = 5.0;
-/// Sign-off run with its five faults (147 s, less the 33 s that the two
-/// rebuilding faults lost with the LTO pass). Each fault runs its command on a
+/// Sign-off run with its five faults (130 s). Each fault runs its command on a
 /// clean copy and on the faulty one, and the load-energy and clock `when`
 /// faults build uxar again in their copies and write the library there.
-pub const SIGNOFF: f64 = 230.0;
+pub const SIGNOFF: f64 = 260.0;
 
 /// Steps that are not planned by count, with their allowances.
 pub const ALLOWANCES: [(&str, f64); 7] = [

@@ -47,30 +47,57 @@ Discovery reads the plain kit netlist and finds, for every side state, the input
 
 ## Results
 
-These figures come from `.ci/run` on a clean clone of commit 4ac72c8 with an empty HOME, held to two cores with `taskset -c 0,1`, so that the pool ran 2 workers as on the smallest CI machine. The run took 46 min 10 s and ended with `SIGNOFF PASS`. The same run of f356ee3, before the model set, took 51 min 50 s.
+These figures come from `.ci/run` on a clean clone of commit 20fc8bf with an empty HOME, held to two cores with `taskset -c 0,1`, so that the pool ran 2 workers as on the smallest CI machine. The run took 21 min 0 s and ended with `SIGNOFF PASS`. The same run of 550e936, before the runs were repaired, took 38 min 17 s on the same machine, while other work ran on its other cores.
 
 | Stage | Figures |
 |---|---|
-| plan | 5,131 core-seconds of 7,000, printed before any simulation (6,254 before the model set) |
-| characterise | 84 steady states solved in 6 operating points, then 2,676 transients (hidden power included), 12 model loads of 0.744 s on the mean, no reruns, 1,878.3 s of ngspice analysis in 1,380.3 s of wall time |
+| plan | 2,445 core-seconds of 6,500, printed before any simulation, against the 2,518 that the run used (wall time times 2) |
+| characterise | 84 steady states solved in 6 operating points, then 3,449 counted runs (hidden power at one for each slew), 75 model loads of 0.256 s on the mean, no reruns and no point timed again, 978.3 s of ngspice analysis in 503.2 s of wall time |
 | hidden power | 242 quiet states of 34 pin edges at three slews, 86 written group tables on the input pins. The clock gates' CLK falls are left out and listed |
 | models check | 796 figures of the six cells on the model set and on the kit's whole tt section, every pair the same number (largest difference 0, against 1e-9 relative or 1e-21 absolute) |
-| unseen check | over 30 timing tables the worst errors were 4.01% and 6.74 ps, against 5% or 2 ps; over 20 power tables 9.02% and 0.19 fJ, against 5% or 1 fJ; none past its bound |
+| unseen check | over 30 timing tables the worst errors were 4.00% and 6.74 ps, against 5% or 2 ps; over 20 power tables 9.17% and 0.19 fJ, against 5% or 1 fJ; none past its bound |
 | capacitance check | worst ratio 0.845 (dlxtp_1 D rising), against 1.3 either way |
-| walk check | worst 0.126% (dlxtp_1 D to Q, case 0), against 0.5% |
+| walk check | worst 0.171% (dlxtp_1 D to Q, case 1), against 0.5% |
 | wiring check | within 0.1% in delay and 0.5% in rail energy |
 | load check | 0 of 8 arcs missed |
 | hidden check | 32 of 34 pin edges pass; dlclkp_1 and sdlclkp_4 CLK fall fail with no group and stand as left-out arcs |
-| spread check | 0 of 86 group tables failed, worst 1.439 fJ (4.69%, sdfxtp_1 SCE fall at 1.5 ns), against 5% or 1 fJ |
+| spread check | 0 of 86 group tables failed, worst 1.431 fJ (4.66%, sdfxtp_1 SCE fall at 1.5 ns), against 5% or 1 fJ |
 | leakage check | 0 of 84 states failed, and cell_leakage_power the largest state in every cell |
 | reproduce check | 0 of 442 entries failed (hidden power 258, internal energy 100, leakage 84) |
-| sign-off | median error 4.74% against the kit's tables, and all five planted faults caught |
+| slowest walk | dfrtp_1 RESET_B to Q fall with CLK=1, D=1 at 1.5 ns into 0.1749 pF: 2.042 nA when its window opens, no rerun; the same window opened 1 ns after the walk's last move misses at 120.7 µA |
+| sign-off | median error 4.75% against the kit's tables, and all five planted faults caught |
 
-The library that this run wrote is byte for byte the one of the CI run of e86a581, before the model set. The faults print `model nokit_fd_pr__` (nokit), `8 of 8 arcs failed the load check` (drop_load_energy), `FAIL sky130_fd_sc_hd__sdfxtp_1 CLK rise` (drop_clock_when), `3 of 3 entries failed the reproduce check` (long_clock_inverter) and `2 of 84 states` (leakage_swap).
+The faults print `model nokit_fd_pr__` (nokit), `8 of 8 arcs failed the load check` (drop_load_energy), `FAIL sky130_fd_sc_hd__sdfxtp_1 CLK rise` (drop_clock_when), `3 of 3 entries failed the reproduce check` (long_clock_inverter) and `2 of 84 states` (leakage_swap).
+
+The library that this run wrote was compared entry by entry with the one that the run of 550e936 wrote. No entry moved past 0.2% or 0.1 ps for delays and transitions, or past 0.2% or 0.05 fJ for power, and every leakage and index entry is the same.
+
+| Entries | Count | Largest difference | Largest share |
+|---|---|---|---|
+| delay | 1,017 | 0.065 ps, 0.010% (dlxtp_1 D to Q fall at 1.5 ns and 8.95 fF) | 0.019%, 0.044 ps (dlclkp_1 CLK to GCLK rise at 1.5 ns and 0.5 fF) |
+| transition | 1,017 | 0.340 ps, 0.116% (dfrtp_1 CLK to Q fall at 23 ps and 65.9 fF) | 0.215%, 0.088 ps (edfxtp_1 CLK to Q rise at 0.2823 ns and 1.3 fF) |
+| internal power | 2,006 | 0.055 fJ, 0.030% (sdlclkp_4 CLK to GCLK rise at 0.65 ns and 93.3 fF) | 19.3%, 0.0011 fJ of 5.6 aJ (sdlclkp_4 GATE rise when CLK&!SCE at 0.1225 ns) |
+| pin capacitance | 51 | 0.8 aF, 0.020% (sdlclkp_4 CLK fall_capacitance) | 0.027%, 0.5 aF (dlclkp_1 GATE rise_capacitance) |
+| leakage | 90 | 0 | 0 |
+
+Stage by stage, on two cores (wall seconds):
+
+| Stage | 550e936 | 20fc8bf |
+|---|---|---|
+| release build | 75 | 56 |
+| unit and integration tests | about 150 | 74 |
+| characterise | 1,062 | 504 |
+| unseen check | 352 | 279 |
+| models check | 153 | 53 |
+| capacitance check | 135 | 14 |
+| walk, wiring, load, hidden, spread and leakage checks | 49 | 30 |
+| reproduce check | 144 | 73 |
+| tests of `make checks` | 47 | 27 |
+| sign-off with its faults | 178 | 130 |
+| whole run | 2,297 | 1,259 |
+
+The figures of 550e936 come from its own `.ci/run` on the same machine, while other work ran on its other cores, and its checks, from the models check to sign-off, and its unseen check were timed once more on two cores of the built tree. The runs became cheaper without losing a figure: a largest step of 100 ps where the cell is quiet, kept at 20 ps for a slow output edge, a windowless arc confirmation, vectors saved only where a measure reads them, pin capacitance and its check at a 20 ps step, a pool in which every worker takes any cell's jobs, the models check on a leakage deck a cell, fewer test binaries and a release profile without its LTO pass. The characterisation guide gives what each setting costs and buys.
 
 Sign-off's arcs check compares each input pin's rise plus fall energy at 10 ps with its own run within a factor of 1.35. It passes, but the deselected data pins read near zero in the library against its run (sdfxtp_1 D: 0.0105 fJ against 0.648 fJ, edfxtp_1 D: 0.0100 fJ against 0.964 fJ), because the library measures each edge 8 ns after the pin's return edge. That case stands as `miss:hidden_history`.
-
-After that run the load rates and the fixed allowances of the plan were set to what it measured (see the characterisation guide), so `uxar plan` now prints 4,850 core-seconds for the same cells on 2 workers. The run's own wall time, 2,770 s on 2 cores or 5,540 core-seconds, is above that, because a hidden power run takes longer than the 0.45 s that the plan counts for every transient (1,878.3 s of analysis over 2,676 transients in characterise).
 
 ## Source layout
 

@@ -25,7 +25,7 @@ Files that define devices are kept whole. Parameter files are kept line by line.
 
 Every deck includes the set: the harness, plain and instance decks, the leakage decks, the checks, and the copies that sign-off's faults build. Only the models check loads the whole section.
 
-`uxar check models` proves on a fixed sample that the set gives the figures of the whole section. For every characterised cell it runs the first case of the first delay arc at the middle of the arc's table, on the cell's harness deck with the set and on the same deck with the whole section. It compares the delay, the transition, the window's ends and every source's charge over the window. It also solves a leakage deck of each cell, which holds every state of the cell, on each side, and compares each source's current, each loop net's voltage and the power of every state. One deck for every state of every cell solved more slowly than its parts, because ngspice applies each nodeset by a pass over every node of the deck: on the two sides, one deck of the 84 states took 101.8 s of analysis in the two-core CI run of fb92ea7, and a deck for each cell took 6.0 s in all, in the checks run on 2 workers of this tree. Every figure must agree within 1e-9 of the larger or 1e-21 in its own unit. The check fails on any figure past both, on a run that fails on either side, on a point that settles at another time on one side, and on an empty sample. ngspice loads a further deck of the whole section in one process more slowly, so each deck of the whole section runs on a worker started for it alone. In the two-core CI run of 4ac72c8 the check compared 796 figures of the six cells, and every pair was the same number (largest difference 0).
+`uxar check models` proves on a fixed sample that the set gives the figures of the whole section. For every characterised cell it runs the first case of the first delay arc at the middle of the arc's table, on the cell's harness deck with the set and on the same deck with the whole section. It compares the delay, the transition, the window's ends and every source's charge over the window. It also solves a leakage deck of each cell, which holds every state of the cell, on each side, and compares each source's current, each loop net's voltage and the power of every state. One deck for every state of every cell solved more slowly than its parts, because ngspice applies each nodeset by a pass over every node of the deck: on the two sides, one deck of the 84 states took 101.8 s of analysis in the two-core CI run of fb92ea7, and a deck for each cell took 5.1 s in all in the two-core CI run of 20fc8bf. Every figure must agree within 1e-9 of the larger or 1e-21 in its own unit. The check fails on any figure past both, on a run that fails on either side, on a point that settles at another time on one side, and on an empty sample. ngspice loads a further deck of the whole section in one process more slowly, so each deck of the whole section runs on a worker started for it alone. In the two-core CI run of 4ac72c8 the check compared 796 figures of the six cells, and every pair was the same number (largest difference 0).
 
 Load times, each of one harness deck:
 
@@ -121,6 +121,15 @@ Every cell then runs in each batch of the stage, in this order:
 
 The jobs of a batch are queued by deck. A worker takes a job of the deck it holds while one waits. When none does, it moves to the deck with the most waiting jobs for each of its workers, counting itself, as long as that deck has more waiting jobs than workers, because a load of a harness deck (about 0.3 s) costs less than one run. Otherwise it waits for the batch to end. A batch smaller than the pool goes to the workers that hold its decks, one for each deck first. Before, each worker kept to one cell's deck for a whole group of cells, and the two-core CI run of 550e936 spent 30% of characterisation's core time outside ngspice's analysis, while one worker waited for the other's cell.
 
+| Run of 20fc8bf | Stage | Analysis | Wall on the workers | Ratio |
+|---|---|---|---|---|
+| CI, 2 workers | characterise | 978.3 s | 2 × 503.2 s | 1.03 |
+| CI, 2 workers | unseen check | 549.7 s | 2 × 277.8 s | 1.01 |
+| `make library` on a quiet 8-core machine, 8 workers | characterise | 1,264.0 s | 8 × 173.6 s | 1.10 |
+| the same | unseen check | 641.1 s | 8 × 82.7 s | 1.03 |
+
+A run takes longer on 8 busy cores than on 2 (0.438 s against 0.333 s for a delay run of characterise), and the ratio counts that as analysis, not as the pool's loss.
+
 ## Grids and tables
 
 A table starts from the breakpoints of the shipped table of the same arc. Points are added in `grids/CORNER.json`, in ns and pF. Every delay arc of the six cells gets two added slews, 0.4286 ns and 0.988 ns, the geometric middles of the two slowest shipped intervals. The clock gates' CLK to GCLK tables also get two added loads, the geometric middles of their two largest load intervals (36.57 fF and 94.9 fF for dlclkp_1, 93.26 fF and 298.1 fF for sdlclkp_4). On the shipped grid the bilinear value between 282.3 and 650.7 ps, and between 650.7 ps and 1.5 ns, was up to 2% below the direct run (sdlclkp_4 CLK to GCLK fall at 466.5 ps and 34.24 fF: 378.5 ps against 386.1 ps in sign-off's arcs check).
@@ -153,7 +162,7 @@ The unseen check takes every delay, transition and internal power table from the
 
 The walk check is the second simulation of every written delay arc. At the middle slew and the smallest load of the arc's grid, it runs each case twice: on the harness, and on a plain deck (`build/decks/CORNER/CELL.walk.sp`, from `decks/walk.sp`) that has no forcing switches, so that the loops start wherever the operating point puts them and only the walk's edges set them. The plain deck leaves at least 2 ns after every walk move. The check prints both delays and transitions of every case with their difference, and the worst case. A case that differs by more than 0.5% fails the check, unless it stands in `signoff/pending` as `miss:walk:CELL/CORNER/RELATED/PIN/TIMING_TYPE` with its measured difference, and a row under which no case misses fails it too.
 
-The capacitance check drives each input through 50 kΩ from a 1 ps step and takes the capacitance as the 50% delay over R·ln 2, at a largest step of 20 ps (0.05% from a 1 ps step, on dfrtp_1's CLK). It compares the rise and fall values with the written ones. The two methods weigh a voltage-dependent capacitance differently, so they agree only to about 15%, but a factor of 2 cannot pass.
+The capacitance check drives each input through 50 kΩ from a 1 ps step and takes the capacitance as the 50% delay over R·ln 2, at a largest time step of 20 ps (dfrtp_1's CLK delays moved by 0.05% against the 1 ps largest step used before). It compares the rise and fall values with the written ones. The two methods weigh a voltage-dependent capacitance differently, so they agree only to about 15%, but a factor of 2 cannot pass.
 
 ## CI plan
 
@@ -181,7 +190,20 @@ A hidden power chain counts one run for each slew it measures, and an operating 
 
 Each rate is the core-seconds of one counted run in the two-core CI run of a clean clone: the stage's wall time on its 2 workers, less its deck loads, shared among its kinds by their analysis seconds. The constants in `src/pool/limits.rs` name that run.
 
-@@RATES@@
+| Kind | Counted run | Mean analysis in the two-core CI run of 7cd9ce3 | Core-seconds |
+|---|---|---|---|
+| delay | a delay and transition run with its energy window, walked in | 0.339 s over 3,921 runs | 0.34 |
+| confirmation | a walk and one crossing, with no energy window | 0.323 s over 30 runs | 0.33 |
+| hidden | one slew of a hidden power chain, its share of the walk included | 0.229 s over 1,328 slews | 0.23 |
+| capacitance | one ramp of a pin away from its state and back | 0.132 s over 195 runs | 0.13 |
+| rc | the capacitance check's step through its resistor and back | 0.124 s over 195 runs | 0.13 |
+| walk | the walk check's run on a plain deck | 0.277 s over 30 runs | 0.28 |
+| constraint | a constraint search run, with no energy window | none in that run; a dfrtp_1 CLK to Q run with a 1 ns settle after its walk and after its edge took 0.29 s on one core beside other work | 0.3 |
+| operating point | one state of a leakage deck | 0.032 s over 420 states, 0.052 core-seconds with the leakage check's wait for its largest deck | 0.05 |
+| model load | one harness or leakage deck on the model set | 0.294 s over 166 loads | 0.3 |
+| load of the whole section | one deck in the models check, on a fresh worker | 6.67 s over 12 loads | 7 |
+
+In that run characterise spent 1.01 times its analysis seconds on its workers, less its deck loads, and the unseen check 1.007, so the time outside ngspice's analysis is about 1%.
 
 Model loads follow from how the pool hands out decks. Within a batch a worker leaves a deck only when the deck has no waiting job, and no job joins a batch once it runs, so each busy worker loads each deck of the batch once at most. That is the bound that a stage is held to. The plan counts each deck once and each busy worker once more in every batch, within the bound. Characterise runs the leakage decks, then confirmation, pin capacitance, each load column and the two hidden power batches, each over every cell, and may rerun each column and each hidden power batch 3 times.
 
@@ -198,7 +220,15 @@ Each stage holds two limits by count. The run limit is the planned runs plus the
 
 The steps that uxar does not plan by count stand in the total as fixed allowances. Each is the step's wall time in the two-core CI run of a clean clone, times two, rounded up.
 
-@@ALLOWANCES@@
+| Step | Wall time in the two-core CI run of 20fc8bf | Core-seconds |
+|---|---|---|
+| release build from a clean clone | 56 s | 115 |
+| `cargo test --release --lib --tests` after the release build | 74 s | 150 |
+| extraction and discovery, once for the plan and once for the library | 2 × 8 s | 35 |
+| library writes and the pending list | under 1 s | 5 |
+| tests of `make checks`, each probe in a process of its own, two at a time | 27 s | 55 |
+| Yosys mapping | under 1 s | 5 |
+| sign-off with its five faults | 130 s | 260 |
 
 ## Rules for the parts not built yet
 

@@ -266,6 +266,6 @@ The unit tests of the windows and the leakage run on made-up traces and values:
 
 ## CI plan
 
-The leakage deck of each cell is one model load and one job, counted as one operating-point run for each state, because the solve grows faster than the instances (the 84 states of the six cells took @@LEAKAGE_SECONDS@@ s of analysis in the leakage check of the two-core CI run of @@RUNB@@). The wiring check runs two delay runs for each cell on two decks, with the same rerun allowance as the other checks.
+The leakage deck of each cell is one model load and one job, counted as one operating-point run for each state, because the solve grows faster than the instances (the 84 states of the six cells took 2.9 s of analysis in the leakage check of the two-core CI run of 20fc8bf). The wiring check runs two delay runs for each cell on two decks, with the same rerun allowance as the other checks.
 
 Hidden power is counted with characterisation, one run for each slew that a chain measures: each quiet state of every pin edge at three slews, and the table runs as if every state were a group of its own (242 states, 726 and 968 runs for the six cells). The plan costs the table runs of the groups it expects, one for each set of internal nets that the quiet states of a pin edge move. The reproduce check plans each hidden power table at three slews on the same count, every state of every output table at five points, and the operating point of every state. The leakage check is one operating point for each cell, counted as one run for each state. The hidden and spread checks run no simulation.
