@@ -62,14 +62,7 @@ impl Stage {
         let Some(limit) = self.rerun_limit else {
             return Err(format!("{}: the {} stage has no rerun allowance", label, self.name));
         };
-        if self.reruns + count > limit {
-            return Err(format!(
-                "{}: {} more reruns would pass the {} stage's allowance of {} ({} run)",
-                label, count, self.name, limit, self.reruns
-            ));
-        }
-        self.reruns += count;
-        Ok(())
+        charge(&mut self.reruns, count, limit).map_err(|run| format!("{}: {} more reruns would pass the {} stage's allowance of {} ({} run)", label, count, self.name, limit, run))
     }
 
     /// Count delay points timed again at the smaller step against the stage's
@@ -78,14 +71,9 @@ impl Stage {
         let Some(limit) = self.retime_limit else {
             return Err(format!("{}: the {} stage has no allowance to time points again", label, self.name));
         };
-        if self.retimes + count > limit {
-            return Err(format!(
-                "{}: {} more points timed again at the smaller step would pass the {} stage's allowance of {} ({} run)",
-                label, count, self.name, limit, self.retimes
-            ));
-        }
-        self.retimes += count;
-        Ok(())
+        charge(&mut self.retimes, count, limit).map_err(|run| {
+            format!("{}: {} more points timed again at the smaller step would pass the {} stage's allowance of {} ({} run)", label, count, self.name, limit, run)
+        })
     }
 
     /// The stage's workers, started with the first batch.
@@ -139,6 +127,15 @@ impl Stage {
         }
         text
     }
+}
+
+/// Add `count` to `used` unless that passes `limit`; else give what was used.
+fn charge(used: &mut usize, count: usize, limit: usize) -> Result<(), usize> {
+    if *used + count > limit {
+        return Err(*used);
+    }
+    *used += count;
+    Ok(())
 }
 
 /// Run jobs on the stage's pool, within its limit, and add them to its totals.

@@ -1,5 +1,6 @@
 #!/bin/sh
-# Stands in for a worker that reports a load whenever a job names another deck.
+# Stands in for a worker that reports a load whenever a job names another deck,
+# and fails every load of a deck whose file name starts with "bad".
 index=0
 if [ "$1" = worker ] && [ "$2" = --index ]; then
     index=$3
@@ -22,7 +23,18 @@ while IFS= read -r job; do
         exit 1
     fi
 
-    # Take 20 transients' time for a load, as LOAD_JOBS assumes
+    # Fail every load of a deck named bad*, as a worker that ngspice leaves on
+    # a failed load does, forgetting it when it starts afresh
+    case ${next##*/} in
+        bad*)
+            deck=
+            sleep 0.05
+            printf '{"id":%s,"values":[],"failure":"error","message":"load: the deck stopped ngspice","points":0,"analysis_seconds":0.0,"loaded":true,"load_failed":true,"plots_after":1,"worker":%s}\n' "$id" "$index"
+            continue
+            ;;
+    esac
+
+    # Take 20 transients' time for a load
     loaded=false
     if [ "$next" != "$deck" ]; then
         loaded=true

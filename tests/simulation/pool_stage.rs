@@ -298,8 +298,7 @@ fn a_small_batch_takes_a_holder_of_each_deck() {
 #[test]
 fn a_deck_that_fails_to_load_is_loaded_once_a_worker() {
     let folder = scratch("pool_failed_load");
-    let pool = Pool { program: case("failing_load_worker.sh"), workers: 2, folder: folder.clone(), job_timeout: pool::JOB_TIMEOUT };
-    let mut stage = Stage { pool: Some(Workers::start(pool).unwrap()), ..Stage::default() };
+    let mut stage = stand_in_stage(2, &folder);
     let decks = [(folder.join("bad.sp"), 8), (folder.join("good.sp"), 4)];
     let plan = limits::batch("failed load", Runs::of(Kind::Delay, 12), 2, 2, false);
     stage.hold(&plan);

@@ -36,7 +36,7 @@ Each stage reads and writes files under `build/`, so you can rerun any stage alo
 | Extract | `make netlists` | `build/netlists/CELL.spice` (Magic, C only, from `signoff extract`) |
 | Discover | `uxar discover CELL` | `build/cells/CELL.json`, tables and findings on the terminal |
 | Models | `make models` (`uxar models --corner tt CELL...`) | `build/models/tt.spice`, the part of the kit's tt section that the cells' devices need |
-| Plan | `uxar plan --corner tt CELL...` | transients, model loads and core-seconds of every stage, on the terminal |
+| Plan | `uxar plan --corner tt CELL...` | runs by kind, model loads and core-seconds of every stage at the measured rates, on the terminal |
 | Characterise | `uxar characterise --corner tt CELL...` | leakage of every state, arc confirmation, `build/results/tt/CELL.json` with the energy of every delay point and of every quiet input edge |
 | Energy | `uxar energy --corner tt CELL` | energy by sub-circuit at the middle of each arc's grid and leakage by state, on the terminal |
 | Model | `uxar liberty --corner tt` | `build/lib/tt/uxar_tt.lib` |

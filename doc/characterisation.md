@@ -242,4 +242,4 @@ Constraints are not written yet. These rules come from measured cases and hold w
 
 ## Summary line
 
-The stage ends with a line that gives the transients, the model loads with their summed and mean load seconds, the summed ngspice analysis seconds, the wall seconds and the workers, a line that gives the reruns and model loads against their limits, and one line for each cell that gives the transients it ran against its plan.
+The stage ends with a line that gives the counted runs, the model loads with their summed and mean load seconds, the summed ngspice analysis seconds, the reruns and the points timed again, then the analysis and wall seconds on the workers against the planned core-seconds, and the runs and analysis seconds of each kind. A second line gives the reruns, the points timed again and the model loads against their limits, and one line for each cell gives the runs it took against its plan. Every check ends with the same totals.
