@@ -47,7 +47,7 @@ Discovery reads the plain kit netlist and finds, for every side state, the input
 
 ## Results
 
-These figures come from `.ci/run` on a clean clone of commit 20fc8bf with an empty HOME, held to two cores with `taskset -c 0,1`, so that the pool ran 2 workers as on the smallest CI machine. The run took 21 min 0 s and ended with `SIGNOFF PASS`. The same run of 550e936, before the runs were repaired, took 38 min 17 s on the same machine, while other work ran on its other cores.
+These figures come from `.ci/run` on a clean clone of commit 20fc8bf with an empty HOME, held to two cores with `taskset -c 0,1`, so that the pool ran 2 workers as on the smallest CI machine. The run took 21 min 0 s and ended with `SIGNOFF PASS`. The same run of 550e936, before the runs were repaired, took 38 min 17 s on the same machine, while other work ran on its other cores. The run of cdb0901, after the last changes to the tests, took 20 min 50 s, printed a plan of 2,485 core-seconds against the 2,500 it used, and wrote the same library byte for byte.
 
 | Stage | Figures |
 |---|---|
