@@ -93,11 +93,11 @@ A run's time goes into its time points, and a point costs most where a node move
 | tail, to 19.1 ns | 276 | 0.190 G | 59 | 0.046 G |
 | whole run | 1,632 | 1.523 G | 993 | 1.087 G |
 
-The walk's edges and the measured edge cost the same at either step, and the 100 ps step takes 29% off the run by thinning the gap and the tail. A hidden power chain of dfrtp_1's CLK fall at three slews, whose gaps and tails are longer, went from 3.649 G to 2.238 G instructions (39% less). What each setting costs and buys:
+The measured edge costs the same at either step and the walk's edges nearly so, and the 100 ps step takes 29% off the run, most of it by thinning the gap and the tail. A hidden power chain of dfrtp_1's CLK fall at three slews, whose gaps and tails are longer, went from 3.649 G to 2.238 G instructions (39% less). What each setting costs and buys:
 
 | Setting | Cost | What it buys |
 |---|---|---|
-| largest step 100 ps, 20 ps on a slow output edge | 29% of a delay run and 39% of a hidden power chain at 100 ps | 20 ps keeps the 20 to 80% crossings of a slow edge: at 100 ps, 0.6 to 1 ns transitions moved by up to 0.35% |
+| largest step 20 ps rather than 100 ps | 40% more instructions for the delay run above (1.523 G against 1.087 G), 63% more for the hidden power chain | kept only on a slow output edge, whose 20 to 80% crossings it sets: at 100 ps, 0.6 to 1 ns transitions moved by up to 0.35% |
 | 8 ns after the last walk move | 0.084 G of 1.087 G at 100 ps | the walk's current settles before an energy window opens (B1); a window that opens on a current outside its settle band reruns |
 | tail of 1.5 settle times, at least 6 ns | 0.046 G at 100 ps | room for the energy window to close; the window ends at its own settle test, so a longer tail changes no figure |
 | windowless confirmation | none; its gaps are the settle time alone | the arc is judged on its crossing, not on a window |
@@ -108,7 +108,7 @@ Outside ngspice's analysis a job costs about 2 ms in the worker (its `alter` com
 
 ## Stages
 
-The stage first removes the earlier figures of its cells, so that a failed run leaves none for the writer. Before any simulation it plans every cell, as if every delay arc confirms, and prints the planned transients and model loads with their core-seconds, counted as in the CI plan below. The plan, with its rerun allowance, is the stage's limit.
+The stage first removes the earlier figures of its cells, so that a failed run leaves none for the writer. Before any simulation it plans every cell, as if every delay arc confirms, and prints the planned runs by kind and the model loads with their core-seconds, counted as in the CI plan below. The runs as held, with the rerun allowance and one more timing for each delay point, are the stage's limit.
 
 The leakage of every steady state of every cell is solved first, one operating point on each cell's leakage deck, because each energy window settles to the leakage of the state that its edge settles into. A state whose loop nets do not hold their levels is reported by name and left out.
 
