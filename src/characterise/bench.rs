@@ -16,7 +16,8 @@ pub const DELAY_STEP: f64 = 20e-12;
 /// Largest time step of a job whose timed edges are all fast, and of a hidden
 /// power job, which times no edge. At 100 ps a 0.6 to 1 ns output transition
 /// moved by up to 0.35% against the 20 ps step, and a faster one by no more
-/// than 0.1 ps or 0.22%.
+/// than 0.1 ps or 0.22%, in a four-worker library run of the tree before
+/// fb92ea7 against the library of 550e936.
 pub const QUIET_STEP: f64 = 100e-12;
 
 /// Output transition from which a delay job keeps DELAY_STEP.

@@ -131,14 +131,14 @@ pub fn limits(cells: usize, states: usize, workers: usize) -> Limits {
     Limits { stage: "models check", expected: runs.clone(), runs, reruns: 0, loads, load_bound: 2 * load_bound(cells, workers, cells), section_loads: 2 * cells }
 }
 
-/// Points on the whole section, each deck on a fresh worker of its own, as
-/// many at once as the stage has workers.
-fn on_fresh_workers(benches: &[Bench], points: Vec<(usize, Point)>, workers: usize, stage: &mut Stage) -> Result<Vec<crate::characterise::bench::Outcome>, String> {
+/// Work on the whole section in chunks of as many items as the stage has
+/// workers, each chunk on fresh workers of its own, one a deck.
+fn on_fresh_workers<T: Clone, R>(items: &[T], workers: usize, stage: &mut Stage, mut run: impl FnMut(Vec<T>, &mut Stage) -> Result<Vec<R>, String>) -> Result<Vec<R>, String> {
     let mut outcomes = Vec::new();
-    for chunk in points.chunks(workers.max(1)) {
+    for chunk in items.chunks(workers.max(1)) {
         let pool = crate::pool::Pool { workers: chunk.len(), ..crate::pool::Pool::from_env()? };
         stage.pool = Some(crate::pool::Workers::start(pool)?);
-        outcomes.extend(run_points(benches, chunk.to_vec(), "models check on the whole section", stage)?);
+        outcomes.extend(run(chunk.to_vec(), stage)?);
     }
     stage.pool = None;
     Ok(outcomes)
@@ -215,19 +215,6 @@ fn solved(cells: &[Cell], decks: &[Leakage], results: &[crate::pool::job::JobRes
     Ok(all)
 }
 
-/// Operating points on the whole section, each deck on a fresh worker of its
-/// own, as many at once as the stage has workers.
-fn solve_on_fresh_workers(decks: &[Leakage], workers: usize, stage: &mut Stage) -> Result<Vec<crate::pool::job::JobResult>, String> {
-    let mut results = Vec::new();
-    for chunk in decks.chunks(workers.max(1)) {
-        let pool = crate::pool::Pool { workers: chunk.len(), ..crate::pool::Pool::from_env()? };
-        stage.pool = Some(crate::pool::Workers::start(pool)?);
-        results.extend(simulate(chunk.iter().map(|deck| deck.job.clone()).collect(), "models check leakage on the whole section", stage)?);
-    }
-    stage.pool = None;
-    Ok(results)
-}
-
 /// Run the sample on both sides and give every figure.
 pub fn run(corner: &Corner) -> Result<Vec<Figure>, String> {
     let (cells, all) = characterised(corner)?;
@@ -260,9 +247,10 @@ pub fn run(corner: &Corner) -> Result<Vec<Figure>, String> {
     let results = simulate(set_decks.iter().map(|deck| deck.job.clone()).collect(), "models check leakage", &mut stage)?;
     let solved_set = solved(&cells, &set_decks, &results, corner.vdd)?;
     let (loads, seconds) = (stage.loads, stage.load_seconds);
-    let on_section = on_fresh_workers(&section, points, workers, &mut stage)?;
+    let on_section = on_fresh_workers(&points, workers, &mut stage, |chunk, stage| run_points(&section, chunk, "models check on the whole section", stage))?;
     let section_decks = leakage_decks(&cells, corner, thresholds, Models::Section)?;
-    let results = solve_on_fresh_workers(&section_decks, workers, &mut stage)?;
+    let jobs: Vec<crate::pool::job::Job> = section_decks.iter().map(|deck| deck.job.clone()).collect();
+    let results = on_fresh_workers(&jobs, workers, &mut stage, |chunk, stage| simulate(chunk, "models check leakage on the whole section", stage))?;
     let solved_section = solved(&cells, &section_decks, &results, corner.vdd)?;
     let (section_loads, section_seconds) = (stage.loads - loads, stage.load_seconds - seconds);
     println!("models: {}", stage.totals());

@@ -174,7 +174,7 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
 
     // Print the rates, the stages, then the allowances
     let stages = stages(&counts, workers);
-    let rates: Vec<String> = KINDS.iter().map(|kind| format!("{} {} s", kind.name(), rate(*kind))).collect();
+    let rates: Vec<String> = Kind::ALL.iter().map(|kind| format!("{} {} s", kind.name(), rate(*kind))).collect();
     println!("plan: corner {} on {} workers; core-seconds of a run: {}", corner.name, workers, rates.join(", "));
     println!(
         "plan: {} s a model load, {} s a load of the kit's whole section; a hidden power chain counts one run for each slew, an operating point one for each state; the run limit holds the hidden power tables of every state and the reruns",
@@ -202,9 +202,6 @@ pub fn command(corner_name: &str, names: &[String]) -> Outcome {
     println!("plan: {:.0} core-seconds of {:.0}", total, BUDGET);
     Ok(())
 }
-
-/// Kinds of run, in the order the plan prints their rates.
-pub const KINDS: [Kind; 8] = [Kind::Delay, Kind::Confirmation, Kind::Hidden, Kind::Capacitance, Kind::Rc, Kind::Walk, Kind::Constraint, Kind::OperatingPoint];
 
 #[cfg(test)]
 mod tests {

@@ -41,6 +41,9 @@ pub enum Kind {
 }
 
 impl Kind {
+    /// Every kind, in the order the plan prints their rates.
+    pub const ALL: [Kind; 8] = [Kind::Delay, Kind::Confirmation, Kind::Hidden, Kind::Capacitance, Kind::Rc, Kind::Walk, Kind::Constraint, Kind::OperatingPoint];
+
     pub fn name(self) -> &'static str {
         match self {
             Kind::Delay => "delay",

@@ -324,6 +324,11 @@ mod tests {
         assert!((stage.core_seconds() - fewer.core_seconds() - 30.0 * SECONDS_PER_HIDDEN - 12.0 * SECONDS_PER_STATE).abs() < 1e-9);
         assert!((swapped.core_seconds() - stage.core_seconds()).abs() > 1.0);
 
+        println!("limits: every kind is listed once, with a rate of its own");
+        let names: std::collections::BTreeSet<&str> = Kind::ALL.iter().map(|kind| kind.name()).collect();
+        assert_eq!(names.len(), Kind::ALL.len());
+        assert!(Kind::ALL.iter().all(|kind| rate(*kind) > 0.0));
+
         println!("limits: merged runs add up kind by kind");
         let mut merged = runs.clone();
         merged.merge(&Runs::of(Kind::Delay, 1));

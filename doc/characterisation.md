@@ -66,7 +66,7 @@ The step, the simulator options and the 20 ps release changed the delay by less 
 
 The step was the cause of a separate error in transitions. ngspice's default charge tolerance (`chgtol=1e-14`) is larger than the charge that a femtofarad node moves, so the truncation-error control never shortened a step, and each transient ran at its largest step. The earlier rule set that step from the input ramp (ramp / 100, from 1 to 5 ps). A 650.7 ps input then ran at 5 ps while Q rose in 26 ps, and the 20 to 80% transition read 26.20 ps against 25.72 ps at 0.5 ps. With `chgtol=1e-17` and `trtol=0.3` the control shortens the step wherever a node moves fast. These figures come from the same batch decks. With a largest step of 20 ps the same point reads 25.82 ps in 842 time points, where a 2 ps step read 25.79 ps in 4,527.
 
-The largest step holds where the cell is quiet: in the gaps of the walk, the 8 ns before the measured edge, the tail after it, and the slow part of a slow output edge. There it costs time points and buys nothing, except on a slow output edge, where it sets the 20 to 80% crossings. A run therefore takes a largest step of 100 ps, and a delay job keeps 20 ps when its output transition is expected at 0.3 ns or more. The expected transition comes from a straight line through the two neighbouring points at smaller loads (with one neighbour, its transition scaled up by the load ratio), and in the checks from the written table at the same point or its interpolation. A point timed at 100 ps whose output transition turns out at 0.3 ns or more is run again at 20 ps with its settle time kept, so an estimate that is missing or low costs a run and never a figure. Such a run counts against the stage's rerun allowance. Hidden power and confirmation runs time no edge and always take 100 ps.
+The largest step holds where the cell is quiet: in the gaps of the walk, the 8 ns before the measured edge, the tail after it, and the slow part of a slow output edge. There it costs time points and buys nothing, except on a slow output edge, where it sets the 20 to 80% crossings. A run therefore takes a largest step of 100 ps, and a delay job keeps 20 ps when its output transition is expected at 0.3 ns or more. The expected transition comes from a straight line through the two neighbouring points at smaller loads (with one neighbour, its transition scaled up by the load ratio), and in the checks from the written table at the same point or its interpolation, or, in the load check, from the neighbouring load's transition scaled by the load ratio. A point timed at 100 ps whose output transition turns out at 0.3 ns or more is run again at 20 ps with its settle time kept, so an estimate that is missing or low costs a run and never a figure. Such a run is held in an allowance of its own, one for each delay point, apart from the reruns of missed crossings, and is not costed. Hidden power and confirmation runs time no edge and always take 100 ps.
 
 | Item | Value |
 |---|---|
@@ -83,7 +83,7 @@ The largest step holds where the cell is quiet: in the gaps of the walk, the 8 n
 
 ### What a run costs
 
-A run's time goes into its time points, and a point costs most where a node moves fast, because the step control then takes many small steps, each with several Newton iterations. The table splits one delay run into its phases: dfrtp_1 CLK to Q rise with D=1 at a 0.5 ns ramp into 10 fF, with a 1 ns settle time, its walk a CLK rise and fall and a RESET_B fall and rise. Instructions were counted with callgrind on the worker, each stop time run alone and the worker's start and load taken off, so they repeat exactly from run to run, unlike seconds on a shared machine. On one core beside other work the whole run took about 0.38 s of analysis at 20 ps and 0.28 s at 100 ps.
+A run's time goes into its time points, and a point costs most where a node moves fast, because the step control then takes many small steps, each with several Newton iterations. The table splits one delay run into its phases: dfrtp_1 CLK to Q rise with D=1 at a 0.5 ns ramp into 10 fF, with a 1 ns settle time, its walk a CLK rise and fall and a RESET_B fall and rise. Instructions were counted with callgrind on the worker of fb92ea7, each stop time run alone and the worker's start and load taken off, so they repeat exactly from run to run, unlike seconds on a shared machine. On one core beside other work, with the worker of 550e936, the whole run took about 0.38 s of analysis at 20 ps and 0.28 s at 100 ps.
 
 | Phase | Points at 20 ps | Instructions at 20 ps | Points at 100 ps | Instructions at 100 ps |
 |---|---|---|---|---|
@@ -97,14 +97,14 @@ The measured edge costs the same at either step and the walk's edges nearly so, 
 
 | Setting | Cost | What it buys |
 |---|---|---|
-| largest step 20 ps rather than 100 ps | 40% more instructions for the delay run above (1.523 G against 1.087 G), 63% more for the hidden power chain | kept only on a slow output edge, whose 20 to 80% crossings it sets: at 100 ps, 0.6 to 1 ns transitions moved by up to 0.35% |
+| largest step 20 ps rather than 100 ps | 40% more instructions for the delay run above (1.523 G against 1.087 G), 63% more for the hidden power chain | kept only on a slow output edge, whose 20 to 80% crossings it sets: at 100 ps everywhere, 0.6 to 1 ns transitions moved by up to 0.35% against the library of 550e936 (a four-worker `make library` of the tree before fb92ea7) |
 | 8 ns after the last walk move | 0.084 G of 1.087 G at 100 ps | the walk's current settles before an energy window opens (B1); a window that opens on a current outside its settle band reruns |
 | tail of 1.5 settle times, at least 6 ns | 0.046 G at 100 ps | room for the energy window to close; the window ends at its own settle test, so a longer tail changes no figure |
 | windowless confirmation | none; its gaps are the settle time alone | the arc is judged on its crossing, not on a window |
 | vectors saved | each job saves only what its measures read | 0.8% of the instructions of the same delay run at 20 ps (1.536 G against 1.523 G), and memory |
-| deck load | 0.3 s on the model set | a worker takes another cell's jobs rather than wait |
+| deck load | 0.294 s on the model set, on the mean of the 166 loads of the two-core CI run of 7cd9ce3 | a worker takes another cell's jobs rather than wait |
 
-Outside ngspice's analysis a job costs about 2 ms in the worker (its `alter` commands, reading the vectors and the measures), measured over 20 jobs on one deck.
+Outside ngspice's analysis a job costs about 2 ms in the worker (its `alter` commands, reading the vectors and the measures), measured over 20 jobs on one deck with the worker of 550e936.
 
 ## Stages
 
@@ -119,7 +119,7 @@ Every cell then runs in each batch of the stage, in this order:
 3. Delay and transition tables, one load column at a time over every cell, so that each point's settle time and step come from its neighbours at smaller loads.
 4. Hidden power: every state in which an input edge leaves the outputs still, at the first, middle and last slew of the pin's axis, then the written state of each group over the other slews (see the energy guide). A pin edge with a point that fails, or whose states cannot be grouped, is left out and reported under `arc:CELL/CORNER/PIN/EDGE/hidden_power`, and the stage fails unless that key stands in the pending list.
 
-The jobs of a batch are queued by deck. A worker takes a job of the deck it holds while one waits. When none does, it moves to the deck with the most waiting jobs for each of its workers, counting itself, as long as that deck has more waiting jobs than workers, because a load of a harness deck (about 0.3 s) costs less than one run. Otherwise it waits for the batch to end. A batch smaller than the pool goes to the workers that hold its decks, one for each deck first. Before, each worker kept to one cell's deck for a whole group of cells, and the two-core CI run of 550e936 spent 30% of characterisation's core time outside ngspice's analysis, while one worker waited for the other's cell.
+The jobs of a batch are queued by deck. A worker takes a job of the deck it holds while one waits. When none does, it moves to the deck with the most waiting jobs for each of its workers, counting itself, as long as that deck has more waiting jobs than workers, because a load of a harness deck (0.2 to 0.3 s in the two-core CI run of 7cd9ce3) costs less than one run. Otherwise it waits for the batch to end. A batch smaller than the pool goes to the workers that hold its decks, one for each deck first. Before, each worker kept to one cell's deck for a whole group of cells, and the two-core CI run of 550e936 spent 30% of characterisation's core time outside ngspice's analysis, while one worker waited for the other's cell.
 
 | Run of 20fc8bf | Stage | Analysis | Wall on the workers | Ratio |
 |---|---|---|---|---|
@@ -138,7 +138,7 @@ Each table holds the slowest side state that its `when` allows: the cell_rise va
 
 ## Pin capacitance
 
-Each input is ramped away from a side state and back, at 100 ps, with the output watched, at a largest step of 20 ps (the charge moved by 0.03% at most against the ramp's hundredth, 1.7 ps). These jobs start in the side state from the forcing switches, with no walk. The candidate states are the cases of every arc, delay arcs first, and the first that leaves the output within 10% of VDD is used. A clock gate needs a constraint case here, because CLK moves GCLK in every delay case. The capacitance of each edge is the charge from the input's source over that edge's ramp, divided by VDD. Charge that internal nodes draw through the gate after the ramp has ended comes too late to slow the driver, so it is not counted. At slow slews this leaves out charge that the driver does see (dfrtp_1 CLK rise: 1.878 fF over a 100 ps ramp against 2.071 fF over the whole swing), which stands in `signoff/pending` as `miss:capacitance_window`.
+Each input is ramped away from a side state and back, at 100 ps, with the output watched, at a largest step of 20 ps (on dfrtp_1's CLK with the worker of 550e936, the charge moved by 0.03% at most against the ramp's hundredth, 1.7 ps). These jobs start in the side state from the forcing switches, with no walk. The candidate states are the cases of every arc, delay arcs first, and the first that leaves the output within 10% of VDD is used. A clock gate needs a constraint case here, because CLK moves GCLK in every delay case. The capacitance of each edge is the charge from the input's source over that edge's ramp, divided by VDD. Charge that internal nodes draw through the gate after the ramp has ended comes too late to slow the driver, so it is not counted. At slow slews this leaves out charge that the driver does see (dfrtp_1 CLK rise: 1.878 fF over a 100 ps ramp against 2.071 fF over the whole swing), which stands in `signoff/pending` as `miss:capacitance_window`.
 
 ## Checks
 
@@ -162,7 +162,7 @@ The unseen check takes every delay, transition and internal power table from the
 
 The walk check is the second simulation of every written delay arc. At the middle slew and the smallest load of the arc's grid, it runs each case twice: on the harness, and on a plain deck (`build/decks/CORNER/CELL.walk.sp`, from `decks/walk.sp`) that has no forcing switches, so that the loops start wherever the operating point puts them and only the walk's edges set them. The plain deck leaves at least 2 ns after every walk move. The check prints both delays and transitions of every case with their difference, and the worst case. A case that differs by more than 0.5% fails the check, unless it stands in `signoff/pending` as `miss:walk:CELL/CORNER/RELATED/PIN/TIMING_TYPE` with its measured difference, and a row under which no case misses fails it too.
 
-The capacitance check drives each input through 50 kΩ from a 1 ps step and takes the capacitance as the 50% delay over R·ln 2, at a largest time step of 20 ps (dfrtp_1's CLK delays moved by 0.05% against the 1 ps largest step used before). It compares the rise and fall values with the written ones. The two methods weigh a voltage-dependent capacitance differently, so they agree only to about 15%, but a factor of 2 cannot pass.
+The capacitance check drives each input through 50 kΩ from a 1 ps step and takes the capacitance as the 50% delay over R·ln 2, at a largest time step of 20 ps (dfrtp_1's CLK delays moved by 0.05% against the 1 ps largest step used before, with the worker of 550e936). It compares the rise and fall values with the written ones. The two methods weigh a voltage-dependent capacitance differently, so they agree only to about 15%, but a factor of 2 cannot pass.
 
 ## CI plan
 
