@@ -39,6 +39,8 @@ Each cell contains:
 | input `pin` | direction, `clock : true` for clock pins, rise, fall and mean capacitance, internal_power groups of hidden power |
 | output `pin` | direction, function, `max_capacitance` (largest load of its tables), internal_power groups and timing groups |
 
+No `max_transition` or `default_max_transition` is written, so the library sets no slew limit. Every table spans input transitions from 10 ps to 1.5 ns, the kit's `default_max_transition` at tt, and STA reads a slower input edge from the tables by extrapolation.
+
 A clock gate is written with a `latch` group that holds its enable (for sdlclkp_4, `enable : "!CLK"` and `data_in : "GATE | SCE"`) and an output function over the latch state (`GCLK` is `CLK&IQ`). Its pins carry `clock_gate_clock_pin`, `clock_gate_enable_pin`, `clock_gate_test_pin` and `clock_gate_out_pin` from their discovered roles. The shipped cells describe the same storage with a `statetable` and an internal pin. The latch form was chosen because OpenSTA, Yosys and sign-off's logic check all read it, and Yosys `clockgate -liberty` picks a gate by its pin attributes alone. The output function is not the latch state itself, so `dfflibmap` does not take a clock gate for a latch (its log lists dlxtp_1 as the only latch cell).
 
 Each arc with an output transition gets one or more internal_power groups on its output pin, with its `related_pin`, a `when` where its side states had to be split, and rise_power and fall_power on the arc's delay grid. How the groups are formed is described in the energy guide, under "Internal power in the library". An arc whose output moves one way only, such as a clear, has only that table.
